@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Plots of bench runs, for the datasheet: tuning curves from ring runs, the lock transient
+from a loop run. Reads only what the benches wrote in their run folders.
+
+    python3 benches/plots.py tuning OUT.png RUN_FOLDER...
+    python3 benches/plots.py lock OUT.png RUN_FOLDER
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def tuning(out, folders):
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
+    for folder in folders:
+        data = np.genfromtxt(Path(folder) / "tuning.csv", delimiter=",", names=True)
+        label = Path(folder).name
+        for row in data:
+            ax.plot([0.40, 0.70, 1.00], [row["f_low_mhz"], row["f_mid_mhz"], row["f_high_mhz"]],
+                    lw=0.8, color="C0" if folder == folders[0] else None)
+        ax.plot([], [], label=label)
+    ax.axhspan(800, 1000, color="0.9", zorder=0)
+    ax.set_xlabel("VCTRL (V)")
+    ax.set_ylabel("frequency (MHz)")
+    ax.set_title("VCO tuning, 16 bands; shaded: 0.8 to 1.0 GHz")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(out, folder):
+    folder = Path(folder)
+    phase = np.genfromtxt(folder / "phase.csv", delimiter=",", names=True)
+    vctrl = np.genfromtxt(folder / "vctrl.csv", delimiter=",", names=True)
+    fig, (a, b) = plt.subplots(2, 1, figsize=(6, 5), dpi=90, sharex=True)
+    a.plot(phase["ref_edge_s"] * 1e6, phase["div_minus_ref_s"] * 1e9, ".-", ms=2)
+    a.set_ylabel("DIV - REF (ns)")
+    a.set_title(f"transistor loop lock, {folder.name}")
+    b.plot(vctrl["time_s"] * 1e6, vctrl["vctrl_v"])
+    b.set_ylabel("VCTRL (V)")
+    b.set_xlabel("time (us)")
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+if __name__ == "__main__":
+    kind, out, *folders = sys.argv[1:]
+    if not folders:
+        sys.exit("give the run folders to plot")
+    {"tuning": lambda: tuning(out, folders), "lock": lambda: lock(out, folders[0])}[kind]()

@@ -1,0 +1,97 @@
+* bias -- bias block of sicring (SKY130, 1.8 V).
+* 1. Constant-gm core (beta multiplier, NMOS 1:4 with res_high_po in the source of
+*    the wide device), 20 uA a branch, with a start-up circuit. PMOS mirror outputs
+*    source 50 uA each into IBDIV and IBBUF, and into IBVCO through an RC filter
+*    with its corner at 41 to 60 kHz (design review DR-7: the mirror's flicker stays
+*    off the ring's tail).
+* 2. VMID: a current-mode bandgap (PNP base-emitter voltage over R2 plus the
+*    difference of two base-emitter voltages over R1, summed as currents, forced
+*    equal by an amplifier) whose current runs through R3: VMID = 0.70 V, a
+*    resistor ratio times a bandgap sum, so it holds over process, temperature
+*    and supply, where a divider of VDD would move 35 mV with the supply.
+* 3. IBCP = 25 uA: 4.55 copies of that same branch current, which is VMID / R3,
+*    a voltage across res_high_po; the pump's current times the filter's R1
+*    (same material) is then a resistor ratio (design review DR-4).
+* 4. PDB low: every gate is parked off, no current flows. PDB rising starts both
+*    loops; a timer of about 0.6 us from PDB shorts the IBVCO filter's resistor
+*    so that IBVCO settles within 1 % well before the band search counts at
+*    1.28 us; the switch then opens and the filter keeps its slow corner.
+*
+* Ports: VDD VSS PDB IBVCO IBDIV IBBUF IBCP VMID
+.subckt bias VDD VSS PDB IBVCO IBDIV IBBUF IBCP VMID
+
+*** power-down control
+xpi1p PDBB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PDBB = not PDB, static, small
+xpi1n PDBB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PDBB
+
+*** 1. constant-gm core: I = 2 (1 - 1/sqrt(4))^2 / (mun Cox (W/L) RS^2) = 20 uA at tt
+* 20 uA a branch, not less: the core must drive the IBVCO filter's capacitance during the
+* fast start and settle to 1 mV within about 0.4 us.
+xmn1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode, W/L = 5 at 20 uA: about 0.15 V overdrive, long for low flicker
+xmn2 PB NA NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four times MN1: the beta ratio of the multiplier
+xrs NS VSS VSS sky130_fd_pr__res_high_po_0p69 l=7 $ RS about 4.0 k: sets gm(MN1) = 1/RS, so the current is 20 uA at tt
+xmp1 NA PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two PMOS units of 4/1 = 10 uA each: a small unit keeps PB's capacitance low
+xmp2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS diode of the core, two units
+* start-up: SU rises through a weak PMOS while the core is off and pulls PB down
+xsu1 SU PDBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 20 um long: well under 1 uA, on only while PDB is high
+xsu2 SU NA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core running (NA up): SU low, start-up off; outruns the pull-up at every corner
+xsu3 PB SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the kick: tens of uA, pulls PB and the IBVCO filter's cap down in about 100 ns
+xsu4 SU PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: SU low
+xof1 PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off: PMOS gates to VDD
+xof2 NA PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off: NMOS gate to VSS
+
+*** outputs of the core: 5 units of 10 uA = 50 uA each
+xodiv IBDIV PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IBDIV, 5 units
+xobuf IBBUF PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IBBUF, 5 units
+xovco IBVCO PBF VDD VDD sky130_fd_pr__pfet_01v8 w=23 l=4 m=5 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ IBVCO, 4 um long and 460 um2 for low flicker; W trimmed to 50 uA at tt (the long device needs more W/L); its gate is most of the filter's C
+* IBVCO filter: 1 M x (1.8 pF + the output device's gate), corner 47 to 51 kHz at tt, 41 to 60 kHz
+* over corners and -40 to 125 C (AC run). A large R and a small C: the core slews the small C
+* in the fast start.
+xrf PB PBF VSS sky130_fd_pr__res_high_po_0p35 l=1004 $ RF = 1.0 M, smaller than the 20 pF of MIM that a 150 k filter would need
+xcf PBF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ CF = 1.8 pF to VDD: the gate follows the supply like the core's diode
+* fast start: FS is high while the timer T is low: all the time PDB is low (then the closed switch
+* parks PBF at VDD with PB, so no device of its own leaks into the 1 M node), and from PDB rising
+* until T crosses the inverter's threshold (0.6 us at tt, 0.44 to 0.81 us over corners).
+xrt PDB T VSS sky130_fd_pr__res_high_po_0p35 l=300 $ RT = 300 k
+xct T VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=2 $ CT = 2.8 pF: RT CT = 0.84 us, opens 0.44 to 0.81 us after PDB over corners and temperature
+xtr T PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PDB low: timer reset at once
+xt1p TB T VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ timer threshold inverter, low-Vt PMOS: a standard one would pull the threshold under 0.6 V at ss; long, little crowbar current
+xt1n TB T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ timer threshold inverter
+xt2p FSB TB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FSB = not TB, sharpens the slow edge
+xt2n FSB TB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FSB
+xt3p FS FSB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FS = not FSB
+xt3n FS FSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ FS
+xfs1 PB FS PBF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts RF: well under 1 k against 4 pF, its charge (3 fF) moves PBF by under 1 mV
+xfs2 PB FSB PBF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS half: the two halves' charge nearly cancels at opening
+
+*** 2. VMID: current-mode bandgap, I = VBE/R2 + VT ln8/R1 = 5.5 uA, VMID = I R3
+* node A: one PNP in parallel with R2; node B: R1 in series with eight PNPs, in parallel with R2
+xmpa A VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bandgap unit, about 5.5 uA, 6/2: long for matching (its ratio sets VMID), small so VG carries under 1 pF
+xmpb B VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bandgap unit
+xmpc VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bandgap unit into R3: VMID
+xmpq IBCP VG VDD VDD sky130_fd_pr__pfet_01v8 w=6.82 l=2 m=4 ad=1.978 as=1.978 pd=14.22 ps=14.22 $ IBCP = 4.55 units = 4.55 VMID / R3 = 25 uA
+xq1 VSS VSS A sky130_fd_pr__pnp_05v5_W0p68L0p68 $ one vertical PNP of the kit (collector = substrate), the smallest: 2 to 4 uA
+xq2 VSS VSS QE sky130_fd_pr__pnp_05v5_W0p68L0p68 m=8 $ eight PNPs: delta VBE = VT ln 8 = 54 mV at 27 C
+xr1 B QE VSS sky130_fd_pr__res_high_po_0p69 l=61.5 $ R1 = 29 k: 54 mV / 29 k = 1.85 uA of PTAT current
+xr2a A VSS VSS sky130_fd_pr__res_high_po_0p35 l=204 $ R2 = 204 k = 7.0 R1: VBE / R2 (-1.26 mV/K here) cancels the PTAT slope
+xr2b B VSS VSS sky130_fd_pr__res_high_po_0p35 l=204 $ R2, the same on node B
+xr3 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 = 126.4 k: 5.5 uA x 126.4 k = 0.70 V
+xcm VMID VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF: VMID holds against the gates' kickback
+* amplifier: forces V(A) = V(B); one stage, its output is the mirror gates VG (dominant pole).
+* Low-Vt PMOS pair (inputs 0.5 to 0.9 V over temperature), NMOS mirror load 4 um long: the
+* output rests about 0.2 V off its mirror's diode, which with these lengths is under 1 mV of
+* offset (VMID moves 5 times the offset).
+xat AT PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, half a unit = 5 uA
+xa1 AD B AT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input B (diode side): VG follows B, so more current raises VG: negative feedback
+xa2 VG A AT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input A, 8/2 near weak inversion: gm for gain, area for offset
+xa3 AD AD AS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 4 um long for gain and offset
+xa4 VG AD AS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, output side
+xan AS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PDB low: opens the amplifier's ground, else VG (parked at VDD) leaks backwards through it
+xcc VG VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: dominant pole at VG, unity gain near 1.5 MHz, under the PNP nodes' poles
+* bandgap start-up and power-down
+xsb1 SV PDBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, on only while PDB is high
+xsb2 SV VMID VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VMID up: SV low, start-up off
+xsb3 VG SV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the kick: pulls the bandgap mirror gates down
+xsb4 SV PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: SV low
+xof4 VG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off: bandgap mirror gates to VDD
+.ends bias

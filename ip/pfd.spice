@@ -1,0 +1,48 @@
+* pfd -- phase-frequency detector of sicring.
+* Two kit D flip-flops with asynchronous reset (D tied high) clocked by REF and
+* DIV. A NAND of the buffered outputs UP and DN resets both. The reset loop's
+* delay (output inverter and driver, NAND, the flip-flops' reset-to-Q) keeps
+* both outputs high for about 310 ps (tt) after the later edge, so a zero phase
+* error still gives equal, full UP and DN pulses and the pump switches fully
+* (no dead zone). The delay is also what keeps the characteristic straight: a
+* reset that comes sooner after the clock edge finds the flip-flop still
+* settling and clears it faster, and a NAND fed from the flip-flops' slow Q
+* edges switches later when both inputs rise together; both bent the slope to
+* 1.2 within 100 ps of zero. Sharp UP/DN edges into the NAND and the longer loop
+* keep it within 5 % of 1 at tt, ss and ff.
+* UP/UPB and DN/DNB are CMOS and complementary; in each pair the true output
+* goes through an inverter and a driver, the complement through a minimum pass
+* gate, which stands in for the inverter's delay, and a driver; the drivers are
+* sized so that the edges meet within 1.2 ps at tt and ss, 4.3 ps at ff. No cross-coupled pair between
+* the paths: it loaded the flip-flop's weak Q and held it low at ff.
+* They drive the pump's steering pairs.
+* Ports: VDD VSS REF DIV UP UPB DN DNB. Kit cells: VGND=VNB=VSS, VPB=VPWR=VDD.
+.subckt pfd VDD VSS REF DIV UP UPB DN DNB
+
+* phase detection
+xffu REF VDD RSTB VSS VSS VDD VDD QU sky130_fd_sc_hd__dfrtp_1   $ UP flip-flop, set by REF rising
+xffd DIV VDD RSTB VSS VSS VDD VDD QD sky130_fd_sc_hd__dfrtp_1   $ DN flip-flop, set by DIV rising
+* reset: active low when both outputs are set; held until the later has fallen
+xrn UP DN VSS VSS VDD VDD RSTB sky130_fd_sc_hd__nand2_1         $ from the sharp driver outputs; drives both RESET_B pins
+
+* UP output: QU -> inverter -> driver = UP ; QU -> pass gate -> driver = UPB
+xmnu1 QUB QU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ true path, first inversion; small, it only drives one driver
+xmpu1 QUB QU VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ pull-up 2x the NMOS for equal edges
+xmnut QU VDD QUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ always-on pass gate, minimum: its delay stands in for the first inverter's
+xmput QU VSS QUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ pass gate PMOS half, passes the high level in full
+xmnu2 UP QUB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ UP driver: edges under 50 ps into the pump's switch gates
+xmpu2 UP QUB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94    $ UP driver pull-up, 2x the NMOS for equal edges
+xmnu3 UPB QUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ UPB driver, as the UP driver
+xmpu3 UPB QUT VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98    $ UPB pull-up narrower than UP's: puts its rising edge on UP's falling edge (skew bench, tt)
+
+* DN output: the same structure from QD
+xmnd1 QDB QD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ true path, first inversion
+xmpd1 QDB QD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ pull-up 2x the NMOS
+xmndt QD VDD QDT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ always-on pass gate, as for UP
+xmpdt QD VSS QDT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42    $ pass gate PMOS half
+xmnd2 DN QDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ DN driver, as UP
+xmpd2 DN QDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94    $ DN driver pull-up
+xmnd3 DNB QDT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26    $ DNB driver, as UPB
+xmpd3 DNB QDT VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98    $ DNB driver pull-up, as UPB
+
+.ends pfd

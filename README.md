@@ -1,0 +1,72 @@
+# sicring
+
+sicring is the transmit clock multiplier of a four-lane serial link on SKY130: it multiplies
+a 50 to 62.5 MHz CMOS reference by 16 into a 0.8 to 1.0 GHz differential CML clock for four
+half-rate 2:1 serializers (1.6 to 2.0 Gb/s), at 1.8 V +-5 % from -40 to 125 C. It is an
+integer-N charge-pump PLL with a three-stage CML ring oscillator whose 4-bit band bank a
+band search calibrates, and a third-order passive loop filter.
+
+```
+ REF ──►┌─────┐ UP/UPB ┌────┐ VCP ┌──────────┐ VCTRL ┌──────────────────┐  ┌─────┐ CLKP/N
+        │ pfd │───────►│ cp │────►│ lf R1C1  │──────►│ vco: level ctrl  │─►│ buf │──► 4 x 40 fF
+ DIV ──►│     │ DN/DNB │    │     │ C2 R3 C3 │       │ + 3-stage CML    │  └─────┘
+   ▲    └─────┘        └────┘     └──────────┘       │ ring, 4-bit band │
+   │                  ▲  ▲ HOLD: pump off, VCP=VMID  └────────┬─────────┘
+   │   ┌───────┐       │  P1:P0 pump code           B3:B0 band │ RP/RN
+   └───│ div16 │◄──────┼───────────────────────────────────────┘
+  CMOS │ CML ÷2 x4, CML-to-CMOS │      ┌──────────────────────────┐
+       └───────┘                └──────│ control logic (not built │◄── REF, reset, registers
+       bias: constant-gm + start-up,   │ yet): sequencer, band    │──► LOCKED
+       VMID bandgap, tail and pump     │ search, lock detection   │
+       currents                        └──────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only `SIGNOFF PASS` from `signoff run signoff/sicring.toml` is signed off. The run ends
+SIGNOFF OPEN today: every row not met yet, and every part of the specification not built
+yet, stands in [`signoff/pending`](signoff/pending) with its reason, and CI prints that list.
+
+## Commands
+
+On a fresh machine of this project's kind (SKY130 under `$PDK_ROOT`, ngspice, and the
+sign-off command `signoff` on PATH), each command sets itself up (a Python venv in `.venv`
+from `requirements.txt`):
+
+    make loop CORNER=tt      # the main job: the whole transistor loop at one corner, until lock
+    make test                # the tests: the whole sign-off run, then the bench script's unit tests
+
+`.ci/run` installs what the project uses and calls `make test`. Other targets:
+
+    make bench BLOCK=ring CORNER=ss   # the VCO with its real loads: bands, gain, range, search reach, divider check
+    make bench BLOCK=bias CORNER=ff   # the bias block's start-up and outputs
+    make unit                         # the bench script's unit tests alone
+    python3 benches/swap.py vco cp    # the loop at tt with those blocks as transistors, the rest behavioural
+
+`make model`, `make logic`, `make layout`, `make datasheet` and `make sweeps` stop with
+"not built yet": those parts stand in `signoff/pending`.
+
+## Tools this project needs
+
+- `signoff`, the sign-off command (`signoff help`): the project's sign-off. It judges the
+  rows locked in `signoff/sicring.limits.toml` (a copy of the specification's, compared by
+  `signoff lock`) through the benches that `signoff/sicring.toml` lists. Only its
+  `SIGNOFF PASS` is signed off.
+- ngspice 45, the SKY130 kit (`sky130A`, `libs.tech/combined` models and the
+  `sky130_fd_sc_hd` cells' SPICE), Python 3.11 with the packages in `requirements.txt`.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `ip/` | the seven leaf blocks, one hand-written SPICE subcircuit a file (`vco`, `div16`, `pfd`, `cp`, `lf`, `buf`, `bias`), and `sicring.spice`, the parent that joins them |
+| `benches/run.py` | the script behind the command benches `ring` and `loop` |
+| `benches/bias.sp` | the bias block's start-up deck (row bias_settle, the second review's case 1) |
+| `benches/behavioural/` | behavioural stand-ins of each block, with the same ports, on which the loop was first closed (`benches/swap.py`) |
+| `benches/plots.py` | tuning and lock-transient plots from bench runs |
+| `signoff/` | the sign-off configuration, the locked limits, and `pending` |
+| `docs/review.md` | each design-review finding, the test or run that covers it, and its state |
+| `notes/` | one short note for each design failure met, with its cause and fix |
+| `tests/` | unit tests of the bench script's measures |
