@@ -16,13 +16,12 @@ import numpy as np
 
 def tuning(out, folders):
     fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
-    for folder in folders:
+    for index, folder in enumerate(folders):
         data = np.genfromtxt(Path(folder) / "tuning.csv", delimiter=",", names=True)
-        label = Path(folder).name
         for row in data:
             ax.plot([0.40, 0.70, 1.00], [row["f_low_mhz"], row["f_mid_mhz"], row["f_high_mhz"]],
-                    lw=0.8, color="C0" if folder == folders[0] else None)
-        ax.plot([], [], label=label)
+                    lw=0.7, color=f"C{index}", marker=".", ms=2)
+        ax.plot([], [], color=f"C{index}", label=Path(folder).name)
     ax.axhspan(800, 1000, color="0.9", zorder=0)
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("frequency (MHz)")

@@ -156,12 +156,10 @@ class Corner:
         return "\n".join(lines)
 
 
-def nodeset(prefix):
-    """A starting guess for the bias block's operating point. A DC solve of the bias block with
-    its loads can land on a wrong state (VMID near VDD, the mirrors far on), from which the
-    circuit was seen drifting back in time; see notes/bench-bias-operating-point.md."""
-    return (f".nodeset v({prefix}vmid)=0.7 v({prefix}xbias.vg)=0.38 v({prefix}xbias.pb)=0.4 "
-            f"v({prefix}ibvco)=0.8 v({prefix}ibdiv)=0.85 v({prefix}ibbuf)=0.85")
+# Every deck solves its operating point by source stepping, as the supplies come up, and not
+# by gmin stepping: a DC solve of the bias block with its loads can otherwise land on a wrong
+# state (VMID near VDD, the mirrors far on); see notes/bench-bias-operating-point.md.
+OPTIONS = ".options method=trap klu bypass=1 noopiter gminsteps=0"
 
 
 def bits(code, count=4):
@@ -178,7 +176,7 @@ def ring_deck(corner, points, tag, divide):
     v = corner.vdd
     rst = f"PULSE(0 {v} 2n 50p 50p 1 2)" if divide else "0"
     lines = [f"* sicring ring bench {tag}, corner {corner.name}", corner.includes(),
-             ".options method=trap klu bypass=1",
+             OPTIONS,
              f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}",
              f"vctrl VCTRL 0 {V_MID}", f"vrst RSTB 0 {rst}"]
     lines += [f"vb{i} B{i} 0 0" for i in range(4)]
@@ -191,8 +189,6 @@ def ring_deck(corner, points, tag, divide):
               "cl1 CLKP 0 160f", "cl2 CLKN 0 160f",
               "* a start kick: the operating point is the ring's balanced state",
               "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
-              "* the bias block's intended operating point (see notes/bench-bias-operating-point.md)",
-              nodeset(""),
               ".control", "set filetype=binary"]
     for i, (band, vctrl, temp, vdd, t_stop, f_est, _) in enumerate(points):
         lines.append("reset")                          # each point from its own operating point
@@ -361,12 +357,12 @@ def bench_ring(corner):
 
 def pump_deck(corner, code):
     v = corner.vdd
-    lines = [f"* sicring pump current, corner {corner.name}", corner.includes(), f"vdd VDD 0 {v}",
+    lines = [f"* sicring pump current, corner {corner.name}", corner.includes(), OPTIONS, f"vdd VDD 0 {v}",
              f"vpdb PDB 0 {v}", "xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias",
              "vl1 IBVCO 0 0.7", "vl2 IBDIV 0 0.7", "vl3 IBBUF 0 0.7",
              f"vup UP 0 {v}", "vupb UPB 0 0", "vdn DN 0 0", f"vdnb DNB 0 {v}",
              f"vp0 P0 0 {v if code & 1 else 0}", f"vp1 P1 0 {v if code & 2 else 0}", "vhold HOLD 0 0",
-             "xcp VDD 0 UP UPB DN DNB P0 P1 HOLD IBCP VMID VCP cp", nodeset(""),
+             "xcp VDD 0 UP UPB DN DNB P0 P1 HOLD IBCP VMID VCP cp",
              f"vcp VCP 0 {V_MID}",
              ".control", "op", "let iup = i(vcp)", "print iup",
              f"alter vup dc=0", f"alter vupb dc={v}", f"alter vdn dc={v}", "alter vdnb dc=0",
@@ -392,7 +388,7 @@ def loop_deck(corner, band, code, t_ref, t_stop, tag):
     ref = (f"vref REF 0 PULSE(0 {v} {t_ref:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})"
            if t_ref is not None else "vref REF 0 0")
     lines = [f"* sicring transistor loop {tag}, corner {corner.name}", corner.includes(parent=True),
-             ".options method=trap klu bypass=1", f"vdd VDD 0 {v}", ref, f"vpdb PDB 0 {v}",
+             OPTIONS, f"vdd VDD 0 {v}", ref, f"vpdb PDB 0 {v}",
              f"vrst DIV_RSTB 0 PULSE(0 {v} 1n 50p 50p 1 2)",
              f"vhold HOLD 0 PWL(0 {v} {T_HOLD:.4e} {v} {T_HOLD + 100e-12:.4e} 0)"]
     lines += [f"vb{i} B{i} 0 {v if bit else 0}" for i, bit in enumerate(bits(band))]
@@ -402,8 +398,6 @@ def loop_deck(corner, band, code, t_ref, t_stop, tag):
               "cl1 CLKP 0 160f", "cl2 CLKN 0 160f",
               "* a start kick: the operating point is the ring's balanced state",
               "ikick xtop.rp 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
-              "* the bias block's intended operating point (see notes/bench-bias-operating-point.md)",
-              nodeset("xtop."),
               ".control", "set filetype=binary", "save v(ref) v(div) v(vctrl) i(vdd)",
               f"tran 20p {t_stop:.4e} 0 20p",
               f"write {tag}.raw v(ref) v(div) v(vctrl) i(vdd)", ".endc", ".end"]

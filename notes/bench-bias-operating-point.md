@@ -13,10 +13,11 @@ The same happened in the ring bench at tt, -40 C, 1.71 V (VMID 1.58 V, IBVCO 1.3
 ring then did not oscillate), even with a nodeset on VMID alone, while the bias block with
 diode loads alone found 0.704 V there and held it for 3 us.
 
-Fix: the ring, pump and loop decks give the solver a `.nodeset` of the bias block's intended
-state (VMID 0.7 V, the amplifier's output and the core's PMOS gate near 0.4 V, the current
-outputs near 0.8 V), and the ring bench starts each point with `reset`, so no point's
-solution starts from the one before. The point above then solves to VMID 0.704 V by ordinary
-gmin stepping. Open: a start-up of the
-whole loop from PDB rising, which the model bench's lock-from-reset row will need, is not
-simulated on transistors yet; the bias bench shows the start-up with diode loads only.
+A `.nodeset` of the bias block's intended state (VMID 0.7 V, the amplifier's output and
+the core's gate near 0.4 V, the current outputs near 0.8 V) fixed the point above but not
+tt, -40 C, 1.71 V at band 1 (VMID 1.70 V again).
+
+Fix: every ring, pump and loop deck solves its operating point by source stepping, the
+supplies ramped up from zero as at power-up (`.options noopiter gminsteps=0`), and the ring
+bench starts each point with `reset`, so no point's solution starts from the one before. Both
+failing points then solve to VMID 0.704 V, IBVCO 0.807 V.
