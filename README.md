@@ -23,38 +23,37 @@ band search calibrates, and a third-order passive loop filter.
 
 ## Results
 
-Figures from `signoff sim signoff/sicring.toml BENCH --corner C` on 2026-12-20 (ring and bias
-benches with this commit's decks; loop runs with the same circuit, before the decks moved
-from a VMID nodeset to source stepping for the operating point), schematic with wire loads,
-no layout yet. "Worst" is over the row's corners, temperatures and supplies. The whole
-sign-off run, `signoff run signoff/sicring.toml`, judges the same rows in CI.
+Figures from the whole sign-off run, `signoff run signoff/sicring.toml`, that `.ci/run` made
+on a clean clone of commit a6df6ef on 2026-12-20 (SIGNOFF OPEN), schematic with wire loads,
+no layout yet. "Worst" is over the row's corners, temperatures and supplies.
 
 | row | limit | worst figure (where) | state |
 |---|---|---|---|
 | range_low | at most 800 MHz | 886.0 MHz (ff, 125 C, 1.89 V); 308 to 674 MHz at tt and ss | missed at ff, hot: pending |
 | range_high | at least 1000 MHz | 1221.9 MHz (ss, -40 C, 1.71 V) | met |
-| band_overlap | at least 0 % | -1445 % (ss, -40 C, 1.89 V; a band tunes backwards) | missed: pending |
+| band_overlap | at least 0 % | -1444.6 % (ss, -40 C, 1.89 V; a band tunes backwards) | missed: pending |
 | search_reach (drift included) | at least 0 % | -39.2 % (tt, 125 C, 1.89 V); -13.4 % without drift | missed: pending |
 | divider_follows | 0 points | 2 points (ss, -40 C, 1.89 V, bands 14 and 15 at VCTRL = VDD) | missed: pending |
-| tran_lock | at most 20 us | 1.65 us (ss); tt 1.03, ff 0.81 | met |
-| spur | at most -30 dBc | -46.1 dBc (tt); ss -52.2, ff -63.2 | met |
+| tran_lock | at most 20 us | 1.72 us (ss); tt 1.06, ff 0.81 | met |
+| spur | at most -30 dBc | -45.0 dBc (tt); ss -51.9, ff -63.2 | met |
 | power (tt, 1.0 GHz) | at most 25 mW | 10.79 mW (tt), control logic not included | met |
 | power_stretch | at most 15 mW | 10.79 mW (tt) | met |
 | bias_settle (own row) | at most 1.28 us | 0.67 us (ss, -40 C, 1.71 V) | met |
 | vmid (own row) | 0.67 to 0.73 V | 0.683 to 0.716 V | met |
 | bandwidth, peaking, jitter, lock, model_agreement, duty, logic rows | | not built yet | pending |
 
-Figures printed for the datasheet (not gated): the loop at tt locked on band 5 with pump
-code 2 (Icp 99.8 uA up, 99.4 uA down, held on at DC), Kvco 226 MHz/V at the locked VCTRL of
-0.708 V, static phase offset about +170 ps; the VCO drew 1.14 mA at tt near 1 GHz
-(ring bench, `i_vco_ma`). At ff the DC pump figures read 117.5 uA up and 66.9 uA down: the
-bench holds one side on, which overflows the pump's dump follower (notes/cp-*.md); the
-pump is not used so in the loop.
+Figures the same run printed for the datasheet (not gated): at tt the loop locked on band 5
+with pump code 2 (Icp 99.8 uA up, 99.4 uA down, each held on at DC), Kvco 226 MHz/V at the
+locked VCTRL of 0.706 V, a settled phase (DIV after REF) of 200 ps, and 3.1 mV of ripple at
+62.5 MHz; at ss 243 ps and at ff 14 ps. The VCO drew 1.14 mA at tt near 1 GHz (`i_vco_ma`).
+At ff the DC pump figures read 117.5 uA up and 66.9 uA down: the bench holds one side on,
+which overflows the pump's dump follower (notes/cp-*.md); the loop pulses both sides.
 
-Wall times (DR-8), on this machine's 8 cores shared with other runs: one transistor loop run
-at ss 24 min 19 s (`signoff sim ... loop --corner ss`); a ring bench at one corner (five
-temperature and supply points side by side) 15 to 16 min; the whole `signoff run` in CI:
-WHOLE_RUN.
+Wall times (DR-8) in that run, on this machine's 8 cores: the whole `.ci/run` 38 min 7 s
+(set-up included; budget 60); the transistor loop at ss 23 min 18 s (budget 30).
+
+Plots from the same run, made by `benches/plots.py` from its run folders: the ring bench's
+five points at tt, and the loop at tt from an eighth-period phase error.
 
 ![tuning at tt](docs/plots/tuning_tt.png) ![lock at tt](docs/plots/lock_tt.png)
 

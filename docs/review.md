@@ -18,7 +18,7 @@ has the dates.
 | DR-5 the lock detector false-locks, has a dead zone and can livelock | cocotb cases for a clean lock, a 0.2 % slip, a stall at the window edge, the band step | **not built** (`logic-bench`) |
 | DR-6 LOCKED stays high when the reference stops | cocotb case that stops REF while locked; watchdog in the divided clock's domain | **not built** (`logic-bench`) |
 | DR-7 the ring's bias and band-bank flicker is not budgeted | VCO bias RC-filtered below 100 kHz in `bias`; tail and bank devices at least twice minimum length in `vco`; jitter by source in the model | circuit part built; jitter: **not built** (`model-bench`) |
-| DR-8 the checks may not fit CI's 120 minutes | the loop starts from the band the search picks, VCTRL at VMID and an eighth-period phase error; the loop bench measures only the 16 bands at VMID and the picked band's gain; the divider sweep lives in the ring bench alone; wall times of one loop run at ss and of the whole `signoff run` in the README | loop at ss: 24 min 19 s (under the 30); the whole run: see the README's results |
+| DR-8 the checks may not fit CI's 120 minutes | the loop starts from the band the search picks, VCTRL at VMID and an eighth-period phase error; the loop bench measures only the 16 bands at VMID and the picked band's gain; the divider sweep lives in the ring bench alone; wall times of one loop run at ss and of the whole `signoff run` in the README | **met**: in the CI run of 2026-12-20 (clean clone, 8 cores) the whole `.ci/run` took 38 min 7 s (budget 60) and the loop at ss 23 min 18 s (budget 30) |
 
 ## Second review of the plan
 
