@@ -255,22 +255,31 @@ def overlap_min_pct(f_lo, f_hi):
     return min(100 * (f_hi[k] - f_lo[k + 1]) / (f_hi[k] - f_lo[k]) for k in range(len(f_lo) - 1))
 
 
+def served(f_mid, k, target=TARGET_MHZ):
+    """The targets that the search ends on band k for: those nearer its count than its
+    neighbours' (between the midpoints), clipped to the range; None if there are none."""
+    lo = (f_mid[k - 1] + f_mid[k]) / 2 if k > 0 else -math.inf
+    hi = (f_mid[k] + f_mid[k + 1]) / 2 if k < len(f_mid) - 1 else math.inf
+    lo, hi = max(lo, target[0]), min(hi, target[1])
+    return (lo, hi) if lo <= hi else None
+
+
+def used_bands(f_mid, target=TARGET_MHZ):
+    """Bands the search can end on for some target of the range."""
+    return [k for k in range(len(f_mid)) if served(f_mid, k, target)]
+
+
 def search_margins(f_lo, f_mid, f_hi, slow, fast, target=TARGET_MHZ):
     """Reach margin of each band the search can pick for a target in the range, in %.
 
-    The search ends on the band whose count is nearest the target's, so band k serves targets
-    between the midpoints to its neighbours (clipped to the range). From VMID it must reach,
-    each way inside the window, the farthest such target plus one count, plus the frequency
-    drift at fixed band and VCTRL over temperature and supply after lock (`slow`: how much the
-    band can slow down, `fast`: how much it can speed up, as shares). Returns {band: margin}.
+    From VMID band k must reach, each way inside the window, the farthest target it serves
+    plus one count, plus the frequency drift at fixed band and VCTRL over temperature and
+    supply after lock (`slow`: how much the band can slow down, `fast`: how much it can speed
+    up, as shares). Returns {band: margin}.
     """
     margins = {}
-    for k, f0 in enumerate(f_mid):
-        lo = (f_mid[k - 1] + f0) / 2 if k > 0 else -math.inf
-        hi = (f0 + f_mid[k + 1]) / 2 if k < len(f_mid) - 1 else math.inf
-        lo, hi = max(lo, target[0]), min(hi, target[1])
-        if lo > hi:
-            continue
+    for k in used_bands(f_mid, target):
+        (lo, hi), f0 = served(f_mid, k, target), f_mid[k]
         need_up = hi / f0 - 1 + ONE_COUNT + slow[k]
         need_down = 1 - lo / f0 + ONE_COUNT + fast[k]
         reach_up = f_hi[k] / f0 - 1
@@ -279,18 +288,6 @@ def search_margins(f_lo, f_mid, f_hi, slow, fast, target=TARGET_MHZ):
     if not margins:
         raise BenchError("no band can serve any target of the range")
     return margins
-
-
-def used_bands(f_mid, target=TARGET_MHZ):
-    """Bands the search can end on for some target of the range: those whose share of the
-    targets (between the midpoints to their neighbours) meets 0.8 to 1.0 GHz."""
-    used = []
-    for k, f0 in enumerate(f_mid):
-        lo = (f_mid[k - 1] + f0) / 2 if k > 0 else -math.inf
-        hi = (f0 + f_mid[k + 1]) / 2 if k < len(f_mid) - 1 else math.inf
-        if max(lo, target[0]) <= min(hi, target[1]):
-            used.append(k)
-    return used
 
 
 def bench_ring(corner):
@@ -302,7 +299,7 @@ def bench_ring(corner):
     used = used_bands(f_mid)
     # Pass 2: the window edges of every band; the drift of the bands in use at VMID to the
     # other temperature and supply extremes; the divider check at every band with VCTRL at
-    # VDD (the fastest points), and band 0 at the low rail and both window edges.
+    # VDD (each band's fastest point), band 0 at 0 V and 0.40 V, band 15 at 1.00 V.
     others = [(t1, v1) for t1 in TEMPS for v1 in SUPPLIES if (t1, v1) != (temp, v)]
     near = sorted({k for b in used for k in (b - 1, b, b + 1) if 0 <= k < 16})
     hz = [f * 1e6 for f in f_mid]
