@@ -24,7 +24,8 @@ band search calibrates, and a third-order passive loop filter.
 ## Results
 
 Figures from the whole sign-off run, `signoff run signoff/sicring.toml`, that `.ci/run` made
-on a clean clone of commit a6df6ef on 2026-12-20 (SIGNOFF OPEN), schematic with wire loads,
+on a clean clone of commit 6752d08 on 2026-12-20 (SIGNOFF OPEN; the run on a6df6ef before it
+gave the same figures), schematic with wire loads,
 no layout yet. "Worst" is over the row's corners, temperatures and supplies.
 
 | row | limit | worst figure (where) | state |
@@ -49,8 +50,9 @@ locked VCTRL of 0.706 V, a settled phase (DIV after REF) of 200 ps, and 3.1 mV o
 At ff the DC pump figures read 117.5 uA up and 66.9 uA down: the bench holds one side on,
 which overflows the pump's dump follower (notes/cp-*.md); the loop pulses both sides.
 
-Wall times (DR-8) in that run, on this machine's 8 cores: the whole `.ci/run` 38 min 7 s
-(set-up included; budget 60); the transistor loop at ss 23 min 18 s (budget 30).
+Wall times (DR-8) in that run, on this machine's 8 cores: the whole `.ci/run` 40 min 18 s
+(set-up included; budget 60); the transistor loop at ss 26 min 19 s (budget 30). The run on
+a6df6ef took 38 min 7 s and 23 min 18 s.
 
 Plots from the same run, made by `benches/plots.py` from its run folders: the ring bench's
 five points at tt, and the loop at tt from an eighth-period phase error.
