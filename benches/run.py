@@ -119,6 +119,14 @@ def frequency(t, x, t_from):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def swing(t, x, t_stop):
+    """Peak differential amplitude, half the peak-to-peak of x over the run's last half."""
+    late = x[t >= t_stop / 2]
+    if len(late) < 2:
+        raise BenchError("a swing window holds no points")
+    return (late.max() - late.min()) / 2
+
+
 def time_average(t, x, t0, t1):
     """Time-weighted mean of x over [t0, t1] on the simulator's uneven grid."""
     sel = (t >= t0) & (t <= t1)
@@ -224,7 +232,7 @@ def run_ring_points(corner, points, tag):
             raise BenchError(f"{where}: {error}") from None
         i_vco = -time_average(t, raw["i(vddv)"], T_START, t_stop)
         results.append(dict(band=band, vctrl=vctrl, temp=temp, vdd=vdd, f=f, i_vco=i_vco,
-                            t=t, x=x, div=raw["v(div)"]))
+                            swing=swing(t, x, t_stop), t=t, x=x, div=raw["v(div)"]))
     return results
 
 
@@ -342,6 +350,7 @@ def bench_ring(corner):
     print(f"search_margin_pct = {min(margins.values()):.3f}")
     print(f"search_margin_no_drift_pct = {min(margins_no_drift.values()):.3f}")
     print(f"drift_max_pct = {100 * max(max(slow[b], fast[b]) for b in used):.3f}")
+    print(f"swing_min_v = {min(p['swing'] for p in first + tune):.4f}")
     print(f"bands_used = {len(used)}")
     print(f"kvco_min_mhz_v = {min(kvco):.2f}")
     print(f"kvco_max_mhz_v = {max(kvco):.2f}")
