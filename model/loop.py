@@ -1,0 +1,183 @@
+"""Time-domain loop: PFD, pump, filter, ring and divider, event by event"""
+import numpy as np
+
+from .params import ParamError
+
+
+class Filter:
+    """The third-order passive filter as a linear state x = (V(C1), VCP, VCTRL) driven by the
+    pump current, propagated exactly over any interval of constant current."""
+
+    def __init__(self, r1, c1, c2, r3, c3):
+        self.a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
+                           [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2)],
+                           [0.0, 1 / (r3 * c3), -1 / (r3 * c3)]])
+        self.b = np.array([0.0, 1 / c2, 0.0])
+        self.lam, self.v = np.linalg.eig(self.a)
+        self.lam, self.v = self.lam.real, self.v.real
+        self.vinv = np.linalg.inv(self.v)
+        self.vinv_b = self.vinv @ self.b
+        # held: VCP tied to VMID, C1 and C3 settle through R1 and R3
+        self.tau_held = (r1 * c1, r3 * c3)
+
+    def step(self, x, current, h):
+        """State after h seconds at a constant pump current."""
+        growth = np.exp(self.lam * h)
+        small = np.abs(self.lam * h) < 1e-9
+        integral = np.where(small, h, (growth - 1) / np.where(small, 1.0, self.lam))
+        return self.v @ (growth * (self.vinv @ x) + integral * self.vinv_b * current)
+
+    def step_held(self, x, vmid, h):
+        t1, t3 = self.tau_held
+        return np.array([vmid + (x[0] - vmid) * np.exp(-h / t1), vmid, vmid + (x[2] - vmid) * np.exp(-h / t3)])
+
+
+class Loop:
+    """The loop at one corner, as the logic sees it: it takes REF edges and the control outputs
+    (band, pump code, HOLD, PDB, divider reset) and gives DIV's edges.
+
+    The ring's frequency follows the band's measured curve at VCTRL; the divider counts
+    `n_div` ring cycles a period and, from reset, rises after half of them; the PFD sets UP on
+    REF and DN on DIV and clears both `pfd_reset_s` after the later; the pump drives the
+    filter with its measured pulsed currents; HOLD ties VCP to VMID and turns the pump away.
+    """
+
+    def __init__(self, params, band=0, pump=None, vctrl=None, freq_scale=1.0, substeps=64, f_ref=62.5e6):
+        if params.vco_f_hz is None or not params.filter or not params.pump or params.pfd_reset_s is None:
+            raise ParamError("the loop needs the vco, filter, pump and pfd parameters")
+        p = params
+        self.p = p
+        self.filter = Filter(p.filter["r1_ohm"], p.filter["c1_f"], p.filter["c2_f"], p.filter["r3_ohm"], p.filter["c3_f"])
+        v0 = p.vmid_v if vctrl is None else vctrl
+        self.x = np.array([v0, v0, v0])
+        self.t = 0.0
+        self.band = band
+        self.code = pump if pump is not None else min(p.pump)
+        self.hold = False
+        self.pdb = True
+        self.div_rstb = True
+        self.freq_scale = freq_scale
+        self.h_max = 1 / (f_ref * substeps)
+        self.phase = 0.0                     # ring cycles since the divider left reset
+        self.div_high = False
+        self.up = self.dn = False
+        self.reset_at = None                 # when the PFD clears UP and DN
+        self.ref_edges = []
+        self.div_edges = []
+
+    # controls, applied from the current time on
+
+    def set(self, band=None, pump=None, hold=None, pdb=None, div_rstb=None):
+        if band is not None:
+            if not 0 <= band < len(self.p.vco_f_hz):
+                raise ValueError(f"band {band} out of range")
+            self.band = band
+        if pump is not None:
+            self.code = pump
+        if hold is not None:
+            self.hold = bool(hold)
+        if pdb is not None:
+            self.pdb = bool(pdb)
+        if div_rstb is not None:
+            if div_rstb and not self.div_rstb:
+                self.phase, self.div_high = 0.0, False
+            self.div_rstb = bool(div_rstb)
+
+    @property
+    def vctrl(self):
+        return float(self.x[2])
+
+    def frequency(self, vctrl=None):
+        """Ring frequency now (Hz), 0 while powered down."""
+        if not self.pdb:
+            return 0.0
+        return self.freq_scale * float(self.p.f_vco(self.band, self.vctrl if vctrl is None else vctrl))
+
+    def _current(self):
+        if self.hold:
+            return 0.0
+        up, dn = self.p.icp(self.code)
+        return up * self.up - dn * self.dn
+
+    def _propagate(self, x, h):
+        if self.hold:
+            return self.filter.step_held(x, self.p.vmid_v, h)
+        return self.filter.step(x, self._current(), h)
+
+    def _phase_gain(self, x0, h):
+        """Ring cycles gained over h from state x0 (Simpson over VCTRL), and the state at h."""
+        if not self.pdb:
+            return 0.0, 0.0, self._propagate(x0, h)
+        xm = self._propagate(x0, h / 2)
+        x1 = self._propagate(x0, h)
+        f0, fm, f1 = (self.frequency(x[2]) for x in (x0, xm, x1))
+        return h * (f0 + 4 * fm + f1) / 6, (f0, fm, f1), x1
+
+    def _next_div_level(self):
+        """Ring phase at which DIV next changes: rises at n/2 + k n, falls at k n."""
+        n = self.p.n_div
+        k = np.floor(self.phase / (n / 2))
+        return (k + 1) * (n / 2)
+
+    def _div_event(self, t):
+        self.div_high = not self.div_high
+        if self.div_high:
+            self.div_edges.append(t)
+            self.dn = True
+            if self.up and self.reset_at is None:
+                self.reset_at = t + self.p.pfd_reset_s
+        return (t, int(self.div_high))
+
+    def ref_edge(self, t):
+        """A REF rising edge at time t (runs the loop up to t first)."""
+        out = self.run_until(t)
+        self.ref_edges.append(t)
+        self.up = True
+        if self.dn and self.reset_at is None:
+            self.reset_at = t + self.p.pfd_reset_s
+        return out
+
+    def run_until(self, t_end):
+        """Advance to t_end; return DIV's transitions [(time, level)] on the way."""
+        events = []
+        running = self.pdb and self.div_rstb
+        while self.t < t_end - 1e-18:
+            h = min(self.h_max, t_end - self.t)
+            if self.reset_at is not None:
+                h = min(h, max(self.reset_at - self.t, 0.0))
+            gain, f, x1 = self._phase_gain(self.x, h)
+            target = self._next_div_level() if running else np.inf
+            if self.phase + gain >= target and gain > 0:
+                # the divider changes inside this step: find when, on the Simpson quadratic
+                need = target - self.phase
+                f0, fm, f1 = f
+                # phase(s) = f0 s + (-3 f0 + 4 fm - f1) s^2 / (2 h) + (2 f0 - 4 fm + 2 f1) s^3 / (3 h^2)
+                coeffs = [(2 * f0 - 4 * fm + 2 * f1) / (3 * h * h), (-3 * f0 + 4 * fm - f1) / (2 * h), f0, -need]
+                roots = np.roots(coeffs)
+                real = [r.real for r in roots if abs(r.imag) < 1e-6 * h and -1e-15 <= r.real <= h * (1 + 1e-9)]
+                s = min(real) if real else h * need / gain
+                s = min(max(s, 0.0), h)
+                self.x = self._propagate(self.x, s)
+                self.t += s
+                self.phase = target
+                events.append(self._div_event(self.t))
+                continue
+            self.x = x1
+            self.t += h
+            if running:
+                self.phase += gain
+            if self.reset_at is not None and self.t >= self.reset_at - 1e-18:
+                self.up = self.dn = False
+                self.reset_at = None
+        return events
+
+    def phase_errors(self):
+        """(REF edge, DIV minus REF) for each REF edge paired with its nearest DIV edge."""
+        d = np.array(self.div_edges)
+        out = []
+        for r in self.ref_edges:
+            if len(d) == 0:
+                break
+            k = np.argmin(np.abs(d - r))
+            out.append((r, d[k] - r))
+        return np.array(out)

@@ -1,0 +1,155 @@
+"""Loop model parameters"""
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class ParamError(Exception):
+    """The parameter file is missing, garbled or incomplete."""
+
+
+SECTIONS = ("vco", "pump", "filter", "pfd", "bias", "noise")
+
+
+@dataclass
+class Params:
+    corner: str
+    temp_c: float
+    vdd_v: float
+    n_div: int
+    vmid_v: float
+    window_v: tuple
+    vco_vctrl_v: tuple = ()
+    vco_f_hz: np.ndarray = None
+    pump: dict = field(default_factory=dict)
+    filter: dict = field(default_factory=dict)
+    pfd_reset_s: float = None
+    bias_settle_s: float = None
+    noise: dict = field(default_factory=dict)
+    source: dict = field(default_factory=dict)
+
+    def f_vco(self, band, vctrl):
+        """Ring frequency (Hz) of a band at a control voltage: the parabola through the three
+        measured window points, held at the window edges beyond them."""
+        v = np.clip(vctrl, self.vco_vctrl_v[0], self.vco_vctrl_v[-1])
+        return np.polyval(self._fits[band], v)
+
+    def kvco(self, band, vctrl=None):
+        """Gain (Hz/V) of a band at a control voltage (default VMID)."""
+        v = self.vmid_v if vctrl is None else vctrl
+        v = min(max(v, self.vco_vctrl_v[0]), self.vco_vctrl_v[-1])
+        return float(np.polyval(np.polyder(self._fits[band]), v))
+
+    def icp(self, code):
+        """Pump currents (up, down) in A for a code, pulsed, at VMID."""
+        if code not in self.pump:
+            raise ParamError(f"no pump figures for code {code} at corner {self.corner}")
+        return self.pump[code]
+
+    def __post_init__(self):
+        if self.vco_f_hz is not None:
+            self._fits = [np.polyfit(self.vco_vctrl_v, row, len(self.vco_vctrl_v) - 1) for row in self.vco_f_hz]
+
+
+def _number(data, key, where, positive=True):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamError(f"{where}: '{key}' is missing or not a number ({value!r})")
+    if positive and value <= 0:
+        raise ParamError(f"{where}: '{key}' must be positive ({value})")
+    return float(value)
+
+
+def parse(data, where="parameters", need=SECTIONS):
+    """Check a parameter dictionary and return Params; raise ParamError on anything missing,
+    garbled or out of kind. `need` names the sections that must be present."""
+    if not isinstance(data, dict):
+        raise ParamError(f"{where}: not a JSON object")
+    unknown = set(need) - set(SECTIONS)
+    if unknown:
+        raise ParamError(f"unknown sections asked for: {sorted(unknown)}")
+    missing = [s for s in need if s not in data]
+    if missing:
+        raise ParamError(f"{where}: sections missing: {missing}")
+    corner = data.get("corner")
+    if not isinstance(corner, str) or not corner:
+        raise ParamError(f"{where}: 'corner' is missing")
+    temp = _number(data, "temp_c", where, positive=False)
+    vdd = _number(data, "vdd_v", where)
+    n_div = data.get("n_div")
+    if not isinstance(n_div, int) or n_div < 2:
+        raise ParamError(f"{where}: 'n_div' must be an integer of at least 2")
+    vmid = _number(data, "vmid_v", where)
+    window = data.get("window_v")
+    if (not isinstance(window, list) or len(window) != 2
+            or not all(isinstance(v, (int, float)) for v in window) or not 0 < window[0] < vmid < window[1] < vdd):
+        raise ParamError(f"{where}: 'window_v' must be [low, high] around VMID and under VDD")
+    params = dict(corner=corner, temp_c=temp, vdd_v=vdd, n_div=n_div, vmid_v=vmid, window_v=tuple(window),
+                  source=data.get("source", {}))
+
+    if "vco" in data:
+        vco = data["vco"]
+        if not isinstance(vco, dict):
+            raise ParamError(f"{where}: 'vco' is not an object")
+        points = vco.get("vctrl_v")
+        rows = vco.get("f_hz")
+        if not isinstance(points, list) or len(points) < 2 or sorted(points) != points:
+            raise ParamError(f"{where}: vco.vctrl_v must list at least two rising control voltages")
+        try:
+            f = np.array(rows, dtype=float)
+        except (TypeError, ValueError):
+            raise ParamError(f"{where}: vco.f_hz is not a table of numbers") from None
+        if f.ndim != 2 or f.shape[1] != len(points) or f.shape[0] < 2:
+            raise ParamError(f"{where}: vco.f_hz must hold one row of {len(points)} frequencies a band")
+        if not np.all(np.isfinite(f)) or np.any(f <= 0):
+            raise ParamError(f"{where}: vco.f_hz holds a frequency that is not positive")
+        params.update(vco_vctrl_v=tuple(float(v) for v in points), vco_f_hz=f)
+
+    if "pump" in data:
+        pump = {}
+        raw = data["pump"]
+        if not isinstance(raw, dict) or not raw:
+            raise ParamError(f"{where}: 'pump' must map codes to currents")
+        for code, entry in raw.items():
+            if not str(code).isdigit() or not isinstance(entry, dict):
+                raise ParamError(f"{where}: pump code {code!r} is garbled")
+            pump[int(code)] = (_number(entry, "up_a", f"{where} pump {code}"),
+                               _number(entry, "dn_a", f"{where} pump {code}"))
+        params["pump"] = pump
+
+    if "filter" in data:
+        raw = data["filter"]
+        if not isinstance(raw, dict):
+            raise ParamError(f"{where}: 'filter' is not an object")
+        params["filter"] = {k: _number(raw, k, f"{where} filter") for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")}
+
+    if "pfd" in data:
+        params["pfd_reset_s"] = _number(data["pfd"], "reset_s", f"{where} pfd") if isinstance(data["pfd"], dict) else None
+        if params["pfd_reset_s"] is None:
+            raise ParamError(f"{where}: 'pfd' is not an object")
+
+    if "bias" in data:
+        if not isinstance(data["bias"], dict):
+            raise ParamError(f"{where}: 'bias' is not an object")
+        params["bias_settle_s"] = _number(data["bias"], "settle_s", f"{where} bias")
+
+    if "noise" in data:
+        if not isinstance(data["noise"], dict):
+            raise ParamError(f"{where}: 'noise' is not an object")
+        params["noise"] = data["noise"]
+    return Params(**params)
+
+
+def load(path, need=SECTIONS):
+    """Read a parameter file written by a bench."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParamError(f"{path}: no such file") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ParamError(f"{path}: not JSON ({error})") from None
+    return parse(data, str(path), need)
