@@ -1,16 +1,14 @@
-# sicring: benches, loop, tests. Every target sets itself up (make setup) on a fresh machine.
-#   make bench BLOCK=ring CORNER=ss   the ring bench at one corner (its temperatures and supplies), tuning plot
-#   make loop CORNER=tt               the whole transistor loop at one corner, lock-transient plot
-#   make test                         the whole sign-off run, then the bench script's unit tests
+# sicring: benches, model, logic, tests. Every target sets itself up (make setup) on a fresh machine.
 SHELL := /bin/bash
 CORNERS := tt ss ff
-BLOCKS := ring bias
+BLOCKS := ring bias vco
 CONFIG := signoff/sicring.toml
 VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
+RUNS := build/signoff
 
-.PHONY: setup bench loop test unit model logic layout datasheet sweeps check-corner
+.PHONY: setup bench loop model logic test unit sweeps layout datasheet check-corner
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -21,28 +19,46 @@ $(VENV)/.done: requirements.txt
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)': choose one of $(CORNERS)" >&2; exit 2;; esac
 
+# one block's bench at one corner and its temperatures and supplies
 bench: setup
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "unknown BLOCK '$(BLOCK)': choose one of $(BLOCKS)" >&2; exit 2;; esac
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+	@if [ "$(BLOCK)" = vco ]; then signoff sim signoff/vco.toml vco --corner $(CORNER); \
+	 else signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER); fi
 	@if [ "$(BLOCK)" = ring ]; then \
-	  python3 benches/plots.py tuning docs/plots/tuning_$(CORNER).png \
-	    $$(ls -d build/signoff/sicring.sim.ring/spec/ring/$(CORNER)*/ | sort) && \
-	  echo "wrote docs/plots/tuning_$(CORNER).png"; fi
+	  python3 benches/plots.py tuning doc/plots/tuning_$(CORNER).png \
+	    $$(ls -d $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/ | sort) && \
+	  echo "wrote doc/plots/tuning_$(CORNER).png; model parameters in $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/"; fi
 
+# the whole transistor loop at one corner, until its phase error has settled
 loop: setup
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	python3 benches/plots.py lock docs/plots/lock_$(CORNER).png build/signoff/sicring.sim.loop/spec/loop/$(CORNER)
-	@echo "wrote docs/plots/lock_$(CORNER).png"
+	python3 benches/plots.py lock doc/plots/lock_$(CORNER).png $(RUNS)/sicring.sim.loop/spec/loop/$(CORNER)
+	@echo "wrote doc/plots/lock_$(CORNER).png"
+
+# the sampled loop model on this corner's block measurements
+model: setup
+	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	cp $(RUNS)/sicring.sim.model/spec/model/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
+	@echo "wrote doc/plots/phase_noise_$(CORNER).png"
+
+logic: setup
+	@echo "make logic: not built yet; the logic bench stands in signoff/pending" >&2; exit 1
 
 unit: setup
 	python3 -m pytest -q tests
 
+# the whole sign-off run of each configuration, then the unit tests
 test: setup
 	signoff lock
 	signoff run $(CONFIG)
+	signoff run signoff/vco.toml
 	python3 -m pytest -q tests
 
-model logic layout datasheet sweeps:
-	@echo "make $@: not built yet; the specification's part it covers stands in signoff/pending" >&2; exit 1
+sweeps: setup
+	@echo "make sweeps: not built yet; it stands in signoff/pending" >&2; exit 1
+
+layout datasheet:
+	@echo "make $@: not built yet; the part it covers stands in signoff/pending" >&2; exit 1

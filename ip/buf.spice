@@ -1,17 +1,4 @@
-* buf -- CML output clock buffer of sicring.
-* Two resistor-loaded NMOS differential stages. Stage 1 takes the ring's CML
-* (high level near VDD, 0.3 to 0.6 V single-ended) and squares it up; stage 2
-* drives the four serializer clock inputs per side (4 x 40 fF, in the bench)
-* plus 100 fF of wire per side (here). Resistor loads keep the two half-circuits
-* symmetric, so the differential crossing, and with it the duty cycle, is set by
-* matching alone; every matched device is one multi-finger device (total w, nf)
-* so that its area, not one finger's, sets its mismatch.
-* Input load on the ring, at 1 GHz, tt: 48 fF a side when driven differentially
-* (gate capacitance plus the stage's Miller gain of 2 on Cgd), 30 fF from one side
-* alone. Resistor bodies sit on the substrate (b = VSS).
-* IB: 50 uA sourced into the block; a diode-connected NMOS here, mirrored 10x
-* into stage 1's tail (0.5 mA) and 40x into stage 2's (2.0 mA).
-* Ports: VDD VSS INP INN IB OUTP OUTN.
+* sicring output buffer
 .subckt buf VDD VSS INP INN IB OUTP OUTN
 
 * bias: unit finger W=2 L=0.5, long for matching and output resistance

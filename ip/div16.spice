@@ -1,10 +1,4 @@
-* div16 -- divide-by-16 feedback divider of the sicring PLL (SKY130, 1.8 V).
-* CML input buffer on the ring outputs, four current-scaled CML divide-by-2
-* stages (master-slave latches, the first fastest and largest), a CML-to-CMOS
-* converter and a reset gate. DIV is a CMOS clock at f(INP)/16.
-* IB: 50 uA sourced into the block; every tail is a copy of the IB diode.
-* RSTB low: every latch forced to Q low, DIV held low; RSTB high: divides.
-* Ports: VDD VSS INP INN IB RSTB DIV
+* sicring divide-by-16
 
 * One CML latch, mu unit cells in parallel (unit = 50 uA tail).
 * Transparent while CK is high: Q follows D. RST high forces Q low, QB high.

@@ -1,22 +1,4 @@
-* pfd -- phase-frequency detector of sicring.
-* Two kit D flip-flops with asynchronous reset (D tied high) clocked by REF and
-* DIV. A NAND of the buffered outputs UP and DN resets both. The reset loop's
-* delay (output inverter and driver, NAND, the flip-flops' reset-to-Q) keeps
-* both outputs high for about 310 ps (tt) after the later edge, so a zero phase
-* error still gives equal, full UP and DN pulses and the pump switches fully
-* (no dead zone). The delay is also what keeps the characteristic straight: a
-* reset that comes sooner after the clock edge finds the flip-flop still
-* settling and clears it faster, and a NAND fed from the flip-flops' slow Q
-* edges switches later when both inputs rise together; both bent the slope to
-* 1.2 within 100 ps of zero. Sharp UP/DN edges into the NAND and the longer loop
-* keep it within 5 % of 1 at tt, ss and ff.
-* UP/UPB and DN/DNB are CMOS and complementary; in each pair the true output
-* goes through an inverter and a driver, the complement through a minimum pass
-* gate, which stands in for the inverter's delay, and a driver; the drivers are
-* sized so that the edges meet within 1.2 ps at tt and ss, 4.3 ps at ff. No cross-coupled pair between
-* the paths: it loaded the flip-flop's weak Q and held it low at ff.
-* They drive the pump's steering pairs.
-* Ports: VDD VSS REF DIV UP UPB DN DNB. Kit cells: VGND=VNB=VSS, VPB=VPWR=VDD.
+* sicring phase-frequency detector
 .subckt pfd VDD VSS REF DIV UP UPB DN DNB
 
 * phase detection

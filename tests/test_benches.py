@@ -1,4 +1,4 @@
-"""Unit tests of the bench script's measures, on waveforms whose answers are known."""
+"""Bench measures on waveforms with known answers"""
 import math
 import subprocess
 import sys
@@ -8,24 +8,26 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import run  # noqa: E402
+import loop  # noqa: E402
+import ring  # noqa: E402
+import spice  # noqa: E402
 
 
 def test_frequency_of_a_sine_on_an_uneven_grid():
     t = np.sort(np.random.default_rng(1).uniform(0, 30e-9, 4000))
     x = np.sin(2 * np.pi * 1.234e9 * t)
-    assert run.frequency(t, x, 5e-9) == pytest.approx(1.234e9, rel=1e-3)
+    assert spice.frequency(t, x, 5e-9) == pytest.approx(1.234e9, rel=1e-3)
 
 
 def test_a_ring_that_does_not_oscillate_fails():
     t = np.linspace(0, 30e-9, 1000)
-    with pytest.raises(run.BenchError):
-        run.frequency(t, np.full_like(t, 0.1), 5e-9)
+    with pytest.raises(spice.BenchError):
+        spice.frequency(t, np.full_like(t, 0.1), 5e-9)
 
 
 def test_overlap_share_of_the_lower_span():
     f_lo, f_hi = [100, 190], [200, 300]
-    assert run.overlap_min_pct(f_lo, f_hi) == pytest.approx(10.0)
+    assert ring.overlap_min_pct(f_lo, f_hi) == pytest.approx(10.0)
 
 
 def bands(step=1.06, reach=0.05, count=16, f0=700.0):
@@ -35,7 +37,7 @@ def bands(step=1.06, reach=0.05, count=16, f0=700.0):
 
 def test_search_margin_is_reach_less_half_step_and_one_count():
     lo, mid, hi = bands(step=1.06, reach=0.05)
-    margins = run.search_margins(lo, mid, hi, [0.0] * 16, [0.0] * 16)
+    margins = ring.search_margins(lo, mid, hi, [0.0] * 16, [0.0] * 16)
     # An inner band: half the step up is (1 + 1.06) / 2 - 1 = 3 %, one count 1.5625 %.
     inner = [k for k in margins if 800 < mid[k - 1] and mid[k + 1] < 1000]
     assert inner
@@ -45,41 +47,101 @@ def test_search_margin_is_reach_less_half_step_and_one_count():
 
 def test_drift_takes_margin_in_its_own_direction():
     lo, mid, hi = bands()
-    base = run.search_margins(lo, mid, hi, [0.0] * 16, [0.0] * 16)
-    slower = run.search_margins(lo, mid, hi, [0.02] * 16, [0.0] * 16)
+    base = ring.search_margins(lo, mid, hi, [0.0] * 16, [0.0] * 16)
+    slower = ring.search_margins(lo, mid, hi, [0.02] * 16, [0.0] * 16)
     assert min(slower.values()) <= min(base.values()) - 2 + 1e-9
 
 
 def test_bands_outside_the_range_are_not_judged():
     lo, mid, hi = bands(step=1.06, reach=0.05, f0=300.0)
-    margins = run.search_margins(lo, mid, hi, [0.0] * 16, [0.0] * 16)
+    margins = ring.search_margins(lo, mid, hi, [0.0] * 16, [0.0] * 16)
     assert all(mid[k] > 700 for k in margins)
 
 
-def test_lock_time_finds_the_first_settled_run():
+def test_lock_time_is_the_last_departure_from_the_settled_phase():
     period = 16e-9
     n = 200
     t_ref = np.arange(n) * period
-    err = 2e-9 * np.exp(-np.arange(n) / 20.0)
-    locked, settled = run.lock_time(t_ref, err, period)
+    err = 50e-12 + 2e-9 * np.exp(-np.arange(n) / 20.0)
+    locked, settled = loop.lock_time(t_ref, err, period)
     k = int(round(locked / period))
-    assert abs(err[k] - settled) <= run.LOCK_TOL * period
-    assert abs(err[k - 1] - settled) > run.LOCK_TOL * period
+    assert settled == pytest.approx(50e-12, abs=1e-12)
+    assert abs(err[k] - settled) <= loop.LOCK_TOL * period
+    assert abs(err[k - 1] - settled) > loop.LOCK_TOL * period
+
+
+def test_a_late_excursion_moves_the_lock_time():
+    period = 16e-9
+    err = np.zeros(200)
+    err[:10] = 1e-9
+    err[120] = 1e-9
+    locked, _ = loop.lock_time(np.arange(200) * period, err, period)
+    assert locked == pytest.approx(121 * period)
 
 
 def test_a_slipping_loop_never_locks():
     period = 16e-9
     n = 200
     err = ((np.arange(n) * 0.3e-9 + period / 2) % period) - period / 2
-    locked, _ = run.lock_time(np.arange(n) * period, err, period)
+    locked, _ = loop.lock_time(np.arange(n) * period, err, period)
     assert locked is None
+
+
+def test_edges_pair_with_the_nearest():
+    ref = np.array([10.0, 20.0, 30.0])
+    div = np.array([11.0, 19.5, 33.0, 41.0])
+    assert loop.pair_edges(ref, div) == pytest.approx([1.0, -0.5, 3.0])
+    with pytest.raises(spice.BenchError):
+        loop.pair_edges(ref, np.array([]))
+
+
+def test_slips_count_a_lost_cycle_either_way():
+    ref = np.arange(100) * 16e-9 + 1e-9
+    clean = ref + 2e-9
+    assert loop.slips(ref, clean, 0.0) == 0
+    fast = np.sort(np.concatenate([clean, [40.5 * 16e-9]]))     # one extra divided edge
+    slow = np.delete(clean, 60)                                  # one divided edge missing
+    assert loop.slips(ref, fast, 0.0) == 1
+    assert loop.slips(ref, slow, 0.0) == 1
+    with pytest.raises(spice.BenchError):
+        loop.slips(ref[:1], clean, 0.0)
+
+
+def test_slope_of_a_ramp_under_ripple():
+    t = np.linspace(0, 2e-6, 200001)
+    x = 0.7 + 3e3 * t + 2e-3 * np.sin(2 * np.pi * 62.5e6 * t)
+    assert loop.slope(t, x, 1e-6, 2e-6) == pytest.approx(3e3, rel=1e-2)
+    assert loop.slope(t, 1.4 - 3e3 * t, 1e-6, 2e-6) == pytest.approx(-3e3, rel=1e-3)
+    with pytest.raises(spice.BenchError):
+        loop.slope(t, x, 1.5e-6, 2.5e-6)
+
+
+def test_settling_needs_both_the_slope_and_the_phase():
+    period = 16e-9
+    t = np.linspace(0, 3e-6, 300001)
+    edges = np.arange(0, 3e-6, period)
+    flat = np.full_like(edges, 20e-12)
+    ramp = 20e-12 + 20e-12 / 1e-6 * edges                         # 20 ps/us
+    still = np.full_like(t, 0.7)
+    moving = 0.7 + 6e3 * t                                        # 6 mV/us
+    assert loop.settled(t, still, edges, flat, 0.0, 3e-6)[0]
+    assert not loop.settled(t, moving, edges, flat, 0.0, 3e-6)[0]
+    assert not loop.settled(t, still, edges, ramp, 0.0, 3e-6)[0]
+    assert not loop.settled(t, still, edges, flat, 2.5e-6, 3e-6)[0]   # under a microsecond of data
+
+
+def test_uncovered_part_of_the_range():
+    assert ring.uncovered_mhz([700, 850, 900], [840, 880, 1010]) == pytest.approx(30.0)
+    assert ring.uncovered_mhz([900, 850, 700], [1010, 880, 840]) == pytest.approx(30.0)
+    assert ring.uncovered_mhz([700], [1200]) == pytest.approx(0.0)
+    assert ring.uncovered_mhz([810], [990]) == pytest.approx(20.0)
 
 
 def test_spur_of_a_known_ripple():
     f_ref, kvco, amp = 62.5e6, 300e6, 1e-3
     t = np.linspace(0, 32 / f_ref, 20000)
     v = 0.7 + amp * np.sin(2 * np.pi * f_ref * t)
-    spur, got = run.spur_dbc(t, v, 0, 32 / f_ref, f_ref, kvco)
+    spur, got = loop.spur_dbc(t, v, 0, 32 / f_ref, f_ref, kvco)
     assert got == pytest.approx(amp, rel=1e-2)
     assert spur == pytest.approx(20 * math.log10(kvco * amp / f_ref / 2), abs=0.1)
 
@@ -90,14 +152,28 @@ def test_divider_check_counts_ring_cycles():
     x = np.sin(2 * np.pi * f * t)
     good = (np.floor((t - 0.3e-9) * f / 8) % 2) * 1.8   # toggles every 8 ring cycles, 0.3 ns late: f/16
     bad = (np.floor((t - 0.3e-9) * f / 7) % 2) * 1.8    # f/14
-    assert run.divider_misses(dict(t=t, x=x, div=good), 1.8) == 0
-    assert run.divider_misses(dict(t=t, x=x, div=bad), 1.8) == 1
+    assert ring.divider_misses(dict(t=t, x=x, div=good), 1.8) == 0
+    assert ring.divider_misses(dict(t=t, x=x, div=bad), 1.8) == 1
 
 
 def test_raw_reader_against_ngspice(tmp_path):
     deck = "* raw\nv1 a 0 SIN(0 1 1e9)\nr1 a 0 1k\n.control\nset filetype=binary\ntran 10p 5n\nwrite t.raw v(a)\n.endc\n.end\n"
     (tmp_path / "t.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, check=True, capture_output=True)
-    raw = run.read_raw(tmp_path / "t.raw")
+    raw = spice.read_raw(tmp_path / "t.raw")
     assert set(raw) == {"time", "v(a)"}
     assert np.max(np.abs(raw["v(a)"] - np.sin(2 * np.pi * 1e9 * raw["time"]))) < 1e-6
+
+
+def test_a_garbled_raw_file_fails(tmp_path):
+    (tmp_path / "bad.raw").write_bytes(b"Title: nothing here\n")
+    with pytest.raises(spice.BenchError):
+        spice.read_raw(tmp_path / "bad.raw")
+
+
+def test_a_kit_cell_is_read_whole():
+    text = spice.kit_cell("sky130_fd_sc_hd__clkbuf_2")
+    assert text.lower().startswith(".subckt sky130_fd_sc_hd__clkbuf_2 ")
+    assert text.rstrip().lower().endswith(".ends")
+    with pytest.raises(spice.BenchError):
+        spice.kit_cell("sky130_fd_sc_hd__nothing_1")

@@ -1,0 +1,239 @@
+"""Ring bench: the VCO with its real loads"""
+import math
+
+import numpy as np
+
+from spice import ROOT, BenchError, OPTIONS, bits, crossings, frequency, ngspice, read_raw, swing, time_average
+
+# control window and range
+V_LOW, V_MID, V_HIGH = 0.40, 0.70, 1.00
+TARGET_MHZ = (800.0, 1000.0)
+N_DIV = 16
+COUNT_WINDOW = 64                      # reference cycles a band-search count runs over
+ONE_COUNT = 1.0 / COUNT_WINDOW         # one count of 64, as a share of the target
+TEMPS = (-40.0, 125.0)
+SUPPLIES = (1.71, 1.89)
+
+# The kicked ring has settled after about three cycles; frequency is read over the cycles
+# after T_START. A first pass at VMID sets each band's run length.
+T_START = 3e-9
+T_FIRST = 30e-9
+RING_CYCLES = 12
+DIV_CYCLES = 2.5 * N_DIV + 4           # the first divided edge, then two whole periods
+
+
+def ring_deck(corner, points, tag, divide, loads=""):
+    """One ngspice session: the VCO with its real loads (divider, output buffer), fed by the
+    bias block, swept over points = [(band, vctrl, temp, vdd, t_stop, f_est, divide)], one raw
+    file each. With `divide` the divider runs (released from reset at 2 ns); without, it is
+    held in reset, and its input stage loads the ring all the same."""
+    v = corner.vdd
+    rst = f"PULSE(0 {v} 2n 50p 50p 1 2)" if divide else "0"
+    lines = [f"* sicring ring bench {tag}, corner {corner.name}", corner.includes(), loads,
+             OPTIONS,
+             f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}",
+             f"vctrl VCTRL 0 {V_MID}", f"vrst RSTB 0 {rst}"]
+    lines += [f"vb{i} B{i} 0 0" for i in range(4)]
+    lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias",
+              "vcp IBCP 0 0.6",
+              "xvco VDDV 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
+              "xdiv VDD 0 RP RN IBDIV RSTB DIV div16",
+              "xbuf VDD 0 RP RN IBBUF CLKP CLKN buf",
+              "* the lanes: four 40 fF serializer inputs per side",
+              "cl1 CLKP 0 160f", "cl2 CLKN 0 160f",
+              "* a start kick: the operating point is the ring's balanced state",
+              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
+              ".control", "set filetype=binary"]
+    for i, (band, vctrl, temp, vdd, t_stop, f_est, _) in enumerate(points):
+        lines.append("reset")                          # each point from its own operating point
+        step = min(20e-12, 1 / (50 * f_est))          # 50 steps a cycle at the fastest expected
+        # ngspice can end a run whose stop time is a whole number of steps on a step of 1e-23
+        # ("timestep too small"): stop half a step later.
+        t_stop = (math.ceil(t_stop / step) + 0.5) * step
+        lines += [f"alter vb{b} dc={vdd if bit else 0}" for b, bit in enumerate(bits(band))]
+        lines += [f"alter vctrl dc={vctrl}", f"alter vdd dc={vdd}", f"alter vddv dc={vdd}",
+                  f"alter vpdb dc={vdd}", f"option temp={temp}",
+                  "save v(rp) v(rn) v(div) i(vddv)",
+                  f"tran {step:.3e} {t_stop:.4e} 0 {step:.3e}",
+                  f"write {tag}_{i}.raw v(rp) v(rn) v(div) i(vddv)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ring_points(corner, points, tag, loads=""):
+    """Simulate the points; return one dict a point: band, vctrl, temp, vdd, f (Hz), i_vco (A),
+    and the waveforms t, x (RP - RN) and div."""
+    divide = {p[6] for p in points}
+    if len(divide) != 1:
+        raise BenchError("a ring session either divides at every point or at none")
+    ngspice(corner.work, tag, ring_deck(corner, points, tag, divide.pop(), loads))
+    results = []
+    for i, (band, vctrl, temp, vdd, t_stop, f_est, divide) in enumerate(points):
+        raw = read_raw(corner.work / f"{tag}_{i}.raw")
+        t, x = raw["time"], raw["v(rp)"] - raw["v(rn)"]
+        where = f"band {band}, VCTRL {vctrl:.2f} V, {temp:g} C, {vdd:g} V"
+        try:
+            f = frequency(t, x, t_from=T_START)
+        except BenchError as error:
+            raise BenchError(f"{where}: {error}") from None
+        i_vco = -time_average(t, raw["i(vddv)"], T_START, t_stop)
+        results.append(dict(band=band, vctrl=vctrl, temp=temp, vdd=vdd, f=f, i_vco=i_vco,
+                            swing=swing(t, x, t_stop), t=t, x=x, div=raw["v(div)"]))
+    return results
+
+
+def ring_point(band, vctrl, temp, vdd, f_est, cycles=RING_CYCLES, divide=False):
+    """A point whose run lasts the start plus `cycles` periods at the frequency f_est (Hz),
+    which must not be above the ring's own there."""
+    return (band, vctrl, temp, vdd, T_START + cycles / f_est, f_est, divide)
+
+
+def divider_misses(point, vdd):
+    """1 if the divided clock is not the ring's frequency over 16 in this run, else 0.
+    Every complete DIV period after the first must span exactly 16 ring cycles."""
+    t, x, div = point["t"], point["x"], point["div"]
+    ring = crossings(t, x)
+    edges = crossings(t, div, level=vdd / 2)
+    if len(edges) < 3:
+        return 1
+    for a, b in zip(edges[1:-1], edges[2:]):
+        if np.count_nonzero((ring >= a) & (ring < b)) != N_DIV:
+            return 1
+    return 0
+
+
+def overlap_min_pct(f_lo, f_hi):
+    """Least overlap of adjacent bands as a share of the lower band's span, in %."""
+    return min(100 * (f_hi[k] - f_lo[k + 1]) / (f_hi[k] - f_lo[k]) for k in range(len(f_lo) - 1))
+
+
+def uncovered_mhz(f_lo, f_hi, target=TARGET_MHZ):
+    """The part of the target span that no band covers between its window edges."""
+    spans = sorted((max(lo, target[0]), min(hi, target[1])) for lo, hi in zip(f_lo, f_hi) if hi > lo)
+    covered, reach = 0.0, target[0]
+    for lo, hi in spans:
+        if hi <= reach:
+            continue
+        covered += hi - max(lo, reach)
+        reach = hi
+    return (target[1] - target[0]) - covered
+
+
+def served(f_mid, k, target=TARGET_MHZ):
+    """The targets that the search ends on band k for: those nearer its count than its
+    neighbours' (between the midpoints), clipped to the range; None if there are none."""
+    lo = (f_mid[k - 1] + f_mid[k]) / 2 if k > 0 else -math.inf
+    hi = (f_mid[k] + f_mid[k + 1]) / 2 if k < len(f_mid) - 1 else math.inf
+    lo, hi = max(lo, target[0]), min(hi, target[1])
+    return (lo, hi) if lo <= hi else None
+
+
+def used_bands(f_mid, target=TARGET_MHZ):
+    """Bands the search can end on for some target of the range."""
+    return [k for k in range(len(f_mid)) if served(f_mid, k, target)]
+
+
+def search_margins(f_lo, f_mid, f_hi, slow, fast, target=TARGET_MHZ):
+    """Reach margin of each band the search can pick for a target in the range, in %.
+
+    From VMID band k must reach, each way inside the window, the farthest target it serves
+    plus one count, plus the frequency drift at fixed band and VCTRL over temperature and
+    supply after lock (`slow`: how much the band can slow down, `fast`: how much it can speed
+    up, as shares). Returns {band: margin}.
+    """
+    margins = {}
+    for k in used_bands(f_mid, target):
+        (lo, hi), f0 = served(f_mid, k, target), f_mid[k]
+        need_up = hi / f0 - 1 + ONE_COUNT + slow[k]
+        need_down = 1 - lo / f0 + ONE_COUNT + fast[k]
+        reach_up = f_hi[k] / f0 - 1
+        reach_down = 1 - f_lo[k] / f0
+        margins[k] = 100 * min(reach_up - need_up, reach_down - need_down)
+    if not margins:
+        raise BenchError("no band can serve any target of the range")
+    return margins
+
+
+def bench_ring(corner):
+    v, temp = corner.vdd, corner.temp
+    # Pass 1: every band at VMID; its frequency sets the length of every later run.
+    first = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
+                                     for b in range(16)], "mid")
+    f_mid = [p["f"] / 1e6 for p in first]
+    used = used_bands(f_mid)
+    # Pass 2: the window edges of every band; the drift of the bands in use at VMID to the
+    # other temperature and supply extremes; the divider check at every band with VCTRL at
+    # VDD (each band's fastest point), band 0 at 0 V and 0.40 V, band 15 at 1.00 V.
+    others = [(t1, v1) for t1 in TEMPS for v1 in SUPPLIES if (t1, v1) != (temp, v)]
+    near = sorted({k for b in used for k in (b - 1, b, b + 1) if 0 <= k < 16})
+    hz = [f * 1e6 for f in f_mid]
+    points = [ring_point(b, V_LOW, temp, v, 0.7 * hz[b]) for b in range(16)]
+    points += [ring_point(b, V_HIGH, temp, v, hz[b]) for b in range(16)]
+    points += [ring_point(b, V_MID, t1, v1, 0.7 * hz[b]) for (t1, v1) in others for b in near]
+    checks = [ring_point(b, v, temp, v, hz[b], DIV_CYCLES, True) for b in range(16)]
+    checks += [ring_point(0, vc, temp, v, f, DIV_CYCLES, True)
+               for vc, f in ((0.0, 0.4 * hz[0]), (V_LOW, 0.7 * hz[0]))]
+    checks += [ring_point(15, V_HIGH, temp, v, hz[15], DIV_CYCLES, True)]
+    tune = run_ring_points(corner, points, "edges")
+    div = run_ring_points(corner, checks, "divider")
+    f = {(p["band"], p["vctrl"], p["temp"], p["vdd"]): p["f"] / 1e6 for p in tune}
+    f_lo = [f[(b, V_LOW, temp, v)] for b in range(16)]
+    f_hi = [f[(b, V_HIGH, temp, v)] for b in range(16)]
+    slow = [max([0.0] + [1 - f[(b, V_MID, t1, v1)] / f_mid[b] for t1, v1 in others]) if b in near else 0.0
+            for b in range(16)]
+    fast = [max([0.0] + [f[(b, V_MID, t1, v1)] / f_mid[b] - 1 for t1, v1 in others]) if b in near else 0.0
+            for b in range(16)]
+    margins = search_margins(f_lo, f_mid, f_hi, slow, fast)
+    margins_no_drift = search_margins(f_lo, f_mid, f_hi, [0.0] * 16, [0.0] * 16)
+    kvco = [(f_hi[b] - f_lo[b]) / (V_HIGH - V_LOW) for b in used]
+    at_1ghz = min(range(16), key=lambda b: abs(f_mid[b] - 1000))
+    misses = [(p["band"], p["vctrl"]) for p in div if divider_misses(p, v)]
+    f_rail = max(p["f"] for p in div) / 1e6
+
+    (corner.work / "tuning.csv").write_text(
+        "band,f_low_mhz,f_mid_mhz,f_high_mhz,slow_pct,fast_pct\n" + "".join(
+            f"{b},{f_lo[b]:.2f},{f_mid[b]:.2f},{f_hi[b]:.2f},{100 * slow[b]:.2f},{100 * fast[b]:.2f}\n" for b in range(16)))
+    for b in range(16):
+        print(f"* band {b:2d}: {f_lo[b]:7.1f} {f_mid[b]:7.1f} {f_hi[b]:7.1f} MHz at 0.40/0.70/1.00 V"
+              + (f", drift -{100 * slow[b]:.1f}/+{100 * fast[b]:.1f} %" if b in near else "")
+              + (f", margin {margins[b]:.2f} %" if b in margins else ""))
+    for p in div:
+        print(f"* divider at band {p['band']}, VCTRL {p['vctrl']:.2f} V: ring {p['f'] / 1e6:.1f} MHz, "
+              + ("missed" if (p["band"], p["vctrl"]) in misses else "divides by 16"))
+    print(f"f_low_mhz = {f_lo[0]:.3f}")
+    print(f"f_high_mhz = {f_hi[15]:.3f}")
+    print(f"overlap_min_pct = {overlap_min_pct(f_lo, f_hi):.3f}")
+    print(f"search_margin_pct = {min(margins.values()):.3f}")
+    print(f"search_margin_no_drift_pct = {min(margins_no_drift.values()):.3f}")
+    print(f"drift_max_pct = {100 * max(max(slow[b], fast[b]) for b in used):.3f}")
+    print(f"swing_min_v = {min(p['swing'] for p in first + tune):.4f}")
+    print(f"bands_used = {len(used)}")
+    print(f"kvco_min_mhz_v = {min(kvco):.2f}")
+    print(f"kvco_max_mhz_v = {max(kvco):.2f}")
+    print(f"i_vco_ma = {1e3 * first[at_1ghz]['i_vco']:.4f}")
+    print(f"f_fastest_mhz = {f_rail:.2f}")
+    print(f"div_errors = {len(misses)}")
+
+
+def bench_vco(corner):
+    """The VCO alone as a listed cell, with its loads taken from ip/: the window edges of
+    every band and the part of 0.8 to 1.0 GHz they leave uncovered."""
+    v, temp = corner.vdd, corner.temp
+    loads = "\n".join(f".include {ROOT / 'ip' / block}.spice" for block in ("bias", "div16", "buf"))
+
+    # band frequencies at VMID set each run's length
+    first = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
+                                     for b in range(16)], "mid", loads)
+    hz = [p["f"] for p in first]
+
+    # window edges
+    points = [ring_point(b, V_LOW, temp, v, 0.7 * hz[b]) for b in range(16)]
+    points += [ring_point(b, V_HIGH, temp, v, hz[b]) for b in range(16)]
+    edges = run_ring_points(corner, points, "edges", loads)
+    f_lo = [p["f"] / 1e6 for p in edges[:16]]
+    f_hi = [p["f"] / 1e6 for p in edges[16:]]
+    for b in range(16):
+        print(f"* band {b:2d}: {f_lo[b]:7.1f} {hz[b] / 1e6:7.1f} {f_hi[b]:7.1f} MHz at 0.40/0.70/1.00 V")
+    print(f"uncovered_mhz = {uncovered_mhz(f_lo, f_hi):.3f}")
+    print(f"f_low_mhz = {f_lo[0]:.3f}")
+    print(f"f_high_mhz = {f_hi[15]:.3f}")

@@ -1,0 +1,203 @@
+"""ngspice runs and waveform measures for the benches"""
+import ctypes
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class BenchError(Exception):
+    """A simulation failed or a measure found nothing: no figure may come from this run."""
+
+
+# Every deck solves its operating point by source stepping, as the supplies come up, and not
+# by gmin stepping: a DC solve of the bias block with its loads can otherwise land on a wrong
+# state (VMID near VDD, the mirrors far on); see notes/bench-bias-operating-point.md.
+OPTIONS = ".options method=trap klu bypass=1 noopiter gminsteps=0"
+
+ERROR = re.compile(r"^\s*((stderr )?(Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+
+
+def spiceinit(work):
+    """One thread a run: ngspice reads this file from the folder it starts in."""
+    (Path(work) / ".spiceinit").write_text("set num_threads=1\n")
+
+
+def ngspice(work, name, deck, minutes=40):
+    """Run one deck in batch mode in the work folder and return its log; raise on any error."""
+    work = Path(work)
+    spiceinit(work)
+    path = work / f"{name}.sp"
+    path.write_text(deck)
+    log = work / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice {name} ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {bad[:2]}; see {log}")
+    return text
+
+
+class Session:
+    """An ngspice shared-library session, for a transient that stops and resumes: the bench
+    reads the vectors at each stop and decides whether to go on."""
+
+    class _Vector(ctypes.Structure):
+        _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                    ("realdata", ctypes.POINTER(ctypes.c_double)), ("compdata", ctypes.c_void_p),
+                    ("length", ctypes.c_int)]
+
+    def __init__(self, work, name):
+        self.work = Path(work)
+        self.log_path = self.work / f"{name}.log"
+        self.lines = []
+        self.exited = False
+        lib = ctypes.CDLL("libngspice.so")
+        text = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                 ctypes.c_void_p)
+        running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+        # keep the callbacks referenced, or ctypes frees them under ngspice
+        self._print = text(lambda s, i, d: self.lines.append(s.decode(errors="replace")) or 0)
+        self._status = text(lambda s, i, d: 0)
+        self._exit = leave(self._on_exit)
+        self._running = running(lambda r, i, d: 0)
+        lib.ngSpice_Init(self._print, self._status, self._exit, None, None, self._running, None)
+        lib.ngGet_Vec_Info.restype = ctypes.POINTER(self._Vector)
+        self.lib = lib
+        self.command("set num_threads=1")
+
+    def _on_exit(self, status, unload, quit_, ident, data):
+        self.exited = True
+        self.lines.append(f"ngspice exited with status {status}")
+        return 0
+
+    def command(self, line):
+        start = len(self.lines)
+        self.lib.ngSpice_Command(line.encode())
+        self.log_path.write_text("\n".join(self.lines) + "\n")
+        bad = [l.strip() for l in self.lines[start:] if ERROR.search(l)]
+        if bad or self.exited:
+            raise BenchError(f"ngspice '{line}' failed: {bad[:2]}; see {self.log_path}")
+        return self.lines[start:]
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.realdata or info.contents.length <= 0:
+            raise BenchError(f"ngspice holds no vector {name}")
+        v = info.contents
+        return np.ctypeslib.as_array(v.realdata, shape=(v.length,)).copy()
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file (real data, one plot) into {vector name: array}."""
+    data = Path(path).read_bytes()
+    head, _, body = data.partition(b"Binary:\n")
+    if not body:
+        raise BenchError(f"{path} is not a binary raw file")
+    lines = head.decode("latin-1").splitlines()
+    nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + i].split()[1].lower() for i in range(nvars)]
+    values = np.frombuffer(body[:8 * nvars * npts], dtype="<f8").reshape(npts, nvars)
+    return {name: values[:, i].copy() for i, name in enumerate(names)}
+
+
+def crossings(t, x, level=0.0, rising=True):
+    """Times where x crosses the level (rising or falling), linearly interpolated."""
+    x = np.asarray(x) - level
+    if rising:
+        idx = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((x[:-1] > 0) & (x[1:] <= 0))[0]
+    return t[idx] - x[idx] * (t[idx + 1] - t[idx]) / (x[idx + 1] - x[idx])
+
+
+def frequency(t, x, t_from):
+    """Mean frequency of x's rising zero crossings after t_from; raise if too few."""
+    edges = crossings(t, x)
+    edges = edges[edges >= t_from]
+    if len(edges) < 6:
+        raise BenchError(f"the ring made {len(edges)} cycles after {t_from * 1e9:.0f} ns: it does not oscillate")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def swing(t, x, t_stop):
+    """Peak differential amplitude, half the peak-to-peak of x over the run's last half."""
+    late = x[t >= t_stop / 2]
+    if len(late) < 2:
+        raise BenchError("a swing window holds no points")
+    return (late.max() - late.min()) / 2
+
+
+def time_average(t, x, t0, t1):
+    """Time-weighted mean of x over [t0, t1] on the simulator's uneven grid."""
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 2:
+        raise BenchError("an average window holds no points")
+    return np.trapezoid(x[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+
+
+def bits(code, count=4):
+    return [(code >> i) & 1 for i in range(count)]
+
+
+def kit_cell(name):
+    """The SPICE subcircuit of one kit standard cell, for decks that need a cell the listed
+    blocks do not bring."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise BenchError(f"no kit cell library at {path}")
+    text = path.read_text()
+    found = re.search(rf"(?ims)^\.subckt {re.escape(name)}\b.*?^\.ends\b[^\n]*\n", text)
+    if not found:
+        raise BenchError(f"the kit has no cell {name}")
+    return found.group(0)
+
+
+class Corner:
+    """Where the models, the circuit and the work folder come from."""
+
+    def __init__(self, args):
+        env = os.environ
+        self.header = Path(args.header or env.get("SIGNOFF_HEADER", ""))
+        self.netlist = Path(args.netlist or env.get("SIGNOFF_NETLIST", ""))
+        self.work = Path(args.dir or env.get("SIGNOFF_DIR", "")).resolve()
+        for label, path in (("header", self.header), ("netlist", self.netlist)):
+            if not path.is_file():
+                raise BenchError(f"no {label} file: give --{label} or run under signoff ($SIGNOFF_{label.upper()})")
+        self.work.mkdir(parents=True, exist_ok=True)
+        text = self.header.read_text()
+        vdd = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([\d.eE+-]+)", text)
+        temp = re.findall(r"(?im)^\.temp\s+([\d.eE+-]+)", text)
+        if not vdd or not temp:
+            raise BenchError(f"{self.header} sets no vdd or no temperature")
+        self.vdd, self.temp = float(vdd[-1]), float(temp[-1])
+        self.name = env.get("SIGNOFF_CORNER", args.corner or "hand")
+
+    def includes(self, parent=False):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if parent:
+            lines.append(f".include {ROOT / 'ip' / 'sicring.spice'}")
+        return "\n".join(lines)
+
+    def pump_bits(self):
+        """How many code pins the pump of this netlist takes."""
+        found = re.search(r"(?im)^\.subckt\s+cp\s+(.*)$", self.netlist.read_text())
+        if not found:
+            raise BenchError(f"{self.netlist} holds no cp block")
+        return sum(1 for port in found.group(1).split() if re.fullmatch(r"P\d", port, re.I))

@@ -1,7 +1,7 @@
 # bias: the bandgap's two-stage amplifier oscillated
 
 What: with a two-stage amplifier (to remove its systematic offset) VMID oscillated at about
-10 MHz, from 0.2 to 1.4 V at the PNP nodes (deck /work/dev/cpbias/dbg2_bias.sp, tt).
+10 MHz, from 0.2 to 1.4 V at the PNP nodes (a development deck at tt, not kept).
 
 Cause: the Miller-compensated loop's unity gain (5 to 50 MHz) lay above the poles of the
 PNP nodes (R1 with eight PNPs).

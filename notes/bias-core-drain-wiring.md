@@ -1,7 +1,7 @@
 # bias: core current a quarter of its design
 
 What: the first operating point gave 2.9 uA a branch instead of 10 uA, and 74 uA of supply
-current with PDB low (deck /work/dev/cpbias/op_bias.sp, run_bias_tt.sp).
+current with PDB low (development decks, not kept).
 
 Cause: two netlist faults. The wide NMOS of the beta multiplier had its drain on a node
 named NB that nothing else used, not on the PMOS diode PB. With PDB low, the amplifier's

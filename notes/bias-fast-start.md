@@ -2,7 +2,7 @@
 
 What: the review's case was that a filter of 1.6 us or more leaves IBVCO 60 to 82 % settled
 at 1.44 us. The first fast start (a switch across a 150 k by 20 pF filter) did not help:
-IBVCO was still 1 to 2 % off at 4 us (deck /work/dev/cpbias/run_bias_tt.sp).
+IBVCO was still 1 to 2 % off at 4 us (a development deck, not kept; the committed bench benches/bias.sp measures the same settling).
 
 Cause: with the filter's resistor shorted, the core (10 uA a branch) had to slew 20 pF of
 MIM capacitance and several pF of mirror gates by more than 1 V, and took well over 1 us.

@@ -1,7 +1,7 @@
 # bias: the core and its start-up circuit oscillated
 
 What: after PDB rose, the core's gates moved by 50 to 100 mV with a period of about 1 us
-and never settled (deck /work/dev/cpbias/dbg_bias.sp, tt).
+and never settled (a development deck at tt, not kept).
 
 Cause: the start-up sense device (NMOS on NA) was too weak against the start-up node's
 pull-up at the core's operating point, so the start-up node crept up, the kick turned on

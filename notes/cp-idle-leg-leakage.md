@@ -1,6 +1,6 @@
 # cp: up current 10 to 50 % high at ff, 125 C, low codes
 
-What: at ff, 125 C (deck /work/dev/cpbias/run_cp_ff.sp) the up current at code 0 was 27 to
+What: at ff, 125 C (a development DC sweep, not kept) the up current at code 0 was 27 to
 49 % over nominal; code 3 was fine.
 
 Cause: two leakage paths of low-Vt devices. An idle PMOS leg had only its cascode turned

@@ -1,6 +1,6 @@
 # cp: up current 5.5 % low at ss, -40 C, 1.71 V
 
-What: the DC sweep of the pump over the control window (deck /work/dev/cpbias/run_cp_ss.sp)
+What: the DC sweep of the pump over the control window (a development deck, not kept)
 gave up currents 5.5 to 8 % under nominal at ss, -40 C, 1.71 V, at every code, while the
 down currents were within 0.2 %.
 

@@ -1,7 +1,7 @@
 # cp: up current falls at VCP = 1.0 V, code 3, ss
 
 What: at ss and 1.71 V the up/down mismatch reached -6 to -8 % at code 3 near the top of
-the window (deck /work/dev/cpbias/run_cp_ss.sp).
+the window (a development deck, not kept).
 
 Cause: the switch from the source's node Y to VCP was an NMOS (gate drive 1.71 - 1.0 V, less
 its body effect) in parallel with a standard PMOS whose threshold (about 1.1 V at ss, cold)
