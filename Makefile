@@ -44,5 +44,8 @@ test: setup
 	signoff run $(CONFIG)
 	python3 -m pytest -q tests
 
-model logic layout datasheet sweeps:
+logic: setup
+	signoff sim $(CONFIG) logic
+
+model layout datasheet sweeps:
 	@echo "make $@: not built yet; the specification's part it covers stands in signoff/pending" >&2; exit 1
