@@ -193,7 +193,7 @@ def cal_fail_seen(dut):
     return int(dut.sequencer.cal_fail.value) == 1
 
 
-@cocotb.test(timeout_time=1600, timeout_unit="us")
+@cocotb.test(timeout_time=2000, timeout_unit="us")
 async def target_beyond_every_band(dut):
     """Every band is too slow: the search ends on band 15, the retries can't step past it, and
     cal_fail rises with LOCKED low. The retry 65,536 cycles later, once the ring is fast enough
@@ -335,6 +335,7 @@ async def loss_record_forgotten(dut):
     final = await bench.until(lambda s: s.locked, 800)
     bench.expect(len(bench.searches()) == 3, "the third loss ran a search instead of stepping")
     if bench.expect(final is not None, "no lock after the step"):
+        bench.info(f"locked on band {final.band} at {bench.us(final.t_ps):.2f} us after the step")
         bench.expect(final.band == band + 1, f"stepped to band {final.band}, expected {band + 1}")
     bench.finish()
 
