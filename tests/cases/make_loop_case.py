@@ -2,6 +2,7 @@
 """Logic bench parameter case"""
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -47,7 +48,7 @@ def main():
     # Keep what the loop needs, behind a first line that says where it came from
     case = {key: data[key] for key in KEYS if key in data}
     head = {"generated_by": "tests/cases/make_loop_case.py", "from_run": args.from_run or run_name(args.run)}
-    body = json.dumps(case, indent=1)
+    body = re.sub(r"\[[-+.\deE,\s]*\]", lambda match: json.dumps(json.loads(match[0])), json.dumps(case, indent=1))
     text = "{" + json.dumps(head)[1:-1] + ",\n" + body[2:] + "\n"
     parse(json.loads(text), str(args.out), need=SECTIONS)
     args.out.write_text(text)
