@@ -44,8 +44,9 @@ model: setup
 	cp $(RUNS)/sicring.sim.model/spec/model/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
 	@echo "wrote doc/plots/phase_noise_$(CORNER).png"
 
+# the control logic's cocotb cases around the loop model, and its reset test
 logic: setup
-	@echo "make logic: not built yet; the logic bench stands in signoff/pending" >&2; exit 1
+	signoff sim $(CONFIG) logic
 
 unit: setup
 	python3 -m pytest -q tests
