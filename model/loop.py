@@ -17,15 +17,23 @@ class Filter:
         self.lam, self.v = self.lam.real, self.v.real
         self.vinv = np.linalg.inv(self.v)
         self.vinv_b = self.vinv @ self.b
+        self._cache = {}
         # held: VCP tied to VMID, C1 and C3 settle through R1 and R3
         self.tau_held = (r1 * c1, r3 * c3)
 
     def step(self, x, current, h):
         """State after h seconds at a constant pump current."""
-        growth = np.exp(self.lam * h)
-        small = np.abs(self.lam * h) < 1e-9
-        integral = np.where(small, h, (growth - 1) / np.where(small, 1.0, self.lam))
-        return self.v @ (growth * (self.vinv @ x) + integral * self.vinv_b * current)
+        matrices = self._cache.get(h)
+        if matrices is None:
+            growth = np.exp(self.lam * h)
+            small = np.abs(self.lam * h) < 1e-9
+            integral = np.where(small, h, (growth - 1) / np.where(small, 1.0, self.lam))
+            matrices = (self.v @ np.diag(growth) @ self.vinv, self.v @ (integral * self.vinv_b))
+            if len(self._cache) > 64:
+                self._cache.clear()
+            self._cache[h] = matrices
+        free, driven = matrices
+        return free @ x + driven * current
 
     def step_held(self, x, vmid, h):
         t1, t3 = self.tau_held
@@ -64,6 +72,7 @@ class Loop:
         self.reset_at = None                 # when the PFD clears UP and DN
         self.ref_edges = []
         self.div_edges = []
+        self._curves = [tuple(float(a) for a in fit) for fit in p._fits]
 
     # controls, applied from the current time on
 
@@ -88,10 +97,16 @@ class Loop:
         return float(self.x[2])
 
     def frequency(self, vctrl=None):
-        """Ring frequency now (Hz), 0 while powered down."""
+        """Ring frequency now (Hz), 0 while powered down: the band's curve, as Params.f_vco."""
         if not self.pdb:
             return 0.0
-        return self.freq_scale * float(self.p.f_vco(self.band, self.vctrl if vctrl is None else vctrl))
+        v = self.vctrl if vctrl is None else vctrl
+        low, high = self.p.vco_vctrl_v[0], self.p.vco_vctrl_v[-1]
+        v = low if v < low else high if v > high else v
+        f = 0.0
+        for a in self._curves[self.band]:
+            f = f * v + a
+        return self.freq_scale * f
 
     def _current(self):
         if self.hold:

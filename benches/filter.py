@@ -1,0 +1,106 @@
+"""Loop filter, fitted from an AC run"""
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from run import ngspice, BenchError, OPTIONS, V_MID
+from pump import pump_codes, pump_circuit
+
+F_FIT = (1e4, 1e9)                 # the band the fit covers and is judged on
+NAMES = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
+
+
+def read_complex_raw(path):
+    """Read an ngspice binary raw file of an AC run into {vector: complex array}."""
+    data = Path(path).read_bytes()
+    head, _, body = data.partition(b"Binary:\n")
+    lines = head.decode("latin-1").splitlines()
+    if not body or not any(l.startswith("Flags:") and "complex" in l for l in lines):
+        raise BenchError(f"{path} is not a complex binary raw file")
+    nvars = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+    npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [lines[start + i].split()[1].lower() for i in range(nvars)]
+    values = np.frombuffer(body[:16 * nvars * npts], dtype="<f8").reshape(npts, nvars, 2)
+    return {name: values[:, i, 0] + 1j * values[:, i, 1] for i, name in enumerate(names)}
+
+
+def admittance(s, r1, c1, c2, r3, c3, g0=0.0):
+    """Admittance at VCP of the filter: R1-C1 and C2 to ground, R3 into C3."""
+    return g0 + s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+
+
+def transimpedance(s, r1, c1, c2, r3, c3):
+    """VCTRL over the pump current into VCP (ohm)."""
+    return 1 / (admittance(s, r1, c1, c2, r3, c3) * (1 + s * r3 * c3))
+
+
+def filter_deck(corner, tag):
+    """The lf block between its loads: the idle pump on VCP, the VCO's level control on VCTRL.
+    VCP is driven by a source, so the run reads the admittance there."""
+    ports, count = pump_codes(corner)
+    v = corner.vdd
+    lines = [f"* sicring loop filter AC {tag}, corner {corner.name}", corner.includes(), OPTIONS]
+    lines += pump_circuit(corner, ports, loads=("IBDIV", "IBBUF"))
+    lines += [f"vup UP 0 0", f"vupb UPB 0 {v}", f"vdn DN 0 0", f"vdnb DNB 0 {v}"]
+    lines += [f"vp{b} P{b} 0 0" for b in range(count)]
+    lines += [f"vb{b} B{b} 0 0" for b in range(4)]
+    lines += [f"vcp VCP 0 dc {V_MID} ac 1", "xlf VCP VCTRL 0 lf",
+              "xvco VDD 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
+              ".control", "set filetype=binary", "ac dec 10 1k 3g", f"write {tag}.raw v(vctrl) i(vcp)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def first_guess(f, y, h):
+    """Element values read off the response's asymptotes, to start the fit."""
+    w = 2 * np.pi * f
+    c_total = y.imag[0] / w[0]
+    corner = np.interp(0.5, -np.abs(h) ** 2, f) if np.any(np.abs(h) ** 2 < 0.5) else f[-1]
+    tau3 = 1 / (2 * np.pi * corner)
+    r_parallel = 1 / max(y.real[-1], 1e-9)
+    r1 = r3 = 2 * r_parallel
+    c3 = tau3 / r3
+    c2 = max(y.imag[-1] / w[-1] - c3 / (1 + (w[-1] * tau3) ** 2), 0.01 * c_total)
+    c1 = max(c_total - c2 - c3, 0.5 * c_total)
+    return np.array([r1, c1, c2, r3, c3])
+
+
+def fit(f, y, h):
+    """Fit R1, C1, C2, R3, C3 (and a small shunt conductance) to the admittance and the
+    VCP-to-VCTRL transfer. Returns the values and the worst relative error of the loop's
+    transimpedance VCTRL/I over the fitted band."""
+    f, y, h = np.asarray(f, float), np.asarray(y, complex), np.asarray(h, complex)
+    if len(f) < 8 or len(y) != len(f) or len(h) != len(f) or np.any(~np.isfinite(y)) or np.any(~np.isfinite(h)):
+        raise BenchError("filter fit: too few or garbled points")
+    s = 2j * np.pi * f
+    guess = first_guess(f, y, h)
+
+    def residual(x):
+        values = np.exp(x[:5])
+        g0 = x[5] * 1e-9
+        ym = admittance(s, *values, g0)
+        hm = 1 / (1 + s * values[3] * values[4])
+        err = np.concatenate([(ym - y) / np.abs(y), (hm - h) / np.abs(h)])
+        return np.concatenate([err.real, err.imag])
+
+    result = least_squares(residual, np.concatenate([np.log(guess), [0.0]]), x_scale="jac", max_nfev=4000)
+    if not result.success:
+        raise BenchError(f"filter fit did not converge: {result.message}")
+    values = np.exp(result.x[:5])
+    z_fit = transimpedance(s, *values)
+    z_sim = h / y
+    worst = float(np.max(np.abs(z_fit / z_sim - 1)))
+    return dict(zip(NAMES, (float(v) for v in values))), worst, float(result.x[5] * 1e-9)
+
+
+def measure_filter(corner, tag="filter"):
+    ngspice(corner.work, tag, filter_deck(corner, tag))
+    raw = read_complex_raw(corner.work / f"{tag}.raw")
+    f = raw["frequency"].real
+    y = -raw["i(vcp)"]
+    h = raw["v(vctrl)"]
+    band = (f >= F_FIT[0] * 0.999) & (f <= F_FIT[1] * 1.001)
+    values, worst, g0 = fit(f[band], y[band], h[band])
+    return values, worst

@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""Model bench: block measurements at one corner, then the loop model"""
+import argparse
+import copy
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+# One thread for NumPy's linear algebra (set before NumPy loads): the bench shares its cores.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+
+import numpy as np  # noqa: E402
+
+from run import (ngspice, BenchError, Corner, run_ring_points, ring_point, used_bands,  # noqa: E402
+                 V_LOW, V_MID, V_HIGH, N_DIV, RING_CYCLES, T_FIRST, T_START)
+import filter as loop_filter  # noqa: E402
+import noise  # noqa: E402
+import pump  # noqa: E402
+
+ROOT = HERE.parent
+BIAS_DECK = ROOT / "benches" / "bias.sp"
+EDGE_CYCLES = 8                    # ring cycles a window-edge point runs after its start
+
+
+def at_temperature(corner, temp):
+    """The corner at another temperature: a copy of its header with that .temp line."""
+    if temp == corner.temp:
+        return corner
+    other = copy.copy(corner)
+    text = re.sub(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", corner.header.read_text())
+    other.header = corner.work / f"header_{temp:g}.spice"
+    other.header.write_text(text)
+    other.temp = temp
+    return other
+
+
+def measure_bands(corner):
+    """Every band's frequency (Hz) at the window's edges and VMID: [[f(0.40), f(0.70), f(1.00)]]."""
+    v, temp = corner.vdd, corner.temp
+    mid = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
+                                   for b in range(16)], "bands_mid")
+    f_mid = [p["f"] for p in mid]
+    edges = run_ring_points(corner, [ring_point(b, V_LOW, temp, v, 0.7 * f_mid[b], EDGE_CYCLES) for b in range(16)]
+                            + [ring_point(b, V_HIGH, temp, v, f_mid[b], EDGE_CYCLES) for b in range(16)], "bands_edges")
+    return [[edges[b]["f"], f_mid[b], edges[16 + b]["f"]] for b in range(16)]
+
+
+def measure_bias(corner):
+    """IBVCO's settling after PDB (s) and VMID (V), from the bias bench's own deck."""
+    body = BIAS_DECK.read_text().split("\n", 1)[1]
+    deck = f"* sicring bias start-up (benches/bias.sp), corner {corner.name}\n{corner.includes()}\n{body}"
+    text = ngspice(corner.work, "bias", deck)
+    found = dict(re.findall(r"(?m)^(settle_us|vmid_v)\s*=\s*(\S+)", text))
+    try:
+        settle, vmid = float(found["settle_us"]) * 1e-6, float(found["vmid_v"])
+    except (KeyError, ValueError):
+        raise BenchError(f"the bias run printed {sorted(found)}, not settle_us and vmid_v") from None
+    if not (0 < settle < 4e-6 and 0.3 < vmid < corner.vdd):
+        raise BenchError(f"the bias run gave settle {settle * 1e6:.3f} us, VMID {vmid:.4f} V")
+    return settle, vmid
+
+
+def table_codes():
+    """The pump-code table the logic carries, {band: code}, or None before one is made."""
+    from model import pumptable
+    try:
+        return pumptable.read_table()
+    except FileNotFoundError:
+        return None
+
+
+def commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        return done.stdout.strip() if done.returncode == 0 else "unknown"
+    except OSError:
+        return "unknown"
+
+
+def measure_one(corner, with_noise=True, log=print):
+    start = time.time()
+
+    def done(what):
+        log(f"* {what}: {time.time() - start:.0f} s")
+
+    bands = measure_bands(corner)
+    f_mid_mhz = [row[1] / 1e6 for row in bands]
+    used = used_bands(f_mid_mhz)
+    done(f"ring bands ({len(used)} in use: {used})")
+    settle, vmid = measure_bias(corner)
+    done("bias start-up")
+    table = table_codes()
+    codes_used = sorted({table[b] for b in used}) if table else None
+    ports, count = pump.pump_codes(corner)
+    if codes_used and max(codes_used) >= 2 ** count:
+        codes_used = None
+    pump_section, reset, pfd_slews, spread = pump.measure_pump(corner, codes_edges=codes_used)
+    done("pump pulsed through the PFD")
+    values, fit_error = loop_filter.measure_filter(corner)
+    done("loop filter")
+    params = dict(corner=corner.name, temp_c=corner.temp, vdd_v=corner.vdd, n_div=N_DIV, vmid_v=vmid,
+                  window_v=[V_LOW, V_HIGH],
+                  vco={"vctrl_v": [V_LOW, V_MID, V_HIGH], "f_hz": bands},
+                  pump=pump_section, filter=dict(values, fit_error=fit_error), pfd={"reset_s": reset},
+                  bias={"settle_s": settle},
+                  spread={"up_down_pct": 100 * max(s["mismatch"] for s in spread),
+                          "nominal_pct": 100 * max(s["nominal"] for s in spread), "points": spread})
+    runs = ["ring bands at 0.40, 0.70 and 1.00 V (the ring bench's deck)", "bias start-up (benches/bias.sp)",
+            "pump pulsed through the PFD and kit clock buffers", "loop filter AC fit with its loads"]
+    if with_noise:
+        noise_bands = sorted({min(used), max(used)}) if used else []
+        if not noise_bands:
+            raise BenchError("no band serves any target of 0.8 to 1.0 GHz: no band to measure noise on")
+        section = {"note": "estimates from simulated sensitivities and device noise: ngspice has no periodic "
+                           "noise analysis and its devices are silent in transient",
+                   "bands": {}}
+        for b in noise_bands:
+            section["bands"][str(b)] = noise.measure_band_noise(corner, b, V_MID, bands[b][1], f"noise{b}")
+            done(f"ring noise at band {b}")
+        codes = sorted(int(c) for c in pump_section)
+        f, pump_s = noise.measure_pump_noise(corner, codes)
+        section["f_hz"] = f.tolist()
+        section["pump_s_i"] = {str(c): s.tolist() for c, s in pump_s.items()}
+        section["pfd_jitter_s"] = noise.measure_pfd_jitter(corner, pfd_slews)
+        section["div_jitter_s"] = max(v["div_jitter_s"] for v in section["bands"].values())
+        params["noise"] = section
+        done("pump and PFD noise")
+        runs += ["ring ISF kicks, bias-current steps and frozen-cycle .noise", "pump .noise with UP and DN on",
+                 "PFD and divider switching nodes' .noise"]
+    params["source"] = {"corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd,
+                        "bench": "benches/model_bench.py", "commit": commit(), "runs": runs}
+    return params
+
+
+def measure(corner, temps=None, noise=True, log=print):
+    """The parameter file's dictionary at the corner's own temperature, or with `temps` a list
+    of them, one a temperature. `noise` adds the noise section (a few minutes more)."""
+    if temps is None:
+        return measure_one(corner, noise, log)
+    return [measure_one(at_temperature(corner, t), noise, log) for t in temps]
+
+
+def bench_model(corner):
+    from model import report
+    start = time.time()
+    params = measure(corner)
+    path = corner.work / "model_params.json"
+    path.write_text(json.dumps(params, indent=1))
+    report.run(params, corner.work, print)
+    print(f"* model bench wall time: {time.time() - start:.0f} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--header", help="model header (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="leaf blocks (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", help="work folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--corner", help="a name for hand runs")
+    parser.add_argument("--no-noise", action="store_true", help="leave the noise section out (parameter files for the pump table)")
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner(args)
+        if args.no_noise:
+            params = measure(corner, noise=False)
+            (corner.work / "model_params.json").write_text(json.dumps(params, indent=1))
+            print(f"wrote {corner.work / 'model_params.json'}")
+        else:
+            bench_model(corner)
+    except BenchError as error:
+        print(f"bench model failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,487 @@
+"""Noise measurements for the loop model"""
+import math
+
+import numpy as np
+
+from run import ngspice, read_raw, crossings, BenchError, OPTIONS, V_MID, bits
+
+# KLU breaks .noise, so the noise decks solve with the default sparse solver.
+NOISE_OPTIONS = OPTIONS.replace(" klu", "")
+
+Q_KICK = 1e-15                     # charge of one ISF kick
+KICK_WIDTH = 5e-12                 # sigma of the Gaussian kick
+KICK_NODES = ("xvco.o1p", "xvco.o2p", "rp")
+KICKS_PER_NODE = 7
+KICK_SPACING = 4                   # ring cycles from one kick to the next
+KICK_SETTLE = 1                    # cycles left out after a kick; the recovery after it is fitted
+ISF_STEPS = 200                    # time steps a ring cycle
+ISF_BASE = 14                      # unkicked cycles before the first kick
+ISF_START = 7                      # the ring's frequency settles over the cycles before this
+T_SETTLE = 3e-9                    # the ring's start from its balanced operating point
+
+PHASES = 12                        # bias points of the frozen cycle
+BIAS_PHASES = (0, 4, 8)            # the slow bias nodes vary little over the cycle
+RING_NODES = ("xvco.o1p", "xvco.o1n", "xvco.o2p", "xvco.o2n", "rp", "rn")
+TAIL_NODES = ("xvco.t1", "xvco.t2", "xvco.t3")
+BIAS_NODES = ("ibvco", "xvco.vbp", "xvco.vtri")
+NOISE_SWEEP = (4, 1e3, 1e9)        # points a decade, start, stop
+
+# Sensitivity run: a small current pulled from each bias node in turn, 1 % of the bias
+# current and 3 % of a tail's (the ring follows its tails far less). The second cell's tail
+# is taken as the first's: both cells drive one delay cell, the third drives the loads too.
+STEPS = (("ibvco", 0.5e-6), ("xvco.vbp", 0.5e-6), ("xvco.t1", 10e-6), ("xvco.t3", 10e-6))
+STEP_CYCLES = 14
+STEP_SKIP = 7                      # the ring takes six or seven cycles to follow a bias step
+SENS_STEPS = 50
+DIV_CYCLES = 40                    # the divider's run after the steps: its first edges and slews
+
+DIV_NODES = (("xdiv.aa", "xdiv.ab"), ("xdiv.ck", "xdiv.ckb"), ("xdiv.d2", "xdiv.d2b"), ("xdiv.d4", "xdiv.d4b"),
+             ("xdiv.d8", "xdiv.d8b"), ("xdiv.d16", "xdiv.d16b"), ("xdiv.cb", None), ("xdiv.cc", None),
+             ("xdiv.dn", None), ("xdiv.de", None), ("div", None))
+
+
+def node_name(node):
+    return node.replace(".", "_")
+
+
+def ring_circuit(corner, band, vctrl, rstb):
+    """The VCO with its real loads, fed by the bias block, as the ring bench has it."""
+    v = corner.vdd
+    lines = [f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}",
+             f"vctrl VCTRL 0 dc {vctrl} ac 1", f"vrst RSTB 0 {rstb}"]
+    lines += [f"vb{i} B{i} 0 {v if bit else 0}" for i, bit in enumerate(bits(band))]
+    lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias",
+              "vcp IBCP 0 0.6",
+              "xvco VDDV 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
+              "xdiv VDD 0 RP RN IBDIV RSTB DIV div16",
+              "xbuf VDD 0 RP RN IBBUF CLKP CLKN buf",
+              "* the lanes: four 40 fF serializer inputs per side",
+              "cl1 CLKP 0 160f", "cl2 CLKN 0 160f"]
+    return lines
+
+
+# --------------------------------------------------------------------------- edge fits
+
+def edge_fit(times, kicks=(), windows=(), skip=0, decay=False, order=3):
+    """Fit rising-edge times t_n (n = 0, 1, ...) as a slow polynomial drift plus:
+    a lasting offset from each kick (the edge index it acts from), with, if `decay`, a
+    transient after it that falls by a common ratio a cycle (the ratio is searched); and
+    for each window (start, stop) of edge indices a change of period inside it, the phase
+    it gains kept after it, and an offset at each of its ends. Edges within `skip` cycles after a kick or a window boundary
+    are left out. Returns the kicks' offsets (s), the windows' period changes (s), the
+    period (s) and the rms residual (s)."""
+    t = np.asarray(times, dtype=float)
+    if t.ndim != 1 or len(t) < order + 3 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise BenchError("edge fit: too few edges, or edges not rising in time")
+    kicks, windows = [int(k) for k in kicks], [(int(a), int(b)) for a, b in windows]
+    marks = sorted(kicks + [e for w in windows for e in w])
+    if (any(b <= a for a, b in zip(marks, marks[1:])) or kicks != sorted(kicks) or (marks and (marks[0] < 1 or marks[-1] > len(t) - 2))
+            or any(b <= a + skip + 1 for a, b in windows)):
+        raise BenchError("edge fit: kicks or windows overlap or fall outside the edges")
+    n = np.arange(len(t), dtype=float)
+    keep = np.ones(len(t), bool)
+    for e in marks:
+        keep[e:e + skip] = False
+    scale = max(len(t) - 1, 1)
+    base = [(n / scale) ** k for k in range(order + 1)]
+    base += [(n >= k).astype(float) for k in kicks]
+    for a, b in windows:
+        base += [np.clip(n - a, 0.0, b - a), (n >= a).astype(float), (n >= b).astype(float)]
+
+    def solve(ratio):
+        columns = base + ([np.where(n >= k, ratio ** np.clip(n - k, 0, None), 0.0) for k in kicks] if ratio else [])
+        a = np.column_stack(columns)[keep]
+        if a.shape[0] <= a.shape[1] + 1:
+            raise BenchError("edge fit: more unknowns than edges")
+        coef, *_ = np.linalg.lstsq(a, t[keep], rcond=None)
+        return coef, float(np.sqrt(np.mean((t[keep] - a @ coef) ** 2)))
+
+    if decay and kicks:
+        coef, rms = min((solve(r) for r in np.linspace(0.05, 0.8, 16)), key=lambda item: item[1])
+    else:
+        coef, rms = solve(None)
+    offsets = coef[order + 1:order + 1 + len(kicks)]
+    changes = coef[order + 1 + len(kicks):order + 1 + len(kicks) + 3 * len(windows):3]
+    return np.array(offsets), np.array(changes), coef[1] / scale, rms
+
+
+def phase_of(t_event, edges):
+    """Phase (cycles, 0 to 1) of an instant after the rising edge before it, and that edge's index."""
+    k = np.searchsorted(edges, t_event) - 1
+    if k < 0 or k + 1 >= len(edges):
+        raise BenchError("an event falls outside the measured edges")
+    return (t_event - edges[k]) / (edges[k + 1] - edges[k]), int(k)
+
+
+def fourier_fit(phase, values, harmonics):
+    """Least-squares Fourier series of a periodic function sampled at phases (cycles);
+    returns a callable."""
+    phase, values = np.asarray(phase, float), np.asarray(values, float)
+    if len(phase) != len(values) or len(phase) < 2 * harmonics + 2:
+        raise BenchError("Fourier fit: too few samples")
+
+    def basis(p):
+        p = np.atleast_1d(p)
+        cols = [np.ones_like(p)]
+        for h in range(1, harmonics + 1):
+            cols += [np.cos(2 * np.pi * h * p), np.sin(2 * np.pi * h * p)]
+        return np.column_stack(cols)
+
+    coef, *_ = np.linalg.lstsq(basis(phase), values, rcond=None)
+    return lambda p: basis(p) @ coef
+
+
+# --------------------------------------------------------------------------- ISF run
+
+def kick_plan(f_est):
+    """Kick times, nodes and signs: KICKS_PER_NODE phases spread over a cycle for each node,
+    the nodes taking turns, KICK_SPACING cycles apart after ISF_BASE quiet cycles. The sign
+    alternates so that a constant part of the ISF is not a ramp of the edge times."""
+    period = 1 / f_est
+    t0 = T_SETTLE + ISF_BASE * period
+    plan = []
+    count = KICKS_PER_NODE * len(KICK_NODES)
+    for k in range(count):
+        node = KICK_NODES[k % len(KICK_NODES)]
+        j = k // len(KICK_NODES)
+        offset = (j + (k % len(KICK_NODES)) / len(KICK_NODES)) / KICKS_PER_NODE
+        plan.append((t0 + (k * KICK_SPACING + offset) * period, node, Q_KICK * (-1) ** k))
+    t_stop = t0 + (count * KICK_SPACING + 2) * period
+    return plan, t_stop
+
+
+def smooth_pulses(name, node, pulses, width):
+    """A behavioural current source pushing Gaussian charge pulses [(time, charge)] into a node.
+    A PWL source would put breakpoints in the run, and the first-order steps that ngspice takes
+    after each one shift the ring's phase by more than a kick does."""
+    terms = [f"{q / (width * math.sqrt(2 * math.pi)):.6e} * exp(-0.5 * ((time - {t:.6e}) / {width:.3e})^2)"
+             for t, q in pulses]
+    return f"{name} 0 {node} I = " + " + ".join(terms)
+
+
+def smooth_steps(name, node, steps, rise):
+    """A behavioural current source pulling a current from a node over windows [(on, off, amps)],
+    with tanh edges (no breakpoints, as above)."""
+    terms = [f"{a / 2:.6e} * (tanh((time - {t0:.6e}) / {rise:.3e}) - tanh((time - {t1:.6e}) / {rise:.3e}))"
+             for t0, t1, a in steps]
+    return f"{name} {node} 0 I = " + " + ".join(terms)
+
+
+# Transient runs that read phase shifts of a few hundred femtoseconds: device bypass off, since
+# it lets the simulated phase wander by a picosecond over tens of cycles.
+EXACT_OPTIONS = OPTIONS.replace("bypass=1", "bypass=0")
+
+
+def isf_deck(corner, band, vctrl, f_est, tag):
+    plan, t_stop = kick_plan(f_est)
+    step = 1 / (ISF_STEPS * f_est)
+    t_stop = (math.ceil(t_stop / step) + 0.5) * step
+    lines = [f"* sicring ring ISF kicks {tag}, corner {corner.name}", corner.includes(), EXACT_OPTIONS]
+    lines += ring_circuit(corner, band, vctrl, 0)
+    lines += ["* a start kick: the operating point is the ring's balanced state",
+              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)"]
+    for i, node in enumerate(KICK_NODES):
+        lines.append(smooth_pulses(f"bisf{i}", node, [(t, q) for t, n, q in plan if n == node], KICK_WIDTH))
+    saved = " ".join(f"v({n})" for n in RING_NODES + TAIL_NODES + BIAS_NODES)
+    lines += [".control", "set filetype=binary", f"save {saved}",
+              f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {tag}.raw {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", plan
+
+
+def measure_isf(corner, band, vctrl, f_est, tag):
+    """Kick the running ring and read each kick's phase shift against the unkicked edges.
+    Returns the kicks as {node: (phases, radians per coulomb)}, the waveforms of one unkicked
+    cycle at PHASES points, and the ring's frequency."""
+    deck, plan = isf_deck(corner, band, vctrl, f_est, tag)
+    ngspice(corner.work, tag, deck)
+    raw = read_raw(corner.work / f"{tag}.raw")
+    t = raw["time"]
+    x = raw["v(rp)"] - raw["v(rn)"]
+    edges = crossings(t, x)
+    edges = edges[edges > T_SETTLE]
+    if len(edges) < ISF_BASE + len(plan) * KICK_SPACING - 4:
+        raise BenchError(f"ISF run {tag}: the ring made only {len(edges)} cycles")
+
+    # read each kick's phase shift
+    events, kicks = [], []
+    for t_kick, node, charge in plan:
+        phase, k = phase_of(t_kick, edges)
+        events.append(k + 1)
+        kicks.append((node, phase, charge))
+    first = edges.searchsorted(T_SETTLE + ISF_START / f_est)
+    shifts, _, period, rms = edge_fit(edges[first:], [e - first for e in events], skip=KICK_SETTLE, decay=True)
+    typical = np.sqrt(np.mean(shifts ** 2))
+    if rms > 0.05 * typical:
+        raise BenchError(f"ISF run {tag}: edge fit residual {rms * 1e15:.1f} fs against kicks of "
+                         f"{typical * 1e15:.1f} fs rms")
+    gamma = {}
+    for (node, phase, charge), shift in zip(kicks, shifts):
+        gamma.setdefault(node, ([], []))
+        gamma[node][0].append(phase)
+        gamma[node][1].append(-2 * np.pi * shift / period / charge)
+
+    # sample one unkicked cycle for the frozen-ring runs
+    k0 = edges.searchsorted(T_SETTLE + (ISF_BASE - 3) / f_est)
+    start, stop = edges[k0], edges[k0 + 1]
+    at = start + (stop - start) * np.arange(PHASES) / PHASES
+    frozen = {n: np.interp(at, t, raw[f"v({n})"]) for n in RING_NODES + TAIL_NODES + BIAS_NODES}
+    return {n: (np.array(p), np.array(g)) for n, (p, g) in gamma.items()}, frozen, 1 / period, rms
+
+
+# --------------------------------------------------------------------------- sensitivity run
+
+def sensitivity_deck(corner, band, vctrl, f0, tag):
+    """The ring running while a small current is pulled from each bias node in turn, between
+    unstepped windows; then the divider is released and runs."""
+    period = 1 / f0
+    step = 1 / (SENS_STEPS * f0)
+    t0 = T_SETTLE + ISF_START * period
+    windows = []
+    for j, (node, amps) in enumerate(STEPS):
+        on = t0 + (2 * j + 1) * STEP_CYCLES * period
+        windows.append((node, on, on + STEP_CYCLES * period, amps))
+    release = t0 + (2 * len(STEPS) + 1) * STEP_CYCLES * period
+    t_stop = release + DIV_CYCLES * period
+    t_stop = (math.ceil(t_stop / step) + 0.5) * step
+    v = corner.vdd
+    lines = [f"* sicring ring sensitivity to its bias currents {tag}, corner {corner.name}", corner.includes(),
+             EXACT_OPTIONS]
+    lines += ring_circuit(corner, band, vctrl, f"PWL(0 0 {release:.6e} 0 {release + 50e-12:.6e} {v})")
+    lines += ["* a start kick: the operating point is the ring's balanced state",
+              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)"]
+    for j, (node, on, off, amps) in enumerate(windows):
+        lines.append(smooth_steps(f"bstep{j}", node, [(on, off, amps)], 50e-12))
+    saved = ["v(rp)", "v(rn)"] + [f"v({a})" if b is None else f"v({a}) v({b})" for a, b in DIV_NODES]
+    saved = " ".join(saved)
+    lines += [".control", "set filetype=binary", f"save {saved}",
+              f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {tag}.raw {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows, release
+
+
+def edge_slews(t, x, level, t_from):
+    """Median |dx/dt| at the crossings of the level after t_from, both ways."""
+    x = np.asarray(x) - level
+    sel = t[:-1] >= t_from
+    k = np.nonzero(sel & (np.sign(x[:-1]) != np.sign(x[1:])) & (x[:-1] != 0))[0]
+    if not len(k):
+        raise BenchError("no edge to read a slew from")
+    return float(np.median(np.abs((x[k + 1] - x[k]) / (t[k + 1] - t[k]))))
+
+
+def measure_sensitivity(corner, band, vctrl, f0, tag):
+    """Frequency per ampere pulled from each bias node (Hz/A), the ring's own frequency, and
+    the divider's edge slews (V/s) once it runs."""
+    deck, windows, release = sensitivity_deck(corner, band, vctrl, f0, tag)
+    ngspice(corner.work, tag, deck)
+    raw = read_raw(corner.work / f"{tag}.raw")
+    t = raw["time"]
+    edges = crossings(t, raw["v(rp)"] - raw["v(rn)"])
+    edges = edges[(edges > T_SETTLE + ISF_START / f0) & (edges < release)]
+    marks = [(int(edges.searchsorted(on)), int(edges.searchsorted(off))) for _, on, off, _ in windows]
+    if len(edges) < (2 * len(STEPS) + 1) * STEP_CYCLES - 4 or any(b >= len(edges) - 2 for _, b in marks):
+        raise BenchError(f"sensitivity run {tag}: the ring made only {len(edges)} cycles")
+    _, changes, period, rms = edge_fit(edges, windows=marks, skip=STEP_SKIP)
+    gains = {}
+    for (node, _, _, amps), change in zip(windows, changes):
+        gains[node] = -change / period ** 2 / amps
+    gains["xvco.t2"] = gains["xvco.t1"]
+    if rms > 1e-12:
+        raise BenchError(f"sensitivity run {tag}: edge fit residual {rms * 1e15:.0f} fs")
+
+    slews = {}
+    t_from = release + 3e-9
+    late = t >= t_from
+    for a, b in DIV_NODES:
+        x = raw[f"v({a})"] - (raw[f"v({b})"] if b else 0.0)
+        level = 0.0 if b else (x[late].max() + x[late].min()) / 2
+        if x[late].max() - x[late].min() < 0.1:
+            raise BenchError(f"sensitivity run {tag}: divider node {a} does not switch")
+        slews[a] = edge_slews(t, x, level, t_from)
+    return gains, 1 / period, slews
+
+
+# --------------------------------------------------------------------------- frozen ring
+
+def frozen_deck(corner, band, vctrl, frozen, tag):
+    """The ring held at each bias point of its cycle by sources on its nodes, its tails and
+    its bias nodes (their values from the running ring); the short-circuit noise current of
+    each held node, read through a current-controlled source of 1 ohm. At the first point,
+    which is the output's crossing, the divider's nodes' total noise as well."""
+    forced = RING_NODES + TAIL_NODES + BIAS_NODES
+    lines = [f"* sicring frozen ring noise {tag}, corner {corner.name}", corner.includes(), NOISE_OPTIONS]
+    lines += ring_circuit(corner, band, vctrl, 0)
+    for node in forced:
+        name = node_name(node)
+        lines += [f"vf_{name} {node} 0 dc {frozen[node][0]:.6f}", f"hn_{name} nz_{name} 0 vf_{name} 1"]
+    points, sweep = [], NOISE_SWEEP
+    lines += [".control", "set filetype=binary"]
+    for i in range(PHASES):
+        lines += [f"alter vf_{node_name(n)} dc={frozen[n][i]:.6f}" for n in forced]
+        outputs = RING_NODES + TAIL_NODES + (BIAS_NODES if i in BIAS_PHASES else ())
+        for node in outputs:
+            file = f"{tag}_{i}_{node_name(node)}.raw"
+            lines += [f"noise v(nz_{node_name(node)}) vctrl dec {sweep[0]} {sweep[1]:g} {sweep[2]:g}", "setplot noise1",
+                      f"write {file} onoise_spectrum inoise_spectrum", "destroy all"]
+            points.append((i, node, file))
+        if i == 0:
+            for a, b in DIV_NODES:
+                file = f"{tag}_div_{node_name(a)}.raw"
+                probe = f"v({a},{b})" if b else f"v({a})"
+                lines += [f"noise {probe} vctrl dec {sweep[0]} {sweep[1]:g} 10g", "setplot noise2",
+                          f"write {file} onoise_total", "destroy all"]
+                points.append((i, "div:" + a, file))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", points
+
+
+def measure_frozen(corner, band, vctrl, frozen, tag):
+    """Spectra (A^2/Hz, one-sided) of every held node at each bias point, {node: [phase][f]};
+    the level control's noise referred to VCTRL (V^2/Hz); the divider nodes' rms noise (V)."""
+    deck, points = frozen_deck(corner, band, vctrl, frozen, tag)
+    ngspice(corner.work, tag, deck)
+    spectra, level, divider, f = {}, [], {}, None
+    for i, node, file in points:
+        raw = read_raw(corner.work / file)
+        if node.startswith("div:"):
+            divider[node[4:]] = total_noise(raw, file)
+            continue
+        if f is None:
+            f = raw["frequency"]
+        elif len(raw["frequency"]) != len(f) or np.any(raw["frequency"] != f):
+            raise BenchError(f"{file}: another frequency grid")
+        s = raw["onoise_spectrum"] ** 2
+        if not np.all(np.isfinite(s)) or np.any(s <= 0):
+            raise BenchError(f"{file}: a noise density that is not positive")
+        spectra.setdefault(node, []).append(s)
+        if node == "xvco.vtri":
+            level.append(raw["inoise_spectrum"] ** 2)
+    return f, {n: np.array(v) for n, v in spectra.items()}, np.mean(level, axis=0), divider
+
+
+# --------------------------------------------------------------------------- pump and PFD
+
+def pump_noise_deck(corner, codes, tag):
+    from pump import pump_codes, pump_circuit
+    ports, count = pump_codes(corner)
+    v = corner.vdd
+    lines = [f"* sicring pump noise, UP and DN on, {tag}, corner {corner.name}", corner.includes(), NOISE_OPTIONS]
+    lines += pump_circuit(corner, ports)
+    lines += [f"vup UP 0 {v}", "vupb UPB 0 0", f"vdn DN 0 {v}", "vdnb DNB 0 0"]
+    lines += [f"vp{b} P{b} 0 0" for b in range(count)]
+    lines += [f"vcp VCP 0 {V_MID}", "hn nz 0 vcp 1", "vnz NZ_IN 0 dc 0 ac 1", "rnz NZ_IN 0 1k",
+              ".control", "set filetype=binary"]
+    sweep = NOISE_SWEEP
+    for code in codes:
+        lines += [f"alter vp{b} dc={v * bit}" for b, bit in enumerate(bits(code, count))]
+        lines += [f"noise v(nz) vnz dec {sweep[0]} {sweep[1]:g} {sweep[2]:g}", "setplot noise1",
+                  f"write {tag}_{code}.raw onoise_spectrum", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_pump_noise(corner, codes, tag="pumpnoise"):
+    """The pump's output noise current (A^2/Hz, one-sided) with UP and DN both held on, at VMID,
+    for each code: {code: spectrum}, and the frequencies."""
+    ngspice(corner.work, tag, pump_noise_deck(corner, codes, tag))
+    out, f = {}, None
+    for code in codes:
+        raw = read_raw(corner.work / f"{tag}_{code}.raw")
+        f = raw["frequency"]
+        out[code] = raw["onoise_spectrum"] ** 2
+    return f, out
+
+
+PFD_NODES = ("ref", "xpfd.qu", "up", "div", "xpfd.qd", "dn")
+
+
+def pfd_noise_deck(corner, tag):
+    from pump import pump_codes, pump_circuit, pfd_circuit, kit_cell, CLOCK_BUFFER
+    ports, count = pump_codes(corner)
+    lines = [f"* sicring PFD switching nodes' noise {tag}, corner {corner.name}", corner.includes(),
+             NOISE_OPTIONS, kit_cell(CLOCK_BUFFER)]
+    lines += pump_circuit(corner, ports) + pfd_circuit()
+    lines += ["vrefs REFS 0 0", "vdivs DIVS 0 0", f"vcp VCP 0 {V_MID}"]
+    lines += [f"vp{b} P{b} 0 0" for b in range(count)]
+    lines += ["vnz NZ_IN 0 dc 0 ac 1", "rnz NZ_IN 0 1k", ".control", "set filetype=binary"]
+    for node in PFD_NODES:
+        lines += [f"noise v({node}) vnz dec {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} 10g", "setplot noise2",
+                  f"write {tag}_{node_name(node)}.raw onoise_total", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def total_noise(raw, where):
+    """The integrated output noise (V rms) of a noise run's second plot."""
+    for name in ("onoise_total", "v(onoise_total)"):
+        if name in raw and len(raw[name]) == 1 and np.isfinite(raw[name][0]) and raw[name][0] > 0:
+            return float(raw[name][0])
+    raise BenchError(f"{where}: no positive integrated noise in the run")
+
+
+def edge_jitter(sigma_v, slews, nodes):
+    """Timing jitter (s rms) of an edge that passes through the nodes: each node's rms noise
+    over its slew at the crossing, added in power."""
+    missing = [n for n in nodes if n not in sigma_v or n not in slews or slews[n] <= 0]
+    if missing:
+        raise BenchError(f"no noise or slew for {missing}")
+    return math.sqrt(sum((sigma_v[n] / slews[n]) ** 2 for n in nodes))
+
+
+def measure_pfd_jitter(corner, slews, tag="pfdnoise"):
+    """The PFD's edge jitter (s rms), both paths, from the settled nodes' noise and the slews of
+    the pulsed run: an estimate."""
+    ngspice(corner.work, tag, pfd_noise_deck(corner, tag))
+    sigma = {n: total_noise(read_raw(corner.work / f"{tag}_{node_name(n)}.raw"), n) for n in PFD_NODES}
+    return math.hypot(edge_jitter(sigma, slews, PFD_NODES[:3]), edge_jitter(sigma, slews, PFD_NODES[3:]))
+
+
+# --------------------------------------------------------------------------- ring phase noise
+
+def white_and_flicker(spectra, f):
+    """Split node spectra [phase][f] into a white level a phase (the least density above
+    10 MHz) and the flicker rest."""
+    top = f >= 10e6
+    if not np.any(top):
+        raise BenchError("the noise sweep does not reach 10 MHz")
+    white = spectra[:, top].min(axis=1)
+    return white, np.clip(spectra - white[:, None], 0.0, None)
+
+
+def isf_phase_noise(gamma, spectra, f):
+    """Free-running phase noise (rad^2/Hz, one-sided) from the ring nodes' ISFs (rad/C) and
+    their noise at the frozen bias points:
+        S(f) = sum over nodes of [mean(g^2 S_white) + mean(g sqrt(S_flicker(f)))^2] / (2 pi f)^2.
+    A node's n side takes its p side's ISF half a cycle later."""
+    partner = {"xvco.o1n": "xvco.o1p", "xvco.o2n": "xvco.o2p", "rn": "rp"}
+    phases = np.arange(PHASES) / PHASES
+    white_sum = 0.0
+    flicker_sum = np.zeros_like(f)
+    for node in RING_NODES:
+        kicked = partner.get(node, node)
+        if kicked not in gamma or node not in spectra:
+            raise BenchError(f"no ISF or no noise for ring node {node}")
+        p, g = gamma[kicked]
+        curve = fourier_fit(p, g, min(3, (len(p) - 2) // 2))
+        g_at = curve(phases + (0.5 if node != kicked else 0.0))
+        white, flicker = white_and_flicker(spectra[node], f)
+        white_sum += np.mean(g_at ** 2 * white)
+        flicker_sum += np.mean(g_at[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return (white_sum + flicker_sum) / (2 * np.pi * f) ** 2
+
+
+def measure_band_noise(corner, band, vctrl, f_est, tag):
+    """Every VCO-side noise figure of one band: the ring's own (ISF and tails), the VCO bias
+    and band bank, the level control referred to VCTRL, and the divider's edge jitter."""
+    gains, f0, div_slews = measure_sensitivity(corner, band, vctrl, f_est, f"{tag}_sens")
+    gamma, frozen, f_isf, rms = measure_isf(corner, band, vctrl, f0, f"{tag}_isf")
+    f, spectra, level, div_sigma = measure_frozen(corner, band, vctrl, frozen, f"{tag}_nz")
+    ring = isf_phase_noise(gamma, spectra, f)
+    tails = sum(gains[n] ** 2 * spectra[n].mean(axis=0) for n in TAIL_NODES) / f ** 2
+    bias = sum(gains[n] ** 2 * spectra[n].mean(axis=0) for n in ("ibvco", "xvco.vbp")) / f ** 2
+    div_jitter = edge_jitter(div_sigma, div_slews, [a for a, _ in DIV_NODES])
+    return dict(
+        band=band, f0_hz=float(f_isf), f_hz=f.tolist(),
+        ring_isf_s_phi=ring.tolist(), ring_tail_s_phi=tails.tolist(), bias_s_phi=bias.tolist(),
+        level_s_v=level.tolist(), div_jitter_s=div_jitter, edge_fit_rms_s=rms,
+        k_hz_a={n: float(k) for n, k in gains.items()},
+        isf={n: {"phase": p.tolist(), "rad_per_c": g.tolist()} for n, (p, g) in gamma.items()})

@@ -1,0 +1,336 @@
+"""Loop model: the sampled loop, the search, the lock detector, the step comparison, the
+pump table and the sizing equations, on cases whose answers are known"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import pumptable, search, sizing, step, usage  # noqa: E402
+from model.params import parse  # noqa: E402
+from model.zdomain import LoopModel, resistor_transfers, transimpedance  # noqa: E402
+
+FILTER = dict(r1_ohm=12.5e3, c1_f=50.9e-12, c2_f=0.95e-12, r3_ohm=10e3, c3_f=0.30e-12)
+
+
+def corner_params(step_ratio=1.05, f0=760e6, kvco=300e6, icp=(25e-6, 50e-6, 100e-6, 200e-6), temp=27.0, name="tt"):
+    """A parameter file with straight tuning lines: band k at f0 step^k at VMID, gain kvco."""
+    f = [[f0 * step_ratio ** k + kvco * (v - 0.7) for v in (0.4, 0.7, 1.0)] for k in range(16)]
+    return parse(dict(corner=name, temp_c=temp, vdd_v=1.8, n_div=16, vmid_v=0.7, window_v=[0.4, 1.0],
+                      vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f},
+                      pump={str(c): {"up_a": i, "dn_a": i} for c, i in enumerate(icp)},
+                      filter=FILTER, pfd={"reset_s": 300e-12}, bias={"settle_s": 0.5e-6}, noise={},
+                      source={"commit": "abc1234"}))
+
+
+# --------------------------------------------------------------------------- sampled loop
+
+def test_sampled_loop_equals_the_sum_of_its_images():
+    model = LoopModel(FILTER, 57e-6, 270e6, 16, 62.5e6)
+    f = np.array([1e4, 3e5, 2e6, 9e6, 3e7])
+    assert np.allclose(model.sampled(f), model.sampled_by_aliases(f), rtol=1e-4)
+
+
+def test_second_order_loop_bandwidth_against_its_closed_form():
+    # With C2, C3 and R3 negligible the loop is type II of second order:
+    # wn^2 = K / C1, 2 zeta wn = K R1, K = Icp Kvco / N; its -3 dB frequency is
+    # wn sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)). A fast reference makes sampling negligible.
+    flt = dict(r1_ohm=10e3, c1_f=100e-12, c2_f=1e-18, r3_ohm=1e-3, c3_f=1e-18)
+    icp, kvco, n = 20e-6, 100e6, 16
+    k = icp * kvco / n
+    wn = math.sqrt(k / flt["c1_f"])
+    zeta = k * flt["r1_ohm"] / (2 * wn)
+    expect = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1)) / (2 * math.pi)
+    model = LoopModel(flt, icp, kvco, n, 5e9)
+    assert model.bandwidth() == pytest.approx(expect, rel=0.01)
+
+
+def test_sampling_takes_half_a_period_of_phase():
+    flt = dict(r1_ohm=10e3, c1_f=100e-12, c2_f=1e-18, r3_ohm=1e-3, c3_f=1e-18)
+    fast = LoopModel(flt, 20e-6, 100e6, 16, 5e9)
+    slow = LoopModel(flt, 20e-6, 100e6, 16, 25e6)
+    pm_fast, fc = fast.phase_margin()
+    pm_slow, fc_slow = slow.phase_margin()
+    lag = math.degrees(math.pi * fc_slow / 25e6)
+    assert pm_fast == pytest.approx(math.degrees(math.atan(2 * math.pi * fc * 10e3 * 100e-12)), abs=0.3)
+    assert pm_slow == pytest.approx(pm_fast - lag, abs=1.0)
+    assert pm_slow < pm_fast
+
+
+def test_bandwidth_grows_with_the_loop_gain_and_damping_with_it():
+    # damping grows as the square root of the gain while the crossover stays well under the
+    # C2 pole, so the low-gain loop peaks more
+    low = LoopModel(FILTER, 25e-6, 300e6, 16, 62.5e6)
+    high = LoopModel(FILTER, 100e-6, 300e6, 16, 62.5e6)
+    assert high.bandwidth() > 2 * low.bandwidth()
+    assert low.peaking_db() > high.peaking_db()
+    assert 1.5e6 < LoopModel(FILTER, 50e-6, 300e6, 16, 62.5e6).bandwidth() < 4.5e6
+
+
+def test_resistor_transfers_against_a_nodal_solve():
+    s = 2j * math.pi * 3e6
+    r1, c1, c2, r3, c3 = (FILTER[k] for k in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"))
+    got1, got3 = resistor_transfers(s, r1, c1, c2, r3, c3)
+
+    def vctrl(e1, e3):
+        # nodes VCP, N1, VCTRL; sources in series with R1 (VCP side) and R3 (VCP side)
+        g1, g3 = 1 / r1, 1 / r3
+        a = np.array([[g1 + s * c2 + g3, -g1, -g3], [-g1, g1 + s * c1, 0], [-g3, 0, g3 + s * c3]])
+        b = np.array([g1 * e1 + g3 * e3, -g1 * e1, -g3 * e3])
+        return np.linalg.solve(a, b)[2]
+
+    assert abs(got1) == pytest.approx(abs(vctrl(1, 0)), rel=1e-9)
+    assert abs(got3) == pytest.approx(abs(vctrl(0, 1)), rel=1e-9)
+    assert abs(transimpedance(s, r1, c1, c2, r3, c3)) > 0
+
+
+def test_edge_jitter_in_the_band_is_n_squared_over_the_reference():
+    model = LoopModel(FILTER, 50e-6, 300e6, 16, 62.5e6)
+    sigma = 1e-12
+    got = model.output_from_edges(np.array([1e4]), sigma)[0]
+    theta = 2 * math.pi * 62.5e6 * sigma
+    assert got == pytest.approx(2 * 16 ** 2 * theta ** 2 / 62.5e6, rel=1e-3)
+
+
+def test_ring_noise_is_taken_away_in_the_band_and_kept_outside():
+    model = LoopModel(FILTER, 50e-6, 300e6, 16, 62.5e6)
+    ring = lambda x: 1e2 / np.asarray(x, float) ** 2
+    out = model.output_from_ring(np.array([1e4, 1e8]), ring)
+    assert out[0] < 1e-3 * ring(1e4)
+    assert out[1] == pytest.approx(ring(1e8), rel=0.2)
+
+
+def test_bad_loop_values_fail():
+    with pytest.raises(ValueError):
+        LoopModel(FILTER, 0.0, 300e6, 16, 62.5e6)
+    with pytest.raises(ValueError):
+        LoopModel(FILTER, 50e-6, float("nan"), 16, 62.5e6)
+    with pytest.raises(KeyError):
+        LoopModel({"r1_ohm": 1e3}, 50e-6, 300e6, 16, 62.5e6)
+
+
+def test_loop_follows_the_band_curve_and_the_filter():
+    from model.loop import Loop
+    params = corner_params()
+    loop = Loop(params, band=5, pump=1, vctrl=0.55)
+    for v in (0.3, 0.55, 0.8, 1.2):
+        assert loop.frequency(v) == pytest.approx(float(params.f_vco(5, v)), rel=1e-12)
+    # a held pump current puts its charge on the three capacitors
+    start = np.array([0.7, 0.7, 0.7])
+    x = loop.filter.step(start, 50e-6, 1e-7)
+    caps = np.array([FILTER["c1_f"], FILTER["c2_f"], FILTER["c3_f"]])
+    assert caps @ (x - start) == pytest.approx(50e-6 * 1e-7, rel=1e-9)
+    assert np.allclose(loop.filter.step(x, 0.0, 1e-9), loop.filter.step(x, 0.0, 1e-9))
+
+
+# --------------------------------------------------------------------------- search and lock
+
+def test_edges_between_counts_rising_edges():
+    assert search.edges_between(0.0, 16.0, 16) == 1        # one rise at 8
+    assert search.edges_between(8.0, 24.0, 16) == 1        # the rise at 8 counts, 24 does not
+    assert search.edges_between(8.5, 24.5, 16) == 1
+    assert search.edges_between(0.0, 1024.0, 16) == 64
+
+
+def test_search_counts_and_keeps_bits():
+    f_ref = 62.5e6
+    f_bands = [700e6 * 1.05 ** k for k in range(16)]
+    band, counts, trials, _ = search.band_search(f_bands, f_ref, 16)
+    assert [t[0] for t in trials[:4]] == [8, 4, 6, 7]      # 8 too fast, then 4, 6, 7 under 64
+    assert len(trials) == 5
+    # the target 1 GHz lies between bands 7 (985 MHz) and 8 (1034 MHz); band 7 is nearer
+    assert band == 7
+    assert counts[7] in (63, 64) and counts[8] in (66, 67)
+
+
+@pytest.mark.parametrize("nearer_up", [False, True])
+def test_search_keeps_whichever_band_is_nearer_in_both_orders(nearer_up):
+    f_ref = 62.5e6
+    target = 16 * f_ref
+    # bands 5 and 6 around the target: one 1 % slow (count 63), the other 4 % fast (count 66),
+    # or 4 % slow and 1 % fast
+    below, above = (0.99, 1.04) if not nearer_up else (0.96, 1.01)
+    f_bands = [target * below * 0.95 ** (5 - k) for k in range(6)] + [target * above * 1.05 ** (k - 6) for k in range(6, 16)]
+    band, counts, _, _ = search.band_search(f_bands, f_ref, 16)
+    assert band == (6 if nearer_up else 5)
+
+
+def test_search_needs_sixteen_bands():
+    with pytest.raises(ValueError):
+        search.band_search([1e9] * 15, 62.5e6, 16)
+    with pytest.raises(ValueError):
+        search.band_search([1e9] * 15 + [float("nan")], 62.5e6, 16)
+
+
+def test_lock_detector_waits_256_cycles_within_one():
+    assert search.locked_at([0] * 300) == 255
+    slipped = [0] * 100 + [2] + [1] * 300
+    assert search.locked_at(slipped) == 100 + 256
+    assert search.locked_at([0, 2] * 300) is None
+
+
+def test_settling_against_the_final_value():
+    period = 16e-9
+    errors = 2e-9 * np.exp(-np.arange(300) / 20.0)
+    k = search.settled_at(errors, period)
+    assert errors[k] <= 0.01 * period + errors[-32:].mean()
+    assert errors[k - 1] > 0.01 * period
+    assert search.settled_at(np.r_[np.zeros(280), 1e-9 * np.ones(20)], period) is None
+
+
+def test_worst_lock_picks_the_slowest_in_both_orders(monkeypatch):
+    params = corner_params()
+    for order in ([1e-6, 5e-6, 3e-6], [5e-6, 3e-6, 1e-6]):
+        it = iter(order)
+        monkeypatch.setattr(search, "lock_time", lambda *a, **k: {"lock_s": next(it), "target": 1})
+        worst, runs = search.worst_lock(params, {}, targets=[1, 2, 3], phases=(0.0,))
+        assert worst["lock_s"] == 5e-6
+    it = iter([1e-6, None])
+    monkeypatch.setattr(search, "lock_time", lambda *a, **k: {"lock_s": next(it), "target": 1})
+    assert search.worst_lock(params, {}, targets=[1, 2], phases=(0.0,))[0] is None
+
+
+def test_the_model_locks_from_reset_within_the_budget():
+    params = corner_params()
+    table = {b: 1 for b in range(16)}
+    result = search.lock_time(params, 900e6, table, settle_s=0.5e-6)
+    assert result["locked"] and result["settled"]
+    period = 16 / 900e6
+    assert result["start_s"] == pytest.approx(64 * period)
+    assert result["search_s"] == pytest.approx(5 * 72 * period)
+    assert result["lock_s"] >= result["start_s"] + result["search_s"] + 255 * period
+    assert result["lock_s"] < 20e-6
+
+
+def test_bands_in_use_cover_the_range():
+    used = usage.bands_in_use(corner_params())
+    assert sorted(used) == list(range(min(used), max(used) + 1))
+    assert min(t for ts in used.values() for t in ts) == 800e6
+    assert max(t for ts in used.values() for t in ts) == 1000e6
+
+
+# --------------------------------------------------------------------------- step comparison
+
+def test_step_error_known_answer_and_both_orders():
+    transistor = np.array([2.0, 1.0, 0.5, 0.0]) * 1e-9
+    model = np.array([2.0, 1.2, 0.5, 0.1]) * 1e-9
+    assert step.step_err_pct(model, transistor) == pytest.approx(10.0)
+    assert step.step_err_pct(transistor, model) == pytest.approx(10.0)
+    bigger = np.array([4.0, 1.0, 0.5, 0.0]) * 1e-9
+    assert step.step_err_pct(bigger, transistor) == pytest.approx(100.0)
+    assert step.step_err_pct(transistor, bigger) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ([], []),
+    ([1.0, 2.0], [1.0]),
+    ([1.0, float("nan")], [1.0, 2.0]),
+    ([1.0, 2.0], [0.0, 0.0]),
+    (None, [1.0]),
+    ([[1.0, 2.0]], [[1.0, 2.0]]),
+])
+def test_step_error_garbled_input_fails(model, transistor):
+    with pytest.raises(ValueError):
+        step.step_err_pct(model, transistor)
+
+
+def test_model_trajectory_starts_an_eighth_late_and_settles():
+    params = corner_params()
+    band, f_ref = 5, 60e6
+    period = 1 / f_ref
+    edges = 1e-6 + period * np.arange(200)
+    f_div = params.f_vco(band, 0.7) / 16
+    traj = step.model_trajectory(params, band, 1, f_ref, f_div, edges)
+    assert len(traj) == len(edges)
+    assert traj[0] == pytest.approx(period / 8, rel=0.01)
+    assert abs(traj[-1]) < 0.01 * period
+    # a faster start brings DIV in earlier
+    faster = step.model_trajectory(params, band, 1, f_ref, 1.01 * f_div, edges)
+    assert faster[3] < traj[3]
+
+
+def test_model_trajectory_garbled_input_fails():
+    params = corner_params()
+    with pytest.raises(ValueError):
+        step.model_trajectory(params, 5, 1, 60e6, 60e6, [1e-6])
+    with pytest.raises(ValueError):
+        step.model_trajectory(params, 5, 1, 60e6, -1.0, [1e-6, 2e-6])
+    with pytest.raises(ValueError):
+        step.model_trajectory(params, 5, 1, 60e6, 60e6, [2e-6, 1e-6])
+
+
+# --------------------------------------------------------------------------- pump table
+
+def test_pump_table_centres_each_band_in_both_orders():
+    # gain 300 MHz/V on every band: 25 uA gives 7,500 uA MHz/V (under the window), 50 uA
+    # 15,000 (near its centre), 100 and 200 uA over it
+    slow, fast = corner_params(name="ss", temp=125.0, kvco=280e6), corner_params(name="ff", temp=-40.0, kvco=320e6)
+    for corners in ([slow, fast], [fast, slow]):
+        table, figures = pumptable.choose(corners, log=lambda *a: None)
+        assert set(table.values()) == {1}
+        assert all(1.5 <= f["bw_min_mhz"] and f["bw_max_mhz"] <= 4.5 for f in figures.values())
+
+
+def test_pump_table_follows_the_gain():
+    # a gain that halves gives a code that doubles the current
+    low = corner_params(kvco=150e6)
+    table, _ = pumptable.choose([low], log=lambda *a: None)
+    assert set(table.values()) == {2}
+
+
+def test_pump_table_include_text():
+    text = pumptable.svh_text({b: (3 if b < 8 else 5) for b in range(16)}, "tt 27 C (commit abc1234)")
+    lines = text.splitlines()
+    assert lines[0].startswith("// Generated by model/pumptable.py")
+    assert lines[1] == "function automatic logic [3:0] pump_for_band(input logic [3:0] band);"
+    assert lines[3] == "    4'd0: pump_for_band = 4'd3;"
+    assert lines[18] == "    4'd15: pump_for_band = 4'd5;"
+    assert lines[19].startswith("    default: pump_for_band = 4'd")
+    assert lines[-1] == "endfunction"
+
+
+def test_pump_table_reader_rejects_a_short_table(tmp_path):
+    path = tmp_path / "t.json"
+    path.write_text('{"codes": {"0": 1}}')
+    with pytest.raises(ValueError):
+        pumptable.read_table(path)
+    path.write_text('{"codes": {' + ", ".join(f'"{b}": 16' for b in range(16)) + "}}")
+    with pytest.raises(ValueError):
+        pumptable.read_table(path)
+
+
+# --------------------------------------------------------------------------- sizing
+
+def test_tuning_range_of_the_papers_example():
+    # The paper's own numbers: Iss = 3 mA, N = 3, C_L = 70 fF, |Vth| = 0.3 V, Vdd = 1.7 V,
+    # V_CM = 2/3 Vdd. By equation (8): 1.5 mA / (6 x 70 fF) x (1/0.3 - 1/0.5667) = 5.60 GHz;
+    # the paper prints 5.8 GHz from the same equation.
+    got = sizing.tuning_range(3e-3, 3, 70e-15, 0.3, 1.7, 1.7 * 2 / 3)
+    assert got == pytest.approx(1.5e-3 / (6 * 70e-15) * (1 / 0.3 - 1 / (1.7 / 3)), rel=1e-12)
+    assert got == pytest.approx(5.60e9, rel=0.002)
+    assert got == pytest.approx(5.8e9, rel=0.04)
+
+
+def test_sizing_pieces():
+    assert sizing.load_capacitance(10e-6, 0.15e-6, 8e-3) == pytest.approx(2 / 3 * 10e-6 * 0.15e-6 * 8e-3)
+    assert sizing.load_resistance_max(1.8, 1.2, 300e-6) == pytest.approx(4000.0)
+    assert sizing.load_resistance_min(0.4, 300e-6) == pytest.approx(2666.667, rel=1e-6)
+    assert sizing.oscillation_frequency(2000.0, 100e-15, 3) == pytest.approx(833.333e6, rel=1e-6)
+    assert sizing.vco_gain(300e6, 1.8, 0.2, 0.2, 0.5) == pytest.approx(107.142857e6, rel=1e-6)
+    assert sizing.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert sizing.error_pct(100.0, 110.0) == pytest.approx(-9.0909, rel=1e-4)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: sizing.tuning_range(3e-3, 3, 70e-15, 0.6, 1.7, 1.2),     # |Vth| above Vdd - V_CM
+    lambda: sizing.tuning_range(3e-3, 3, 70e-15, 0.3, 1.7, 1.8),     # V_CM above VDD
+    lambda: sizing.tuning_range(-3e-3, 3, 70e-15, 0.3, 1.7, 1.1),
+    lambda: sizing.load_capacitance(float("nan"), 1e-6, 1e-3),
+    lambda: sizing.vco_gain(1e9, 1.0, 0.6, 0.5, 1.0),
+    lambda: sizing.error_pct(1.0, 0.0),
+])
+def test_sizing_garbled_input_fails(call):
+    with pytest.raises(ValueError):
+        call()

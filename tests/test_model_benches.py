@@ -1,0 +1,186 @@
+"""Measures of the model bench (ring kicks and steps, ISF noise sum, filter fit, pump
+pulses), on signals whose answers are known"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import filter as loop_filter  # noqa: E402
+import noise  # noqa: E402
+import pump  # noqa: E402
+import run  # noqa: E402
+from model import report  # noqa: E402
+
+
+def edges_with(kicks=(), windows=(), period=1e-9, count=120, drift=2e-16, transient=0.0):
+    """Rising edges of a clock that drifts slowly, shifted by each kick from its edge on (with
+    a transient that halves every cycle), and running `change` slower inside each window."""
+    n = np.arange(count, dtype=float)
+    t = n * period + drift * n ** 2
+    for k, shift in kicks:
+        t += np.where(n >= k, shift + transient * 0.5 ** np.clip(n - k, 0, None), 0.0)
+    for (a, b), change in windows:
+        t += change * np.clip(n - a, 0, b - a)
+    return t
+
+
+def test_edge_fit_reads_kick_offsets_in_both_signs():
+    kicks = [(20, 3e-12), (40, -1.5e-12), (60, 0.2e-12), (80, -2.5e-12)]
+    offsets, _, period, rms = noise.edge_fit(edges_with(kicks), [k for k, _ in kicks])
+    assert np.allclose(offsets, [s for _, s in kicks], atol=1e-17)
+    assert period == pytest.approx(1e-9, rel=1e-6)
+    assert rms < 1e-17
+
+
+def test_edge_fit_takes_out_a_transient_after_each_kick():
+    kicks = [(20, 3e-12), (40, -1.5e-12), (60, 2e-12)]
+    t = edges_with(kicks, transient=1e-12)
+    offsets, *_ = noise.edge_fit(t, [k for k, _ in kicks], skip=1, decay=True)
+    assert np.allclose(offsets, [s for _, s in kicks], atol=2e-14)
+    plain, *_ = noise.edge_fit(t, [k for k, _ in kicks], skip=1)
+    assert np.max(np.abs(plain - [s for _, s in kicks])) > 1e-13
+
+
+def test_edge_fit_reads_period_changes_inside_windows():
+    windows = [((20, 40), 5e-15), ((60, 80), -12e-15)]
+    _, changes, _, rms = noise.edge_fit(edges_with(windows=windows), windows=[w for w, _ in windows], skip=2)
+    assert np.allclose(changes, [5e-15, -12e-15], atol=1e-19)
+    assert rms < 1e-17
+
+
+@pytest.mark.parametrize("times, kicks", [
+    ([], [5]),
+    (np.r_[np.arange(50.0), 10.0] * 1e-9, [5]),
+    (np.arange(50.0) * 1e-9, [60]),
+    (np.arange(50.0) * 1e-9, [20, 10]),
+    (np.r_[np.arange(49.0), np.nan] * 1e-9, [5]),
+])
+def test_edge_fit_garbled_input_fails(times, kicks):
+    with pytest.raises(run.BenchError):
+        noise.edge_fit(times, kicks)
+
+
+def test_phase_of_an_instant():
+    edges = np.arange(10) * 1e-9
+    phase, k = noise.phase_of(3.25e-9, edges)
+    assert (phase, k) == (pytest.approx(0.25), 3)
+    with pytest.raises(run.BenchError):
+        noise.phase_of(20e-9, edges)
+
+
+def test_fourier_fit_of_two_harmonics():
+    p = np.linspace(0, 1, 9, endpoint=False)
+    g = 0.3 + np.cos(2 * np.pi * p) - 0.5 * np.sin(4 * np.pi * p)
+    curve = noise.fourier_fit(p, g, 2)
+    x = np.array([0.1, 0.37, 0.92])
+    assert np.allclose(curve(x), 0.3 + np.cos(2 * np.pi * x) - 0.5 * np.sin(4 * np.pi * x))
+    with pytest.raises(run.BenchError):
+        noise.fourier_fit(p[:4], g[:4], 2)
+
+
+def test_isf_sum_of_a_constant_isf_and_white_noise():
+    # every node: ISF g (rad/C) at every phase, white density S; six nodes
+    f = np.geomspace(1e3, 1e9, 25)
+    g, s = 2e13, 1e-23
+    phases = np.arange(noise.PHASES) / noise.PHASES
+    gamma = {n: (np.linspace(0, 1, 7, endpoint=False), np.full(7, g)) for n in noise.KICK_NODES}
+    spectra = {n: np.full((noise.PHASES, len(f)), s) for n in noise.RING_NODES}
+    got = noise.isf_phase_noise(gamma, spectra, f)
+    assert np.allclose(got, 6 * g ** 2 * s / (2 * np.pi * f) ** 2, rtol=1e-9)
+    # flicker with an ISF whose mean is zero does not turn into phase noise
+    gamma = {n: (np.linspace(0, 1, 7, endpoint=False), g * np.cos(2 * np.pi * np.linspace(0, 1, 7, endpoint=False)))
+             for n in noise.KICK_NODES}
+    flicker = {n: np.tile(s + 1e-17 / f, (noise.PHASES, 1)) for n in noise.RING_NODES}
+    got = noise.isf_phase_noise(gamma, flicker, f)
+    white = 6 * np.mean((g * np.cos(2 * np.pi * phases)) ** 2) * s / (2 * np.pi * f) ** 2
+    assert np.allclose(got, white, rtol=1e-2)
+    with pytest.raises(run.BenchError):
+        noise.isf_phase_noise({}, spectra, f)
+
+
+def test_white_and_flicker_split():
+    f = np.geomspace(1e3, 1e9, 25)
+    spectra = np.array([2e-24 + 1e-18 / f, 5e-24 + 3e-18 / f])
+    white, flicker = noise.white_and_flicker(spectra, f)
+    assert np.allclose(white, spectra[:, -1])
+    assert np.all(flicker >= 0) and flicker[0, 0] == pytest.approx(1e-18 / 1e3 - 1e-18 / 1e9, rel=1e-6)
+
+
+def test_edge_jitter_adds_in_power():
+    got = noise.edge_jitter({"a": 3e-3, "b": 4e-3}, {"a": 1e9, "b": 1e9}, ["a", "b"])
+    assert got == pytest.approx(5e-12)
+    with pytest.raises(run.BenchError):
+        noise.edge_jitter({"a": 3e-3}, {"a": 1e9}, ["a", "b"])
+    with pytest.raises(run.BenchError):
+        noise.total_noise({"onoise_spectrum": np.ones(3)}, "a run")
+
+
+def test_filter_fit_recovers_known_values():
+    values = dict(r1_ohm=12.5e3, c1_f=50.9e-12, c2_f=0.95e-12, r3_ohm=10e3, c3_f=0.30e-12)
+    f = np.geomspace(1e4, 1e9, 51)
+    s = 2j * np.pi * f
+    y = loop_filter.admittance(s, *values.values())
+    h = 1 / (1 + s * values["r3_ohm"] * values["c3_f"])
+    got, worst, _ = loop_filter.fit(f, y, h)
+    for k, v in values.items():
+        assert got[k] == pytest.approx(v, rel=1e-4)
+    assert worst < 1e-4
+    # an extra 10 % on C2 is seen as such
+    y2 = loop_filter.admittance(s, *{**values, "c2_f": 1.1 * values["c2_f"]}.values())
+    got2, _, _ = loop_filter.fit(f, y2, h)
+    assert got2["c2_f"] == pytest.approx(1.1 * values["c2_f"], rel=1e-3)
+    with pytest.raises(run.BenchError):
+        loop_filter.fit(f[:5], y[:5], h[:5])
+    with pytest.raises(run.BenchError):
+        loop_filter.fit(f, y, h[:-1])
+
+
+def test_pump_pulse_widths_and_charge():
+    t = np.linspace(0, 10e-9, 10001)
+    x = np.where((t > 2e-9) & (t < 2.4e-9), 1.8, 0.0)
+    rise, fall = pump.pulse_widths(t, x, 0.9, 0, 5e-9)
+    assert fall - rise == pytest.approx(0.4e-9, abs=2e-12)
+    assert pump.charge(t, np.where((t > 2e-9) & (t < 2.4e-9), 50e-6, 0.0), 0, 5e-9) == pytest.approx(20e-15, rel=0.01)
+    with pytest.raises(run.BenchError):
+        pump.pulse_widths(t, x, 0.9, 5e-9, 10e-9)
+    with pytest.raises(run.BenchError):
+        pump.pulse_widths(t, np.where((t > 2e-9) & (t < 2.4e-9) | (t > 3e-9) & (t < 3.2e-9), 1.8, 0.0), 0.9, 0, 5e-9)
+
+
+def test_pump_code_bits_from_the_netlist(tmp_path):
+    class Corner:
+        pass
+    corner = Corner()
+    corner.netlist = tmp_path / "cells.spice"
+    corner.netlist.write_text(".subckt cp VDD VSS UP UPB DN DNB P0 P1 HOLD IREF VMID VCP\n.ends\n")
+    assert pump.pump_codes(corner)[1] == 2
+    corner.netlist.write_text(".subckt cp VDD VSS UP UPB DN DNB P0 P1 P2 P3 HOLD IREF VMID VCP\n.ends\n")
+    assert pump.pump_codes(corner)[1] == 4
+    corner.netlist.write_text(".subckt cp VDD VSS UP UPB DN DNB P1 P0 HOLD IREF VMID VCP\n.ends\n")
+    with pytest.raises(run.BenchError):
+        pump.pump_codes(corner)
+    corner.netlist.write_text(".subckt lf VCP VCTRL VSS\n.ends\n")
+    with pytest.raises(run.BenchError):
+        pump.pump_codes(corner)
+
+
+def test_pump_design_currents():
+    assert pump.nominal_current(3, 2) == pytest.approx(200e-6)
+    assert pump.nominal_current(0, 4) == pytest.approx(20e-6)
+    assert pump.nominal_current(15, 4) == pytest.approx(95e-6)
+    with pytest.raises(run.BenchError):
+        pump.nominal_current(1, 3)
+
+
+def test_power_law_density_between_and_beyond_its_points():
+    f = np.array([1e3, 1e6, 1e9])
+    at = report.power_law(f, 1e-2 / f ** 2)
+    assert at(3e4) == pytest.approx(1e-2 / 9e8, rel=1e-9)
+    assert at(4e9) == pytest.approx(1e-2 / 1.6e19, rel=1e-9)
+    with pytest.raises(report.ModelError):
+        report.power_law([1e3, 1e3], [1, 1])
