@@ -150,12 +150,20 @@ def measure(corner, temps=None, noise=True, log=print):
 
 
 def bench_model(corner):
+    """The model bench at one corner and temperature: measure, write model_params.json, print
+    the figures and write the phase-noise plot in the work folder."""
     from model import report
+    from model.jitter import JitterError
+    from model.params import ParamError
     start = time.time()
     params = measure(corner)
     path = corner.work / "model_params.json"
     path.write_text(json.dumps(params, indent=1))
-    report.run(params, corner.work, print)
+    print(f"* wrote {path}")
+    try:
+        report.run(params, corner.work, print)
+    except (report.ModelError, ParamError, JitterError, ValueError) as error:
+        raise BenchError(f"the model: {error}") from None
     print(f"* model bench wall time: {time.time() - start:.0f} s")
 
 

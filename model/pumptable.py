@@ -38,7 +38,11 @@ class GainCurve:
         figures = []
         for product in self.products:
             model = LoopModel(filter_values, product / 1e8, 1e8, n_div, f_ref)
-            figures.append((model.bandwidth(), model.peaking_db()))
+            try:
+                figures.append((model.bandwidth(), model.peaking_db()))
+            except ValueError:
+                # a loop this fast is no candidate: mark it far outside the window
+                figures.append((f_ref / 2, 100.0))
         self.bw, self.peaking = (np.array(x) for x in zip(*figures))
 
     def __call__(self, product):
@@ -70,10 +74,14 @@ def choose(corners, log=print):
         used = bands_in_use(p)
         gains = {b: gain_points(p, b, used.get(b, [float(p.f_vco(b, p.vmid_v))])) for b in range(16)}
         icp = {c: sum(p.icp(c)) / 2 for c in codes}
-        low = min(min(g) for g in gains.values()) * min(icp.values())
-        high = max(max(g) for g in gains.values()) * max(icp.values())
-        if low <= 0:
-            raise ValueError(f"{p.corner} at {p.temp_c:g} C: a band's gain is not positive")
+        positive = [x for g in gains.values() for x in g if x > 0]
+        if not positive:
+            raise ValueError(f"{p.corner} at {p.temp_c:g} C: no band has a positive gain")
+        low, high = min(positive) * min(icp.values()), max(positive) * max(icp.values())
+        for b in sorted(used):
+            if min(gains[b]) <= 0:
+                log(f"  {p.corner} at {p.temp_c:g} C: band {b} tunes backwards where it locks "
+                    f"({min(gains[b]) / 1e6:.0f} MHz/V); no code serves it there")
         curves = [GainCurve(p.filter, p.n_div, f_ref, low, high) for f_ref in REFERENCES]
         plans.append((p, used, gains, icp, curves))
         log(f"  {p.corner} at {p.temp_c:g} C: bands in use {sorted(used)}")
@@ -82,7 +90,9 @@ def choose(corners, log=print):
         users = [plan for plan in plans if band in plan[1]] or plans
         best = None
         for code in codes:
-            points = [curve(plan[3][code] * g) for plan in users for curve in plan[4] for g in plan[2][band]]
+            points = [curve(plan[3][code] * g) for plan in users for curve in plan[4] for g in plan[2][band] if g > 0]
+            if not points:
+                raise ValueError(f"band {band} has no positive gain at any corner file")
             key = score(points) + (code,)
             if best is None or key < best[0]:
                 best = (key, code, points)

@@ -86,19 +86,22 @@ def output_noise(params, noise, model, band, code, carrier):
     }
 
 
-def loop_figures(params, table, used):
+def loop_figures(params, table, used, problems):
     """Bandwidth, peaking and phase margin for every band in use with its code, at both
-    references and over the band's gain where it locks."""
+    references and over the band's gain where it locks. A band that tunes backwards where it
+    locks has no loop to judge: it goes into `problems`."""
     rows = []
     for band, targets in sorted(used.items()):
         code = table[band]
         if code not in params.pump:
             raise ModelError(f"band {band} takes pump code {code}, which this corner's pump bench did not measure")
         icp = sum(params.icp(code)) / 2
+        gains = gain_points(params, band, targets)
+        if min(gains) <= 0:
+            problems.append(f"band {band} tunes backwards where it locks ({min(gains) / 1e6:.0f} MHz/V)")
+            continue
         for f_ref in REFERENCES:
-            for kvco in gain_points(params, band, targets):
-                if kvco <= 0:
-                    raise ModelError(f"band {band}: the gain is not positive where it locks")
+            for kvco in gains:
                 model = LoopModel(params.filter, icp, kvco, params.n_div, f_ref)
                 pm, fc = model.phase_margin()
                 rows.append(dict(band=band, code=code, f_ref=f_ref, kvco=kvco, icp=icp, bw=model.bandwidth(),
@@ -107,9 +110,12 @@ def loop_figures(params, table, used):
 
 
 def jitter_figures(params, table, used, noise):
-    """Integrated jitter by source for every band in use, at its lowest and highest target."""
+    """Integrated jitter by source for every band in use, at its lowest and highest target
+    (bands that tune backwards there left out)."""
     rows = []
     for band, targets in sorted(used.items()):
+        if min(gain_points(params, band, targets)) <= 0:
+            continue
         code = table[band]
         icp = sum(params.icp(code)) / 2
         for target in sorted({min(targets), max(targets)}):
@@ -145,7 +151,10 @@ def run(data, work, out=print):
     out(f"* corner {params.corner}, {params.temp_c:g} C, {params.vdd_v:g} V; bands in use "
         + ", ".join(f"{b} (code {table[b]}, {min(t) / 1e6:.0f} to {max(t) / 1e6:.0f} MHz)" for b, t in sorted(used.items())))
 
-    rows = loop_figures(params, table, used)
+    problems = []
+    rows = loop_figures(params, table, used, problems)
+    if not rows:
+        raise ModelError("no band in use has a loop to judge: " + "; ".join(problems))
     for r in rows:
         out(f"* band {r['band']:2d} code {r['code']:2d} at {r['f_ref'] / 1e6:.1f} MHz: Kvco {r['kvco'] / 1e6:.0f} MHz/V, "
             f"Icp {r['icp'] * 1e6:.1f} uA, bandwidth {r['bw'] / 1e6:.2f} MHz, peaking {r['peaking']:.2f} dB, "
@@ -189,9 +198,12 @@ def run(data, work, out=print):
     out(f"bias_settle_us = {params.bias_settle_s * 1e6:.4f}")
     if lock is None:
         failed = [r for r in runs if r["lock_s"] is None]
-        raise ModelError(f"the model did not lock for {len(failed)} of {len(runs)} runs (first: "
-                         f"{failed[0]['target'] / 1e6:.1f} MHz on band {failed[0]['band']}, LOCKED "
-                         f"{'rose' if failed[0]['locked'] else 'never rose'}, phase "
-                         f"{'settled' if failed[0]['settled'] else 'never settled'})")
-    out(f"lock_us = {lock['lock_s'] * 1e6:.4f}")
+        problems.append(f"the model did not lock for {len(failed)} of {len(runs)} runs (first: "
+                        f"{failed[0]['target'] / 1e6:.1f} MHz on band {failed[0]['band']}, LOCKED "
+                        f"{'rose' if failed[0]['locked'] else 'never rose'}, phase "
+                        f"{'settled' if failed[0]['settled'] else 'never settled'})")
+    else:
+        out(f"lock_us = {lock['lock_s'] * 1e6:.4f}")
+    if problems:
+        raise ModelError("; ".join(problems))
     return dict(rows=rows, jitter=jrows, lock=lock, runs=runs, pn=(pn_band, pn))
