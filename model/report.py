@@ -186,6 +186,8 @@ def run(data, work, out=print):
     out(f"jitter_ps = {worst_jitter['total'] * 1e12:.4f}")
     for k in SOURCES:
         out(f"jitter_{k}_ps = {worst_jitter['share'][k] * 1e12:.4f}")
+    out(f"* pn_1mhz_dbc: the free-running VCO at band {pn_band} ({noise.bands[pn_band]['f0_hz'] / 1e6:.0f} MHz), "
+        "ring, tails, bias and level control, VCTRL held still")
     out(f"pn_1mhz_dbc = {pn:.3f}")
     out(f"pfd_jitter_ps = {noise.pfd_s * 1e12:.5f}")
     out(f"div_jitter_ps = {noise.div_s * 1e12:.5f}")

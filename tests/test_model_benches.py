@@ -184,3 +184,19 @@ def test_power_law_density_between_and_beyond_its_points():
     assert at(4e9) == pytest.approx(1e-2 / 1.6e19, rel=1e-9)
     with pytest.raises(report.ModelError):
         report.power_law([1e3, 1e3], [1, 1])
+
+
+def test_a_corner_at_another_temperature(tmp_path):
+    import model_bench
+
+    class Corner:
+        pass
+    corner = Corner()
+    corner.header = tmp_path / "header.spice"
+    corner.header.write_text("* tt\n.include models.spice\n.temp 27.0\n.param vdd=1.8\n")
+    corner.work, corner.temp = tmp_path, 27.0
+    assert model_bench.at_temperature(corner, 27.0) is corner
+    cold = model_bench.at_temperature(corner, -40.0)
+    assert cold.temp == -40.0 and cold.header != corner.header
+    assert ".temp -40\n" in cold.header.read_text() and ".temp 27" not in cold.header.read_text()
+    assert ".temp 27.0" in corner.header.read_text()
