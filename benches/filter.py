@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from run import ngspice, BenchError, OPTIONS, V_MID
+from ring import V_MID
+from spice import BenchError, OPTIONS, ngspice
 from pump import pump_codes, pump_circuit
 
 F_FIT = (1e4, 1e9)                 # the band the fit covers and is judged on

@@ -37,13 +37,10 @@ def with_cocotb():
 
 
 def include_dirs():
-    extra = [folder for folder in os.environ.get("LOGIC_INCLUDE", "").split(os.pathsep) if folder]
-    folders = [ROOT / "rtl"] + [Path(folder) for folder in extra]
-    table = next((folder / "pump_table.svh" for folder in folders if (folder / "pump_table.svh").exists()), None)
-    if table is None:
-        cannot_run("pump_table.svh is in neither rtl/ nor LOGIC_INCLUDE; model/pumptable.py writes it")
-    say(f"pump table from {table.parent.name}/{table.name}")
-    return folders
+    table = ROOT / "rtl" / "pump_table.svh"
+    if not table.exists():
+        cannot_run("rtl/pump_table.svh is missing; model/pumptable.py writes it")
+    return [ROOT / "rtl"]
 
 
 def sources():
@@ -114,8 +111,7 @@ def cocotb_cases(work, includes):
     tail.start()
     try:
         runner.test(test_module="test_sicring_ctrl", hdl_toplevel=TOP, build_dir=build, test_dir=work,
-                    results_xml=str(results), seed=1, log_file=log,
-                    extra_env={"LOGIC_INCLUDE": os.pathsep.join(str(folder) for folder in includes[1:])})
+                    results_xml=str(results), seed=1, log_file=log)
     except SystemExit as code:
         stop.set()
         tail.join()

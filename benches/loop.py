@@ -4,8 +4,11 @@ import math
 
 import numpy as np
 
-from ring import N_DIV, RING_CYCLES, T_FIRST, T_START, V_HIGH, V_LOW, V_MID, ring_point, run_ring_points
-from spice import ROOT, BenchError, OPTIONS, Session, bits, crossings, kit_cell, time_average
+import model_bench
+from model import pumptable, search, step
+from model.params import ParamError, parse
+from ring import N_DIV
+from spice import BenchError, OPTIONS, Session, bits, crossings, kit_cell, time_average
 
 F_REF = 62.5e6                          # the loop runs at 62.5 MHz, 1.0 GHz out
 PERIOD = 1 / F_REF
@@ -24,18 +27,6 @@ SLOPE_LIMIT = 4e-3 / 1e-6               # VCTRL, V/s
 PHASE_DRIFT_LIMIT = 10e-12 / 1e-6       # the phase error's 32-cycle mean, s/s
 MEAN_CYCLES = 32
 LOCK_TOL = 0.01                         # of a reference period, about the settled phase
-
-
-def pump_table():
-    """The pump code of every band, from the table the logic carries."""
-    path = ROOT / "model" / "pump_table.json"
-    try:
-        table = json.loads(path.read_text())["pump_for_band"]
-    except (OSError, ValueError, KeyError) as error:
-        raise BenchError(f"no pump-code table in {path}: {error}") from None
-    if len(table) != 16 or not all(isinstance(c, int) and 0 <= c < 16 for c in table):
-        raise BenchError(f"{path}: the table must hold 16 codes of 0 to 15")
-    return table
 
 
 def loop_deck(corner, band, code, t_ref, t_release, code_bits):
@@ -132,22 +123,24 @@ def rising(session, node, level):
     return crossings(t, session.vector(node), level)
 
 
-def bench_loop(corner, model=None):
+def bench_loop(corner):
     """Lock from the band the search picks, VCTRL at VMID and an eighth-period phase error,
-    until the loop's own phase error has settled."""
-    v, temp = corner.vdd, corner.temp
-    target = N_DIV * F_REF
+    until the loop's own phase error has settled; then the model on the same start."""
+    v = corner.vdd
     code_bits = corner.pump_bits()
 
-    # band the search picks
-    bands = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
-                                     for b in range(16)], "bands")
-    f_mid = [p["f"] for p in bands]
-    band = model.search_band(f_mid, F_REF) if model else min(range(16), key=lambda b: abs(f_mid[b] - target))
-    code = pump_table()[band]
-    pts = run_ring_points(corner, [ring_point(band, V_LOW, temp, v, 0.7 * f_mid[band]),
-                                   ring_point(band, V_HIGH, temp, v, f_mid[band])], "gain")
-    f3 = {V_LOW: pts[0]["f"], V_MID: f_mid[band], V_HIGH: pts[1]["f"]}
+    # the model's measurements at this corner, and the band the search picks
+    data = model_bench.measure(corner, noise=False)
+    (corner.work / "model_params.json").write_text(json.dumps(data, indent=1))
+    try:
+        params = parse(data)
+        table = pumptable.read_table()
+    except (ParamError, OSError, ValueError) as error:
+        raise BenchError(f"the model's parameters or pump table: {error}") from None
+    f_mid = [float(params.f_vco(b, params.vmid_v)) for b in range(16)]
+    band = search.band_search(f_mid, F_REF, N_DIV)[0]
+    code = table[band]
+    target = N_DIV * F_REF
 
     # alignment: where DIV's edges fall with HOLD high (REF does not move them)
     align = Session(corner.work, "align")
@@ -185,7 +178,7 @@ def bench_loop(corner, model=None):
         vctrl = run.vector("vctrl")
         ref = crossings(t, run.vector("ref"), v / 2)
         div = crossings(t, run.vector("div"), v / 2)
-        ref_after = ref[(ref >= t_release) & (ref <= div[-1])]
+        ref_after = ref[(ref >= t_release - HOLD_DELAY - 0.2e-9) & (ref <= div[-1])]
         errors = pair_edges(ref_after, div)
         done, rate, drift = settled(t, vctrl, ref_after, errors, t_release, t[-1])
         print(f"* {1e6 * (t[-1] - t_release):.2f} us after release: VCTRL {vctrl[-1]:.4f} V"
@@ -214,19 +207,28 @@ def bench_loop(corner, model=None):
     power = v * -time_average(t, run.vector("vdd#branch"), t0, t1)
     vctrl_locked = time_average(t, vctrl, t0, t1)
     after = t >= t_release
-    lo, hi = (V_LOW, V_MID) if vctrl_locked < V_MID else (V_MID, V_HIGH)
-    kvco = (f3[hi] - f3[lo]) / (hi - lo)
+    kvco = params.kvco(band, vctrl_locked)
     spur, ripple = spur_dbc(t, vctrl, t0, t1, F_REF, kvco)
-    slipped = slips(ref, div, t_release)
+    slipped = slips(ref, div, t_release - HOLD_DELAY - 0.2e-9)
 
-    print(f"* band {band}: f at 0.40/0.70/1.00 V = " + "/".join(f"{f3[k] / 1e6:.1f}" for k in (V_LOW, V_MID, V_HIGH))
-          + " MHz")
+    # the model from the same start: the transistor run's own frequency and phase at the close
+    try:
+        model_errors = step.model_trajectory(params, band, code, F_REF, f_start / N_DIV, ref_after, lag=errors[0])
+        step_err = step.step_err_pct(model_errors, errors)
+    except (ValueError, ParamError) as error:
+        raise BenchError(f"the step comparison: {error}") from None
+    np.savetxt(corner.work / "phase.csv", np.column_stack([ref_after, errors, model_errors]), delimiter=",",
+               header="ref_edge_s,div_minus_ref_s,model_s", comments="")
+
+    f3 = [float(params.f_vco(band, x)) / 1e6 for x in params.vco_vctrl_v]
+    print(f"* band {band}: f at 0.40/0.70/1.00 V = " + "/".join(f"{f:.1f}" for f in f3) + " MHz")
     print(f"* VCTRL after release: {vctrl[after].min():.4f} to {vctrl[after].max():.4f} V; locked "
           f"{vctrl_locked:.4f} V; ripple {ripple * 1e3:.3f} mV at 62.5 MHz")
     print(f"band = {band}")
     print(f"pump_code = {code}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"start_offset_pct = {100 * (f_start / target - 1):.4f}")
+    print(f"start_phase_ps = {errors[0] * 1e12:.1f}")
     print(f"vctrl_locked_v = {vctrl_locked:.4f}")
     print(f"vctrl_min_v = {vctrl[after].min():.4f}")
     print(f"vctrl_max_v = {vctrl[after].max():.4f}")
@@ -237,4 +239,4 @@ def bench_loop(corner, model=None):
     print(f"phase_offset_ps = {offset * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"spur_dbc = {spur:.3f}")
-    return dict(band=band, code=code, f_start=f_start, t_release=t_release, ref=ref_after, errors=errors)
+    print(f"step_err_pct = {step_err:.3f}")

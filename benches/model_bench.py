@@ -20,8 +20,9 @@ sys.path.insert(0, str(HERE.parent))
 
 import numpy as np  # noqa: E402
 
-from run import (ngspice, BenchError, Corner, run_ring_points, ring_point, used_bands,  # noqa: E402
-                 V_LOW, V_MID, V_HIGH, N_DIV, RING_CYCLES, T_FIRST, T_START)
+from ring import (N_DIV, RING_CYCLES, T_FIRST, T_START, V_HIGH, V_LOW, V_MID, ring_point,  # noqa: E402
+                  run_ring_points, used_bands)
+from spice import BenchError, Corner, ngspice  # noqa: E402
 import filter as loop_filter  # noqa: E402
 import noise  # noqa: E402
 import pump  # noqa: E402

@@ -3,7 +3,8 @@ import math
 
 import numpy as np
 
-from run import ngspice, read_raw, crossings, BenchError, OPTIONS, V_MID, bits
+from ring import V_MID
+from spice import BenchError, OPTIONS, bits, crossings, ngspice, read_raw
 
 # KLU breaks .noise, so the noise decks solve with the default sparse solver.
 NOISE_OPTIONS = OPTIONS.replace(" klu", "")
@@ -167,16 +168,13 @@ def smooth_steps(name, node, steps, rise):
     return f"{name} {node} 0 I = " + " + ".join(terms)
 
 
-# Transient runs that read phase shifts of a few hundred femtoseconds: device bypass off, since
-# it lets the simulated phase wander by a picosecond over tens of cycles.
-EXACT_OPTIONS = OPTIONS.replace("bypass=1", "bypass=0")
 
 
 def isf_deck(corner, band, vctrl, f_est, tag):
     plan, t_stop = kick_plan(f_est)
     step = 1 / (ISF_STEPS * f_est)
     t_stop = (math.ceil(t_stop / step) + 0.5) * step
-    lines = [f"* sicring ring ISF kicks {tag}, corner {corner.name}", corner.includes(), EXACT_OPTIONS]
+    lines = [f"* sicring ring ISF kicks {tag}, corner {corner.name}", corner.includes(), OPTIONS]
     lines += ring_circuit(corner, band, vctrl, 0)
     lines += ["* a start kick: the operating point is the ring's balanced state",
               "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)"]
@@ -245,7 +243,7 @@ def sensitivity_deck(corner, band, vctrl, f0, tag):
     t_stop = (math.ceil(t_stop / step) + 0.5) * step
     v = corner.vdd
     lines = [f"* sicring ring sensitivity to its bias currents {tag}, corner {corner.name}", corner.includes(),
-             EXACT_OPTIONS]
+             OPTIONS]
     lines += ring_circuit(corner, band, vctrl, f"PWL(0 0 {release:.6e} 0 {release + 50e-12:.6e} {v})")
     lines += ["* a start kick: the operating point is the ring's balanced state",
               "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)"]

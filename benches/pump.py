@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from run import ngspice, read_raw, crossings, BenchError, OPTIONS, V_LOW, V_MID, V_HIGH, bits
+from ring import V_HIGH, V_LOW, V_MID
+from spice import BenchError, OPTIONS, bits, crossings, ngspice, read_raw
 
 F_REF = 62.5e6
 NET_WIDTH = 400e-12                # net UP or DN width of the pulsed cycles
@@ -21,9 +22,9 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEADS = (0.0, 0.0, NET_WIDTH, 0.0, 0.0, -NET_WIDTH)
 BEFORE_UP, UP_LEADS, BEFORE_DN, DN_LEADS = 1, 2, 4, 5
 
-# The charge of a cycle is read to a small fraction of a femtocoulomb: device bypass off, and
-# a tight time-step control in place of a small fixed step.
-PULSE_OPTIONS = OPTIONS.replace("bypass=1", "bypass=0") + " trtol=1"
+# The charge of a cycle is read to a small fraction of a femtocoulomb: a tight time-step
+# control in place of a small fixed step.
+PULSE_OPTIONS = OPTIONS + " trtol=1"
 
 
 def pump_codes(corner):

@@ -1,15 +1,30 @@
 #!/usr/bin/env python3
 """sicring command benches"""
 import argparse
+import os
 import sys
 
-from spice import (BenchError, Corner, OPTIONS, ROOT, bits, crossings, frequency, ngspice, read_raw,  # noqa: F401
-                   swing, time_average)
-from ring import (V_HIGH, V_LOW, V_MID, bench_ring, bench_vco, ring_point, run_ring_points,  # noqa: F401
-                  used_bands)
-from loop import bench_loop
+# One thread for NumPy's linear algebra, set before NumPy loads: every bench shares its cores.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
 
-BENCHES = {"ring": bench_ring, "vco": bench_vco, "loop": bench_loop}
+from spice import (BenchError, Corner, OPTIONS, ROOT, bits, crossings, frequency, ngspice, read_raw,  # noqa: E402,F401
+                   swing, time_average)
+from ring import (V_HIGH, V_LOW, V_MID, bench_ring, bench_vco, ring_point, run_ring_points,  # noqa: E402,F401
+                  used_bands)
+
+
+def bench_model(corner):
+    import model_bench
+    model_bench.bench_model(corner)
+
+
+def bench_loop(corner):
+    import loop
+    loop.bench_loop(corner)
+
+
+BENCHES = {"ring": bench_ring, "vco": bench_vco, "model": bench_model, "loop": bench_loop}
 
 
 def main(argv=None):

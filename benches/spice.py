@@ -18,16 +18,24 @@ class BenchError(Exception):
 # Every deck solves its operating point by source stepping, as the supplies come up, and not
 # by gmin stepping: a DC solve of the bias block with its loads can otherwise land on a wrong
 # state (VMID near VDD, the mirrors far on); see notes/bench-bias-operating-point.md.
-OPTIONS = ".options method=trap klu bypass=1 noopiter gminsteps=0"
+# Device bypass is off: it ran the ring 0.7 % fast and let its phase wander by a picosecond
+# over tens of cycles (notes/bench-device-bypass.md).
+OPTIONS = ".options method=trap klu bypass=0 noopiter gminsteps=0"
 
 ERROR = re.compile(r"^\s*((stderr )?(Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 
 
+# What the sign-off's start-up file sets for this kit; runs outside the sign-off set the same.
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
 def spiceinit(work):
-    """One thread a run: ngspice reads this file from the folder it starts in."""
-    (Path(work) / ".spiceinit").write_text("set num_threads=1\n")
+    """Under the sign-off, ngspice finds its start-up file through SPICE_USERINIT_DIR, and a
+    file in the work folder would take its place; elsewhere, write the same settings there."""
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (Path(work) / ".spiceinit").write_text("\n".join(INIT) + "\n")
 
 
 def ngspice(work, name, deck, minutes=40):
@@ -78,7 +86,8 @@ class Session:
         lib.ngSpice_Init(self._print, self._status, self._exit, None, None, self._running, None)
         lib.ngGet_Vec_Info.restype = ctypes.POINTER(self._Vector)
         self.lib = lib
-        self.command("set num_threads=1")
+        for line in INIT:
+            self.command(line)
 
     def _on_exit(self, status, unload, quit_, ident, data):
         self.exited = True

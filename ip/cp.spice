@@ -4,14 +4,14 @@
 *** NMOS reference: low-voltage cascode diode, gate NG
 xrn IREF NG VSS sky130_fd_pr__res_high_po_1p41 l=34 $ 8 k: 25 uA x 8 k = 0.2 V lifts the cascode gate VBNC = V(IREF) above NG, sets the mirrors' Vds
 xmn0c NG IREF N0 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference cascode, twice the unit density for low Vgs: keeps MN0 at the mirrors' Vds
-xmn0 N0 NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference unit 10/1.5: 25 uA at about 0.12 V overdrive, long for matching and flicker
+xmn0 N0 NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ reference, five 2/1.5 fingers like the legs' units (single 10 um fingers left the legs 14 % short): 25 uA at about 0.12 V overdrive
 
 *** PMOS reference: a 25 uA NMOS leg pulls it from a low-voltage cascode diode
-xmnb NB NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit leg that feeds the PMOS reference, same Vds as the sink legs
+xmnb NB NG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 25 uA leg that feeds the PMOS reference, same fingers and Vds as the sink legs
 xmnbc VBPC IREF NB VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ its cascode, same as the sink legs' cascodes
 xrp PG VBPC VSS sky130_fd_pr__res_high_po_1p41 l=34 $ 8 k: 0.2 V sets the PMOS cascode gate VBPC below PG, sets the source legs' Vsd
 xmp0c PG VBPC P0S VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ reference cascode, twice the unit density
-xmp0 P0S PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ reference unit 20/1.5: 25 uA at about 0.15 V overdrive, long for matching and flicker
+xmp0 P0S PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ reference, five 4/1.5 fingers like the legs' units: 25 uA at about 0.15 V overdrive
 
 
 *** code bits: Ek follows Pk, EkB its complement; static, minimum size
@@ -137,7 +137,7 @@ xsd3 X DNBI VD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xsd4 X DNI VD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS half, 1 um long, as on the source side
 
 *** dump follower: VD = V(VCP), always on
-xft FT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail, one PMOS unit = 25 uA
+xft FT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ tail, 25 uA
 xfi1 FD VCP FT VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ + input (VCP), gate only: no load on the filter
 xfi2 VD VD FT VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ - input, tied to the output: unity gain
 xfl1 FD FD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, diode side
@@ -148,14 +148,14 @@ xfc VD VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: holds VD through the
 * Two stages, because a one-stage follower's 1/gm against R1-C1's current left VCTRL 10 to
 * 90 mV off VMID during the band search.
 xbt0 BT0 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ enable: first stage off (no current) while HOLD is low
-xbt BT PG BT0 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tail, one PMOS unit = 25 uA
+xbt BT PG BT0 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ tail, 25 uA
 xbi1 BD VCP BT VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input VCP (diode side): the second stage inverts, so this is the loop's minus input
 xbi2 BO1 VMID BT VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input VMID, wide for gm near weak inversion
 xbl1 BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, diode side, 12.5 uA
 xbl2 BO1 BD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, output side
 * second stage: NMOS common source, 75 uA pull-up (C1 charging from 0 V through R1 needs 56 uA)
 xbt1 BP0 HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ enable, second stage
-xbp BO PG BP0 VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ pull-up, 3 units = 75 uA
+xbp BO PG BP0 VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ pull-up, 75 uA
 xbn BO BO1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 6 load devices for 6 times the current: BO1 rests at V(BD), no systematic offset
 xbc BO BO1 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ Miller capacitor 1 pF: unity gain near 30 MHz, under the output pole (gm of xbn over C2)
 xbo1 BO HOLD VCP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ HOLD switch to VCP, NMOS half, 4/0.15: a few hundred ohms, inside the loop

@@ -5,10 +5,12 @@ import numpy as np
 
 from .loop import Loop
 
+SYNC_CYCLES = 2                    # the reset synchroniser
 START_CYCLES = 64                  # PDB high before the search
 WAIT_CYCLES = 8                    # after each band switch
 COUNT_CYCLES = 64                  # the counting window
-WINDOWS = 5                        # four bits and the extra window
+ALIGN_CYCLES = 5                   # divider reset between the search and the close
+HOLDOFF_CYCLES = 2                 # the lock detector's synchroniser, after the close
 LOCK_CYCLES = 256                  # within +-1 for this long raises LOCKED
 RETRY_CYCLES = 2048                # the logic searches again if LOCKED has not risen by then
 SETTLE_TOLERANCE = 0.01            # of a reference period, for the settling figure
@@ -25,9 +27,10 @@ def band_search(f_bands, f_ref, n_div, phase=0.0):
     """The search with VCTRL held at VMID: binary, MSB first; each trial band runs WAIT_CYCLES,
     then DIV's rising edges are counted over COUNT_CYCLES, and the bit stays if the count is
     under COUNT_CYCLES; one more window counts whichever of the two bands around the target
-    (the last kept and the next one up) has no count yet, or the next band up again; the band
-    whose count is nearer COUNT_CYCLES wins, the lower on a tie. The ring's phase (cycles)
-    runs on across the windows from `phase`.
+    (the last kept and the next one up) has no count yet; the band whose count is nearer
+    COUNT_CYCLES wins, the upper on a tie, as in the logic. Band 15 counting under
+    COUNT_CYCLES ends the search after four windows. The ring's phase (cycles) runs on
+    across the windows from `phase`.
     Returns the band, the counts {band: count}, the trials [(band, count)] and the phase."""
     if len(f_bands) != 16 or not all(math.isfinite(f) and f > 0 for f in f_bands):
         raise ValueError("the search needs 16 positive band frequencies")
@@ -49,14 +52,13 @@ def band_search(f_bands, f_ref, n_div, phase=0.0):
         trial = code | 1 << bit
         if window(trial) < COUNT_CYCLES:
             code = trial
-    if code < 15 and code + 1 not in counts:
+    if code == 15:
+        return 15, counts, trials, phase
+    if code + 1 not in counts:
         window(code + 1)
-    elif code not in counts:
-        window(code)
     else:
-        window(min(code + 1, 15))
-    near = [b for b in (code, code + 1) if b in counts]
-    band = min(near, key=lambda b: (abs(counts[b] - COUNT_CYCLES), b))
+        window(code)
+    band = min((code, code + 1), key=lambda b: (abs(counts[b] - COUNT_CYCLES), -b))
     return band, counts, trials, phase
 
 
@@ -109,13 +111,18 @@ def lock_time(params, target, table, settle_s=0.0, phase=0.0, substeps=16):
     n = params.n_div
     f_ref = target / n
     period = 1 / f_ref
-    start = max(START_CYCLES * period, settle_s)
+    start = SYNC_CYCLES * period + max(START_CYCLES * period, settle_s)
     f_bands = [float(params.f_vco(b, params.vmid_v)) for b in range(16)]
-    band, counts, trials, phase_end = band_search(f_bands, f_ref, n, phase)
-    search = WINDOWS * (WAIT_CYCLES + COUNT_CYCLES) * period
-    cycles = LOCK_CYCLES + 192
-    edges, differences, errors = run_loop(params, band, table[band], f_ref, phase_end, cycles, substeps)
-    k_lock = locked_at(differences[:RETRY_CYCLES])
+    band, counts, trials, _ = band_search(f_bands, f_ref, n, phase)
+    search = len(trials) * (WAIT_CYCLES + COUNT_CYCLES) * period + ALIGN_CYCLES * period
+
+    # The logic releases the divider's reset half a period before the close, and DIV first
+    # rises n/2 ring cycles after that.
+    close_phase = f_bands[band] * period / 2
+    cycles = HOLDOFF_CYCLES + LOCK_CYCLES + 192
+    edges, differences, errors = run_loop(params, band, table[band], f_ref, close_phase, cycles, substeps)
+    k_lock = locked_at(differences[HOLDOFF_CYCLES:RETRY_CYCLES])
+    k_lock = None if k_lock is None else k_lock + HOLDOFF_CYCLES
     k_settle = settled_at(errors[:, 1], period) if len(errors) else None
     result = dict(target=target, f_ref=f_ref, band=band, code=table[band], counts=counts, trials=trials,
                   start_s=start, search_s=search, locked=k_lock is not None, settled=k_settle is not None)

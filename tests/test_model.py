@@ -157,6 +157,22 @@ def test_search_keeps_whichever_band_is_nearer_in_both_orders(nearer_up):
     assert band == (6 if nearer_up else 5)
 
 
+def test_search_tie_goes_to_the_upper_band_as_in_the_logic():
+    f_ref = 62.5e6
+    target = 16 * f_ref
+    # bands 5 and 6 count 62 and 66: equally far from 64
+    f_bands = [target * 62 / 64 * 0.95 ** (5 - k) for k in range(6)] + [target * 66 / 64 * 1.05 ** (k - 6) for k in range(6, 16)]
+    band, counts, _, _ = search.band_search(f_bands, f_ref, 16)
+    assert (counts[5], counts[6]) == (62, 66)
+    assert band == 6
+
+
+def test_band_fifteen_under_the_target_ends_after_four_windows():
+    f_ref = 62.5e6
+    band, counts, trials, _ = search.band_search([0.9e9] * 16, f_ref, 16)
+    assert band == 15 and len(trials) == 4
+
+
 def test_search_needs_sixteen_bands():
     with pytest.raises(ValueError):
         search.band_search([1e9] * 15, 62.5e6, 16)
@@ -198,9 +214,11 @@ def test_the_model_locks_from_reset_within_the_budget():
     result = search.lock_time(params, 900e6, table, settle_s=0.5e-6)
     assert result["locked"] and result["settled"]
     period = 16 / 900e6
-    assert result["start_s"] == pytest.approx(64 * period)
-    assert result["search_s"] == pytest.approx(5 * 72 * period)
-    assert result["lock_s"] >= result["start_s"] + result["search_s"] + 255 * period
+    # reset synchroniser and start-up; the search's windows and the divider's alignment
+    assert result["start_s"] == pytest.approx((2 + 64) * period)
+    assert result["search_s"] == pytest.approx((len(result["trials"]) * 72 + 5) * period)
+    assert len(result["trials"]) in (4, 5)
+    assert result["lock_s"] >= result["start_s"] + result["search_s"] + (2 + 256) * period
     assert result["lock_s"] < 20e-6
 
 

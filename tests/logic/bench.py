@@ -1,7 +1,6 @@
 """Logic bench driver and checks"""
 import bisect
 import dataclasses
-import os
 import re
 from pathlib import Path
 
@@ -23,23 +22,14 @@ DETECT_LATENCY = 5
 ADDR_BAND, ADDR_PUMP, ADDR_STATUS = 0x0, 0x1, 0x2
 
 
-def include_dirs():
-    """rtl/ first, then any folders in LOGIC_INCLUDE (a stand-in pump table for own runs)."""
-    extra = [folder for folder in os.environ.get("LOGIC_INCLUDE", "").split(os.pathsep) if folder]
-    return [str(ROOT / "rtl")] + extra
-
-
 def pump_table():
-    """{band: code} from the pump_table.svh that the RTL includes: the first on the include path."""
-    for folder in include_dirs():
-        path = Path(folder) / "pump_table.svh"
-        if path.exists():
-            table = {int(band): int(code) for band, code in
-                     re.findall(r"4'd(\d+)\s*:\s*pump_for_band\s*=\s*4'd(\d+)\s*;", path.read_text())}
-            if sorted(table) != list(range(16)):
-                raise ValueError(f"{path.name} does not give a pump code for each of the 16 bands")
-            return table
-    raise FileNotFoundError("pump_table.svh is not on the include path")
+    """{band: code} from the pump_table.svh that the RTL includes."""
+    path = ROOT / "rtl" / "pump_table.svh"
+    table = {int(band): int(code) for band, code in
+             re.findall(r"4'd(\d+)\s*:\s*pump_for_band\s*=\s*4'd(\d+)\s*;", path.read_text())}
+    if sorted(table) != list(range(16)):
+        raise ValueError(f"{path.name} does not give a pump code for each of the 16 bands")
+    return table
 
 
 @dataclasses.dataclass
