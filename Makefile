@@ -58,8 +58,9 @@ test: setup
 	signoff run signoff/vco.toml
 	python3 -m pytest -q tests
 
+# long runs outside the sign-off, recorded in doc/sweeps.md (failures too)
 sweeps: setup
-	@echo "make sweeps: not built yet; it stands in signoff/pending" >&2; exit 1
+	python3 benches/sweeps.py
 
 layout datasheet:
 	@echo "make $@: not built yet; the part it covers stands in signoff/pending" >&2; exit 1

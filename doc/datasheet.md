@@ -51,9 +51,9 @@ cap_mim_m3_1 and res_high_po.
 
 | element | value | sets |
 |---|---|---|
-| R1 | 12.5 k | zero with C1 at 250 kHz |
-| C1 | 50.9 pF | zero |
-| C2 | 0.895 pF (C1/57) | second pole at 14.5 MHz |
+| R1 | 12.5 k | zero with C1 at 400 kHz |
+| C1 | 32 pF | zero |
+| C2 | 0.56 pF (C1/57) | second pole at 23 MHz |
 | R3 | 10 k | third pole with C3 at 53 MHz |
 | C3 | 0.27 pF, plus 30 fF of wire | third pole |
 
@@ -61,7 +61,10 @@ With N = 16, the open loop is T(s) = Icp Kvco Z(s) / (N s), Z = VCTRL/Icp. The c
 lies well above the zero, at about wc = Icp Kvco R1 C1 / (N (C1 + C2)); the phase margin is
 atan(fc/fz) - atan(fc/fp2) - atan(fc/fp3) - pi fc/fref, where the last term is the PFD's
 sampling lag. The bandwidth window of 1.5 to 4.5 MHz corresponds to Icp x Kvco of about
-8,400 to 20,600 uA MHz/V for these values. Because Icp x R1 is a resistor ratio, the
+8,300 to 24,500 uA MHz/V for these values, with 64 to 68 degrees of phase margin and at most
+1.9 dB of peaking in the sampled loop. The zero sits at 400 kHz, not lower, because the
+phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
+took 4 to 4.5 us to settle to a drift of 10 ps/us, with 400 kHz it takes 3 us. Because Icp x R1 is a resistor ratio, the
 resistor corner moves only the capacitors' share of the loop gain.
 
 ## Divider
@@ -95,3 +98,88 @@ wire per side with 0.6 V of swing. Resistor loads keep the half-circuits symmetr
 differential crossing, and with it the duty cycle, depends on matching alone; every matched
 device is one multi-finger device so that its whole area sets its mismatch. The tails are
 10 and 40 copies of the 50 uA IB diode (0.5 and 2.0 mA).
+
+## Control logic
+
+The control logic (`rtl/`, top `sicring_ctrl`) runs on the reference clock. After reset it
+raises PDB and waits 64 reference cycles for the bias and the ring to start, runs the band
+search with HOLD high, closes the loop and watches for lock. The pump code follows the band
+through a table that `model/pumptable.py` generates from the model bench's parameter files
+of every corner and temperature end (`rtl/pump_table.svh`), unless you override it.
+
+| port | direction | meaning |
+|---|---|---|
+| `clk_ref` | in | reference clock, 50 to 62.5 MHz |
+| `rst_n` | in | asynchronous reset, released synchronously |
+| `clk_div` | in | divided clock from the divider, its own clock domain |
+| `band[3:0]`, `pump[3:0]` | out | band code and pump code |
+| `hold`, `pdb`, `div_rstb` | out | HOLD, power-down (active low), divider reset (active low) |
+| `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]` | in | register write port, synchronous to `clk_ref` |
+| `reg_rdata[7:0]` | out | register read data, registered: it shows the address presented one `clk_ref` edge earlier |
+| `locked`, `lol` | out | lock and loss of lock |
+
+| address | register | bits | access | reset |
+|---|---|---|---|---|
+| 0x0 | band override | [7] enable, [3:0] band code. A write restarts calibration: with enable set the loop closes on the code without a search, with it clear the search runs. | R/W | 0x00 |
+| 0x1 | pump override | [7] enable, [3:0] pump code, taking effect one cycle later | R/W | 0x00 |
+| 0x2 | status | [7] locked, [6] lol, [5] search done, [4] cal_fail, [3:0] band found | RO | 0x00 |
+| 0x3 to 0xF | none | read 0, writes are ignored | | |
+
+The band search is binary, most significant bit first. Each trial band runs 8 cycles and
+then the divided clock's edges are counted over 64 reference cycles, through a Gray counter
+in the divided clock's domain and a two-flop synchroniser. A bit is kept when the count is
+under 64. A fifth window then counts whichever of the two bands around the target has no
+count yet, and the band whose count is nearer 64 wins, the upper one on a tie. Band 15
+counting under 64 ends the search after four windows. The divider is reset for four cycles
+and released half a reference period before the loop closes, so the first divided edge
+arrives near the closing reference edge.
+
+LOCKED rises once the running difference between divided and reference edges since the
+loop closed has stayed within one edge for 256 reference cycles. A change of two or more
+from its value at lock is a loss of lock: LOL rises and the search runs again. A second loss
+on the same band steps the band one code in the direction of the count, and the record of
+losses is forgotten once LOCKED has held for 65,536 cycles. If LOCKED has not risen 2,048
+cycles after the loop closes, the search runs again with the difference cleared; a second
+such failure on one band steps the band toward the count, and a third sets `cal_fail`, after
+which the search is retried every 65,536 cycles. `cal_fail` clears when LOCKED rises. A
+watchdog in the divided clock's domain drops LOCKED, raises LOL and raises HOLD when eight
+divided cycles pass with no reference edge, so VCTRL is held at VMID while the reference is
+lost.
+
+| step | reference cycles |
+|---|---|
+| reset synchroniser, then PDB high | 2 |
+| start-up: HOLD high, band 0, divider released after 48 | 64 |
+| band search | 5 x 72 = 360 (4 x 72 when band 15 counts under 64) |
+| divider alignment before the close | 5 |
+| lock detect: synchroniser hold-off, then 256 cycles within one edge | 258 |
+
+From reset release the loop is locked after about 689 reference cycles when the loop settles
+within the detector's window: 13.8 us at 50 MHz and 11.0 us at 62.5 MHz.
+
+## Loop model
+
+The model (`model/`) is a sampled loop: the PFD and pump deliver a charge each reference
+cycle, the filter is discretised exactly, the ring integrates its frequency and the divider
+counts its cycles. Its parameters are measured at each corner and temperature by the model
+bench (`benches/model_bench.py`): the 16 bands at 0.40, 0.70 and 1.00 V, the pump's
+effective up and down currents pulsed through the real PFD and kit clock buffers as in lock,
+the filter's values fitted to an AC run with its loads, the PFD's reset pulse and the bias
+block's settling. The search and the lock detector run as the logic runs them. The
+bandwidth and peaking are the closed-loop jitter transfer's, over both reference ends and
+every band in use with its table code.
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice
+has no periodic noise analysis and its devices are silent in transient. The ring's
+contribution comes from its impulse sensitivity function, read from 21 small charge kicks
+at seven phases on three ring nodes in one transient, and from the short-circuit noise
+current at each ring node with the ring frozen at 12 points of its cycle (`.noise`). They
+combine as the sum over nodes of [mean(G^2 S_white) + mean(G sqrt(S_flicker))^2]/(2 pi f)^2,
+with G the phase shift per coulomb. The tails, the VCO's bias current and the band bank's
+bias contribute through the ring's measured frequency change for a small current step at
+each node, times that node's noise current. The level control's output noise is referred to
+VCTRL and multiplied by the gain. The pump's output noise with UP and DN both on is weighted
+by the reset pulse's share of the reference period, the filter's resistors add their thermal
+noise, and the divider and PFD add their switching nodes' noise over the edges' slew. Each
+source passes through the sampled loop, images at multiples of the reference included, and
+is integrated from 10 kHz to 100 MHz.
