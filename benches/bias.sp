@@ -1,8 +1,4 @@
-* bias bench: start-up from PDB, IBVCO settling, VMID and the pump reference
-* The bias block drives a diode-connected NMOS on each current output, as its
-* consumers do; PDB steps from 0 to VDD at 100 ns; the run lasts 4 us.
-* Prints settle_us (from the PDB edge until IBVCO stays within 1 % of its value
-* at 4 us), vmid_v and ibcp_ua (both at 4 us), and the other currents.
+* bias start-up bench
 vdd VDD 0 {vdd}
 vpdb PDB 0 pulse(0 {vdd} 100n 1n 1n 10 20)
 xb VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias

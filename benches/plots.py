@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of bench runs, for the datasheet: tuning curves from ring runs, the lock transient
-from a loop run. Reads only what the benches wrote in their run folders.
-
-    python3 benches/plots.py tuning OUT.png RUN_FOLDER...
-    python3 benches/plots.py lock OUT.png RUN_FOLDER
-"""
+"""Plots of bench runs"""
 import sys
 from pathlib import Path
 
@@ -36,7 +31,10 @@ def lock(out, folder):
     phase = np.genfromtxt(folder / "phase.csv", delimiter=",", names=True)
     vctrl = np.genfromtxt(folder / "vctrl.csv", delimiter=",", names=True)
     fig, (a, b) = plt.subplots(2, 1, figsize=(6, 5), dpi=90, sharex=True)
-    a.plot(phase["ref_edge_s"] * 1e6, phase["div_minus_ref_s"] * 1e9, ".-", ms=2)
+    a.plot(phase["ref_edge_s"] * 1e6, phase["div_minus_ref_s"] * 1e9, ".-", ms=2, label="transistors")
+    if "model_s" in phase.dtype.names:
+        a.plot(phase["ref_edge_s"] * 1e6, phase["model_s"] * 1e9, "-", lw=0.8, label="model")
+        a.legend(fontsize=7)
     a.set_ylabel("DIV - REF (ns)")
     a.set_title(f"transistor loop lock, {folder.name}")
     b.plot(vctrl["time_s"] * 1e6, vctrl["vctrl_v"])

@@ -1,13 +1,282 @@
 sicring design review
 =====================
 
-Each finding of the design reviews of the plan and of the first transistor loop is listed
-here with its failing case, its severity, the fix or the reason for none, the test or run
-that covers it, and its state. The states are **met** (the named run shows it), **open**
-(built, and the named run shows it missed; the figure stands in ``signoff/pending``) and
-**not built** (the part that covers it does not exist yet; it stands in
-``signoff/pending``). Severity is **high** for a fault that breaks a binding row at some
-corner, **medium** for one that erodes a margin or a measurement, and **low** for a
-house-rule or documentation fault.
+Each finding of the design reviews is listed here with its failing case, its severity, the
+fix or the reason for none, the test or run that covers it, and its state. The findings come
+from the review of the plan (DR), the second review of the plan (SR), the review of the first
+transistor loop (RV), the review of the revised plan (RP) and the work since (WK). States:
+**met** (the named run shows it), **open** (built, and the named run shows it missed; the
+figure stands in ``signoff/pending``), **not built** (the part that covers it does not exist
+yet; it stands in ``signoff/pending``). Severity is **high** for a fault that breaks a
+binding row at some corner, **medium** for one that erodes a margin or a measurement, and
+**low** for a fault of the documents or house rules. The runs are named in the README's
+results table; "CI run" means the sign-off run that table names.
 
-STATE_TABLES
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - DR-1
+     - The pre-layout ring's margin does not survive extraction: an extracted ring runs at
+       0.45 to 0.8 of its bare schematic.
+     - high
+     - AD, AS, PD, PS on every device; ring wire loads of a quarter of the node's device
+       capacitance and at least 20 fF; the drawn VCO must run at 0.85 of its pre-layout
+       frequency or be redrawn.
+     - Ring bench rows range_low and range_high on the schematic (DR1_STATE). The extracted
+       ring and its ratio: **not built** (the VCO layout).
+   * - DR-2
+     - The band search keeps a band that can't reach the target (target on band k+1's
+       count).
+     - high
+     - The search ends on the band whose count is nearer 64 after one more window; each band
+       reaches half a step, one count and the drift from VMID.
+     - Ring bench search_reach (DR2_RING); cocotb cases with the target on a band's count and
+       between bands (**met**, logic bench); the model's lock over targets 0.8 to 1.0 GHz at
+       both references (DR2_MODEL).
+   * - DR-3
+     - The level-control pair can't use the top of the window at ss, -40 C, 1.71 V.
+     - high
+     - Window 0.40 to 1.00 V, VMID 0.70 V; low-Vt level-control pair.
+     - Ring bench, every band at both window edges at every corner, temperature and supply;
+       band_overlap and search_reach (DR3_STATE).
+   * - DR-4
+     - The loop gain spreads wider than the bandwidth window.
+     - high
+     - Pump reference a voltage across res_high_po, so Icp x R1 is a resistor ratio; the
+       pump code follows the band from one generated table; phase margin at least 60 degrees
+       in the sampled loop.
+     - Model bench bandwidth_min, bandwidth_max and peaking at every corner and -40 and
+       125 C, both references, every band in use (DR4_STATE).
+   * - DR-5
+     - The lock detector false-locks, has a dead zone and can livelock.
+     - high
+     - Cycle-slip lock detection; a second loss on a band steps the band.
+     - cocotb cases: clean lock, a 0.2 % slip, a stall at the window edge, the band step on
+       a second loss (**met**, logic bench).
+   * - DR-6
+     - LOCKED stays high when the reference stops.
+     - high
+     - A watchdog in the divided clock's domain drops LOCKED, raises LOL and holds VCTRL.
+     - cocotb case that stops REF while locked (**met**, logic bench).
+   * - DR-7
+     - The ring's bias and band-bank flicker is not budgeted (about 17 ps at ss).
+     - high
+     - VCO bias RC-filtered below 100 kHz; long, large tail and bank devices; bias noise in
+       the model; a jitter budget per source.
+     - Model bench jitter with each source's share at every corner and -40 and 125 C
+       (DR7_STATE).
+   * - DR-8
+     - The checks may not fit CI's 120 minutes.
+     - medium
+     - The loop starts from the searched band with an eighth-period error; benches measure
+       only what they need; 60 minutes for the whole run and 30 for one loop run.
+     - Wall times of the CI run and of the loop at ss in the README (DR8_STATE).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - SR-1
+     - The first band search counts the ring before its filtered bias has settled.
+     - high
+     - The bias block shorts its VCO filter resistor for a self-timed interval after PDB.
+     - Own row bias_settle at every corner, -40 and 125 C, 1.71 and 1.89 V (SR1_STATE); the
+       model's lock time starts after the measured settling (**met**, model bench).
+   * - SR-2
+     - search_reach leaves out the drift after lock.
+     - high
+     - search_margin_pct subtracts each band's drift at fixed band and VCTRL to the other
+       temperature and supply extremes, in its own direction.
+     - Ring bench search_reach and drift_max_pct (SR2_STATE).
+   * - SR-3
+     - A second loss of lock can move the loop off a good band, and it never retries.
+     - high
+     - The search reruns with the difference cleared if LOCKED has not risen 2,048 cycles
+       after the close; the loss record is forgotten after 65,536 locked cycles.
+     - cocotb cases "LOCKED not rising after the close" and "loss record forgotten"
+       (**met**, logic bench).
+   * - SR-4
+     - Both bandwidth rows read one figure.
+     - medium
+     - The rows read bw_min_mhz and bw_max_mhz, the least and greatest over references and
+       bands in use.
+     - Model bench (**met**: both figures printed at every corner and temperature end).
+   * - SR-5
+     - The duty bench may leave the ring's mismatch unjudged.
+     - high
+     - The buffer is driven by the transistor VCO, mismatch drawn in both, duty at the four
+       lane loads.
+     - Bench buf, 30 samples a corner: **not built** (it needs the drawn VCO).
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - RV-1
+     - The ring's frequency follows temperature far beyond its reach (16 to 44 %).
+     - high
+     - The oscillator plan: drift at most 4 %, step at most 5 %, reach 8.1 %, Kvco at
+       least 300 MHz/V, gain per band within 1.5:1, swing at least 0.25 V.
+     - Ring bench at all 12 points with drift_max_pct, swing_min_v and the Kvco spread;
+       three recorded attempts in notes/vco-second-cut.md (RV1_STATE).
+   * - RV-2
+     - The oscillating ring keeps drifting for microseconds after its start.
+     - high
+     - RV2_FIX
+     - Loop bench row vctrl_slope (at most 4 mV/us) at every corner; start_drift_pct in
+       ``make sweeps`` (RV2_STATE).
+   * - RV-3
+     - Releasing HOLD upsets the control line (VCTRL from 0.706 to 0.16 V at tt).
+     - high
+     - The cause was the bench: REF held low during HOLD left the PFD's DN set. REF now runs
+       from the start through a kit clock buffer and HOLD falls after a REF edge
+       (notes/loop-hold-release.md).
+     - Loop bench row slips (at most 0) and VCTRL's extremes after release at every corner
+       (RV3_STATE).
+   * - RV-4
+     - The pump is measured at DC with one side held on.
+     - medium
+     - The pump measured pulsed through the PFD as in lock, at VMID and both window edges;
+       the sink's narrow fingers were found and matched (notes/cp-narrow-sink-fingers.md).
+     - Model and loop benches' pump figures at every corner (RV4_STATE).
+   * - RV-5
+     - REF is an ideal edge straight into the PFD.
+     - medium
+     - REF through a kit clock buffer from a source with 100 ps edges in every loop deck.
+     - Loop deck of ``benches/loop.py`` (**met**).
+   * - RV-6
+     - The lock figure reads a moving target.
+     - medium
+     - The loop runs until its own phase error has settled (VCTRL under 4 mV/us, the
+       32-cycle mean moving under 10 ps/us, checked every 0.5 us by stop and resume); lock
+       and the static phase offset against that settled value.
+     - Loop bench lock_us and phase_offset_ps at every corner (RV6_STATE).
+   * - RV-7
+     - Matched devices are m= copies.
+     - medium
+     - Single multi-finger devices for the ring's pairs, the level control, the buffer and
+       the pump's mirrors.
+     - ``ip/vco.spice``, ``ip/cp.spice``, ``ip/buf.spice`` (RV7_STATE); the duty bench
+       under mismatch: **not built**.
+   * - RV-8
+     - The documents drift from the house rules.
+     - low
+     - This table; notes cite committed benches or say the deck is not kept; source files
+       open with a title; the design text in ``doc/datasheet.md``; the delay cell written
+       once; every fault not built in the pending list.
+     - **met** for the files of this revision.
+   * - RV-9
+     - The pump-code table is a placeholder.
+     - high
+     - ``model/pumptable.py`` derives the table from every corner's measured gains; the logic
+       carries it as ``rtl/pump_table.svh``; the model checks it at every corner and
+       temperature end.
+     - bandwidth_min, bandwidth_max, peaking (RV9_STATE).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - RP-1
+     - The reach counted the drift once.
+     - high
+     - The drift budget is a span of 4 % from any point to any other; Kvco at least
+       300 MHz/V over 0.27 V.
+     - Ring bench search_margin_pct (RP1_STATE).
+   * - RP-2
+     - One binary pump code per band can't hold the bandwidth window.
+     - high
+     - Four code bits, 5 uA x (4 + code), adjacent codes at most 1.25:1 apart; one table
+       checked by the model at every corner.
+     - bandwidth_min, bandwidth_max, peaking (RP2_STATE).
+   * - RP-3
+     - cal_fail and the retry contradicted each other.
+     - high
+     - LOCKED is only the slip detector's verdict; end bands are judged like any other;
+       repeated failures step the band and then raise cal_fail, with retries 65,536 cycles
+       apart.
+     - cocotb cases "end band that reaches" and "band that can't reach" (**met**, logic
+       bench).
+   * - RP-4
+     - The transistor run stopped when the model said it had settled.
+     - high
+     - The run ends on its own settling, checked every 0.5 us, capped at 5 us after release
+       (inside 30 minutes), where tran_lock fails.
+     - Loop bench at every corner (RP4_STATE).
+   * - RP-5
+     - The step comparison took the start frequency from another bench.
+     - medium
+     - The model starts from the transistor run's own DIV frequency while HOLD is high and
+       its own phase at the close.
+     - model_agreement at every corner (RP5_STATE).
+
+Findings of this revision
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - WK-1
+     - Device bypass ran the ring 0.7 % fast and let its phase wander by a picosecond.
+     - medium
+     - ``bypass=0`` in every bench deck (notes/bench-device-bypass.md).
+     - Every bench (**met**).
+   * - WK-2
+     - Runs outside the sign-off lacked its start-up settings (compatibility mode and model
+       check), and a start-up file in the work folder replaced the sign-off's.
+     - medium
+     - The benches write the sign-off's own settings where it sets none.
+     - ``benches/spice.py`` (**met**).
+   * - WK-3
+     - The phase error's tail after a frequency step took 4 to 4.5 us to settle, too long
+       for the loop bench at ss.
+     - medium
+     - Filter zero at 400 kHz (notes/lf-slow-phase-tail.md).
+     - Loop bench settled_us at every corner (WK3_STATE).
+   * - WK-4
+     - While the logic holds the divider in reset before the close, reference edges leave UP
+       set in the PFD; a band more than about 3 % fast then pulls the loop a whole cycle
+       (VCTRL 0.70 to 0.93 to 0.42 V in the model at 800 MHz).
+     - medium
+     - None yet: the loop still locks in the model and the logic bench. A PFD reset while
+       HOLD is high would remove it, but the PFD has no reset port.
+     - cocotb lock cases (the lock still met); open as a design question.

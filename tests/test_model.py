@@ -1,5 +1,4 @@
-"""Loop model: the sampled loop, the search, the lock detector, the step comparison, the
-pump table and the sizing equations, on cases whose answers are known"""
+"""Loop model tests"""
 import math
 import sys
 from pathlib import Path

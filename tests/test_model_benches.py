@@ -1,5 +1,4 @@
-"""Measures of the model bench (ring kicks and steps, ISF noise sum, filter fit, pump
-pulses), on signals whose answers are known"""
+"""Model bench measures on signals with known answers"""
 import math
 import sys
 from pathlib import Path
