@@ -23,14 +23,14 @@ T_SETTLE = 3e-9                    # the ring's start from its balanced operatin
 PHASES = 12                        # bias points of the frozen cycle
 BIAS_PHASES = (0, 4, 8)            # the slow bias nodes vary little over the cycle
 RING_NODES = ("xvco.o1p", "xvco.o1n", "xvco.o2p", "xvco.o2n", "rp", "rn")
-TAIL_NODES = ("xvco.t1", "xvco.t2", "xvco.t3")
+TAIL_NODES = ("xvco.x1.t", "xvco.x2.t", "xvco.x3.t")
 BIAS_NODES = ("ibvco", "xvco.vbp", "xvco.vtri")
 NOISE_SWEEP = (4, 1e3, 1e9)        # points a decade, start, stop
 
 # Sensitivity run: a small current pulled from each bias node in turn, 1 % of the bias
 # current and 3 % of a tail's (the ring follows its tails far less). The second cell's tail
 # is taken as the first's: both cells drive one delay cell, the third drives the loads too.
-STEPS = (("ibvco", 0.5e-6), ("xvco.vbp", 0.5e-6), ("xvco.t1", 10e-6), ("xvco.t3", 10e-6))
+STEPS = (("ibvco", 0.5e-6), ("xvco.vbp", 0.5e-6), (TAIL_NODES[0], 10e-6), (TAIL_NODES[2], 10e-6))
 STEP_CYCLES = 14
 STEP_SKIP = 7                      # the ring takes six or seven cycles to follow a bias step
 SENS_STEPS = 50
@@ -282,7 +282,7 @@ def measure_sensitivity(corner, band, vctrl, f0, tag):
     gains = {}
     for (node, _, _, amps), change in zip(windows, changes):
         gains[node] = -change / period ** 2 / amps
-    gains["xvco.t2"] = gains["xvco.t1"]
+    gains[TAIL_NODES[1]] = gains[TAIL_NODES[0]]
     if rms > 1e-12:
         raise BenchError(f"sensitivity run {tag}: edge fit residual {rms * 1e15:.0f} fs")
 

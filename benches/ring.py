@@ -1,4 +1,5 @@
 """Ring bench: the VCO with its real loads"""
+import json
 import math
 
 import numpy as np
@@ -53,9 +54,9 @@ def ring_deck(corner, points, tag, divide, loads=""):
         lines += [f"alter vb{b} dc={vdd if bit else 0}" for b, bit in enumerate(bits(band))]
         lines += [f"alter vctrl dc={vctrl}", f"alter vdd dc={vdd}", f"alter vddv dc={vdd}",
                   f"alter vpdb dc={vdd}", f"option temp={temp}",
-                  "save v(rp) v(rn) v(div) i(vddv)",
+                  "save v(rp) v(rn) v(div) v(vmid) i(vddv)",
                   f"tran {step:.3e} {t_stop:.4e} 0 {step:.3e}",
-                  f"write {tag}_{i}.raw v(rp) v(rn) v(div) i(vddv)", "destroy all"]
+                  f"write {tag}_{i}.raw v(rp) v(rn) v(div) v(vmid) i(vddv)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -78,7 +79,8 @@ def run_ring_points(corner, points, tag, loads=""):
             raise BenchError(f"{where}: {error}") from None
         i_vco = -time_average(t, raw["i(vddv)"], T_START, t_stop)
         results.append(dict(band=band, vctrl=vctrl, temp=temp, vdd=vdd, f=f, i_vco=i_vco,
-                            swing=swing(t, x, t_stop), t=t, x=x, div=raw["v(div)"]))
+                            swing=swing(t, x, t_stop), vmid=time_average(t, raw["v(vmid)"], T_START, t_stop),
+                            t=t, x=x, div=raw["v(div)"]))
     return results
 
 
@@ -189,6 +191,14 @@ def bench_ring(corner):
     at_1ghz = min(range(16), key=lambda b: abs(f_mid[b] - 1000))
     misses = [(p["band"], p["vctrl"]) for p in div if divider_misses(p, v)]
     f_rail = max(p["f"] for p in div) / 1e6
+
+    # the model's parameters from this run: the ring's bands at the window points
+    params = dict(corner=corner.name, temp_c=temp, vdd_v=v, n_div=N_DIV,
+                  vmid_v=float(np.mean([p["vmid"] for p in first])), window_v=[V_LOW, V_HIGH],
+                  vco={"vctrl_v": [V_LOW, V_MID, V_HIGH],
+                       "f_hz": [[1e6 * f_lo[b], 1e6 * f_mid[b], 1e6 * f_hi[b]] for b in range(16)]},
+                  source={"corner": corner.name, "temp_c": temp, "vdd_v": v, "bench": "benches/ring.py"})
+    (corner.work / "model_params.json").write_text(json.dumps(params, indent=1))
 
     (corner.work / "tuning.csv").write_text(
         "band,f_low_mhz,f_mid_mhz,f_high_mhz,slow_pct,fast_pct\n" + "".join(

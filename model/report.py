@@ -198,12 +198,14 @@ def run(data, work, out=print):
         out(f"filter_fit_err_pct = {100 * data['filter']['fit_error']:.4f}")
     out(f"pfd_reset_ps = {params.pfd_reset_s * 1e12:.2f}")
     out(f"bias_settle_us = {params.bias_settle_s * 1e6:.4f}")
+    # A target that never locks leaves lock_us unprinted, so the lock row fails as unmeasured
+    # while the other rows are still judged.
     if lock is None:
         failed = [r for r in runs if r["lock_s"] is None]
-        problems.append(f"the model did not lock for {len(failed)} of {len(runs)} runs (first: "
-                        f"{failed[0]['target'] / 1e6:.1f} MHz on band {failed[0]['band']}, LOCKED "
-                        f"{'rose' if failed[0]['locked'] else 'never rose'}, phase "
-                        f"{'settled' if failed[0]['settled'] else 'never settled'})")
+        out(f"* lock_us not printed: the model did not lock for {len(failed)} of {len(runs)} runs (first: "
+            f"{failed[0]['target'] / 1e6:.1f} MHz on band {failed[0]['band']}, LOCKED "
+            f"{'rose' if failed[0]['locked'] else 'never rose'}, phase "
+            f"{'settled' if failed[0]['settled'] else 'never settled'})")
     else:
         out(f"lock_us = {lock['lock_s'] * 1e6:.4f}")
     if problems:
