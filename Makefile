@@ -54,9 +54,11 @@ unit: setup
 # the whole sign-off run of each configuration, then the unit tests
 test: setup
 	signoff lock
-	signoff run $(CONFIG)
-	signoff run signoff/vco.toml
-	python3 -m pytest -q tests
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/vco.toml || status=1; \
+	python3 -m pytest -q tests || status=1; \
+	exit $$status
 
 # long runs outside the sign-off, recorded in doc/sweeps.md (failures too)
 sweeps: setup

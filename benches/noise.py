@@ -23,7 +23,7 @@ T_SETTLE = 3e-9                    # the ring's start from its balanced operatin
 PHASES = 12                        # bias points of the frozen cycle
 BIAS_PHASES = (0, 4, 8)            # the slow bias nodes vary little over the cycle
 RING_NODES = ("xvco.o1p", "xvco.o1n", "xvco.o2p", "xvco.o2n", "rp", "rn")
-TAIL_NODES = ("xvco.x1.t", "xvco.x2.t", "xvco.x3.t")
+TAIL_NODES = ("xvco.t1", "xvco.t2", "xvco.t3")
 BIAS_NODES = ("ibvco", "xvco.vbp", "xvco.vtri")
 NOISE_SWEEP = (4, 1e3, 1e9)        # points a decade, start, stop
 

@@ -156,6 +156,53 @@ def search_margins(f_lo, f_mid, f_hi, slow, fast, target=TARGET_MHZ):
     return margins
 
 
+# Devices the closed-form estimate reads at the ring's operating point: one cell's tail, one
+# side of the next cell's input pair, a clamp diode and the output node of that cell.
+SIZING_TAIL = "m.xvco.xmt1.msky130_fd_pr__nfet_01v8"
+SIZING_PAIR = "m.xvco.xmi2a.msky130_fd_pr__nfet_01v8"
+SIZING_CLAMP = "m.xvco.xmdp1.msky130_fd_pr__pfet_01v8_lvt"
+SIZING_NODE = "xvco.o1p"
+
+
+def sizing_estimate(corner, measured_hz):
+    """The closed-form tuning range of the cell (model/sizing.py) at band 0 from the ring's
+    balanced operating point (tail current, next pair's gate capacitance, clamp threshold,
+    output common mode), and its error against the measured span from VCTRL 0 V to VDD."""
+    import sys
+    sys.path.insert(0, str(ROOT))
+    from model import sizing
+
+    v = corner.vdd
+    lines = [f"* sicring ring operating point, corner {corner.name}", corner.includes(), OPTIONS,
+             f"vdd VDD 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}"]
+    lines += [f"vb{i} B{i} 0 0" for i in range(4)]
+    lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias", "vcp IBCP 0 0.6",
+              "xvco VDD 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
+              ".control", "set filetype=binary", "op",
+              f"let i_tail = @{SIZING_TAIL}[id]", f"let c_pair = @{SIZING_PAIR}[cgg]",
+              f"let vth_clamp = abs(@{SIZING_CLAMP}[vth])", f"let v_cm = v({SIZING_NODE})",
+              "write sizing.raw i_tail c_pair vth_clamp v_cm", ".endc", ".end"]
+    ngspice(corner.work, "sizing", "\n".join(lines) + "\n")
+    # a vector taken from a node keeps its voltage type and comes back as v(name)
+    op = {k[2:-1] if k.startswith("v(") else k: float(x[0]) for k, x in read_raw(corner.work / "sizing.raw").items()}
+    try:
+        estimate = sizing.tuning_range(op["i_tail"], 3, op["c_pair"], op["vth_clamp"], v, op["v_cm"])
+        return estimate, sizing.error_pct(estimate, measured_hz), op
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"sizing estimate: {error}") from None
+
+
+def phase_noise_1mhz(corner, band, f_est, kvco_hz_v):
+    """Free-running phase noise at 1 MHz of one band at VMID, from the noise benches."""
+    import sys
+    sys.path.insert(0, str(ROOT))
+    import noise
+    from model.report import band_pn
+
+    data = noise.measure_band_noise(corner, band, V_MID, f_est, f"noise{band}")
+    return band_pn(data, kvco_hz_v)
+
+
 def bench_ring(corner):
     v, temp = corner.vdd, corner.temp
     # Pass 1: every band at VMID; its frequency sets the length of every later run.
@@ -223,6 +270,18 @@ def bench_ring(corner):
     print(f"i_vco_ma = {1e3 * first[at_1ghz]['i_vco']:.4f}")
     print(f"f_fastest_mhz = {f_rail:.2f}")
     print(f"div_errors = {len(misses)}")
+
+    # closed-form estimate and free-running phase noise, as figures for the datasheet
+    span = {(p["band"], p["vctrl"]): p["f"] for p in div}
+    measured = span[(0, v)] - span[(0, 0.0)]
+    estimate, error, op = sizing_estimate(corner, measured)
+    print(f"* sizing: I_ss {1e6 * op['i_tail']:.0f} uA, C_L {1e15 * op['c_pair']:.1f} fF, clamp |Vth| "
+          f"{op['vth_clamp']:.3f} V, V_CM {op['v_cm']:.3f} V: band 0 spans {measured / 1e6:.0f} MHz "
+          f"from 0 V to VDD, estimate {estimate / 1e6:.0f} MHz")
+    print(f"estimate_err_pct = {error:.2f}")
+    pn = phase_noise_1mhz(corner, at_1ghz, hz[at_1ghz], 1e6 * (f_hi[at_1ghz] - f_lo[at_1ghz]) / (V_HIGH - V_LOW))
+    print(f"* phase noise at band {at_1ghz}, VMID, {f_mid[at_1ghz]:.0f} MHz")
+    print(f"pn_1mhz_dbc = {pn:.2f}")
 
 
 def bench_vco(corner):

@@ -1,23 +1,4 @@
-* bias -- bias block of sicring (SKY130, 1.8 V).
-* 1. Constant-gm core (beta multiplier, NMOS 1:4 with res_high_po in the source of
-*    the wide device), 20 uA a branch, with a start-up circuit. PMOS mirror outputs
-*    source 50 uA each into IBDIV and IBBUF, and into IBVCO through an RC filter
-*    with its corner at 41 to 60 kHz (design review DR-7: the mirror's flicker stays
-*    off the ring's tail).
-* 2. VMID: a current-mode bandgap (PNP base-emitter voltage over R2 plus the
-*    difference of two base-emitter voltages over R1, summed as currents, forced
-*    equal by an amplifier) whose current runs through R3: VMID = 0.70 V, a
-*    resistor ratio times a bandgap sum, so it holds over process, temperature
-*    and supply, where a divider of VDD would move 35 mV with the supply.
-* 3. IBCP = 25 uA: 4.55 copies of that same branch current, which is VMID / R3,
-*    a voltage across res_high_po; the pump's current times the filter's R1
-*    (same material) is then a resistor ratio (design review DR-4).
-* 4. PDB low: every gate is parked off, no current flows. PDB rising starts both
-*    loops; a timer of about 0.6 us from PDB shorts the IBVCO filter's resistor
-*    so that IBVCO settles within 1 % well before the band search counts at
-*    1.28 us; the switch then opens and the filter keeps its slow corner.
-*
-* Ports: VDD VSS PDB IBVCO IBDIV IBBUF IBCP VMID
+* sicring bias
 .subckt bias VDD VSS PDB IBVCO IBDIV IBBUF IBCP VMID
 
 *** power-down control

@@ -1,19 +1,4 @@
-* vco -- sicring ring oscillator: level control and three CML delay cells with a 4-bit band bank.
-* SKY130 (sky130A), 1.71..1.89 V, -40..125 C. VCTRL works over 0.40..1.00 V around VMID = 0.70 V;
-* higher VCTRL and a higher band code B3..B0 raise the frequency. IB: 50 uA sourced into the pin.
-* Each side of a delay cell is loaded by three PMOS kinds in parallel:
-*  - the band bank: low-Vt units whose gates are switched between VBP and VDD, plus a few units
-*    always on. VBP comes from a saturated replica of the unit fed from IB, so each unit's
-*    conductance is that of the replica's overdrive (sqrt(2*I*beta)): it follows the bias current,
-*    not VDD or |Vth|; with a constant-gm IB the upper bands hold over temperature, the slow
-*    bands (where the diode clamps) follow the bias current up with temperature;
-*  - the triode pair: low-Vt, gate VTRI from the level control through a replica of its own kind;
-*  - the diode pair: low-Vt, small, clamps the swing of the slow bands near 0.7..0.9 V so the
-*    pair and tail stay out of the large-swing regime where a weakly loaded ring stalls.
-* The tail is fixed (mirrored from IB); the input pair is wide for gain in the fast bands, whose
-* swing is smallest (about 0.15..0.2 V at band 15).
-* OUTP/OUTN are the third cell's outputs (divider and output buffer inputs).
-* Geometry in um (the kit sets scale=1u); every device carries AD/AS/PD/PS of its finger.
+* sicring ring oscillator
 .subckt vco VDD VSS VCTRL VMID IB B0 B1 B2 B3 OUTP OUTN
 *
 * ---- bias: all from the 50 uA at IB; long NMOS (L=0.5, >2x min) for flicker and matching (DR-7)

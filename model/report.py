@@ -129,14 +129,18 @@ def jitter_figures(params, table, used, noise):
     return rows
 
 
-def free_running_pn(params, noise, at=1e6):
-    """Free-running VCO phase noise L (dBc/Hz) at an offset, at the measured band nearest 1 GHz:
-    the ring, its tails, its bias and band bank and its level control, VCTRL held still."""
-    band = min(noise.bands, key=lambda b: abs(noise.bands[b]["f0_hz"] - 1e9))
-    data = noise.bands[band]
+def band_pn(data, kvco, at=1e6):
+    """Free-running phase noise L (dBc/Hz) of one measured band at an offset: the ring, its
+    tails, its bias and band bank, and its level control through the band's gain kvco (Hz/V)."""
     s = sum(power_law(data["f_hz"], data[k])(at) for k in ("ring_isf_s_phi", "ring_tail_s_phi", "bias_s_phi"))
-    s += (params.kvco(band) / at) ** 2 * power_law(data["f_hz"], data["level_s_v"])(at)
-    return band, 10 * math.log10(float(s) / 2)
+    s += (kvco / at) ** 2 * power_law(data["f_hz"], data["level_s_v"])(at)
+    return 10 * math.log10(float(s) / 2)
+
+
+def free_running_pn(params, noise, at=1e6):
+    """The same at the measured band nearest 1 GHz, VCTRL held still."""
+    band = min(noise.bands, key=lambda b: abs(noise.bands[b]["f0_hz"] - 1e9))
+    return band, band_pn(noise.bands[band], params.kvco(band), at)
 
 
 def run(data, work, out=print):

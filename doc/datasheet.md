@@ -24,6 +24,51 @@ block) is its middle, and the band search holds VCTRL there. The loop bandwidth 
 2.5 MHz, the geometric centre of the 1.5 to 4.5 MHz window, by a pump code that the logic
 takes from a table indexed by the band found.
 
+## Oscillator
+
+The VCO is a three-stage CML ring. Each side of a delay cell is loaded by three kinds of
+low-Vt PMOS in parallel. The band bank sets the band: its units are switched between VBP and
+VDD, a few units stay on, and VBP comes from a saturated replica of one unit fed from the
+bias current, so each unit's conductance follows the bias current rather than VDD or |Vth|.
+The triode pair tunes within the band, its gate VTRI driven by the level control through a
+replica of its own kind. The diode pair clamps the swing of the slow bands near 0.7 to 0.9 V,
+so that the pair and tail stay out of the large-swing regime where a weakly loaded ring
+stalls. The tails are fixed copies of IB, and the input pairs are wide for gain in the fast
+bands, whose swing is smallest.
+
+The level control is a degenerated low-Vt PMOS differential pair that compares VCTRL with
+VMID and steers a share of its tail current into the triode replica, so VTRI falls and the
+ring speeds up as VCTRL rises. VCTRL works over 0.40 to 1.00 V around VMID (0.70 V), and a
+higher band code B3..B0 also raises the frequency. IB is 50 uA sourced into the pin by the
+bias block. OUTP and OUTN are the third cell's outputs, which drive the divider and the
+output buffer.
+
+In this first cut the slow and middle bands run with the clamped swing, where the delay is
+charge over current, so they follow the constant-gm tail current, which rises with
+temperature. The ring's frequency at fixed band and VCTRL therefore moves far more over
+temperature and supply than the band search can absorb (the ring bench's drift figures), and
+the second cut must hold it within 4 %.
+
+## Bias
+
+The bias block has a constant-gm core (a beta multiplier with NMOS 1:4 and a res_high_po
+source resistor) at 20 uA a branch, with a start-up circuit. PMOS mirror outputs source 50 uA
+each into IBDIV and IBBUF, and into IBVCO through an RC filter whose corner lies at 41 to
+60 kHz, which keeps the mirror's flicker off the ring's tails.
+
+VMID comes from a current-mode bandgap: a PNP base-emitter voltage over R2 plus the difference
+of two base-emitter voltages over R1, summed as currents and forced equal by an amplifier.
+That current runs through R3, so VMID (0.70 V) is a resistor ratio times a bandgap sum and
+holds over process, temperature and supply, where a divider of VDD would move 35 mV with the
+supply. IBCP (25 uA) is 4.55 copies of the same branch current, which is VMID over R3, a
+voltage across res_high_po. The pump current times the filter's R1, of the same material, is
+then a resistor ratio.
+
+With PDB low every gate is parked off and no current flows. PDB rising starts both loops, and
+a timer of about 0.6 us shorts the IBVCO filter's resistor so that IBVCO settles within 1 %
+well before the band search counts at 1.28 us. The switch then opens and the filter keeps its
+slow corner.
+
 ## Charge pump
 
 The pump keeps a PMOS source and an NMOS sink running at all times and steers each through

@@ -9,4 +9,4 @@ the REF edge a period earlier.
 
 Fix: each REF edge is paired with the DIV edge nearest it, so the phase error lies within half
 a period either way; the behavioural loop then settled at -1.3 ps, and the transistor loop at
-tt starts from +1.8 ns, the intended eighth of a period (docs/plots/lock_tt.png).
+tt starts from +1.8 ns, the intended eighth of a period (doc/plots/lock_tt.png).

@@ -2,7 +2,7 @@
 
 **What failed.** At ss, -40 C, 1.71 V the ring's band frequencies fell with the supply (band 15
 at 1.00 V: 1055 MHz at 1.71 V against 1359 MHz at 1.89 V) and band 0 stopped at VCTRL = 0.40 V
-(deck `deck_s7_ss.sp`, constant-gm bench current).
+(deck not kept, constant-gm bench current).
 
 **Cause.** Each bit's gate line took VBP through a single pfet_01v8 with its gate at 0 V. Once
 the bank replica was given a large overdrive, VBP sits at 0.3 to 0.7 V, below that PMOS's

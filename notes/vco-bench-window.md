@@ -1,7 +1,7 @@
 # vco: bench window too short for the slow bands
 
-**What failed.** The band sweep reported bands 0 to 2 as not oscillating at tt, 27 C (deck
-`deck_j1_tt.sp`) although their swing was about 1 V.
+**What failed.** The band sweep reported bands 0 to 2 as not oscillating at tt, 27 C (deck not
+kept) although their swing was about 1 V.
 
 **Cause.** The frequency was taken from the 1st and 6th rising zero crossings after 9 ns of a
 20 ns transient: five periods need 11 ns, so anything below about 450 MHz failed the measure,

@@ -2,8 +2,7 @@
 
 **What failed.** With the band units as saturated PMOS current sources that take load current
 away from the triode and diode loads, the band code sped the ring up far less than it shrank
-the swing. At tt, 27 C, 0.3 mA tails (sweep decks `deck_e2_tt.sp`, `deck_e4_tt.sp` in the vco
-run folder), bands 0 to 10 went from 1.10 to 1.75 GHz (1.6:1) while the swing fell from 0.38 to
+the swing. At tt, 27 C, 0.3 mA tails (sweep decks, not kept), bands 0 to 10 went from 1.10 to 1.75 GHz (1.6:1) while the swing fell from 0.38 to
 0.13 V, and from band 12 up (bank current above about half the tail) the ring stopped.
 
 **Cause.** A current source adds no conductance, so the load's small-signal RC barely changes;
@@ -13,4 +12,4 @@ it is pushed into triode at VDD and the stage gain drops below two.
 **Fix.** The bank units are biased from a saturated replica diode of the same device and
 length, so each unit is a conductance set by the replica's overdrive (about sqrt(2 I beta)).
 The band code then raises the load conductance; the range at tt went to about 3:1 with the
-swing at the top band about 0.2 V (deck `deck_k1_tt.sp`).
+swing at the top band about 0.2 V (deck not kept).

@@ -1,11 +1,10 @@
 # vco: band drift over temperature is larger than the search reach
 
 **What failed.** The search-reach row with drift: at fixed band and VCTRL = VMID the frequency of
-the bands used for 0.8 to 1.0 GHz moves 16 to 44 % over -40..125 C and 1.71..1.89 V (decks
-`deck_GF_tt.sp`, `deck_GF_ss.sp`, `deck_GF_ff.sp` in the vco run folder, constant-gm bench
-current), against a reach from VMID of about 5 to 15 %; without drift the least margin is
+the bands used for 0.8 to 1.0 GHz moves 16 to 44 % over -40..125 C and 1.71..1.89 V (sweep decks at
+the three corners, not kept; constant-gm bench current), against a reach from VMID of about 5 to 15 %; without drift the least margin is
 -2.4 to +6.9 %. The VCO gain at 125 C is 120..210 MHz/V against 220..510 at -40 C. With a
-level-control mirror of 2 instead of 3 (decks `deck_F_*.sp`) the hot gain was 90..150 MHz/V
+level-control mirror of 2 instead of 3 (decks not kept) the hot gain was 90..150 MHz/V
 and adjacent bands missed each other by up to 3 % at tt and ff, 125 C.
 
 **Cause.** (1) The slow and middle bands run with a large swing clamped by the diode loads;

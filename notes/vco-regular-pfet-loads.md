@@ -4,7 +4,7 @@
 referred to VSS) the ring's frequency followed the supply and threshold: at tt, -40 C, band 15
 at 1.00 V gave 969 MHz at 1.71 V and 2016 MHz at 1.89 V, the frequency drift at fixed band and
 VCTRL over temperature and supply was over 50 %, and at ss, -40 C, 1.71 V bands 0 to 5 stopped
-at VCTRL = 0 (decks `deck_i4_tt.sp`, `deck_i4_ss.sp`).
+at VCTRL = 0 (deck not kept).
 
 **Cause.** pfet_01v8 has |Vth| of about 0.8 V at L=0.15 and 1.05 V at L=0.3 at -40 C (read from
 a DC sweep of single devices), so at 1.71 V the loads have little overdrive left, and a gate

@@ -3,7 +3,7 @@
 **What failed.** Tail units switched in by B2 and B3 (to keep the swing and stage gain up in
 the fast bands) made the frequency fall at each B2/B3 carry at ss, -40 C, 1.71 V: at
 VCTRL = 0.40 V band 2 gave 556 MHz and band 4 550 MHz, band 6 739 and band 8 715, band 10 903
-and band 12 877 (deck `deck_s8_ss.sp`, constant-gm bench current). The binary band search
+and band 12 877 (deck not kept, constant-gm bench current). The binary band search
 needs a monotonic code.
 
 **Cause.** At tt the extra tail current only raised the swing at a fixed load conductance, but
