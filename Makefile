@@ -8,7 +8,7 @@ export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 RUNS := build/signoff
 
-.PHONY: setup bench loop model logic test unit sweeps layout datasheet check-corner
+.PHONY: setup bench loop model logic test unit sweeps layout flow datasheet check-corner
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -41,8 +41,9 @@ loop: setup
 model: setup
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER)
-	cp $(RUNS)/sicring.sim.model/spec/model/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
-	@echo "wrote doc/plots/phase_noise_$(CORNER).png"
+	@for run in $(RUNS)/sicring.sim.model/spec/model/$(CORNER)_*/; do \
+	  name=$$(basename $$run); cp $$run/phase_noise.png doc/plots/phase_noise_$$name.png || exit 1; \
+	  echo "wrote doc/plots/phase_noise_$$name.png"; done
 
 # the control logic's cocotb cases around the loop model, and its reset test
 logic: setup
@@ -64,5 +65,5 @@ test: setup
 sweeps: setup
 	python3 benches/sweeps.py
 
-layout datasheet:
+layout flow datasheet:
 	@echo "make $@: not built yet; the part it covers stands in signoff/pending" >&2; exit 1

@@ -17,7 +17,7 @@ PERIOD = 1 / F_REF
 STEP = 25e-12
 LOOP_OPTIONS = OPTIONS + " reltol=2e-3"
 REF_EDGE = 100e-12                      # the reference source's rise and fall
-T_RELEASE_AFTER = 120e-9                # HOLD falls at the first aligned REF edge after this
+T_RELEASE_AFTER = 120e-9                # the first aligned REF edge after this follows the close
 HOLD_DELAY = 0.3e-9                     # HOLD follows its REF edge as a flip-flop's output would
 
 # settling, checked at every stop
@@ -65,14 +65,15 @@ def pair_edges(ref, div):
     return pick - ref
 
 
-def slips(ref, div, t_release):
+def slips(ref, div, t_release, period=PERIOD):
     """Cycle slips after release: how far the count of DIV edges strays from the count of
-    REF edges, each counted from the release on."""
+    REF edges, each counted from the release on. DIV edges are counted up to half a period
+    after each REF edge, so a phase error that crosses zero is not a slip."""
     ref, div = ref[ref >= t_release], div[div >= t_release]
     if len(ref) < 2:
         raise BenchError("too few reference edges after release to count slips")
-    offset = np.searchsorted(div, ref[0])           # DIV edges before the first REF edge
-    diff = np.searchsorted(div, ref) - offset - np.arange(len(ref))
+    counted = np.searchsorted(div, ref + period / 2)
+    diff = counted - np.arange(len(ref))
     return int(np.max(np.abs(diff - diff[0])))
 
 
@@ -157,7 +158,9 @@ def bench_loop(corner):
     t_ref_edge = first_div - PERIOD / 8             # buffered REF leads DIV by an eighth
     t_src = t_ref_edge - lag
     t_src -= PERIOD * math.floor((t_src - 2e-9) / PERIOD)
-    t_release = t_ref_edge + HOLD_DELAY
+    # HOLD clears the PFD, so it falls after REF's falling edge, as the logic's output does: the
+    # aligned REF edge and its DIV edge are then the first pair the PFD sees.
+    t_release = t_ref_edge - PERIOD / 2 + HOLD_DELAY
     held = d[(d > 40e-9) & (d < t_release)]
     if len(held) < 3:
         raise BenchError("too few divided edges while HOLD is high to read the start frequency")
@@ -178,7 +181,7 @@ def bench_loop(corner):
         vctrl = run.vector("vctrl")
         ref = crossings(t, run.vector("ref"), v / 2)
         div = crossings(t, run.vector("div"), v / 2)
-        ref_after = ref[(ref >= t_release - HOLD_DELAY - 0.2e-9) & (ref <= div[-1])]
+        ref_after = ref[(ref >= t_release) & (ref <= div[-1])]
         errors = pair_edges(ref_after, div)
         done, rate, drift = settled(t, vctrl, ref_after, errors, t_release, t[-1])
         print(f"* {1e6 * (t[-1] - t_release):.2f} us after release: VCTRL {vctrl[-1]:.4f} V"
@@ -209,7 +212,7 @@ def bench_loop(corner):
     after = t >= t_release
     kvco = params.kvco(band, vctrl_locked)
     spur, ripple = spur_dbc(t, vctrl, t0, t1, F_REF, kvco)
-    slipped = slips(ref, div, t_release - HOLD_DELAY - 0.2e-9)
+    slipped = slips(ref, div, t_release)
 
     # the model from the same start: the transistor run's own frequency and phase at the close
     try:

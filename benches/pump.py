@@ -75,7 +75,7 @@ def pump_circuit(corner, ports, loads=("IBVCO", "IBDIV", "IBBUF")):
 def pfd_circuit():
     """REF and DIV through kit clock buffers into the PFD; the caller drives REFS and DIVS."""
     return [f"xbref REFS 0 0 VDD VDD REF {CLOCK_BUFFER}", f"xbdiv DIVS 0 0 VDD VDD DIV {CLOCK_BUFFER}",
-            "xpfd VDD 0 REF DIV UP UPB DN DNB pfd"]
+            "xpfd VDD 0 REF DIV HOLD UP UPB DN DNB pfd"]
 
 
 def plan():

@@ -31,7 +31,7 @@ Review of the plan
      - AD, AS, PD, PS on every device; ring wire loads of a quarter of the node's device
        capacitance and at least 20 fF; the drawn VCO must run at 0.85 of its pre-layout
        frequency or be redrawn.
-     - Ring bench rows range_low and range_high on the schematic (DR1_STATE). The extracted
+     - Ring bench rows range_low and range_high on the schematic (**open**: range_low misses at ff, 125 C, 1.89 V with 884 MHz; range_high is met, 1216 MHz at its least (ss, -40 C, 1.71 V)). The extracted
        ring and its ratio: **not built** (the VCO layout).
    * - DR-2
      - The band search keeps a band that can't reach the target (target on band k+1's
@@ -39,15 +39,15 @@ Review of the plan
      - high
      - The search ends on the band whose count is nearer 64 after one more window; each band
        reaches half a step, one count and the drift from VMID.
-     - Ring bench search_reach (DR2_RING); cocotb cases with the target on a band's count and
+     - Ring bench search_reach (**open**: the least margin is -13.3 to -39.5 % on the first-cut VCO); cocotb cases with the target on a band's count and
        between bands (**met**, logic bench); the model's lock over targets 0.8 to 1.0 GHz at
-       both references (DR2_MODEL).
+       both references (**met** at five of six corner and temperature points (13.8 to 15.3 us); **open** at ff, 125 C, where 19 of 36 targets lie below band 0).
    * - DR-3
      - The level-control pair can't use the top of the window at ss, -40 C, 1.71 V.
      - high
      - Window 0.40 to 1.00 V, VMID 0.70 V; low-Vt level-control pair.
      - Ring bench, every band at both window edges at every corner, temperature and supply;
-       band_overlap and search_reach (DR3_STATE).
+       band_overlap and search_reach (band_overlap **met** at 11 of 12 points and **open** at ff, 125 C, 1.89 V (-0.96 %); search_reach **open**).
    * - DR-4
      - The loop gain spreads wider than the bandwidth window.
      - high
@@ -55,7 +55,7 @@ Review of the plan
        pump code follows the band from one generated table; phase margin at least 60 degrees
        in the sampled loop.
      - Model bench bandwidth_min, bandwidth_max and peaking at every corner and -40 and
-       125 C, both references, every band in use (DR4_STATE).
+       125 C, both references, every band in use (bandwidth_max **met** (2.21 MHz at most); bandwidth_min **open** (0.64 MHz, ss, 125 C); peaking **open** (4.37 dB, ff, 125 C)).
    * - DR-5
      - The lock detector false-locks, has a dead zone and can livelock.
      - high
@@ -73,7 +73,7 @@ Review of the plan
      - VCO bias RC-filtered below 100 kHz; long, large tail and bank devices; bias noise in
        the model; a jitter budget per source.
      - Model bench jitter with each source's share at every corner and -40 and 125 C
-       (DR7_STATE).
+       (**open**: 65 to 107 ps, of which the first-cut VCO's bias and band bank give 49 to 101 ps and its level control 28 to 43 ps).
    * - DR-8
      - The checks may not fit CI's 120 minutes.
      - medium
@@ -97,14 +97,14 @@ Second review of the plan
      - The first band search counts the ring before its filtered bias has settled.
      - high
      - The bias block shorts its VCO filter resistor for a self-timed interval after PDB.
-     - Own row bias_settle at every corner, -40 and 125 C, 1.71 and 1.89 V (SR1_STATE); the
+     - Own row bias_settle at every corner, -40 and 125 C, 1.71 and 1.89 V (**met**: 0.14 to 0.67 us); the
        model's lock time starts after the measured settling (**met**, model bench).
    * - SR-2
      - search_reach leaves out the drift after lock.
      - high
      - search_margin_pct subtracts each band's drift at fixed band and VCTRL to the other
        temperature and supply extremes, in its own direction.
-     - Ring bench search_reach and drift_max_pct (SR2_STATE).
+     - Ring bench search_reach and drift_max_pct (**open** with search_reach; drift_max_pct 20 to 51 %).
    * - SR-3
      - A second loss of lock can move the loop off a good band, and it never retries.
      - high
@@ -143,19 +143,21 @@ Review of the first transistor loop
      - The oscillator plan: drift at most 4 %, step at most 5 %, reach 8.1 %, Kvco at
        least 300 MHz/V, gain per band within 1.5:1, swing at least 0.25 V.
      - Ring bench at all 12 points with drift_max_pct, swing_min_v and the Kvco spread;
-       three recorded attempts in notes/vco-second-cut.md (RV1_STATE).
+       three recorded attempts in notes/vco-second-cut.md (**not built**: the second cut stands in ``signoff/pending``).
    * - RV-2
      - The oscillating ring keeps drifting for microseconds after its start.
      - high
-     - RV2_FIX
+     - None yet. The slow node has not been found; the second cut of the VCO and the start-drift sweep (``benches/start_drift.py``) are not built.
      - Loop bench row vctrl_slope (at most 4 mV/us) at every corner; start_drift_pct in
        ``make sweeps`` (RV2_STATE).
    * - RV-3
      - Releasing HOLD upsets the control line (VCTRL from 0.706 to 0.16 V at tt).
      - high
-     - The cause was the bench: REF held low during HOLD left the PFD's DN set. REF now runs
-       from the start through a kit clock buffer and HOLD falls after a REF edge
-       (notes/loop-hold-release.md).
+     - Two causes, both stale PFD state at the close. REF held low during HOLD left DN set
+       (notes/loop-hold-release.md), and with REF running the detector's pairing of edges was
+       left over from HOLD, so DIV 2 ns late was taken as 14 ns early
+       (notes/pfd-close-pairing.md). HOLD now clears the PFD, and the logic and the loop
+       bench release HOLD on a falling edge of REF.
      - Loop bench row slips (at most 0) and VCTRL's extremes after release at every corner
        (RV3_STATE).
    * - RV-4
@@ -163,7 +165,7 @@ Review of the first transistor loop
      - medium
      - The pump measured pulsed through the PFD as in lock, at VMID and both window edges;
        the sink's narrow fingers were found and matched (notes/cp-narrow-sink-fingers.md).
-     - Model and loop benches' pump figures at every corner (RV4_STATE).
+     - Model and loop benches' pump figures at every corner (**met**: up-down mismatch 3.4 to 10.2 % and the nominal error printed and used by the model at every corner and temperature end).
    * - RV-5
      - REF is an ideal edge straight into the PFD.
      - medium
@@ -181,7 +183,7 @@ Review of the first transistor loop
      - medium
      - Single multi-finger devices for the ring's pairs, the level control, the buffer and
        the pump's mirrors.
-     - ``ip/vco.spice``, ``ip/cp.spice``, ``ip/buf.spice`` (RV7_STATE); the duty bench
+     - ``ip/vco.spice``, ``ip/cp.spice``, ``ip/buf.spice`` (**met** for the pump and the buffer; **open** for the VCO, whose first cut still uses m= copies); the duty bench
        under mismatch: **not built**.
    * - RV-8
      - The documents drift from the house rules.
@@ -189,14 +191,15 @@ Review of the first transistor loop
      - This table; notes cite committed benches or say the deck is not kept; source files
        open with a title; the design text in ``doc/datasheet.md``; the delay cell written
        once; every fault not built in the pending list.
-     - **met** for the files of this revision.
+     - **met** for the documents, notes and file titles of this revision and for the pending
+       list's faults; the delay cell written once is **not built** (the second cut).
    * - RV-9
      - The pump-code table is a placeholder.
      - high
      - ``model/pumptable.py`` derives the table from every corner's measured gains; the logic
        carries it as ``rtl/pump_table.svh``; the model checks it at every corner and
        temperature end.
-     - bandwidth_min, bandwidth_max, peaking (RV9_STATE).
+     - bandwidth_min, bandwidth_max, peaking (**met** for the table itself; the rows it feeds are **open** on the first-cut VCO).
 
 Review of the revised plan
 --------------------------
@@ -215,13 +218,13 @@ Review of the revised plan
      - high
      - The drift budget is a span of 4 % from any point to any other; Kvco at least
        300 MHz/V over 0.27 V.
-     - Ring bench search_margin_pct (RP1_STATE).
+     - Ring bench search_margin_pct (**open**: -13.3 to -39.5 %).
    * - RP-2
      - One binary pump code per band can't hold the bandwidth window.
      - high
      - Four code bits, 5 uA x (4 + code), adjacent codes at most 1.25:1 apart; one table
        checked by the model at every corner.
-     - bandwidth_min, bandwidth_max, peaking (RP2_STATE).
+     - bandwidth_min, bandwidth_max, peaking (table **met** (four bits, one table); its rows **open** as under DR-4).
    * - RP-3
      - cal_fail and the retry contradicted each other.
      - high
@@ -277,6 +280,8 @@ Findings of this revision
        set in the PFD; a band more than about 3 % fast then pulls the loop a whole cycle
        (VCTRL 0.70 to 0.93 to 0.42 V in the model at 800 MHz).
      - medium
-     - None yet: the loop still locks in the model and the logic bench. A PFD reset while
-       HOLD is high would remove it, but the PFD has no reset port.
-     - cocotb lock cases (the lock still met); open as a design question.
+     - HOLD clears the PFD, and the logic releases HOLD on a falling edge of REF after the
+       divider's restart, so no reference edge is left set at the close
+       (notes/pfd-close-pairing.md).
+     - cocotb lock cases (**met**, logic bench); loop bench slips at every corner
+       (RV3_STATE).

@@ -1,11 +1,11 @@
 * sicring phase-frequency detector
-.subckt pfd VDD VSS REF DIV UP UPB DN DNB
+.subckt pfd VDD VSS REF DIV HOLD UP UPB DN DNB
 
 * phase detection
 xffu REF VDD RSTB VSS VSS VDD VDD QU sky130_fd_sc_hd__dfrtp_1   $ UP flip-flop, set by REF rising
 xffd DIV VDD RSTB VSS VSS VDD VDD QD sky130_fd_sc_hd__dfrtp_1   $ DN flip-flop, set by DIV rising
-* reset: active low when both outputs are set; held until the later has fallen
-xrn UP DN VSS VSS VDD VDD RSTB sky130_fd_sc_hd__nand2_1         $ from the sharp driver outputs; drives both RESET_B pins
+* reset: active low when both outputs are set, held until the later has fallen, and all through HOLD
+xrn UP DN HOLD VSS VSS VDD VDD RSTB sky130_fd_sc_hd__a21oi_1    $ from the sharp driver outputs; HOLD clears both flip-flops so the first edges after the close pair up
 
 * UP output: QU -> inverter -> driver = UP ; QU -> pass gate -> driver = UPB
 xmnu1 QUB QU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ true path, first inversion; small, it only drives one driver

@@ -41,6 +41,7 @@ module sicring_ctrl (
     logic [3:0] override_pump;
     logic [3:0] band_q;
     logic       hold_q;
+    logic       hold_fall;
     logic       div_run;
     logic       lol_q;
     logic       searched;
@@ -153,19 +154,24 @@ module sicring_ctrl (
         .pump         (pump)
     );
 
-    // Release the divider on a falling edge
+    // Release the divider and HOLD on a falling edge. HOLD clears the PFD, so it falls between
+    // reference edges and the next REF edge and its DIV edge are the first pair; it still rises
+    // with the band change.
     always_ff @(negedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n)
-            div_rstb <= 1'b0;
-        else
-            div_rstb <= div_run;
+        if (!rst_ref_n) begin
+            div_rstb  <= 1'b0;
+            hold_fall <= 1'b1;
+        end else begin
+            div_rstb  <= div_run;
+            hold_fall <= hold_q;
+        end
     end
 
     // The watchdog acts from the divided clock's domain, as the reference side is frozen
     // while the reference is stopped; holding VCTRL keeps the ring near its band meanwhile.
     assign lock_q = detect_locked & detect_run;
     assign band   = band_q;
-    assign hold   = hold_q | ref_lost;
+    assign hold   = hold_q | hold_fall | ref_lost;
     assign locked = lock_q & ~ref_lost;
     assign lol    = lol_q | ref_lost;
 

@@ -103,6 +103,10 @@ def test_slips_count_a_lost_cycle_either_way():
     slow = np.delete(clean, 60)                                  # one divided edge missing
     assert loop.slips(ref, fast, 0.0) == 1
     assert loop.slips(ref, slow, 0.0) == 1
+    swing = ref + 2e-9 * np.cos(np.arange(100) / 10)             # the error crosses zero and back
+    assert loop.slips(ref, swing, 0.0, 16e-9) == 0
+    late = ref + np.linspace(2e-9, 20e-9, 100)                   # drifts past a whole period
+    assert loop.slips(ref, late, 0.0, 16e-9) == 1
     with pytest.raises(spice.BenchError):
         loop.slips(ref[:1], clean, 0.0)
 

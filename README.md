@@ -49,7 +49,7 @@ itself up (a Python virtual environment in `.venv` from `requirements.txt`):
     make sweeps                       # the crossings and the ring's start drift, outside the sign-off (doc/sweeps.md)
     make unit                         # the unit tests alone
 
-`make layout` and `make datasheet` stop with "not built yet": those parts stand in
+`make layout`, `make flow` and `make datasheet` stop with "not built yet": those parts stand in
 `signoff/pending`. An unknown CORNER or BLOCK stops with a message that lists the choices.
 
 ## Tools this project needs

@@ -126,14 +126,21 @@ holds DIV low.
 
 ## Phase-frequency detector
 
-Two kit D flip-flops with asynchronous reset, clocked by REF and DIV, and a NAND of the
-buffered outputs that resets both. The reset loop (output inverter and driver, NAND, the
+Two kit D flip-flops with asynchronous reset, clocked by REF and DIV, and an AND-OR-invert
+gate that resets both when both buffered outputs are high and all through HOLD. The reset loop (output inverter and driver, NAND, the
 flip-flops' reset-to-Q) keeps both outputs high for about 310 ps at tt after the later
 edge, so a zero phase error still gives equal, full UP and DN pulses (no dead zone). The
 same delay keeps the characteristic straight near zero: a faster reset found the flip-flop
 still settling and bent the slope to 1.2 within 100 ps of zero. UP/UPB and DN/DNB are
 complementary CMOS pairs; the complement of each passes a minimum pass gate that stands in
 for the true path's inverter delay, so both edges of a pair meet within a few ps.
+
+HOLD keeps both flip-flops cleared, so the detector holds no state from the band search or
+the divider's restart when the loop closes. HOLD must therefore fall between reference
+edges. The control logic releases it on a falling edge of REF, and the next REF edge and its
+DIV edge are the first pair the detector compares. An edge that arrived just before the
+close would otherwise be paired with the wrong partner, and the loop would start almost a
+whole period off with the wrong sign.
 
 ## Output buffer
 
@@ -196,7 +203,7 @@ lost.
 | reset synchroniser, then PDB high | 2 |
 | start-up: HOLD high, band 0, divider released after 48 | 64 |
 | band search | 5 x 72 = 360 (4 x 72 when band 15 counts under 64) |
-| divider alignment before the close | 5 |
+| divider alignment before the close; HOLD falls half a cycle after it | 5 |
 | lock detect: synchroniser hold-off, then 256 cycles within one edge | 258 |
 
 From reset release the loop is locked after about 689 reference cycles when the loop settles

@@ -2,10 +2,10 @@
 
 **What.** First version: input pair W = 6 um, L = 0.3 um, 0.8 mA tail, 600 ohm
 loads. At tt with a 0.45 V single-ended sine at 1 GHz the stage-1 output swing
-was 0.37 V of the 0.48 V that the tail and load allow (`buf_tran.cir`, tt), and
+was 0.37 V of the 0.48 V that the tail and load allow (deck not kept, tt), and
 the output swing 0.42 V.
 
-**Cause.** The operating point (`buf_dc.cir`, tt) put the tail node at 0.41 V
+**Cause.** The operating point (deck not kept, tt) put the tail node at 0.41 V
 with 1.55 V on the gates: Vgs = 1.14 V. The pair's source rides about 0.8 V
 above the substrate, so body effect lifts its threshold, and at W/L = 20 its
 overdrive was near 0.6 V; a 0.45 V input could not steer the tail fully, and
