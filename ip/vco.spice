@@ -1,129 +1,141 @@
-* vco -- sicring ring oscillator: level control and three CML delay cells with a 4-bit band bank.
-* SKY130 (sky130A), 1.71..1.89 V, -40..125 C. VCTRL works over 0.40..1.00 V around VMID = 0.70 V;
-* higher VCTRL and a higher band code B3..B0 raise the frequency. IB: 50 uA sourced into the pin.
-* Each side of a delay cell is loaded by three PMOS kinds in parallel:
-*  - the band bank: low-Vt units whose gates are switched between VBP and VDD, plus a few units
-*    always on. VBP comes from a saturated replica of the unit fed from IB, so each unit's
-*    conductance is that of the replica's overdrive (sqrt(2*I*beta)): it follows the bias current,
-*    not VDD or |Vth|; with a constant-gm IB the upper bands hold over temperature, the slow
-*    bands (where the diode clamps) follow the bias current up with temperature;
-*  - the triode pair: low-Vt, gate VTRI from the level control through a replica of its own kind;
-*  - the diode pair: low-Vt, small, clamps the swing of the slow bands near 0.7..0.9 V so the
-*    pair and tail stay out of the large-swing regime where a weakly loaded ring stalls.
-* The tail is fixed (mirrored from IB); the input pair is wide for gain in the fast bands, whose
-* swing is smallest (about 0.15..0.2 V at band 15).
-* OUTP/OUTN are the third cell's outputs (divider and output buffer inputs).
-* Geometry in um (the kit sets scale=1u); every device carries AD/AS/PD/PS of its finger.
+* sicring VCO, second cut
+
+* delay cell: input pair, tail, PMOS loads
+.subckt vco_cell VDD VSS INP INN OUTP OUTN VBP VTRI G0 G1 G2 G3 B0 B1 B2 B3 NTAIL NTUNE
+* input pair
+xpa OUTN INP t VSS sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ wide: full switching at the smallest swing
+xpb OUTP INN t VSS sky130_fd_pr__nfet_01v8 w=100 l=0.18 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* tail
+xtb t NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06 $ 12 units, follows the always-on bank
+xtt t NTUNE VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=7 ad=2.386 as=2.386 pd=18.78 ps=18.78 $ tuning share, follows the triode loads
+xts0 t B0 tx0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ band bit 0 switch
+xtu0 tx0 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit, with bank bit 0
+xts1 t B1 tx1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xtu1 tx1 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 units, with bank bit 1
+xts2 t B2 tx2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xtu2 tx2 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 units, with bank bit 2
+xts3 t B3 tx3 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xtu3 tx3 NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 8 units, with bank bit 3
+* loads on OUTP
+xlbp OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.7 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46 $ always-on bank units: the lowest band
+xl0p OUTP G0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.7 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ bank bit 0
+xl1p OUTP G1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56 $ bank bit 1
+xl2p OUTP G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.7 nf=4 ad=0.348 as=0.522 pd=3.56 ps=5.34 $ bank bit 2
+xl3p OUTP G3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9 $ bank bit 3
+xltp OUTP VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ triode pair: tunes
+xldp OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode clamp, regular Vt: idle unless the swing runs away
+* wire load
+cwp OUTP VSS 75f
+* loads on OUTN
+xlbn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.7 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
+xl0n OUTN G0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.7 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xl1n OUTN G1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
+xl2n OUTN G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.7 nf=4 ad=0.348 as=0.522 pd=3.56 ps=5.34
+xl3n OUTN G3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
+xltn OUTN VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xldn OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wire load
+cwn OUTN VSS 75f
+.ends vco_cell
+
+* servo amplifier: drives OUT until V(A) = V(B)
+.subckt vco_servo VDD VSS A B OUT NF PT
+* level shift
+xfa VDD A a1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb VDD B b1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa a1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb b1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gain stage
+xta s PT VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA
+xp1 d1 a1 s s sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xp2 OUT b1 s s sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ long: gain, and a small offset over supply
+xn2 OUT d1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* start guard
+xgp gx A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica A near VDD (its device off) pulls OUT down
+xgn gx A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgd OUT gx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vco_servo
+
 .subckt vco VDD VSS VCTRL VMID IB B0 B1 B2 B3 OUTP OUTN
-*
-* ---- bias: all from the 50 uA at IB; long NMOS (L=0.5, >2x min) for flicker and matching (DR-7)
-xmnr IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ IB diode, 50 uA, unit of every NMOS mirror here
-xmt1 t1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6          $ cell 1 tail, 6 units = 300 uA; L=0.5 and 15 um2 of gate for flicker
-xmt2 t2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6          $ cell 2 tail, 6 units = 300 uA; L=0.5 and 15 um2 of gate for flicker
-xmt3 t3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=6          $ cell 3 tail, 6 units = 300 uA; L=0.5 and 15 um2 of gate for flicker
-xmnb vbp IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58             $ 50 uA into the bank replica
-xmpb vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ bank replica diode, saturated; its overdrive sets each unit's conductance
-xmnl vbl IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58             $ 50 uA into the level-control tail diode
-xmpl vbl vbl VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2        $ level-control tail diode, 2 units at 25 uA each
-*
-* ---- level control: VCTRL up -> more current on the VMID side -> more current in the triode
-* replica mrr -> VTRI lower -> triode loads stronger -> faster. The replica is the triode's own
-* device type and length, so the triode's overdrive follows a current, not VDD or |Vth|.
-xmlt1 s1 vbl VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ tail of the VCTRL side, 25 uA, L=0.5 long for flicker
-xmlt2 s2 vbl VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ tail of the VMID side, 25 uA
-xml1 vdum VCTRL s1 s1 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2  $ low-Vt input: conducts to VCTRL=1.0 V at ss/-40C/1.71 V (DR-3); n-well on its source, no body effect
-xml2 vmc VMID s2 s2 sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2    $ VMID side, matched to ml1, n-well on its source
-xrdeg s1 s2 VSS sky130_fd_pr__res_high_po_0p69 l=40                                                      $ source degeneration, about 18 kohm: linear over the 0.40..1.00 V window
-xmcd vdum vdum VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58          $ VCTRL-side sink, matches mcm so both inputs see the same drain voltage
-xmcm vmc vmc VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58            $ VMID-side current into a diode, mirrored to the triode replica
-xmcr vtri vmc VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3       $ mirror x3: the tuning current into the replica
-xmcf vtri IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58          $ fixed 25 uA into the replica: the triode's floor at low VCTRL
-xmrr vtri vtri VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ triode replica diode, same type and L as the triode loads
-*
-* ---- band switches: B=1 ties the unit gates to VBP (unit on), B=0 to VDD (unit off)
-xsi0n bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ inverter B0 -> bb0
-xsi0p bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ inverter B0 -> bb0
-xsw0 g0 bb0 vbp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ with sn0: gate pass for VBP (0.3..1.1 V over corners) when B0=1
-xsn0 g0 B0 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ NMOS half of the pass gate: VBP can sit below a PMOS |Vth|
-xsu0 g0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ pulls the bit-0 gates to VDD when B0=0
-xsi1n bb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ inverter B1 -> bb1
-xsi1p bb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ inverter B1 -> bb1
-xsw1 g1 bb1 vbp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ with sn1: gate pass for VBP (0.3..1.1 V over corners) when B1=1
-xsn1 g1 B1 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ NMOS half of the pass gate: VBP can sit below a PMOS |Vth|
-xsu1 g1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ pulls the bit-1 gates to VDD when B1=0
-xsi2n bb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ inverter B2 -> bb2
-xsi2p bb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ inverter B2 -> bb2
-xsw2 g2 bb2 vbp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ with sn2: gate pass for VBP (0.3..1.1 V over corners) when B2=1
-xsn2 g2 B2 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ NMOS half of the pass gate: VBP can sit below a PMOS |Vth|
-xsu2 g2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ pulls the bit-2 gates to VDD when B2=0
-xsi3n bb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ inverter B3 -> bb3
-xsi3p bb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ inverter B3 -> bb3
-xsw3 g3 bb3 vbp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ with sn3: gate pass for VBP (0.3..1.1 V over corners) when B3=1
-xsn3 g3 B3 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ NMOS half of the pass gate: VBP can sit below a PMOS |Vth|
-xsu3 g3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ pulls the bit-3 gates to VDD when B3=0
-*
-* ---- three CML delay cells; cell 1 takes cell 3 crossed (odd inversion)
-* cell 1: in OUTN/OUTP, out o1p/o1n
-xmi1a o1n OUTN t1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12     $ input pair, 60 um at 150 uA a side: gain above 2 at the smallest swing (band 15)
-xmi1b o1p OUTP t1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12     $ input pair, other side
-xmtrp1 o1p vtri VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ triode load: the tuning conductance, gate at VTRI
-xmdp1 o1p o1p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ low-Vt diode load: clamps the swing of the slow bands
-xmbbp1 o1p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ always-on bank base, 2 units: the lowest band's conductance, so band 0 keeps a bounded swing
-xmb0p1 o1p g0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ band bit 0: 1 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb1p1 o1p g1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ band bit 1: 2 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb2p1 o1p g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=4 $ band bit 2: 4 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb3p1 o1p g3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=8 $ band bit 3: 8 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-* wire load: max(20 fF, a quarter of the node's device capacitance, 89..115 (bands 0..15) fF at tt)
-cwp1 o1p VSS 29f
-xmtrn1 o1n vtri VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ triode load: the tuning conductance, gate at VTRI
-xmdn1 o1n o1n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ low-Vt diode load: clamps the swing of the slow bands
-xmbbn1 o1n vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ always-on bank base, 2 units: the lowest band's conductance, so band 0 keeps a bounded swing
-xmb0n1 o1n g0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ band bit 0: 1 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb1n1 o1n g1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ band bit 1: 2 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb2n1 o1n g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=4 $ band bit 2: 4 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb3n1 o1n g3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=8 $ band bit 3: 8 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-* wire load: max(20 fF, a quarter of the node's device capacitance, 89..115 (bands 0..15) fF at tt)
-cwn1 o1n VSS 29f
-* cell 2: in o1p/o1n, out o2p/o2n
-xmi2a o2n o1p t2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12      $ input pair, 60 um at 150 uA a side: gain above 2 at the smallest swing (band 15)
-xmi2b o2p o1n t2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12      $ input pair, other side
-xmtrp2 o2p vtri VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ triode load: the tuning conductance, gate at VTRI
-xmdp2 o2p o2p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ low-Vt diode load: clamps the swing of the slow bands
-xmbbp2 o2p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ always-on bank base, 2 units: the lowest band's conductance, so band 0 keeps a bounded swing
-xmb0p2 o2p g0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ band bit 0: 1 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb1p2 o2p g1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ band bit 1: 2 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb2p2 o2p g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=4 $ band bit 2: 4 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb3p2 o2p g3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=8 $ band bit 3: 8 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-* wire load: max(20 fF, a quarter of the node's device capacitance, 89..115 (bands 0..15) fF at tt)
-cwp2 o2p VSS 29f
-xmtrn2 o2n vtri VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ triode load: the tuning conductance, gate at VTRI
-xmdn2 o2n o2n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ low-Vt diode load: clamps the swing of the slow bands
-xmbbn2 o2n vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ always-on bank base, 2 units: the lowest band's conductance, so band 0 keeps a bounded swing
-xmb0n2 o2n g0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ band bit 0: 1 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb1n2 o2n g1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ band bit 1: 2 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb2n2 o2n g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=4 $ band bit 2: 4 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb3n2 o2n g3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=8 $ band bit 3: 8 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-* wire load: max(20 fF, a quarter of the node's device capacitance, 89..115 (bands 0..15) fF at tt)
-cwn2 o2n VSS 29f
-* cell 3: in o2p/o2n, out OUTP/OUTN
-xmi3a OUTN o2p t3 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12     $ input pair, 60 um at 150 uA a side: gain above 2 at the smallest swing (band 15)
-xmi3b OUTP o2n t3 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12     $ input pair, other side
-xmtrp3 OUTP vtri VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ triode load: the tuning conductance, gate at VTRI
-xmdp3 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ low-Vt diode load: clamps the swing of the slow bands
-xmbbp3 OUTP vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ always-on bank base, 2 units: the lowest band's conductance, so band 0 keeps a bounded swing
-xmb0p3 OUTP g0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ band bit 0: 1 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb1p3 OUTP g1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ band bit 1: 2 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb2p3 OUTP g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=4 $ band bit 2: 4 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb3p3 OUTP g3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=8 $ band bit 3: 8 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-* wire load: max(20 fF, a quarter of the node's device capacitance, 89..115 (bands 0..15) fF at tt)
-cwp3 OUTP VSS 29f
-xmtrn3 OUTN vtri VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ triode load: the tuning conductance, gate at VTRI
-xmdn3 OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ low-Vt diode load: clamps the swing of the slow bands
-xmbbn3 OUTN vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ always-on bank base, 2 units: the lowest band's conductance, so band 0 keeps a bounded swing
-xmb0n3 OUTN g0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ band bit 0: 1 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb1n3 OUTN g1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=2 $ band bit 1: 2 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb2n3 OUTN g2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=4 $ band bit 2: 4 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-xmb3n3 OUTN g3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.7 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 m=8 $ band bit 3: 8 unit(s); L=0.7 = 2x the low-Vt minimum, for flicker (DR-7)
-* wire load: max(20 fF, a quarter of the node's device capacitance, 89..115 (bands 0..15) fF at tt)
-cwn3 OUTN VSS 29f
+* constant-gm reference from IB
+xib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 50 uA
+xicg pcg IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA
+xpcg pcg pcg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* VMID over a resistor
+xxp sx pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA at 27 C
+xrx sx VSS VSS sky130_fd_pr__res_high_po_0p69 l=74.108 $ 35 k
+xvt vt IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA
+xva va sx vt VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xvb pbg VMID vt VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xvpa va va VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvpb pbg va VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbg pbg VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole
+xbgs nbg pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xnbg nbg nbg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail unit line: 45 % VMID/R, 55 % constant-gm
+xmxb ntail pbg VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96 $ the constant-gm share rises with temperature as the ring slows
+xmxg ntail pcg VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
+xnmx ntail ntail VSS VSS sky130_fd_pr__nfet_01v8 w=2.222 l=1 nf=1 ad=0.6444 as=0.6444 pd=5.024 ps=5.024 $ diode: 18 uA a tail unit
+* bank replica servo: two replicas of two units at VBP
+xra ra VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
+xrb rb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
+xmab nra pbg VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96
+xmag nra pcg VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
+xnra nra nra VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrb nrx pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xnrx nrx nrx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsupply VDD nrx VSS sky130_fd_pr__res_xhigh_po_0p69 l=95.16 $ 300 k: replica B's share rises with the supply, which cancels the ring's own rise with it
+xrsa ra nra VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=4 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ 19.5 uA at 27 C
+xrrb rb rb2 VSS sky130_fd_pr__res_high_po_0p69 l=97.788 $ 0.30 V at 6.5 uA: A and B sit this far apart
+xrsb rb2 nrx VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 6.5 uA
+xsvb VDD VSS ra rb2 VBP nbg pbg vco_servo
+xcvbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds VBP against the ring's kickback
+* level control
+xlt1 ls1 pbg VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=8 nf=3 ad=4.331 as=4.331 pd=31.03 ps=31.03
+xlt2 ls2 pbg VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=8 nf=3 ad=4.331 as=4.331 pd=31.03 ps=31.03
+xlg1 ls1 pcg VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xlg2 ls2 pcg VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xlp1 ldum VCTRL ls1 ls1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low-Vt: conducts to 1.00 V cold at 1.71 V
+xlp2 nlc VMID ls2 ls2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrdeg ls1 ls2 VSS sky130_fd_pr__res_high_po_0p69 l=69.862 $ degeneration: linear over 0.40 to 1.00 V
+xln1 ldum ldum VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xln2 nlc nlc VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* triode replica servo: one triode device against eight bank units at the ring's common mode
+xrt rt VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+xrts rt nlc VSS VSS sky130_fd_pr__nfet_01v8 w=134.4 l=4 nf=8 ad=19.49 as=24.36 pd=136.7 ps=170.9
+xru ru VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
+xrus ru ntail VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a unit's share of the tail
+xsvt VDD VSS rt ru VTRI nbg pbg vco_servo
+xcvt VTRI VDD sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0
+* tuning tail line
+xtn1 ptn nlc VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xtn2 ptn ptn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtn3 ntune ptn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtn4 ntune ntune VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* band switches: a set bit ties its bank gates to VBP, a clear bit to VDD
+xsi0n bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi0p bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn0 g0 B0 VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate: VBP sits 0.1 to 0.8 V
+xsp0 g0 bb0 VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu0 g0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi1n bb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi1p bb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1 g1 B1 VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1 g1 bb1 VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu1 g1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi2n bb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi2p bb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn2 g2 B2 VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2 g2 bb2 VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu2 g2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi3n bb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi3p bb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn3 g3 B3 VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp3 g3 bb3 VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu3 g3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ring
+x1 VDD VSS OUTN OUTP o1p o1n VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 ntail ntune vco_cell
+x2 VDD VSS o1p o1n o2p o2n VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 ntail ntune vco_cell
+x3 VDD VSS o2p o2n OUTP OUTN VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 ntail ntune vco_cell
 .ends vco
