@@ -73,15 +73,15 @@ xvpb pbg va VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 xcbg pbg VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole
 xbgs nbg pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xnbg nbg nbg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail unit line: 67 % VMID/R, 33 % constant-gm
-xmxb ntail pbg VDD VDD sky130_fd_pr__pfet_01v8 w=21.44 l=8 nf=3 ad=4.145 as=4.145 pd=29.75 ps=29.75 $ the constant-gm share rises with temperature as the ring slows
-xmxg ntail pcg VDD VDD sky130_fd_pr__pfet_01v8 w=10.56 l=8 nf=2 ad=1.531 as=3.062 pd=11.14 ps=22.28
+* tail unit line: 45 % VMID/R, 55 % constant-gm
+xmxb ntail pbg VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96 $ the constant-gm share rises with temperature as the ring slows
+xmxg ntail pcg VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
 xnmx ntail ntail VSS VSS sky130_fd_pr__nfet_01v8 w=2.222 l=1 nf=1 ad=0.6444 as=0.6444 pd=5.024 ps=5.024 $ diode: 18 uA a tail unit
 * bank replica servo: two replicas of two units at VBP
 xra ra VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
 xrb rb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
-xmab nra pbg VDD VDD sky130_fd_pr__pfet_01v8 w=21.44 l=8 nf=3 ad=4.145 as=4.145 pd=29.75 ps=29.75
-xmag nra pcg VDD VDD sky130_fd_pr__pfet_01v8 w=10.56 l=8 nf=2 ad=1.531 as=3.062 pd=11.14 ps=22.28
+xmab nra pbg VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96
+xmag nra pcg VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
 xnra nra nra VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrb nrx pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xnrx nrx nrx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -105,7 +105,7 @@ xln2 nlc nlc VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=25
 xrt rt VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 xrts rt nlc VSS VSS sky130_fd_pr__nfet_01v8 w=134.4 l=4 nf=8 ad=19.49 as=24.36 pd=136.7 ps=170.9
 xru ru VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
-xrus ru nbg VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=4 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96 $ VMID/R only, so the triode's share follows the bank's conductance
+xrus ru ntail VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a unit's share of the tail
 xsvt VDD VSS rt ru VTRI nbg pbg vco_servo
 xcvt VTRI VDD sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0
 * tuning tail line
