@@ -156,11 +156,12 @@ def search_margins(f_lo, f_mid, f_hi, slow, fast, target=TARGET_MHZ):
     return margins
 
 
-# Devices the closed-form estimate reads at the ring's operating point: one cell's tail, one
-# side of the next cell's input pair, a clamp diode and the output node of that cell.
-SIZING_TAIL = "m.xvco.xmt1.msky130_fd_pr__nfet_01v8"
-SIZING_PAIR = "m.xvco.xmi2a.msky130_fd_pr__nfet_01v8"
-SIZING_CLAMP = "m.xvco.xmdp1.msky130_fd_pr__pfet_01v8_lvt"
+# Devices the closed-form estimate reads at the ring's operating point: one cell's input pair
+# (its two currents are the tail's), one side of the next cell's pair, a clamp diode and the
+# output node of the first cell.
+SIZING_TAIL = ("m.xvco.x1.xpa.msky130_fd_pr__nfet_01v8", "m.xvco.x1.xpb.msky130_fd_pr__nfet_01v8")
+SIZING_PAIR = "m.xvco.x2.xpa.msky130_fd_pr__nfet_01v8"
+SIZING_CLAMP = "m.xvco.x1.xldp.msky130_fd_pr__pfet_01v8"
 SIZING_NODE = "xvco.o1p"
 
 
@@ -179,7 +180,8 @@ def sizing_estimate(corner, measured_hz):
     lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias", "vcp IBCP 0 0.6",
               "xvco VDD 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
               ".control", "set filetype=binary", "op",
-              f"let i_tail = @{SIZING_TAIL}[id]", f"let c_pair = @{SIZING_PAIR}[cgg]",
+              "let i_tail = " + " + ".join(f"@{device}[id]" for device in SIZING_TAIL),
+              f"let c_pair = @{SIZING_PAIR}[cgg]",
               f"let vth_clamp = abs(@{SIZING_CLAMP}[vth])", f"let v_cm = v({SIZING_NODE})",
               "write sizing.raw i_tail c_pair vth_clamp v_cm", ".endc", ".end"]
     ngspice(corner.work, "sizing", "\n".join(lines) + "\n")

@@ -31,7 +31,7 @@ Review of the plan
      - AD, AS, PD, PS on every device; ring wire loads of a quarter of the node's device
        capacitance and at least 20 fF; the drawn VCO must run at 0.85 of its pre-layout
        frequency or be redrawn.
-     - Ring bench rows range_low and range_high on the schematic (**open**: range_low misses at ff, 125 C, 1.89 V with 884 MHz; range_high is met, 1216 MHz at its least (ss, -40 C, 1.71 V)). The extracted
+     - Ring bench rows range_low and range_high on the schematic (range_low and range_high **met** on the schematic at all 12 points (band 0 starts at 747 MHz at most, band 15 reaches 1063 MHz at least)). The extracted
        ring and its ratio: **not built** (the VCO layout).
    * - DR-2
      - The band search keeps a band that can't reach the target (target on band k+1's
@@ -39,7 +39,7 @@ Review of the plan
      - high
      - The search ends on the band whose count is nearer 64 after one more window; each band
        reaches half a step, one count and the drift from VMID.
-     - Ring bench search_reach (**open**: the least margin is -13.3 to -39.5 % on the first-cut VCO); cocotb cases with the target on a band's count and
+     - Ring bench search_reach (**open**: met at 11 of 12 points; -1.69 % at ff, 125 C, 1.71 V); cocotb cases with the target on a band's count and
        between bands (**met**, logic bench); the model's lock over targets 0.8 to 1.0 GHz at
        both references (**met** at five of six corner and temperature points (13.8 to 15.3 us); **open** at ff, 125 C, where 19 of 36 targets lie below band 0).
    * - DR-3
@@ -47,7 +47,7 @@ Review of the plan
      - high
      - Window 0.40 to 1.00 V, VMID 0.70 V; low-Vt level-control pair.
      - Ring bench, every band at both window edges at every corner, temperature and supply;
-       band_overlap and search_reach (band_overlap **met** at 11 of 12 points and **open** at ff, 125 C, 1.89 V (-0.96 %); search_reach **open**).
+       band_overlap and search_reach (band_overlap **met** (74.6 % least); search_reach **open** as under DR-2).
    * - DR-4
      - The loop gain spreads wider than the bandwidth window.
      - high
@@ -104,7 +104,7 @@ Second review of the plan
      - high
      - search_margin_pct subtracts each band's drift at fixed band and VCTRL to the other
        temperature and supply extremes, in its own direction.
-     - Ring bench search_reach and drift_max_pct (**open** with search_reach; drift_max_pct 20 to 51 %).
+     - Ring bench search_reach and drift_max_pct (**open** with search_reach; drift_max_pct 1.8 to 7.7 %).
    * - SR-3
      - A second loss of lock can move the loop off a good band, and it never retries.
      - high
@@ -143,11 +143,11 @@ Review of the first transistor loop
      - The oscillator plan: drift at most 4 %, step at most 5 %, reach 8.1 %, Kvco at
        least 300 MHz/V, gain per band within 1.5:1, swing at least 0.25 V.
      - Ring bench at all 12 points with drift_max_pct, swing_min_v and the Kvco spread;
-       three recorded attempts in notes/vco-second-cut.md (**not built**: the second cut stands in ``signoff/pending``).
+       three recorded attempts in notes/vco-second-cut.md (**open**: attempt 1 of ``notes/vco-second-cut.md`` meets the range, overlap and divider rows at all 12 points, but its drift is 1.8 to 7.7 % (plan 4 %), the gain of a band spreads 1.9 to 2.4:1 over the points (plan 1.5:1) and the least swing is 0.239 V (plan 0.25 V); attempt 2 was stopped at tt (divider miss); the third attempt is open).
    * - RV-2
      - The oscillating ring keeps drifting for microseconds after its start.
      - high
-     - None yet. The slow node has not been found; the second cut of the VCO and the start-drift sweep (``benches/start_drift.py``) are not built.
+     - The slow node is PBF, the gate of the bias block's IBVCO output behind its 1 Mohm filter resistor (about 3.6 us), whose operating point differs from where its transient settles at ff (notes/vco-start-drift.md). Not mended yet.
      - Loop bench row vctrl_slope (at most 4 mV/us) at every corner; start_drift_pct in
        ``make sweeps`` (RV2_STATE).
    * - RV-3
@@ -183,7 +183,7 @@ Review of the first transistor loop
      - medium
      - Single multi-finger devices for the ring's pairs, the level control, the buffer and
        the pump's mirrors.
-     - ``ip/vco.spice``, ``ip/cp.spice``, ``ip/buf.spice`` (**met** for the pump and the buffer; **open** for the VCO, whose first cut still uses m= copies); the duty bench
+     - ``ip/vco.spice``, ``ip/cp.spice``, ``ip/buf.spice`` (**met**: the pump, the buffer and the VCO's pairs are single multi-finger devices); the duty bench
        under mismatch: **not built**.
    * - RV-8
      - The documents drift from the house rules.
@@ -191,8 +191,8 @@ Review of the first transistor loop
      - This table; notes cite committed benches or say the deck is not kept; source files
        open with a title; the design text in ``doc/datasheet.md``; the delay cell written
        once; every fault not built in the pending list.
-     - **met** for the documents, notes and file titles of this revision and for the pending
-       list's faults; the delay cell written once is **not built** (the second cut).
+     - **met**: documents, notes, file titles, the pending list's faults, and the delay cell
+       written once in ``ip/vco.spice``.
    * - RV-9
      - The pump-code table is a placeholder.
      - high
@@ -218,7 +218,7 @@ Review of the revised plan
      - high
      - The drift budget is a span of 4 % from any point to any other; Kvco at least
        300 MHz/V over 0.27 V.
-     - Ring bench search_margin_pct (**open**: -13.3 to -39.5 %).
+     - Ring bench search_margin_pct (**open**: -1.69 % at ff, 125 C, 1.71 V, met elsewhere).
    * - RP-2
      - One binary pump code per band can't hold the bandwidth window.
      - high

@@ -26,28 +26,36 @@ takes from a table indexed by the band found.
 
 ## Oscillator
 
-The VCO is a three-stage CML ring. Each side of a delay cell is loaded by three kinds of
-low-Vt PMOS in parallel. The band bank sets the band: its units are switched between VBP and
-VDD, a few units stay on, and VBP comes from a saturated replica of one unit fed from the
-bias current, so each unit's conductance follows the bias current rather than VDD or |Vth|.
-The triode pair tunes within the band, its gate VTRI driven by the level control through a
-replica of its own kind. The diode pair clamps the swing of the slow bands near 0.7 to 0.9 V,
-so that the pair and tail stay out of the large-swing regime where a weakly loaded ring
-stalls. The tails are fixed copies of IB, and the input pairs are wide for gain in the fast
-bands, whose swing is smallest.
+The VCO is a three-stage CML ring of one delay cell written once and placed three times. Each
+side of a cell is loaded by three kinds of PMOS in parallel. The band bank sets the band:
+12 low-Vt units stay on and 15 more are switched in binary groups between VBP and VDD. The
+triode pair tunes within the band from VTRI, and a small regular-Vt diode clamps the swing
+only if it runs away. The tail grows with the band in the same binary groups, so the swing
+holds at about 0.25 V in every band.
 
-The level control is a degenerated low-Vt PMOS differential pair that compares VCTRL with
-VMID and steers a share of its tail current into the triode replica, so VTRI falls and the
-ring speeds up as VCTRL rises. VCTRL works over 0.40 to 1.00 V around VMID (0.70 V), and a
-higher band code B3..B0 also raises the frequency. IB is 50 uA sourced into the pin by the
-bias block. OUTP and OUTN are the third cell's outputs, which drive the divider and the
-output buffer.
+The bank's conductance is set by a servo rather than by a fixed gate voltage. Two replicas
+of two bank units share VBP. Their currents differ by a known amount and an amplifier holds
+their drains 0.30 V apart, so the units' chord conductance is a current over a voltage. The
+currents are mixed from two lines inside the VCO: VMID over a res_high_po resistor, and a
+copy of the constant-gm IB, which rises about 1.9 times from -40 to 125 C. At a fixed
+replica conductance the ring itself runs about 25 % faster cold than hot, so 55 % of the
+larger replica current and of each tail unit comes from IB, and the conductance rises with
+temperature as the ring needs. A 300 kohm res_xhigh_po feed from VDD into the smaller replica
+current cancels most of the ring's rise with the supply. The triode pair is servoed the same
+way: one triode device, carrying a multiple of the level control's output current, is held
+at the voltage that eight bank units reach at a tail unit's share of current.
 
-In this first cut the slow and middle bands run with the clamped swing, where the delay is
-charge over current, so they follow the constant-gm tail current, which rises with
-temperature. The ring's frequency at fixed band and VCTRL therefore moves far more over
-temperature and supply than the band search can absorb (the ring bench's drift figures), and
-the second cut must hold it within 4 %.
+The level control is a degenerated low-Vt PMOS pair (40/0.5 um, 35 kohm between the sources)
+that compares VCTRL with VMID. Its output current sets the triode replica's current and a
+tuning share of the tail, so the ring speeds up as VCTRL rises over 0.40 to 1.00 V. A higher
+band code B3..B0 also raises the frequency. OUTP and OUTN are the third cell's outputs, which
+drive the divider and the output buffer.
+
+On the schematic band 0 starts at 531 to 747 MHz and band 15 reaches 1063 to 1360 MHz at the
+window edges over the twelve corner, temperature and supply points, the frequency at fixed band and VCTRL moves 1.8 to 7.7 %
+between those points, and its gain is 230 to 550 MHz/V (ring bench, notes/vco-second-cut.md,
+attempt 1). The gain falls hot to about 0.55 of its cold value, because the level control's
+output current is fixed by its resistor while the bank's conductance rises with temperature.
 
 ## Bias
 
