@@ -116,7 +116,7 @@ def drift_pct(t, x, t_from):
     return 100 * np.max(np.abs(f - f[-1])) / f[-1], f[-1]
 
 
-def run_corner(root, label):
+def run_corner(root, label, cases):
     corner = CORNERS[label]
     work = root / label
     work.mkdir(parents=True, exist_ok=True)
@@ -137,6 +137,8 @@ def run_corner(root, label):
     save = "v(rp) v(rn) " + " ".join(PROBES)
     results = {}
     for case, start in (("start", band), ("switch", other)):
+        if case not in cases:
+            continue
         name = f"{case}"
         ngspice(work, name, deck(name, corner, start, band, T_RUN, step, save), minutes=180)
         raw = read_raw(work / f"{name}.raw")
@@ -158,18 +160,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=str(HERE.parent / "build" / "start_drift"), help="work folder")
     parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--cases", default="start,switch", help="start (from the operating point), switch (band switch at 1 us)")
     args = parser.parse_args(argv)
     root = Path(args.dir).resolve()
     labels = args.corners.split(",")
-    unknown = [label for label in labels if label not in CORNERS]
+    cases = args.cases.split(",")
+    unknown = [label for label in labels if label not in CORNERS] + [case for case in cases if case not in ("start", "switch")]
     if unknown:
-        print(f"start drift failed: unknown corner {unknown}", file=sys.stderr)
+        print(f"start drift failed: unknown corner or case {unknown}", file=sys.stderr)
         return 1
 
     say(f"* start drift: {', '.join(labels)} in {root}")
     worst, failed = {}, []
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        futures = {pool.submit(run_corner, root, label): label for label in labels}
+        futures = {pool.submit(run_corner, root, label, cases): label for label in labels}
         for future in concurrent.futures.as_completed(futures):
             label = futures[future]
             try:
@@ -179,8 +183,8 @@ def main(argv=None):
                 failed.append(label)
                 continue
             worst[label] = max(results.values())
-            say(f"start_drift_pct[{label}] = {worst[label]:.3f} (band {band}; from start "
-                f"{results['start']:.3f}, after a band switch {results['switch']:.3f})")
+            say(f"start_drift_pct[{label}] = {worst[label]:.3f} (band {band}; "
+                + ", ".join(f"{case} {pct:.3f}" for case, pct in results.items()) + ")")
     if failed:
         print(f"start drift failed at {', '.join(failed)}", file=sys.stderr)
         return 1
