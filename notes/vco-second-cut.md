@@ -123,6 +123,6 @@ Attempt 1 is the design in ip/vco.spice. It meets range_low, range_high, band_ov
 divider_follows at all twelve points and search_reach at eleven. search_reach is missed at
 ff, 125 C, 1.71 V with -1.693 %. The analysis under attempt 1 gives what limits it: a
 relative tuning that falls hot, out-of-order bands at cold points, and a supply dependence
-that one fixed feed cannot cancel at every corner. The start drift at ff (3.35 %,
-notes/vco-start-drift.md) comes from the bias block's IBVCO filter node and adds to these
-in a locked loop.
+that one fixed feed cannot cancel at every corner. The start drift of 3.35 % at ff from one
+operating point (notes/vco-start-drift.md) comes from the bias block's IBVCO filter node and
+can add to these in a loop deck that starts from such an operating point.
