@@ -124,19 +124,25 @@ def measure_one(corner, with_noise=True, log=print):
         section = {"note": "estimates from simulated sensitivities and device noise: ngspice has no periodic "
                            "noise analysis and its devices are silent in transient",
                    "bands": {}}
-        for b in noise_bands:
-            section["bands"][str(b)] = noise.measure_band_noise(corner, b, V_MID, bands[b][1], f"noise{b}")
-            done(f"ring noise at band {b}")
-        codes = sorted(int(c) for c in pump_section)
-        f, pump_s = noise.measure_pump_noise(corner, codes)
-        section["f_hz"] = f.tolist()
-        section["pump_s_i"] = {str(c): s.tolist() for c, s in pump_s.items()}
-        section["pfd_jitter_s"] = noise.measure_pfd_jitter(corner, pfd_slews)
-        section["div_jitter_s"] = max(v["div_jitter_s"] for v in section["bands"].values())
-        params["noise"] = section
-        done("pump and PFD noise")
-        runs += ["ring ISF kicks, bias-current steps and frozen-cycle .noise", "pump .noise with UP and DN on",
-                 "PFD and divider switching nodes' .noise"]
+        # A noise run that fails its own checks leaves the noise section out: jitter and phase
+        # noise are then not printed, and the loop's other figures are still judged.
+        try:
+            for b in noise_bands:
+                section["bands"][str(b)] = noise.measure_band_noise(corner, b, V_MID, bands[b][1], f"noise{b}")
+                done(f"ring noise at band {b}")
+            codes = sorted(int(c) for c in pump_section)
+            f, pump_s = noise.measure_pump_noise(corner, codes)
+            section["f_hz"] = f.tolist()
+            section["pump_s_i"] = {str(c): s.tolist() for c, s in pump_s.items()}
+            section["pfd_jitter_s"] = noise.measure_pfd_jitter(corner, pfd_slews)
+            section["div_jitter_s"] = max(v["div_jitter_s"] for v in section["bands"].values())
+            params["noise"] = section
+            done("pump and PFD noise")
+            runs += ["ring ISF kicks, bias-current steps and frozen-cycle .noise", "pump .noise with UP and DN on",
+                     "PFD and divider switching nodes' .noise"]
+        except BenchError as error:
+            params["noise_failed"] = str(error)
+            log(f"* noise not measured: {error}")
     params["source"] = {"corner": corner.name, "temp_c": corner.temp, "vdd_v": corner.vdd,
                         "bench": "benches/model_bench.py", "commit": commit(), "runs": runs}
     return params

@@ -18,7 +18,7 @@ KICK_SETTLE = 1                    # cycles left out after a kick; the recovery 
 ISF_STEPS = 200                    # time steps a ring cycle
 ISF_BASE = 14                      # unkicked cycles before the first kick
 ISF_START = 7                      # the ring's frequency settles over the cycles before this
-T_SETTLE = 3e-9                    # the ring's start from its balanced operating point
+T_SETTLE = 25e-9                   # the ring's start from its balanced operating point, and its servos' settling
 
 PHASES = 12                        # bias points of the frozen cycle
 BIAS_PHASES = (0, 4, 8)            # the slow bias nodes vary little over the cycle

@@ -165,6 +165,10 @@ SIZING_CLAMP = "m.xvco.x1.xldp.msky130_fd_pr__pfet_01v8"
 SIZING_NODE = "xvco.o1p"
 
 
+class ClampOff(Exception):
+    """The ring's clamp never conducts, so the closed-form range does not apply."""
+
+
 def sizing_estimate(corner, measured_hz):
     """The closed-form tuning range of the cell (model/sizing.py) at band 0 from the ring's
     balanced operating point (tail current, next pair's gate capacitance, clamp threshold,
@@ -187,10 +191,15 @@ def sizing_estimate(corner, measured_hz):
     ngspice(corner.work, "sizing", "\n".join(lines) + "\n")
     # a vector taken from a node keeps its voltage type and comes back as v(name)
     op = {k[2:-1] if k.startswith("v(") else k: float(x[0]) for k, x in read_raw(corner.work / "sizing.raw").items()}
+    if set(op) < {"i_tail", "c_pair", "vth_clamp", "v_cm"}:
+        raise BenchError(f"sizing estimate: the operating point gave only {sorted(op)}")
+    if op["vth_clamp"] >= v - op["v_cm"]:
+        raise ClampOff(f"the clamp's |Vth| ({op['vth_clamp']:.3f} V) is above VDD - V_CM "
+                       f"({v - op['v_cm']:.3f} V), so it never conducts and the closed form has no range")
     try:
         estimate = sizing.tuning_range(op["i_tail"], 3, op["c_pair"], op["vth_clamp"], v, op["v_cm"])
         return estimate, sizing.error_pct(estimate, measured_hz), op
-    except (KeyError, ValueError) as error:
+    except ValueError as error:
         raise BenchError(f"sizing estimate: {error}") from None
 
 
@@ -276,14 +285,22 @@ def bench_ring(corner):
     # closed-form estimate and free-running phase noise, as figures for the datasheet
     span = {(p["band"], p["vctrl"]): p["f"] for p in div}
     measured = span[(0, v)] - span[(0, 0.0)]
-    estimate, error, op = sizing_estimate(corner, measured)
-    print(f"* sizing: I_ss {1e6 * op['i_tail']:.0f} uA, C_L {1e15 * op['c_pair']:.1f} fF, clamp |Vth| "
-          f"{op['vth_clamp']:.3f} V, V_CM {op['v_cm']:.3f} V: band 0 spans {measured / 1e6:.0f} MHz "
-          f"from 0 V to VDD, estimate {estimate / 1e6:.0f} MHz")
-    print(f"estimate_err_pct = {error:.2f}")
-    pn = phase_noise_1mhz(corner, at_1ghz, hz[at_1ghz], 1e6 * (f_hi[at_1ghz] - f_lo[at_1ghz]) / (V_HIGH - V_LOW))
-    print(f"* phase noise at band {at_1ghz}, VMID, {f_mid[at_1ghz]:.0f} MHz")
-    print(f"pn_1mhz_dbc = {pn:.2f}")
+    # The closed form assumes that the clamp conducts at the top of the swing; where the clamp
+    # stays off (|Vth| above VDD - V_CM) it has no range to give, and the figure is left out.
+    try:
+        estimate, error, op = sizing_estimate(corner, measured)
+        print(f"* sizing: I_ss {1e6 * op['i_tail']:.0f} uA, C_L {1e15 * op['c_pair']:.1f} fF, clamp |Vth| "
+              f"{op['vth_clamp']:.3f} V, V_CM {op['v_cm']:.3f} V: band 0 spans {measured / 1e6:.0f} MHz "
+              f"from 0 V to VDD, estimate {estimate / 1e6:.0f} MHz")
+        print(f"estimate_err_pct = {error:.2f}")
+    except ClampOff as reason:
+        print(f"* sizing estimate not made: {reason}")
+    try:
+        pn = phase_noise_1mhz(corner, at_1ghz, hz[at_1ghz], 1e6 * (f_hi[at_1ghz] - f_lo[at_1ghz]) / (V_HIGH - V_LOW))
+        print(f"* phase noise at band {at_1ghz}, VMID, {f_mid[at_1ghz]:.0f} MHz")
+        print(f"pn_1mhz_dbc = {pn:.2f}")
+    except BenchError as error:
+        print(f"* pn_1mhz_dbc not printed: the noise runs failed ({error})")
 
 
 def bench_vco(corner):

@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from . import jitter
-from .params import parse
+from .params import SECTIONS as SECTIONS_ALL, parse
 from .pumptable import read_table
 from .search import worst_lock
 from .usage import bands_in_use, gain_points, lock_vctrl, REFERENCES
@@ -146,7 +146,8 @@ def free_running_pn(params, noise, at=1e6):
 def run(data, work, out=print):
     """Every figure of the model bench from a parameter dictionary; writes the plot in work."""
     from .plots import phase_noise_by_source
-    params = parse(data)
+    noisy = "noise_failed" not in data
+    params = parse(data) if noisy else parse(data, need=tuple(k for k in SECTIONS_ALL if k != "noise"))
     try:
         table = read_table()
     except FileNotFoundError:
@@ -163,38 +164,43 @@ def run(data, work, out=print):
         out(f"* band {r['band']:2d} code {r['code']:2d} at {r['f_ref'] / 1e6:.1f} MHz: Kvco {r['kvco'] / 1e6:.0f} MHz/V, "
             f"Icp {r['icp'] * 1e6:.1f} uA, bandwidth {r['bw'] / 1e6:.2f} MHz, peaking {r['peaking']:.2f} dB, "
             f"phase margin {r['pm']:.1f} deg at {r['fc'] / 1e6:.2f} MHz")
-    noise = Noise(params)
-    jrows = jitter_figures(params, table, used, noise)
-    out(ESTIMATE)
-    for r in jrows:
-        out(f"* band {r['band']:2d} at {r['target'] / 1e6:.0f} MHz: jitter {r['total'] * 1e12:.2f} ps; "
-            + ", ".join(f"{k} {v * 1e12:.2f}" for k, v in r["share"].items()))
-    worst_jitter = max(jrows, key=lambda r: r["total"])
-    pn_band, pn = free_running_pn(params, noise)
+    if noisy:
+        noise = Noise(params)
+        jrows = jitter_figures(params, table, used, noise)
+        out(ESTIMATE)
+        for r in jrows:
+            out(f"* band {r['band']:2d} at {r['target'] / 1e6:.0f} MHz: jitter {r['total'] * 1e12:.2f} ps; "
+                + ", ".join(f"{k} {v * 1e12:.2f}" for k, v in r["share"].items()))
+        worst_jitter = max(jrows, key=lambda r: r["total"])
+        pn_band, pn = free_running_pn(params, noise)
     lock, runs = worst_lock(params, table, params.bias_settle_s)
     if lock is not None:
         out(f"* slowest lock: {lock['target'] / 1e6:.1f} MHz on band {lock['band']} (counts {lock['counts']}): "
             f"start {lock['start_s'] * 1e6:.2f} us, search {lock['search_s'] * 1e6:.2f} us, "
             f"LOCKED {lock['detect_s'] * 1e6:.2f} us and settled {lock['settle_s'] * 1e6:.2f} us after the loop closes")
-    phase_noise_by_source(worst_jitter, work / "phase_noise.png",
-                          f"{params.corner}, {params.temp_c:g} C, band {worst_jitter['band']}, "
-                          f"{worst_jitter['target'] / 1e6:.0f} MHz (estimate from device noise)")
-    out(f"* wrote {work / 'phase_noise.png'}")
+    if noisy:
+        phase_noise_by_source(worst_jitter, work / "phase_noise.png",
+                              f"{params.corner}, {params.temp_c:g} C, band {worst_jitter['band']}, "
+                              f"{worst_jitter['target'] / 1e6:.0f} MHz (estimate from device noise)")
+        out(f"* wrote {work / 'phase_noise.png'}")
 
     spread = data.get("spread", {})
     out(f"bw_min_mhz = {min(r['bw'] for r in rows) / 1e6:.4f}")
     out(f"bw_max_mhz = {max(r['bw'] for r in rows) / 1e6:.4f}")
     out(f"peaking_db = {max(r['peaking'] for r in rows):.4f}")
     out(f"phase_margin_deg = {min(r['pm'] for r in rows):.3f}")
-    out(ESTIMATE)
-    out(f"jitter_ps = {worst_jitter['total'] * 1e12:.4f}")
-    for k in SOURCES:
-        out(f"jitter_{k}_ps = {worst_jitter['share'][k] * 1e12:.4f}")
-    out(f"* pn_1mhz_dbc: the free-running VCO at band {pn_band} ({noise.bands[pn_band]['f0_hz'] / 1e6:.0f} MHz), "
-        "ring, tails, bias and level control, VCTRL held still")
-    out(f"pn_1mhz_dbc = {pn:.3f}")
-    out(f"pfd_jitter_ps = {noise.pfd_s * 1e12:.5f}")
-    out(f"div_jitter_ps = {noise.div_s * 1e12:.5f}")
+    if noisy:
+        out(ESTIMATE)
+        out(f"jitter_ps = {worst_jitter['total'] * 1e12:.4f}")
+        for k in SOURCES:
+            out(f"jitter_{k}_ps = {worst_jitter['share'][k] * 1e12:.4f}")
+        out(f"* pn_1mhz_dbc: the free-running VCO at band {pn_band} ({noise.bands[pn_band]['f0_hz'] / 1e6:.0f} MHz), "
+            "ring, tails, bias and level control, VCTRL held still")
+        out(f"pn_1mhz_dbc = {pn:.3f}")
+        out(f"pfd_jitter_ps = {noise.pfd_s * 1e12:.5f}")
+        out(f"div_jitter_ps = {noise.div_s * 1e12:.5f}")
+    else:
+        out(f"* jitter_ps and pn_1mhz_dbc not printed: the noise runs failed ({data['noise_failed']})")
     if "up_down_pct" in spread:
         out(f"pump_up_down_pct = {spread['up_down_pct']:.3f}")
         out(f"pump_nominal_pct = {spread['nominal_pct']:.3f}")
@@ -214,4 +220,6 @@ def run(data, work, out=print):
         out(f"lock_us = {lock['lock_s'] * 1e6:.4f}")
     if problems:
         raise ModelError("; ".join(problems))
+    if not noisy:
+        return dict(rows=rows, jitter=None, lock=lock, runs=runs, pn=None)
     return dict(rows=rows, jitter=jrows, lock=lock, runs=runs, pn=(pn_band, pn))
