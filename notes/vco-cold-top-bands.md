@@ -1,4 +1,4 @@
-# vco: upper bands tune backwards and the divider misses at cold points (open)
+# vco: upper bands tune backwards and the divider misses at cold points
 
 What: in the CI run on a clean clone of 6752d08 (ring bench), at tt, -40 C, 1.71 V band 10
 runs at 1111 MHz at VCTRL 1.00 V against 1174 MHz at 0.70 V (band_overlap -604 %); at ss,
@@ -10,6 +10,7 @@ Cause (from the waveforms): at these points the ring's differential swing is onl
 0.15 V; the stage gain is near its limit, so the frequency no longer follows the load
 conductance monotonically, and the divider's input stage no longer switches fully.
 
-Fix: not made in this session. The VCO needs more swing in the fast bands at cold (more
-tail current there or a smaller share of load conductance per bank unit), with the band
-order and the divider re-checked at every point. The rows stand in signoff/pending.
+Fix: the second cut (notes/vco-second-cut.md) grows the tail with the band in the same
+binary groups as the bank, so the swing holds at 0.24 to 0.29 V in every band. Its ring bench
+at all 12 points shows no band tuning backwards (band_overlap 74.6 % at its least) and no
+divider miss.
