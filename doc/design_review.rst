@@ -41,7 +41,7 @@ Review of the plan
        reaches half a step, one count and the drift from VMID.
      - Ring bench search_reach (**open**: met at 11 of 12 points; -1.69 % at ff, 125 C, 1.71 V); cocotb cases with the target on a band's count and
        between bands (**met**, logic bench); the model's lock over targets 0.8 to 1.0 GHz at
-       both references (**met** at five of six corner and temperature points (13.8 to 15.3 us); **open** at ff, 125 C, where 19 of 36 targets lie below band 0).
+       both references (**met**: 13.8 us at every corner and temperature end).
    * - DR-3
      - The level-control pair can't use the top of the window at ss, -40 C, 1.71 V.
      - high
@@ -55,7 +55,7 @@ Review of the plan
        pump code follows the band from one generated table; phase margin at least 60 degrees
        in the sampled loop.
      - Model bench bandwidth_min, bandwidth_max and peaking at every corner and -40 and
-       125 C, both references, every band in use (bandwidth_max **met** (2.21 MHz at most); bandwidth_min **open** (0.64 MHz, ss, 125 C); peaking **open** (4.37 dB, ff, 125 C)).
+       125 C, both references, every band in use (**met**: 1.64 to 4.02 MHz, peaking 2.07 dB at most).
    * - DR-5
      - The lock detector false-locks, has a dead zone and can livelock.
      - high
@@ -73,13 +73,13 @@ Review of the plan
      - VCO bias RC-filtered below 100 kHz; long, large tail and bank devices; bias noise in
        the model; a jitter budget per source.
      - Model bench jitter with each source's share at every corner and -40 and 125 C
-       (**open**: 65 to 107 ps, of which the first-cut VCO's bias and band bank give 49 to 101 ps and its level control 28 to 43 ps).
+       (**open**: 61.7 ps at ss, -40 C and 72.1 ps at ff, -40 C, where the level control gives 28 and 62 ps and the bias and band bank 54 and 37 ps; not measured at the four other points, notes/bench-noise-servo-steps.md).
    * - DR-8
      - The checks may not fit CI's 120 minutes.
      - medium
      - The loop starts from the searched band with an eighth-period error; benches measure
        only what they need; 60 minutes for the whole run and 30 for one loop run.
-     - Wall times of the CI run and of the loop at ss in the README (DR8_STATE).
+     - Wall times of the CI run and of the loop at ss in the README (the loop at ss took 23.5 minutes of wall time in the CI run, inside 30; the whole run is in the README).
 
 Second review of the plan
 -------------------------
@@ -149,7 +149,7 @@ Review of the first transistor loop
      - high
      - The slow node is PBF, the gate of the bias block's IBVCO output behind its 1 Mohm filter resistor (about 3.6 us), whose operating point differs from where its transient settles at ff (notes/vco-start-drift.md). Not mended yet.
      - Loop bench row vctrl_slope (at most 4 mV/us) at every corner; start_drift_pct in
-       ``make sweeps`` (RV2_STATE).
+       ``make sweeps`` (vctrl_slope **met**: 0.06 mV/us at most; start_drift_pct 3.35 % at ff from the operating point, **open**, notes/vco-start-drift.md).
    * - RV-3
      - Releasing HOLD upsets the control line (VCTRL from 0.706 to 0.16 V at tt).
      - high
@@ -159,7 +159,7 @@ Review of the first transistor loop
        (notes/pfd-close-pairing.md). HOLD now clears the PFD, and the logic and the loop
        bench release HOLD on a falling edge of REF.
      - Loop bench row slips (at most 0) and VCTRL's extremes after release at every corner
-       (RV3_STATE).
+       (**met**: no slip at any corner; VCTRL stays within 0.625 to 0.791 V after release).
    * - RV-4
      - The pump is measured at DC with one side held on.
      - medium
@@ -177,7 +177,7 @@ Review of the first transistor loop
      - The loop runs until its own phase error has settled (VCTRL under 4 mV/us, the
        32-cycle mean moving under 10 ps/us, checked every 0.5 us by stop and resume); lock
        and the static phase offset against that settled value.
-     - Loop bench lock_us and phase_offset_ps at every corner (RV6_STATE).
+     - Loop bench lock_us and phase_offset_ps at every corner (**met**: lock 0.73 to 0.92 us, phase offset -60 to -76 ps).
    * - RV-7
      - Matched devices are m= copies.
      - medium
@@ -199,7 +199,7 @@ Review of the first transistor loop
      - ``model/pumptable.py`` derives the table from every corner's measured gains; the logic
        carries it as ``rtl/pump_table.svh``; the model checks it at every corner and
        temperature end.
-     - bandwidth_min, bandwidth_max, peaking (**met** for the table itself; the rows it feeds are **open** on the first-cut VCO).
+     - bandwidth_min, bandwidth_max, peaking (**met**: one table holds 1.64 to 4.02 MHz and peaking under 2.1 dB at every corner and temperature end).
 
 Review of the revised plan
 --------------------------
@@ -224,7 +224,7 @@ Review of the revised plan
      - high
      - Four code bits, 5 uA x (4 + code), adjacent codes at most 1.25:1 apart; one table
        checked by the model at every corner.
-     - bandwidth_min, bandwidth_max, peaking (table **met** (four bits, one table); its rows **open** as under DR-4).
+     - bandwidth_min, bandwidth_max, peaking (**met**: codes 4 to 6 of the four-bit table serve every band).
    * - RP-3
      - cal_fail and the retry contradicted each other.
      - high
@@ -238,13 +238,13 @@ Review of the revised plan
      - high
      - The run ends on its own settling, checked every 0.5 us, capped at 5 us after release
        (inside 30 minutes), where tran_lock fails.
-     - Loop bench at every corner (RP4_STATE).
+     - Loop bench at every corner (**met**: every corner settles within 2.5 to 3.0 us of release).
    * - RP-5
      - The step comparison took the start frequency from another bench.
      - medium
      - The model starts from the transistor run's own DIV frequency while HOLD is high and
        its own phase at the close.
-     - model_agreement at every corner (RP5_STATE).
+     - model_agreement at every corner (**open**: 24.7 to 34.7 %, limit 20; the transistor loop's first excursion is 25 to 55 % larger than the model's).
 
 Findings of this revision
 -------------------------
@@ -274,7 +274,7 @@ Findings of this revision
        for the loop bench at ss.
      - medium
      - Filter zero at 400 kHz (notes/lf-slow-phase-tail.md).
-     - Loop bench settled_us at every corner (WK3_STATE).
+     - Loop bench settled_us at every corner (**met**: settled 2.5 to 3.0 us after release).
    * - WK-4
      - While the logic holds the divider in reset before the close, reference edges leave UP
        set in the PFD; a band more than about 3 % fast then pulls the loop a whole cycle
@@ -284,4 +284,4 @@ Findings of this revision
        divider's restart, so no reference edge is left set at the close
        (notes/pfd-close-pairing.md).
      - cocotb lock cases (**met**, logic bench); loop bench slips at every corner
-       (RV3_STATE).
+       (**met**: no slip at any corner; VCTRL stays within 0.625 to 0.791 V after release).

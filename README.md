@@ -24,11 +24,56 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-RESULTS
+Figures from the sign-off run of commit 21b7937 on a clean clone with an empty HOME
+(`.ci/run`, 8 cores), on the schematic with estimated wire loads: nothing is drawn yet, so
+no figure is extracted. Model rows come from the sampled loop model on that run's block
+measurements at each corner and temperature end. Worst figure over the row's corners,
+temperatures and supplies; a pending row stands in `signoff/pending` with its reason.
 
-Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. The run ends
-SIGNOFF OPEN today: every row not met yet, and every part of the specification not built
-yet, stands in [`signoff/pending`](signoff/pending) with its reason, and CI prints that list.
+| row | limit | worst | where | from | state |
+|---|---|---|---|---|---|
+| range_low | at most 800 MHz | 747.34 MHz | ff, 125 C, 1.89 V | schematic | met |
+| range_high | at least 1000 MHz | 1062.8 MHz | ss, 125 C, 1.71 V | schematic | met |
+| band_overlap | at least 0 % | 74.576 % | ff, -40 C, 1.71 V | schematic | met |
+| search_reach | at least 0 % | -1.693 % | ff, 125 C, 1.71 V | schematic | missed (pending) |
+| divider_follows | at most 0 points | 0 points | tt, -40 C, 1.71 V | schematic | met |
+| bandwidth_min | at least 1.5 MHz | 1.645 MHz | tt, 125 C | model | met |
+| bandwidth_max | at most 4.5 MHz | 4.0237 MHz | ff, -40 C | model | met |
+| peaking | at most 3 dB | 2.0675 dB | ff, 125 C | model | met |
+| jitter | at most 12 ps | 72.13 ps | ff, -40 C | model | missed (pending); not measured at 4 of 6 points |
+| jitter_stretch | at most 9 ps | 72.13 ps | ff, -40 C | model | missed (stretch) |
+| lock | at most 20 us | 13.78 us | tt, -40 C | model | met |
+| tran_lock | at most 20 us | 0.9197 us | tt | schematic | met |
+| tran_lock_typical | at most 20 us | 0.9197 us | tt | schematic | met |
+| spur | at most -30 dBc | -75.035 dBc | ff | schematic | met |
+| power | at most 25 mW | 12.821 mW | tt | schematic | met |
+| power_stretch | at most 15 mW | 12.821 mW | tt | schematic | met (stretch) |
+| model_agreement | at most 20 % | 34.712 % | ff | model and schematic | missed (pending) |
+| duty | at least 47, at most 53 % | none |  | schematic | not built (pending) |
+| ring_phase_noise | none | -70.5 to -71.7 dBc/Hz at the cold points | | schematic | printed where the noise runs pass (stretch) |
+| sizing_estimate | none | none | | schematic | not made: the ring's clamp never conducts (stretch) |
+| logic_failures | at most 0 tests | 0 tests | tt | RTL | met |
+| logic_reset | at most 0 outputs | 0 outputs | tt | RTL | met |
+| logic_setup | at least 0 ns | none |  | flow | not built (pending) |
+| logic_hold | at least 0 ns | none |  | flow | not built (pending) |
+| logic_drc | at most 0 violations | none |  | flow | not built (pending) |
+| logic_lvs | at most 0 errors | none |  | flow | not built (pending) |
+| vctrl_slope | at most 4 mV/us | 0.061 mV/us | ss | schematic | met by its figures; that run flagged the size as a possible unit slip, which the loop bench's as_printed now declares |
+| slips | at most 0 cycles | 0 cycles | tt | schematic | met |
+| bias_settle | at most 1.28 us | 0.66997 us | ss, -40 C, 1.71 V | schematic | met |
+| vmid | at least 0.67, at most 0.73 V | 0.68308 V | ff, 125 C, 1.71 V | schematic | met |
+
+The VCO alone (`signoff/vco.toml`) leaves no part of 0.8 to 1.0 GHz uncovered on the
+schematic at any of its 12 points; its extracted figure waits for the drawing. The CI run
+took WALL minutes on 8 cores, of which the transistor loop at ss took 23.5.
+
+Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
+met yet, and every part of the specification not built yet, stands in
+[`signoff/pending`](signoff/pending) with its reason, and CI prints that list. The run of
+21b7937 ended SIGNOFF FAIL for `sicring` on its pending list alone: three rows it lists as
+open (tran_lock, spur, slips) were met, and the VCTRL slope's small figure was taken for a
+unit slip. The next commit removes those rows and declares that figure as printed; it was
+not run again whole.
 
 ## Commands
 

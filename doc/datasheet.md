@@ -243,3 +243,8 @@ by the reset pulse's share of the reference period, the filter's resistors add t
 noise, and the divider and PFD add their switching nodes' noise over the edges' slew. Each
 source passes through the sampled loop, images at multiples of the reference included, and
 is integrated from 10 kHz to 100 MHz.
+
+The bias-step sensitivity assumes that a small current step moves the ring's period by a
+constant amount. In the present VCO a servo pulls the period back within the step's window,
+so the fit fails its 1 ps check and the model bench prints its loop figures without jitter
+(notes/bench-noise-servo-steps.md). No jitter figure is given for this VCO yet.
