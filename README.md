@@ -63,9 +63,11 @@ temperatures and supplies; a pending row stands in `signoff/pending` with its re
 | bias_settle | at most 1.28 us | 0.66997 us | ss, -40 C, 1.71 V | schematic | met |
 | vmid | at least 0.67, at most 0.73 V | 0.68308 V | ff, 125 C, 1.71 V | schematic | met |
 
-The VCO alone (`signoff/vco.toml`) leaves no part of 0.8 to 1.0 GHz uncovered on the
-schematic at any of its 12 points; its extracted figure waits for the drawing. The CI run
-took WALL minutes on 8 cores, of which the transistor loop at ss took 23.5.
+The VCO alone (`signoff/vco.toml`, same run) leaves no part of 0.8 to 1.0 GHz uncovered on
+the schematic at any of its 12 points, and ends SIGNOFF OPEN; its extracted figure waits for
+the drawing. The whole run took 73 minutes of wall time on 8 cores (over the 60 minutes the
+plan allows; the model bench's noise runs and the faults' reruns of it take most of it), of
+which the transistor loop at ss took 23.5 minutes.
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in
