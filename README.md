@@ -65,9 +65,9 @@ temperatures and supplies; a pending row stands in `signoff/pending` with its re
 
 The VCO alone (`signoff/vco.toml`, same run) leaves no part of 0.8 to 1.0 GHz uncovered on
 the schematic at any of its 12 points, and ends SIGNOFF OPEN; its extracted figure waits for
-the drawing. The whole run took 73 minutes of wall time on 8 cores (over the 60 minutes the
-plan allows; the model bench's noise runs and the faults' reruns of it take most of it), of
-which the transistor loop at ss took 23.5 minutes.
+the drawing. The whole run took 73 minutes of wall time on 8 cores, over the 60 minutes the
+plan allows: 42 for the rows, 22 for the three faults' reruns and 8 for the VCO alone. The
+transistor loop at ss took 23.5 minutes.
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in
