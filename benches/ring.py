@@ -1,10 +1,15 @@
 """Ring bench: the VCO with its real loads"""
 import json
 import math
+import sys
 
 import numpy as np
 
 from spice import ROOT, BenchError, OPTIONS, bits, crossings, frequency, ngspice, read_raw, swing, time_average
+
+sys.path.insert(0, str(ROOT))
+from model import sizing  # noqa: E402
+from model.sizing import NoRange  # noqa: E402
 
 # control window and range
 V_LOW, V_MID, V_HIGH = 0.40, 0.70, 1.00
@@ -165,18 +170,10 @@ SIZING_CLAMP = "m.xvco.x1.xldp.msky130_fd_pr__pfet_01v8"
 SIZING_NODE = "xvco.o1p"
 
 
-class ClampOff(Exception):
-    """The ring's clamp never conducts, so the closed-form range does not apply."""
-
-
 def sizing_estimate(corner, measured_hz):
     """The closed-form tuning range of the cell (model/sizing.py) at band 0 from the ring's
     balanced operating point (tail current, next pair's gate capacitance, clamp threshold,
     output common mode), and its error against the measured span from VCTRL 0 V to VDD."""
-    import sys
-    sys.path.insert(0, str(ROOT))
-    from model import sizing
-
     v = corner.vdd
     lines = [f"* sicring ring operating point, corner {corner.name}", corner.includes(), OPTIONS,
              f"vdd VDD 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}"]
@@ -191,14 +188,13 @@ def sizing_estimate(corner, measured_hz):
     ngspice(corner.work, "sizing", "\n".join(lines) + "\n")
     # a vector taken from a node keeps its voltage type and comes back as v(name)
     op = {k[2:-1] if k.startswith("v(") else k: float(x[0]) for k, x in read_raw(corner.work / "sizing.raw").items()}
-    if set(op) < {"i_tail", "c_pair", "vth_clamp", "v_cm"}:
+    if not {"i_tail", "c_pair", "vth_clamp", "v_cm"} <= set(op):
         raise BenchError(f"sizing estimate: the operating point gave only {sorted(op)}")
-    if op["vth_clamp"] >= v - op["v_cm"]:
-        raise ClampOff(f"the clamp's |Vth| ({op['vth_clamp']:.3f} V) is above VDD - V_CM "
-                       f"({v - op['v_cm']:.3f} V), so it never conducts and the closed form has no range")
     try:
         estimate = sizing.tuning_range(op["i_tail"], 3, op["c_pair"], op["vth_clamp"], v, op["v_cm"])
         return estimate, sizing.error_pct(estimate, measured_hz), op
+    except sizing.NoRange:
+        raise
     except ValueError as error:
         raise BenchError(f"sizing estimate: {error}") from None
 
@@ -293,7 +289,7 @@ def bench_ring(corner):
               f"{op['vth_clamp']:.3f} V, V_CM {op['v_cm']:.3f} V: band 0 spans {measured / 1e6:.0f} MHz "
               f"from 0 V to VDD, estimate {estimate / 1e6:.0f} MHz")
         print(f"estimate_err_pct = {error:.2f}")
-    except ClampOff as reason:
+    except NoRange as reason:
         print(f"* sizing estimate not made: {reason}")
     try:
         pn = phase_noise_1mhz(corner, at_1ghz, hz[at_1ghz], 1e6 * (f_hi[at_1ghz] - f_lo[at_1ghz]) / (V_HIGH - V_LOW))

@@ -5,6 +5,10 @@ import math
 # section II.
 
 
+class NoRange(ValueError):
+    """The clamp never conducts, so the closed form gives no tuning range."""
+
+
 def _positive(**values):
     for name, value in values.items():
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
@@ -43,7 +47,8 @@ def tuning_range(i_tail, stages, c_load, vth_clamp, vdd, v_cm):
     if v_cm >= vdd:
         raise ValueError("the common-mode level must be under VDD")
     if vth_clamp >= vdd - v_cm:
-        raise ValueError("the clamp's |Vth| must be under VDD - V_CM, or the range is empty")
+        raise NoRange(f"the clamp's |Vth| ({vth_clamp:.3f} V) is not under VDD - V_CM ({vdd - v_cm:.3f} V), "
+                      "so the clamp never conducts and the range is empty")
     return (i_tail / 2) / (2 * stages * c_load) * (1 / vth_clamp - 1 / (vdd - v_cm))
 
 

@@ -351,3 +351,13 @@ def test_sizing_pieces():
 def test_sizing_garbled_input_fails(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_idle_clamp_is_told_apart_from_garbled_input():
+    with pytest.raises(sizing.NoRange):
+        sizing.tuning_range(3e-3, 3, 70e-15, 0.6, 1.7, 1.2)
+    for call in (lambda: sizing.tuning_range(3e-3, 3, 70e-15, 0.3, 1.7, 1.8),
+                 lambda: sizing.tuning_range(-3e-3, 3, 70e-15, 0.3, 1.7, 1.1)):
+        with pytest.raises(ValueError) as caught:
+            call()
+        assert not isinstance(caught.value, sizing.NoRange)

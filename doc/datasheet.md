@@ -135,9 +135,10 @@ holds DIV low.
 ## Phase-frequency detector
 
 Two kit D flip-flops with asynchronous reset, clocked by REF and DIV, and an AND-OR-invert
-gate that resets both when both buffered outputs are high and all through HOLD. The reset loop (output inverter and driver, NAND, the
-flip-flops' reset-to-Q) keeps both outputs high for about 310 ps at tt after the later
-edge, so a zero phase error still gives equal, full UP and DN pulses (no dead zone). The
+gate that resets both when both buffered outputs are high and all through HOLD. The reset
+loop (output inverter and driver, the reset gate, the flip-flops' reset-to-Q) keeps both
+outputs high for 325 to 352 ps at tt, -40 and 125 C, after the later edge (model bench,
+sign-off run of 21b7937), so a zero phase error still gives equal, full UP and DN pulses (no dead zone). The
 same delay keeps the characteristic straight near zero: a faster reset found the flip-flop
 still settling and bent the slope to 1.2 within 100 ps of zero. UP/UPB and DN/DNB are
 complementary CMOS pairs; the complement of each passes a minimum pass gate that stands in
