@@ -134,7 +134,7 @@ def bench_loop(corner):
     data = model_bench.measure(corner, noise=False)
     (corner.work / "model_params.json").write_text(json.dumps(data, indent=1))
     try:
-        params = parse(data, need=("vco", "pump", "filter", "pfd", "bias"))
+        params = parse(data, need=("vco", "tuning", "pump", "filter", "pfd", "bias"))
         table = pumptable.read_table()
     except (ParamError, OSError, ValueError) as error:
         raise BenchError(f"the model's parameters or pump table: {error}") from None

@@ -26,6 +26,7 @@ from spice import BenchError, Corner, ngspice  # noqa: E402
 import filter as loop_filter  # noqa: E402
 import noise  # noqa: E402
 import pump  # noqa: E402
+import tuning  # noqa: E402
 
 ROOT = HERE.parent
 BIAS_DECK = ROOT / "benches" / "bias.sp"
@@ -97,6 +98,12 @@ def measure_one(corner, with_noise=True, log=print):
     f_mid_mhz = [row[1] / 1e6 for row in bands]
     used = used_bands(f_mid_mhz)
     done(f"ring bands ({len(used)} in use: {used})")
+    if not used:
+        raise BenchError("no band serves any target of 0.8 to 1.0 GHz")
+    middle = used[len(used) // 2]
+    control = tuning.measure_tuning(corner, middle, V_MID, bands[middle][1])
+    done(f"control step at band {middle}: {100 * control['direct']:.0f} % direct, poles "
+         f"{control['tau_s'][0] * 1e9:.1f} and {control['tau_s'][1] * 1e9:.1f} ns")
     settle, vmid = measure_bias(corner)
     done("bias start-up")
     table = table_codes()
@@ -110,12 +117,13 @@ def measure_one(corner, with_noise=True, log=print):
     done("loop filter")
     params = dict(corner=corner.name, temp_c=corner.temp, vdd_v=corner.vdd, n_div=N_DIV, vmid_v=vmid,
                   window_v=[V_LOW, V_HIGH],
-                  vco={"vctrl_v": [V_LOW, V_MID, V_HIGH], "f_hz": bands},
+                  vco={"vctrl_v": [V_LOW, V_MID, V_HIGH], "f_hz": bands}, tuning=control,
                   pump=pump_section, filter=dict(values, fit_error=fit_error), pfd={"reset_s": reset},
                   bias={"settle_s": settle},
                   spread={"up_down_pct": 100 * max(s["mismatch"] for s in spread),
                           "nominal_pct": 100 * max(s["nominal"] for s in spread), "points": spread})
-    runs = ["ring bands at 0.40, 0.70 and 1.00 V (the ring bench's deck)", "bias start-up (benches/bias.sp)",
+    runs = ["ring bands at 0.40, 0.70 and 1.00 V (the ring bench's deck)",
+            "ring frequency after a VCTRL step at VMID, fitted with two poles", "bias start-up (benches/bias.sp)",
             "pump pulsed through the PFD and kit clock buffers", "loop filter AC fit with its loads"]
     if with_noise:
         noise_bands = sorted({min(used), max(used)}) if used else []
@@ -138,7 +146,7 @@ def measure_one(corner, with_noise=True, log=print):
             section["div_jitter_s"] = max(v["div_jitter_s"] for v in section["bands"].values())
             params["noise"] = section
             done("pump and PFD noise")
-            runs += ["ring ISF kicks, bias-current steps and frozen-cycle .noise", "pump .noise with UP and DN on",
+            runs += ["ring ISF kicks, control-line and tail steps, frozen-cycle .noise of the ring and of its control lines", "pump .noise with UP and DN on",
                      "PFD and divider switching nodes' .noise"]
         except BenchError as error:
             params["noise_failed"] = str(error)

@@ -27,10 +27,19 @@ TAIL_NODES = ("xvco.x1.t", "xvco.x2.t", "xvco.x3.t")
 BIAS_NODES = ("ibvco", "xvco.vbp", "xvco.vtri")
 NOISE_SWEEP = (4, 1e3, 1e9)        # points a decade, start, stop
 
-# Sensitivity run: a small current pulled from each bias node in turn, 1 % of the bias
-# current and 3 % of a tail's (the ring follows its tails far less). The second cell's tail
-# is taken as the first's: both cells drive one delay cell, the third drives the loads too.
-STEPS = (("ibvco", 0.5e-6), ("xvco.vbp", 0.5e-6), (TAIL_NODES[0], 10e-6), (TAIL_NODES[2], 10e-6))
+# The ring's control lines: the bank gate line and the triode gate line. Each is a servo's
+# output, so its sensitivity is taken with the line forced by a source and stepped, and its
+# noise as an open-circuit voltage with the servos running.
+CONTROL_NODES = ("xvco.vbp", "xvco.vtri")
+CONTROL_STEP = 2e-3                # volts
+# Instances of the level control and the triode line inside the VCO; every other device's
+# noise on the control lines counts as the VCO's bias and band bank.
+LEVEL_DEVICES = ("xlt", "xlg", "xlp", "xln", "xrdeg", "xrt", "xsvt", "xtn")
+
+# Sensitivity run: each control line stepped in turn, then a small current pulled from two
+# tails, 3 % of a tail's. The second cell's tail is taken as the first's: both cells drive
+# one delay cell, the third drives the loads too.
+STEPS = (("xvco.vbp", CONTROL_STEP), ("xvco.vtri", CONTROL_STEP), (TAIL_NODES[0], 10e-6), (TAIL_NODES[2], 10e-6))
 STEP_CYCLES = 14
 STEP_SKIP = 7                      # the ring takes six or seven cycles to follow a bias step
 SENS_STEPS = 50
@@ -228,27 +237,32 @@ def measure_isf(corner, band, vctrl, f_est, tag):
 
 # --------------------------------------------------------------------------- sensitivity run
 
-def sensitivity_deck(corner, band, vctrl, f0, tag):
-    """The ring running while a small current is pulled from each bias node in turn, between
+def sensitivity_deck(corner, band, vctrl, f0, held, tag):
+    """The ring running with its control lines forced at their running values `held`; each
+    line is stepped in turn, then a small current is pulled from each tail node, between
     unstepped windows; then the divider is released and runs."""
     period = 1 / f0
     step = 1 / (SENS_STEPS * f0)
     t0 = T_SETTLE + ISF_START * period
     windows = []
-    for j, (node, amps) in enumerate(STEPS):
+    for j, (node, size) in enumerate(STEPS):
         on = t0 + (2 * j + 1) * STEP_CYCLES * period
-        windows.append((node, on, on + STEP_CYCLES * period, amps))
+        windows.append((node, on, on + STEP_CYCLES * period, size))
     release = t0 + (2 * len(STEPS) + 1) * STEP_CYCLES * period
     t_stop = release + DIV_CYCLES * period
     t_stop = (math.ceil(t_stop / step) + 0.5) * step
     v = corner.vdd
-    lines = [f"* sicring ring sensitivity to its bias currents {tag}, corner {corner.name}", corner.includes(),
-             OPTIONS]
+    lines = [f"* sicring ring sensitivity to its control lines and tails {tag}, corner {corner.name}",
+             corner.includes(), OPTIONS]
     lines += ring_circuit(corner, band, vctrl, f"PWL(0 0 {release:.6e} 0 {release + 50e-12:.6e} {v})")
     lines += ["* a start kick: the operating point is the ring's balanced state",
               "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)"]
-    for j, (node, on, off, amps) in enumerate(windows):
-        lines.append(smooth_steps(f"bstep{j}", node, [(on, off, amps)], 50e-12))
+    for j, (node, on, off, size) in enumerate(windows):
+        if node in CONTROL_NODES:
+            lines.append(f"bforce{j} {node} 0 V = {held[node]:.6f} + "
+                         f"{size / 2:.6e} * (tanh((time - {on:.6e}) / 50p) - tanh((time - {off:.6e}) / 50p))")
+        else:
+            lines.append(smooth_steps(f"bstep{j}", node, [(on, off, size)], 50e-12))
     saved = ["v(rp)", "v(rn)"] + [f"v({a})" if b is None else f"v({a}) v({b})" for a, b in DIV_NODES]
     saved = " ".join(saved)
     lines += [".control", "set filetype=binary", f"save {saved}",
@@ -266,10 +280,10 @@ def edge_slews(t, x, level, t_from):
     return float(np.median(np.abs((x[k + 1] - x[k]) / (t[k + 1] - t[k]))))
 
 
-def measure_sensitivity(corner, band, vctrl, f0, tag):
-    """Frequency per ampere pulled from each bias node (Hz/A), the ring's own frequency, and
-    the divider's edge slews (V/s) once it runs."""
-    deck, windows, release = sensitivity_deck(corner, band, vctrl, f0, tag)
+def measure_sensitivity(corner, band, vctrl, f0, held, tag):
+    """The ring's frequency per volt on each control line (Hz/V) and per ampere pulled from
+    each tail (Hz/A), its own frequency, and the divider's edge slews (V/s) once it runs."""
+    deck, windows, release = sensitivity_deck(corner, band, vctrl, f0, held, tag)
     ngspice(corner.work, tag, deck)
     raw = read_raw(corner.work / f"{tag}.raw")
     t = raw["time"]
@@ -280,8 +294,9 @@ def measure_sensitivity(corner, band, vctrl, f0, tag):
         raise BenchError(f"sensitivity run {tag}: the ring made only {len(edges)} cycles")
     _, changes, period, rms = edge_fit(edges, windows=marks, skip=STEP_SKIP)
     gains = {}
-    for (node, _, _, amps), change in zip(windows, changes):
-        gains[node] = -change / period ** 2 / amps
+    for (node, _, _, size), change in zip(windows, changes):
+        # a line raised or a current pulled from a tail node
+        gains[node] = -change / period ** 2 / size
     gains[TAIL_NODES[1]] = gains[TAIL_NODES[0]]
     if rms > 1e-12:
         raise BenchError(f"sensitivity run {tag}: edge fit residual {rms * 1e15:.0f} fs")
@@ -302,10 +317,10 @@ def measure_sensitivity(corner, band, vctrl, f0, tag):
 
 def frozen_deck(corner, band, vctrl, frozen, tag):
     """The ring held at each bias point of its cycle by sources on its nodes, its tails and
-    its bias nodes (their values from the running ring); the short-circuit noise current of
-    each held node, read through a current-controlled source of 1 ohm. At the first point,
-    which is the output's crossing, the divider's nodes' total noise as well."""
-    forced = RING_NODES + TAIL_NODES + BIAS_NODES
+    its control lines (their values from the running ring); the short-circuit noise current
+    of each held ring and tail node, read through a current-controlled source of 1 ohm. At
+    the first point, which is the output's crossing, the divider's nodes' total noise as well."""
+    forced = RING_NODES + TAIL_NODES + CONTROL_NODES
     lines = [f"* sicring frozen ring noise {tag}, corner {corner.name}", corner.includes(), NOISE_OPTIONS]
     lines += ring_circuit(corner, band, vctrl, 0)
     for node in forced:
@@ -315,11 +330,10 @@ def frozen_deck(corner, band, vctrl, frozen, tag):
     lines += [".control", "set filetype=binary"]
     for i in range(PHASES):
         lines += [f"alter vf_{node_name(n)} dc={frozen[n][i]:.6f}" for n in forced]
-        outputs = RING_NODES + TAIL_NODES + (BIAS_NODES if i in BIAS_PHASES else ())
-        for node in outputs:
+        for node in RING_NODES + TAIL_NODES:
             file = f"{tag}_{i}_{node_name(node)}.raw"
             lines += [f"noise v(nz_{node_name(node)}) vctrl dec {sweep[0]} {sweep[1]:g} {sweep[2]:g}", "setplot noise1",
-                      f"write {file} onoise_spectrum inoise_spectrum", "destroy all"]
+                      f"write {file} onoise_spectrum", "destroy all"]
             points.append((i, node, file))
         if i == 0:
             for a, b in DIV_NODES:
@@ -333,11 +347,11 @@ def frozen_deck(corner, band, vctrl, frozen, tag):
 
 
 def measure_frozen(corner, band, vctrl, frozen, tag):
-    """Spectra (A^2/Hz, one-sided) of every held node at each bias point, {node: [phase][f]};
-    the level control's noise referred to VCTRL (V^2/Hz); the divider nodes' rms noise (V)."""
+    """Spectra (A^2/Hz, one-sided) of every held ring and tail node at each bias point,
+    {node: [phase][f]}, and the divider nodes' rms noise (V)."""
     deck, points = frozen_deck(corner, band, vctrl, frozen, tag)
     ngspice(corner.work, tag, deck)
-    spectra, level, divider, f = {}, [], {}, None
+    spectra, divider, f = {}, {}, None
     for i, node, file in points:
         raw = read_raw(corner.work / file)
         if node.startswith("div:"):
@@ -351,9 +365,74 @@ def measure_frozen(corner, band, vctrl, frozen, tag):
         if not np.all(np.isfinite(s)) or np.any(s <= 0):
             raise BenchError(f"{file}: a noise density that is not positive")
         spectra.setdefault(node, []).append(s)
-        if node == "xvco.vtri":
-            level.append(raw["inoise_spectrum"] ** 2)
-    return f, {n: np.array(v) for n, v in spectra.items()}, np.mean(level, axis=0), divider
+    return f, {n: np.array(v) for n, v in spectra.items()}, divider
+
+
+# --------------------------------------------------------------------------- control lines
+
+def control_deck(corner, band, vctrl, frozen, gains, tag):
+    """The ring held at the slow bias points of its cycle with its control lines free: the
+    frequency noise the lines carry, as a source whose voltage is the ring's frequency change
+    (Hz) for their voltages, with every device's share."""
+    forced = RING_NODES + TAIL_NODES
+    lines = [f"* sicring control-line noise {tag}, corner {corner.name}", corner.includes(), NOISE_OPTIONS]
+    lines += ring_circuit(corner, band, vctrl, 0)
+    lines += [f"vf_{node_name(n)} {n} 0 dc {frozen[n][0]:.6f}" for n in forced]
+    lines.append("bfq fq 0 V = " + " + ".join(f"({gains[n]:.6e}) * v({n})" for n in CONTROL_NODES))
+    sweep, files = NOISE_SWEEP, []
+    lines += [".control", "set filetype=binary"]
+    for i in BIAS_PHASES:
+        lines += [f"alter vf_{node_name(n)} dc={frozen[n][i]:.6f}" for n in forced]
+        file = f"{tag}_{i}.raw"
+        lines += [f"noise v(fq) vctrl dec {sweep[0]} {sweep[1]:g} {sweep[2]:g} 1", "setplot noise1",
+                  f"write {file}", "destroy all"]
+        files.append(file)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", files
+
+
+def device_totals(raw, where):
+    """Each noise source's total output density (V/sqrt(Hz)) from a noise run's per-device
+    vectors: a vector is a device's total when no shorter device name prefixes it."""
+    # ngspice writes onoise_NAME for some device kinds and onoise.NAME for others, and each
+    # noise generator of a device under the device's name with _KIND or .KIND after it
+    vectors = {k[len("onoise") + 1:]: x for k, x in raw.items() if k.startswith(("onoise_", "onoise.")) and k != "onoise_spectrum"}
+    totals = {n: x for n, x in vectors.items()
+              if not any(n.startswith((m + "_", m + ".")) for m in vectors if m != n)}
+    if not totals:
+        raise BenchError(f"{where}: no device's noise in the run")
+    total = raw["onoise_spectrum"] ** 2
+    summed = sum(x ** 2 for x in totals.values())
+    if np.max(np.abs(summed / total - 1)) > 0.01:
+        raise BenchError(f"{where}: the devices' noise does not add up to the output's")
+    return totals
+
+
+def is_level(device):
+    """A device of the level control or the triode line inside the VCO."""
+    parts = device.split(".")
+    if "xvco" not in parts[:-1]:
+        return False
+    inside = parts[parts.index("xvco") + 1]
+    return inside.startswith(LEVEL_DEVICES)
+
+
+def measure_control(corner, band, vctrl, frozen, gains, tag):
+    """The ring's frequency noise (Hz^2/Hz, one-sided) from its control lines, split into the
+    level control with the triode line, and the rest of the bias and band bank."""
+    deck, files = control_deck(corner, band, vctrl, frozen, gains, tag)
+    ngspice(corner.work, tag, deck)
+    level, rest, f = [], [], None
+    for file in files:
+        raw = read_raw(corner.work / file)
+        if f is None:
+            f = raw["frequency"]
+        totals = device_totals(raw, file)
+        level.append(sum(x ** 2 for n, x in totals.items() if is_level(n)))
+        rest.append(sum(x ** 2 for n, x in totals.items() if not is_level(n)))
+        if not np.all(np.isfinite(level[-1] + rest[-1])) or np.any(level[-1] <= 0) or np.any(rest[-1] <= 0):
+            raise BenchError(f"{file}: a noise density that is not positive")
+    return f, np.mean(level, axis=0), np.mean(rest, axis=0)
 
 
 # --------------------------------------------------------------------------- pump and PFD
@@ -468,18 +547,22 @@ def isf_phase_noise(gamma, spectra, f):
 
 
 def measure_band_noise(corner, band, vctrl, f_est, tag):
-    """Every VCO-side noise figure of one band: the ring's own (ISF and tails), the VCO bias
-    and band bank, the level control referred to VCTRL, and the divider's edge jitter."""
-    gains, f0, div_slews = measure_sensitivity(corner, band, vctrl, f_est, f"{tag}_sens")
-    gamma, frozen, f_isf, rms = measure_isf(corner, band, vctrl, f0, f"{tag}_isf")
-    f, spectra, level, div_sigma = measure_frozen(corner, band, vctrl, frozen, f"{tag}_nz")
+    """Every VCO-side noise figure of one band: the ring's own (ISF and tails), its control
+    lines (bias and band bank, level control), and the divider's edge jitter."""
+    gamma, frozen, f_isf, rms = measure_isf(corner, band, vctrl, f_est, f"{tag}_isf")
+    held = {n: float(np.mean(frozen[n])) for n in CONTROL_NODES}
+    gains, f0, div_slews = measure_sensitivity(corner, band, vctrl, f_isf, held, f"{tag}_sens")
+    f, spectra, div_sigma = measure_frozen(corner, band, vctrl, frozen, f"{tag}_nz")
+    f_control, level, bias = measure_control(corner, band, vctrl, frozen, gains, f"{tag}_ctl")
+    if len(f_control) != len(f) or np.any(f_control != f):
+        raise BenchError(f"{tag}: the control-line run has another frequency grid")
     ring = isf_phase_noise(gamma, spectra, f)
     tails = sum(gains[n] ** 2 * spectra[n].mean(axis=0) for n in TAIL_NODES) / f ** 2
-    bias = sum(gains[n] ** 2 * spectra[n].mean(axis=0) for n in ("ibvco", "xvco.vbp")) / f ** 2
     div_jitter = edge_jitter(div_sigma, div_slews, [a for a, _ in DIV_NODES])
     return dict(
         band=band, f0_hz=float(f_isf), f_hz=f.tolist(),
-        ring_isf_s_phi=ring.tolist(), ring_tail_s_phi=tails.tolist(), bias_s_phi=bias.tolist(),
-        level_s_v=level.tolist(), div_jitter_s=div_jitter, edge_fit_rms_s=rms,
-        k_hz_a={n: float(k) for n, k in gains.items()},
+        ring_isf_s_phi=ring.tolist(), ring_tail_s_phi=tails.tolist(), bias_s_phi=(bias / f ** 2).tolist(),
+        level_s_phi=(level / f ** 2).tolist(), div_jitter_s=div_jitter, edge_fit_rms_s=rms,
+        k_hz_a={n: float(k) for n, k in gains.items() if n in TAIL_NODES},
+        k_hz_v={n: float(gains[n]) for n in CONTROL_NODES},
         isf={n: {"phase": p.tolist(), "rad_per_c": g.tolist()} for n, (p, g) in gamma.items()})

@@ -199,7 +199,7 @@ def sizing_estimate(corner, measured_hz):
         raise BenchError(f"sizing estimate: {error}") from None
 
 
-def phase_noise_1mhz(corner, band, f_est, kvco_hz_v):
+def phase_noise_1mhz(corner, band, f_est):
     """Free-running phase noise at 1 MHz of one band at VMID, from the noise benches."""
     import sys
     sys.path.insert(0, str(ROOT))
@@ -207,7 +207,7 @@ def phase_noise_1mhz(corner, band, f_est, kvco_hz_v):
     from model.report import band_pn
 
     data = noise.measure_band_noise(corner, band, V_MID, f_est, f"noise{band}")
-    return band_pn(data, kvco_hz_v)
+    return band_pn(data)
 
 
 def bench_ring(corner):
@@ -292,7 +292,7 @@ def bench_ring(corner):
     except NoRange as reason:
         print(f"* sizing estimate not made: {reason}")
     try:
-        pn = phase_noise_1mhz(corner, at_1ghz, hz[at_1ghz], 1e6 * (f_hi[at_1ghz] - f_lo[at_1ghz]) / (V_HIGH - V_LOW))
+        pn = phase_noise_1mhz(corner, at_1ghz, hz[at_1ghz])
         print(f"* phase noise at band {at_1ghz}, VMID, {f_mid[at_1ghz]:.0f} MHz")
         print(f"pn_1mhz_dbc = {pn:.2f}")
     except BenchError as error:

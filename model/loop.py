@@ -1,43 +1,66 @@
 """Time-domain loop: PFD, pump, filter, ring and divider, event by event"""
 import numpy as np
+from scipy.linalg import expm
 
 from .params import ParamError
 
 
 class Filter:
-    """The third-order passive filter as a linear state x = (V(C1), VCP, VCTRL) driven by the
-    pump current, propagated exactly over any interval of constant current."""
+    """The third-order passive filter and the ring's control path as a linear state
+    x = (V(C1), VCP, VCTRL, the control path's two poles) driven by the pump current, or with
+    VCP held at VMID, propagated exactly over any interval of constant drive. The ring
+    follows `control(x)`."""
 
-    def __init__(self, r1, c1, c2, r3, c3):
-        self.a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0],
-                           [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2)],
-                           [0.0, 1 / (r3 * c3), -1 / (r3 * c3)]])
-        self.b = np.array([0.0, 1 / c2, 0.0])
-        self.lam, self.v = np.linalg.eig(self.a)
-        self.lam, self.v = self.lam.real, self.v.real
-        self.vinv = np.linalg.inv(self.v)
-        self.vinv_b = self.vinv @ self.b
+    def __init__(self, r1, c1, c2, r3, c3, tuning=None):
+        if tuning is None:
+            self.direct, rate1, rate2 = 1.0, 0.0, 0.0
+        else:
+            self.direct, rate1, rate2 = tuning["direct"], 1 / tuning["tau_s"][0], 1 / tuning["tau_s"][1]
+        path = [[0.0, 0.0, rate1, -rate1, 0.0], [0.0, 0.0, 0.0, rate2, -rate2]]
+        self.a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0, 0.0, 0.0],
+                           [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2), 0.0, 0.0],
+                           [0.0, 1 / (r3 * c3), -1 / (r3 * c3), 0.0, 0.0]] + path)
+        self.b = np.array([0.0, 1 / c2, 0.0, 0.0, 0.0])
+        # held: VCP tied to VMID (a fixed input), C1 and C3 settle through R1 and R3
+        self.a_held = np.array([[-1 / (r1 * c1), 0.0, 0.0, 0.0, 0.0],
+                                [0.0, 0.0, 0.0, 0.0, 0.0],
+                                [0.0, 0.0, -1 / (r3 * c3), 0.0, 0.0]] + path)
+        self.b_held = np.array([1 / (r1 * c1), 0.0, 1 / (r3 * c3), 0.0, 0.0])
         self._cache = {}
-        # held: VCP tied to VMID, C1 and C3 settle through R1 and R3
-        self.tau_held = (r1 * c1, r3 * c3)
+
+    def control(self, x):
+        """The voltage the ring follows: VCTRL's direct share and the rest through the poles."""
+        return self.direct * x[2] + (1 - self.direct) * x[4]
+
+    def _matrices(self, h, held):
+        """x(h) = free x(0) + driven u for a constant input u over h."""
+        key = (h, held)
+        found = self._cache.get(key)
+        if found is None:
+            a, b = (self.a_held, self.b_held) if held else (self.a, self.b)
+            n = len(b)
+            augmented = np.zeros((n + 1, n + 1))
+            augmented[:n, :n], augmented[:n, n] = a * h, b * h
+            full = expm(augmented)
+            found = (full[:n, :n], full[:n, n])
+            if len(self._cache) > 128:
+                self._cache.clear()
+            self._cache[key] = found
+        return found
 
     def step(self, x, current, h):
         """State after h seconds at a constant pump current."""
-        matrices = self._cache.get(h)
-        if matrices is None:
-            growth = np.exp(self.lam * h)
-            small = np.abs(self.lam * h) < 1e-9
-            integral = np.where(small, h, (growth - 1) / np.where(small, 1.0, self.lam))
-            matrices = (self.v @ np.diag(growth) @ self.vinv, self.v @ (integral * self.vinv_b))
-            if len(self._cache) > 64:
-                self._cache.clear()
-            self._cache[h] = matrices
-        free, driven = matrices
+        free, driven = self._matrices(h, False)
         return free @ x + driven * current
 
     def step_held(self, x, vmid, h):
-        t1, t3 = self.tau_held
-        return np.array([vmid + (x[0] - vmid) * np.exp(-h / t1), vmid, vmid + (x[2] - vmid) * np.exp(-h / t3)])
+        """State after h seconds with VCP held at VMID."""
+        free, driven = self._matrices(h, True)
+        x = np.array(x, float)
+        x[1] = vmid
+        out = free @ x + driven * vmid
+        out[1] = vmid
+        return out
 
 
 class Loop:
@@ -55,9 +78,10 @@ class Loop:
             raise ParamError("the loop needs the vco, filter, pump and pfd parameters")
         p = params
         self.p = p
-        self.filter = Filter(p.filter["r1_ohm"], p.filter["c1_f"], p.filter["c2_f"], p.filter["r3_ohm"], p.filter["c3_f"])
+        self.filter = Filter(p.filter["r1_ohm"], p.filter["c1_f"], p.filter["c2_f"], p.filter["r3_ohm"], p.filter["c3_f"],
+                             p.tuning)
         v0 = p.vmid_v if vctrl is None else vctrl
-        self.x = np.array([v0, v0, v0])
+        self.x = np.array([v0] * 5)
         self.t = 0.0
         self.band = band
         self.code = pump if pump is not None else min(p.pump)
@@ -97,10 +121,11 @@ class Loop:
         return float(self.x[2])
 
     def frequency(self, vctrl=None):
-        """Ring frequency now (Hz), 0 while powered down: the band's curve, as Params.f_vco."""
+        """Ring frequency now (Hz), 0 while powered down: the band's curve, as Params.f_vco, at
+        the control the ring follows (or at `vctrl`)."""
         if not self.pdb:
             return 0.0
-        v = self.vctrl if vctrl is None else vctrl
+        v = self.filter.control(self.x) if vctrl is None else vctrl
         low, high = self.p.vco_vctrl_v[0], self.p.vco_vctrl_v[-1]
         v = low if v < low else high if v > high else v
         f = 0.0
@@ -125,7 +150,7 @@ class Loop:
             return 0.0, 0.0, self._propagate(x0, h)
         xm = self._propagate(x0, h / 2)
         x1 = self._propagate(x0, h)
-        f0, fm, f1 = (self.frequency(x[2]) for x in (x0, xm, x1))
+        f0, fm, f1 = (self.frequency(self.filter.control(x)) for x in (x0, xm, x1))
         return h * (f0 + 4 * fm + f1) / 6, (f0, fm, f1), x1
 
     def _next_div_level(self):

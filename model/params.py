@@ -11,7 +11,7 @@ class ParamError(Exception):
     """The parameter file is missing, garbled or incomplete."""
 
 
-SECTIONS = ("vco", "pump", "filter", "pfd", "bias", "noise")
+SECTIONS = ("vco", "tuning", "pump", "filter", "pfd", "bias", "noise")
 
 
 @dataclass
@@ -29,6 +29,7 @@ class Params:
     pfd_reset_s: float = None
     bias_settle_s: float = None
     noise: dict = field(default_factory=dict)
+    tuning: dict = None
     source: dict = field(default_factory=dict)
 
     def f_vco(self, band, vctrl):
@@ -135,6 +136,19 @@ def parse(data, where="parameters", need=SECTIONS):
         if not isinstance(data["bias"], dict):
             raise ParamError(f"{where}: 'bias' is not an object")
         params["bias_settle_s"] = _number(data["bias"], "settle_s", f"{where} bias")
+
+    if "tuning" in data:
+        raw = data["tuning"]
+        if not isinstance(raw, dict):
+            raise ParamError(f"{where}: 'tuning' is not an object")
+        direct = _number(raw, "direct", f"{where} tuning", positive=False)
+        taus = raw.get("tau_s")
+        if not 0 <= direct <= 1:
+            raise ParamError(f"{where}: tuning.direct must lie between 0 and 1 ({direct})")
+        if (not isinstance(taus, list) or len(taus) != 2
+                or not all(isinstance(t, (int, float)) and math.isfinite(t) and t > 0 for t in taus)):
+            raise ParamError(f"{where}: tuning.tau_s must hold two positive time constants")
+        params["tuning"] = {"direct": direct, "tau_s": [float(t) for t in taus]}
 
     if "noise" in data:
         if not isinstance(data["noise"], dict):

@@ -33,11 +33,11 @@ class GainCurve:
     """Bandwidth and peaking of one corner's filter at one reference, against the loop gain
     Icp x Kvco, on a grid that is interpolated (both figures depend on the product alone)."""
 
-    def __init__(self, filter_values, n_div, f_ref, low, high):
+    def __init__(self, filter_values, n_div, f_ref, low, high, tuning=None):
         self.products = np.geomspace(low / 1.2, high * 1.2, 40)
         figures = []
         for product in self.products:
-            model = LoopModel(filter_values, product / 1e8, 1e8, n_div, f_ref)
+            model = LoopModel(filter_values, product / 1e8, 1e8, n_div, f_ref, tuning)
             try:
                 figures.append((model.bandwidth(), model.peaking_db()))
             except ValueError:
@@ -82,7 +82,7 @@ def choose(corners, log=print):
             if min(gains[b]) <= 0:
                 log(f"  {p.corner} at {p.temp_c:g} C: band {b} tunes backwards where it locks "
                     f"({min(gains[b]) / 1e6:.0f} MHz/V); no code serves it there")
-        curves = [GainCurve(p.filter, p.n_div, f_ref, low, high) for f_ref in REFERENCES]
+        curves = [GainCurve(p.filter, p.n_div, f_ref, low, high, p.tuning) for f_ref in REFERENCES]
         plans.append((p, used, gains, icp, curves))
         log(f"  {p.corner} at {p.temp_c:g} C: bands in use {sorted(used)}")
     table, figures = {}, {}
@@ -128,7 +128,7 @@ def main(argv=None):
     parser.add_argument("--svh", default=str(TABLE_SVH))
     args = parser.parse_args(argv)
     print(f"reading {len(args.files)} parameter files")
-    corners = [load(f, need=("vco", "pump", "filter")) for f in args.files]
+    corners = [load(f, need=("vco", "tuning", "pump", "filter")) for f in args.files]
     table, figures = choose(corners)
     runs = describe(corners)
     body = json.dumps({"codes": {str(b): c for b, c in table.items()},

@@ -71,7 +71,7 @@ def output_noise(params, noise, model, band, code, carrier):
     ring, f0 = noise.band_density(band, "ring_isf_s_phi")
     tails, _ = noise.band_density(band, "ring_tail_s_phi")
     bias, _ = noise.band_density(band, "bias_s_phi")
-    level, _ = noise.band_density(band, "level_s_v")
+    level, _ = noise.band_density(band, "level_s_phi")
     scale = (carrier / f0) ** 2
     if code not in noise.pump:
         raise ModelError(f"no pump noise for code {code}")
@@ -79,7 +79,7 @@ def output_noise(params, noise, model, band, code, carrier):
     return {
         "ring": model.output_from_ring(GRID, lambda x: scale * (ring(x) + tails(x))),
         "bias": model.output_from_ring(GRID, lambda x: scale * bias(x)),
-        "level": model.output_from_vctrl(GRID, level),
+        "level": model.output_from_ring(GRID, lambda x: scale * level(x)),
         "pump": model.output_from_pump(GRID, lambda x: duty * noise.pump[code](x)),
         "filter": model.output_from_resistors(GRID, params.temp_c),
         "divpfd": model.output_from_edges(GRID, noise.edges_s),
@@ -102,7 +102,7 @@ def loop_figures(params, table, used, problems):
             continue
         for f_ref in REFERENCES:
             for kvco in gains:
-                model = LoopModel(params.filter, icp, kvco, params.n_div, f_ref)
+                model = LoopModel(params.filter, icp, kvco, params.n_div, f_ref, params.tuning)
                 pm, fc = model.phase_margin()
                 rows.append(dict(band=band, code=code, f_ref=f_ref, kvco=kvco, icp=icp, bw=model.bandwidth(),
                                  peaking=model.peaking_db(), pm=pm, fc=fc))
@@ -121,7 +121,7 @@ def jitter_figures(params, table, used, noise):
         for target in sorted({min(targets), max(targets)}):
             f_ref = target / params.n_div
             kvco = params.kvco(band, lock_vctrl(params, band, target))
-            model = LoopModel(params.filter, icp, kvco, params.n_div, f_ref)
+            model = LoopModel(params.filter, icp, kvco, params.n_div, f_ref, params.tuning)
             spectra = output_noise(params, noise, model, band, code, target)
             share = {k: jitter.rms_seconds(GRID, s, target) for k, s in spectra.items()}
             total = jitter.rms_seconds(GRID, sum(spectra.values()), target)
@@ -129,18 +129,18 @@ def jitter_figures(params, table, used, noise):
     return rows
 
 
-def band_pn(data, kvco, at=1e6):
+def band_pn(data, at=1e6):
     """Free-running phase noise L (dBc/Hz) of one measured band at an offset: the ring, its
-    tails, its bias and band bank, and its level control through the band's gain kvco (Hz/V)."""
-    s = sum(power_law(data["f_hz"], data[k])(at) for k in ("ring_isf_s_phi", "ring_tail_s_phi", "bias_s_phi"))
-    s += (kvco / at) ** 2 * power_law(data["f_hz"], data["level_s_v"])(at)
+    tails, its bias and band bank, and its level control with VCTRL held still."""
+    keys = ("ring_isf_s_phi", "ring_tail_s_phi", "bias_s_phi", "level_s_phi")
+    s = sum(power_law(data["f_hz"], data[k])(at) for k in keys)
     return 10 * math.log10(float(s) / 2)
 
 
 def free_running_pn(params, noise, at=1e6):
     """The same at the measured band nearest 1 GHz, VCTRL held still."""
     band = min(noise.bands, key=lambda b: abs(noise.bands[b]["f0_hz"] - 1e9))
-    return band, band_pn(noise.bands[band], params.kvco(band), at)
+    return band, band_pn(noise.bands[band], at)
 
 
 def run(data, work, out=print):
@@ -156,6 +156,9 @@ def run(data, work, out=print):
     out(f"* corner {params.corner}, {params.temp_c:g} C, {params.vdd_v:g} V; bands in use "
         + ", ".join(f"{b} (code {table[b]}, {min(t) / 1e6:.0f} to {max(t) / 1e6:.0f} MHz)" for b, t in sorted(used.items())))
 
+    if params.tuning is not None:
+        out(f"* control path: {100 * params.tuning['direct']:.1f} % of a VCTRL step at once, the rest through poles of "
+            f"{params.tuning['tau_s'][0] * 1e9:.2f} and {params.tuning['tau_s'][1] * 1e9:.2f} ns")
     problems = []
     rows = loop_figures(params, table, used, problems)
     if not rows:

@@ -31,19 +31,30 @@ def resistor_transfers(s, r1, c1, c2, r3, c3):
     return from_r1, from_r3
 
 
+def tuning_transfer(s, tuning):
+    """The ring's control response per volt of VCTRL, 1 at DC: a direct share d and the rest
+    through two poles, d + (1 - d) / ((1 + s tau1) (1 + s tau2)). None is an instant ring."""
+    if tuning is None:
+        return np.ones_like(s)
+    d, (tau1, tau2) = tuning["direct"], tuning["tau_s"]
+    return d + (1 - d) / ((1 + s * tau1) * (1 + s * tau2))
+
+
 class LoopModel:
     """The charge-pump loop at one band, pump current and reference: the PFD and pump as a
     charge Icp T e / 2 pi once a reference cycle, the filter, the ring as an integrator of
-    VCTRL (Kvco in Hz/V), the divider by n. Phases in radians of the divided clock unless
-    said otherwise; transfers to the output are for the ring's phase (n times)."""
+    its control (Kvco in Hz/V) behind the control path's own response, the divider by n.
+    Phases in radians of the divided clock unless said otherwise; transfers to the output
+    are for the ring's phase (n times)."""
 
-    def __init__(self, filter_values, icp, kvco, n_div, f_ref):
+    def __init__(self, filter_values, icp, kvco, n_div, f_ref, tuning=None):
         for name, value in (("icp", icp), ("kvco", kvco), ("f_ref", f_ref)):
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be positive, not {value!r}")
         self.r1, self.c1, self.c2, self.r3, self.c3 = (float(filter_values[k]) for k in
                                                        ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"))
         self.icp, self.kvco, self.n, self.f_ref = icp, kvco, n_div, f_ref
+        self.tuning = tuning
         self.period = 1 / f_ref
         self._discrete()
 
@@ -52,31 +63,42 @@ class LoopModel:
     def z(self, f):
         return transimpedance(2j * np.pi * np.asarray(f, float), self.r1, self.c1, self.c2, self.r3, self.c3)
 
+    def h_tune(self, f):
+        return tuning_transfer(2j * np.pi * np.asarray(f, float), self.tuning)
+
     def open_loop(self, f):
-        """G(f) = Icp Kvco Z / (n s): the continuous loop gain, divided phase per phase error."""
+        """G(f) = Icp Kvco Z H / (n s): the continuous loop gain, divided phase per phase error."""
         s = 2j * np.pi * np.asarray(f, float)
-        return self.icp * self.kvco * self.z(f) / (self.n * s)
+        return self.icp * self.kvco * self.z(f) * self.h_tune(f) / (self.n * s)
 
     # the sampler
 
     def _discrete(self):
-        """Exact discretisation over a reference period: state (V(C1), VCP, VCTRL, divided
-        phase), a charge impulse into VCP at each REF edge, free evolution between."""
+        """Exact discretisation over a reference period: state (V(C1), VCP, VCTRL, the control
+        path's two poles, divided phase), a charge impulse into VCP at each REF edge, free
+        evolution between."""
         r1, c1, c2, r3, c3 = self.r1, self.c1, self.c2, self.r3, self.c3
-        a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0, 0],
-                      [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2), 0],
-                      [0, 1 / (r3 * c3), -1 / (r3 * c3), 0],
-                      [0, 0, 2 * np.pi * self.kvco / self.n, 0]])
+        if self.tuning is None:
+            d, rate1, rate2 = 1.0, 0.0, 0.0
+        else:
+            d, rate1, rate2 = self.tuning["direct"], 1 / self.tuning["tau_s"][0], 1 / self.tuning["tau_s"][1]
+        k = 2 * np.pi * self.kvco / self.n
+        a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0, 0, 0, 0],
+                      [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2), 0, 0, 0],
+                      [0, 1 / (r3 * c3), -1 / (r3 * c3), 0, 0, 0],
+                      [0, 0, rate1, -rate1, 0, 0],
+                      [0, 0, 0, rate2, -rate2, 0],
+                      [0, 0, k * d, 0, k * (1 - d), 0]])
         self.phi = expm(a * self.period)
-        self.b = np.array([0, 1 / c2, 0, 0]) * self.icp * self.period / (2 * np.pi)
-        self.c = np.array([0, 0, 0, 1.0])
+        self.b = np.array([0, 1 / c2, 0, 0, 0, 0]) * self.icp * self.period / (2 * np.pi)
+        self.c = np.array([0, 0, 0, 0, 0, 1.0])
 
     def sampled(self, f):
         """L(z) on the unit circle, z = exp(j 2 pi f T): divided phase at a REF edge per phase
         error one cycle before, through the charge and the filter (the sampling lag included)."""
         f = np.atleast_1d(np.asarray(f, float))
         out = np.empty(len(f), complex)
-        ident = np.eye(4)
+        ident = np.eye(len(self.c))
         pb = self.phi @ self.b
         for i, x in enumerate(f):
             zz = np.exp(2j * np.pi * x * self.period)
@@ -147,11 +169,11 @@ class LoopModel:
 
     def output_from_vctrl(self, f, s_volts):
         """Output phase noise of a noise voltage at VCTRL (V^2/Hz as a function of f)."""
-        return self.output_from_ring(f, lambda x: (self.kvco / x) ** 2 * s_volts(x))
+        return self.output_from_ring(f, lambda x: (self.kvco / x) ** 2 * np.abs(self.h_tune(x)) ** 2 * s_volts(x))
 
     def output_from_pump(self, f, s_amps):
         """Output phase noise of a noise current into VCP (A^2/Hz as a function of f)."""
-        return self.output_from_ring(f, lambda x: (self.kvco / x) ** 2 * np.abs(self.z(x)) ** 2 * s_amps(x))
+        return self.output_from_vctrl(f, lambda x: np.abs(self.z(x)) ** 2 * s_amps(x))
 
     def output_from_resistors(self, f, temp_c):
         """Output phase noise of R1's and R3's thermal noise at the temperature (C)."""

@@ -14,11 +14,14 @@ from model.zdomain import LoopModel, resistor_transfers, transimpedance  # noqa:
 FILTER = dict(r1_ohm=12.5e3, c1_f=50.9e-12, c2_f=0.95e-12, r3_ohm=10e3, c3_f=0.30e-12)
 
 
-def corner_params(step_ratio=1.05, f0=760e6, kvco=300e6, icp=(25e-6, 50e-6, 100e-6, 200e-6), temp=27.0, name="tt"):
-    """A parameter file with straight tuning lines: band k at f0 step^k at VMID, gain kvco."""
+def corner_params(step_ratio=1.05, f0=760e6, kvco=300e6, icp=(25e-6, 50e-6, 100e-6, 200e-6), temp=27.0, name="tt",
+                  tuning=None):
+    """A parameter file with straight tuning lines: band k at f0 step^k at VMID, gain kvco,
+    and an instant control path unless `tuning` is given."""
     f = [[f0 * step_ratio ** k + kvco * (v - 0.7) for v in (0.4, 0.7, 1.0)] for k in range(16)]
     return parse(dict(corner=name, temp_c=temp, vdd_v=1.8, n_div=16, vmid_v=0.7, window_v=[0.4, 1.0],
                       vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f},
+                      tuning=tuning or {"direct": 1.0, "tau_s": [1e-12, 1e-12]},
                       pump={str(c): {"up_a": i, "dn_a": i} for c, i in enumerate(icp)},
                       filter=FILTER, pfd={"reset_s": 300e-12}, bias={"settle_s": 0.5e-6}, noise={},
                       source={"commit": "abc1234"}))
@@ -30,6 +33,41 @@ def test_sampled_loop_equals_the_sum_of_its_images():
     model = LoopModel(FILTER, 57e-6, 270e6, 16, 62.5e6)
     f = np.array([1e4, 3e5, 2e6, 9e6, 3e7])
     assert np.allclose(model.sampled(f), model.sampled_by_aliases(f), rtol=1e-4)
+
+
+def test_slow_control_path_is_in_the_sampled_loop_and_its_images():
+    tuning = {"direct": 0.1, "tau_s": [20e-9, 8e-9]}
+    model = LoopModel(FILTER, 57e-6, 270e6, 16, 62.5e6, tuning)
+    f = np.array([1e4, 3e5, 2e6, 9e6, 3e7])
+    assert np.allclose(model.sampled(f), model.sampled_by_aliases(f), rtol=1e-4)
+
+
+def test_control_path_poles_cost_their_phase_at_crossover():
+    # Each pole costs atan(2 pi fc tau) of phase where the loop crosses unity; with no direct
+    # share the two poles' lag adds to the sampler's.
+    flt = dict(r1_ohm=10e3, c1_f=100e-12, c2_f=1e-18, r3_ohm=1e-3, c3_f=1e-18)
+    plain = LoopModel(flt, 20e-6, 100e6, 16, 5e9)
+    tau = (2e-9, 1e-9)
+    lagged = LoopModel(flt, 20e-6, 100e6, 16, 5e9, {"direct": 0.0, "tau_s": list(tau)})
+    pm, fc = lagged.phase_margin()
+    lead = math.degrees(math.atan(2 * math.pi * fc * 10e3 * 100e-12))
+    lag = sum(math.degrees(math.atan(2 * math.pi * fc * t)) for t in tau)
+    assert pm == pytest.approx(lead - lag, abs=0.5)
+    assert pm < plain.phase_margin()[0]
+    assert lagged.peaking_db() > plain.peaking_db()
+
+
+def test_control_path_gives_its_step_response_in_time():
+    # VCTRL stepped with the pump off and the filter's own time constants far longer: the
+    # ring's control follows d + (1 - d) times the two-pole step response, with
+    # (tau1 e^-t/tau1 - tau2 e^-t/tau2) / (tau1 - tau2) of the step left to go.
+    from model.loop import Filter
+    d, tau1, tau2 = 0.2, 30e-9, 10e-9
+    slow = Filter(1e12, 1.0, 1.0, 1e12, 1.0, {"direct": d, "tau_s": [tau1, tau2]})
+    x = np.array([0.7, 0.8, 0.8, 0.7, 0.7])
+    for t in (5e-9, 20e-9, 60e-9):
+        left = (tau1 * math.exp(-t / tau1) - tau2 * math.exp(-t / tau2)) / (tau1 - tau2)
+        assert slow.control(slow.step(x, 0.0, t)) == pytest.approx(0.7 + 0.1 * (d + (1 - d) * (1 - left)), rel=1e-6)
 
 
 def test_second_order_loop_bandwidth_against_its_closed_form():
@@ -117,10 +155,10 @@ def test_loop_follows_the_band_curve_and_the_filter():
     for v in (0.3, 0.55, 0.8, 1.2):
         assert loop.frequency(v) == pytest.approx(float(params.f_vco(5, v)), rel=1e-12)
     # a held pump current puts its charge on the three capacitors
-    start = np.array([0.7, 0.7, 0.7])
+    start = np.array([0.7] * 5)
     x = loop.filter.step(start, 50e-6, 1e-7)
     caps = np.array([FILTER["c1_f"], FILTER["c2_f"], FILTER["c3_f"]])
-    assert caps @ (x - start) == pytest.approx(50e-6 * 1e-7, rel=1e-9)
+    assert caps @ (x[:3] - start[:3]) == pytest.approx(50e-6 * 1e-7, rel=1e-9)
     assert np.allclose(loop.filter.step(x, 0.0, 1e-9), loop.filter.step(x, 0.0, 1e-9))
 
 

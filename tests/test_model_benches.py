@@ -199,3 +199,54 @@ def test_a_corner_at_another_temperature(tmp_path):
     assert cold.temp == -40.0 and cold.header != corner.header
     assert ".temp -40\n" in cold.header.read_text() and ".temp 27" not in cold.header.read_text()
     assert ".temp 27.0" in corner.header.read_text()
+
+
+def test_device_totals_take_each_device_once():
+    f = np.array([1e3, 1e6])
+    raw = {"frequency": f,
+           "onoise.m.xvco.xlp1.msky130_fd_pr__pfet_01v8_lvt": np.array([3.0, 1.0]),
+           "onoise.m.xvco.xlp1.msky130_fd_pr__pfet_01v8_lvt.id": np.array([2.0, 1.0]),
+           "onoise.m.xvco.xlp1.msky130_fd_pr__pfet_01v8_lvt.1overf": np.array([math.sqrt(5), 0.0]),
+           "onoise_r.xvco.xrdeg.x0.rbody": np.array([4.0, 2.0]),
+           "onoise_r.xvco.xrdeg.x0.rbody_thermal": np.array([4.0, 2.0]),
+           "onoise.m.xbias.xa1.msky130_fd_pr__nfet_01v8": np.array([12.0, 2.0])}
+    raw["onoise_spectrum"] = np.sqrt(3.0 ** 2 + 4.0 ** 2 + 12.0 ** 2) * np.array([1.0, 0.0]) + np.array([0.0, 3.0])
+    totals = noise.device_totals(raw, "known")
+    assert sorted(totals) == ["m.xbias.xa1.msky130_fd_pr__nfet_01v8", "m.xvco.xlp1.msky130_fd_pr__pfet_01v8_lvt",
+                              "r.xvco.xrdeg.x0.rbody"]
+    assert [noise.is_level(n) for n in sorted(totals)] == [False, True, True]
+    assert not noise.is_level("m.xvco.x1.xltp.msky130_fd_pr__pfet_01v8_lvt")
+    assert noise.is_level("m.xvco.xsvt.xn1.msky130_fd_pr__nfet_01v8")
+    # a device left out of the run's vectors no longer adds up to the output's noise
+    del raw["onoise.m.xbias.xa1.msky130_fd_pr__nfet_01v8"]
+    with pytest.raises(run.BenchError):
+        noise.device_totals(raw, "short")
+    with pytest.raises(run.BenchError):
+        noise.device_totals({"frequency": f, "onoise_spectrum": f}, "empty")
+
+
+def test_control_step_fit_finds_its_poles():
+    import tuning
+    t_step, period = 60e-9, 1.25e-9
+    t = np.arange(30e-9, 400e-9, period)
+    shape = np.where(t < t_step, 0.0, tuning.two_pole_step(np.clip(t - t_step, 0, None), 0.08, 16e-9, 5e-9))
+    f = 800e6 + 3e6 * shape
+    got = tuning.fit_step(t, f, t_step)
+    assert got["direct"] == pytest.approx(0.08, abs=0.01)
+    assert sorted(got["tau_s"]) == pytest.approx([5e-9, 16e-9], rel=0.05)
+    assert got["change_hz"] == pytest.approx(3e6, rel=0.01) and got["fit_error"] < 1e-3
+    # equal poles are the limit of the two-pole form
+    assert tuning.two_pole_step(10e-9, 0.0, 10e-9, 10e-9) == pytest.approx(
+        tuning.two_pole_step(10e-9, 0.0, 10e-9, 10.0001e-9), rel=1e-4)
+
+
+def test_control_step_fit_fails_on_what_is_no_step():
+    import tuning
+    t = np.arange(30e-9, 400e-9, 1.25e-9)
+    with pytest.raises(run.BenchError):
+        tuning.fit_step(t, 800e6 + 0 * t, 60e-9)                      # the ring did not move
+    ringing = 800e6 + 3e6 * np.where(t < 60e-9, 0.0, 1 + np.sin(2 * np.pi * (t - 60e-9) / 40e-9))
+    with pytest.raises(run.BenchError):
+        tuning.fit_step(t, ringing, 60e-9)                             # a response no two poles make
+    with pytest.raises(run.BenchError):
+        tuning.fit_step(t[:5], 800e6 + 0 * t[:5], 60e-9)              # too few cycles

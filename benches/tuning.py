@@ -1,0 +1,83 @@
+"""Control-path step response of the ring"""
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from noise import T_SETTLE, ring_circuit
+from spice import BenchError, OPTIONS, crossings, ngspice, read_raw
+
+STEP_V = 0.02                      # VCTRL step, small against the window
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 40                 # running cycles before the step, after the servos settle
+AFTER = 300e-9                     # run after the step: the slowest path observed is about 30 ns
+FIT_LIMIT = 0.03                   # rms misfit of the fitted response, as a share of the step
+
+
+def two_pole_step(t, direct, tau1, tau2):
+    """Share of a VCTRL step that the ring's control has reached at t >= 0."""
+    t = np.asarray(t, float)
+    if abs(tau1 - tau2) < 1e-6 * tau1:
+        left = (1 + t / tau1) * np.exp(-t / tau1)
+    else:
+        left = (tau1 * np.exp(-t / tau1) - tau2 * np.exp(-t / tau2)) / (tau1 - tau2)
+    return direct + (1 - direct) * (1 - left)
+
+
+def fit_step(t, f, t_step):
+    """Fit per-cycle frequencies (Hz at cycle midpoints t) around a step at t_step: the
+    frequency before, the change, the direct share and two time constants. Returns a
+    tuning dictionary for the model, with the change (Hz) and the rms misfit as a share of it."""
+    t, f = np.asarray(t, float), np.asarray(f, float)
+    before = f[t < t_step]
+    after = t >= t_step
+    if len(before) < 10 or np.count_nonzero(after) < 50:
+        raise BenchError("tuning step: too few cycles before or after the step")
+    f0 = float(np.mean(before))
+    change = float(np.mean(f[t > t.max() - 40e-9])) - f0
+    if abs(change) < 1e-4 * f0:
+        raise BenchError(f"tuning step: the ring moved only {change / 1e6:.3f} MHz")
+    ta, fa = t[after] - t_step, f[after]
+
+    def misfit(x):
+        delta, direct, tau1, ratio = x
+        return (f0 + delta * two_pole_step(ta, direct, tau1, tau1 * ratio) - fa) / abs(change)
+
+    best = None
+    for tau in (3e-9, 10e-9, 30e-9):
+        for ratio in (0.1, 0.5):
+            result = least_squares(misfit, [change, 0.1, tau, ratio],
+                                   bounds=([-np.inf, 0.0, 0.1e-9, 0.01], [np.inf, 1.0, 1e-6, 1.0]))
+            if best is None or result.cost < best.cost:
+                best = result
+    delta, direct, tau1, ratio = best.x
+    rms = float(np.sqrt(np.mean(best.fun ** 2)))
+    if rms > FIT_LIMIT:
+        raise BenchError(f"tuning step: the two-pole fit misses by {100 * rms:.1f} % of the step")
+    return {"direct": float(direct), "tau_s": [float(tau1), float(tau1 * ratio)],
+            "change_hz": float(delta), "fit_error": rms}
+
+
+def measure_tuning(corner, band, vctrl, f_est, tag="tuning"):
+    """The ring's frequency after a VCTRL step of STEP_V at one band, fitted as a direct share
+    and two poles; the tuning dictionary with the band and the step."""
+    period = 1 / f_est
+    step = period / STEPS_PER_CYCLE
+    t_step = T_SETTLE + SETTLE_CYCLES * period
+    t_stop = (math.ceil((t_step + AFTER) / step) + 0.5) * step
+    lines = [f"* sicring ring control step {tag}, corner {corner.name}", corner.includes(), OPTIONS]
+    circuit = ring_circuit(corner, band, vctrl, 0)
+    lines += [line if not line.startswith("vctrl ") else
+              f"vctrl VCTRL 0 PWL(0 {vctrl} {t_step:.6e} {vctrl} {t_step + 50e-12:.6e} {vctrl + STEP_V})"
+              for line in circuit]
+    lines += ["* a start kick: the operating point is the ring's balanced state",
+              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
+              ".control", "set filetype=binary", "save v(rp) v(rn)",
+              f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {tag}.raw v(rp) v(rn)", ".endc", ".end"]
+    ngspice(corner.work, tag, "\n".join(lines) + "\n")
+    raw = read_raw(corner.work / f"{tag}.raw")
+    edges = crossings(raw["time"], raw["v(rp)"] - raw["v(rn)"])
+    edges = edges[edges > T_SETTLE]
+    mid, f = (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
+    fitted = fit_step(mid, f, t_step)
+    return dict(fitted, band=band, vctrl_v=vctrl, step_v=STEP_V)
