@@ -12,21 +12,25 @@ STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 40                 # running cycles before the step, after the servos settle
 AFTER = 300e-9                     # run after the step: the slowest path observed is about 30 ns
 FIT_LIMIT = 0.03                   # rms misfit of the fitted response, as a share of the step
+POLES = 3                          # the fitted chain: the triode servo's two and its mirror's
 
 
-def two_pole_step(t, direct, tau1, tau2):
-    """Share of a VCTRL step that the ring's control has reached at t >= 0."""
+def chain_step(t, direct, taus):
+    """Share of a VCTRL step that the ring's control has reached at t >= 0: the direct share
+    and the rest through the chain of poles. Equal poles are spread by a part in a thousand,
+    where the partial fractions stay exact to a part in 1e9."""
     t = np.asarray(t, float)
-    if abs(tau1 - tau2) < 1e-6 * tau1:
-        left = (1 + t / tau1) * np.exp(-t / tau1)
-    else:
-        left = (tau1 * np.exp(-t / tau1) - tau2 * np.exp(-t / tau2)) / (tau1 - tau2)
+    taus = [tau * (1 + 1e-3 * k) for k, tau in enumerate(sorted(taus))]
+    left = np.zeros_like(t)
+    for i, tau in enumerate(taus):
+        weight = np.prod([tau / (tau - other) for j, other in enumerate(taus) if j != i])
+        left += weight * np.exp(-t / tau)
     return direct + (1 - direct) * (1 - left)
 
 
 def fit_step(t, f, t_step):
     """Fit per-cycle frequencies (Hz at cycle midpoints t) around a step at t_step: the
-    frequency before, the change, the direct share and two time constants. Returns a
+    frequency before, the change, the direct share and POLES time constants. Returns a
     tuning dictionary for the model, with the change (Hz) and the rms misfit as a share of it."""
     t, f = np.asarray(t, float), np.asarray(f, float)
     before = f[t < t_step]
@@ -40,27 +44,30 @@ def fit_step(t, f, t_step):
     ta, fa = t[after] - t_step, f[after]
 
     def misfit(x):
-        delta, direct, tau1, ratio = x
-        return (f0 + delta * two_pole_step(ta, direct, tau1, tau1 * ratio) - fa) / abs(change)
+        delta, direct, tau = x[:3]
+        taus = [tau] + [tau * r for r in x[3:]]
+        return (f0 + delta * chain_step(ta, direct, taus) - fa) / abs(change)
 
     best = None
     for tau in (3e-9, 10e-9, 30e-9):
-        for ratio in (0.1, 0.5):
-            result = least_squares(misfit, [change, 0.1, tau, ratio],
-                                   bounds=([-np.inf, 0.0, 0.1e-9, 0.01], [np.inf, 1.0, 1e-6, 1.0]))
+        for ratio in (0.2, 0.7):
+            start = [change, 0.05, tau] + [ratio] * (POLES - 1)
+            low = [-np.inf, 0.0, 0.1e-9] + [0.01] * (POLES - 1)
+            high = [np.inf, 1.0, 1e-6] + [1.0] * (POLES - 1)
+            result = least_squares(misfit, start, bounds=(low, high))
             if best is None or result.cost < best.cost:
                 best = result
-    delta, direct, tau1, ratio = best.x
+    delta, direct, tau = best.x[:3]
     rms = float(np.sqrt(np.mean(best.fun ** 2)))
     if rms > FIT_LIMIT:
-        raise BenchError(f"tuning step: the two-pole fit misses by {100 * rms:.1f} % of the step")
-    return {"direct": float(direct), "tau_s": [float(tau1), float(tau1 * ratio)],
+        raise BenchError(f"tuning step: the {POLES}-pole fit misses by {100 * rms:.1f} % of the step")
+    return {"direct": float(direct), "tau_s": sorted((float(tau * r) for r in [1.0] + list(best.x[3:])), reverse=True),
             "change_hz": float(delta), "fit_error": rms}
 
 
 def measure_tuning(corner, band, vctrl, f_est, tag="tuning"):
     """The ring's frequency after a VCTRL step of STEP_V at one band, fitted as a direct share
-    and two poles; the tuning dictionary with the band and the step."""
+    and a chain of poles; the tuning dictionary with the band and the step."""
     period = 1 / f_est
     step = period / STEPS_PER_CYCLE
     t_step = T_SETTLE + SETTLE_CYCLES * period

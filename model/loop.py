@@ -1,64 +1,81 @@
 """Time-domain loop: PFD, pump, filter, ring and divider, event by event"""
 import numpy as np
-from scipy.linalg import expm
 
 from .params import ParamError
+from .zdomain import control_chain
+
+
+class Linear:
+    """x' = A x + b u with u constant over a step, propagated exactly through A's eigenvalues."""
+
+    def __init__(self, a, b):
+        lam, v = np.linalg.eig(np.asarray(a, float))
+        if np.max(np.abs(lam.imag)) > 1e-9 * np.max(np.abs(lam)):
+            raise ValueError("the filter's state matrix has complex modes")
+        self.lam, self.v = lam.real, v.real
+        self.vinv = np.linalg.inv(self.v)
+        self.vinv_b = self.vinv @ np.asarray(b, float)
+        self._cache = {}
+
+    def step(self, x, u, h):
+        matrices = self._cache.get(h)
+        if matrices is None:
+            growth = np.exp(self.lam * h)
+            small = np.abs(self.lam * h) < 1e-9
+            integral = np.where(small, h, (growth - 1) / np.where(small, 1.0, self.lam))
+            matrices = (self.v @ np.diag(growth) @ self.vinv, self.v @ (integral * self.vinv_b))
+            if len(self._cache) > 64:
+                self._cache.clear()
+            self._cache[h] = matrices
+        free, driven = matrices
+        return free @ x + driven * u
 
 
 class Filter:
     """The third-order passive filter and the ring's control path as a linear state
-    x = (V(C1), VCP, VCTRL, the control path's two poles) driven by the pump current, or with
+    x = (V(C1), VCP, VCTRL, the control path's poles) driven by the pump current, or with
     VCP held at VMID, propagated exactly over any interval of constant drive. The ring
-    follows `control(x)`."""
+    follows `control(x)`. Poles closer than a part in a thousand are spread that far apart so
+    that the state matrix keeps distinct modes."""
 
     def __init__(self, r1, c1, c2, r3, c3, tuning=None):
-        if tuning is None:
-            self.direct, rate1, rate2 = 1.0, 0.0, 0.0
-        else:
-            self.direct, rate1, rate2 = tuning["direct"], 1 / tuning["tau_s"][0], 1 / tuning["tau_s"][1]
-        path = [[0.0, 0.0, rate1, -rate1, 0.0], [0.0, 0.0, 0.0, rate2, -rate2]]
-        self.a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0, 0.0, 0.0],
-                           [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2), 0.0, 0.0],
-                           [0.0, 1 / (r3 * c3), -1 / (r3 * c3), 0.0, 0.0]] + path)
-        self.b = np.array([0.0, 1 / c2, 0.0, 0.0, 0.0])
+        if tuning is not None:
+            taus = []
+            for tau in sorted(tuning["tau_s"]):
+                taus.append(max(tau, taus[-1] * (1 + 1e-3)) if taus else tau)
+            tuning = dict(tuning, tau_s=taus)
+        chain = control_chain(tuning, 3)
+        self.poles = len(chain)
+        self.direct = 1.0 if tuning is None else tuning["direct"]
+        pad = [0.0] * self.poles
+        a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0] + pad,
+                      [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2)] + pad,
+                      [0.0, 1 / (r3 * c3), -1 / (r3 * c3)] + pad] + chain)
+        b = np.zeros(3 + self.poles)
+        b[1] = 1 / c2
+        self.driven = Linear(a, b)
         # held: VCP tied to VMID (a fixed input), C1 and C3 settle through R1 and R3
-        self.a_held = np.array([[-1 / (r1 * c1), 0.0, 0.0, 0.0, 0.0],
-                                [0.0, 0.0, 0.0, 0.0, 0.0],
-                                [0.0, 0.0, -1 / (r3 * c3), 0.0, 0.0]] + path)
-        self.b_held = np.array([1 / (r1 * c1), 0.0, 1 / (r3 * c3), 0.0, 0.0])
-        self._cache = {}
+        a_held = np.array([[-1 / (r1 * c1), 0.0, 0.0] + pad, [0.0] * (3 + self.poles),
+                           [0.0, 0.0, -1 / (r3 * c3)] + pad] + chain)
+        b_held = np.zeros(3 + self.poles)
+        b_held[0], b_held[2] = 1 / (r1 * c1), 1 / (r3 * c3)
+        self.held = Linear(a_held, b_held)
 
     def control(self, x):
         """The voltage the ring follows: VCTRL's direct share and the rest through the poles."""
-        return self.direct * x[2] + (1 - self.direct) * x[4]
-
-    def _matrices(self, h, held):
-        """x(h) = free x(0) + driven u for a constant input u over h."""
-        key = (h, held)
-        found = self._cache.get(key)
-        if found is None:
-            a, b = (self.a_held, self.b_held) if held else (self.a, self.b)
-            n = len(b)
-            augmented = np.zeros((n + 1, n + 1))
-            augmented[:n, :n], augmented[:n, n] = a * h, b * h
-            full = expm(augmented)
-            found = (full[:n, :n], full[:n, n])
-            if len(self._cache) > 128:
-                self._cache.clear()
-            self._cache[key] = found
-        return found
+        if not self.poles:
+            return x[2]
+        return self.direct * x[2] + (1 - self.direct) * x[-1]
 
     def step(self, x, current, h):
         """State after h seconds at a constant pump current."""
-        free, driven = self._matrices(h, False)
-        return free @ x + driven * current
+        return self.driven.step(x, current, h)
 
     def step_held(self, x, vmid, h):
         """State after h seconds with VCP held at VMID."""
-        free, driven = self._matrices(h, True)
         x = np.array(x, float)
         x[1] = vmid
-        out = free @ x + driven * vmid
+        out = self.held.step(x, vmid, h)
         out[1] = vmid
         return out
 
@@ -81,7 +98,7 @@ class Loop:
         self.filter = Filter(p.filter["r1_ohm"], p.filter["c1_f"], p.filter["c2_f"], p.filter["r3_ohm"], p.filter["c3_f"],
                              p.tuning)
         v0 = p.vmid_v if vctrl is None else vctrl
-        self.x = np.array([v0] * 5)
+        self.x = np.array([v0] * (3 + self.filter.poles))
         self.t = 0.0
         self.band = band
         self.code = pump if pump is not None else min(p.pump)

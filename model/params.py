@@ -145,9 +145,9 @@ def parse(data, where="parameters", need=SECTIONS):
         taus = raw.get("tau_s")
         if not 0 <= direct <= 1:
             raise ParamError(f"{where}: tuning.direct must lie between 0 and 1 ({direct})")
-        if (not isinstance(taus, list) or len(taus) != 2
+        if (not isinstance(taus, list) or len(taus) > 4
                 or not all(isinstance(t, (int, float)) and math.isfinite(t) and t > 0 for t in taus)):
-            raise ParamError(f"{where}: tuning.tau_s must hold two positive time constants")
+            raise ParamError(f"{where}: tuning.tau_s must hold at most four positive time constants")
         params["tuning"] = {"direct": direct, "tau_s": [float(t) for t in taus]}
 
     if "noise" in data:

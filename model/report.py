@@ -158,7 +158,7 @@ def run(data, work, out=print):
 
     if params.tuning is not None:
         out(f"* control path: {100 * params.tuning['direct']:.1f} % of a VCTRL step at once, the rest through poles of "
-            f"{params.tuning['tau_s'][0] * 1e9:.2f} and {params.tuning['tau_s'][1] * 1e9:.2f} ns")
+            + ", ".join(f"{t * 1e9:.2f}" for t in params.tuning["tau_s"]) + " ns")
     problems = []
     rows = loop_figures(params, table, used, problems)
     if not rows:

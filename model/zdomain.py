@@ -33,11 +33,26 @@ def resistor_transfers(s, r1, c1, c2, r3, c3):
 
 def tuning_transfer(s, tuning):
     """The ring's control response per volt of VCTRL, 1 at DC: a direct share d and the rest
-    through two poles, d + (1 - d) / ((1 + s tau1) (1 + s tau2)). None is an instant ring."""
+    through a chain of poles, d + (1 - d) / prod(1 + s tau). None is an instant ring."""
     if tuning is None:
         return np.ones_like(s)
-    d, (tau1, tau2) = tuning["direct"], tuning["tau_s"]
-    return d + (1 - d) / ((1 + s * tau1) * (1 + s * tau2))
+    chain = np.ones_like(s)
+    for tau in tuning["tau_s"]:
+        chain = chain / (1 + s * tau)
+    return tuning["direct"] + (1 - tuning["direct"]) * chain
+
+
+def control_chain(tuning, inputs):
+    """Rows of the state matrix for the control path's poles, each following the one before,
+    the first following VCTRL: `inputs` columns ahead of them (VCTRL the last of those)."""
+    taus = [] if tuning is None else list(tuning["tau_s"])
+    rows = []
+    for k, tau in enumerate(taus):
+        row = [0.0] * (inputs + len(taus))
+        row[inputs - 1 + k] += 1 / tau
+        row[inputs + k] -= 1 / tau
+        rows.append(row)
+    return rows
 
 
 class LoopModel:
@@ -75,23 +90,26 @@ class LoopModel:
 
     def _discrete(self):
         """Exact discretisation over a reference period: state (V(C1), VCP, VCTRL, the control
-        path's two poles, divided phase), a charge impulse into VCP at each REF edge, free
+        path's poles, divided phase), a charge impulse into VCP at each REF edge, free
         evolution between."""
         r1, c1, c2, r3, c3 = self.r1, self.c1, self.c2, self.r3, self.c3
-        if self.tuning is None:
-            d, rate1, rate2 = 1.0, 0.0, 0.0
-        else:
-            d, rate1, rate2 = self.tuning["direct"], 1 / self.tuning["tau_s"][0], 1 / self.tuning["tau_s"][1]
+        chain = control_chain(self.tuning, 3)
+        poles = len(chain)
+        d = 1.0 if self.tuning is None else self.tuning["direct"]
         k = 2 * np.pi * self.kvco / self.n
-        a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0, 0, 0, 0],
-                      [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2), 0, 0, 0],
-                      [0, 1 / (r3 * c3), -1 / (r3 * c3), 0, 0, 0],
-                      [0, 0, rate1, -rate1, 0, 0],
-                      [0, 0, 0, rate2, -rate2, 0],
-                      [0, 0, k * d, 0, k * (1 - d), 0]])
+        filt = [[-1 / (r1 * c1), 1 / (r1 * c1), 0], [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2)],
+                [0, 1 / (r3 * c3), -1 / (r3 * c3)]]
+        rows = [r + [0.0] * poles for r in filt] + chain
+        follow = [0.0, 0.0, k * (d if poles else 1.0)] + [0.0] * poles
+        if poles:
+            follow[-1] += k * (1 - d)
+        a = np.array([r + [0.0] for r in rows] + [follow + [0.0]])
+        n = len(a)
         self.phi = expm(a * self.period)
-        self.b = np.array([0, 1 / c2, 0, 0, 0, 0]) * self.icp * self.period / (2 * np.pi)
-        self.c = np.array([0, 0, 0, 0, 0, 1.0])
+        self.b = np.zeros(n)
+        self.b[1] = self.icp * self.period / (2 * np.pi * c2)
+        self.c = np.zeros(n)
+        self.c[-1] = 1.0
 
     def sampled(self, f):
         """L(z) on the unit circle, z = exp(j 2 pi f T): divided phase at a REF edge per phase

@@ -21,7 +21,7 @@ def corner_params(step_ratio=1.05, f0=760e6, kvco=300e6, icp=(25e-6, 50e-6, 100e
     f = [[f0 * step_ratio ** k + kvco * (v - 0.7) for v in (0.4, 0.7, 1.0)] for k in range(16)]
     return parse(dict(corner=name, temp_c=temp, vdd_v=1.8, n_div=16, vmid_v=0.7, window_v=[0.4, 1.0],
                       vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f},
-                      tuning=tuning or {"direct": 1.0, "tau_s": [1e-12, 1e-12]},
+                      tuning=tuning or {"direct": 1.0, "tau_s": []},
                       pump={str(c): {"up_a": i, "dn_a": i} for c, i in enumerate(icp)},
                       filter=FILTER, pfd={"reset_s": 300e-12}, bias={"settle_s": 0.5e-6}, noise={},
                       source={"commit": "abc1234"}))
@@ -68,6 +68,11 @@ def test_control_path_gives_its_step_response_in_time():
     for t in (5e-9, 20e-9, 60e-9):
         left = (tau1 * math.exp(-t / tau1) - tau2 * math.exp(-t / tau2)) / (tau1 - tau2)
         assert slow.control(slow.step(x, 0.0, t)) == pytest.approx(0.7 + 0.1 * (d + (1 - d) * (1 - left)), rel=1e-6)
+    # two equal poles: (1 + t/tau) e^-t/tau of the step left to go
+    equal = Filter(1e12, 1.0, 1.0, 1e12, 1.0, {"direct": 0.0, "tau_s": [tau2, tau2]})
+    for t in (5e-9, 20e-9):
+        left = (1 + t / tau2) * math.exp(-t / tau2)
+        assert equal.control(equal.step(x, 0.0, t)) == pytest.approx(0.7 + 0.1 * (1 - left), rel=1e-4)
 
 
 def test_second_order_loop_bandwidth_against_its_closed_form():
@@ -155,7 +160,7 @@ def test_loop_follows_the_band_curve_and_the_filter():
     for v in (0.3, 0.55, 0.8, 1.2):
         assert loop.frequency(v) == pytest.approx(float(params.f_vco(5, v)), rel=1e-12)
     # a held pump current puts its charge on the three capacitors
-    start = np.array([0.7] * 5)
+    start = np.array([0.7] * (3 + loop.filter.poles))
     x = loop.filter.step(start, 50e-6, 1e-7)
     caps = np.array([FILTER["c1_f"], FILTER["c2_f"], FILTER["c3_f"]])
     assert caps @ (x[:3] - start[:3]) == pytest.approx(50e-6 * 1e-7, rel=1e-9)

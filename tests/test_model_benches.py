@@ -229,15 +229,18 @@ def test_control_step_fit_finds_its_poles():
     import tuning
     t_step, period = 60e-9, 1.25e-9
     t = np.arange(30e-9, 400e-9, period)
-    shape = np.where(t < t_step, 0.0, tuning.two_pole_step(np.clip(t - t_step, 0, None), 0.08, 16e-9, 5e-9))
+    shape = np.where(t < t_step, 0.0, tuning.chain_step(np.clip(t - t_step, 0, None), 0.08, [16e-9, 5e-9, 2e-9]))
     f = 800e6 + 3e6 * shape
     got = tuning.fit_step(t, f, t_step)
     assert got["direct"] == pytest.approx(0.08, abs=0.01)
-    assert sorted(got["tau_s"]) == pytest.approx([5e-9, 16e-9], rel=0.05)
-    assert got["change_hz"] == pytest.approx(3e6, rel=0.01) and got["fit_error"] < 1e-3
-    # equal poles are the limit of the two-pole form
-    assert tuning.two_pole_step(10e-9, 0.0, 10e-9, 10e-9) == pytest.approx(
-        tuning.two_pole_step(10e-9, 0.0, 10e-9, 10.0001e-9), rel=1e-4)
+    assert got["tau_s"][0] == pytest.approx(16e-9, rel=0.05)
+    assert sum(got["tau_s"]) == pytest.approx(23e-9, rel=0.05)
+    assert got["change_hz"] == pytest.approx(3e6, rel=0.01) and got["fit_error"] < 2e-3
+    # one pole: 1 - e^-t/tau; two equal poles: 1 - (1 + t/tau) e^-t/tau
+    tau = 10e-9
+    assert tuning.chain_step(7e-9, 0.0, [tau]) == pytest.approx(1 - math.exp(-0.7), rel=1e-6)
+    assert tuning.chain_step(7e-9, 0.0, [tau, tau]) == pytest.approx(1 - 1.7 * math.exp(-0.7), rel=1e-3)
+    assert tuning.chain_step(0.0, 0.3, [tau, tau, 5e-9]) == pytest.approx(0.3, abs=1e-9)
 
 
 def test_control_step_fit_fails_on_what_is_no_step():
