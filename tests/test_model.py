@@ -404,3 +404,28 @@ def test_idle_clamp_is_told_apart_from_garbled_input():
         with pytest.raises(ValueError) as caught:
             call()
         assert not isinstance(caught.value, sizing.NoRange)
+
+
+# --------------------------------------------------------------------------- the bench's report
+
+def test_report_without_noise_prints_the_loop_and_says_why_not_the_jitter(tmp_path):
+    from model import report
+    f = [[760e6 * 1.05 ** k + 300e6 * (v - 0.7) for v in (0.4, 0.7, 1.0)] for k in range(16)]
+    data = dict(corner="tt", temp_c=27.0, vdd_v=1.8, n_div=16, vmid_v=0.7, window_v=[0.4, 1.0],
+                vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f}, tuning={"direct": 0.1, "tau_s": [10e-9, 5e-9, 2e-9]},
+                pump={str(c): {"up_a": 20e-6 + 5e-6 * c, "dn_a": 20e-6 + 5e-6 * c} for c in range(16)},
+                filter=FILTER, pfd={"reset_s": 300e-12}, bias={"settle_s": 0.5e-6},
+                noise_failed="sensitivity run noise3_sens: edge fit residual 1846 fs", source={"commit": "abc1234"})
+    lines = []
+    got = report.run(data, tmp_path, lines.append)
+    figures = {line.split(" = ")[0] for line in lines if " = " in line and not line.startswith("*")}
+    assert {"bw_min_mhz", "bw_max_mhz", "peaking_db", "lock_us"} <= figures
+    assert not figures & {"jitter_ps", "pn_1mhz_dbc"}
+    assert any("jitter_ps and pn_1mhz_dbc not printed" in line and "1846 fs" in line for line in lines)
+    assert got["jitter"] is None and got["pn"] is None
+    assert not (tmp_path / "phase_noise.png").exists()
+    # without the noise-failed mark the same file lacks its noise section, which is an error
+    del data["noise_failed"]
+    from model.params import ParamError
+    with pytest.raises(ParamError):
+        report.run(data, tmp_path, lines.append)

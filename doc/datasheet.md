@@ -223,12 +223,19 @@ within the detector's window: 13.8 us at 50 MHz and 11.0 us at 62.5 MHz.
 The model (`model/`) is a sampled loop: the PFD and pump deliver a charge each reference
 cycle, the filter is discretised exactly, the ring integrates its frequency and the divider
 counts its cycles. Its parameters are measured at each corner and temperature by the model
-bench (`benches/model_bench.py`): the 16 bands at 0.40, 0.70 and 1.00 V, the pump's
-effective up and down currents pulsed through the real PFD and kit clock buffers as in lock,
-the filter's values fitted to an AC run with its loads, the PFD's reset pulse and the bias
-block's settling. The search and the lock detector run as the logic runs them. The
-bandwidth and peaking are the closed-loop jitter transfer's, over both reference ends and
-every band in use with its table code.
+bench (`benches/model_bench.py`): the 16 bands at 0.40, 0.70 and 1.00 V, the ring's response
+to a VCTRL step, the pump's effective up and down currents pulsed through the real PFD and
+kit clock buffers as in lock, the filter's values fitted to an AC run with its loads, the
+PFD's reset pulse and the bias block's settling. The search and the lock detector run as the
+logic runs them. The bandwidth and peaking are the closed-loop jitter transfer's, over both
+reference ends and every band in use with its table code.
+
+The ring does not follow VCTRL at once. The level control and the triode servo put a lag of
+a few tens of nanoseconds between VCTRL and the frequency, which costs phase at the loop's
+crossover. The bench steps VCTRL by 20 mV at VMID on the middle band in use and fits the
+ring's per-cycle frequency with a direct share and a chain of three poles
+(`benches/tuning.py`). The model carries that chain in its state, so the bandwidth, peaking,
+phase margin, lock time and step comparison include it.
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice
 has no periodic noise analysis and its devices are silent in transient. The ring's
@@ -236,16 +243,20 @@ contribution comes from its impulse sensitivity function, read from 21 small cha
 at seven phases on three ring nodes in one transient, and from the short-circuit noise
 current at each ring node with the ring frozen at 12 points of its cycle (`.noise`). They
 combine as the sum over nodes of [mean(G^2 S_white) + mean(G sqrt(S_flicker))^2]/(2 pi f)^2,
-with G the phase shift per coulomb. The tails, the VCO's bias current and the band bank's
-bias contribute through the ring's measured frequency change for a small current step at
-each node, times that node's noise current. The level control's output noise is referred to
-VCTRL and multiplied by the gain. The pump's output noise with UP and DN both on is weighted
-by the reset pulse's share of the reference period, the filter's resistors add their thermal
-noise, and the divider and PFD add their switching nodes' noise over the edges' slew. Each
-source passes through the sampled loop, images at multiples of the reference included, and
-is integrated from 10 kHz to 100 MHz.
+with G the phase shift per coulomb. The tails contribute through the ring's frequency change
+for a small current step at each tail, times that tail's noise current. VBP and VTRI, the
+two servo outputs that set the bank and the triode pair, are control lines. Each is forced
+and stepped in a transient to give the ring's gain in Hz/V, and their noise is taken with
+the servos running and the ring held at three points of its cycle. Their per-device parts
+split it into the level control with the triode line, and the rest of the VCO's bias and
+band bank. The pump's output noise with UP and DN both on is weighted by the reset pulse's
+share of the reference period, the filter's resistors add their thermal noise, and the
+divider and PFD add their switching nodes' noise over the edges' slew. Each source passes
+through the sampled loop, images at multiples of the reference included, and is integrated
+from 10 kHz to 100 MHz.
 
-The bias-step sensitivity assumes that a small current step moves the ring's period by a
-constant amount. In the present VCO a servo pulls the period back within the step's window,
-so the fit fails its 1 ps check and the model bench prints its loop figures without jitter
-(notes/bench-noise-servo-steps.md). No jitter figure is given for this VCO yet.
+At tt, 125 C the estimate is 55.4 ps, of which the bias and band bank give 53.3 ps, the level
+control 11.8 ps and the ring itself 8.9 ps (model bench on commit 2c96366 of the model
+branch, before the control path's lag was in the model). The bias and band bank's noise
+comes from the bank servo's reference currents (notes/vco-bias-noise.md), so the jitter limit
+of 12 ps is not met by this VCO.
