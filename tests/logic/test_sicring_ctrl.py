@@ -168,7 +168,7 @@ async def band_cannot_reach(dut):
     """No band reaches the target (reach 1.5 % against a step of 10 %): the search reruns, the
     band steps toward the count, then cal_fail rises and the retries slow to 65,536 cycles."""
     target = target_hz(P50)
-    mids = [mid_hz(band) / mid_hz(3) * 0.96 for band in range(16)]
+    mids = [0.96 * 1.10 ** (band - 3) for band in range(16)]
     params = with_bands(PARAMS, ladder(target, mids, low=0.985, high=1.015))
     bench = Bench(dut, params, P50, name="band_cannot_reach")
     await bench.start()
@@ -310,11 +310,12 @@ async def loss_record_forgotten(dut):
     """A loss after 65,536 locked cycles counts as a first loss again (search); a second loss
     within them steps the band."""
     scale = 0.93
+    expected = nearest_bands(counts_at_vmid(PARAMS, P50, scale))
     bench = Bench(dut, PARAMS, P50, freq_scale=scale, name="loss_forgotten")
     await bench.start()
     await locks(bench, FIRST_LOCK + 400, "first lock")
     band = bench.samples[-1].band
-    bench.expect(band == 3, f"first lock on band {band}, expected 3")
+    bench.expect(band in expected, f"first lock on band {band}, the nearest count is band {sorted(expected)}")
 
     # A first loss, then a long hold, then another: both searches
     for round_ in ("first", "second"):
@@ -359,9 +360,17 @@ async def reference_stops(dut):
     stopped = [s for s in bench.samples if s.t_ps > stop]
     dropped = next((s for s in stopped if not s.locked and s.lol and s.hold), None)
     if bench.expect(dropped is not None, "LOCKED, LOL and HOLD did not follow the stop"):
-        cycles = (dropped.t_ps - stop) // bench.period
-        bench.info(f"LOCKED low, LOL and HOLD high {cycles} cycles after the last reference edge")
-        bench.expect(cycles <= 10, f"the watchdog took {cycles} cycles")
+        # The flag rises on the eighth or ninth divided edge after the last reference edge, as
+        # that edge falls just after a divided edge or just before one. The bench samples the
+        # outputs once a reference period, so it sees the flag within a period of it.
+        divided = [t for t in bench.div_rises if t > stop]
+        cycles = sum(1 for t in divided if t <= dropped.t_ps)
+        bench.info(f"LOCKED low, LOL and HOLD high after {cycles} divided cycles with no reference edge")
+        if bench.expect(len(divided) >= 9, "fewer than nine divided edges after the stop"):
+            eighth, ninth = divided[7], divided[8]
+            bench.expect(eighth <= dropped.t_ps < ninth + bench.period,
+                         f"the watchdog acted {(dropped.t_ps - eighth) / bench.period:+.2f} periods from the eighth "
+                         "divided edge")
         held = [s for s in stopped if s.t_ps > dropped.t_ps]
         bench.expect(not any(s.locked or not s.lol or not s.hold for s in held),
                      "LOCKED, LOL or HOLD changed while the reference was stopped")
@@ -380,7 +389,9 @@ async def reference_stops(dut):
         bench.expect(all(s.lol for s in waiting), "LOL fell before the loop locked again")
         bench.info(f"locked again {relock:.2f} us after the reference came back")
         bench.expect(relock < LOCK_BUDGET_US, f"relock took {relock:.2f} us")
-        bench.expect(bench.samples[-1].band == band, f"relocked on band {bench.samples[-1].band}, not {band}")
+        expected = nearest_bands(counts_at_vmid(PARAMS, P50))
+        bench.expect(bench.samples[-1].band in expected | {band},
+                     f"relocked on band {bench.samples[-1].band}, the nearest count is band {sorted(expected)}")
         await bench.cycles(300)
         check_settled(bench)
         await check_status(bench, locked=1, lol=0, cal_fail=0)
@@ -438,14 +449,15 @@ async def band_override(dut):
         bench.expect(await bench.read_register(ADDR_BAND) == 0x82, "band override reads back wrong")
         await check_status(bench, locked=1, searched=0, cal_fail=0)
 
-    # Clear it: the search runs and finds band 3
+    # Clear it: the search runs and finds the band nearest the count
+    expected = nearest_bands(counts_at_vmid(PARAMS, P50))
     cleared = bench.samples[-1].t_ps
     await bench.write(ADDR_BAND, 0x00)
     sample = await bench.until(lambda s: s.locked and s.t_ps > cleared + 300 * bench.period, FIRST_LOCK + 400)
     if bench.expect(sample is not None, "no lock after the override was cleared"):
         bench.expect(len(bench.searches()) == 1, "no search after the override was cleared")
-        bench.expect(sample.band == 3, f"locked on band {sample.band}, expected 3")
-        await check_status(bench, locked=1, searched=1, band=3)
+        bench.expect(sample.band in expected, f"locked on band {sample.band}, the nearest count is band {sorted(expected)}")
+        await check_status(bench, locked=1, searched=1, band=sample.band)
     bench.finish()
 
 
