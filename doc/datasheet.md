@@ -115,7 +115,9 @@ lies well above the zero, at about wc = Icp Kvco R1 C1 / (N (C1 + C2)); the phas
 atan(fc/fz) - atan(fc/fp2) - atan(fc/fp3) - pi fc/fref, where the last term is the PFD's
 sampling lag. The bandwidth window of 1.5 to 4.5 MHz corresponds to Icp x Kvco of about
 8,300 to 24,500 uA MHz/V for these values, with 64 to 68 degrees of phase margin and at most
-1.9 dB of peaking in the sampled loop. The zero sits at 400 kHz, not lower, because the
+1.9 dB of peaking in the sampled loop of an instant ring (model/pumptable.py's gain curves).
+The ring's own control path lags by a few tens of nanoseconds (see Loop model), which takes
+about 15 degrees of that margin at the crossover. The zero sits at 400 kHz, not lower, because the
 phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
 took 4 to 4.5 us to settle to a drift of 10 ps/us, with 400 kHz it takes 3 us. Because Icp x R1 is a resistor ratio, the
 resistor corner moves only the capacitors' share of the loop gain.
@@ -204,7 +206,8 @@ cycles after the loop closes, the search runs again with the difference cleared;
 such failure on one band steps the band toward the count, and a third sets `cal_fail`, after
 which the search is retried every 65,536 cycles. `cal_fail` clears when LOCKED rises. A
 watchdog in the divided clock's domain drops LOCKED, raises LOL and raises HOLD when eight
-divided cycles pass with no reference edge, so VCTRL is held at VMID while the reference is
+divided cycles pass with no reference edge (on the eighth or ninth divided edge after the
+last reference edge, as their phases fall), so VCTRL is held at VMID while the reference is
 lost.
 
 | step | reference cycles |
