@@ -24,6 +24,24 @@ that current without a temperature-dependent offset. In the design as it is, a s
 band 7 to band 8 settles within 0.1 us at tt, 125 C (the same deck with a band switch, not
 kept), and a slow VBP would stretch that toward the band search's count window.
 
-**Fix.** Not made. The bank servo's reference must be quieter at its source (larger
-currents over larger, degenerated devices), or the servo's bandwidth lowered with a bank
-switch that does not share charge with VBP. The jitter row stays pending with these figures.
+Two more trials at tt, 125 C, band 3 (the same deck, not kept), each on ip/vco.spice of main:
+
+| change | bias and band bank at 1 MHz | at 3 MHz |
+|---|---|---|
+| none | -76.0 dBc/Hz | 3.2e4 Hz^2/Hz |
+| VBP capacitor 80 x 80 um instead of 20 x 20 um, which slows the bank servo | -79.3 dBc/Hz | 4.5e3 Hz^2/Hz |
+| and the replica current sources and their diodes at four times the area, and the triode servo's unit reference fed through a 1 Mohm, 2 pF filter | -80.5 dBc/Hz | 2.0e3 Hz^2/Hz |
+
+With the larger capacitor alone, the model's jitter at tt, 125 C falls from 64.7 to 45.9 ps
+(the model bench's parameter file of that corner, its bias noise scaled by the measured
+change), because the flicker of the replica currents below 1 MHz still passes the loop
+between its zero and its crossover. With the second change the ring ran 2.3 % slower, and
+xrsb, xrsa and xnra still lead below 1 MHz, now with white noise that is large against their
+6.5 and 19.5 uA. Above 2 MHz the level control's output mirror (xln2) leads, and it carries
+the tuning signal, so it cannot be filtered.
+
+**Fix.** Not made. The ring alone gives 10.4 ps and the level control 14.0 ps at tt, 125 C,
+so no change to the bias lines alone meets the 12 ps limit. The VCO needs a noise redesign:
+more current in the ring, a quieter level control, and a bank servo whose reference currents
+are several times larger and whose bandwidth sits well below the loop's, with a bank switch
+that does not share charge with VBP. The jitter row stays pending with these figures.
