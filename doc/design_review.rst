@@ -285,3 +285,20 @@ Findings of this revision
        (notes/pfd-close-pairing.md).
      - cocotb lock cases (**met**, logic bench); loop bench slips at every corner
        (**met**: no slip at any corner; VCTRL stays within 0.625 to 0.791 V after release).
+   * - WK-5
+     - The ring's frequency follows VCTRL through a lag of a few tens of nanoseconds (triode
+       servo and level-control mirror), which the model left out; the transistor loop's first
+       excursion ran 25 to 55 % larger than the model's.
+     - high
+     - The model bench fits a VCTRL step with a direct share and three poles and the model
+       carries them (notes/model-control-path.md); the circuit's own lag is to be shortened.
+     - model_agreement and the model's bandwidth, peaking and phase margin at every corner
+       (state in the README's results table).
+   * - WK-6
+     - A current step into a servoed bias node is pulled back by its servo, so the noise
+       bench's sensitivity fit failed and jitter was not printed at four of six points.
+     - medium
+     - VBP and VTRI are forced and stepped as control lines; their noise is taken as
+       open-circuit voltages with the servos running (notes/bench-noise-servo-steps.md).
+     - Model bench jitter at every corner and temperature end (state in the README's results
+       table); the bank servo's reference noise leads it (notes/vco-bias-noise.md).
