@@ -102,8 +102,9 @@ def measure_one(corner, with_noise=True, log=print):
         raise BenchError("no band serves any target of 0.8 to 1.0 GHz")
     middle = used[len(used) // 2]
     control = tuning.measure_tuning(corner, middle, V_MID, bands[middle][1])
-    done(f"control step at band {middle}: {100 * control['direct']:.0f} % direct, poles of "
-         + ", ".join(f"{t * 1e9:.1f}" for t in control["tau_s"]) + " ns")
+    done(f"control step at band {middle}: {100 * control['direct']:.0f} % direct, "
+         + ", ".join(f"{100 * b['share']:.0f} % through " + " and ".join(f"{t * 1e9:.1f}" for t in b["tau_s"]) + " ns"
+                     for b in control["branches"]))
     settle, vmid = measure_bias(corner)
     done("bias start-up")
     table = table_codes()

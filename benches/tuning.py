@@ -10,28 +10,32 @@ from spice import BenchError, OPTIONS, crossings, ngspice, read_raw
 STEP_V = 0.02                      # VCTRL step, small against the window
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 40                 # running cycles before the step, after the servos settle
-AFTER = 300e-9                     # run after the step: the slowest path observed is about 30 ns
+AFTER = 400e-9                     # run after the step: the slow branch observed is about 100 ns
 FIT_LIMIT = 0.03                   # rms misfit of the fitted response, as a share of the step
-POLES = 3                          # the fitted chain: the triode servo's two and its mirror's
 
 
-def chain_step(t, direct, taus):
-    """Share of a VCTRL step that the ring's control has reached at t >= 0: the direct share
-    and the rest through the chain of poles. Equal poles are spread by a part in a thousand,
-    where the partial fractions stay exact to a part in 1e9."""
+def chain_step(t, taus):
+    """Share of a step that a chain of poles has passed at t >= 0. Equal poles are spread by a
+    part in a thousand, where the partial fractions stay exact to a part in 1e9."""
     t = np.asarray(t, float)
     taus = [tau * (1 + 1e-3 * k) for k, tau in enumerate(sorted(taus))]
     left = np.zeros_like(t)
     for i, tau in enumerate(taus):
         weight = np.prod([tau / (tau - other) for j, other in enumerate(taus) if j != i])
         left += weight * np.exp(-t / tau)
-    return direct + (1 - direct) * (1 - left)
+    return 1 - left
+
+
+def path_step(t, tuning):
+    """Share of a VCTRL step that the ring's control has reached at t >= 0."""
+    return tuning["direct"] + sum(b["share"] * chain_step(t, b["tau_s"]) for b in tuning["branches"])
 
 
 def fit_step(t, f, t_step):
     """Fit per-cycle frequencies (Hz at cycle midpoints t) around a step at t_step: the
-    frequency before, the change, the direct share and POLES time constants. Returns a
-    tuning dictionary for the model, with the change (Hz) and the rms misfit as a share of it."""
+    frequency before, the change, a direct share, a fast branch of three poles and a slow
+    branch of one. Returns a tuning dictionary for the model, with the change (Hz) and the
+    rms misfit as a share of it."""
     t, f = np.asarray(t, float), np.asarray(f, float)
     before = f[t < t_step]
     after = t >= t_step
@@ -43,31 +47,34 @@ def fit_step(t, f, t_step):
         raise BenchError(f"tuning step: the ring moved only {change / 1e6:.3f} MHz")
     ta, fa = t[after] - t_step, f[after]
 
+    def tuning_of(x):
+        _, direct, fast, tau, ratio, third, slow = x
+        rest = 1 - direct
+        return {"direct": direct, "branches": [{"share": rest * fast, "tau_s": [tau, tau * ratio, tau * third]},
+                                               {"share": rest * (1 - fast), "tau_s": [slow]}]}
+
     def misfit(x):
-        delta, direct, tau = x[:3]
-        taus = [tau] + [tau * r for r in x[3:]]
-        return (f0 + delta * chain_step(ta, direct, taus) - fa) / abs(change)
+        return (f0 + x[0] * path_step(ta, tuning_of(x)) - fa) / abs(change)
 
     best = None
+    low = [-np.inf, 0.0, 0.0, 0.1e-9, 0.01, 0.01, 20e-9]
+    high = [np.inf, 1.0, 1.0, 1e-6, 1.0, 1.0, 2e-6]
     for tau in (3e-9, 10e-9, 30e-9):
-        for ratio in (0.2, 0.7):
-            start = [change, 0.05, tau] + [ratio] * (POLES - 1)
-            low = [-np.inf, 0.0, 0.1e-9] + [0.01] * (POLES - 1)
-            high = [np.inf, 1.0, 1e-6] + [1.0] * (POLES - 1)
-            result = least_squares(misfit, start, bounds=(low, high))
-            if best is None or result.cost < best.cost:
-                best = result
-    delta, direct, tau = best.x[:3]
+        for ratio in (0.3, 0.8):
+            for slow in (60e-9, 200e-9):
+                result = least_squares(misfit, [change, 0.05, 0.9, tau, ratio, ratio / 2, slow], bounds=(low, high))
+                if best is None or result.cost < best.cost:
+                    best = result
     rms = float(np.sqrt(np.mean(best.fun ** 2)))
     if rms > FIT_LIMIT:
-        raise BenchError(f"tuning step: the {POLES}-pole fit misses by {100 * rms:.1f} % of the step")
-    return {"direct": float(direct), "tau_s": sorted((float(tau * r) for r in [1.0] + list(best.x[3:])), reverse=True),
-            "change_hz": float(delta), "fit_error": rms}
+        raise BenchError(f"tuning step: the fit misses by {100 * rms:.1f} % of the step")
+    tuning = tuning_of([float(v) for v in best.x])
+    return dict(tuning, change_hz=float(best.x[0]), fit_error=rms)
 
 
 def measure_tuning(corner, band, vctrl, f_est, tag="tuning"):
-    """The ring's frequency after a VCTRL step of STEP_V at one band, fitted as a direct share
-    and a chain of poles; the tuning dictionary with the band and the step."""
+    """The ring's frequency after a VCTRL step of STEP_V at one band, fitted as a direct share,
+    a fast branch and a slow one; the tuning dictionary with the band and the step."""
     period = 1 / f_est
     step = period / STEPS_PER_CYCLE
     t_step = T_SETTLE + SETTLE_CYCLES * period

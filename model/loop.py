@@ -2,7 +2,7 @@
 import numpy as np
 
 from .params import ParamError
-from .zdomain import control_chain
+from .zdomain import control_path
 
 
 class Linear:
@@ -40,32 +40,36 @@ class Filter:
 
     def __init__(self, r1, c1, c2, r3, c3, tuning=None):
         if tuning is not None:
-            taus = []
-            for tau in sorted(tuning["tau_s"]):
-                taus.append(max(tau, taus[-1] * (1 + 1e-3)) if taus else tau)
-            tuning = dict(tuning, tau_s=taus)
-        chain = control_chain(tuning, 3)
-        self.poles = len(chain)
-        self.direct = 1.0 if tuning is None else tuning["direct"]
+            spread = []
+            branches = []
+            for branch in tuning["branches"]:
+                taus = []
+                for tau in branch["tau_s"]:
+                    while any(abs(tau - other) < 1e-3 * other for other in spread):
+                        tau *= 1 + 1e-3
+                    spread.append(tau)
+                    taus.append(tau)
+                branches.append(dict(branch, tau_s=taus))
+            tuning = dict(tuning, branches=branches)
+        rows, self.taps = control_path(tuning, 3)
+        self.poles = len(rows)
         pad = [0.0] * self.poles
         a = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0.0] + pad,
                       [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2)] + pad,
-                      [0.0, 1 / (r3 * c3), -1 / (r3 * c3)] + pad] + chain)
+                      [0.0, 1 / (r3 * c3), -1 / (r3 * c3)] + pad] + rows)
         b = np.zeros(3 + self.poles)
         b[1] = 1 / c2
         self.driven = Linear(a, b)
         # held: VCP tied to VMID (a fixed input), C1 and C3 settle through R1 and R3
         a_held = np.array([[-1 / (r1 * c1), 0.0, 0.0] + pad, [0.0] * (3 + self.poles),
-                           [0.0, 0.0, -1 / (r3 * c3)] + pad] + chain)
+                           [0.0, 0.0, -1 / (r3 * c3)] + pad] + rows)
         b_held = np.zeros(3 + self.poles)
         b_held[0], b_held[2] = 1 / (r1 * c1), 1 / (r3 * c3)
         self.held = Linear(a_held, b_held)
 
     def control(self, x):
-        """The voltage the ring follows: VCTRL's direct share and the rest through the poles."""
-        if not self.poles:
-            return x[2]
-        return self.direct * x[2] + (1 - self.direct) * x[-1]
+        """The voltage the ring follows: VCTRL's direct share and the branches' last poles."""
+        return sum(weight * x[state] for state, weight in self.taps)
 
     def step(self, x, current, h):
         """State after h seconds at a constant pump current."""

@@ -139,16 +139,21 @@ def parse(data, where="parameters", need=SECTIONS):
 
     if "tuning" in data:
         raw = data["tuning"]
-        if not isinstance(raw, dict):
-            raise ParamError(f"{where}: 'tuning' is not an object")
+        if not isinstance(raw, dict) or not isinstance(raw.get("branches"), list):
+            raise ParamError(f"{where}: 'tuning' must hold a direct share and a list of branches")
         direct = _number(raw, "direct", f"{where} tuning", positive=False)
-        taus = raw.get("tau_s")
-        if not 0 <= direct <= 1:
-            raise ParamError(f"{where}: tuning.direct must lie between 0 and 1 ({direct})")
-        if (not isinstance(taus, list) or len(taus) > 4
-                or not all(isinstance(t, (int, float)) and math.isfinite(t) and t > 0 for t in taus)):
-            raise ParamError(f"{where}: tuning.tau_s must hold at most four positive time constants")
-        params["tuning"] = {"direct": direct, "tau_s": [float(t) for t in taus]}
+        branches = []
+        for branch in raw["branches"]:
+            taus = branch.get("tau_s") if isinstance(branch, dict) else None
+            if (not isinstance(taus, list) or not 1 <= len(taus) <= 4
+                    or not all(isinstance(t, (int, float)) and math.isfinite(t) and t > 0 for t in taus)):
+                raise ParamError(f"{where}: a tuning branch must hold one to four positive time constants")
+            share = _number(branch, "share", f"{where} tuning branch", positive=False)
+            branches.append({"share": share, "tau_s": [float(t) for t in taus]})
+        shares = [direct] + [branch["share"] for branch in branches]
+        if min(shares) < 0 or abs(sum(shares) - 1) > 1e-6:
+            raise ParamError(f"{where}: the tuning shares must be at least 0 and add up to 1 ({shares})")
+        params["tuning"] = {"direct": direct, "branches": branches}
 
     if "noise" in data:
         if not isinstance(data["noise"], dict):

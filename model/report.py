@@ -157,8 +157,9 @@ def run(data, work, out=print):
         + ", ".join(f"{b} (code {table[b]}, {min(t) / 1e6:.0f} to {max(t) / 1e6:.0f} MHz)" for b, t in sorted(used.items())))
 
     if params.tuning is not None:
-        out(f"* control path: {100 * params.tuning['direct']:.1f} % of a VCTRL step at once, the rest through poles of "
-            + ", ".join(f"{t * 1e9:.2f}" for t in params.tuning["tau_s"]) + " ns")
+        out(f"* control path: {100 * params.tuning['direct']:.1f} % of a VCTRL step at once, "
+            + ", ".join(f"{100 * b['share']:.1f} % through poles of " + " and ".join(f"{t * 1e9:.2f}" for t in b["tau_s"])
+                        + " ns" for b in params.tuning["branches"]))
     problems = []
     rows = loop_figures(params, table, used, problems)
     if not rows:

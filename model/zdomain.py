@@ -32,27 +32,37 @@ def resistor_transfers(s, r1, c1, c2, r3, c3):
 
 
 def tuning_transfer(s, tuning):
-    """The ring's control response per volt of VCTRL, 1 at DC: a direct share d and the rest
-    through a chain of poles, d + (1 - d) / prod(1 + s tau). None is an instant ring."""
+    """The ring's control response per volt of VCTRL, 1 at DC: a direct share d and branches
+    of share w, each a chain of poles, d + sum of w / prod(1 + s tau). None is an instant ring."""
     if tuning is None:
         return np.ones_like(s)
-    chain = np.ones_like(s)
-    for tau in tuning["tau_s"]:
-        chain = chain / (1 + s * tau)
-    return tuning["direct"] + (1 - tuning["direct"]) * chain
+    out = tuning["direct"] * np.ones_like(s)
+    for branch in tuning["branches"]:
+        chain = np.ones_like(s)
+        for tau in branch["tau_s"]:
+            chain = chain / (1 + s * tau)
+        out = out + branch["share"] * chain
+    return out
 
 
-def control_chain(tuning, inputs):
-    """Rows of the state matrix for the control path's poles, each following the one before,
-    the first following VCTRL: `inputs` columns ahead of them (VCTRL the last of those)."""
-    taus = [] if tuning is None else list(tuning["tau_s"])
-    rows = []
-    for k, tau in enumerate(taus):
-        row = [0.0] * (inputs + len(taus))
-        row[inputs - 1 + k] += 1 / tau
-        row[inputs + k] -= 1 / tau
-        rows.append(row)
-    return rows
+def control_path(tuning, inputs):
+    """The control path in state form, after `inputs` states of which VCTRL is the last: the
+    rows of its states (each pole follows the one before, a branch's first follows VCTRL)
+    and the taps [(state, weight)] whose sum the ring follows."""
+    if tuning is None:
+        return [], [(inputs - 1, 1.0)]
+    count = sum(len(branch["tau_s"]) for branch in tuning["branches"])
+    rows, taps, state = [], [(inputs - 1, tuning["direct"])], inputs
+    for branch in tuning["branches"]:
+        source = inputs - 1
+        for tau in branch["tau_s"]:
+            row = [0.0] * (inputs + count)
+            row[source] += 1 / tau
+            row[state] -= 1 / tau
+            rows.append(row)
+            source, state = state, state + 1
+        taps.append((source, branch["share"]))
+    return rows, taps
 
 
 class LoopModel:
@@ -93,16 +103,15 @@ class LoopModel:
         path's poles, divided phase), a charge impulse into VCP at each REF edge, free
         evolution between."""
         r1, c1, c2, r3, c3 = self.r1, self.c1, self.c2, self.r3, self.c3
-        chain = control_chain(self.tuning, 3)
-        poles = len(chain)
-        d = 1.0 if self.tuning is None else self.tuning["direct"]
+        rows, taps = control_path(self.tuning, 3)
+        poles = len(rows)
         k = 2 * np.pi * self.kvco / self.n
         filt = [[-1 / (r1 * c1), 1 / (r1 * c1), 0], [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2)],
                 [0, 1 / (r3 * c3), -1 / (r3 * c3)]]
-        rows = [r + [0.0] * poles for r in filt] + chain
-        follow = [0.0, 0.0, k * (d if poles else 1.0)] + [0.0] * poles
-        if poles:
-            follow[-1] += k * (1 - d)
+        rows = [r + [0.0] * poles for r in filt] + rows
+        follow = [0.0] * (3 + poles)
+        for state, weight in taps:
+            follow[state] += k * weight
         a = np.array([r + [0.0] for r in rows] + [follow + [0.0]])
         n = len(a)
         self.phi = expm(a * self.period)

@@ -21,7 +21,7 @@ def corner_params(step_ratio=1.05, f0=760e6, kvco=300e6, icp=(25e-6, 50e-6, 100e
     f = [[f0 * step_ratio ** k + kvco * (v - 0.7) for v in (0.4, 0.7, 1.0)] for k in range(16)]
     return parse(dict(corner=name, temp_c=temp, vdd_v=1.8, n_div=16, vmid_v=0.7, window_v=[0.4, 1.0],
                       vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f},
-                      tuning=tuning or {"direct": 1.0, "tau_s": []},
+                      tuning=tuning or {"direct": 1.0, "branches": []},
                       pump={str(c): {"up_a": i, "dn_a": i} for c, i in enumerate(icp)},
                       filter=FILTER, pfd={"reset_s": 300e-12}, bias={"settle_s": 0.5e-6}, noise={},
                       source={"commit": "abc1234"}))
@@ -36,7 +36,7 @@ def test_sampled_loop_equals_the_sum_of_its_images():
 
 
 def test_slow_control_path_is_in_the_sampled_loop_and_its_images():
-    tuning = {"direct": 0.1, "tau_s": [20e-9, 8e-9]}
+    tuning = {"direct": 0.1, "branches": [{"share": 0.7, "tau_s": [20e-9, 8e-9]}, {"share": 0.2, "tau_s": [90e-9]}]}
     model = LoopModel(FILTER, 57e-6, 270e6, 16, 62.5e6, tuning)
     f = np.array([1e4, 3e5, 2e6, 9e6, 3e7])
     assert np.allclose(model.sampled(f), model.sampled_by_aliases(f), rtol=1e-4)
@@ -48,7 +48,7 @@ def test_control_path_poles_cost_their_phase_at_crossover():
     flt = dict(r1_ohm=10e3, c1_f=100e-12, c2_f=1e-18, r3_ohm=1e-3, c3_f=1e-18)
     plain = LoopModel(flt, 20e-6, 100e6, 16, 5e9)
     tau = (2e-9, 1e-9)
-    lagged = LoopModel(flt, 20e-6, 100e6, 16, 5e9, {"direct": 0.0, "tau_s": list(tau)})
+    lagged = LoopModel(flt, 20e-6, 100e6, 16, 5e9, {"direct": 0.0, "branches": [{"share": 1.0, "tau_s": list(tau)}]})
     pm, fc = lagged.phase_margin()
     lead = math.degrees(math.atan(2 * math.pi * fc * 10e3 * 100e-12))
     lag = sum(math.degrees(math.atan(2 * math.pi * fc * t)) for t in tau)
@@ -63,13 +63,21 @@ def test_control_path_gives_its_step_response_in_time():
     # (tau1 e^-t/tau1 - tau2 e^-t/tau2) / (tau1 - tau2) of the step left to go.
     from model.loop import Filter
     d, tau1, tau2 = 0.2, 30e-9, 10e-9
-    slow = Filter(1e12, 1.0, 1.0, 1e12, 1.0, {"direct": d, "tau_s": [tau1, tau2]})
+    slow = Filter(1e12, 1.0, 1.0, 1e12, 1.0, {"direct": d, "branches": [{"share": 1 - d, "tau_s": [tau1, tau2]}]})
     x = np.array([0.7, 0.8, 0.8, 0.7, 0.7])
     for t in (5e-9, 20e-9, 60e-9):
         left = (tau1 * math.exp(-t / tau1) - tau2 * math.exp(-t / tau2)) / (tau1 - tau2)
         assert slow.control(slow.step(x, 0.0, t)) == pytest.approx(0.7 + 0.1 * (d + (1 - d) * (1 - left)), rel=1e-6)
+    # a slow branch beside the chain adds its own first-order share
+    both = Filter(1e12, 1.0, 1.0, 1e12, 1.0, {"direct": d, "branches": [{"share": 0.5, "tau_s": [tau1, tau2]},
+                                                                      {"share": 0.3, "tau_s": [100e-9]}]})
+    start = np.array([0.7, 0.8, 0.8] + [0.7] * both.poles)
+    for t in (5e-9, 20e-9, 60e-9):
+        left = (tau1 * math.exp(-t / tau1) - tau2 * math.exp(-t / tau2)) / (tau1 - tau2)
+        share = d + 0.5 * (1 - left) + 0.3 * (1 - math.exp(-t / 100e-9))
+        assert both.control(both.step(start, 0.0, t)) == pytest.approx(0.7 + 0.1 * share, rel=1e-6)
     # two equal poles: (1 + t/tau) e^-t/tau of the step left to go
-    equal = Filter(1e12, 1.0, 1.0, 1e12, 1.0, {"direct": 0.0, "tau_s": [tau2, tau2]})
+    equal = Filter(1e12, 1.0, 1.0, 1e12, 1.0, {"direct": 0.0, "branches": [{"share": 1.0, "tau_s": [tau2, tau2]}]})
     for t in (5e-9, 20e-9):
         left = (1 + t / tau2) * math.exp(-t / tau2)
         assert equal.control(equal.step(x, 0.0, t)) == pytest.approx(0.7 + 0.1 * (1 - left), rel=1e-4)
@@ -412,7 +420,7 @@ def test_report_without_noise_prints_the_loop_and_says_why_not_the_jitter(tmp_pa
     from model import report
     f = [[760e6 * 1.05 ** k + 300e6 * (v - 0.7) for v in (0.4, 0.7, 1.0)] for k in range(16)]
     data = dict(corner="tt", temp_c=27.0, vdd_v=1.8, n_div=16, vmid_v=0.7, window_v=[0.4, 1.0],
-                vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f}, tuning={"direct": 0.1, "tau_s": [10e-9, 5e-9, 2e-9]},
+                vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f}, tuning={"direct": 0.1, "branches": [{"share": 0.9, "tau_s": [10e-9, 5e-9, 2e-9]}]},
                 pump={str(c): {"up_a": 20e-6 + 5e-6 * c, "dn_a": 20e-6 + 5e-6 * c} for c in range(16)},
                 filter=FILTER, pfd={"reset_s": 300e-12}, bias={"settle_s": 0.5e-6},
                 noise_failed="sensitivity run noise3_sens: edge fit residual 1846 fs", source={"commit": "abc1234"})

@@ -225,22 +225,23 @@ def test_device_totals_take_each_device_once():
         noise.device_totals({"frequency": f, "onoise_spectrum": f}, "empty")
 
 
-def test_control_step_fit_finds_its_poles():
+def test_control_step_fit_finds_its_branches():
     import tuning
     t_step, period = 60e-9, 1.25e-9
-    t = np.arange(30e-9, 400e-9, period)
-    shape = np.where(t < t_step, 0.0, tuning.chain_step(np.clip(t - t_step, 0, None), 0.08, [16e-9, 5e-9, 2e-9]))
-    f = 800e6 + 3e6 * shape
-    got = tuning.fit_step(t, f, t_step)
-    assert got["direct"] == pytest.approx(0.08, abs=0.01)
-    assert got["tau_s"][0] == pytest.approx(16e-9, rel=0.05)
-    assert sum(got["tau_s"]) == pytest.approx(23e-9, rel=0.05)
+    t = np.arange(30e-9, 460e-9, period)
+    truth = {"direct": 0.05, "branches": [{"share": 0.7, "tau_s": [12e-9, 5e-9, 2e-9]}, {"share": 0.25, "tau_s": [100e-9]}]}
+    shape = np.where(t < t_step, 0.0, tuning.path_step(np.clip(t - t_step, 0, None), truth))
+    got = tuning.fit_step(t, 800e6 + 3e6 * shape, t_step)
+    assert got["direct"] == pytest.approx(0.05, abs=0.01)
+    fast, slow = got["branches"]
+    assert fast["share"] == pytest.approx(0.7, abs=0.02) and slow["share"] == pytest.approx(0.25, abs=0.02)
+    assert sum(fast["tau_s"]) == pytest.approx(19e-9, rel=0.05) and slow["tau_s"][0] == pytest.approx(100e-9, rel=0.05)
     assert got["change_hz"] == pytest.approx(3e6, rel=0.01) and got["fit_error"] < 2e-3
     # one pole: 1 - e^-t/tau; two equal poles: 1 - (1 + t/tau) e^-t/tau
     tau = 10e-9
-    assert tuning.chain_step(7e-9, 0.0, [tau]) == pytest.approx(1 - math.exp(-0.7), rel=1e-6)
-    assert tuning.chain_step(7e-9, 0.0, [tau, tau]) == pytest.approx(1 - 1.7 * math.exp(-0.7), rel=1e-3)
-    assert tuning.chain_step(0.0, 0.3, [tau, tau, 5e-9]) == pytest.approx(0.3, abs=1e-9)
+    assert tuning.chain_step(7e-9, [tau]) == pytest.approx(1 - math.exp(-0.7), rel=1e-6)
+    assert tuning.chain_step(7e-9, [tau, tau]) == pytest.approx(1 - 1.7 * math.exp(-0.7), rel=1e-3)
+    assert tuning.path_step(0.0, truth) == pytest.approx(0.05, abs=1e-9)
 
 
 def test_control_step_fit_fails_on_what_is_no_step():
