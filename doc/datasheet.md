@@ -236,9 +236,9 @@ reference ends and every band in use with its table code.
 The ring does not follow VCTRL at once. The level control and the triode servo put a lag of
 a few tens of nanoseconds between VCTRL and the frequency, which costs phase at the loop's
 crossover. The bench steps VCTRL by 20 mV at VMID on the middle band in use and fits the
-ring's per-cycle frequency with a direct share and a chain of three poles
-(`benches/tuning.py`). The model carries that chain in its state, so the bandwidth, peaking,
-phase margin, lock time and step comparison include it.
+ring's per-cycle frequency with a direct share, a fast branch of three poles and a slow
+branch of one (`benches/tuning.py`). The model carries that path in its state, so the
+bandwidth, peaking, phase margin, lock time and step comparison include it.
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice
 has no periodic noise analysis and its devices are silent in transient. The ring's

@@ -14,13 +14,17 @@ tail line does not. The triode servo and the level control's output mirror set t
 25 to 45 degrees of phase.
 
 **Fix.** The model bench now steps VCTRL by 20 mV at VMID on the band in the middle of
-those in use (benches/tuning.py) and fits the ring's per-cycle frequency with a direct share
-and a chain of three poles. The sampled loop, the time-domain loop and the noise transfers
-carry that chain (model/zdomain.py, model/loop.py). Fitted on the three loop corners' bands
-of the run above (benches/tuning.py by hand, not kept), the chain was 11.2, 7.5 and 7.5 ns at
-tt (band 12), 19.2, 13.0 and 7.3 ns with 10 % direct at ss (band 15), and 10.0, 4.5 and
-4.5 ns at ff (band 7), each within 1.5 % of the step. With these, the model's trajectory from
-the same starts as the transistor runs of 21b7937 gives step_err_pct 19.1 at tt, 5.9 at ss
-and 30.7 at ff, against 33.2, 24.7 and 34.7 before. The remaining miss at ff is not
+those in use (benches/tuning.py) and fits the ring's per-cycle frequency over 400 ns with a
+direct share, a fast branch of three poles and a slow branch of one. A chain alone missed
+the ff, -40 C point by 4.2 % of the step, where 36 % of the response arrives through a pole
+of a few hundred nanoseconds. The sampled loop, the time-domain loop and the noise
+transfers carry the fitted path (model/zdomain.py, model/loop.py).
+
+Fitted on the bands that the three loop corners lock on in the run above (benches/tuning.py
+by hand, not kept), the fast branch is 9.7, 8.1 and 8.2 ns at tt (band 12, 97 % of the
+step), 18.5, 10.9 and 10.9 ns at ss (band 15, 84 %, with 9 % direct) and 8.5, 5.4 and 4.8 ns
+at ff (band 7, 98 %), each fit within 1.4 % of the step. With these, the model's trajectory
+from the same starts as the transistor runs of 21b7937 gives step_err_pct 16.5 at tt, 6.0 at
+ss and 30.4 at ff, against 33.2, 24.7 and 34.7 before. The remaining miss at ff is not
 explained yet. The circuit is still too slow for the loop, so the bandwidth, peaking and
 phase margin that the model prints now include the lag.
