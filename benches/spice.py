@@ -20,10 +20,15 @@ class BenchError(Exception):
 # state (VMID near VDD, the mirrors far on); see notes/bench-bias-operating-point.md.
 # Device bypass is off: it ran the ring 0.7 % fast and let its phase wander by a picosecond
 # over tens of cycles (notes/bench-device-bypass.md).
-OPTIONS = ".options method=trap klu bypass=0 noopiter gminsteps=0"
+# Source stepping alone finds the operating point. With ngspice's default of 50 iterations a
+# step it runs out in many bands, and ngspice then falls back to a 10 us pseudo-transient,
+# which leaves the bias block's 1 Mohm filter node millivolts short and the ring a few percent
+# slow; every such fallback fails the run (notes/bench-op-fallback.md).
+OPTIONS = ".options method=trap klu bypass=0 noopiter gminsteps=0 itl2=500"
 
 ERROR = re.compile(r"^\s*((stderr )?(Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|Unable to open input file|"
+                   r"Timestep too small|no such command|Unable to open input file|source stepping failed|"
+                   r"Transient op started|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 
 
