@@ -68,7 +68,7 @@ xsb b1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 p
 xta s PT VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 40 uA at 27 C from the constant-gm line
 xp1 d1 a1 s s sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xp2 OUT b1 s s sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ short and wide: the mirror pole sits far above the crossover, and d1 near VTRI keeps the offset small
+xn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ short: mirror pole above the crossover; wide: d1 near VTRI limits the offset
 xn2 OUT d1 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 * start guard
 xgp gx A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica A near VDD (its device off) pulls OUT down
@@ -119,14 +119,14 @@ xlp1 ldum VCTRL ls1 ls1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.
 xlp2 nlc VMID ls2 ls2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xrdeg ls1 ls2 VSS sky130_fd_pr__res_high_po_0p69 l=69.862 $ degeneration: linear over 0.40 to 1.00 V
 xln1 ldum ldum VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xln2 nlc nlc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ short mirror: nlc settles in about 2 ns; W/L keeps nlc within 10 mV of the long one
+xln2 nlc nlc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ short mirror: nlc settles in about 2 ns; W/L keeps nlc within 11 mV of the long one
 * triode replica servo: one triode device against eight bank units at the ring's common mode
 xrt rt VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 xrts rt nlc VSS VSS sky130_fd_pr__nfet_01v8 w=55.25 l=1 nf=25 ad=8.332 as=8.332 pd=65 ps=65 $ 2.21 um fingers against 2 um in xln2: holds the old ratio and its drift over temperature
 xru ru VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
 xrus ru ntail VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a unit's share of the tail
 xsvt VDD VSS rt ru VTRI nbg pcg vco_servo_triode $ constant-gm tail: the crossover moves less over corners than on pbg
-xcvt VTRI VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ sets the crossover: 50 to 120 MHz over corners
+xcvt VTRI VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ sets the crossover: 63 to 123 MHz over ss to ff
 * tuning tail line
 xtn1 ptn nlc VSS VSS sky130_fd_pr__nfet_01v8 w=10.2 l=1 nf=5 ad=1.775 as=1.775 pd=13.98 ps=13.98 $ 2 % wide: offsets its lower drain voltage
 xtn2 ptn ptn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
