@@ -117,6 +117,31 @@ more bands stepped out of order at the cold points than in attempt 1 (band 8 at 
 against band 7 at 884.2 MHz at VMID), which raised drift_max_pct to 6.5 to 8.7 %. The gain
 within each point spread less (kvco 286 to 311 MHz/V hot against 238 to 259 in attempt 1).
 
+## Operating points that fell back
+
+The ring bench of attempts 1 and 2 started many band runs from a pseudo-transient instead of
+a DC solution: source stepping ran out of its 50 iterations a step and ngspice fell back
+without failing the run (notes/bench-op-fallback.md). Those bands started with the bias
+block's IBVCO filter node millivolts off and ran a few percent slow for the whole of their
+short run. In the sign-off run of 21b7937 every one of the ring bench's 15 runs has band runs
+that fell back, worst at ff, -40 C, 1.89 V (12 of 16 bands in the VMID pass). The bands
+that ran out of order cold, and part of the drift, were this. The benches now give source
+stepping 500 iterations a step and fail any run that falls back (benches/spice.py).
+
+Attempt 1 again at ff with that fix (ring bench on ip/vco.spice of c18237b with the benches
+of 403cfdd):
+
+| corner, point | f_low_mhz | f_high_mhz | overlap_min_pct | search_margin_pct | drift_max_pct | swing_min_v | kvco_min_mhz_v | kvco_max_mhz_v | div_errors |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, -40 C, 1.71 V | 646.82 | 1338.1 | 89.480 | 8.594 | 3.371 | 0.2524 | 471.72 | 478.20 | 0 |
+| ff, -40 C, 1.89 V | 653.35 | 1360.0 | 89.455 | 8.589 | 3.744 | 0.2669 | 484.48 | 488.72 | 0 |
+| ff, 125 C, 1.71 V | 714.23 | 1289.4 | 78.922 | -1.702 | 4.486 | 0.2666 | 241.85 | 254.36 | 0 |
+| ff, 125 C, 1.89 V | 747.34 | 1346.7 | 77.758 | 1.833 | 4.258 | 0.2669 | 243.52 | 256.12 | 0 |
+
+The cold points now have a margin of 8.6 % and a drift of 3.4 to 3.7 %. At the hot points
+the fallbacks moved little (search_margin_pct -1.702 against -1.693 %), and what still
+limits search_reach there is the gain falling hot.
+
 ## Where it stands
 
 Attempt 1 is the design in ip/vco.spice. It meets range_low, range_high, band_overlap and
