@@ -14,3 +14,8 @@ Fix: the second cut (notes/vco-second-cut.md) grows the tail with the band in th
 binary groups as the bank, so the swing holds at 0.24 to 0.29 V in every band. Its ring bench
 at all 12 points shows no band tuning backwards (band_overlap 74.6 % at its least) and no
 divider miss.
+
+Later finding: the ring bench of that run let an operating point that source stepping could
+not reach fall back to ngspice's pseudo-transient, which starts a band a few percent slow
+(notes/bench-op-fallback.md). Whether the backward bands of that run came partly from such
+fallbacks was not measured; the first cut was not run again.
