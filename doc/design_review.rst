@@ -302,3 +302,13 @@ Findings of this revision
        open-circuit voltages with the servos running (notes/bench-noise-servo-steps.md).
      - Model bench jitter at every corner and temperature end (state in the README's results
        table); the bank servo's reference noise leads it (notes/vco-bias-noise.md).
+   * - WK-7
+     - Source stepping ran out of its 50 iterations a step in many ring runs, and ngspice fell
+       back to a 10 us pseudo-transient without failing the run. Those bands started with the
+       bias block's 1 Mohm filter node millivolts off and ran a few percent slow, which showed
+       as bands out of order and as drift at cold points.
+     - high
+     - 500 iterations a step, and any run that falls back fails (benches/spice.py,
+       notes/bench-op-fallback.md).
+     - Every bench deck that starts from an operating point (**met** in the CI run: a fallback
+       would have failed it).
