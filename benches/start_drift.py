@@ -31,15 +31,34 @@ LIMIT_PCT = 0.4               # a quarter of a count of 64
 T_BAND = 40e-9                # band pass: run length, and where its reading starts
 T_BAND_FROM = 10e-9
 
+# Source stepping gets 500 iterations a step, not ngspice's 50 (itl2). With 50 it fails in the
+# transient's operating point at ff in most bands, and ngspice then falls back to a 10 us
+# pseudo-transient that leaves the 1 M IBVCO filter node 9.7 mV short of its DC value, which
+# the run then reads as drift (notes/vco-start-drift.md).
+START_OPTIONS = ".options itl2=500"
+FALLBACK = ("source stepping failed", "Transient op started")
+
 # Nodes whose drift the script reports, so that a slow one can be named
 PROBES = ["v(ibvco)", "v(xbias.pb)", "v(xbias.pbf)", "v(vmid)", "v(xvco.vbp)", "v(xvco.vtri)"]
 
 _print_lock = threading.Lock()
+_slots = threading.Semaphore(3)
 
 
 def say(text):
     with _print_lock:
         print(text, flush=True)
+
+
+def checked(work, name, text, minutes=40):
+    """Run a deck and fail if its operating point was not solved by source stepping."""
+    with _slots:
+        log = ngspice(work, name, text, minutes=minutes)
+    found = [line for line in FALLBACK if line in log]
+    if found:
+        raise BenchError(f"{name}: the operating point fell back ('{found[0]}'), so the run does not "
+                         f"start from the DC solution; see {work / (name + '.log')}")
+    return log
 
 
 def deck(name, corner, band_start, band_end, t_stop, step, save):
@@ -48,6 +67,7 @@ def deck(name, corner, band_start, band_end, t_stop, step, save):
     loop deck. The band pins step from band_start to band_end at T_SWITCH with 100 ps edges."""
     v = corner["vdd"]
     lines = [f"* sicring start drift {name}", ".include header.spice", ".include netlist.spice", OPTIONS,
+             START_OPTIONS,
              f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}",
              f"vrst RSTB 0 PULSE(0 {v} 2n 50p 50p 1 2)"]
     for i, (a, b) in enumerate(zip(bits(band_start), bits(band_end))):
@@ -75,7 +95,7 @@ def band_pass(work, label, corner):
     """Every band at VMID in one session; returns the frequencies in Hz."""
     v = corner["vdd"]
     lines = [f"* sicring start drift band pass, {label}", ".include header.spice", ".include netlist.spice",
-             OPTIONS, f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}",
+             OPTIONS, START_OPTIONS, f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}",
              "vrst RSTB 0 0"] + [f"vb{i} B{i} 0 0" for i in range(4)]
     lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias", "vcp IBCP 0 0.6",
               "xvco VDDV 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
@@ -87,7 +107,7 @@ def band_pass(work, label, corner):
         lines += ["save v(rp) v(rn)", f"tran 10p {T_BAND + 5e-12:.4e} 0 10p", f"write band_{band}.raw v(rp) v(rn)",
                   "destroy all"]
     lines += [".endc", ".end"]
-    ngspice(work, "bands", "\n".join(lines) + "\n")
+    checked(work, "bands", "\n".join(lines) + "\n")
     result = []
     for band in range(16):
         raw = read_raw(work / f"band_{band}.raw")
@@ -136,11 +156,10 @@ def run_corner(root, label, cases):
     step = min(40e-12, 1 / (25 * max(f_bands[band], f_bands[other])))
     save = "v(rp) v(rn) " + " ".join(PROBES)
     results = {}
-    for case, start in (("start", band), ("switch", other)):
-        if case not in cases:
-            continue
+
+    def run_case(case, start):
         name = f"{case}"
-        ngspice(work, name, deck(name, corner, start, band, T_RUN, step, save), minutes=180)
+        checked(work, name, deck(name, corner, start, band, T_RUN, step, save), minutes=180)
         raw = read_raw(work / f"{name}.raw")
         t, x = raw["time"], raw["v(rp)"] - raw["v(rn)"]
         t_from = T_SETTLE if case == "start" else T_SWITCH + T_SETTLE
@@ -152,7 +171,14 @@ def run_corner(root, label, cases):
         moves = " ".join(f"{p} {1e3 * (raw[p][-1] - raw[p][i_from]):+.2f} mV" for p in PROBES)
         say(f"* {label} {case}: band {band}, {f_end / 1e6:.2f} MHz at the end, drift {pct:.3f} %; "
             f"MHz at {t_from * 1e6:.2f}/2/4/6/8 us/end: {trace}; nodes from {t_from * 1e6:.2f} us to the end: {moves}")
-        results[case] = pct
+        return pct
+
+    # run both cases side by side; the shared slots bound the ngspice runs
+    chosen = [(case, start) for case, start in (("start", band), ("switch", other)) if case in cases]
+    with concurrent.futures.ThreadPoolExecutor(len(chosen)) as pool:
+        futures = {case: pool.submit(run_case, case, start) for case, start in chosen}
+        for case, future in futures.items():
+            results[case] = future.result()
     return label, band, results
 
 
@@ -161,6 +187,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=str(HERE.parent / "build" / "start_drift"), help="work folder")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--cases", default="start,switch", help="start (from the operating point), switch (band switch at 1 us)")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     args = parser.parse_args(argv)
     root = Path(args.dir).resolve()
     labels = args.corners.split(",")
@@ -170,9 +197,11 @@ def main(argv=None):
         print(f"start drift failed: unknown corner or case {unknown}", file=sys.stderr)
         return 1
 
-    say(f"* start drift: {', '.join(labels)} in {root}")
+    global _slots
+    _slots = threading.Semaphore(max(1, args.jobs))
+    say(f"* start drift: {', '.join(labels)} in {root}, {max(1, args.jobs)} ngspice runs at once")
     worst, failed = {}, []
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(labels)) as pool:
         futures = {pool.submit(run_corner, root, label, cases): label for label in labels}
         for future in concurrent.futures.as_completed(futures):
             label = futures[future]

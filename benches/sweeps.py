@@ -91,6 +91,15 @@ def run_bench(name, crossing, work):
     return figures, None
 
 
+def guarded(name, crossing, work):
+    """run_bench, with a crash of the script itself kept as that run's failure."""
+    try:
+        return run_bench(name, crossing, work)
+    except Exception as error:  # noqa: BLE001
+        say(f"* {name} at {crossing}: crashed: {error!r}")
+        return {}, f"crashed: {error!r}"[:200]
+
+
 def judge(name, figures, rows):
     """(row, figure, limit text, met) for each row the bench feeds."""
     out = []
@@ -103,13 +112,14 @@ def judge(name, figures, rows):
     return out
 
 
-def start_drift(work):
+def start_drift(work, jobs):
     """The ring's start drift at tt, ss and ff (benches/start_drift.py); (text, error)."""
     script = HERE / "start_drift.py"
     if not script.exists():
         return None, "benches/start_drift.py is not built yet"
     say("* start drift at tt, ss and ff: started")
-    done = subprocess.run([sys.executable, str(script), "--dir", str(work)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(script), "--dir", str(work), "--jobs", str(jobs)],
+                          capture_output=True, text=True)
     (work / "start_drift.log").parent.mkdir(parents=True, exist_ok=True)
     (work / "start_drift.log").write_text(done.stdout + done.stderr)
     say("* start drift: done")
@@ -152,8 +162,8 @@ def write_report(results, drift, out):
               "at the crossings.", "", "## Start drift", ""]
     text, error = drift
     if error:
-        lines.append(f"Not run: {error}.")
-    else:
+        lines.append(f"Failed: {error}." if text is not None else f"Not run: {error}.")
+    if text and text.strip():
         lines += ["```", text.strip(), "```"]
     out.write_text("\n".join(lines) + "\n")
 
@@ -165,11 +175,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "sweeps.md"))
     args = parser.parse_args(argv)
     work = Path(args.work)
+    drift = start_drift(work / "start_drift", args.jobs)
+
     jobs = [(name, crossing) for crossing in CROSSINGS for name in BENCHES]
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        futures = {job: pool.submit(run_bench, job[0], job[1], work / f"{job[0]}_{job[1]}") for job in jobs}
+        futures = {job: pool.submit(guarded, job[0], job[1], work / f"{job[0]}_{job[1]}") for job in jobs}
         results = {job: future.result() for job, future in futures.items()}
-    drift = start_drift(work / "start_drift")
     write_report(results, drift, Path(args.out))
     failed = [job for job, (figures, error) in results.items() if error]
     say(f"wrote {args.out}; {len(failed)} bench runs failed" + (f": {failed}" if failed else ""))
