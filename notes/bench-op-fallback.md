@@ -46,6 +46,7 @@ ff_rc_high with `itl2=500` added to the options in a scratch copy of the benches
 bands in order, with band 15 at 1004.6 MHz at 1.00 V, so range_high was met there. One
 point of that run (band 2 at 0.40 V) still fell back and read 459.4 MHz, under band 1's
 485.2 MHz, so 500 iterations are not enough everywhere. A bench must treat a fallback as a
-failure, as benches/start_drift.py now does, and not only raise itl2. At ff_hot_low the
-same rerun had no fallback and gave search_margin_pct -1.702 against -1.693, so that miss
-is not caused by the fallback.
+failure, as benches/start_drift.py now does, and not only raise itl2. Reruns of the same kind at
+ff_hot_low and ss_rc_low had no fallback and gave search_margin_pct -1.702 against -1.693
+and -6.445 against -6.454, so those two misses are not caused by the fallback. At
+ff_rc_high search_margin_pct stayed negative (-2.118 against -9.608).
