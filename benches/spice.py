@@ -23,8 +23,9 @@ class BenchError(Exception):
 # Source stepping alone finds the operating point. With ngspice's default of 50 iterations a
 # step it runs out in many bands, and ngspice then falls back to a 10 us pseudo-transient,
 # which leaves the bias block's 1 Mohm filter node millivolts short and the ring a few percent
-# slow; every such fallback fails the run (notes/bench-op-fallback.md).
-OPTIONS = ".options method=trap klu bypass=0 noopiter gminsteps=0 itl2=500"
+# slow; every such fallback fails the run (notes/bench-op-fallback.md). 500 iterations were
+# still short for the PFD's noise deck at ss, -40 C; 2000 are not.
+OPTIONS = ".options method=trap klu bypass=0 noopiter gminsteps=0 itl2=2000"
 
 ERROR = re.compile(r"^\s*((stderr )?(Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|source stepping failed|"

@@ -31,11 +31,11 @@ LIMIT_PCT = 0.4               # a quarter of a count of 64
 T_BAND = 40e-9                # band pass: run length, and where its reading starts
 T_BAND_FROM = 10e-9
 
-# Source stepping gets 500 iterations a step, not ngspice's 50 (itl2). With 50 it fails in the
+# Source stepping gets 2000 iterations a step, not ngspice's 50 (itl2), as in benches/spice.py. With 50 it fails in the
 # transient's operating point at ff in most bands, and ngspice then falls back to a 10 us
 # pseudo-transient that leaves the 1 M IBVCO filter node 9.7 mV short of its DC value, which
 # the run then reads as drift (notes/vco-start-drift.md).
-START_OPTIONS = ".options itl2=500"
+START_OPTIONS = ".options itl2=2000"
 FALLBACK = ("source stepping failed", "Transient op started")
 
 # Nodes whose drift the script reports, so that a slow one can be named

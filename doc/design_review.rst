@@ -308,7 +308,7 @@ Findings of this revision
        bias block's 1 Mohm filter node millivolts off and ran a few percent slow, which showed
        as bands out of order and as drift at cold points.
      - high
-     - 500 iterations a step, and any run that falls back fails (benches/spice.py,
+     - 2000 iterations a step, and any run that falls back fails (benches/spice.py,
        notes/bench-op-fallback.md).
      - Every bench deck that starts from an operating point (**met** in the CI run: a fallback
        would have failed it).

@@ -50,3 +50,7 @@ failure, as benches/start_drift.py now does, and not only raise itl2. Reruns of 
 ff_hot_low and ss_rc_low had no fallback and gave search_margin_pct -1.702 against -1.693
 and -6.445 against -6.454, so those two misses are not caused by the fallback. At
 ff_rc_high search_margin_pct stayed negative (-2.118 against -9.608).
+
+With the benches' options raised to 500 iterations, the model bench's PFD noise deck still fell
+back at ss, -40 C and 125 C (model bench on be0a75b). Its deck passed with 2000 iterations,
+so every bench now takes 2000 (benches/spice.py).

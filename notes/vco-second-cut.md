@@ -126,7 +126,7 @@ block's IBVCO filter node millivolts off and ran a few percent slow for the whol
 short run. In the sign-off run of 21b7937 every one of the ring bench's 15 runs has band runs
 that fell back, worst at ff, -40 C, 1.89 V (12 of 16 bands in the VMID pass). The bands
 that ran out of order cold, and part of the drift, were this. The benches now give source
-stepping 500 iterations a step and fail any run that falls back (benches/spice.py).
+stepping 2000 iterations a step and fail any run that falls back (benches/spice.py).
 
 Attempt 1 again at ff with that fix (ring bench on ip/vco.spice of c18237b with the benches
 of 403cfdd):
