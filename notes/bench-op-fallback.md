@@ -52,5 +52,5 @@ and -6.445 against -6.454, so those two misses are not caused by the fallback. A
 ff_rc_high search_margin_pct stayed negative (-2.118 against -9.608).
 
 With the benches' options raised to 500 iterations, the model bench's PFD noise deck still fell
-back at ss, -40 C and 125 C (model bench on be0a75b). Its deck passed with 2000 iterations,
+back at ss, -40 C and 125 C (model bench on 81fcf5c). Its deck passed with 2000 iterations,
 so every bench now takes 2000 (benches/spice.py).
