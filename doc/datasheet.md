@@ -47,7 +47,12 @@ at the voltage that eight bank units reach at a tail unit's share of current.
 
 The level control is a degenerated low-Vt PMOS pair (40/0.5 um, 35 kohm between the sources)
 that compares VCTRL with VMID. Its output current sets the triode replica's current and a
-tuning share of the tail, so the ring speeds up as VCTRL rises over 0.40 to 1.00 V. A higher
+tuning share of the tail, so the ring speeds up as VCTRL rises over 0.40 to 1.00 V. The
+output mirror is short (1 um) and the triode servo has its own fast copy of the servo
+amplifier (40 uA, short pair and mirror, 7 x 7 um on VTRI), because VCTRL reaches the ring
+through them: with 4 um mirrors and the bank servo's amplifier the frequency took 50 ns to
+follow a VCTRL step, which cost 25 to 45 degrees at the loop's crossover
+(notes/vco-tuning-path.md). A higher
 band code B3..B0 also raises the frequency. OUTP and OUTN are the third cell's outputs, which
 drive the divider and the output buffer.
 
