@@ -117,12 +117,109 @@ more bands stepped out of order at the cold points than in attempt 1 (band 8 at 
 against band 7 at 884.2 MHz at VMID), which raised drift_max_pct to 6.5 to 8.7 %. The gain
 within each point spread less (kvco 286 to 311 MHz/V hot against 238 to 259 in attempt 1).
 
+## Attempt 3
+
+Attempt 3 aims at the gain that falls hot and keeps attempt 1's switched tail. These items
+differ from attempt 1:
+
+| item | attempt 1 | attempt 3 |
+|---|---|---|
+| triode servo's eight bank units | a tail unit's share (mixed line) | 72 uA of VMID/R |
+| level-control tails | 20 uA, 70 % VMID/R and 30 % IB | 20 uA of VMID/R |
+| constant-gm share of replica A and of the tail unit line | 55 % | 42 % |
+| degeneration | 33 k | 27 k |
+| supply feed into replica B | 300 k | 240 k |
+
+With the triode servo's reference and the level control's bias both on VMID/R, the
+triode's share of the load at VMID and its change with VCTRL both scale with the bank's
+conductance, so the relative tuning holds over temperature. Attempt 2 moved only the servo's
+reference, and the triode's share then rose hot with the level control's IB share. The
+smaller constant-gm share balances the temperature again, the 27 k raises the gain by about
+a fifth so the reach covers more drift, and the 240 k feed takes out a little more of the
+rise with the supply. In development decks at tt and ff (bands 0, 7, 8 and 15 at the four
+extremes, decks not kept) the gain of each band spread 1.2:1 to 1.4:1 over the four points
+of a corner, against 1.7:1 to 2.3:1 for attempt 1 in the same decks.
+
+Three other changes were tried in development decks and dropped. A fixed tail slowed the
+low bands cold (notes/vco-fixed-tail-slow-bands.md). An RC filter on the VCO's copy of IB
+started off its DC value (notes/bench-filter-node-operating-point.md). Half of the triode
+servo's reference on the mixed line, with the constant-gm share raised to 55 %, narrowed the
+difference in temperature drift between band 0 and band 15 from about 8 % to about 2 %, but
+brought the gain spread at tt and ff back to 1.4:1 to 1.65:1.
+
+The figures below come from the ring bench on ip/vco.spice of commit 024ec31. The plain tt
+point and three tt extremes come from `signoff sim signoff/sicring.toml ring --corner tt`.
+Its fourth point (tt, -40 C, 1.71 V) did not finish within the sign-off command's 30 minutes
+on a shared machine, so that point and the ss and ff points were run with the same bench by
+hand (`python3 benches/run.py ring` with the sign-off run's header and cells file for each
+point). The plain ss and ff points were not run. The hand run of tt, -40 C, 1.71 V was still
+in its divider runs when the time for this attempt ran out, so that row has no figures.
+
+| corner, point | f_low_mhz | f_high_mhz | overlap_min_pct | search_margin_pct | drift_max_pct | swing_min_v | kvco_min_mhz_v | kvco_max_mhz_v | div_errors | i_vco_ma |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.71 V | not finished | not finished | not finished | not finished | not finished | not finished | not finished | not finished | not finished | not finished |
+| tt, -40 C, 1.89 V | 550.342 | 1153.755 | 74.916 | -1.607 | 4.203 | 0.2853 | 284.12 | 448.72 | 0 | 2.1338 |
+| tt, 125 C, 1.71 V | 564.123 | 1109.634 | 87.669 | 1.353 | 4.522 | 0.2530 | 312.68 | 335.07 | 0 | 2.3903 |
+| tt, 125 C, 1.89 V | 574.079 | 1133.244 | 87.642 | 3.680 | 4.316 | 0.2645 | 322.55 | 345.02 | 0 | 2.4322 |
+| ss, -40 C, 1.71 V | 474.505 | 1040.842 | 69.167 | -0.731 | 7.146 | 0.2741 | 314.28 | 332.07 | 0 | 1.8733 |
+| ss, -40 C, 1.89 V | 514.056 | 1065.392 | 69.596 | -3.375 | 6.836 | 0.2821 | 245.52 | 361.88 | 0 | 1.9797 |
+| ss, 125 C, 1.71 V | 509.825 | 1024.066 | 88.488 | -1.446 | 4.807 | 0.2440 | 309.79 | 323.97 | 0 | 2.1169 |
+| ss, 125 C, 1.89 V | 515.380 | 1040.585 | 88.558 | -1.178 | 3.920 | 0.2554 | 318.14 | 334.33 | 0 | 2.1907 |
+| ff, -40 C, 1.71 V | 611.848 | 1279.370 | 80.031 | 5.332 | 3.652 | 0.2819 | 409.69 | 468.72 | 0 | 2.1886 |
+| ff, -40 C, 1.89 V | 592.385 | 1297.002 | 78.181 | 5.152 | 4.370 | 0.2780 | 422.69 | 439.62 | 0 | 2.2220 |
+| ff, 125 C, 1.71 V | 647.560 | 1230.980 | 85.934 | -0.004 | 5.024 | 0.2604 | 321.00 | 340.41 | 0 | 2.4562 |
+| ff, 125 C, 1.89 V | 672.556 | 1280.847 | 85.765 | 4.166 | 3.799 | 0.2701 | 334.31 | 354.11 | 0 | 2.5330 |
+
+Over the eleven points run, fourteen bands keep their gain within 1.28:1 (band 1) to
+1.47:1 (band 10), against 1.88:1 to 2.43:1 for attempt 1. Bands 4 and 13 spread 1.71:1 and
+1.66:1 because one window edge of each reads low: band 4 at 1.00 V at ss, -40 C, 1.71 V
+(766.8 MHz, below band 3 at 788.5 MHz) and band 13 at 1.00 V at ss, -40 C, 1.89 V
+(966.7 MHz, below band 12 at 1008.0 MHz). At tt (27 C, 1.80 V) the sign-off run gave
+f_low_mhz 554.2, f_high_mhz 1148.5, drift_max_pct 5.339, kvco 375 to 393 MHz/V and i_vco_ma
+2.214. The bench printed pn_1mhz_dbc only where its noise runs passed: -78.29 dBc/Hz at tt,
+-81.61 and -81.39 at tt, 125 C and -80.57 at ff, 125 C, 1.89 V. Elsewhere the sensitivity
+run's edge fit left a residual of 1016 to 8065 fs (notes/bench-noise-servo-steps.md).
+
+Attempt 3 meets range_low, range_high, band_overlap and divider_follows at every point run.
+search_reach improves at ff, 125 C, 1.71 V (-0.004 % against -1.693 %) and at the ff cold
+points, but it is now missed at points where attempt 1 meets it:
+
+- ss, 125 C (-1.446 % at 1.71 V, -1.178 % at 1.89 V): the range is short at the top. At
+  1.71 V band 15 reaches 1024.1 MHz at 1.00 V and runs 928.8 MHz at VMID, so a 1000 MHz
+  target needs more than its reach once the drift of 4.6 % is added. Attempt 3 runs about
+  3.5 % slower here than attempt 1, which the smaller constant-gm share and the stronger
+  supply feed both cause.
+- tt, -40 C, 1.89 V (-1.607 %) and ss, -40 C (-0.731 % at 1.71 V, -3.375 % at 1.89 V): single
+  band runs step out of order (tt: band 8 at VMID at 839.1 MHz against band 7 at 862.5 MHz;
+  ss, 1.71 V: band 15 at VMID at 907.2 MHz against band 14 at 942.1 MHz; ss, 1.89 V: band 13
+  at 1.00 V as above). Decks of the first two, each band started from its own operating point
+  (not kept), put the bias block's PBF 13 mV (tt, band 8) and 14 mV (ss, band 15) above PB and
+  gave 839.4 and 904.5 MHz, while bands 7 and 14 started with PBF on PB and gave 863.5 and
+  940.9 MHz (notes/bench-filter-node-operating-point.md). The third was not probed. Such
+  steps count as drift and move the span that each band serves, and attempt 3's lower cold
+  gain leaves less reach to absorb them than attempt 1's.
+
+The drift over the four extremes of a corner still differs by band: in the development decks
+band 0 ran about 4 % faster hot than cold and band 15 about 3 % slower, so no single mix
+holds both within 4 %. The swing target is missed at ss, 125 C, 1.71 V (0.244 V).
+
 ## Where it stands
 
-Attempt 1 is the design in ip/vco.spice. It meets range_low, range_high, band_overlap and
-divider_follows at all twelve points and search_reach at eleven. search_reach is missed at
-ff, 125 C, 1.71 V with -1.693 %. The analysis under attempt 1 gives what limits it: a
-relative tuning that falls hot, out-of-order bands at cold points, and a supply dependence
-that one fixed feed cannot cancel at every corner. The start drift of 3.35 % at ff from one
-operating point (notes/vco-start-drift.md) comes from the bias block's IBVCO filter node and
-can add to these in a loop deck that starts from such an operating point.
+Attempt 1 is the design in ip/vco.spice. Attempt 3 misses search_reach at points where
+attempt 1 meets it, so ip/vco.spice was set back to attempt 1. Attempt 3's netlist stays in
+commit 024ec31. Attempt 1 meets range_low, range_high, band_overlap and divider_follows at
+all twelve points and search_reach at eleven. These rows and targets are still missed:
+
+| row or target | best figure | what limits it |
+|---|---|---|
+| search_reach at every point | attempt 1: -1.693 % at ff, 125 C, 1.71 V, its only miss (attempt 3 reached -0.004 % there) | in attempt 1 a relative tuning that falls hot, in attempt 3 the top of the range at ss hot and single bands out of order at cold points |
+| drift at most 4 % | attempt 3: 3.65 to 7.15 % (attempt 1: 1.82 to 7.69 %) | a drift over temperature that differs between low and high bands, a rise with the supply of 1 to 4 % that one fixed feed cannot cancel at every corner, and single bands whose operating point leaves IBVCO off its value |
+| swing at least 0.25 V | attempt 3: 0.244 V at ss, 125 C, 1.71 V (attempt 1: 0.239 V at ss, -40 C, 1.71 V) | the tail unit's current against the units' conductance at the slow corner |
+| gain within 1.5:1 for each band | attempt 3: 1.28:1 to 1.47:1 for fourteen bands and 1.71:1 for band 4 at the points run (attempt 1: 1.88:1 to 2.43:1) | in attempt 3 single window edges that read low, of the kind that an operating point with IBVCO off its value gives (these two were not probed), in attempt 1 a triode conductance held flat while the bank's rises hot |
+
+A next attempt would start from attempt 3, raise the ring's frequency by about 4 % (for
+example one more always-on bank unit) to cover the top at ss hot, and split the triode
+servo's reference between VMID/R and the mixed line to narrow the drift between low and high
+bands. The start drift of 3.35 % at ff from one operating point (notes/vco-start-drift.md)
+comes from the bias block's IBVCO filter node, which the ring bench's operating points also
+meet (notes/bench-filter-node-operating-point.md).
