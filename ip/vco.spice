@@ -73,37 +73,39 @@ xvpb pbg va VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 xcbg pbg VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole
 xbgs nbg pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xnbg nbg nbg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail unit line: 58 % VMID/R, 42 % constant-gm
-xmxb ntail pbg VDD VDD sky130_fd_pr__pfet_01v8 w=16.7 l=8 nf=3 ad=3.229 as=3.229 pd=23.43 ps=23.43 $ the constant-gm share rises with temperature as the ring slows
-xmxg ntail pcg VDD VDD sky130_fd_pr__pfet_01v8 w=12.1 l=8 nf=2 ad=1.754 as=3.508 pd=12.68 ps=25.35
+* tail unit line: 45 % VMID/R, 55 % constant-gm
+xmxb ntail pbg VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96 $ the constant-gm share rises with temperature as the ring slows
+xmxg ntail pcg VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
 xnmx ntail ntail VSS VSS sky130_fd_pr__nfet_01v8 w=2.222 l=1 nf=1 ad=0.6444 as=0.6444 pd=5.024 ps=5.024 $ diode: 18 uA a tail unit
 * bank replica servo: two replicas of two units at VBP
 xra ra VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
 xrb rb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
-xmab nra pbg VDD VDD sky130_fd_pr__pfet_01v8 w=18.1 l=8 nf=3 ad=3.499 as=3.499 pd=25.29 ps=25.29
-xmag nra pcg VDD VDD sky130_fd_pr__pfet_01v8 w=13.1 l=8 nf=2 ad=1.9 as=3.8 pd=13.68 ps=27.37
+xmab nra pbg VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96
+xmag nra pcg VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
 xnra nra nra VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrb nrx pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xnrx nrx nrx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsupply VDD nrx VSS sky130_fd_pr__res_xhigh_po_0p69 l=76.14 $ 240 k: replica B's share rises with the supply, which cancels the ring's own rise with it
+xrsupply VDD nrx VSS sky130_fd_pr__res_xhigh_po_0p69 l=95.16 $ 300 k: replica B's share rises with the supply, which cancels the ring's own rise with it
 xrsa ra nra VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=4 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ 19.5 uA at 27 C
 xrrb rb rb2 VSS sky130_fd_pr__res_high_po_0p69 l=97.788 $ 0.30 V at 6.5 uA: A and B sit this far apart
 xrsb rb2 nrx VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 6.5 uA
 xsvb VDD VSS ra rb2 VBP nbg pbg vco_servo
 xcvbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds VBP against the ring's kickback
 * level control
-xlt1 ls1 pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA of VMID/R: the triode's share at VMID holds over temperature
-xlt2 ls2 pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xlt1 ls1 pbg VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=8 nf=3 ad=4.331 as=4.331 pd=31.03 ps=31.03
+xlt2 ls2 pbg VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=8 nf=3 ad=4.331 as=4.331 pd=31.03 ps=31.03
+xlg1 ls1 pcg VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xlg2 ls2 pcg VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 xlp1 ldum VCTRL ls1 ls1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low-Vt: conducts to 1.00 V cold at 1.71 V
 xlp2 nlc VMID ls2 ls2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrdeg ls1 ls2 VSS sky130_fd_pr__res_high_po_0p69 l=57.12 $ 27 k of degeneration: the gain sits at 310 to 450 MHz/V
+xrdeg ls1 ls2 VSS sky130_fd_pr__res_high_po_0p69 l=69.862 $ degeneration: linear over 0.40 to 1.00 V
 xln1 ldum ldum VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xln2 nlc nlc VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * triode replica servo: one triode device against eight bank units at the ring's common mode
 xrt rt VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 xrts rt nlc VSS VSS sky130_fd_pr__nfet_01v8 w=134.4 l=4 nf=8 ad=19.49 as=24.36 pd=136.7 ps=170.9
 xru ru VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
-xrus ru nbg VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=4 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96 $ VMID/R only, so the triode's share follows the bank's conductance
+xrus ru ntail VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a unit's share of the tail
 xsvt VDD VSS rt ru VTRI nbg pbg vco_servo
 xcvt VTRI VDD sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0
 * tuning tail line
