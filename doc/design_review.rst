@@ -147,9 +147,15 @@ Review of the first transistor loop
    * - RV-2
      - The oscillating ring keeps drifting for microseconds after its start.
      - high
-     - The slow node is PBF, the gate of the bias block's IBVCO output behind its 1 Mohm filter resistor (about 3.6 us), whose operating point differs from where its transient settles at ff (notes/vco-start-drift.md). Not mended yet.
+     - The slow node was PBF, the gate of the bias block's IBVCO output behind its 1 Mohm
+       filter resistor (about 3.6 us). The transient's operating point had fallen back to a
+       10 us pseudo-transient, which left PBF millivolts short; the benches now give source
+       stepping 2000 iterations and fail any run that falls back (notes/vco-start-drift.md,
+       notes/bench-op-fallback.md).
      - Loop bench row vctrl_slope (at most 4 mV/us) at every corner; start_drift_pct in
-       ``make sweeps`` (vctrl_slope **met**: 0.06 mV/us at most; start_drift_pct 3.35 % at ff from the operating point, **open**, notes/vco-start-drift.md).
+       ``make sweeps`` (vctrl_slope: state in the README's results table; start_drift_pct
+       **met**: 0.008 % at most over tt, ss and ff, from the operating point and after a band
+       switch, doc/sweeps.md).
    * - RV-3
      - Releasing HOLD upsets the control line (VCTRL from 0.706 to 0.16 V at tt).
      - high
