@@ -53,16 +53,11 @@ unit: setup
 	python3 -m pytest -q tests
 
 # the whole sign-off run of each configuration, then the unit tests
-# The VCO's run goes alongside the main one, whose last half leaves most cores idle while the
-# three transistor loops finish; its log is printed after the main run's.
 test: setup
 	signoff lock
-	mkdir -p build
 	status=0; \
-	signoff run signoff/vco.toml > build/vco.signoff.log 2>&1 & vco=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	wait $$vco || status=1; \
-	echo; echo "=== signoff run signoff/vco.toml ==="; cat build/vco.signoff.log; \
+	signoff run signoff/vco.toml || status=1; \
 	python3 -m pytest -q tests || status=1; \
 	exit $$status
 
