@@ -8,6 +8,9 @@ from spice import BenchError, OPTIONS, bits, crossings, ngspice, read_raw
 
 # KLU breaks .noise, so the noise decks solve with the default sparse solver.
 NOISE_OPTIONS = OPTIONS.replace(" klu", "")
+# The PFD's kit flip-flops hold source stepping back: at tt and ss, 125 C, 2000 iterations a
+# step still fell back to a pseudo-transient, 50000 did not (notes/bench-op-fallback.md).
+PFD_NOISE_OPTIONS = NOISE_OPTIONS.replace("itl2=2000", "itl2=50000")
 
 Q_KICK = 1e-15                     # charge of one ISF kick
 KICK_WIDTH = 5e-12                 # sigma of the Gaussian kick
@@ -475,7 +478,7 @@ def pfd_noise_deck(corner, tag):
     from pump import pump_codes, pump_circuit, pfd_circuit, kit_cell, CLOCK_BUFFER
     ports, count = pump_codes(corner)
     lines = [f"* sicring PFD switching nodes' noise {tag}, corner {corner.name}", corner.includes(),
-             NOISE_OPTIONS, kit_cell(CLOCK_BUFFER)]
+             PFD_NOISE_OPTIONS, kit_cell(CLOCK_BUFFER)]
     lines += pump_circuit(corner, ports) + pfd_circuit()
     lines += ["vrefs REFS 0 0", "vdivs DIVS 0 0", f"vcp VCP 0 {V_MID}"]
     lines += [f"vp{b} P{b} 0 0" for b in range(count)]

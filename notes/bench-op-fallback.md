@@ -54,3 +54,8 @@ ff_rc_high search_margin_pct stayed negative (-2.118 against -9.608).
 With the benches' options raised to 500 iterations, the model bench's PFD noise deck still fell
 back at ss, -40 C and 125 C (model bench on 81fcf5c). Its deck passed with 2000 iterations,
 so every bench now takes 2000 (benches/spice.py).
+
+In the sign-off run of 3d8d7a3 (stopped early, see notes/ci-concurrent-configurations.md)
+the PFD noise deck fell back again at tt and ss, 125 C, with 2000 iterations. Its deck at
+those points, run by hand, fell back at 10000 iterations at tt, 125 C and at neither point
+with 50000, so that deck alone takes 50000 (benches/noise.py).
