@@ -56,11 +56,13 @@ follow a VCTRL step, which cost 25 to 45 degrees at the loop's crossover
 band code B3..B0 also raises the frequency. OUTP and OUTN are the third cell's outputs, which
 drive the divider and the output buffer.
 
-On the schematic band 0 starts at 531 to 747 MHz and band 15 reaches 1063 to 1360 MHz at the
-window edges over the twelve corner, temperature and supply points, the frequency at fixed band and VCTRL moves 1.8 to 7.7 %
-between those points, and its gain is 230 to 550 MHz/V (ring bench, notes/vco-second-cut.md,
-attempt 1). The gain falls hot to about 0.55 of its cold value, because the level control's
-output current is fixed by its resistor while the bank's conductance rises with temperature.
+On the schematic band 0 starts at 531 to 750 MHz and band 15 reaches 1058 to 1360 MHz at the
+window edges over the twelve corner, temperature and supply points. The frequency at fixed
+band and VCTRL moves 2.3 to 5.0 % between those points, and the gain is 224 to 486 MHz/V
+(ring bench in the sign-off run named in the README). The gain falls hot to about half its
+cold value, because the level control's output current is fixed by its resistor while the
+bank's conductance rises with temperature, so the reach from VMID is least at ff, 125 C,
+1.71 V (notes/vco-second-cut.md).
 
 ## Bias
 
