@@ -31,7 +31,7 @@ Review of the plan
      - AD, AS, PD, PS on every device; ring wire loads of a quarter of the node's device
        capacitance and at least 20 fF; the drawn VCO must run at 0.85 of its pre-layout
        frequency or be redrawn.
-     - Ring bench rows range_low and range_high on the schematic (range_low and range_high **met** on the schematic at all 12 points (band 0 starts at 747 MHz at most, band 15 reaches 1063 MHz at least)). The extracted
+     - Ring bench rows range_low and range_high on the schematic (range_low and range_high **met** on the schematic at all 12 points: band 0 starts at 750 MHz at most, band 15 reaches 1058 MHz at least). The extracted
        ring and its ratio: **not built** (the VCO layout).
    * - DR-2
      - The band search keeps a band that can't reach the target (target on band k+1's
@@ -39,7 +39,7 @@ Review of the plan
      - high
      - The search ends on the band whose count is nearer 64 after one more window; each band
        reaches half a step, one count and the drift from VMID.
-     - Ring bench search_reach (**open**: met at 11 of 12 points; -1.69 % at ff, 125 C, 1.71 V); cocotb cases with the target on a band's count and
+     - Ring bench search_reach (**open**: met at 11 of 12 points; -2.16 % at ff, 125 C, 1.71 V); cocotb cases with the target on a band's count and
        between bands (**met**, logic bench); the model's lock over targets 0.8 to 1.0 GHz at
        both references (**met**: 13.8 us at every corner and temperature end).
    * - DR-3
@@ -224,7 +224,7 @@ Review of the revised plan
      - high
      - The drift budget is a span of 4 % from any point to any other; Kvco at least
        300 MHz/V over 0.27 V.
-     - Ring bench search_margin_pct (**open**: -1.69 % at ff, 125 C, 1.71 V, met elsewhere).
+     - Ring bench search_margin_pct (**open**: -2.16 % at ff, 125 C, 1.71 V, met elsewhere; drift_max_pct 2.3 to 5.0 %).
    * - RP-2
      - One binary pump code per band can't hold the bandwidth window.
      - high
