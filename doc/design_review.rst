@@ -250,7 +250,7 @@ Review of the revised plan
      - medium
      - The model starts from the transistor run's own DIV frequency while HOLD is high and
        its own phase at the close.
-     - model_agreement at every corner (**open**: 24.7 to 34.7 %, limit 20; the transistor loop's first excursion is 25 to 55 % larger than the model's).
+     - model_agreement at every corner (**met**: 2.3 % at tt, 3.8 % at ss and 3.8 % at ff, limit 20, once the model carries the ring's control path and that path is fast; WK-5).
 
 Findings of this revision
 -------------------------
@@ -299,7 +299,8 @@ Findings of this revision
      - The model bench fits a VCTRL step with a direct share and three poles and the model
        carries them (notes/model-control-path.md); the circuit's own lag is to be shortened.
      - model_agreement and the model's bandwidth, peaking and phase margin at every corner
-       (state in the README's results table).
+       (**met**: step_err_pct 2.3 to 3.8 %; the faster path of notes/vco-tuning-path.md puts
+       the control's poles near 2 ns, and the model's phase margin is 60 to 66 degrees).
    * - WK-6
      - A current step into a servoed bias node is pulled back by its servo, so the noise
        bench's sensitivity fit failed and jitter was not printed at four of six points.

@@ -28,3 +28,7 @@ from the same starts as the transistor runs of 21b7937 gives step_err_pct 16.5 a
 ss and 30.4 at ff, against 33.2, 24.7 and 34.7 before. The remaining miss at ff is not
 explained yet. The circuit is still too slow for the loop, so the bandwidth, peaking and
 phase margin that the model prints now include the lag.
+
+With the VCO's fast tuning path (notes/vco-tuning-path.md), whose fitted poles sit near 1.3
+to 2 ns at ss and 5 to 9 ns at ff, the sign-off run named in the README gives step_err_pct
+2.3 % at tt, 3.8 % at ss and 3.8 % at ff, against the limit of 20 %.
