@@ -300,7 +300,7 @@ Findings of this revision
        carries them (notes/model-control-path.md); the circuit's own lag is to be shortened.
      - model_agreement and the model's bandwidth, peaking and phase margin at every corner
        (**met**: step_err_pct 2.3 to 3.8 %; the faster path of notes/vco-tuning-path.md puts
-       the control's poles near 2 ns, and the model's phase margin is 60 to 66 degrees).
+       the control's poles at 0.9 to 1.9 ns, and the model's phase margin is 60 to 66 degrees).
    * - WK-6
      - A current step into a servoed bias node is pulled back by its servo, so the noise
        bench's sensitivity fit failed and jitter was not printed at four of six points.

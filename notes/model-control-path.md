@@ -29,6 +29,6 @@ ss and 30.4 at ff, against 33.2, 24.7 and 34.7 before. The remaining miss at ff 
 explained yet. The circuit is still too slow for the loop, so the bandwidth, peaking and
 phase margin that the model prints now include the lag.
 
-With the VCO's fast tuning path (notes/vco-tuning-path.md), whose fitted poles sit near 1.3
-to 2 ns at ss and 5 to 9 ns at ff, the sign-off run named in the README gives step_err_pct
+With the VCO's fast tuning path (notes/vco-tuning-path.md), whose fitted fast branch is three
+poles of 0.9 to 1.9 ns at every corner and temperature end (96 to 99 % of the step), the sign-off run named in the README gives step_err_pct
 2.3 % at tt, 3.8 % at ss and 3.8 % at ff, against the limit of 20 %.
