@@ -24,7 +24,7 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-Figures from the sign-off run of commit 21b7937 on a clean clone with an empty HOME
+Figures from the sign-off run of commit 4d7338f on a clean clone with an empty HOME
 (`.ci/run`, 8 cores), on the schematic with estimated wire loads: nothing is drawn yet, so
 no figure is extracted. Model rows come from the sampled loop model on that run's block
 measurements at each corner and temperature end. Worst figure over the row's corners,
