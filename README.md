@@ -32,25 +32,25 @@ temperatures and supplies; a pending row stands in `signoff/pending` with its re
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
-| range_low | at most 800 MHz | 747.34 MHz | ff, 125 C, 1.89 V | schematic | met |
-| range_high | at least 1000 MHz | 1062.8 MHz | ss, 125 C, 1.71 V | schematic | met |
-| band_overlap | at least 0 % | 74.576 % | ff, -40 C, 1.71 V | schematic | met |
-| search_reach | at least 0 % | -1.693 % | ff, 125 C, 1.71 V | schematic | missed (pending) |
+| range_low | at most 800 MHz | 749.8 MHz | ff, 125 C, 1.89 V | schematic | met |
+| range_high | at least 1000 MHz | 1057.8 MHz | ss, 125 C, 1.71 V | schematic | met |
+| band_overlap | at least 0 % | 77.543 % | ff, 125 C, 1.89 V | schematic | met |
+| search_reach | at least 0 % | -2.157 % | ff, 125 C, 1.71 V | schematic | missed (pending) |
 | divider_follows | at most 0 points | 0 points | tt, -40 C, 1.71 V | schematic | met |
-| bandwidth_min | at least 1.5 MHz | 1.645 MHz | tt, 125 C | model | met |
-| bandwidth_max | at most 4.5 MHz | 4.0237 MHz | ff, -40 C | model | met |
-| peaking | at most 3 dB | 2.0675 dB | ff, 125 C | model | met |
-| jitter | at most 12 ps | 72.13 ps | ff, -40 C | model | missed (pending); not measured at 4 of 6 points |
-| jitter_stretch | at most 9 ps | 72.13 ps | ff, -40 C | model | missed (stretch) |
+| bandwidth_min | at least 1.5 MHz | 1.7035 MHz | ff, 125 C | model | met |
+| bandwidth_max | at most 4.5 MHz | 3.8075 MHz | ff, -40 C | model | met |
+| peaking | at most 3 dB | 2.2354 dB | ff, 125 C | model | met |
+| jitter | at most 12 ps | 59.84 ps | ss, -40 C | model | missed (pending); not printed at tt and ss, 125 C |
+| jitter_stretch | at most 9 ps | 59.84 ps | ss, -40 C | model | missed (stretch) |
 | lock | at most 20 us | 13.78 us | tt, -40 C | model | met |
-| tran_lock | at most 20 us | 0.9197 us | tt | schematic | met |
-| tran_lock_typical | at most 20 us | 0.9197 us | tt | schematic | met |
-| spur | at most -30 dBc | -75.035 dBc | ff | schematic | met |
-| power | at most 25 mW | 12.821 mW | tt | schematic | met |
-| power_stretch | at most 15 mW | 12.821 mW | tt | schematic | met (stretch) |
-| model_agreement | at most 20 % | 34.712 % | ff | model and schematic | missed (pending) |
+| tran_lock | at most 20 us | 0.9997 us | ss | schematic | met |
+| tran_lock_typical | at most 20 us | 0.2797 us | tt | schematic | met |
+| spur | at most -30 dBc | -79.474 dBc | ss | schematic | met |
+| power | at most 25 mW | 12.829 mW | tt | schematic | met |
+| power_stretch | at most 15 mW | 12.829 mW | tt | schematic | met (stretch) |
+| model_agreement | at most 20 % | 3.798 % | ss | schematic | met |
 | duty | at least 47, at most 53 % | none |  | schematic | not built (pending) |
-| ring_phase_noise | none | -70.5 to -71.7 dBc/Hz at the cold points | | schematic | printed where the noise runs pass (stretch) |
+| ring_phase_noise | none | -70.3 to -74.5 dBc/Hz over the 15 ring runs | | schematic | printed (stretch) |
 | sizing_estimate | none | none | | schematic | not made: the ring's clamp never conducts (stretch) |
 | logic_failures | at most 0 tests | 0 tests | tt | RTL | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL | met |
@@ -58,24 +58,25 @@ temperatures and supplies; a pending row stands in `signoff/pending` with its re
 | logic_hold | at least 0 ns | none |  | flow | not built (pending) |
 | logic_drc | at most 0 violations | none |  | flow | not built (pending) |
 | logic_lvs | at most 0 errors | none |  | flow | not built (pending) |
-| vctrl_slope | at most 4 mV/us | 0.061 mV/us | ss | schematic | met by its figures; that run flagged the size as a possible unit slip, which the loop bench's as_printed now declares |
+| vctrl_slope | at most 4 mV/us | 0.1386 mV/us | tt | schematic | met |
 | slips | at most 0 cycles | 0 cycles | tt | schematic | met |
 | bias_settle | at most 1.28 us | 0.66997 us | ss, -40 C, 1.71 V | schematic | met |
 | vmid | at least 0.67, at most 0.73 V | 0.68308 V | ff, 125 C, 1.71 V | schematic | met |
 
 The VCO alone (`signoff/vco.toml`, same run) leaves no part of 0.8 to 1.0 GHz uncovered on
 the schematic at any of its 12 points, and ends SIGNOFF OPEN; its extracted figure waits for
-the drawing. The whole run took 73 minutes of wall time on 8 cores, over the 60 minutes the
-plan allows: 42 for the rows, 22 for the three faults' reruns and 8 for the VCO alone. The
-transistor loop at ss took 23.5 minutes.
+the drawing. The rows took 58 minutes of that run's wall time on 8 cores, before the three
+faults' reruns and the VCO alone, so the whole run is over the 60 minutes the plan allows.
+The transistor loop at ss took 18 minutes.
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in
-[`signoff/pending`](signoff/pending) with its reason, and CI prints that list. The run of
-21b7937 ended SIGNOFF FAIL for `sicring` on its pending list alone: three rows it lists as
-open (tran_lock, spur, slips) were met, and the VCTRL slope's small figure was taken for a
-unit slip. The next commit removes those rows and declares that figure as printed; it was
-not run again whole.
+[`signoff/pending`](signoff/pending) with its reason, and CI prints that list. In the run of
+4d7338f the model followed the transistor loop's step to within 3.8 % at every corner, so
+model_agreement, which that commit's pending list still named, was met; the pending list
+after it no longer names it. The same run printed no jitter at tt and ss, 125 C, where the
+PFD noise deck's operating point fell back; that deck takes more source-stepping iterations
+since (benches/noise.py). Those later commits were not run again whole.
 
 ## Commands
 
