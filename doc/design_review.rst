@@ -79,7 +79,7 @@ Review of the plan
      - medium
      - The loop starts from the searched band with an eighth-period error; benches measure
        only what they need; 60 minutes for the whole run and 30 for one loop run.
-     - Wall times of the CI run and of the loop at ss in the README (the loop at ss **met**: 23.5 minutes, inside 30; the whole run **open**: 73 minutes against 60, in the README).
+     - Wall times of the CI run and of the loop at ss in the README (the loop at ss **met**: 18 minutes, inside 30; the whole run **open**: its rows alone took 58 minutes, and the faults' reruns and the VCO alone come after them, against 60).
 
 Second review of the plan
 -------------------------
