@@ -243,7 +243,7 @@ missed:
 | row or target | best figure | what limits it |
 |---|---|---|
 | search_reach at every point | attempt 1: -1.702 % at ff, 125 C, 1.71 V, its only miss once the fix is in, and -2.157 % there with the fast tuning path in the sign-off run of 4d7338f (attempt 3 reached -0.004 % there) | in attempt 1 a relative tuning that falls hot, in attempt 3 the top of the range at ss hot |
-| drift at most 4 % | attempt 1 with the fix and the fast tuning path: 2.28 to 4.95 % over the twelve points (sign-off run of 4d7338f), over 4 % only at ff and hot | a drift over temperature that differs between low and high bands, and a rise with the supply of 1 to 4 % that one fixed feed cannot cancel at every corner |
+| drift at most 4 % | attempt 1 with the fix and the fast tuning path: 2.28 to 4.95 % over the twelve points (sign-off run of 4d7338f), over 4 % only at three ff points | a drift over temperature that differs between low and high bands, and a rise with the supply of 1 to 4 % that one fixed feed cannot cancel at every corner |
 | swing at least 0.25 V | attempt 3: 0.244 V at ss, 125 C, 1.71 V (attempt 1: 0.239 V at ss, -40 C, 1.71 V) | the tail unit's current against the units' conductance at the slow corner |
 | gain within 1.5:1 for each band | attempt 3: 1.28:1 to 1.47:1 for fourteen bands at the points run (attempt 1: 1.88:1 to 2.43:1) | in attempt 1 a triode conductance held flat while the bank's rises hot |
 
