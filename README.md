@@ -67,14 +67,17 @@ The VCO alone (`signoff/vco.toml`, same run) leaves no part of 0.8 to 1.0 GHz un
 the schematic at any of its 12 points, and ends SIGNOFF OPEN; its extracted figure waits for
 the drawing. The rows took 58 minutes of that run's wall time on 8 cores, before the three
 faults' reruns and the VCO alone, so the whole run is over the 60 minutes the plan allows.
-The transistor loop at ss took 18 minutes.
+The transistor loop at ss took 18 minutes. The faults' reruns were still running at 77
+minutes, when this page was written, so that run's final verdict is not recorded here. By
+then the logic fault had failed logic_failures (4 tests), the VMID fault had failed vmid
+(0.874 to 0.917 V), and the filter fault had put bw_min_mhz at 1.04 MHz at tt.
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in
 [`signoff/pending`](signoff/pending) with its reason, and CI prints that list. In the run of
 4d7338f the model followed the transistor loop's step to within 3.8 % at every corner, so
-model_agreement, which that commit's pending list still named, was met; the pending list
-after it no longer names it. The same run printed no jitter at tt and ss, 125 C, where the
+model_agreement, which that commit's pending list still named, was met, and that stale row
+alone would end the run SIGNOFF FAIL; the pending list after it no longer names it. The same run printed no jitter at tt and ss, 125 C, where the
 PFD noise deck's operating point fell back; that deck takes more source-stepping iterations
 since (benches/noise.py). Those later commits were not run again whole.
 
