@@ -319,5 +319,6 @@ Findings of this revision
      - high
      - 2000 iterations a step, and any run that falls back fails (benches/spice.py,
        notes/bench-op-fallback.md).
-     - Every bench deck that starts from an operating point (**met** in the CI run: a fallback
-       would have failed it).
+     - Every bench deck that starts from an operating point (**met** as a check: in the CI run
+       only the PFD noise deck at tt and ss, 125 C fell back, and its noise runs failed as
+       they should; that deck takes 50000 iterations since).
