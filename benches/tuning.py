@@ -10,7 +10,7 @@ from spice import BenchError, OPTIONS, crossings, ngspice, read_raw
 STEP_V = 0.02                      # VCTRL step, small against the window
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 40                 # running cycles before the step, after the servos settle
-AFTER = 400e-9                     # run after the step: the slow branch observed is about 100 ns
+AFTER = 400e-9                     # run after the step, so that a slow branch shows its time constant
 FIT_LIMIT = 0.03                   # rms misfit of the fitted response, as a share of the step
 
 

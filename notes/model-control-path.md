@@ -16,8 +16,11 @@ tail line does not. The triode servo and the level control's output mirror set t
 **Fix.** The model bench now steps VCTRL by 20 mV at VMID on the band in the middle of
 those in use (benches/tuning.py) and fits the ring's per-cycle frequency over 400 ns with a
 direct share, a fast branch of three poles and a slow branch of one. A chain alone missed
-the ff, -40 C point by 4.2 % of the step, where 36 % of the response arrives through a pole
-of a few hundred nanoseconds. The sampled loop, the time-domain loop and the noise
+the ff, -40 C point by 4.2 % of the step, where 36 % of the response arrived through a pole
+of a few hundred nanoseconds. That run's operating point had fallen back to a
+pseudo-transient (notes/bench-op-fallback.md), and with the fallback mended the slow branch
+carries only 1 to 2 % of the step in the sign-off run named in the README; the form is kept
+because it fits both. The sampled loop, the time-domain loop and the noise
 transfers carry the fitted path (model/zdomain.py, model/loop.py).
 
 Fitted on the bands that the three loop corners lock on in the run above (benches/tuning.py
