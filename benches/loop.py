@@ -8,14 +8,16 @@ import model_bench
 from model import pumptable, search, step
 from model.params import ParamError, parse
 from ring import N_DIV
-from spice import BenchError, OPTIONS, Session, bits, crossings, kit_cell, time_average
+from spice import BenchError, OPTIONS, Session, patient, bits, crossings, kit_cell, time_average
 
 F_REF = 62.5e6                          # the loop runs at 62.5 MHz, 1.0 GHz out
 PERIOD = 1 / F_REF
 # 40 steps a ring cycle and reltol 2e-3 run the loop 1.6 times faster than 50 steps and
 # 1e-3; the held ring's frequency moved 0.09 % between the two at tt (decks not kept).
 STEP = 25e-12
-LOOP_OPTIONS = OPTIONS + " reltol=2e-3"
+# The loop solves one operating point in a session that has no second try, so it takes the
+# second try's iterations a step from the start (benches/spice.py).
+LOOP_OPTIONS = patient(OPTIONS) + " reltol=2e-3"
 REF_EDGE = 100e-12                      # the reference source's rise and fall
 T_RELEASE_AFTER = 120e-9                # the first aligned REF edge after this follows the close
 HOLD_DELAY = 0.3e-9                     # HOLD follows its REF edge as a flip-flop's output would

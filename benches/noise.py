@@ -1,5 +1,6 @@
 """Noise measurements for the loop model"""
 import math
+import re
 
 import numpy as np
 
@@ -8,9 +9,10 @@ from spice import BenchError, OPTIONS, bits, crossings, ngspice, read_raw
 
 # KLU breaks .noise, so the noise decks solve with the default sparse solver.
 NOISE_OPTIONS = OPTIONS.replace(" klu", "")
-# The PFD's kit flip-flops hold source stepping back: at tt and ss, 125 C, 2000 iterations a
-# step still fell back to a pseudo-transient, 50000 did not (notes/bench-op-fallback.md).
-PFD_NOISE_OPTIONS = NOISE_OPTIONS.replace("itl2=2000", "itl2=50000")
+# The PFD's deck solves by gmin stepping, where source stepping fails on its flip-flops; the
+# deck checks that the bias block came to its own state (notes/bench-pfd-noise-operating-point.md).
+PFD_NOISE_OPTIONS = NOISE_OPTIONS.replace(" noopiter gminsteps=0", "")
+PFD_VMID_OFF = 0.05                # V: VMID this far from 0.70 V is a wrong state of the bias block
 
 Q_KICK = 1e-15                     # charge of one ISF kick
 KICK_WIDTH = 5e-12                 # sigma of the Gaussian kick
@@ -479,12 +481,21 @@ def pfd_noise_deck(corner, tag):
     ports, count = pump_codes(corner)
     lines = [f"* sicring PFD switching nodes' noise {tag}, corner {corner.name}", corner.includes(),
              PFD_NOISE_OPTIONS, kit_cell(CLOCK_BUFFER)]
-    lines += pump_circuit(corner, ports) + pfd_circuit()
+    # The PFD idles with both flip-flops clear (UP and DN low), here held by HOLD high, which
+    # also parks the pump's steering: with HOLD low the flip-flops may hold either state with
+    # the clocks still. The pump's inputs load UP, UPB, DN and DNB with the same gates either way.
+    held = [line.replace("vhold HOLD 0 0", f"vhold HOLD 0 {corner.vdd}") for line in pump_circuit(corner, ports)]
+    if held == pump_circuit(corner, ports):
+        raise BenchError("the pump circuit has no HOLD source to raise")
+    lines += held + pfd_circuit()
     lines += ["vrefs REFS 0 0", "vdivs DIVS 0 0", f"vcp VCP 0 {V_MID}"]
     lines += [f"vp{b} P{b} 0 0" for b in range(count)]
-    lines += ["vnz NZ_IN 0 dc 0 ac 1", "rnz NZ_IN 0 1k", ".control", "set filetype=binary"]
+    lines += ["vnz NZ_IN 0 dc 0 ac 1", "rnz NZ_IN 0 1k", ".control", "set filetype=binary",
+              "* the state that the analyses start from, for the bench's check",
+              "op", "print v(vmid) v(up) v(dn)"]
     for node in PFD_NODES:
-        lines += [f"noise v({node}) vnz dec {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} 10g", "setplot noise2",
+        # each analysis from its own operating point, not from the last one's
+        lines += ["reset", f"noise v({node}) vnz dec {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} 10g", "setplot noise2",
                   f"write {tag}_{node_name(node)}.raw onoise_total", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -510,7 +521,13 @@ def edge_jitter(sigma_v, slews, nodes):
 def measure_pfd_jitter(corner, slews, tag="pfdnoise"):
     """The PFD's edge jitter (s rms), both paths, from the settled nodes' noise and the slews of
     the pulsed run: an estimate."""
-    ngspice(corner.work, tag, pfd_noise_deck(corner, tag))
+    text = ngspice(corner.work, tag, pfd_noise_deck(corner, tag))
+    state = {name: float(value) for name, value in re.findall(r"(?m)^v\((vmid|up|dn)\)\s*=\s*(\S+)", text)}
+    if len(state) != 3:
+        raise BenchError(f"the PFD noise run printed {sorted(state)}, not VMID, UP and DN")
+    if abs(state["vmid"] - V_MID) > PFD_VMID_OFF or max(state["up"], state["dn"]) > 0.1 * corner.vdd:
+        raise BenchError(f"the PFD noise run started from a wrong state: VMID {state['vmid']:.4f} V, "
+                         f"UP {state['up']:.3f} V, DN {state['dn']:.3f} V")
     sigma = {n: total_noise(read_raw(corner.work / f"{tag}_{node_name(n)}.raw"), n) for n in PFD_NODES}
     return math.hypot(edge_jitter(sigma, slews, PFD_NODES[:3]), edge_jitter(sigma, slews, PFD_NODES[3:]))
 

@@ -2,10 +2,12 @@
 import json
 import math
 import sys
+import tomllib
 
 import numpy as np
 
-from spice import ROOT, BenchError, OPTIONS, bits, crossings, frequency, ngspice, read_raw, swing, time_average
+from spice import (ROOT, BenchError, OPTIONS, PATIENT_ITL2, POINT, bits, crossings, fallen_back, frequency, ngspice,
+                   patient, read_raw, swing, time_average)
 
 sys.path.insert(0, str(ROOT))
 from model import sizing  # noqa: E402
@@ -28,11 +30,12 @@ RING_CYCLES = 12
 DIV_CYCLES = 2.5 * N_DIV + 4           # the first divided edge, then two whole periods
 
 
-def ring_deck(corner, points, tag, divide, loads=""):
+def ring_deck(corner, points, tag, divide, loads="", index=None):
     """One ngspice session: the VCO with its real loads (divider, output buffer), fed by the
     bias block, swept over points = [(band, vctrl, temp, vdd, t_stop, f_est, divide)], one raw
-    file each. With `divide` the divider runs (released from reset at 2 ns); without, it is
-    held in reset, and its input stage loads the ring all the same."""
+    file each, TAG_N.raw for the point's number N in `index` (default 0, 1, ...). With `divide`
+    the divider runs (released from reset at 2 ns); without, it is held in reset, and its input
+    stage loads the ring all the same."""
     v = corner.vdd
     rst = f"PULSE(0 {v} 2n 50p 50p 1 2)" if divide else "0"
     lines = [f"* sicring ring bench {tag}, corner {corner.name}", corner.includes(), loads,
@@ -50,7 +53,9 @@ def ring_deck(corner, points, tag, divide, loads=""):
               "* a start kick: the operating point is the ring's balanced state",
               "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
               ".control", "set filetype=binary"]
-    for i, (band, vctrl, temp, vdd, t_stop, f_est, _) in enumerate(points):
+    index = list(range(len(points))) if index is None else index
+    for i, (band, vctrl, temp, vdd, t_stop, f_est, _) in zip(index, points):
+        lines.append(f"echo {POINT} {i}")              # the log's marker: notes below are this point's
         lines.append("reset")                          # each point from its own operating point
         step = min(20e-12, 1 / (50 * f_est))          # 50 steps a cycle at the fastest expected
         # ngspice can end a run whose stop time is a whole number of steps on a step of 1e-23
@@ -72,7 +77,15 @@ def run_ring_points(corner, points, tag, loads=""):
     divide = {p[6] for p in points}
     if len(divide) != 1:
         raise BenchError("a ring session either divides at every point or at none")
-    ngspice(corner.work, tag, ring_deck(corner, points, tag, divide.pop(), loads))
+    divide = divide.pop()
+    text = ngspice(corner.work, tag, ring_deck(corner, points, tag, divide, loads), points=True)
+    redo = fallen_back(text, len(points))
+    if redo:
+        # the points whose operating point fell back, again with more iterations a step
+        ngspice(corner.work, f"{tag}_patient",
+                patient(ring_deck(corner, [points[i] for i in redo], tag, divide, loads, redo)))
+        print(f"* {tag}: {len(redo)} of {len(points)} operating points solved again with {PATIENT_ITL2} "
+              "iterations a step")
     results = []
     for i, (band, vctrl, temp, vdd, t_stop, f_est, divide) in enumerate(points):
         raw = read_raw(corner.work / f"{tag}_{i}.raw")
@@ -210,26 +223,46 @@ def phase_noise_1mhz(corner, band, f_est):
     return band_pn(data)
 
 
+def corner_point(name):
+    """The temperature and supply of a corner's own point, from the specification's limits, or
+    None for a corner that they do not name."""
+    limits = tomllib.loads((ROOT / "signoff" / "sicring.limits.toml").read_text())
+    for corner in limits.get("corner", []):
+        if corner["name"] == name:
+            return float(corner["temp"]), float(corner["vdd"])
+    return None
+
+
 def bench_ring(corner):
     v, temp = corner.vdd, corner.temp
+    # The range rows of this bench are read at the temperature and supply extremes, and its
+    # stretch rows (phase noise, closed-form estimate) at each corner's own point: each point
+    # runs what its rows read. Drift and the divider are checked at the extremes, the noise
+    # runs are made at the corner's own point (at ss and ff that is an extreme too).
+    extreme = temp in TEMPS and v in SUPPLIES
+    own = corner_point(corner.name) == (temp, v)
     # Pass 1: every band at VMID; its frequency sets the length of every later run.
     first = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
                                      for b in range(16)], "mid")
     f_mid = [p["f"] / 1e6 for p in first]
     used = used_bands(f_mid)
-    # Pass 2: the window edges of every band; the drift of the bands in use at VMID to the
-    # other temperature and supply extremes; the divider check at every band with VCTRL at
-    # VDD (each band's fastest point), band 0 at 0 V and 0.40 V, band 15 at 1.00 V.
-    others = [(t1, v1) for t1 in TEMPS for v1 in SUPPLIES if (t1, v1) != (temp, v)]
+    # Pass 2: the window edges of every band. At an extreme, the drift of the bands in use at
+    # VMID to the other temperature and supply extremes, and the divider check at every band
+    # with VCTRL at VDD (each band's fastest point), band 0 at 0 V and 0.40 V, band 15 at
+    # 1.00 V. Elsewhere, band 0 at 0 V and at VDD, for the closed-form estimate.
+    others = [(t1, v1) for t1 in TEMPS for v1 in SUPPLIES if (t1, v1) != (temp, v)] if extreme else []
     near = sorted({k for b in used for k in (b - 1, b, b + 1) if 0 <= k < 16})
     hz = [f * 1e6 for f in f_mid]
     points = [ring_point(b, V_LOW, temp, v, 0.7 * hz[b]) for b in range(16)]
     points += [ring_point(b, V_HIGH, temp, v, hz[b]) for b in range(16)]
     points += [ring_point(b, V_MID, t1, v1, 0.7 * hz[b]) for (t1, v1) in others for b in near]
-    checks = [ring_point(b, v, temp, v, hz[b], DIV_CYCLES, True) for b in range(16)]
-    checks += [ring_point(0, vc, temp, v, f, DIV_CYCLES, True)
-               for vc, f in ((0.0, 0.4 * hz[0]), (V_LOW, 0.7 * hz[0]))]
-    checks += [ring_point(15, V_HIGH, temp, v, hz[15], DIV_CYCLES, True)]
+    if extreme:
+        checks = [ring_point(b, v, temp, v, hz[b], DIV_CYCLES, True) for b in range(16)]
+        checks += [ring_point(0, vc, temp, v, f, DIV_CYCLES, True)
+                   for vc, f in ((0.0, 0.4 * hz[0]), (V_LOW, 0.7 * hz[0]))]
+        checks += [ring_point(15, V_HIGH, temp, v, hz[15], DIV_CYCLES, True)]
+    else:
+        checks = [ring_point(0, vc, temp, v, f, DIV_CYCLES, True) for vc, f in ((0.0, 0.4 * hz[0]), (v, hz[0]))]
     tune = run_ring_points(corner, points, "edges")
     div = run_ring_points(corner, checks, "divider")
     f = {(p["band"], p["vctrl"], p["temp"], p["vdd"]): p["f"] / 1e6 for p in tune}
@@ -259,7 +292,7 @@ def bench_ring(corner):
             f"{b},{f_lo[b]:.2f},{f_mid[b]:.2f},{f_hi[b]:.2f},{100 * slow[b]:.2f},{100 * fast[b]:.2f}\n" for b in range(16)))
     for b in range(16):
         print(f"* band {b:2d}: {f_lo[b]:7.1f} {f_mid[b]:7.1f} {f_hi[b]:7.1f} MHz at 0.40/0.70/1.00 V"
-              + (f", drift -{100 * slow[b]:.1f}/+{100 * fast[b]:.1f} %" if b in near else "")
+              + (f", drift -{100 * slow[b]:.1f}/+{100 * fast[b]:.1f} %" if b in near and extreme else "")
               + (f", margin {margins[b]:.2f} %" if b in margins else ""))
     for p in div:
         print(f"* divider at band {p['band']}, VCTRL {p['vctrl']:.2f} V: ring {p['f'] / 1e6:.1f} MHz, "
@@ -267,16 +300,22 @@ def bench_ring(corner):
     print(f"f_low_mhz = {f_lo[0]:.3f}")
     print(f"f_high_mhz = {f_hi[15]:.3f}")
     print(f"overlap_min_pct = {overlap_min_pct(f_lo, f_hi):.3f}")
-    print(f"search_margin_pct = {min(margins.values()):.3f}")
     print(f"search_margin_no_drift_pct = {min(margins_no_drift.values()):.3f}")
-    print(f"drift_max_pct = {100 * max(max(slow[b], fast[b]) for b in used):.3f}")
     print(f"swing_min_v = {min(p['swing'] for p in first + tune):.4f}")
     print(f"bands_used = {len(used)}")
     print(f"kvco_min_mhz_v = {min(kvco):.2f}")
     print(f"kvco_max_mhz_v = {max(kvco):.2f}")
     print(f"i_vco_ma = {1e3 * first[at_1ghz]['i_vco']:.4f}")
-    print(f"f_fastest_mhz = {f_rail:.2f}")
-    print(f"div_errors = {len(misses)}")
+    if extreme:
+        print(f"search_margin_pct = {min(margins.values()):.3f}")
+        print(f"drift_max_pct = {100 * max(max(slow[b], fast[b]) for b in used):.3f}")
+        print(f"f_fastest_mhz = {f_rail:.2f}")
+        print(f"div_errors = {len(misses)}")
+    else:
+        print("* drift, search margin and the divider are checked at the temperature and supply extremes")
+    if not own:
+        print("* closed-form estimate and phase noise are made at each corner's own point")
+        return
 
     # closed-form estimate and free-running phase noise, as figures for the datasheet
     span = {(p["band"], p["vctrl"]): p["f"] for p in div}

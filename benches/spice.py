@@ -23,14 +23,30 @@ class BenchError(Exception):
 # Source stepping alone finds the operating point. With ngspice's default of 50 iterations a
 # step it runs out in many bands, and ngspice then falls back to a 10 us pseudo-transient,
 # which leaves the bias block's 1 Mohm filter node millivolts short and the ring a few percent
-# slow; every such fallback fails the run (notes/bench-op-fallback.md). 500 iterations were
-# still short for the PFD's noise deck at ss, -40 C; 2000 are not.
-OPTIONS = ".options method=trap klu bypass=0 noopiter gminsteps=0 itl2=2000"
+# slow; every such fallback fails the run (notes/bench-op-fallback.md). A failing step spends
+# all its iterations before the step is cut, so many iterations a step cost time: a deck first
+# runs with 200 a step (an operating point in about 1200 iterations, against about 7000 with
+# 2000), and a deck or a ring point that falls back runs again with 2000 (PATIENT_ITL2).
+FIRST_ITL2, PATIENT_ITL2 = 200, 2000
+OPTIONS = f".options method=trap klu bypass=0 noopiter gminsteps=0 itl2={FIRST_ITL2}"
 
+
+def patient(deck):
+    """The deck with the second try's iterations a step."""
+    return re.sub(rf"\bitl2={FIRST_ITL2}\b", f"itl2={PATIENT_ITL2}", deck)
+
+
+FALLBACK = re.compile(r"source stepping failed|Transient op started")
 ERROR = re.compile(r"^\s*((stderr )?(Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|Unable to open input file|source stepping failed|"
-                   r"Transient op started|"
+                   r"Timestep too small|no such command|Unable to open input file|" + FALLBACK.pattern + "|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+POINT = "@point"                 # a deck's marker before each point: "echo @point N"
+# A fallback fails the run, so the pseudo-transient that ngspice falls back to need not run
+# long: 2 ns and not its own 10 us, which at one ff point of the ring bench ran on for over ten
+# minutes. The command's flags keep source stepping on, and gmin stepping off unless the
+# deck's options leave it on. It is given at the top of each deck's control section and again
+# after every reset.
+SHORT_OPTRAN = "optran 0 {gmin} 1 1n 2n 0"
 
 
 # What the sign-off's start-up file sets for this kit; runs outside the sign-off set the same.
@@ -44,24 +60,54 @@ def spiceinit(work):
         (Path(work) / ".spiceinit").write_text("\n".join(INIT) + "\n")
 
 
-def ngspice(work, name, deck, minutes=40):
-    """Run one deck in batch mode in the work folder and return its log; raise on any error."""
-    work = Path(work)
-    spiceinit(work)
+def _batch(work, name, deck, minutes):
+    """One batch run; its log keeps ngspice's output and notes in the order they came
+    (unbuffered, on one stream), so that a note falls under the point it belongs to."""
     path = work / f"{name}.sp"
-    path.write_text(deck)
-    log = work / f"{name}.log"
+    optran = SHORT_OPTRAN.format(gmin=0 if "gminsteps=0" in deck else 1)
+    path.write_text(re.sub(r"(?m)^(\.control|reset)[ \t]*$", lambda m: f"{m.group(0)}\n{optran}", deck))
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        done = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", path.name], cwd=work,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice {name} ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    (work / f"{name}.log").write_text(done.stdout)
+    return done.returncode, done.stdout
+
+
+def ngspice(work, name, deck, minutes=40, points=False):
+    """Run one deck in batch mode in the work folder and return its log; raise on any error.
+    A deck whose operating point fell back runs once more with PATIENT_ITL2 iterations a step
+    (log NAME_patient). With `points`, a fallback is left to the caller, which redoes only
+    the points that fell back (fallen_back)."""
+    work = Path(work)
+    spiceinit(work)
+    code, text = _batch(work, name, deck, minutes)
     bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {bad[:2]}; see {log}")
+    fell = bool(bad) and all(FALLBACK.search(line) for line in bad)
+    if code == 0 and fell and points:
+        return text
+    if code == 0 and fell and patient(deck) != deck:
+        name = f"{name}_patient"
+        code, text = _batch(work, name, patient(deck), minutes)
+        bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if code != 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {code}): {bad[:2]}; see {work / name}.log")
     return text
+
+
+def fallen_back(text, count):
+    """The points of a marked deck's log (count of them, each after "echo @point N") whose
+    operating point fell back. Each point solves one operating point, so each must show
+    source stepping starting once; anything else means the log can't be read point by point."""
+    sections = re.split(rf"(?m)^{POINT} (\d+)\s*$", text)
+    found = {int(i): body for i, body in zip(sections[1::2], sections[2::2])}
+    if sorted(found) != list(range(count)):
+        raise BenchError(f"the log marks points {sorted(found)[:5]}..., not 0 to {count - 1}")
+    starts = {i: body.count("Starting source stepping") for i, body in found.items()}
+    if any(n != 1 for n in starts.values()):
+        raise BenchError(f"the log can't be read point by point: source stepping starts {sorted(set(starts.values()))} times a point")
+    return [i for i in range(count) if FALLBACK.search(found[i])]
 
 
 class Session:

@@ -31,7 +31,7 @@ LIMIT_PCT = 0.4               # a quarter of a count of 64
 T_BAND = 40e-9                # band pass: run length, and where its reading starts
 T_BAND_FROM = 10e-9
 
-# Source stepping gets 2000 iterations a step, not ngspice's 50 (itl2), as in benches/spice.py. With 50 it fails in the
+# Source stepping gets 2000 iterations a step, not ngspice's 50 (itl2), as the second try of benches/spice.py. With 50 it fails in the
 # transient's operating point at ff in most bands, and ngspice then falls back to a 10 us
 # pseudo-transient that leaves the 1 M IBVCO filter node 9.7 mV short of its DC value, which
 # the run then reads as drift (notes/vco-start-drift.md).

@@ -181,3 +181,33 @@ def test_a_kit_cell_is_read_whole():
     assert text.rstrip().lower().endswith(".ends")
     with pytest.raises(spice.BenchError):
         spice.kit_cell("sky130_fd_sc_hd__nothing_1")
+
+
+# a ring session's log, as ngspice writes it with the deck's markers
+POINT_OK = "@point {i}\nReset re-loads circuit\nNote: Starting source stepping\nNote: Source stepping completed\n"
+POINT_FELL = ("@point {i}\nNote: Starting source stepping\nWarning: source stepping failed\n"
+              "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_points_that_fell_back_are_found():
+    log = POINT_OK.format(i=0) + POINT_FELL.format(i=1) + POINT_OK.format(i=2) + POINT_FELL.format(i=3)
+    assert spice.fallen_back(log, 4) == [1, 3]
+    assert spice.fallen_back(POINT_OK.format(i=0), 1) == []
+
+
+def test_a_log_without_every_marker_fails():
+    with pytest.raises(spice.BenchError):
+        spice.fallen_back(POINT_OK.format(i=0) + POINT_FELL.format(i=2), 3)
+
+
+def test_a_log_out_of_order_fails():
+    # a note that ran ahead of its marker leaves one point with none and the next with two
+    log = "@point 0\n@point 1\n" + 2 * "Note: Starting source stepping\nNote: Source stepping completed\n"
+    with pytest.raises(spice.BenchError):
+        spice.fallen_back(log, 2)
+
+
+def test_a_fallback_asks_for_more_iterations():
+    deck = ".options method=trap klu itl2=200\n.control\nreset\n.endc\n"
+    assert "itl2=2000" in spice.patient(deck)
+    assert spice.patient(".options itl2=2000\n") == ".options itl2=2000\n"

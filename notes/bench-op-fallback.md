@@ -58,4 +58,20 @@ so every bench now takes 2000 (benches/spice.py).
 In the sign-off run of 3d8d7a3 (stopped early, see notes/ci-concurrent-configurations.md)
 the PFD noise deck fell back again at tt and ss, 125 C, with 2000 iterations. Its deck at
 those points, run by hand, fell back at 10000 iterations at tt, 125 C and at neither point
-with 50000, so that deck alone takes 50000 (benches/noise.py).
+with 50000, so that deck alone took 50000 (benches/noise.py at f5dc954).
+
+**Later: the cost.** The CI run of 19a8ab3 ran past its 7200 s. Many iterations a step cost
+time where a step fails, since a failing step spends them all before ngspice cuts it: at tt,
+-40 C, 1.89 V a ring point's operating point took about 7000 iterations with 2000 a step and
+about 1200 with 200 a step, against about 5300 for its whole transient, and the 50000 of the
+PFD noise deck kept one model point over 30 minutes in that deck. Fixed source stepping in
+ngspice's older form (`srcsteps` = 10, 50 or 200) fell back in more points, not fewer. With 200
+a step, the twelve VMID sessions of the ring bench fell back in 3 of 192 points (at ff,
+-40 C), and every point that did not fall back read its frequency within 0.05 % of the run
+with 2000 (scratch copies of the VMID decks of the 4d7338f run, not kept). So a deck now
+runs with 200 a step first and, where it falls back, once more with 2000; a ring session
+redoes only its points that fell back, which it finds by a marker that the deck echoes before
+each point into a log kept in order (benches/spice.py, `fallen_back`). At one ff point a
+fallback's own pseudo-transient ran on for over ten minutes, so the decks cut it to 2 ns
+(`optran`): it is never used, only detected. The PFD noise deck no longer needs 50000
+(notes/bench-pfd-noise-operating-point.md).

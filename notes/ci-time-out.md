@@ -1,0 +1,31 @@
+# ci: the sign-off run took over 120 minutes
+
+**What failed.** The project's CI on commit 19a8ab3 did not finish within its 7200 s; `make
+test` was stopped while the main configuration's sign-off was still running. On this
+machine the clean-clone run of 4d7338f (8 cores) had taken 58 minutes for its rows alone,
+and its faults' reruns were still running at 77 minutes.
+
+**Cause.** Four costs, read from the run folders of that run by their files' times:
+- Every short transient (a ring point: about 5300 iterations) first solved its operating
+  point by source stepping with 2000 iterations a step, which took about 7000 iterations
+  where a step failed and was cut (notes/bench-op-fallback.md). A ring point took 12 to
+  26 minutes, a model point 12 to 21.
+- The ring bench made its phase-noise runs (about 8 minutes) at all 15 of its points, while
+  its only row that reads them, ring_phase_noise, reads the three corners' own points.
+  At tt's own point (27 C, 1.80 V) it also ran the drift to the four extremes and the
+  divider check, which no row reads there.
+- The PFD noise deck took 50000 iterations a step after 4d7338f, which kept the model bench
+  at tt, 125 C over 30 minutes in that deck alone (notes/bench-pfd-noise-operating-point.md).
+- The main configuration's filter fault reruns the model bench at its six points.
+
+**Fix.** Decks solve with 200 iterations a step first and redo only what fell back with 2000
+(benches/spice.py); a fallback's pseudo-transient is cut to 2 ns. The ring bench checks drift,
+search margin and the divider at the temperature and supply extremes, where their rows read
+them, and makes its noise runs and closed-form estimate at each corner's own point (at ss and
+ff that point is an extreme too, so it makes both there). The PFD noise deck holds the PFD
+clear and solves by gmin stepping with a check on the bias block's state. Measured with
+`signoff sim` on these changes, one corner at a time with 5 to 7 points side by side: a ring
+point at an extreme took 7 to 9 minutes (was 12 to 26), tt's own point 7 minutes with its
+noise runs (was 16), ff's own point 11 minutes, and a model point 11 to 13 minutes (was 12
+to 21). The figures stayed as they were: search_margin_pct -2.155 % at ff, 125 C, 1.71 V
+(was -2.157 %), pn_1mhz_dbc -73.12 dBc/Hz at tt (was -73.13) and -71.95 at ff (was -71.95).
