@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block measurements at one corner, then the loop model"""
 import argparse
+import concurrent.futures
 import copy
 import json
 import os
@@ -22,7 +23,7 @@ import numpy as np  # noqa: E402
 
 from ring import (N_DIV, RING_CYCLES, T_FIRST, T_START, V_HIGH, V_LOW, V_MID, ring_point,  # noqa: E402
                   run_ring_points, used_bands)
-from spice import BenchError, Corner, ngspice  # noqa: E402
+from spice import BenchError, Corner, ngspice, spiceinit  # noqa: E402
 import filter as loop_filter  # noqa: E402
 import noise  # noqa: E402
 import pump  # noqa: E402
@@ -31,6 +32,10 @@ import tuning  # noqa: E402
 ROOT = HERE.parent
 BIAS_DECK = ROOT / "benches" / "bias.sp"
 EDGE_CYCLES = 8                    # ring cycles a window-edge point runs after its start
+# The bench's measurements are independent ngspice sessions, and it runs up to three side by
+# side. In the sign-off's main run every core is busy either way; a fault's rerun, which the
+# sign-off gives two cores for two points at once, then ends in about half the time.
+SESSIONS = 3
 
 
 def at_temperature(corner, temp):
@@ -45,15 +50,19 @@ def at_temperature(corner, temp):
     return other
 
 
-def measure_bands(corner):
-    """Every band's frequency (Hz) at the window's edges and VMID: [[f(0.40), f(0.70), f(1.00)]]."""
+def measure_bands(corner, pool):
+    """Every band's frequency (Hz) at the window's edges and VMID: [[f(0.40), f(0.70), f(1.00)]].
+    Each pass runs as two sessions of half the bands side by side."""
     v, temp = corner.vdd, corner.temp
-    mid = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
-                                   for b in range(16)], "bands_mid")
-    f_mid = [p["f"] for p in mid]
-    edges = run_ring_points(corner, [ring_point(b, V_LOW, temp, v, 0.7 * f_mid[b], EDGE_CYCLES) for b in range(16)]
-                            + [ring_point(b, V_HIGH, temp, v, f_mid[b], EDGE_CYCLES) for b in range(16)], "bands_edges")
-    return [[edges[b]["f"], f_mid[b], edges[16 + b]["f"]] for b in range(16)]
+    halves = (range(0, 8), range(8, 16))
+    mid = [pool.submit(run_ring_points, corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
+                                                 for b in half], f"bands_mid{k}") for k, half in enumerate(halves)]
+    f_mid = [p["f"] for future in mid for p in future.result()]
+    edges = [pool.submit(run_ring_points, corner, [ring_point(b, V_LOW, temp, v, 0.7 * f_mid[b], EDGE_CYCLES) for b in half]
+                         + [ring_point(b, V_HIGH, temp, v, f_mid[b], EDGE_CYCLES) for b in half], f"bands_edges{k}")
+             for k, half in enumerate(halves)]
+    f = {(p["band"], p["vctrl"]): p["f"] for future in edges for p in future.result()}
+    return [[f[(b, V_LOW)], f_mid[b], f[(b, V_HIGH)]] for b in range(16)]
 
 
 def measure_bias(corner):
@@ -89,32 +98,47 @@ def commit():
 
 
 def measure_one(corner, with_noise=True, log=print):
+    spiceinit(corner.work)             # before the sessions start side by side
+    with concurrent.futures.ThreadPoolExecutor(SESSIONS) as pool:
+        return measure_sessions(corner, pool, with_noise, log)
+
+
+def measure_sessions(corner, pool, with_noise, log):
     start = time.time()
 
     def done(what):
         log(f"* {what}: {time.time() - start:.0f} s")
 
-    bands = measure_bands(corner)
+    bands = measure_bands(corner, pool)
     f_mid_mhz = [row[1] / 1e6 for row in bands]
     used = used_bands(f_mid_mhz)
     done(f"ring bands ({len(used)} in use: {used})")
     if not used:
         raise BenchError("no band serves any target of 0.8 to 1.0 GHz")
     middle = used[len(used) // 2]
-    control = tuning.measure_tuning(corner, middle, V_MID, bands[middle][1])
-    done(f"control step at band {middle}: {100 * control['direct']:.0f} % direct, "
-         + ", ".join(f"{100 * b['share']:.0f} % through " + " and ".join(f"{t * 1e9:.1f}" for t in b["tau_s"]) + " ns"
-                     for b in control["branches"]))
-    settle, vmid = measure_bias(corner)
-    done("bias start-up")
+    # Side by side from here: the ring's noise at the ends of the bands in use (the longest
+    # runs, started first), the control step, the bias start-up, the pulsed pump, the filter.
+    noise_bands = sorted({min(used), max(used)}) if with_noise else []
+    ring_noise = {b: pool.submit(noise.measure_band_noise, corner, b, V_MID, bands[b][1], f"noise{b}")
+                  for b in noise_bands}
     table = table_codes()
     codes_used = sorted({table[b] for b in used}) if table else None
     ports, count = pump.pump_codes(corner)
     if codes_used and max(codes_used) >= 2 ** count:
         codes_used = None
-    pump_section, reset, pfd_slews, spread = pump.measure_pump(corner, codes_edges=codes_used)
+    step = pool.submit(tuning.measure_tuning, corner, middle, V_MID, bands[middle][1])
+    bias = pool.submit(measure_bias, corner)
+    pulsed = pool.submit(pump.measure_pump, corner, codes_edges=codes_used)
+    fitted = pool.submit(loop_filter.measure_filter, corner)
+    control = step.result()
+    done(f"control step at band {middle}: {100 * control['direct']:.0f} % direct, "
+         + ", ".join(f"{100 * b['share']:.0f} % through " + " and ".join(f"{t * 1e9:.1f}" for t in b["tau_s"]) + " ns"
+                     for b in control["branches"]))
+    settle, vmid = bias.result()
+    done("bias start-up")
+    pump_section, reset, pfd_slews, spread = pulsed.result()
     done("pump pulsed through the PFD")
-    values, fit_error = loop_filter.measure_filter(corner)
+    values, fit_error = fitted.result()
     done("loop filter")
     params = dict(corner=corner.name, temp_c=corner.temp, vdd_v=corner.vdd, n_div=N_DIV, vmid_v=vmid,
                   window_v=[V_LOW, V_HIGH],
@@ -127,23 +151,22 @@ def measure_one(corner, with_noise=True, log=print):
             "ring frequency after a VCTRL step at VMID, fitted with two poles", "bias start-up (benches/bias.sp)",
             "pump pulsed through the PFD and kit clock buffers", "loop filter AC fit with its loads"]
     if with_noise:
-        noise_bands = sorted({min(used), max(used)}) if used else []
-        if not noise_bands:
-            raise BenchError("no band serves any target of 0.8 to 1.0 GHz: no band to measure noise on")
         section = {"note": "estimates from simulated sensitivities and device noise: ngspice has no periodic "
                            "noise analysis and its devices are silent in transient",
                    "bands": {}}
         # A noise run that fails its own checks leaves the noise section out: jitter and phase
         # noise are then not printed, and the loop's other figures are still judged.
         try:
-            for b in noise_bands:
-                section["bands"][str(b)] = noise.measure_band_noise(corner, b, V_MID, bands[b][1], f"noise{b}")
-                done(f"ring noise at band {b}")
             codes = sorted(int(c) for c in pump_section)
-            f, pump_s = noise.measure_pump_noise(corner, codes)
+            pump_noise = pool.submit(noise.measure_pump_noise, corner, codes)
+            pfd_jitter = pool.submit(noise.measure_pfd_jitter, corner, pfd_slews)
+            for b in noise_bands:
+                section["bands"][str(b)] = ring_noise[b].result()
+                done(f"ring noise at band {b}")
+            f, pump_s = pump_noise.result()
             section["f_hz"] = f.tolist()
             section["pump_s_i"] = {str(c): s.tolist() for c, s in pump_s.items()}
-            section["pfd_jitter_s"] = noise.measure_pfd_jitter(corner, pfd_slews)
+            section["pfd_jitter_s"] = pfd_jitter.result()
             section["div_jitter_s"] = max(v["div_jitter_s"] for v in section["bands"].values())
             params["noise"] = section
             done("pump and PFD noise")

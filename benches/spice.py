@@ -56,8 +56,11 @@ INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=
 def spiceinit(work):
     """Under the sign-off, ngspice finds its start-up file through SPICE_USERINIT_DIR, and a
     file in the work folder would take its place; elsewhere, write the same settings there."""
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        (Path(work) / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    text = "\n".join(INIT) + "\n"
+    path = Path(work) / ".spiceinit"
+    # written once: the model bench runs several sessions in one folder side by side
+    if not os.environ.get("SPICE_USERINIT_DIR") and not (path.is_file() and path.read_text() == text):
+        path.write_text(text)
 
 
 def _batch(work, name, deck, minutes):

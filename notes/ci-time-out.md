@@ -16,7 +16,9 @@ and its faults' reruns were still running at 77 minutes.
   divider check, which no row reads there.
 - The PFD noise deck took 50000 iterations a step after 4d7338f, which kept the model bench
   at tt, 125 C over 30 minutes in that deck alone (notes/bench-pfd-noise-operating-point.md).
-- The main configuration's filter fault reruns the model bench at its six points.
+- The main configuration's filter fault reruns the model bench at its six points, and the
+  sign-off gives each of the three faults a third of the cores: two model points at a time,
+  three rounds of 10 to 13 minutes (the run of 8eea4a8 below).
 
 **Fix.** Decks solve with 200 iterations a step first and redo only what fell back with 2000
 (benches/spice.py); a fallback's pseudo-transient is cut to 2 ns. The ring bench checks drift,
@@ -29,3 +31,12 @@ point at an extreme took 7 to 9 minutes (was 12 to 26), tt's own point 7 minutes
 noise runs (was 16), ff's own point 11 minutes, and a model point 11 to 13 minutes (was 12
 to 21). The figures stayed as they were: search_margin_pct -2.155 % at ff, 125 C, 1.71 V
 (was -2.157 %), pn_1mhz_dbc -73.12 dBc/Hz at tt (was -73.13) and -71.95 at ff (was -71.95).
+
+The clean-clone run of 8eea4a8 with these changes finished its rows in 36 minutes (the `spec`
+check's 2172 s), but its filter fault then ran the model bench two points at a time for over
+20 minutes more. So the model bench now runs its independent ngspice sessions three side by
+side (benches/model_bench.py, `SESSIONS`): the two halves of each band pass, then the two
+noise bands, the control step, the bias start-up, the pulsed pump and the filter, then the
+pump's and the PFD's noise. At ss (both temperature ends side by side, `signoff sim`) the
+bench took 5.1 minutes against 10.8 and 9.4 in that run, and printed the same figures
+(jitter_ps 59.85 and 57.677, bw_min_mhz 2.9718 and 1.8027).
