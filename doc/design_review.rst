@@ -308,17 +308,32 @@ Findings of this revision
      - VBP and VTRI are forced and stepped as control lines; their noise is taken as
        open-circuit voltages with the servos running (notes/bench-noise-servo-steps.md).
      - Model bench jitter at every corner and temperature end (**met** as a measurement at four
-       of six points, where the fit no longer fails; at tt and ss, 125 C the PFD noise deck fell
-       back in the CI run, mended since); the bank servo's reference noise leads the jitter
-       (notes/vco-bias-noise.md).
+       of six points in the run of 4d7338f, where the fit no longer fails; at tt and ss, 125 C
+       the PFD noise deck fell back there, and prints since, WK-7); the bank servo's reference
+       noise leads the jitter (notes/vco-bias-noise.md).
    * - WK-7
      - Source stepping ran out of its 50 iterations a step in many ring runs, and ngspice fell
        back to a 10 us pseudo-transient without failing the run. Those bands started with the
        bias block's 1 Mohm filter node millivolts off and ran a few percent slow, which showed
        as bands out of order and as drift at cold points.
      - high
-     - 2000 iterations a step, and any run that falls back fails (benches/spice.py,
-       notes/bench-op-fallback.md).
-     - Every bench deck that starts from an operating point (**met** as a check: in the CI run
-       only the PFD noise deck at tt and ss, 125 C fell back, and its noise runs failed as
-       they should; that deck takes 50000 iterations since).
+     - Any run that falls back fails; decks try 200 iterations a step and redo what fell back
+       with 2000 (benches/spice.py, notes/bench-op-fallback.md). The PFD noise deck, whose
+       flip-flops defeat source stepping, holds the PFD clear and solves by gmin stepping with
+       a check on the bias block's state (notes/bench-pfd-noise-operating-point.md).
+     - Every bench deck that starts from an operating point (**met** as a check: in the run of
+       4d7338f only the PFD noise deck at tt and ss, 125 C fell back, and its noise runs failed
+       as they should; in the runs of 8eea4a8 and 2f87a7e no deck fell back past its second
+       try, and the PFD noise deck printed at all six model points).
+   * - WK-8
+     - The project's CI on 19a8ab3 ran past its 7200 s. Operating points took more iterations
+       than the transients after them, the ring bench made its noise runs at all 15 points, and
+       the PFD noise deck's 50000 iterations a step held one model point over 30 minutes.
+     - high
+     - First-try source stepping with 200 iterations a step; the ring's drift and divider at
+       the extremes and its noise runs at the corners' own points; the PFD deck mended (WK-7;
+       notes/ci-time-out.md).
+     - The whole ``.ci/run`` on a clean clone, its wall time recorded in the README (**missed**:
+       79 minutes on 8eea4a8 with its faults' reruns at 35, 70 minutes on 2f87a7e with
+       them at 16 but its rows at 44, against the plan's 60; under the project's 120-minute
+       CI limit; ``ci-time`` in ``signoff/pending``).

@@ -24,7 +24,7 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-Figures from the sign-off run of commit 4d7338f on a clean clone with an empty HOME
+Figures from the sign-off run of commit 2f87a7e on a clean clone with an empty HOME
 (`.ci/run`, 8 cores), on the schematic with estimated wire loads: nothing is drawn yet, so
 no figure is extracted. Model rows come from the sampled loop model on that run's block
 measurements at each corner and temperature end. Worst figure over the row's corners,
@@ -34,23 +34,23 @@ temperatures and supplies; a pending row stands in `signoff/pending` with its re
 |---|---|---|---|---|---|
 | range_low | at most 800 MHz | 749.8 MHz | ff, 125 C, 1.89 V | schematic | met |
 | range_high | at least 1000 MHz | 1057.8 MHz | ss, 125 C, 1.71 V | schematic | met |
-| band_overlap | at least 0 % | 77.543 % | ff, 125 C, 1.89 V | schematic | met |
-| search_reach | at least 0 % | -2.157 % | ff, 125 C, 1.71 V | schematic | missed (pending) |
+| band_overlap | at least 0 % | 77.544 % | ff, 125 C, 1.89 V | schematic | met |
+| search_reach | at least 0 % | -2.155 % | ff, 125 C, 1.71 V | schematic | missed (pending) |
 | divider_follows | at most 0 points | 0 points | tt, -40 C, 1.71 V | schematic | met |
-| bandwidth_min | at least 1.5 MHz | 1.7035 MHz | ff, 125 C | model | met |
-| bandwidth_max | at most 4.5 MHz | 3.8075 MHz | ff, -40 C | model | met |
-| peaking | at most 3 dB | 2.2354 dB | ff, 125 C | model | met |
-| jitter | at most 12 ps | 59.84 ps | ss, -40 C | model | missed (pending); not printed at tt and ss, 125 C |
-| jitter_stretch | at most 9 ps | 59.84 ps | ss, -40 C | model | missed (stretch) |
+| bandwidth_min | at least 1.5 MHz | 1.7141 MHz | ff, 125 C | model | met |
+| bandwidth_max | at most 4.5 MHz | 3.8076 MHz | ff, -40 C | model | met |
+| peaking | at most 3 dB | 2.2232 dB | ff, 125 C | model | met |
+| jitter | at most 12 ps | 59.85 ps | ss, -40 C | model | missed (pending) |
+| jitter_stretch | at most 9 ps | 59.85 ps | ss, -40 C | model | missed (stretch) |
 | lock | at most 20 us | 13.78 us | tt, -40 C | model | met |
 | tran_lock | at most 20 us | 0.9997 us | ss | schematic | met |
 | tran_lock_typical | at most 20 us | 0.2797 us | tt | schematic | met |
-| spur | at most -30 dBc | -79.474 dBc | ss | schematic | met |
+| spur | at most -30 dBc | -79.475 dBc | ss | schematic | met |
 | power | at most 25 mW | 12.829 mW | tt | schematic | met |
 | power_stretch | at most 15 mW | 12.829 mW | tt | schematic | met (stretch) |
-| model_agreement | at most 20 % | 3.798 % | ss | schematic | met |
+| model_agreement | at most 20 % | 3.791 % | ff | schematic | met |
 | duty | at least 47, at most 53 % | none |  | schematic | not built (pending) |
-| ring_phase_noise | none | -70.3 to -74.5 dBc/Hz over the 15 ring runs | | schematic | printed (stretch) |
+| ring_phase_noise | none | -73.12 dBc/Hz; -71.95 to -74.04 over tt, ss and ff | tt | schematic | printed (stretch) |
 | sizing_estimate | none | none | | schematic | not made: the ring's clamp never conducts (stretch) |
 | logic_failures | at most 0 tests | 0 tests | tt | RTL | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL | met |
@@ -63,23 +63,26 @@ temperatures and supplies; a pending row stands in `signoff/pending` with its re
 | bias_settle | at most 1.28 us | 0.66997 us | ss, -40 C, 1.71 V | schematic | met |
 | vmid | at least 0.67, at most 0.73 V | 0.68308 V | ff, 125 C, 1.71 V | schematic | met |
 
-The VCO alone (`signoff/vco.toml`, same run) leaves no part of 0.8 to 1.0 GHz uncovered on
-the schematic at any of its 12 points, and ends SIGNOFF OPEN; its extracted figure waits for
-the drawing. The rows took 58 minutes of that run's wall time on 8 cores, before the three
-faults' reruns and the VCO alone, so the whole run is over the 60 minutes the plan allows.
-The transistor loop at ss took 18 minutes. The faults' reruns were still running at 77
-minutes, when this page was written, so that run's final verdict is not recorded here. By
-then the logic fault had failed logic_failures (4 tests), the VMID fault had failed vmid
-(0.874 to 0.917 V), and the filter fault had put bw_min_mhz at 1.04 MHz at tt.
+Jitter is printed at all six model points now, 46.7 to 59.9 ps: the VCO's bias and band bank
+give 41.4 to 55.1 ps, its level control 17.1 to 21.0 ps and the ring 8.3 to 10.7 ps
+(notes/vco-bias-noise.md). The VCO alone (`signoff/vco.toml`, same run) leaves no part of 0.8
+to 1.0 GHz uncovered on the schematic at any of its 12 points, and ends SIGNOFF OPEN; its
+extracted figure waits for the drawing. Both configurations ended SIGNOFF OPEN and `.ci/run`
+exited 0. The three faults were caught: the logic fault failed logic_failures, the VMID
+fault failed vmid and the filter fault failed bandwidth_min.
+
+Wall time on 8 cores: 70 minutes (69 min 44 s, `.ci/run` from start to exit). The earlier clean-clone run of 8eea4a8 (the same
+design without the model bench's sessions side by side) took 79 minutes: its rows 36
+minutes, its faults 35 (the filter fault reruns the model bench two points at a time) and
+the VCO alone 6. In the run of 2f87a7e the faults' reruns ran faster, but the model bench's
+extra sessions slowed the rows, the transistor loops most (20 to 22 minutes against 15 to
+18), so the whole is still over the 60 minutes the plan allows (notes/ci-time-out.md). A
+`make sweeps` run at the lowest priority (nice 19) shared the machine with that run from
+its start, so its times may read a little long.
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in
-[`signoff/pending`](signoff/pending) with its reason, and CI prints that list. In the run of
-4d7338f the model followed the transistor loop's step to within 3.8 % at every corner, so
-model_agreement, which that commit's pending list still named, was met, and that stale row
-alone would end the run SIGNOFF FAIL; the pending list after it no longer names it. The same run printed no jitter at tt and ss, 125 C, where the
-PFD noise deck's operating point fell back; that deck takes more source-stepping iterations
-since (benches/noise.py). Those later commits were not run again whole.
+[`signoff/pending`](signoff/pending) with its reason, and CI prints that list.
 
 ## Commands
 

@@ -265,11 +265,13 @@ divider and PFD add their switching nodes' noise over the edges' slew. Each sour
 through the sampled loop, images at multiples of the reference included, and is integrated
 from 10 kHz to 100 MHz.
 
-Over the four corner and temperature points where every noise run passed, the estimate is
-46.7 to 59.8 ps. The VCO's bias and band bank give 41.4 to 55.1 ps of it, the level control
-19.1 to 21.0 ps and the ring itself 8.3 to 10.7 ps. The pump, the filter's resistors, and
-the divider with the PFD give at most 2.0, 1.2 and 0.7 ps each (model bench in the sign-off
-run named in the README). The bias and band bank's noise comes from the bank servo's reference currents
+Over the six corner and temperature points the estimate is 46.7 to 59.9 ps. The VCO's bias
+and band bank give 41.4 to 55.1 ps of it, the level control 17.1 to 21.0 ps and the ring
+itself 8.3 to 10.7 ps. The pump, the filter's resistors, and the divider with the PFD give
+at most 2.0, 1.3 and 0.7 ps each (model bench in the sign-off run named in the README). The
+PFD's switching nodes are read with HOLD high, both flip-flops held clear, the state they
+hold between edges in lock (notes/bench-pfd-noise-operating-point.md). The bias and band
+bank's noise comes from the bank servo's reference currents
 (notes/vco-bias-noise.md), so the jitter limit of 12 ps is not met by this VCO. With the
 fast tuning path the control's poles sit at 0.9 to 1.9 ns, the phase margin is 60 to 66
 degrees, and the model follows the transistor loop's step to within 2.3 to 3.8 % of its

@@ -40,3 +40,11 @@ noise bands, the control step, the bias start-up, the pulsed pump and the filter
 pump's and the PFD's noise. At ss (both temperature ends side by side, `signoff sim`) the
 bench took 5.1 minutes against 10.8 and 9.4 in that run, and printed the same figures
 (jitter_ps 59.85 and 57.677, bw_min_mhz 2.9718 and 1.8027).
+
+The clean-clone run of 2f87a7e took 70 minutes: its faults' reruns 16 minutes (964 s,
+against 35), but its rows 44 minutes (2665 s, against 36). The model bench's extra sessions
+take cores from the other benches while every core is busy, and the transistor loops, which
+start last and run longest, took 20 to 22 minutes against 15 to 18. Still open: the model
+bench should take extra sessions only where cores are idle (the faults' reruns), and the
+whole run is to come under 60 minutes. A `make sweeps` run at nice 19 shared the machine
+with the run of 2f87a7e from its start.
