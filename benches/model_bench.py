@@ -32,10 +32,19 @@ import tuning  # noqa: E402
 ROOT = HERE.parent
 BIAS_DECK = ROOT / "benches" / "bias.sp"
 EDGE_CYCLES = 8                    # ring cycles a window-edge point runs after its start
-# The bench's measurements are independent ngspice sessions, and it runs up to three side by
-# side. In the sign-off's main run every core is busy either way; a fault's rerun, which the
-# sign-off gives two cores for two points at once, then ends in about half the time.
-SESSIONS = 3
+# The bench's measurements are independent ngspice sessions. It runs one at a time while the
+# machine is busy (the sign-off's main run fills every core), and up to four side by side on
+# cores left idle (a fault's rerun, which the sign-off gives two cores for two points at once,
+# and the main run's last minutes).
+SESSIONS = 4
+
+
+def sessions_now():
+    """Sessions to run side by side: one, and one more for each core idle over the last
+    minute's load average, at most SESSIONS."""
+    cores = len(os.sched_getaffinity(0))
+    idle = cores - os.getloadavg()[0]
+    return max(1, min(SESSIONS, 1 + int(idle)))
 
 
 def at_temperature(corner, temp):
@@ -50,17 +59,17 @@ def at_temperature(corner, temp):
     return other
 
 
-def measure_bands(corner, pool):
+def measure_bands(corner, pool, parts):
     """Every band's frequency (Hz) at the window's edges and VMID: [[f(0.40), f(0.70), f(1.00)]].
-    Each pass runs as two sessions of half the bands side by side."""
+    Each pass runs as `parts` sessions side by side, each with its share of the bands."""
     v, temp = corner.vdd, corner.temp
-    halves = (range(0, 8), range(8, 16))
+    shares = [range(16)[k::parts] for k in range(parts)]
     mid = [pool.submit(run_ring_points, corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
-                                                 for b in half], f"bands_mid{k}") for k, half in enumerate(halves)]
-    f_mid = [p["f"] for future in mid for p in future.result()]
-    edges = [pool.submit(run_ring_points, corner, [ring_point(b, V_LOW, temp, v, 0.7 * f_mid[b], EDGE_CYCLES) for b in half]
-                         + [ring_point(b, V_HIGH, temp, v, f_mid[b], EDGE_CYCLES) for b in half], f"bands_edges{k}")
-             for k, half in enumerate(halves)]
+                                                 for b in share], f"bands_mid{k}") for k, share in enumerate(shares)]
+    f_mid = dict((p["band"], p["f"]) for future in mid for p in future.result())
+    edges = [pool.submit(run_ring_points, corner, [ring_point(b, V_LOW, temp, v, 0.7 * f_mid[b], EDGE_CYCLES) for b in share]
+                         + [ring_point(b, V_HIGH, temp, v, f_mid[b], EDGE_CYCLES) for b in share], f"bands_edges{k}")
+             for k, share in enumerate(shares)]
     f = {(p["band"], p["vctrl"]): p["f"] for future in edges for p in future.result()}
     return [[f[(b, V_LOW)], f_mid[b], f[(b, V_HIGH)]] for b in range(16)]
 
@@ -99,17 +108,20 @@ def commit():
 
 def measure_one(corner, with_noise=True, log=print):
     spiceinit(corner.work)             # before the sessions start side by side
-    with concurrent.futures.ThreadPoolExecutor(SESSIONS) as pool:
-        return measure_sessions(corner, pool, with_noise, log)
+    sessions = sessions_now()
+    log(f"* {sessions} ngspice sessions side by side (load {os.getloadavg()[0]:.1f} "
+        f"on {len(os.sched_getaffinity(0))} cores)")
+    with concurrent.futures.ThreadPoolExecutor(sessions) as pool:
+        return measure_sessions(corner, pool, sessions, with_noise, log)
 
 
-def measure_sessions(corner, pool, with_noise, log):
+def measure_sessions(corner, pool, sessions, with_noise, log):
     start = time.time()
 
     def done(what):
         log(f"* {what}: {time.time() - start:.0f} s")
 
-    bands = measure_bands(corner, pool)
+    bands = measure_bands(corner, pool, sessions)
     f_mid_mhz = [row[1] / 1e6 for row in bands]
     used = used_bands(f_mid_mhz)
     done(f"ring bands ({len(used)} in use: {used})")
@@ -148,7 +160,7 @@ def measure_sessions(corner, pool, with_noise, log):
                   spread={"up_down_pct": 100 * max(s["mismatch"] for s in spread),
                           "nominal_pct": 100 * max(s["nominal"] for s in spread), "points": spread})
     runs = ["ring bands at 0.40, 0.70 and 1.00 V (the ring bench's deck)",
-            "ring frequency after a VCTRL step at VMID, fitted with two poles", "bias start-up (benches/bias.sp)",
+            "ring frequency after a VCTRL step at VMID, fitted as a direct share, a fast branch and a slow one", "bias start-up (benches/bias.sp)",
             "pump pulsed through the PFD and kit clock buffers", "loop filter AC fit with its loads"]
     if with_noise:
         section = {"note": "estimates from simulated sensitivities and device noise: ngspice has no periodic "

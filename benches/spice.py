@@ -85,15 +85,18 @@ def ngspice(work, name, deck, minutes=40, points=False):
     the points that fell back (fallen_back)."""
     work = Path(work)
     spiceinit(work)
-    code, text = _batch(work, name, deck, minutes)
-    bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+    def run(name, deck):
+        code, text = _batch(work, name, deck, minutes)
+        return code, text, [line.strip() for line in text.splitlines() if ERROR.search(line)]
+
+    code, text, bad = run(name, deck)
     fell = bool(bad) and all(FALLBACK.search(line) for line in bad)
     if code == 0 and fell and points:
         return text
     if code == 0 and fell and patient(deck) != deck:
         name = f"{name}_patient"
-        code, text = _batch(work, name, patient(deck), minutes)
-        bad = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+        code, text, bad = run(name, patient(deck))
     if code != 0 or bad:
         raise BenchError(f"ngspice {name} failed (exit {code}): {bad[:2]}; see {work / name}.log")
     return text

@@ -4,6 +4,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
+from model.zdomain import spread_apart
 from noise import T_SETTLE, ring_circuit
 from spice import BenchError, OPTIONS, crossings, ngspice, read_raw
 
@@ -18,7 +19,7 @@ def chain_step(t, taus):
     """Share of a step that a chain of poles has passed at t >= 0. Equal poles are spread by a
     part in a thousand, where the partial fractions stay exact to a part in 1e9."""
     t = np.asarray(t, float)
-    taus = [tau * (1 + 1e-3 * k) for k, tau in enumerate(sorted(taus))]
+    taus = spread_apart(sorted(taus))
     left = np.zeros_like(t)
     for i, tau in enumerate(taus):
         weight = np.prod([tau / (tau - other) for j, other in enumerate(taus) if j != i])

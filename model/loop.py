@@ -2,7 +2,7 @@
 import numpy as np
 
 from .params import ParamError
-from .zdomain import control_path
+from .zdomain import control_path, spread_apart
 
 
 class Linear:
@@ -40,17 +40,9 @@ class Filter:
 
     def __init__(self, r1, c1, c2, r3, c3, tuning=None):
         if tuning is not None:
-            spread = []
-            branches = []
-            for branch in tuning["branches"]:
-                taus = []
-                for tau in branch["tau_s"]:
-                    while any(abs(tau - other) < 1e-3 * other for other in spread):
-                        tau *= 1 + 1e-3
-                    spread.append(tau)
-                    taus.append(tau)
-                branches.append(dict(branch, tau_s=taus))
-            tuning = dict(tuning, branches=branches)
+            taken = []
+            tuning = dict(tuning, branches=[dict(branch, tau_s=spread_apart(branch["tau_s"], taken))
+                                            for branch in tuning["branches"]])
         rows, self.taps = control_path(tuning, 3)
         self.poles = len(rows)
         pad = [0.0] * self.poles

@@ -31,6 +31,21 @@ def resistor_transfers(s, r1, c1, c2, r3, c3):
     return from_r1, from_r3
 
 
+def spread_apart(taus, taken=None):
+    """The time constants, each moved up by parts in a thousand until it is about a part in a
+    thousand (0.9 at least) from every one before it and from those in `taken` (a list,
+    extended): equal poles made distinct, which keeps partial fractions and a state matrix's
+    modes exact."""
+    taken = [] if taken is None else taken
+    out = []
+    for tau in taus:
+        while any(abs(tau - other) < 0.9e-3 * other for other in taken):
+            tau *= 1 + 1e-3
+        taken.append(tau)
+        out.append(tau)
+    return out
+
+
 def tuning_transfer(s, tuning):
     """The ring's control response per volt of VCTRL, 1 at DC: a direct share d and branches
     of share w, each a chain of poles, d + sum of w / prod(1 + s tau). None is an instant ring."""

@@ -254,3 +254,11 @@ def test_control_step_fit_fails_on_what_is_no_step():
         tuning.fit_step(t, ringing, 60e-9)                             # a response no two poles make
     with pytest.raises(run.BenchError):
         tuning.fit_step(t[:5], 800e6 + 0 * t[:5], 60e-9)              # too few cycles
+
+
+def test_model_sessions_follow_idle_cores(monkeypatch):
+    import model_bench
+    monkeypatch.setattr(model_bench.os, "sched_getaffinity", lambda pid: set(range(8)))
+    for load, sessions in [(9.5, 1), (7.5, 1), (6.9, 2), (5.0, 4), (0.2, 4)]:
+        monkeypatch.setattr(model_bench.os, "getloadavg", lambda: (load, 0.0, 0.0))
+        assert model_bench.sessions_now() == sessions
