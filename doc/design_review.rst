@@ -189,8 +189,12 @@ Review of the first transistor loop
      - medium
      - Single multi-finger devices for the ring's pairs, the level control, the buffer and
        the pump's mirrors.
-     - ``ip/vco.spice``, ``ip/cp.spice``, ``ip/buf.spice`` (**met**: the pump, the buffer and the VCO's pairs are single multi-finger devices); the duty bench
-       under mismatch: **not built**.
+     - ``ip/vco.spice``, ``ip/cp.spice``, ``ip/buf.spice`` (**met**: the pump, the buffer and the VCO's pairs are single multi-finger devices);
+       ``ip/div16.spice`` and ``ip/bias.spice``, whose pairs, tails and mirror outputs were
+       still m= copies of a unit, now one device of that many fingers each (**met**; the bias
+       bench at tt, ss and ff gave the same settling and VMID figures, 0.670 us and 0.683 V
+       at worst, and the ring bench's divider check runs on it); the duty bench under
+       mismatch: **not built**.
    * - RV-8
      - The documents drift from the house rules.
      - low

@@ -9,10 +9,10 @@ xpi1n PDBB PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * 20 uA a branch, not less: the core must drive the IBVCO filter's capacitance during the
 * fast start and settle to 1 mV within about 0.4 us.
 xmn1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode, W/L = 5 at 20 uA: about 0.15 V overdrive, long for low flicker
-xmn2 PB NA NS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four times MN1: the beta ratio of the multiplier
+xmn2 PB NA NS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ four times MN1: the beta ratio of the multiplier
 xrs NS VSS VSS sky130_fd_pr__res_high_po_0p69 l=7 $ RS about 4.0 k: sets gm(MN1) = 1/RS, so the current is 20 uA at tt
-xmp1 NA PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two PMOS units of 4/1 = 10 uA each: a small unit keeps PB's capacitance low
-xmp2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS diode of the core, two units
+xmp1 NA PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two PMOS units of 4/1 = 10 uA each: a small unit keeps PB's capacitance low
+xmp2 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ PMOS diode of the core, two units
 * start-up: SU rises through a weak PMOS while the core is off and pulls PB down
 xsu1 SU PDBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 20 um long: well under 1 uA, on only while PDB is high
 xsu2 SU NA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core running (NA up): SU low, start-up off; outruns the pull-up at every corner
@@ -22,9 +22,9 @@ xof1 PB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xof2 NA PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off: NMOS gate to VSS
 
 *** outputs of the core: 5 units of 10 uA = 50 uA each
-xodiv IBDIV PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IBDIV, 5 units
-xobuf IBBUF PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ IBBUF, 5 units
-xovco IBVCO PBF VDD VDD sky130_fd_pr__pfet_01v8 w=23 l=4 m=5 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ IBVCO, 4 um long and 460 um2 for low flicker; W trimmed to 50 uA at tt (the long device needs more W/L); its gate is most of the filter's C
+xodiv IBDIV PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ IBDIV, 5 units
+xobuf IBBUF PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ IBBUF, 5 units
+xovco IBVCO PBF VDD VDD sky130_fd_pr__pfet_01v8 w=115 l=4 nf=5 ad=20.01 as=20.01 pd=139.74 ps=139.74 $ IBVCO, 4 um long and 460 um2 for low flicker; W trimmed to 50 uA at tt (the long device needs more W/L); its gate is most of the filter's C
 * IBVCO filter: 1 M x (1.8 pF + the output device's gate), corner 47 to 51 kHz at tt, 41 to 60 kHz
 * over corners and -40 to 125 C (AC run). A large R and a small C: the core slews the small C
 * in the fast start.
@@ -50,7 +50,7 @@ xfs2 PB FSB PBF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xmpa A VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bandgap unit, about 5.5 uA, 6/2: long for matching (its ratio sets VMID), small so VG carries under 1 pF
 xmpb B VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bandgap unit
 xmpc VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bandgap unit into R3: VMID
-xmpq IBCP VG VDD VDD sky130_fd_pr__pfet_01v8 w=6.82 l=2 m=4 ad=1.978 as=1.978 pd=14.22 ps=14.22 $ IBCP = 4.55 units = 4.55 VMID / R3 = 25 uA
+xmpq IBCP VG VDD VDD sky130_fd_pr__pfet_01v8 w=27.28 l=2 nf=4 ad=3.9556 as=5.9334 pd=28.44 ps=42.66 $ IBCP = 4.55 units = 4.55 VMID / R3 = 25 uA
 xq1 VSS VSS A sky130_fd_pr__pnp_05v5_W0p68L0p68 $ one vertical PNP of the kit (collector = substrate), the smallest: 2 to 4 uA
 xq2 VSS VSS QE sky130_fd_pr__pnp_05v5_W0p68L0p68 m=8 $ eight PNPs: delta VBE = VT ln 8 = 54 mV at 27 C
 xr1 B QE VSS sky130_fd_pr__res_high_po_0p69 l=61.5 $ R1 = 29 k: 54 mV / 29 k = 1.85 uA of PTAT current

@@ -1,6 +1,6 @@
 * sicring divide-by-16
 
-* One CML latch, mu unit cells in parallel (unit = 50 uA tail).
+* One CML latch of mu units (unit = 50 uA tail); each device is one device of mu fingers.
 * Transparent while CK is high: Q follows D. RST high forces Q low, QB high.
 * rl: length of the 0.69 um res_high_po load, R = 526 + 471*l ohm at tt,
 * chosen so that the swing mu*50uA*R is about 0.56 V at tt (0.48 V at ff, 125 C):
@@ -9,14 +9,14 @@
 .subckt div16_latch VDD VSS D DB CK CKB Q QB RST NB mu=1 rl=22.779
 xrq  VDD Q  VSS sky130_fd_pr__res_high_po_0p69 l={rl}   $ load: swing = tail current x R, about 0.56 V
 xrqb VDD QB VSS sky130_fd_pr__res_high_po_0p69 l={rl}   $ load, same as above
-xmd  QB D  s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={mu}  $ sense pair: minimum L for speed, 50 uA switches fully on the 0.56 V swing
-xmdb Q  DB s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={mu}  $ sense pair, as above
-xmx  Q  QB s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={mu}  $ cross pair: loop gain gm*R about 2.5 holds the state
-xmxb QB Q  s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={mu}  $ cross pair, as above
-xmc  s1 CK  t VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={mu}  $ clock pair: steers the tail, minimum L for speed
-xmcb s2 CKB t VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={mu} $ clock pair, as above
-xmr  Q  RST t VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={mu}  $ reset: one device against two in series, twice as wide, takes the tail
-xmt  t  NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={mu}  $ tail: copy of the IB diode, 50 uA a unit
+xmd  QB D  s1 VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ sense pair: minimum L for speed, 50 uA switches fully on the 0.56 V swing
+xmdb Q  DB s1 VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ sense pair, as above
+xmx  Q  QB s2 VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ cross pair: loop gain gm*R about 2.5 holds the state
+xmxb QB Q  s2 VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ cross pair, as above
+xmc  s1 CK  t VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ clock pair: steers the tail, minimum L for speed
+xmcb s2 CKB t VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)} $ clock pair, as above
+xmr  Q  RST t VSS sky130_fd_pr__nfet_01v8 w={2*mu} l=0.15 nf={mu} ad={0.58*floor((mu+1)/2)} as={0.58*(floor(mu/2)+1)} pd={4.58*floor((mu+1)/2)} ps={4.58*(floor(mu/2)+1)}  $ reset: one device against two in series, twice as wide, takes the tail
+xmt  t  NB VSS VSS sky130_fd_pr__nfet_01v8 w={4*mu} l=0.5 nf={mu} ad={1.16*floor((mu+1)/2)} as={1.16*(floor(mu/2)+1)} pd={8.58*floor((mu+1)/2)} ps={8.58*(floor(mu/2)+1)}  $ tail: copy of the IB diode, 50 uA a unit
 * wire load
 cwq  Q  VSS 5f
 * wire load
@@ -43,9 +43,9 @@ cwrst RST VSS 5f
 * 0.3 V swing at 0.4 GHz is a slow edge; the first stage needs a sharp, full
 * clock or both its latches are transparent together and it toggles twice.
 * stage A: small NMOS pair on the ring's CML level, 200 uA, resistor loads
-xaip ab INP at VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ 4 um a side: gm for a gain near 2 at 200 uA, input capacitance kept small
-xain aa INN at VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ as above
-xat  at IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4        $ tail 4 units = 200 uA
+xaip ab INP at VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 4 um a side: gm for a gain near 2 at 200 uA, input capacitance kept small
+xain aa INN at VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as above
+xat  at IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74        $ tail 4 units = 200 uA
 xarp VDD aa VSS sky130_fd_pr__res_high_po_0p69 l=4.72   $ 2.75 kohm: 0.55 V full swing at 200 uA
 xarn VDD ab VSS sky130_fd_pr__res_high_po_0p69 l=4.72   $ as above
 * wire load
@@ -55,12 +55,12 @@ cwab ab VSS 5f
 * stage B: drives the clock pairs of the first divide-by-2; 300 uA pair plus a
 * 100 uA cross-coupled pair for hysteresis, so the clock snaps through the
 * switching region even at 0.2 GHz, 125 C
-xbip ckb aa bt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6  $ 6 um a side: switches 300 uA fully on the 0.55 V swing
-xbin ck  ab bt VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6  $ as above
-xbt  bt IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6       $ tail 6 units = 300 uA
-xbxp ck  ckb bx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ hysteresis pair: a third of the signal pair's current, small enough that 4 GHz still switches
-xbxn ckb ck  bx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ as above
-xbxt bx IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2      $ tail 2 units = 100 uA
+xbip ckb aa bt VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  $ 6 um a side: switches 300 uA fully on the 0.55 V swing
+xbin ck  ab bt VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32  $ as above
+xbt  bt IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32       $ tail 6 units = 300 uA
+xbxp ck  ckb bx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ hysteresis pair: a third of the signal pair's current, small enough that 4 GHz still switches
+xbxn ckb ck  bx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ as above
+xbxt bx IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16      $ tail 2 units = 100 uA
 xbrp VDD ck  VSS sky130_fd_pr__res_high_po_0p69 l=2.07   $ 1.5 kohm: 0.6 V swing at 400 uA, a clean switch of the first stage's clock pairs
 xbrn VDD ckb VSS sky130_fd_pr__res_high_po_0p69 l=2.07   $ as above
 * wire load
@@ -75,9 +75,9 @@ x3 VDD VSS d4  d4b  d8  d8b  RST IB div16_div2 mu=2 rl=10.829 $ 100 uA, 5.63 koh
 x4 VDD VSS d8  d8b  d16 d16b RST IB div16_div2 mu=1 rl=22.779 $ 50 uA, 11.25 kohm: an eighth
 
 * CML-to-CMOS: NMOS pair with PMOS mirror load, then a PMOS common source
-xcn1 ca  d16  ct VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2   $ pair: 100 uA switches fully on 0.56 V
-xcn2 cb  d16b ct VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2   $ as above
-xct  ct IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2       $ tail 2 units = 100 uA
+xcn1 ca  d16  ct VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ pair: 100 uA switches fully on 0.56 V
+xcn2 cb  d16b ct VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ as above
+xct  ct IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ tail 2 units = 100 uA
 xcp1 ca ca VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirror diode
 xcp2 cb ca VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ mirror output: cb goes to VDD when d16 high
 xcs  cc cb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ common source: off with cb at VDD, on strongly at cb about 1 V

@@ -69,7 +69,8 @@ bank's conductance rises with temperature, so the reach from VMID is least at ff
 The bias block has a constant-gm core (a beta multiplier with NMOS 1:4 and a res_high_po
 source resistor) at 20 uA a branch, with a start-up circuit. PMOS mirror outputs source 50 uA
 each into IBDIV and IBBUF, and into IBVCO through an RC filter whose corner lies at 41 to
-60 kHz, which keeps the mirror's flicker off the ring's tails.
+60 kHz over corners and -40 to 125 C (an AC run of the bias block, deck not kept), which
+keeps the mirror's flicker off the ring's tails.
 
 VMID comes from a current-mode bandgap: a PNP base-emitter voltage over R2 plus the difference
 of two base-emitter voltages over R1, summed as currents and forced equal by an amplifier.
@@ -90,7 +91,8 @@ The pump keeps a PMOS source and an NMOS sink running at all times and steers ea
 its cascode either to VCP or to a dump node. A follower holds the dump node at V(VCP), so
 the switched nodes never jump and share no charge with the filter. HOLD steers both currents
 away and ties VCP to VMID through a two-stage buffer that runs only while HOLD is high; a
-one-stage follower left VCTRL 10 to 90 mV off VMID against the current of R1 and C1.
+one-stage follower left VCTRL 10 to 90 mV off VMID against the current of R1 and C1
+(notes/cp-hold-buffer.md).
 
 The pump current is 5 uA x (4 + code) for the four code bits P3..P0, 20 to 95 uA, so that
 adjacent codes are at most 1.25:1 apart. The 25 uA reference IREF is a copy of the bias
@@ -122,11 +124,12 @@ lies well above the zero, at about wc = Icp Kvco R1 C1 / (N (C1 + C2)); the phas
 atan(fc/fz) - atan(fc/fp2) - atan(fc/fp3) - pi fc/fref, where the last term is the PFD's
 sampling lag. The bandwidth window of 1.5 to 4.5 MHz corresponds to Icp x Kvco of about
 8,300 to 24,500 uA MHz/V for these values, with 64 to 68 degrees of phase margin and at most
-1.9 dB of peaking in the sampled loop of an instant ring (model/pumptable.py's gain curves).
-The ring's own control path lags by a few tens of nanoseconds (see Loop model), which takes
-about 15 degrees of that margin at the crossover. The zero sits at 400 kHz, not lower, because the
-phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
-took 4 to 4.5 us to settle to a drift of 10 ps/us, with 400 kHz it takes 3 us. Because Icp x R1 is a resistor ratio, the
+1.9 dB of peaking in the sampled loop of an instant ring (model/pumptable.py's gain curves,
+notes/lf-slow-phase-tail.md). The ring's own control path lags by a few nanoseconds (see
+Loop model), which takes a few degrees of that margin: 60 to 66 degrees with it, in the model
+bench. The zero sits at 400 kHz, not lower, because the phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
+took 4 to 4.5 us to settle to a drift of 10 ps/us, with 400 kHz it takes 3 us (time-domain
+loop model, notes/lf-slow-phase-tail.md). Because Icp x R1 is a resistor ratio, the
 resistor corner moves only the capacitors' share of the loop gain.
 
 ## Divider
@@ -135,7 +138,7 @@ A CML input buffer takes the ring's outputs, four current-scaled CML divide-by-2
 (master-slave latches, the first fastest and largest) follow, and a CML-to-CMOS converter
 with a reset gate makes DIV a CMOS clock at the ring frequency over 16. Every tail is a copy
 of the 50 uA IB diode. The latch loads are res_high_po sized for about 0.56 V of swing at tt
-(0.48 V at ff, 125 C): a smaller swing leaves the off clock device conducting at ff and
+(0.48 V at ff, 125 C; notes/div16-hot-fast-corner.md): a smaller swing leaves the off clock device conducting at ff and
 125 C, and the stage stops dividing. The input buffer has two gain stages, the second with a
 cross-coupled pair for hysteresis, because a slow ring edge at low frequency otherwise left
 both latches of the first stage transparent together. RSTB low forces every latch low and
@@ -241,7 +244,8 @@ logic runs them. The bandwidth and peaking are the closed-loop jitter transfer's
 reference ends and every band in use with its table code.
 
 The ring does not follow VCTRL at once. The level control and the triode servo put a lag of
-a few tens of nanoseconds between VCTRL and the frequency, which costs phase at the loop's
+a few nanoseconds between VCTRL and the frequency (three poles of 0.9 to 1.9 ns), and 1 to
+2 % of a step arrives through a pole near 0.9 us at tt; both cost phase at the loop's
 crossover. The bench steps VCTRL by 20 mV at VMID on the middle band in use and fits the
 ring's per-cycle frequency with a direct share, a fast branch of three poles and a slow
 branch of one (`benches/tuning.py`). The model carries that path in its state, so the
@@ -275,4 +279,4 @@ bank's noise comes from the bank servo's reference currents
 (notes/vco-bias-noise.md), so the jitter limit of 12 ps is not met by this VCO. With the
 fast tuning path the control's poles sit at 0.9 to 1.9 ns, the phase margin is 60 to 66
 degrees, and the model follows the transistor loop's step to within 2.3 to 3.8 % of its
-largest error.
+largest error (model and loop benches, the same run).
