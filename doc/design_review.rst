@@ -73,13 +73,17 @@ Review of the plan
      - VCO bias RC-filtered below 100 kHz; long, large tail and bank devices; bias noise in
        the model; a jitter budget per source.
      - Model bench jitter with each source's share at every corner and -40 and 125 C
-       (**open**: 46.7 to 59.8 ps at four of six points, of which the bias and band bank give 41.4 to 55.1 ps and the level control 19.1 to 21.0 ps; not printed at tt and ss, 125 C, where the PFD noise deck fell back, notes/vco-bias-noise.md).
+       (**open**: 46.7 to 59.5 ps at all six points in the clean-clone run of 8beb3b4, of
+       which the bias and band bank give 41.3 to 54.9 ps, the level control 17.3 to 21.0 ps and
+       the ring 8.5 to 11.1 ps; notes/vco-bias-noise.md; ``jitter`` in ``signoff/pending``).
    * - DR-8
      - The checks may not fit CI's 120 minutes.
      - medium
      - The loop starts from the searched band with an eighth-period error; benches measure
        only what they need; 60 minutes for the whole run and 30 for one loop run.
-     - Wall times of the CI run and of the loop at ss in the README (the loop at ss **met**: 18 minutes, inside 30; the whole run **open**: its rows alone took 58 minutes, and the faults' reruns and the VCO alone come after them, against 60).
+     - Wall times of the CI run and of the loop at ss in the README (**met** in the clean-clone
+       run of 8beb3b4: the whole ``.ci/run`` 44 minutes against 60, the loop at ss 13 minutes
+       against 30; WK-8).
 
 Second review of the plan
 -------------------------
@@ -143,7 +147,13 @@ Review of the first transistor loop
      - The oscillator plan: drift at most 4 %, step at most 5 %, reach 8.1 %, Kvco at
        least 300 MHz/V, gain per band within 1.5:1, swing at least 0.25 V.
      - Ring bench at all 12 points with drift_max_pct, swing_min_v and the Kvco spread;
-       three recorded attempts in notes/vco-second-cut.md (**open**: attempt 1 of ``notes/vco-second-cut.md`` meets the range, overlap and divider rows at all 12 points, but its drift is 1.8 to 7.7 % (plan 4 %), the gain of a band spreads 1.9 to 2.4:1 over the points (plan 1.5:1) and the least swing is 0.239 V (plan 0.25 V); attempt 2 was stopped at tt (divider miss); the third attempt is open).
+       three recorded attempts in notes/vco-second-cut.md (**open** after three attempts;
+       attempt 1 is kept: in the clean-clone run of 8beb3b4 it meets the range, overlap and
+       divider rows at all 12 points and misses search_reach at one (-2.101 % at ff, 125 C,
+       1.71 V); its drift is 2.3 to 4.9 % (plan 4 %), its least swing 0.237 V at ss, -40 C,
+       1.71 V (plan 0.25 V), its gain 224 to 486 MHz/V, and a band's gain spreads 1.9 to
+       2.4:1 over the points (plan 1.5:1, from the note's attempt 1); ``search_reach`` in
+       ``signoff/pending``).
    * - RV-2
      - The oscillating ring keeps drifting for microseconds after its start.
      - high
@@ -327,7 +337,7 @@ Findings of this revision
        a check on the bias block's state (notes/bench-pfd-noise-operating-point.md).
      - Every bench deck that starts from an operating point (**met** as a check: in the run of
        4d7338f only the PFD noise deck at tt and ss, 125 C fell back, and its noise runs failed
-       as they should; in the runs of 8eea4a8 and 2f87a7e no deck fell back past its second
+       as they should; in the runs of 8eea4a8, 2f87a7e and 8beb3b4 no deck fell back past its second
        try, and the PFD noise deck printed at all six model points).
    * - WK-8
      - The project's CI on 19a8ab3 ran past its 7200 s. Operating points took more iterations
@@ -335,9 +345,9 @@ Findings of this revision
        the PFD noise deck's 50000 iterations a step held one model point over 30 minutes.
      - high
      - First-try source stepping with 200 iterations a step; the ring's drift and divider at
-       the extremes and its noise runs at the corners' own points; the PFD deck mended (WK-7;
-       notes/ci-time-out.md).
-     - The whole ``.ci/run`` on a clean clone, its wall time recorded in the README (**missed**:
-       79 minutes on 8eea4a8 with its faults' reruns at 35, 70 minutes on 2f87a7e with
-       them at 16 but its rows at 44, against the plan's 60; under the project's 120-minute
-       CI limit; ``ci-time`` in ``signoff/pending``).
+       the extremes and its noise runs at the corners' own points; the PFD deck mended (WK-7);
+       the model bench's sessions side by side on idle cores only (notes/ci-time-out.md).
+     - The whole ``.ci/run`` on a clean clone, its wall time recorded in the README (**met**:
+       44 minutes on 8beb3b4, rows 28, faults' reruns 10, the VCO alone 5, with the model
+       bench's extra sessions only on idle cores; 79 minutes on 8eea4a8 and 70 on 2f87a7e
+       before that, against the plan's 60).

@@ -24,7 +24,7 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-Figures from the sign-off run of commit 2f87a7e on a clean clone with an empty HOME
+Figures from the sign-off run of commit 8beb3b4 on a clean clone with an empty HOME
 (`.ci/run`, 8 cores), on the schematic with estimated wire loads: nothing is drawn yet, so
 no figure is extracted. Model rows come from the sampled loop model on that run's block
 measurements at each corner and temperature end. Worst figure over the row's corners,
@@ -32,25 +32,25 @@ temperatures and supplies; a pending row stands in `signoff/pending` with its re
 
 | row | limit | worst | where | from | state |
 |---|---|---|---|---|---|
-| range_low | at most 800 MHz | 749.8 MHz | ff, 125 C, 1.89 V | schematic | met |
-| range_high | at least 1000 MHz | 1057.8 MHz | ss, 125 C, 1.71 V | schematic | met |
-| band_overlap | at least 0 % | 77.544 % | ff, 125 C, 1.89 V | schematic | met |
-| search_reach | at least 0 % | -2.155 % | ff, 125 C, 1.71 V | schematic | missed (pending) |
+| range_low | at most 800 MHz | 748.6 MHz | ff, 125 C, 1.89 V | schematic | met |
+| range_high | at least 1000 MHz | 1059.0 MHz | ss, 125 C, 1.71 V | schematic | met |
+| band_overlap | at least 0 % | 77.582 % | ff, 125 C, 1.89 V | schematic | met |
+| search_reach | at least 0 % | -2.101 % | ff, 125 C, 1.71 V | schematic | missed (pending) |
 | divider_follows | at most 0 points | 0 points | tt, -40 C, 1.71 V | schematic | met |
-| bandwidth_min | at least 1.5 MHz | 1.7141 MHz | ff, 125 C | model | met |
-| bandwidth_max | at most 4.5 MHz | 3.8076 MHz | ff, -40 C | model | met |
-| peaking | at most 3 dB | 2.2232 dB | ff, 125 C | model | met |
-| jitter | at most 12 ps | 59.85 ps | ss, -40 C | model | missed (pending) |
-| jitter_stretch | at most 9 ps | 59.85 ps | ss, -40 C | model | missed (stretch) |
+| bandwidth_min | at least 1.5 MHz | 1.7303 MHz | ff, 125 C | model | met |
+| bandwidth_max | at most 4.5 MHz | 3.8287 MHz | ff, -40 C | model | met |
+| peaking | at most 3 dB | 2.2087 dB | ff, 125 C | model | met |
+| jitter | at most 12 ps | 59.46 ps | ss, -40 C | model | missed (pending) |
+| jitter_stretch | at most 9 ps | 59.46 ps | ss, -40 C | model | missed (stretch) |
 | lock | at most 20 us | 13.78 us | tt, -40 C | model | met |
-| tran_lock | at most 20 us | 0.9997 us | ss | schematic | met |
+| tran_lock | at most 20 us | 0.9357 us | ss | schematic | met |
 | tran_lock_typical | at most 20 us | 0.2797 us | tt | schematic | met |
-| spur | at most -30 dBc | -79.475 dBc | ss | schematic | met |
+| spur | at most -30 dBc | -80.021 dBc | ss | schematic | met |
 | power | at most 25 mW | 12.829 mW | tt | schematic | met |
 | power_stretch | at most 15 mW | 12.829 mW | tt | schematic | met (stretch) |
-| model_agreement | at most 20 % | 3.791 % | ff | schematic | met |
+| model_agreement | at most 20 % | 3.691 % | ss | schematic | met |
 | duty | at least 47, at most 53 % | none |  | schematic | not built (pending) |
-| ring_phase_noise | none | -73.12 dBc/Hz; -71.95 to -74.04 over tt, ss and ff | tt | schematic | printed (stretch) |
+| ring_phase_noise | none | -73.12 dBc/Hz; -71.80 to -74.05 over tt, ss and ff | tt | schematic | printed (stretch) |
 | sizing_estimate | none | none | | schematic | not made: the ring's clamp never conducts (stretch) |
 | logic_failures | at most 0 tests | 0 tests | tt | RTL | met |
 | logic_reset | at most 0 outputs | 0 outputs | tt | RTL | met |
@@ -58,27 +58,25 @@ temperatures and supplies; a pending row stands in `signoff/pending` with its re
 | logic_hold | at least 0 ns | none |  | flow | not built (pending) |
 | logic_drc | at most 0 violations | none |  | flow | not built (pending) |
 | logic_lvs | at most 0 errors | none |  | flow | not built (pending) |
-| vctrl_slope | at most 4 mV/us | 0.1386 mV/us | tt | schematic | met |
+| vctrl_slope | at most 4 mV/us | 0.1779 mV/us | tt | schematic | met |
 | slips | at most 0 cycles | 0 cycles | tt | schematic | met |
-| bias_settle | at most 1.28 us | 0.66997 us | ss, -40 C, 1.71 V | schematic | met |
-| vmid | at least 0.67, at most 0.73 V | 0.68308 V | ff, 125 C, 1.71 V | schematic | met |
+| bias_settle | at most 1.28 us | 0.66977 us | ss, -40 C, 1.71 V | schematic | met |
+| vmid | at least 0.67, at most 0.73 V | 0.68314 V | ff, 125 C, 1.71 V | schematic | met |
 
-Jitter is printed at all six model points now, 46.7 to 59.9 ps: the VCO's bias and band bank
-give 41.4 to 55.1 ps, its level control 17.1 to 21.0 ps and the ring 8.3 to 10.7 ps
+Jitter is printed at all six model points, 46.7 to 59.5 ps: the VCO's bias and band bank
+give 41.3 to 54.9 ps, its level control 17.3 to 21.0 ps and the ring 8.5 to 11.1 ps
 (notes/vco-bias-noise.md). The VCO alone (`signoff/vco.toml`, same run) leaves no part of 0.8
 to 1.0 GHz uncovered on the schematic at any of its 12 points, and ends SIGNOFF OPEN; its
 extracted figure waits for the drawing. Both configurations ended SIGNOFF OPEN and `.ci/run`
 exited 0. The three faults were caught: the logic fault failed logic_failures, the VMID
 fault failed vmid and the filter fault failed bandwidth_min.
 
-Wall time on 8 cores: 70 minutes (69 min 44 s, `.ci/run` from start to exit). The earlier clean-clone run of 8eea4a8 (the same
-design without the model bench's sessions side by side) took 79 minutes: its rows 36
-minutes, its faults 35 (the filter fault reruns the model bench two points at a time) and
-the VCO alone 6. In the run of 2f87a7e the faults' reruns ran faster, but the model bench's
-extra sessions slowed the rows, the transistor loops most (20 to 22 minutes against 15 to
-18), so the whole is still over the 60 minutes the plan allows (notes/ci-time-out.md). A
-`make sweeps` run at the lowest priority (nice 19) shared the machine with that run from
-its start, so its times may read a little long.
+Wall time on 8 cores: 44 minutes (2619 s, `.ci/run` from start to exit, nothing else running
+on the machine): the main configuration's rows 28 minutes (its `spec` check's 1676 s), its
+faults' reruns 10 (583 s), the VCO alone 5 (320 s); the transistor loop at ss took 13
+minutes of the rows (its run folder's times). The model bench runs its ngspice
+sessions side by side only on cores left idle (notes/ci-time-out.md); the earlier clean-clone
+runs of 8eea4a8 and 2f87a7e took 79 and 70 minutes.
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in

@@ -56,9 +56,9 @@ follow a VCTRL step, which cost 25 to 45 degrees at the loop's crossover
 band code B3..B0 also raises the frequency. OUTP and OUTN are the third cell's outputs, which
 drive the divider and the output buffer.
 
-On the schematic band 0 starts at 531 to 750 MHz and band 15 reaches 1058 to 1360 MHz at the
+On the schematic band 0 starts at 532 to 749 MHz and band 15 reaches 1059 to 1358 MHz at the
 window edges over the twelve corner, temperature and supply points. The frequency at fixed
-band and VCTRL moves 2.3 to 5.0 % between those points, and the gain is 224 to 486 MHz/V
+band and VCTRL moves 2.3 to 4.9 % between those points, and the gain is 224 to 486 MHz/V
 (ring bench in the sign-off run named in the README). The gain falls hot to about half its
 cold value, because the level control's output current is fixed by its resistor while the
 bank's conductance rises with temperature, so the reach from VMID is least at ff, 125 C,
@@ -245,8 +245,8 @@ reference ends and every band in use with its table code.
 
 The ring does not follow VCTRL at once. The level control and the triode servo put a lag of
 a few nanoseconds between VCTRL and the frequency (three poles of 0.9 to 1.9 ns), and 1 to
-2 % of a step arrives through a pole near 0.9 us at tt; both cost phase at the loop's
-crossover. The bench steps VCTRL by 20 mV at VMID on the middle band in use and fits the
+2 % of a step arrives through a slower pole (0.09 to 1.1 us over the six points); both cost
+phase at the loop's crossover (model bench in the sign-off run named in the README). The bench steps VCTRL by 20 mV at VMID on the middle band in use and fits the
 ring's per-cycle frequency with a direct share, a fast branch of three poles and a slow
 branch of one (`benches/tuning.py`). The model carries that path in its state, so the
 bandwidth, peaking, phase margin, lock time and step comparison include it.
@@ -269,14 +269,14 @@ divider and PFD add their switching nodes' noise over the edges' slew. Each sour
 through the sampled loop, images at multiples of the reference included, and is integrated
 from 10 kHz to 100 MHz.
 
-Over the six corner and temperature points the estimate is 46.7 to 59.9 ps. The VCO's bias
-and band bank give 41.4 to 55.1 ps of it, the level control 17.1 to 21.0 ps and the ring
-itself 8.3 to 10.7 ps. The pump, the filter's resistors, and the divider with the PFD give
-at most 2.0, 1.3 and 0.7 ps each (model bench in the sign-off run named in the README). The
+Over the six corner and temperature points the estimate is 46.7 to 59.5 ps. The VCO's bias
+and band bank give 41.3 to 54.9 ps of it, the level control 17.3 to 21.0 ps and the ring
+itself 8.5 to 11.1 ps. The pump, the filter's resistors, and the divider with the PFD give
+at most 1.9, 1.4 and 0.7 ps each (model bench in the sign-off run named in the README). The
 PFD's switching nodes are read with HOLD high, both flip-flops held clear, the state they
 hold between edges in lock (notes/bench-pfd-noise-operating-point.md). The bias and band
 bank's noise comes from the bank servo's reference currents
 (notes/vco-bias-noise.md), so the jitter limit of 12 ps is not met by this VCO. With the
 fast tuning path the control's poles sit at 0.9 to 1.9 ns, the phase margin is 60 to 66
-degrees, and the model follows the transistor loop's step to within 2.3 to 3.8 % of its
+degrees, and the model follows the transistor loop's step to within 2.6 to 3.7 % of its
 largest error (model and loop benches, the same run).

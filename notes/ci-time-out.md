@@ -48,3 +48,12 @@ start last and run longest, took 20 to 22 minutes against 15 to 18. Still open: 
 bench should take extra sessions only where cores are idle (the faults' reruns), and the
 whole run is to come under 60 minutes. A `make sweeps` run at nice 19 shared the machine
 with the run of 2f87a7e from its start.
+
+**Later: sessions on idle cores.** The model bench now reads the load average when a point
+starts and opens one ngspice session, plus one for each idle core, at most four
+(`sessions_now` in benches/model_bench.py; each band pass is split into that many sessions).
+In the clean-clone run of 8beb3b4, with nothing else on the machine, every model and loop
+point of the main run started at a load of 8.0 to 8.3 and took one session, and the fault
+reruns took three or four. The whole `.ci/run` took 44 minutes (2619 s): rows 28 minutes
+(1676 s), the faults' reruns 10 (583 s), the VCO alone 5 (320 s). The three transistor loops
+took 10 to 13 minutes from their start (their folders' times), against 20 to 22 in the run of 2f87a7e.
