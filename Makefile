@@ -19,31 +19,43 @@ $(VENV)/.done: requirements.txt
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)': choose one of $(CORNERS)" >&2; exit 2;; esac
 
+# The design targets write their plots even when a row they print is missed, and then exit
+# with the sign-off command's status: a row missed or a run failed is never a quiet success.
+SIM_STATUS = if [ $$status -ne 0 ]; then echo "signoff sim exited $$status: a row above is missed or a run failed (signoff/pending lists the rows not met yet)" >&2; fi; exit $$status
+
 # one block's bench at one corner and its temperatures and supplies
 bench: setup
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "unknown BLOCK '$(BLOCK)': choose one of $(BLOCKS)" >&2; exit 2;; esac
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
-	@if [ "$(BLOCK)" = vco ]; then signoff sim signoff/vco.toml vco --corner $(CORNER); \
-	 else signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER); fi
-	@if [ "$(BLOCK)" = ring ]; then \
+	@status=0; \
+	 if [ "$(BLOCK)" = vco ]; then signoff sim signoff/vco.toml vco --corner $(CORNER) || status=$$?; \
+	 else signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) || status=$$?; fi; \
+	 if [ "$(BLOCK)" = ring ]; then \
 	  python3 benches/plots.py tuning doc/plots/tuning_$(CORNER).png \
 	    $$(ls -d $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/ | sort) && \
-	  echo "wrote doc/plots/tuning_$(CORNER).png; model parameters in $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/"; fi
+	  echo "wrote doc/plots/tuning_$(CORNER).png; model parameters in $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/" \
+	  || status=1; fi; \
+	 $(SIM_STATUS)
 
 # the whole transistor loop at one corner, until its phase error has settled
 loop: setup
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	python3 benches/plots.py lock doc/plots/lock_$(CORNER).png $(RUNS)/sicring.sim.loop/spec/loop/$(CORNER)
-	@echo "wrote doc/plots/lock_$(CORNER).png"
+	@status=0; \
+	 signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	 python3 benches/plots.py lock doc/plots/lock_$(CORNER).png $(RUNS)/sicring.sim.loop/spec/loop/$(CORNER) \
+	  && echo "wrote doc/plots/lock_$(CORNER).png" || status=1; \
+	 $(SIM_STATUS)
 
 # the sampled loop model on this corner's block measurements
 model: setup
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
-	signoff sim $(CONFIG) model --corner $(CORNER)
-	@for run in $(RUNS)/sicring.sim.model/spec/model/$(CORNER)_*/; do \
-	  name=$$(basename $$run); cp $$run/phase_noise.png doc/plots/phase_noise_$$name.png || exit 1; \
-	  echo "wrote doc/plots/phase_noise_$$name.png"; done
+	@status=0; \
+	 signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
+	 for run in $(RUNS)/sicring.sim.model/spec/model/$(CORNER)_*/; do \
+	  name=$$(basename $$run); \
+	  cp $$run/phase_noise.png doc/plots/phase_noise_$$name.png && echo "wrote doc/plots/phase_noise_$$name.png" \
+	  || status=1; done; \
+	 $(SIM_STATUS)
 
 # the control logic's cocotb cases around the loop model, and its reset test
 logic: setup

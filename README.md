@@ -78,6 +78,14 @@ minutes of the rows (its run folder's times). The model bench runs its ngspice
 sessions side by side only on cores left idle (notes/ci-time-out.md); the earlier clean-clone
 runs of 8eea4a8 and 2f87a7e took 79 and 70 minutes.
 
+Plots, each made by its make target on a clean clone of 54c6558 (the design of the run
+above): the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt`,
+[doc/plots/tuning_tt.png](doc/plots/tuning_tt.png)), the transistor loop's lock beside the
+model's (`make loop CORNER=tt`, [doc/plots/lock_tt.png](doc/plots/lock_tt.png)) and the
+closed-loop phase noise by source at tt, -40 and 125 C (`make model CORNER=tt`,
+[doc/plots/phase_noise_tt_temp_125.png](doc/plots/phase_noise_tt_temp_125.png) and
+[doc/plots/phase_noise_tt_temp_-40.png](doc/plots/phase_noise_tt_temp_-40.png)).
+
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in
 [`signoff/pending`](signoff/pending) with its reason, and CI prints that list.
@@ -101,8 +109,11 @@ itself up (a Python virtual environment in `.venv` from `requirements.txt`):
     make sweeps                       # the crossings and the ring's start drift, outside the sign-off (doc/sweeps.md)
     make unit                         # the unit tests alone
 
-`make layout`, `make flow` and `make datasheet` stop with "not built yet": those parts stand in
-`signoff/pending`. An unknown CORNER or BLOCK stops with a message that lists the choices.
+`make bench`, `make loop` and `make model` write their plots even when a row they print is
+missed, and then exit with the sign-off command's status, so a missed row (today jitter, in
+`make model`) ends them non-zero. `make layout`, `make flow` and `make datasheet` stop with
+"not built yet": those parts stand in `signoff/pending`. An unknown CORNER or BLOCK stops
+with a message that lists the choices.
 
 ## Tools this project needs
 
