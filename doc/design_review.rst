@@ -351,3 +351,13 @@ Findings of this revision
        44 minutes on 8beb3b4, rows 28, faults' reruns 10, the VCO alone 5, with the model
        bench's extra sessions only on idle cores; 79 minutes on 8eea4a8 and 70 on 2f87a7e
        before that, against the plan's 60).
+   * - WK-9
+     - ``make model CORNER=tt`` stopped before it copied its phase-noise plots, because the
+       sign-off command exits 1 on the missed jitter row; ``make bench`` and ``make loop``
+       would do the same on a missed row.
+     - low
+     - The targets keep the command's status, write their plots, then exit with it
+       (notes/make-targets-missed-row.md).
+     - ``make model CORNER=tt``, ``make bench BLOCK=ring CORNER=tt`` and ``make loop
+       CORNER=tt`` on a clean clone of 54c6558 (**met**: the model target wrote both plots and
+       exited non-zero on jitter; the other two wrote theirs and exited 0).
