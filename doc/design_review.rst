@@ -165,7 +165,7 @@ Review of the first transistor loop
      - Loop bench row vctrl_slope (at most 4 mV/us) at every corner; start_drift_pct in
        ``make sweeps`` (vctrl_slope: state in the README's results table; start_drift_pct
        **met**: 0.008 % at most over tt, ss and ff, from the operating point and after a band
-       switch, doc/sweeps.md).
+       switch, doc/sweeps.md from a clean clone of 54c6558).
    * - RV-3
      - Releasing HOLD upsets the control line (VCTRL from 0.706 to 0.16 V at tt).
      - high
