@@ -359,5 +359,5 @@ Findings of this revision
      - The targets keep the command's status, write their plots, then exit with it
        (notes/make-targets-missed-row.md).
      - ``make model CORNER=tt``, ``make bench BLOCK=ring CORNER=tt`` and ``make loop
-       CORNER=tt`` on a clean clone of 54c6558 (**met**: the model target wrote both plots and
+       CORNER=tt`` on a clean clone of 54c6558 with this Makefile (**met**: the model target wrote both plots and
        exited non-zero on jitter; the other two wrote theirs and exited 0).

@@ -78,7 +78,7 @@ minutes of the rows (its run folder's times). The model bench runs its ngspice
 sessions side by side only on cores left idle (notes/ci-time-out.md); the earlier clean-clone
 runs of 8eea4a8 and 2f87a7e took 79 and 70 minutes.
 
-Plots, each made by its make target on a clean clone of 54c6558 (the design of the run
+Plots, each made by its make target on a clean clone of 54c6558 with the Makefile of 58320df (the design of the run
 above): the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt`,
 [doc/plots/tuning_tt.png](doc/plots/tuning_tt.png)), the transistor loop's lock beside the
 model's (`make loop CORNER=tt`, [doc/plots/lock_tt.png](doc/plots/lock_tt.png)) and the
