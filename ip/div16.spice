@@ -7,16 +7,18 @@
 * a smaller swing leaves the off clock device conducting at ff, 125 C and the
 * stage stops dividing (see the design note on the hot fast corner).
 .subckt div16_latch VDD VSS D DB CK CKB Q QB RST NB mu=1 rl=22.779
+* diffusion strips of mu fingers: drains between fingers, sources at both ends
+.param ndrain={floor((mu+1)/2)} nsource={floor(mu/2)+1}
 xrq  VDD Q  VSS sky130_fd_pr__res_high_po_0p69 l={rl}   $ load: swing = tail current x R, about 0.56 V
 xrqb VDD QB VSS sky130_fd_pr__res_high_po_0p69 l={rl}   $ load, same as above
-xmd  QB D  s1 VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ sense pair: minimum L for speed, 50 uA switches fully on the 0.56 V swing
-xmdb Q  DB s1 VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ sense pair, as above
-xmx  Q  QB s2 VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ cross pair: loop gain gm*R about 2.5 holds the state
-xmxb QB Q  s2 VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ cross pair, as above
-xmc  s1 CK  t VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)}  $ clock pair: steers the tail, minimum L for speed
-xmcb s2 CKB t VSS sky130_fd_pr__nfet_01v8 w={1*mu} l=0.15 nf={mu} ad={0.29*floor((mu+1)/2)} as={0.29*(floor(mu/2)+1)} pd={2.58*floor((mu+1)/2)} ps={2.58*(floor(mu/2)+1)} $ clock pair, as above
-xmr  Q  RST t VSS sky130_fd_pr__nfet_01v8 w={2*mu} l=0.15 nf={mu} ad={0.58*floor((mu+1)/2)} as={0.58*(floor(mu/2)+1)} pd={4.58*floor((mu+1)/2)} ps={4.58*(floor(mu/2)+1)}  $ reset: one device against two in series, twice as wide, takes the tail
-xmt  t  NB VSS VSS sky130_fd_pr__nfet_01v8 w={4*mu} l=0.5 nf={mu} ad={1.16*floor((mu+1)/2)} as={1.16*(floor(mu/2)+1)} pd={8.58*floor((mu+1)/2)} ps={8.58*(floor(mu/2)+1)}  $ tail: copy of the IB diode, 50 uA a unit
+xmd  QB D  s1 VSS sky130_fd_pr__nfet_01v8 w={mu} l=0.15 nf={mu} ad={0.29*ndrain} as={0.29*nsource} pd={2.58*ndrain} ps={2.58*nsource}  $ sense pair: minimum L for speed, 50 uA switches fully on the 0.56 V swing
+xmdb Q  DB s1 VSS sky130_fd_pr__nfet_01v8 w={mu} l=0.15 nf={mu} ad={0.29*ndrain} as={0.29*nsource} pd={2.58*ndrain} ps={2.58*nsource}  $ sense pair, as above
+xmx  Q  QB s2 VSS sky130_fd_pr__nfet_01v8 w={mu} l=0.15 nf={mu} ad={0.29*ndrain} as={0.29*nsource} pd={2.58*ndrain} ps={2.58*nsource}  $ cross pair: loop gain gm*R about 2.5 holds the state
+xmxb QB Q  s2 VSS sky130_fd_pr__nfet_01v8 w={mu} l=0.15 nf={mu} ad={0.29*ndrain} as={0.29*nsource} pd={2.58*ndrain} ps={2.58*nsource}  $ cross pair, as above
+xmc  s1 CK  t VSS sky130_fd_pr__nfet_01v8 w={mu} l=0.15 nf={mu} ad={0.29*ndrain} as={0.29*nsource} pd={2.58*ndrain} ps={2.58*nsource}  $ clock pair: steers the tail, minimum L for speed
+xmcb s2 CKB t VSS sky130_fd_pr__nfet_01v8 w={mu} l=0.15 nf={mu} ad={0.29*ndrain} as={0.29*nsource} pd={2.58*ndrain} ps={2.58*nsource} $ clock pair, as above
+xmr  Q  RST t VSS sky130_fd_pr__nfet_01v8 w={2*mu} l=0.15 nf={mu} ad={0.58*ndrain} as={0.58*nsource} pd={4.58*ndrain} ps={4.58*nsource}  $ reset: one device against two in series, twice as wide, takes the tail
+xmt  t  NB VSS VSS sky130_fd_pr__nfet_01v8 w={4*mu} l=0.5 nf={mu} ad={1.16*ndrain} as={1.16*nsource} pd={8.58*ndrain} ps={8.58*nsource}  $ tail: copy of the IB diode, 50 uA a unit
 * wire load
 cwq  Q  VSS 5f
 * wire load
