@@ -31,7 +31,8 @@ side of a cell is loaded by three kinds of PMOS in parallel. The band bank sets 
 12 low-Vt units stay on and 15 more are switched in binary groups between VBP and VDD. The
 triode pair tunes within the band from VTRI, and a small regular-Vt diode clamps the swing
 only if it runs away. The tail grows with the band in the same binary groups, so the swing
-holds at about 0.25 V in every band.
+holds at 0.24 to 0.28 V differential in every band (ring bench in the sign-off run named in
+the README: 0.237 V at least, at ss, -40 C, 1.71 V, against the plan's 0.25 V).
 
 The bank's conductance is set by a servo rather than by a fixed gate voltage. Two replicas
 of two bank units share VBP. Their currents differ by a known amount and an amplifier holds
@@ -81,7 +82,8 @@ voltage across res_high_po. The pump current times the filter's R1, of the same 
 then a resistor ratio.
 
 With PDB low every gate is parked off and no current flows. PDB rising starts both loops, and
-a timer of about 0.6 us shorts the IBVCO filter's resistor so that IBVCO settles within 1 %
+a timer of about 0.6 us (0.44 to 0.81 us over corners, notes/bias-fast-start.md) shorts the
+IBVCO filter's resistor so that IBVCO settles within 1 %
 well before the band search counts at 1.28 us. The switch then opens and the filter keeps its
 slow corner.
 
@@ -102,9 +104,10 @@ sheet resistance. Both reference branches are low-voltage cascodes whose cascode
 one resistor drop (0.2 V) above the diode, so every mirror device works at the same drain
 voltage as its reference, and the sink keeps its current down to VCP = 0.40 V. The PMOS
 mirrors are low-Vt devices because a standard PMOS needs 1.3 V of gate drive at ss and
--40 C, which at 1.71 V leaves no room for the reference's NMOS cascode. An idle leg has both
+-40 C, which at 1.71 V leaves no room for the reference's NMOS cascode
+(notes/cp-ss-cold-headroom.md). An idle leg has both
 its cascode and its mirror gate parked at the rail, because a low-Vt leg left at its mirror
-bias leaks several uA at ff and 125 C.
+bias leaks several uA at ff and 125 C (notes/cp-idle-leg-leakage.md).
 
 ## Loop filter
 
@@ -126,8 +129,8 @@ sampling lag. The bandwidth window of 1.5 to 4.5 MHz corresponds to Icp x Kvco o
 8,300 to 24,500 uA MHz/V for these values, with 64 to 68 degrees of phase margin and at most
 1.9 dB of peaking in the sampled loop of an instant ring (model/pumptable.py's gain curves,
 notes/lf-slow-phase-tail.md). The ring's own control path lags by a few nanoseconds (see
-Loop model), which takes a few degrees of that margin: 60 to 66 degrees with it, in the model
-bench. The zero sits at 400 kHz, not lower, because the phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
+Loop model), which takes a few degrees of that margin: 60 to 66 degrees with it (model bench
+in the sign-off run named in the README). The zero sits at 400 kHz, not lower, because the phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
 took 4 to 4.5 us to settle to a drift of 10 ps/us, with 400 kHz it takes 3 us (time-domain
 loop model, notes/lf-slow-phase-tail.md). Because Icp x R1 is a resistor ratio, the
 resistor corner moves only the capacitors' share of the loop gain.
@@ -149,10 +152,11 @@ holds DIV low.
 Two kit D flip-flops with asynchronous reset, clocked by REF and DIV, and an AND-OR-invert
 gate that resets both when both buffered outputs are high and all through HOLD. The reset
 loop (output inverter and driver, the reset gate, the flip-flops' reset-to-Q) keeps both
-outputs high for 325 to 352 ps at tt, -40 and 125 C, after the later edge (model bench,
-sign-off run of 21b7937), so a zero phase error still gives equal, full UP and DN pulses (no dead zone). The
+outputs high for 252 to 466 ps over the six corner and temperature points (325 and 352 ps at
+tt), after the later edge (model bench in the sign-off run named in the README), so a zero
+phase error still gives equal, full UP and DN pulses (no dead zone). The
 same delay keeps the characteristic straight near zero: a faster reset found the flip-flop
-still settling and bent the slope to 1.2 within 100 ps of zero. UP/UPB and DN/DNB are
+still settling and bent the slope to 1.2 within 100 ps of zero (notes/pfd-gain-near-zero.md). UP/UPB and DN/DNB are
 complementary CMOS pairs; the complement of each passes a minimum pass gate that stands in
 for the true path's inverter delay, so both edges of a pair meet within a few ps.
 
@@ -167,7 +171,8 @@ whole period off with the wrong sign.
 
 Two resistor-loaded NMOS differential stages. The first squares up the ring's CML (0.3 to
 0.6 V single-ended below VDD), the second drives four 40 fF serializer inputs and 100 fF of
-wire per side with 0.6 V of swing. Resistor loads keep the half-circuits symmetric, so the
+wire per side with about 0.6 V of swing (0.57 to 0.59 V at tt in the runs of
+notes/buf-stage1-swing.md, decks not kept; the buffer has no bench in the sign-off yet). Resistor loads keep the half-circuits symmetric, so the
 differential crossing, and with it the duty cycle, depends on matching alone; every matched
 device is one multi-finger device so that its whole area sets its mismatch. The tails are
 10 and 40 copies of the 50 uA IB diode (0.5 and 2.0 mA).
