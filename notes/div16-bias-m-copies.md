@@ -7,9 +7,9 @@ the CML-to-CMOS pair and tail) and 7 of `ip/bias.spice` (the constant-gm core's 
 and PMOS units, the IBDIV, IBBUF, IBVCO and IBCP outputs) written as m= copies of one unit.
 The review's RV-7 had mended only the ring, the level control, the pump and the buffer.
 
-**Cause.** The kit draws one mismatch value per instance, for one finger's area, so an m=
-copy overstates the spread of the device's own mismatch against a one-finger device and
-hides the shared diffusion of a drawn multi-finger device. No bench yet draws mismatch in
+**Cause.** The kit draws one mismatch value per instance, for one finger's area, so a
+mismatch run of an m= copy does not see the device's whole area, and its diffusion is
+written as separate strips where a drawn multi-finger device shares them. No bench yet draws mismatch in
 these blocks, which is why nothing failed in a run.
 
 **Fix.** Each is one device of that many fingers (w = fingers x unit width, nf = fingers,
