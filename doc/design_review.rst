@@ -348,7 +348,7 @@ Findings of this revision
        the extremes and its noise runs at the corners' own points; the PFD deck mended (WK-7);
        the model bench's sessions side by side on idle cores only (notes/ci-time-out.md).
      - The whole ``.ci/run`` on a clean clone, its wall time recorded in the README (**met**:
-       44 minutes on 8beb3b4, rows 28, faults' reruns 10, the VCO alone 5, with the model
+       44 minutes on 8beb3b4 and 42 on a3c87a7, rows 28, faults' reruns 10, the VCO alone 5, with the model
        bench's extra sessions only on idle cores; 79 minutes on 8eea4a8 and 70 on 2f87a7e
        before that, against the plan's 60).
    * - WK-9

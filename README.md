@@ -76,7 +76,11 @@ on the machine): the main configuration's rows 28 minutes (its `spec` check's 16
 faults' reruns 10 (583 s), the VCO alone 5 (320 s); the transistor loop at ss took 13
 minutes of the rows (its run folder's times). The model bench runs its ngspice
 sessions side by side only on cores left idle (notes/ci-time-out.md); the earlier clean-clone
-runs of 8eea4a8 and 2f87a7e took 79 and 70 minutes.
+runs of 8eea4a8 and 2f87a7e took 79 and 70 minutes. A second whole run, on a clean clone of
+a3c87a7 (the same circuits, the divider latch's strip counts in a local `.param`, and this
+Makefile) in a temporary folder, exited 0 in 42 minutes (2506 s) with every figure the same
+as the run of 8beb3b4; there `signoff lock` had no `../shared` beside the clone, so its lock
+check compared nothing (N/A).
 
 Plots, each made by its make target on a clean clone of 54c6558 with the Makefile of 58320df (the design of the run
 above): the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt`,
