@@ -7,6 +7,10 @@ VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 RUNS := build/signoff
+# the design targets run at the typical corner unless CORNER names another
+CORNER ?= tt
+# follow a bench's run folder while it runs, so each point and settling check shows as it comes
+FOLLOW = python3 benches/follow.py $(RUNS)/$(1) --
 
 .PHONY: setup bench loop model logic test unit sweeps layout flow datasheet check-corner
 
@@ -28,8 +32,8 @@ bench: setup
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "unknown BLOCK '$(BLOCK)': choose one of $(BLOCKS)" >&2; exit 2;; esac
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
 	@status=0; \
-	 if [ "$(BLOCK)" = vco ]; then signoff sim signoff/vco.toml vco --corner $(CORNER) || status=$$?; \
-	 else signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) || status=$$?; fi; \
+	 if [ "$(BLOCK)" = vco ]; then $(call FOLLOW,vco.sim.vco) signoff sim signoff/vco.toml vco --corner $(CORNER) || status=$$?; \
+	 else $(call FOLLOW,sicring.sim.$(BLOCK)) signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) || status=$$?; fi; \
 	 if [ "$(BLOCK)" = ring ]; then \
 	  python3 benches/plots.py tuning doc/plots/tuning_$(CORNER).png \
 	    $$(ls -d $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/ | sort) && \
@@ -41,7 +45,7 @@ bench: setup
 loop: setup
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
 	@status=0; \
-	 signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	 $(call FOLLOW,sicring.sim.loop) signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
 	 python3 benches/plots.py lock doc/plots/lock_$(CORNER).png $(RUNS)/sicring.sim.loop/spec/loop/$(CORNER) \
 	  && echo "wrote doc/plots/lock_$(CORNER).png" || status=1; \
 	 $(SIM_STATUS)
@@ -50,9 +54,10 @@ loop: setup
 model: setup
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
 	@status=0; \
-	 signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
-	 for run in $(RUNS)/sicring.sim.model/spec/model/$(CORNER)_*/; do \
+	 $(call FOLLOW,sicring.sim.model) signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
+	 for run in $(RUNS)/sicring.sim.model/spec/model/$(CORNER)*/; do \
 	  name=$$(basename $$run); \
+	  if ! grep -q "^jitter_ps" $$run/command.log 2>/dev/null; then echo "no phase-noise plot at $$name: no jitter printed there"; continue; fi; \
 	  cp $$run/phase_noise.png doc/plots/phase_noise_$$name.png && echo "wrote doc/plots/phase_noise_$$name.png" \
 	  || status=1; done; \
 	 $(SIM_STATUS)

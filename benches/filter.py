@@ -6,7 +6,7 @@ from scipy.optimize import least_squares
 
 from ring import V_MID
 from spice import BenchError, OPTIONS, ngspice
-from pump import pump_codes, pump_circuit
+from pump import VCTRL_LOAD, pump_codes, pump_circuit, trim_window, window_landed, window_path
 
 F_FIT = (1e4, 1e9)                 # the band the fit covers and is judged on
 NAMES = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
@@ -38,19 +38,19 @@ def transimpedance(s, r1, c1, c2, r3, c3):
 
 
 def filter_deck(corner, tag):
-    """The lf block between its loads: the idle pump on VCP, the VCO's level control on VCTRL.
-    VCP is driven by a source, so the run reads the admittance there."""
+    """The lf block between its loads: the idle pump on VCP, the VCO's level-control gate on
+    VCTRL. An AC current into VCP reads the admittance there; the window point comes from the
+    trimmed 1 Gohm path. The VCO itself is left out: its ring, held balanced, made the trimmed
+    operating points fall back at tt (notes/bench-filter-vco-load.md)."""
     ports, count = pump_codes(corner)
     v = corner.vdd
     lines = [f"* sicring loop filter AC {tag}, corner {corner.name}", corner.includes(), OPTIONS]
-    lines += pump_circuit(corner, ports, loads=("IBDIV", "IBBUF"))
+    lines += pump_circuit(corner, ports)
     lines += [f"vup UP 0 0", f"vupb UPB 0 {v}", f"vdn DN 0 0", f"vdnb DNB 0 {v}"]
     lines += [f"vp{b} P{b} 0 0" for b in range(count)]
-    lines += [f"vb{b} B{b} 0 0" for b in range(4)]
-    lines += [f"vcp VCP 0 dc {V_MID} ac 1", "xlf VCP VCTRL 0 lf",
-              "xvco VDD 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
-              ".control", "set filetype=binary", "ac dec 10 1k 3g", f"write {tag}.raw v(vctrl) i(vcp)",
-              ".endc", ".end"]
+    lines += ["iac 0 VCP dc 0 ac 1", "xlf VCP VCTRL 0 lf", VCTRL_LOAD] + window_path(V_MID, "VCP")
+    lines += [".control", "set filetype=binary"] + trim_window(V_MID)
+    lines += ["ac dec 10 1k 3g", f"write {tag}.raw v(vctrl) v(vcp)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -97,11 +97,13 @@ def fit(f, y, h):
 
 
 def measure_filter(corner, tag="filter"):
-    ngspice(corner.work, tag, filter_deck(corner, tag))
+    text = ngspice(corner.work, tag, filter_deck(corner, tag))
+    window_landed(text, "the filter run", 1)
     raw = read_complex_raw(corner.work / f"{tag}.raw")
     f = raw["frequency"].real
-    y = -raw["i(vcp)"]
-    h = raw["v(vctrl)"]
+    # 1 A into VCP
+    y = 1 / raw["v(vcp)"]
+    h = raw["v(vctrl)"] / raw["v(vcp)"]
     band = (f >= F_FIT[0] * 0.999) & (f <= F_FIT[1] * 1.001)
     values, worst, g0 = fit(f[band], y[band], h[band])
     return values, worst

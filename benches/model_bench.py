@@ -21,12 +21,13 @@ sys.path.insert(0, str(HERE.parent))
 
 import numpy as np  # noqa: E402
 
-from ring import (N_DIV, RING_CYCLES, T_FIRST, T_START, V_HIGH, V_LOW, V_MID, ring_point,  # noqa: E402
+from ring import (N_DIV, RING_CYCLES, TEMPS, T_FIRST, T_START, V_HIGH, V_LOW, V_MID, ring_point,  # noqa: E402
                   run_ring_points, used_bands)
 from spice import BenchError, Corner, ngspice, spiceinit  # noqa: E402
 import filter as loop_filter  # noqa: E402
 import noise  # noqa: E402
 import pump  # noqa: E402
+import settle as ring_settle  # noqa: E402
 import tuning  # noqa: E402
 
 ROOT = HERE.parent
@@ -106,16 +107,16 @@ def commit():
         return "unknown"
 
 
-def measure_one(corner, with_noise=True, log=print):
+def measure_one(corner, with_noise=True, log=print, all_codes=False):
     spiceinit(corner.work)             # before the sessions start side by side
     sessions = sessions_now()
     log(f"* {sessions} ngspice sessions side by side (load {os.getloadavg()[0]:.1f} "
         f"on {len(os.sched_getaffinity(0))} cores)")
     with concurrent.futures.ThreadPoolExecutor(sessions) as pool:
-        return measure_sessions(corner, pool, sessions, with_noise, log)
+        return measure_sessions(corner, pool, sessions, with_noise, log, all_codes)
 
 
-def measure_sessions(corner, pool, sessions, with_noise, log):
+def measure_sessions(corner, pool, sessions, with_noise, log, all_codes=False):
     start = time.time()
 
     def done(what):
@@ -139,8 +140,13 @@ def measure_sessions(corner, pool, sessions, with_noise, log):
     if codes_used and max(codes_used) >= 2 ** count:
         codes_used = None
     step = pool.submit(tuning.measure_tuning, corner, middle, V_MID, bands[middle][1])
+    # the start curve with the first trial's band throughout, so that no switch is in it; the
+    # model's search reads it, the loop and the pump table do not
+    settling = ring_settle.start_settling(corner, pool.submit, switch=False) if with_noise else None
     bias = pool.submit(measure_bias, corner)
-    pulsed = pool.submit(pump.measure_pump, corner, codes_edges=codes_used)
+    # the loop uses only the table's codes; the table itself is made from every code
+    pulsed = pool.submit(pump.measure_pump, corner, codes_edges=codes_used,
+                         codes_mid=None if all_codes else codes_used)
     fitted = pool.submit(loop_filter.measure_filter, corner)
     control = step.result()
     done(f"control step at band {middle}: {100 * control['direct']:.0f} % direct, "
@@ -152,9 +158,14 @@ def measure_sessions(corner, pool, sessions, with_noise, log):
     done("pump pulsed through the PFD")
     values, fit_error = fitted.result()
     done("loop filter")
+    vco = {"vctrl_v": [V_LOW, V_MID, V_HIGH], "f_hz": bands}
+    if settling is not None:
+        found = ring_settle.finish_settling(settling)
+        done("ring settling: " + ", ".join(f"band {r['before']} to {r['after']} {r['pct']:+.1f} %" for r in found["switches"])
+             + f" of a count when the window opens, {found['start']['pct']:+.1f} % after PDB at band {found['start']['after']}")
+        vco.update(settle=found["settle_curve"], start=found["start_curve"])
     params = dict(corner=corner.name, temp_c=corner.temp, vdd_v=corner.vdd, n_div=N_DIV, vmid_v=vmid,
-                  window_v=[V_LOW, V_HIGH],
-                  vco={"vctrl_v": [V_LOW, V_MID, V_HIGH], "f_hz": bands}, tuning=control,
+                  window_v=[V_LOW, V_HIGH], vco=vco, tuning=control,
                   pump=pump_section, filter=dict(values, fit_error=fit_error), pfd={"reset_s": reset},
                   bias={"settle_s": settle},
                   spread={"up_down_pct": 100 * max(s["mismatch"] for s in spread),
@@ -162,6 +173,8 @@ def measure_sessions(corner, pool, sessions, with_noise, log):
     runs = ["ring bands at 0.40, 0.70 and 1.00 V (the ring bench's deck)",
             "ring frequency after a VCTRL step at VMID, fitted as a direct share, a fast branch and a slow one", "bias start-up (benches/bias.sp)",
             "pump pulsed through the PFD and kit clock buffers", "loop filter AC fit with its loads"]
+    if settling is not None:
+        runs.append("ring settling after the band switches 8 to 4 and 8 to 12 from the operating point, and after PDB at band 8")
     if with_noise:
         section = {"note": "estimates from simulated sensitivities and device noise: ngspice has no periodic "
                            "noise analysis and its devices are silent in transient",
@@ -170,8 +183,8 @@ def measure_sessions(corner, pool, sessions, with_noise, log):
         # noise are then not printed, and the loop's other figures are still judged.
         try:
             codes = sorted(int(c) for c in pump_section)
-            pump_noise = pool.submit(noise.measure_pump_noise, corner, codes)
-            pfd_jitter = pool.submit(noise.measure_pfd_jitter, corner, pfd_slews)
+            pump_noise = pool.submit(pump.measure_pump_noise, corner, codes)
+            pfd_jitter = pool.submit(pump.measure_pfd_jitter, corner, pfd_slews)
             for b in noise_bands:
                 section["bands"][str(b)] = ring_noise[b].result()
                 done(f"ring noise at band {b}")
@@ -192,12 +205,13 @@ def measure_sessions(corner, pool, sessions, with_noise, log):
     return params
 
 
-def measure(corner, temps=None, noise=True, log=print):
+def measure(corner, temps=None, noise=True, log=print, all_codes=False):
     """The parameter file's dictionary at the corner's own temperature, or with `temps` a list
-    of them, one a temperature. `noise` adds the noise section (a few minutes more)."""
+    of them, one a temperature. `noise` adds the noise section (a few minutes more);
+    `all_codes` measures the pump at every code and not only at the table's."""
     if temps is None:
-        return measure_one(corner, noise, log)
-    return [measure_one(at_temperature(corner, t), noise, log) for t in temps]
+        return measure_one(corner, noise, log, all_codes)
+    return [measure_one(at_temperature(corner, t), noise, log, all_codes) for t in temps]
 
 
 def bench_model(corner):
@@ -207,7 +221,14 @@ def bench_model(corner):
     from model.jitter import JitterError
     from model.params import ParamError
     start = time.time()
-    params = measure(corner)
+    # The noise runs and the ring's settling feed jitter and lock, whose rows hold at the
+    # temperature ends; a point between them (tt's own, 27 C) is read for its bandwidth alone.
+    ends = corner.temp in TEMPS
+    if not ends:
+        print(f"* at {corner.temp:g} C no row reads jitter or lock: the noise runs and the ring's settling are left out")
+    params = measure(corner, noise=ends)
+    if not ends:
+        params["noise_left_out"] = f"no row reads jitter or lock at {corner.temp:g} C"
     path = corner.work / "model_params.json"
     path.write_text(json.dumps(params, indent=1))
     print(f"* wrote {path}")
@@ -229,7 +250,7 @@ def main(argv=None):
     try:
         corner = Corner(args)
         if args.no_noise:
-            params = measure(corner, noise=False)
+            params = measure(corner, noise=False, all_codes=True)
             (corner.work / "model_params.json").write_text(json.dumps(params, indent=1))
             print(f"wrote {corner.work / 'model_params.json'}")
         else:

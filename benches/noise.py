@@ -1,18 +1,13 @@
 """Noise measurements for the loop model"""
 import math
-import re
 
 import numpy as np
 
-from ring import V_MID
+from blocks import ring_blocks, ring_start
 from spice import BenchError, OPTIONS, bits, crossings, ngspice, read_raw
 
 # KLU breaks .noise, so the noise decks solve with the default sparse solver.
 NOISE_OPTIONS = OPTIONS.replace(" klu", "")
-# The PFD's deck solves by gmin stepping, where source stepping fails on its flip-flops; the
-# deck checks that the bias block came to its own state (notes/bench-pfd-noise-operating-point.md).
-PFD_NOISE_OPTIONS = NOISE_OPTIONS.replace(" noopiter gminsteps=0", "")
-PFD_VMID_OFF = 0.05                # V: VMID this far from 0.70 V is a wrong state of the bias block
 
 Q_KICK = 1e-15                     # charge of one ISF kick
 KICK_WIDTH = 5e-12                 # sigma of the Gaussian kick
@@ -59,18 +54,17 @@ def node_name(node):
     return node.replace(".", "_")
 
 
-def ring_circuit(corner, band, vctrl, rstb):
-    """The VCO with its real loads, fed by the bias block, as the ring bench has it."""
+def ring_circuit(corner, band, vctrl, rstb, held=False):
+    """The VCO with its real loads, fed by the bias block, as the ring bench has it. A ring
+    `held` at a point of its cycle leaves DIV without the PFD's flip-flop: with DIV still, the
+    flip-flop's latch has no operating point that source stepping finds, and DIV's load does
+    not reach the ring."""
     v = corner.vdd
     lines = [f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}",
              f"vctrl VCTRL 0 dc {vctrl} ac 1", f"vrst RSTB 0 {rstb}"]
     lines += [f"vb{i} B{i} 0 {v if bit else 0}" for i, bit in enumerate(bits(band))]
-    lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias",
-              "vcp IBCP 0 0.6",
-              "xvco VDDV 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
-              "xdiv VDD 0 RP RN IBDIV RSTB DIV div16",
-              "xbuf VDD 0 RP RN IBBUF CLKP CLKN buf",
-              "* the lanes: four 40 fF serializer inputs per side",
+    lines += ring_blocks(corner.netlist, bare=("DIV",) if held else ())
+    lines += ["* the lanes: four 40 fF serializer inputs per side",
               "cl1 CLKP 0 160f", "cl2 CLKN 0 160f"]
     return lines
 
@@ -190,8 +184,7 @@ def isf_deck(corner, band, vctrl, f_est, tag):
     t_stop = (math.ceil(t_stop / step) + 0.5) * step
     lines = [f"* sicring ring ISF kicks {tag}, corner {corner.name}", corner.includes(), OPTIONS]
     lines += ring_circuit(corner, band, vctrl, 0)
-    lines += ["* a start kick: the operating point is the ring's balanced state",
-              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)"]
+    lines += ["* start the ring", *ring_start()]
     for i, node in enumerate(KICK_NODES):
         lines.append(smooth_pulses(f"bisf{i}", node, [(t, q) for t, n, q in plan if n == node], KICK_WIDTH))
     saved = " ".join(f"v({n})" for n in RING_NODES + TAIL_NODES + BIAS_NODES)
@@ -260,8 +253,7 @@ def sensitivity_deck(corner, band, vctrl, f0, held, tag):
     lines = [f"* sicring ring sensitivity to its control lines and tails {tag}, corner {corner.name}",
              corner.includes(), OPTIONS]
     lines += ring_circuit(corner, band, vctrl, f"PWL(0 0 {release:.6e} 0 {release + 50e-12:.6e} {v})")
-    lines += ["* a start kick: the operating point is the ring's balanced state",
-              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)"]
+    lines += ["* start the ring", *ring_start()]
     for j, (node, on, off, size) in enumerate(windows):
         if node in CONTROL_NODES:
             lines.append(f"bforce{j} {node} 0 V = {held[node]:.6f} + "
@@ -327,7 +319,7 @@ def frozen_deck(corner, band, vctrl, frozen, tag):
     the first point, which is the output's crossing, the divider's nodes' total noise as well."""
     forced = RING_NODES + TAIL_NODES + CONTROL_NODES
     lines = [f"* sicring frozen ring noise {tag}, corner {corner.name}", corner.includes(), NOISE_OPTIONS]
-    lines += ring_circuit(corner, band, vctrl, 0)
+    lines += ring_circuit(corner, band, vctrl, 0, held=True)
     for node in forced:
         name = node_name(node)
         lines += [f"vf_{name} {node} 0 dc {frozen[node][0]:.6f}", f"hn_{name} nz_{name} 0 vf_{name} 1"]
@@ -381,7 +373,7 @@ def control_deck(corner, band, vctrl, frozen, gains, tag):
     (Hz) for their voltages, with every device's share."""
     forced = RING_NODES + TAIL_NODES
     lines = [f"* sicring control-line noise {tag}, corner {corner.name}", corner.includes(), NOISE_OPTIONS]
-    lines += ring_circuit(corner, band, vctrl, 0)
+    lines += ring_circuit(corner, band, vctrl, 0, held=True)
     lines += [f"vf_{node_name(n)} {n} 0 dc {frozen[n][0]:.6f}" for n in forced]
     lines.append("bfq fq 0 V = " + " + ".join(f"({gains[n]:.6e}) * v({n})" for n in CONTROL_NODES))
     sweep, files = NOISE_SWEEP, []
@@ -440,67 +432,6 @@ def measure_control(corner, band, vctrl, frozen, gains, tag):
     return f, np.mean(level, axis=0), np.mean(rest, axis=0)
 
 
-# --------------------------------------------------------------------------- pump and PFD
-
-def pump_noise_deck(corner, codes, tag):
-    from pump import pump_codes, pump_circuit
-    ports, count = pump_codes(corner)
-    v = corner.vdd
-    lines = [f"* sicring pump noise, UP and DN on, {tag}, corner {corner.name}", corner.includes(), NOISE_OPTIONS]
-    lines += pump_circuit(corner, ports)
-    lines += [f"vup UP 0 {v}", "vupb UPB 0 0", f"vdn DN 0 {v}", "vdnb DNB 0 0"]
-    lines += [f"vp{b} P{b} 0 0" for b in range(count)]
-    lines += [f"vcp VCP 0 {V_MID}", "hn nz 0 vcp 1", "vnz NZ_IN 0 dc 0 ac 1", "rnz NZ_IN 0 1k",
-              ".control", "set filetype=binary"]
-    sweep = NOISE_SWEEP
-    for code in codes:
-        lines += [f"alter vp{b} dc={v * bit}" for b, bit in enumerate(bits(code, count))]
-        lines += [f"noise v(nz) vnz dec {sweep[0]} {sweep[1]:g} {sweep[2]:g}", "setplot noise1",
-                  f"write {tag}_{code}.raw onoise_spectrum", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def measure_pump_noise(corner, codes, tag="pumpnoise"):
-    """The pump's output noise current (A^2/Hz, one-sided) with UP and DN both held on, at VMID,
-    for each code: {code: spectrum}, and the frequencies."""
-    ngspice(corner.work, tag, pump_noise_deck(corner, codes, tag))
-    out, f = {}, None
-    for code in codes:
-        raw = read_raw(corner.work / f"{tag}_{code}.raw")
-        f = raw["frequency"]
-        out[code] = raw["onoise_spectrum"] ** 2
-    return f, out
-
-
-PFD_NODES = ("ref", "xpfd.qu", "up", "div", "xpfd.qd", "dn")
-
-
-def pfd_noise_deck(corner, tag):
-    from pump import pump_codes, pump_circuit, pfd_circuit, kit_cell, CLOCK_BUFFER
-    ports, count = pump_codes(corner)
-    lines = [f"* sicring PFD switching nodes' noise {tag}, corner {corner.name}", corner.includes(),
-             PFD_NOISE_OPTIONS, kit_cell(CLOCK_BUFFER)]
-    # The PFD idles with both flip-flops clear (UP and DN low), here held by HOLD high, which
-    # also parks the pump's steering: with HOLD low the flip-flops may hold either state with
-    # the clocks still. The pump's inputs load UP, UPB, DN and DNB with the same gates either way.
-    held = [line.replace("vhold HOLD 0 0", f"vhold HOLD 0 {corner.vdd}") for line in pump_circuit(corner, ports)]
-    if held == pump_circuit(corner, ports):
-        raise BenchError("the pump circuit has no HOLD source to raise")
-    lines += held + pfd_circuit()
-    lines += ["vrefs REFS 0 0", "vdivs DIVS 0 0", f"vcp VCP 0 {V_MID}"]
-    lines += [f"vp{b} P{b} 0 0" for b in range(count)]
-    lines += ["vnz NZ_IN 0 dc 0 ac 1", "rnz NZ_IN 0 1k", ".control", "set filetype=binary",
-              "* the state that the analyses start from, for the bench's check",
-              "op", "print v(vmid) v(up) v(dn)"]
-    for node in PFD_NODES:
-        # each analysis from its own operating point, not from the last one's
-        lines += ["reset", f"noise v({node}) vnz dec {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} 10g", "setplot noise2",
-                  f"write {tag}_{node_name(node)}.raw onoise_total", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def total_noise(raw, where):
     """The integrated output noise (V rms) of a noise run's second plot."""
     for name in ("onoise_total", "v(onoise_total)"):
@@ -516,20 +447,6 @@ def edge_jitter(sigma_v, slews, nodes):
     if missing:
         raise BenchError(f"no noise or slew for {missing}")
     return math.sqrt(sum((sigma_v[n] / slews[n]) ** 2 for n in nodes))
-
-
-def measure_pfd_jitter(corner, slews, tag="pfdnoise"):
-    """The PFD's edge jitter (s rms), both paths, from the settled nodes' noise and the slews of
-    the pulsed run: an estimate."""
-    text = ngspice(corner.work, tag, pfd_noise_deck(corner, tag))
-    state = {name: float(value) for name, value in re.findall(r"(?m)^v\((vmid|up|dn)\)\s*=\s*(\S+)", text)}
-    if len(state) != 3:
-        raise BenchError(f"the PFD noise run printed {sorted(state)}, not VMID, UP and DN")
-    if abs(state["vmid"] - V_MID) > PFD_VMID_OFF or max(state["up"], state["dn"]) > 0.1 * corner.vdd:
-        raise BenchError(f"the PFD noise run started from a wrong state: VMID {state['vmid']:.4f} V, "
-                         f"UP {state['up']:.3f} V, DN {state['dn']:.3f} V")
-    sigma = {n: total_noise(read_raw(corner.work / f"{tag}_{node_name(n)}.raw"), n) for n in PFD_NODES}
-    return math.hypot(edge_jitter(sigma, slews, PFD_NODES[:3]), edge_jitter(sigma, slews, PFD_NODES[3:]))
 
 
 # --------------------------------------------------------------------------- ring phase noise

@@ -1,12 +1,15 @@
 """Ring bench: the VCO with its real loads"""
 import json
 import math
+import re
 import sys
 import tomllib
 
 import numpy as np
 
-from spice import (ROOT, BenchError, OPTIONS, PATIENT_ITL2, POINT, bits, crossings, fallen_back, frequency, ngspice,
+import settle
+from blocks import START_PARAM, ring_blocks, ring_start
+from spice import (ROOT, BenchError, OPTIONS, PATIENT_ITL2, POINT, bits, crossings, fallen_back, frequency, kit_cell, ngspice,
                    patient, read_raw, swing, time_average)
 
 sys.path.insert(0, str(ROOT))
@@ -30,6 +33,9 @@ RING_CYCLES = 12
 DIV_CYCLES = 2.5 * N_DIV + 4           # the first divided edge, then two whole periods
 
 
+SAVED = "v(rp) v(rn) v(div) v(vmid) v(clkp) v(clkn) i(vddv)"
+
+
 def ring_deck(corner, points, tag, divide, loads="", index=None):
     """One ngspice session: the VCO with its real loads (divider, output buffer), fed by the
     bias block, swept over points = [(band, vctrl, temp, vdd, t_stop, f_est, divide)], one raw
@@ -43,19 +49,15 @@ def ring_deck(corner, points, tag, divide, loads="", index=None):
              f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}",
              f"vctrl VCTRL 0 {V_MID}", f"vrst RSTB 0 {rst}"]
     lines += [f"vb{i} B{i} 0 0" for i in range(4)]
-    lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias",
-              "vcp IBCP 0 0.6",
-              "xvco VDDV 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
-              "xdiv VDD 0 RP RN IBDIV RSTB DIV div16",
-              "xbuf VDD 0 RP RN IBBUF CLKP CLKN buf",
-              "* the lanes: four 40 fF serializer inputs per side",
+    lines += ring_blocks(corner.netlist, extra=(loads,) if loads else ())
+    lines += ["* the lanes: four 40 fF serializer inputs per side",
               "cl1 CLKP 0 160f", "cl2 CLKN 0 160f",
-              "* a start kick: the operating point is the ring's balanced state",
-              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
-              ".control", "set filetype=binary"]
+              "* start the ring: its operating point is the balanced state",
+              *ring_start(), ".control", "set filetype=binary"]
     index = list(range(len(points))) if index is None else index
     for i, (band, vctrl, temp, vdd, t_stop, f_est, _) in zip(index, points):
         lines.append(f"echo {POINT} {i}")              # the log's marker: notes below are this point's
+        lines.append(f"alterparam {START_PARAM}={vdd}")
         lines.append("reset")                          # each point from its own operating point
         step = min(20e-12, 1 / (50 * f_est))          # 50 steps a cycle at the fastest expected
         # ngspice can end a run whose stop time is a whole number of steps on a step of 1e-23
@@ -64,9 +66,8 @@ def ring_deck(corner, points, tag, divide, loads="", index=None):
         lines += [f"alter vb{b} dc={vdd if bit else 0}" for b, bit in enumerate(bits(band))]
         lines += [f"alter vctrl dc={vctrl}", f"alter vdd dc={vdd}", f"alter vddv dc={vdd}",
                   f"alter vpdb dc={vdd}", f"option temp={temp}",
-                  "save v(rp) v(rn) v(div) v(vmid) i(vddv)",
-                  f"tran {step:.3e} {t_stop:.4e} 0 {step:.3e}",
-                  f"write {tag}_{i}.raw v(rp) v(rn) v(div) v(vmid) i(vddv)", "destroy all"]
+                  f"save {SAVED}", f"tran {step:.3e} {t_stop:.4e} 0 {step:.3e}",
+                  f"write {tag}_{i}.raw {SAVED}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -97,9 +98,15 @@ def run_ring_points(corner, points, tag, loads=""):
             raise BenchError(f"{where}: {error}") from None
         i_vco = -time_average(t, raw["i(vddv)"], T_START, t_stop)
         results.append(dict(band=band, vctrl=vctrl, temp=temp, vdd=vdd, f=f, i_vco=i_vco,
-                            swing=swing(t, x, t_stop), vmid=time_average(t, raw["v(vmid)"], T_START, t_stop),
+                            swing=swing(t, x, t_stop), buf_swing=lane_swing(t, raw["v(clkp)"], raw["v(clkn)"], t_stop),
+                            vmid=time_average(t, raw["v(vmid)"], T_START, t_stop),
                             t=t, x=x, div=raw["v(div)"]))
     return results
+
+
+def lane_swing(t, clkp, clkn, t_stop):
+    """Single-ended peak-to-peak swing at the lanes over the run's last half, the lesser side's."""
+    return min(2 * swing(t, clkp, t_stop), 2 * swing(t, clkn, t_stop))
 
 
 def ring_point(band, vctrl, temp, vdd, f_est, cycles=RING_CYCLES, divide=False):
@@ -189,11 +196,10 @@ def sizing_estimate(corner, measured_hz):
     output common mode), and its error against the measured span from VCTRL 0 V to VDD."""
     v = corner.vdd
     lines = [f"* sicring ring operating point, corner {corner.name}", corner.includes(), OPTIONS,
-             f"vdd VDD 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}"]
+             f"vdd VDD 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}", "vrst RSTB 0 0"]
     lines += [f"vb{i} B{i} 0 0" for i in range(4)]
-    lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias", "vcp IBCP 0 0.6",
-              "xvco VDD 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
-              ".control", "set filetype=binary", "op",
+    lines += ring_blocks(corner.netlist, supply="VDD")
+    lines += [".control", "set filetype=binary", "op",
               "let i_tail = " + " + ".join(f"@{device}[id]" for device in SIZING_TAIL),
               f"let c_pair = @{SIZING_PAIR}[cgg]",
               f"let vth_clamp = abs(@{SIZING_CLAMP}[vth])", f"let v_cm = v({SIZING_NODE})",
@@ -233,14 +239,45 @@ def corner_point(name):
     return None
 
 
+def report_settling(corner):
+    """The ring's frequency error when a count window opens, after the search's largest band
+    switches and after PDB, in % of a count."""
+    found = settle.measure_settling(corner)
+    for r in found["switches"] + [found["start"]]:
+        print(f"* settling, band {r['before']} to {r['after']}" + (" after PDB" if r is found["start"] else "")
+              + f": {r['f_open'] / 1e6:.2f} MHz when the window opens against {r['f_settled'] / 1e6:.2f} MHz "
+              f"settled, {r['pct']:+.1f} % of a count")
+    print(f"settle_pct = {found['settle_pct']:.2f}")
+
+
+def run_conditions(corner):
+    """The conditions of this run as the sign-off names its folder (the corner, then _temp_T and
+    _vdd_V for a row's `at`): a set of names, or None for a folder named otherwise (a hand run)."""
+    name = corner.work.name
+    if name != corner.name and not name.startswith(corner.name + "_"):
+        return None
+    return set(re.findall(r"_(temp|vdd)_-?[\d.]+", name[len(corner.name):]))
+
+
 def bench_ring(corner):
     v, temp = corner.vdd, corner.temp
-    # The range rows of this bench are read at the temperature and supply extremes, and its
-    # stretch rows (phase noise, closed-form estimate) at each corner's own point: each point
-    # runs what its rows read. Drift and the divider are checked at the extremes, the noise
-    # runs are made at the corner's own point (at ss and ff that is an extreme too).
-    extreme = temp in TEMPS and v in SUPPLIES
-    own = corner_point(corner.name) == (temp, v)
+    # Each run makes what the rows that asked for it read. The range rows ask at the temperature
+    # and supply extremes (drift, search margin and the divider are checked there), the settling
+    # row at both temperatures at the corner's supply, and the stretch rows (phase noise,
+    # closed-form estimate) at the corner's own point. The sign-off runs each of these apart even
+    # where their values coincide, so the run's conditions decide and not its values.
+    point = corner_point(corner.name)
+    asked = run_conditions(corner)
+    if asked is None:
+        extreme = temp in TEMPS and v in SUPPLIES
+        own = point == (temp, v)
+        settles = point is not None and temp in TEMPS and v == point[1]
+    else:
+        extreme, own, settles = asked == {"temp", "vdd"}, not asked, asked == {"temp"}
+    if settles and not (extreme or own):
+        print("* only the settling row reads this point")
+        report_settling(corner)
+        return
     # Pass 1: every band at VMID; its frequency sets the length of every later run.
     first = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
                                      for b in range(16)], "mid")
@@ -306,6 +343,10 @@ def bench_ring(corner):
     print(f"kvco_min_mhz_v = {min(kvco):.2f}")
     print(f"kvco_max_mhz_v = {max(kvco):.2f}")
     print(f"i_vco_ma = {1e3 * first[at_1ghz]['i_vco']:.4f}")
+    lanes = [p for p in first + tune if p["band"] == at_1ghz and (p["temp"], p["vdd"]) == (temp, v)]
+    print(f"* output buffer at band {at_1ghz}: " + ", ".join(
+        f"{p['buf_swing']:.3f} V at {p['vctrl']:.2f} V ({p['f'] / 1e6:.0f} MHz)" for p in lanes))
+    print(f"buf_swing_v = {min(p['buf_swing'] for p in lanes):.4f}")
     if extreme:
         print(f"search_margin_pct = {min(margins.values()):.3f}")
         print(f"drift_max_pct = {100 * max(max(slow[b], fast[b]) for b in used):.3f}")
@@ -313,6 +354,8 @@ def bench_ring(corner):
         print(f"div_errors = {len(misses)}")
     else:
         print("* drift, search margin and the divider are checked at the temperature and supply extremes")
+    if settles:
+        report_settling(corner)
     if not own:
         print("* closed-form estimate and phase noise are made at each corner's own point")
         return
@@ -342,7 +385,8 @@ def bench_vco(corner):
     """The VCO alone as a listed cell, with its loads taken from ip/: the window edges of
     every band and the part of 0.8 to 1.0 GHz they leave uncovered."""
     v, temp = corner.vdd, corner.temp
-    loads = "\n".join(f".include {ROOT / 'ip' / block}.spice" for block in ("bias", "div16", "buf"))
+    loads = "".join((ROOT / "ip" / f"{block}.spice").read_text() + "\n" for block in ("bias", "div16", "buf", "cp", "pfd"))
+    loads += kit_cell("sky130_fd_sc_hd__dfrtp_1")
 
     # band frequencies at VMID set each run's length
     first = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))

@@ -24,7 +24,12 @@ def bench_loop(corner):
     loop.bench_loop(corner)
 
 
-BENCHES = {"ring": bench_ring, "vco": bench_vco, "model": bench_model, "loop": bench_loop}
+def bench_pump(corner):
+    import pump
+    pump.bench_pump(corner)
+
+
+BENCHES = {"ring": bench_ring, "vco": bench_vco, "model": bench_model, "loop": bench_loop, "pump": bench_pump}
 
 
 def main(argv=None):

@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import corners  # noqa: E402
+from blocks import ring_blocks, ring_start  # noqa: E402
 from spice import OPTIONS, BenchError, bits, crossings, frequency, ngspice, read_raw  # noqa: E402
 
 # signoff's corners, each at its own temperature and supply
@@ -61,7 +62,7 @@ def checked(work, name, text, minutes=40):
     return log
 
 
-def deck(name, corner, band_start, band_end, t_stop, step, save):
+def deck(name, corner, netlist, band_start, band_end, t_stop, step, save):
     """The VCO with its real loads: bias block, divider (running), output buffer and four 40 fF
     lanes per side, as the ring bench has them. PDB is high at the operating point, as in the
     loop deck. The band pins step from band_start to band_end at T_SWITCH with 100 ps edges."""
@@ -75,14 +76,8 @@ def deck(name, corner, band_start, band_end, t_stop, step, save):
             lines.append(f"vb{i} B{i} 0 {v * a}")
         else:
             lines.append(f"vb{i} B{i} 0 PWL(0 {v * a} {T_SWITCH:.4e} {v * a} {T_SWITCH + 100e-12:.4e} {v * b})")
-    lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias",
-              "vcp IBCP 0 0.6",
-              "xvco VDDV 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
-              "xdiv VDD 0 RP RN IBDIV RSTB DIV div16",
-              "xbuf VDD 0 RP RN IBBUF CLKP CLKN buf",
-              "cl1 CLKP 0 160f", "cl2 CLKN 0 160f",
-              "* a start kick: the operating point is the ring's balanced state",
-              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
+    lines += ring_blocks(netlist)
+    lines += ["cl1 CLKP 0 160f", "cl2 CLKN 0 160f", "* start the ring", *ring_start(),
               ".control", "set filetype=binary"]
     # stop half a step past a whole number of steps (see benches/ring.py)
     t_stop = (math.ceil(t_stop / step) + 0.5) * step
@@ -97,10 +92,8 @@ def band_pass(work, label, corner):
     lines = [f"* sicring start drift band pass, {label}", ".include header.spice", ".include netlist.spice",
              OPTIONS, START_OPTIONS, f"vdd VDD 0 {v}", f"vddv VDDV 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}",
              "vrst RSTB 0 0"] + [f"vb{i} B{i} 0 0" for i in range(4)]
-    lines += ["xbias VDD 0 PDB IBVCO IBDIV IBBUF IBCP VMID bias", "vcp IBCP 0 0.6",
-              "xvco VDDV 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco",
-              "xdiv VDD 0 RP RN IBDIV RSTB DIV div16", "xbuf VDD 0 RP RN IBBUF CLKP CLKN buf",
-              "cl1 CLKP 0 160f", "cl2 CLKN 0 160f", "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
+    lines += ring_blocks(work / "netlist.spice")
+    lines += ["cl1 CLKP 0 160f", "cl2 CLKN 0 160f", "* start the ring", *ring_start(),
               ".control", "set filetype=binary"]
     for band in range(16):
         lines += ["reset"] + [f"alter vb{i} dc={v * bit}" for i, bit in enumerate(bits(band))]
@@ -142,7 +135,7 @@ def run_corner(root, label, cases):
     work.mkdir(parents=True, exist_ok=True)
     corners.header(work / "header.spice", corner["process"], corner["temp"], corner["vdd"],
                    corner["res"], corner["cap"])
-    corners.netlist(work / "netlist.spice", ("vco", "div16", "buf", "bias"))
+    corners.netlist(work / "netlist.spice", ("vco", "div16", "buf", "bias", "cp", "pfd"))
 
     say(f"* {label}: band pass at VMID")
     f_bands = band_pass(work, label, corner)
@@ -159,7 +152,7 @@ def run_corner(root, label, cases):
 
     def run_case(case, start):
         name = f"{case}"
-        checked(work, name, deck(name, corner, start, band, T_RUN, step, save), minutes=180)
+        checked(work, name, deck(name, corner, work / "netlist.spice", start, band, T_RUN, step, save), minutes=180)
         raw = read_raw(work / f"{name}.raw")
         t, x = raw["time"], raw["v(rp)"] - raw["v(rn)"]
         t_from = T_SETTLE if case == "start" else T_SWITCH + T_SETTLE

@@ -5,6 +5,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from model.zdomain import spread_apart
+from blocks import ring_start
 from noise import T_SETTLE, ring_circuit
 from spice import BenchError, OPTIONS, crossings, ngspice, read_raw
 
@@ -85,9 +86,7 @@ def measure_tuning(corner, band, vctrl, f_est, tag="tuning"):
     lines += [line if not line.startswith("vctrl ") else
               f"vctrl VCTRL 0 PWL(0 {vctrl} {t_step:.6e} {vctrl} {t_step + 50e-12:.6e} {vctrl + STEP_V})"
               for line in circuit]
-    lines += ["* a start kick: the operating point is the ring's balanced state",
-              "ikick RP 0 PULSE(0 100u 0.2n 50p 50p 0.3n 1)",
-              ".control", "set filetype=binary", "save v(rp) v(rn)",
+    lines += ["* start the ring", *ring_start(), ".control", "set filetype=binary", "save v(rp) v(rn)",
               f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {tag}.raw v(rp) v(rn)", ".endc", ".end"]
     ngspice(corner.work, tag, "\n".join(lines) + "\n")
     raw = read_raw(corner.work / f"{tag}.raw")

@@ -4,7 +4,8 @@ sicring design review
 Each finding of the design reviews is listed here with its failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and its state. The findings come
 from the review of the plan (DR), the second review of the plan (SR), the review of the first
-transistor loop (RV), the review of the revised plan (RP) and the work since (WK). States:
+transistor loop (RV), the review of the revised plan (RP), the work since (WK), the review of
+the second cut (RS) and the review of the noise plan (RN). States:
 **met** (the named run shows it), **open** (built, and the named run shows it missed; the
 figure stands in ``signoff/pending``), **not built** (the part that covers it does not exist
 yet; it stands in ``signoff/pending``). Severity is **high** for a fault that breaks a
@@ -361,3 +362,259 @@ Findings of this revision
      - ``make model CORNER=tt``, ``make bench BLOCK=ring CORNER=tt`` and ``make loop
        CORNER=tt`` on a clean clone of 54c6558 with this Makefile (**met**: the model target wrote both plots and
        exited non-zero on jitter; the other two wrote theirs and exited 0).
+   * - WK-10
+     - The transistor loop at ss hunted for 5 us after release: as HOLD fell, the HOLD
+       buffer's pull-down and Miller capacitor drew on VMID through the switch that parked
+       the buffer's output there, and VMID fell from 0.686 to 0.48 V. The whole loop on
+       transistors then took 38 minutes at ss.
+     - high
+     - The HOLD switch is two in series, and only their middle node is parked on VMID
+       (notes/cp-hold-release-vmid.md). The loop bench makes the two runs that stand in for a
+       loop over 30 minutes a corner: the settling run with the ring and divider behavioural,
+       and ten cycles on transistors alone started in lock, each way
+       (notes/loop-cascode-pump-run-time.md).
+     - Loop bench rows tran_lock, spur, model_agreement, vctrl_slope, slips, tran_count and
+       tran_sign at tt, ss and ff (**met** in ``signoff sim`` of the loop bench on 1165782 at
+       tt and ff: lock 0.20 and 0.17 us, step_err_pct 5.3 and 5.5; and in the whole
+       transistor loop at ss on 82d995a: lock 0.84 us, step_err_pct 6.8); the CI run is named
+       in the README.
+   * - WK-11
+     - The project's CI ran past 7200 s again. The sign-off runs a corner's own point, its
+       extremes and the settling row's points apart even where they coincide, so the ring
+       bench repeated whole extreme runs, and every model point made noise runs that only
+       jitter reads.
+     - high
+     - Each ring run makes only what its rows read, by the run's conditions; the model bench
+       makes no noise runs at 27 C, where only the bandwidth row reads it, and the filter
+       fault names that row (notes/ci-time-out.md).
+     - The whole ``.ci/run`` on a clean clone, its wall time in the README (**open** against
+       the issue's 60 minutes until that run says otherwise).
+   * - WK-12
+     - Two decks lost their operating points on the benches' new loads: the held-ring noise
+       decks with the PFD's flip-flop on DIV (119 of 120 points fell back), and the filter
+       deck with the VCO's ring held balanced at tt.
+     - medium
+     - The held decks leave DIV without the flip-flop (notes/bench-noise-held-div-load.md);
+       the filter deck ends VCTRL in the VCO's gate capacitance
+       (notes/bench-filter-vco-load.md).
+     - The model bench's noise runs and the loop bench's block measurements (**open**: met in
+       ``signoff sim`` on 1165782 at tt, but in the clean-clone run of 77f41c2 the filter deck
+       fell back at ss, -40 C, and the model rows there stand in ``signoff/pending``).
+
+Review of the second cut
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - RS-1
+     - The bank servo's references (6.5 and 19.5 uA in 4 um long devices) set VBP, which
+       moves the ring at -616 MHz/V, so their flicker leads the jitter
+       (notes/vco-bias-noise.md).
+     - high
+     - Reference currents several times larger in larger devices, a filter of at most
+       75 kHz after each servo whose line carries no tuning signal, and band switches that
+       draw no charge from the filtered line, for a share of 3 ps. They belong to the VCO's
+       third cut, which is in progress and not on main.
+     - Model bench jitter with each source's share at every corner and -40 and 125 C
+       (**open**: 46.7 to 59.5 ps in the clean-clone run of 8beb3b4, of which the bias and
+       band bank give 41.3 to 54.9 ps; ``jitter`` in ``signoff/pending``).
+   * - RS-2
+     - The level control gives 17.3 to 21.0 ps against its 4 ps share. Its tails' noise
+       crosses the degeneration resistor, and a mirror and a servo sit between VCTRL and the
+       triode gates.
+     - high
+     - More current and less degeneration in the level control, large-area tails and a
+       shorter tuning path, in the VCO's third cut (in progress, not on main).
+     - Model bench jitter, the level control's share (**open**: 17.3 to 21.0 ps in the
+       clean-clone run of 8beb3b4; ``jitter`` in ``signoff/pending``).
+   * - RS-3
+     - The ring's own noise gives 8.5 to 11.1 ps against its 7 ps share.
+     - high
+     - More ring current from the power budget (20 mW at tt allowed, 12.8 mW used) and
+       longer tails, in the VCO's third cut (in progress, not on main).
+     - Model bench jitter, the ring's share (**open**: 8.5 to 11.1 ps in the clean-clone run
+       of 8beb3b4; ``jitter`` in ``signoff/pending``).
+   * - RS-4
+     - A band override written during a search left the search running. The loop closed on
+       the override's code, the search then drove its own trial bands with HOLD low, and
+       LOCKED could rise on a band other than the register's.
+     - high
+     - A write that sets the override, or changes its code while set, ends the search and
+       closes the loop on the code from any state, and the sequencer takes a search band
+       only in SEARCH (notes/logic-override-any-state.md). The logic bench fails any band
+       change with HOLD low.
+     - cocotb case ``override_in_search`` in each of the five search windows (**met**: all
+       five pass in the logic bench on 5010aa8, whose RTL and cases main still has; seen on a
+       mutated copy: with the search never stopped, all five fail).
+   * - RS-5
+     - No case saw the 65,536-cycle forget window. With the window cut to 4,096 cycles,
+       every case still passed.
+     - medium
+     - Two cases lose lock a second time after holding it. At 60,000 locked cycles the band
+       steps, and at 65,600 a search runs.
+     - cocotb cases ``second_loss_within_forget_window``, ``second_loss_after_forget_window``
+       and ``loss_record_forgotten`` (**met**, logic bench on 5010aa8; seen on a mutated copy:
+       the window cut to 4,096 cycles fails ``second_loss_within_forget_window``, and a
+       record never forgotten fails ``second_loss_after_forget_window`` and
+       ``loss_record_forgotten``).
+   * - RS-6
+     - The search counted from 5.5 to 6.5 cycles after a band change, not 8, because the
+       divided-clock count reaches the reference domain 2.5 cycles late. The model counted a
+       ring that settles the instant its band switches.
+     - high
+     - The search reads the count 3 cycles after its 8-cycle wait, so each window's first
+       counted edge comes 8.5 cycles after the change, and a trial takes 75 cycles. The
+       model's search opens its windows at 8.5 cycles too and takes the ring's settling from
+       its parameter file when that gives it (notes/logic-count-window-lag.md).
+     - The logic bench's window check in every case and cocotb case ``band_settles_slowly``
+       (**met**, logic bench on 5010aa8: first counted edge 8.50 to 9.99 cycles after the
+       change in all 31 cases; seen on a mutated copy: with the wait cut to one cycle, all
+       31 cases fail). The ring bench's settling figure, row settle, and the model's search on
+       the measured curves (**open**: the band switches 8 to 4 and 8 to 12 are within 0.3 % of
+       a count 8 cycles after the change, but after PDB the ring is still 2 % slow at tt when
+       the first window opens, 124.6 and 136.7 % of a count at -40 and 125 C in ``signoff
+       sim`` on c49c558; notes/ring-start-settling.md; ``settle`` in ``signoff/pending``).
+   * - RS-7
+     - The first pump's steered nodes sat off VCP and shared charge with it, so a reference
+       cycle at zero phase error put several fC on the filter, a static phase offset that
+       moves with VCTRL. The pump bench held VCP with an ideal source.
+     - medium
+     - The pump steers at its cascodes' gates. Each side's legs share one drain node under
+       two gate-switched cascodes, one to VCP and one to the opposite rail, so no switched
+       node touches VCP (notes/cp-second-attempt.md). The pump bench drives the lf block
+       (notes/bench-pump-into-filter.md).
+     - Pump bench row zero_charge over the table's codes at 0.40, 0.70 and 1.00 V, at tt, ss
+       and ff, -40 and 125 C (**met**: 1.15 to 2.24 fC against 2.5 in the sign-off runs of
+       774fbce). The loop's phase_offset_ps with this pump is not recorded; the loop at ss
+       stands in ``signoff/pending``.
+   * - RS-8
+     - The pump's up/down rule was reported as met where it was not: RV-4 gives 3.4 to
+       10.2 % against the architecture's 5 %, and no row judged it.
+     - medium
+     - The project row up_down judges the pulsed mismatch into the filter over the table's
+       codes at 0.40, 0.70 and 1.00 V. The code range's ends are printed beside it
+       (``up_down_all_codes_pct``) and not judged (notes/cp-window-edge-codes.md). RV-4's
+       state covers the pulsed measurement, not this rule.
+     - Pump bench row up_down at tt, ss and ff, -40 and 125 C (**met**: 1.25 to 4.47 % over
+       the table's codes in the sign-off runs of 774fbce; the range's ends reach 5.24 % at
+       ss, 125 C and 7.45 % at ff, 125 C).
+   * - RS-9
+     - The output buffer's tails took IBBUF from the constant-gm core while its loads are
+       high-po resistors, so its swing at the lanes followed the core's spread over corners.
+       The datasheet's swing came from decks driven by an ideal sine.
+     - medium
+     - IBBUF comes from the bandgap as 9.1 units of VMID over R3, a high-po resistor (50 uA
+       at tt), so the tails follow the loads (``ip/bias.spice`` of d28d5e5).
+     - The ring bench prints buf_swing_v, the lesser side's single-ended swing at the lanes,
+       since d28d5e5; no sign-off run of it is recorded yet. The buf bench, with the swing
+       beside the duty: **not built** (it needs the drawn VCO; ``buf-bench`` in
+       ``signoff/pending``).
+   * - RS-10
+     - Benches held block outputs with ideal sources: IBCP at 0.6 V in the ring, noise and
+       start-drift decks, the unused bias lines at 0.7 V in the pump, filter and noise
+       benches, and VCP in the pulsed pump deck.
+       DIV was unloaded in the ring bench, and a 100 uA current kick started every ring and
+       loop deck.
+     - medium
+     - The benches place the blocks from ``ip/sicring.spice`` and end each line whose user
+       is left out in that user's own input devices (``benches/blocks.py``), among them the
+       pump's reference leg on IBCP and the PFD's flip-flop on DIV. The pump bench drives
+       the lf block, and the ring starts from an initial condition
+       (notes/bench-ring-start.md).
+     - ``make unit`` on d28d5e5, with the placement's cases in ``tests/test_blocks.py``
+       (**met**: 157 passed). No sign-off run of the benches on d28d5e5 is recorded yet.
+   * - RS-11
+     - The plan's bandwidth window in Icp x Kvco came from a continuous-time approximation
+       with a half-period delay, which overstates the bandwidth at the window's top.
+     - low
+     - The plan's figures are those of the sampled model (8,900 to 24,400 uA MHz/V). The
+       model's own rows judge the loop, so the design is unchanged.
+     - Model bench bandwidth_min and bandwidth_max (**met**: 1.73 to 3.83 MHz in the run of
+       8beb3b4; neither stands in ``signoff/pending``).
+   * - RS-12
+     - The first pump's dump follower starved at ss, -40 C, 1.71 V with VCP at 1.0 V. Its
+       tail had 44 mV across it and carried 7.9 of 23.5 uA.
+     - medium
+     - A two-stage follower whose tail passes to an NMOS pair near VDD mended it
+       (notes/cp-rest-and-follower.md). The cascode-steered pump has no dump node and no
+       follower (notes/cp-second-attempt.md).
+     - Pump bench at ss, -40 C (**met**: zero_charge 1.57 fC and up_down 1.25 % over the
+       table's codes in the sign-off run of 774fbce).
+
+Review of the noise plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - RN-1
+     - The noise budget's densities assumed a continuous high-pass at the -3 dB bandwidth.
+       At a least bandwidth of 1.6 MHz the sampled loop crosses over at 1.14 MHz with
+       1.8 dB of peaking, and the sources at those densities give about 14 ps together.
+     - high
+     - The densities are worked out in the sampled model with the present filter, as white
+       FM at the ring (27.6, 11.8 and 15.8 Hz/rtHz for the ring, the bias and bank, and the
+       level control), with no credit for flicker below the bandwidth (the architecture's
+       Oscillator noise section). The VCO's third cut, in progress and not on main, is
+       designed to them.
+     - Model bench jitter with each source's share (**open**: 46.7 to 59.5 ps in the
+       clean-clone run of 8beb3b4; ``jitter`` in ``signoff/pending``).
+   * - RN-2
+     - A 75 kHz filter on a bias line (2.12 us) is far from settled when the first count
+       window opens, 72 cycles after PDB (1.15 to 1.44 us). The MSB is decided wrong, and
+       the 2,048-cycle retry takes the lock past 20 us.
+     - high
+     - A fast start that charges each such filter in well under a microsecond, so that the
+       ring is within a quarter count of its final frequency when the first window opens
+       and after every band switch. The filters and their start belong to the VCO's third
+       cut (in progress, not on main).
+     - The ring's settling after PDB and after each band switch, row settle (**open** on the
+       second cut, whose bias has no such filter and still settles slowly after PDB: 124.6
+       and 136.7 % of a count at tt, -40 and 125 C in ``signoff sim`` on c49c558;
+       ``settle`` in ``signoff/pending``). Model bench lock on the second cut (**met**: 14.08 us
+       at tt, -40 and 125 C in the clean-clone run of c111120, stopped before its end).
+   * - RN-3
+     - Read as written, the filter rule would put a 75 kHz pole on VTRI, which carries the
+       tuning signal, and leave a phase margin of -38 degrees at 9,000 uA MHz/V.
+     - high
+     - The filter rule covers only lines without a tuning signal. A servo in the tuning path
+       stays fast and enters the model's control path (WK-5).
+     - Model bench bandwidth_min, bandwidth_max and peaking (**open** for the VCO's third
+       cut, which is not on main; the second cut, with no filter in its tuning path, meets
+       them in the run of 8beb3b4: 1.73 to 3.83 MHz, peaking 2.21 dB at most).
+   * - RN-4
+     - The pump's two rules contradicted each other. A 5 % match at 45 to 50 uA over a 279
+       to 490 ps reset pulse already puts 1.1 to 1.2 fC a cycle on the filter, over the
+       1 fC asked.
+     - medium
+     - Under 2.5 fC at every table code and both window edges, measured into the filter, as
+       the project row zero_charge judges it.
+     - Pump bench zero_charge at tt, ss and ff, -40 and 125 C (**met**: 1.15 to 2.24 fC in
+       the sign-off runs of 774fbce).
+   * - RN-5
+     - The revised override rule would misfire. BAND = 0x00 written during the first trial
+       ended the search on a half-decided code beyond the reach, and 0x83 written while
+       locked on band 7 never applied.
+     - high
+     - A write that sets the enable, or changes the code while set, acts in any state: HOLD
+       rises, a running search ends, the band takes the code, C1 returns to VMID and the
+       loop closes. A write that clears the enable waits for the next search
+       (notes/logic-override-any-state.md).
+     - cocotb cases ``band_override`` (START), ``override_in_search`` (each of the five
+       trials), ``override_in_align``, ``override_in_track`` and ``override_while_locked``
+       (**met**, logic bench on 5010aa8; seen on a mutated copy: with the override acting
+       only in LOCKED, ``band_override``, the five search cases, ``override_in_align`` and
+       ``override_in_track`` fail).

@@ -23,7 +23,6 @@ xof2 NA PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 *** outputs of the core: 5 units of 10 uA = 50 uA each
 xodiv IBDIV PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ IBDIV, 5 units
-xobuf IBBUF PB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ IBBUF, 5 units
 xovco IBVCO PBF VDD VDD sky130_fd_pr__pfet_01v8 w=115 l=4 nf=5 ad=20.01 as=20.01 pd=139.74 ps=139.74 $ IBVCO, 4 um long and 460 um2 for low flicker; W trimmed to 50 uA at tt (the long device needs more W/L); its gate is most of the filter's C
 * IBVCO filter: 1 M x (1.8 pF + the output device's gate), corner 47 to 51 kHz at tt, 41 to 60 kHz
 * over corners and -40 to 125 C (AC run). A large R and a small C: the core slews the small C
@@ -51,6 +50,9 @@ xmpa A VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12
 xmpb B VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bandgap unit
 xmpc VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bandgap unit into R3: VMID
 xmpq IBCP VG VDD VDD sky130_fd_pr__pfet_01v8 w=27.28 l=2 nf=4 ad=3.9556 as=5.9334 pd=28.44 ps=42.66 $ IBCP = 4.55 units = 4.55 VMID / R3 = 25 uA
+* IBBUF comes from the bandgap and not from the core: VMID / R3 over a high-po resistor, so the
+* output buffer's tails follow its high-po loads and its swing holds over corners.
+xobuf IBBUF VG VDD VDD sky130_fd_pr__pfet_01v8 w=54.6 l=2 nf=9 ad=8.797 as=8.797 pd=63.57 ps=63.57 $ IBBUF = 9.1 units = 9.1 VMID / R3 = 50 uA at tt, unit fingers of xmpc for matching
 xq1 VSS VSS A sky130_fd_pr__pnp_05v5_W0p68L0p68 $ one vertical PNP of the kit (collector = substrate), the smallest: 2 to 4 uA
 xq2 VSS VSS QE sky130_fd_pr__pnp_05v5_W0p68L0p68 m=8 $ eight PNPs: delta VBE = VT ln 8 = 54 mV at 27 C
 xr1 B QE VSS sky130_fd_pr__res_high_po_0p69 l=61.5 $ R1 = 29 k: 54 mV / 29 k = 1.85 uA of PTAT current

@@ -1,4 +1,6 @@
 """Time-domain loop: PFD, pump, filter, ring and divider, event by event"""
+import bisect
+
 import numpy as np
 
 from .params import ParamError
@@ -80,7 +82,9 @@ class Loop:
     """The loop at one corner, as the logic sees it: it takes REF edges and the control outputs
     (band, pump code, HOLD, PDB, divider reset) and gives DIV's edges.
 
-    The ring's frequency follows the band's measured curve at VCTRL; the divider counts
+    The ring's frequency follows the band's measured curve at VCTRL, plus each band switch's
+    step (frequency before less after) times the measured residual since the switch, all
+    times one plus the measured start error since PDB rose; the divider counts
     `n_div` ring cycles a period and, from reset, rises after half of them; the PFD sets UP on
     REF and DN on DIV and clears both `pfd_reset_s` after the later; the pump drives the
     filter with its measured pulsed currents; HOLD ties VCP to VMID and turns the pump away.
@@ -110,6 +114,9 @@ class Loop:
         self.ref_edges = []
         self.div_edges = []
         self._curves = [tuple(float(a) for a in fit) for fit in p._fits]
+        self.switches = []                   # (time, frequency before less after)
+        self.pdb_at = None                   # when PDB last rose
+        self._breaks = []                    # the settling curves' corners, still ahead
 
     # controls, applied from the current time on
 
@@ -117,12 +124,17 @@ class Loop:
         if band is not None:
             if not 0 <= band < len(self.p.vco_f_hz):
                 raise ValueError(f"band {band} out of range")
+            if band != self.band and self.p.vco_settle is not None:
+                v = self.filter.control(self.x)
+                self.add_switch(self.t, self.settled(v) - self.settled(v, band))
             self.band = band
         if pump is not None:
             self.code = pump
         if hold is not None:
             self.hold = bool(hold)
         if pdb is not None:
+            if pdb and not self.pdb:
+                self.started(self.t)
             self.pdb = bool(pdb)
         if div_rstb is not None:
             if div_rstb and not self.div_rstb:
@@ -133,18 +145,47 @@ class Loop:
     def vctrl(self):
         return float(self.x[2])
 
-    def frequency(self, vctrl=None):
-        """Ring frequency now (Hz), 0 while powered down: the band's curve, as Params.f_vco, at
-        the control the ring follows (or at `vctrl`)."""
-        if not self.pdb:
-            return 0.0
-        v = self.filter.control(self.x) if vctrl is None else vctrl
+    def add_switch(self, t, step_hz):
+        """A band switch at t whose settled frequency moved by -step_hz."""
+        self.switches.append((t, step_hz))
+        self._add_breaks(t + self.p.vco_settle.t)
+
+    def started(self, t):
+        """PDB rose at t."""
+        self.pdb_at = t
+        if self.p.vco_start is not None:
+            self._add_breaks(t + self.p.vco_start.t)
+
+    def _add_breaks(self, times):
+        for when in times:
+            if when > self.t:
+                bisect.insort(self._breaks, float(when))
+
+    def settled(self, vctrl, band=None):
+        """A band's settled frequency (Hz) at a control voltage, as Params.f_vco."""
         low, high = self.p.vco_vctrl_v[0], self.p.vco_vctrl_v[-1]
-        v = low if v < low else high if v > high else v
+        v = low if vctrl < low else high if vctrl > high else vctrl
         f = 0.0
-        for a in self._curves[self.band]:
+        for a in self._curves[self.band if band is None else band]:
             f = f * v + a
         return self.freq_scale * f
+
+    def frequency(self, vctrl=None, t=None):
+        """Ring frequency (Hz), 0 while powered down: the band's curve at the control the ring
+        follows (or at `vctrl`), and at time t (default now) the settling after band switches
+        and after PDB."""
+        if not self.pdb:
+            return 0.0
+        f = self.settled(self.filter.control(self.x) if vctrl is None else vctrl)
+        t = self.t if t is None else t
+        settle, start = self.p.vco_settle, self.p.vco_start
+        if settle is not None:
+            for when, step in self.switches:
+                if 0 <= t - when < settle.end:
+                    f += step * float(settle(t - when))
+        if start is not None and self.pdb_at is not None:
+            f *= 1 + float(start(t - self.pdb_at))
+        return f
 
     def _current(self):
         if self.hold:
@@ -163,7 +204,8 @@ class Loop:
             return 0.0, 0.0, self._propagate(x0, h)
         xm = self._propagate(x0, h / 2)
         x1 = self._propagate(x0, h)
-        f0, fm, f1 = (self.frequency(self.filter.control(x)) for x in (x0, xm, x1))
+        f0, fm, f1 = (self.frequency(self.filter.control(x), t) for x, t in
+                      ((x0, self.t), (xm, self.t + h / 2), (x1, self.t + h)))
         return h * (f0 + 4 * fm + f1) / 6, (f0, fm, f1), x1
 
     def _next_div_level(self):
@@ -198,6 +240,12 @@ class Loop:
             h = min(self.h_max, t_end - self.t)
             if self.reset_at is not None:
                 h = min(h, max(self.reset_at - self.t, 0.0))
+
+            # Step to each corner of the settling curves, so that Simpson's rule stays exact there
+            while self._breaks and self._breaks[0] <= self.t + 1e-18:
+                self._breaks.pop(0)
+            if self._breaks:
+                h = min(h, self._breaks[0] - self.t)
             gain, f, x1 = self._phase_gain(self.x, h)
             target = self._next_div_level() if running else np.inf
             if self.phase + gain >= target and gain > 0:

@@ -14,6 +14,40 @@ class ParamError(Exception):
 SECTIONS = ("vco", "tuning", "pump", "filter", "pfd", "bias", "noise")
 
 
+class Curve:
+    """A measured share against time: straight lines between the points, 0 beyond the last."""
+
+    def __init__(self, t_s, values):
+        self.t = np.asarray(t_s, float)
+        self.values = np.asarray(values, float)
+
+    def __call__(self, t):
+        return np.interp(t, self.t, self.values, right=0.0)
+
+    @property
+    def end(self):
+        return float(self.t[-1])
+
+
+def curve(raw, key, where, floor=None):
+    """Check one measured curve {"t_s": [0, ...], key: [...]}: times from 0, rising, one finite
+    value each (none under `floor`); returns a Curve."""
+    if not isinstance(raw, dict):
+        raise ParamError(f"{where}: not an object")
+    times, values = raw.get("t_s"), raw.get(key)
+    for name, row in (("t_s", times), (key, values)):
+        if (not isinstance(row, list) or len(row) < 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in row)):
+            raise ParamError(f"{where}: '{name}' must list at least two numbers")
+    if len(times) != len(values):
+        raise ParamError(f"{where}: 't_s' and '{key}' differ in length ({len(times)} and {len(values)})")
+    if times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ParamError(f"{where}: 't_s' must start at 0 and rise")
+    if floor is not None and min(values) < floor:
+        raise ParamError(f"{where}: '{key}' goes under {floor}")
+    return Curve(times, values)
+
+
 @dataclass
 class Params:
     corner: str
@@ -24,6 +58,8 @@ class Params:
     window_v: tuple
     vco_vctrl_v: tuple = ()
     vco_f_hz: np.ndarray = None
+    vco_settle: Curve = None
+    vco_start: Curve = None
     pump: dict = field(default_factory=dict)
     filter: dict = field(default_factory=dict)
     pfd_reset_s: float = None
@@ -108,6 +144,12 @@ def parse(data, where="parameters", need=SECTIONS):
         if not np.all(np.isfinite(f)) or np.any(f <= 0):
             raise ParamError(f"{where}: vco.f_hz holds a frequency that is not positive")
         params.update(vco_vctrl_v=tuple(float(v) for v in points), vco_f_hz=f)
+
+        # Settling after a band switch and after PDB; an ideal ring where absent
+        if "settle" in vco:
+            params["vco_settle"] = curve(vco["settle"], "residual", f"{where}: vco.settle")
+        if "start" in vco:
+            params["vco_start"] = curve(vco["start"], "error", f"{where}: vco.start", floor=-1.0)
 
     if "pump" in data:
         pump = {}

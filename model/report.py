@@ -146,7 +146,7 @@ def free_running_pn(params, noise, at=1e6):
 def run(data, work, out=print):
     """Every figure of the model bench from a parameter dictionary; writes the plot in work."""
     from .plots import phase_noise_by_source
-    noisy = "noise_failed" not in data
+    noisy = "noise_failed" not in data and "noise_left_out" not in data
     params = parse(data) if noisy else parse(data, need=tuple(k for k in SECTIONS_ALL if k != "noise"))
     try:
         table = read_table()
@@ -204,7 +204,9 @@ def run(data, work, out=print):
         out(f"pfd_jitter_ps = {noise.pfd_s * 1e12:.5f}")
         out(f"div_jitter_ps = {noise.div_s * 1e12:.5f}")
     else:
-        out(f"* jitter_ps and pn_1mhz_dbc not printed: the noise runs failed ({data['noise_failed']})")
+        why = (f"the noise runs failed ({data['noise_failed']})" if "noise_failed" in data
+               else f"the noise runs were left out ({data['noise_left_out']})")
+        out(f"* jitter_ps and pn_1mhz_dbc not printed: {why}")
     if "up_down_pct" in spread:
         out(f"pump_up_down_pct = {spread['up_down_pct']:.3f}")
         out(f"pump_nominal_pct = {spread['nominal_pct']:.3f}")

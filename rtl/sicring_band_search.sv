@@ -7,6 +7,7 @@ module sicring_band_search #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       stop,
     input  logic [7:0] div_count,
     output logic       apply,
     output logic [3:0] apply_band,
@@ -14,7 +15,13 @@ module sicring_band_search #(
     output logic [3:0] result
 );
 
-    localparam int WINDOW_CYCLES = WAIT_CYCLES + COUNT_CYCLES;
+    // div_count holds the Gray count sampled on REF's falling edge 2.5 cycles earlier. Reading
+    // it LAG_CYCLES after the wait puts each window's first sample on the first falling edge at
+    // least WAIT_CYCLES after the band change (8.5 cycles), where the model's search opens its
+    // windows too.
+    localparam int LAG_CYCLES    = 3;
+    localparam int OPEN_CYCLES   = WAIT_CYCLES + LAG_CYCLES;
+    localparam int WINDOW_CYCLES = OPEN_CYCLES + COUNT_CYCLES;
     localparam logic [7:0] TARGET = 8'(COUNT_CYCLES);
 
     logic       busy;
@@ -27,6 +34,7 @@ module sicring_band_search #(
     logic [7:0] last_count;
     logic [7:0] count;
     logic       under;
+    logic       window_open;
     logic       window_end;
     logic [3:0] lower;
     logic [7:0] lower_count;
@@ -38,9 +46,10 @@ module sicring_band_search #(
         distance = (value >= TARGET) ? value - TARGET : TARGET - value;
     endfunction
 
-    assign count      = div_count - window_start;
-    assign under      = count < TARGET;
-    assign window_end = busy && tick == 7'(WINDOW_CYCLES - 1);
+    assign count       = div_count - window_start;
+    assign under       = count < TARGET;
+    assign window_open = busy && tick == 7'(OPEN_CYCLES - 1);
+    assign window_end  = busy && tick == 7'(WINDOW_CYCLES - 1);
 
     // Weigh the two bands around the target; a tie goes to the upper band
     assign lower       = close_lower ? trial : trial - 1'b1;
@@ -56,7 +65,7 @@ module sicring_band_search #(
         apply      = start;
         apply_band = 4'b1000;
 
-        if (!start && window_end) begin
+        if (!start && !stop && window_end) begin
             if (closing) begin
                 done   = 1'b1;
                 result = take_upper ? lower + 1'b1 : lower;
@@ -92,11 +101,15 @@ module sicring_band_search #(
             bit_index <= 2'd3;
             trial     <= 4'b1000;
             tick      <= '0;
+        end else if (stop) begin
+            busy    <= 1'b0;
+            closing <= 1'b0;
+            tick    <= '0;
         end else if (busy) begin
             tick <= tick + 1'b1;
 
             // Open the count once the band has settled
-            if (tick == 7'(WAIT_CYCLES - 1))
+            if (window_open)
                 window_start <= div_count;
 
             if (window_end) begin

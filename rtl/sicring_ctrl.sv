@@ -26,6 +26,7 @@ module sicring_ctrl (
     logic       ref_lost;
     logic       ref_back;
     logic       search_start;
+    logic       search_stop;
     logic       search_apply;
     logic [3:0] search_band;
     logic       search_done;
@@ -36,7 +37,7 @@ module sicring_ctrl (
     logic       ahead;
     logic       band_override;
     logic [3:0] override_band;
-    logic       recalibrate;
+    logic       override_take;
     logic       pump_override;
     logic [3:0] override_pump;
     logic [3:0] band_q;
@@ -83,6 +84,7 @@ module sicring_ctrl (
         .clk       (clk_ref),
         .rst_n     (rst_ref_n),
         .start     (search_start),
+        .stop      (search_stop),
         .div_count (div_count),
         .apply     (search_apply),
         .apply_band(search_band),
@@ -104,6 +106,7 @@ module sicring_ctrl (
         .clk          (clk_ref),
         .rst_n        (rst_ref_n),
         .search_start (search_start),
+        .search_stop  (search_stop),
         .search_apply (search_apply),
         .search_band  (search_band),
         .search_done  (search_done),
@@ -115,7 +118,7 @@ module sicring_ctrl (
         .ref_back     (ref_back),
         .band_override(band_override),
         .override_band(override_band),
-        .recalibrate  (recalibrate),
+        .override_take(override_take),
         .band         (band_q),
         .hold         (hold_q),
         .pdb          (pdb),
@@ -135,7 +138,7 @@ module sicring_ctrl (
         .rdata        (reg_rdata),
         .band_override(band_override),
         .override_band(override_band),
-        .recalibrate  (recalibrate),
+        .override_take(override_take),
         .pump_override(pump_override),
         .override_pump(override_pump),
         .locked       (lock_q),

@@ -13,7 +13,7 @@ module sicring_regs (
     // Overrides
     output logic       band_override,
     output logic [3:0] override_band,
-    output logic       recalibrate,
+    output logic       override_take,
     output logic       pump_override,
     output logic [3:0] override_pump,
 
@@ -34,15 +34,18 @@ module sicring_regs (
         if (!rst_n) begin
             band_override <= 1'b0;
             override_band <= '0;
-            recalibrate   <= 1'b0;
+            override_take <= 1'b0;
             pump_override <= 1'b0;
             override_pump <= '0;
         end else begin
-            recalibrate <= 1'b0;
+            override_take <= 1'b0;
+
+            // Setting the band override, or a new code while set, takes effect at once; clearing
+            // it leaves the band to the next search
             if (we && addr == ADDR_BAND) begin
                 band_override <= wdata[7];
                 override_band <= wdata[3:0];
-                recalibrate   <= 1'b1;
+                override_take <= wdata[7] && (!band_override || wdata[3:0] != override_band);
             end
             if (we && addr == ADDR_PUMP) begin
                 pump_override <= wdata[7];

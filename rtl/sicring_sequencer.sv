@@ -14,6 +14,7 @@ module sicring_sequencer #(
 
     // Band search
     output logic       search_start,
+    output logic       search_stop,
     input  logic       search_apply,
     input  logic [3:0] search_band,
     input  logic       search_done,
@@ -31,7 +32,7 @@ module sicring_sequencer #(
     // Registers
     input  logic       band_override,
     input  logic [3:0] override_band,
-    input  logic       recalibrate,
+    input  logic       override_take,
 
     // Analog controls
     output logic [3:0] band,
@@ -63,14 +64,14 @@ module sicring_sequencer #(
     state_t      state;
     logic [15:0] timer;
     logic [1:0]  fail_count;
-    logic [3:0]  fail_band;
     logic        loss_seen;
     logic [3:0]  loss_band;
     logic [3:0]  stepped;
     logic [15:0] timeout;
     logic        restart;
+    logic        interrupt;
     logic        timed_out;
-    logic        same_fail;
+    logic        second_fail;
     logic        same_loss;
     action_t     action;
     logic [3:0]  close_band;
@@ -84,18 +85,22 @@ module sicring_sequencer #(
             stepped = band + 1'b1;
     end
 
-    assign timeout   = cal_fail ? 16'(RETRY_CYCLES - 1) : 16'(LOCK_TIMEOUT - 1);
-    assign restart   = state != START && (recalibrate || ref_back);
-    assign timed_out = state == TRACK && !locked && timer == timeout;
-    assign same_fail = fail_count == 2'd1 && fail_band == band;
-    assign same_loss = loss_seen && loss_band == band;
+    assign timeout     = cal_fail ? 16'(RETRY_CYCLES - 1) : 16'(LOCK_TIMEOUT - 1);
+    assign restart     = state != START && ref_back;
+    assign interrupt   = restart || override_take;
+    assign timed_out   = state == TRACK && !locked && timer == timeout;
+    assign second_fail = fail_count == 2'd1;
+    assign same_loss   = loss_seen && loss_band == band;
 
     // Choose what follows
     always_comb begin
         action     = STAY;
         close_band = band;
 
-        if (restart) begin
+        if (override_take) begin
+            action     = CLOSE;
+            close_band = override_band;
+        end else if (restart) begin
             action     = RESEARCH;
             close_band = override_band;
             if (band_override)
@@ -123,7 +128,7 @@ module sicring_sequencer #(
                         if (band_override) begin
                             action     = CLOSE;
                             close_band = override_band;
-                        end else if (same_fail && !cal_fail) begin
+                        end else if (second_fail && !cal_fail) begin
                             action     = CLOSE;
                             close_band = stepped;
                         end else begin
@@ -151,6 +156,9 @@ module sicring_sequencer #(
         end
     end
 
+    // A close or a restart ends a running search
+    assign search_stop = interrupt;
+
     // Sequence the analog controls
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -168,7 +176,7 @@ module sicring_sequencer #(
             if (timer != 16'hffff)
                 timer <= timer + 1'b1;
 
-            if (search_apply)
+            if (search_apply && state == SEARCH)
                 band <= search_band;
 
             case (action)
@@ -180,14 +188,15 @@ module sicring_sequencer #(
                     detect_run   <= 1'b0;
                 end
 
-                // Straight after a search the filter has settled at VMID; from a running loop,
-                // C1 needs about four R1 C1 time constants under HOLD to get there.
+                // Straight after a whole search the filter has settled at VMID; from a running
+                // loop or a search cut short, C1 needs about four R1 C1 time constants under HOLD
+                // to get there.
                 CLOSE: begin
                     state      <= ALIGN;
                     band       <= close_band;
                     hold       <= 1'b1;
                     detect_run <= 1'b0;
-                    if (state == SEARCH) begin
+                    if (state == SEARCH && search_done && !interrupt) begin
                         timer   <= 16'(SETTLE_CYCLES);
                         div_run <= 1'b0;
                     end else begin
@@ -196,8 +205,9 @@ module sicring_sequencer #(
                 end
 
                 default: begin
-                    // Let the divider run once the bias has started the ring
-                    if (state == START && timer == 16'(RING_CYCLES - 1))
+                    // Let the divider run once the bias has started the ring. A close during
+                    // start-up waits here too: the count's reset is released by divided edges.
+                    if ((state == START || state == ALIGN) && timer == 16'(RING_CYCLES - 1))
                         div_run <= 1'b1;
 
                     // Reset the divider and release it on a falling edge, so that its first
@@ -229,13 +239,12 @@ module sicring_sequencer #(
             cal_fail   <= 1'b0;
             band_found <= '0;
             fail_count <= '0;
-            fail_band  <= '0;
             loss_seen  <= 1'b0;
             loss_band  <= '0;
         end else begin
             if (ref_back && state != START)
                 lol <= 1'b1;
-            if (recalibrate && state != START) begin
+            if (override_take) begin
                 fail_count <= '0;
                 loss_seen  <= 1'b0;
             end
@@ -245,35 +254,36 @@ module sicring_sequencer #(
             if (action == CLOSE && band_override)
                 searched <= 1'b0;
 
-            if (state == SEARCH && search_done && !restart) begin
+            if (state == SEARCH && search_done && !interrupt) begin
                 searched   <= 1'b1;
                 band_found <= search_result;
             end
 
             // Lock: the record starts afresh
-            if (state == TRACK && locked && !restart) begin
+            if (state == TRACK && locked && !interrupt) begin
                 lol        <= 1'b0;
                 cal_fail   <= 1'b0;
                 fail_count <= '0;
             end
 
-            // Retry, step the band, then give up
-            if (timed_out && !restart && !band_override && !cal_fail) begin
+            // Retry, step the band, then give up. Failures count in a row whatever the band: the
+            // rerun search can pick the other band of a near tie, and two bands that take turns
+            // must not retry forever.
+            if (timed_out && !interrupt && !band_override && !cal_fail) begin
                 if (fail_count == 2'd2) begin
                     cal_fail <= 1'b1;
-                end else if (same_fail) begin
+                end else if (second_fail) begin
                     fail_count <= 2'd2;
                     band_found <= stepped;
                 end else begin
                     fail_count <= 2'd1;
-                    fail_band  <= band;
                 end
             end
 
             if (state == LOCKED && timer == 16'(FORGET_CYCLES - 1))
                 loss_seen <= 1'b0;
 
-            if (state == LOCKED && loss && !restart) begin
+            if (state == LOCKED && loss && !interrupt) begin
                 lol <= 1'b1;
                 if (!band_override) begin
                     if (same_loss) begin

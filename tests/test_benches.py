@@ -211,3 +211,19 @@ def test_a_fallback_asks_for_more_iterations():
     deck = ".options method=trap klu itl2=200\n.control\nreset\n.endc\n"
     assert "itl2=2000" in spice.patient(deck)
     assert spice.patient(".options itl2=2000\n") == ".options itl2=2000\n"
+
+
+def test_lane_swing_is_the_lesser_side_peak_to_peak():
+    t = np.linspace(0, 20e-9, 4001)
+    clkp = 1.5 + 0.30 * np.sin(2 * np.pi * 1e9 * t)
+    clkn = 1.5 - 0.25 * np.sin(2 * np.pi * 1e9 * t)
+    assert ring.lane_swing(t, clkp, clkn, 20e-9) == pytest.approx(0.50, abs=1e-3)
+
+
+def test_run_conditions_from_the_folder_name(tmp_path):
+    class Corner:
+        name = "ss"
+    for folder, want in (("ss", set()), ("ss_temp_-40", {"temp"}), ("ss_temp_125_vdd_1.71", {"temp", "vdd"}),
+                         ("hand", None), ("ssx_temp_125", None)):
+        Corner.work = tmp_path / folder
+        assert ring.run_conditions(Corner) == want

@@ -1,5 +1,6 @@
 """Loop model tests"""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -8,19 +9,19 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import pumptable, search, sizing, step, usage  # noqa: E402
-from model.params import parse  # noqa: E402
+from model.params import ParamError, parse  # noqa: E402
 from model.zdomain import LoopModel, resistor_transfers, transimpedance  # noqa: E402
 
 FILTER = dict(r1_ohm=12.5e3, c1_f=50.9e-12, c2_f=0.95e-12, r3_ohm=10e3, c3_f=0.30e-12)
 
 
 def corner_params(step_ratio=1.05, f0=760e6, kvco=300e6, icp=(25e-6, 50e-6, 100e-6, 200e-6), temp=27.0, name="tt",
-                  tuning=None):
+                  tuning=None, vco=None):
     """A parameter file with straight tuning lines: band k at f0 step^k at VMID, gain kvco,
-    and an instant control path unless `tuning` is given."""
+    and an instant control path unless `tuning` is given; `vco` adds to its vco section."""
     f = [[f0 * step_ratio ** k + kvco * (v - 0.7) for v in (0.4, 0.7, 1.0)] for k in range(16)]
     return parse(dict(corner=name, temp_c=temp, vdd_v=1.8, n_div=16, vmid_v=0.7, window_v=[0.4, 1.0],
-                      vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f},
+                      vco={"vctrl_v": [0.4, 0.7, 1.0], "f_hz": f, **(vco or {})},
                       tuning=tuning or {"direct": 1.0, "branches": []},
                       pump={str(c): {"up_a": i, "dn_a": i} for c, i in enumerate(icp)},
                       filter=FILTER, pfd={"reset_s": 300e-12}, bias={"settle_s": 0.5e-6}, noise={},
@@ -230,6 +231,128 @@ def test_search_needs_sixteen_bands():
         search.band_search([1e9] * 15 + [float("nan")], 62.5e6, 16)
 
 
+def test_search_windows_open_where_the_logic_opens_them():
+    # The logic reads the count 2.5 cycles after its falling-edge sample, and waits LAG_CYCLES
+    # after WAIT_CYCLES to take it
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "sicring_band_search.sv").read_text()
+    value = {name: int(number) for name, number in re.findall(r"(WAIT_CYCLES|COUNT_CYCLES|LAG_CYCLES)\s*=\s*(\d+)", text)}
+    assert value["WAIT_CYCLES"] == search.WAIT_CYCLES
+    assert value["COUNT_CYCLES"] == search.COUNT_CYCLES
+    assert value["WAIT_CYCLES"] + value["LAG_CYCLES"] - 2.5 == search.OPEN_CYCLES == 8.5
+    assert value["WAIT_CYCLES"] + value["LAG_CYCLES"] + value["COUNT_CYCLES"] == search.TRIAL_CYCLES == 75
+
+
+# --------------------------------------------------------------------------- settling after a switch
+
+def decay(tau, points=2000, span=20):
+    """A residual of exp(-t/tau), sampled finely."""
+    t = np.linspace(0.0, span * tau, points)
+    return {"t_s": list(t), "residual": list(np.exp(-t / tau))}
+
+
+def settle_params(settle=None, start=None):
+    extra = {}
+    if settle is not None:
+        extra["settle"] = settle
+    if start is not None:
+        extra["start"] = start
+    return corner_params(vco=extra)
+
+
+def test_ring_cycles_after_a_switch_against_the_exponential():
+    # A step d at t = 0 settling as exp(-t/tau) adds d tau (e^-a/tau - e^-b/tau) cycles
+    # between a and b
+    from model.params import curve
+    f, d, period = 1e9, -500e6, 16e-9
+    a, b = 8.5 * period, 72.5 * period
+    for tau in (128e-9, 256e-9):
+        residual = curve(decay(tau), "residual", "test")
+        got = search.ring_cycles(f, [(0.0, d)], a, b, residual)
+        assert got == pytest.approx(f * (b - a) + d * tau * (math.exp(-a / tau) - math.exp(-b / tau)), abs=1e-3)
+    short = search.ring_cycles(f, [(0.0, d)], a, b, curve(decay(128e-9), "residual", "test"))
+    long = search.ring_cycles(f, [(0.0, d)], a, b, curve(decay(256e-9), "residual", "test"))
+    assert long < short - 50
+    # no curve: the settled frequency alone
+    assert search.ring_cycles(f, [(0.0, d)], a, b) == pytest.approx(f * (b - a))
+
+
+def test_ring_cycles_after_pdb_follow_the_start_error():
+    from model.params import curve
+    start = curve({"t_s": [0.0, 1e-6, 2e-6], "error": [-0.1, -0.1, 0.0]}, "error", "test", floor=-1.0)
+    # 10 % slow for 1 us, then back over 1 us (5 % on average), then settled
+    got = search.ring_cycles(1e9, [], 0.0, 3e-6, start=start, pdb_at=0.0)
+    assert got == pytest.approx(1e9 * (3e-6 - 0.1e-6 - 0.05e-6), rel=1e-12)
+
+
+def test_search_count_error_of_a_slow_switch_by_hand():
+    # From band 0 (500 MHz) to band 8 (1 GHz) at 62.5 MHz, the ring's phase 4 cycles at the
+    # switch. Settled, the window opens at phase 4 + 136 = 140 and closes 1024 later: DIV's
+    # rises at 8 + 16 k in it number 64. With tau = 8 periods the ring loses
+    # 500e6 tau (1 - e^-8.5/8) = 41.88 cycles before the window and 22.11 in it, so the window
+    # spans phases 98.12 to 1100.01 and counts 63; with twice tau it loses 52.75 and 73.87,
+    # spans 87.25 to 1037.38 and counts 60.
+    period = 16e-9
+    f_bands = [500e6] + [1e9 * 1.03 ** (k - 8) for k in range(1, 16)]
+    from model.params import curve
+    first = {}
+    for name, settle in (("settled", None), ("tau", curve(decay(8 * period), "residual", "test")),
+                         ("twice tau", curve(decay(16 * period), "residual", "test"))):
+        _, _, trials, _ = search.band_search(f_bands, 1 / period, 16, phase=4.0, settle=settle)
+        first[name] = trials[0]
+    assert first == {"settled": (8, 64), "tau": (8, 63), "twice tau": (8, 60)}
+
+
+def test_settle_and_start_are_parsed_and_optional():
+    params = settle_params(settle={"t_s": [0, 1e-9, 3e-9], "residual": [1.0, 0.5, 0.1]},
+                           start={"t_s": [0, 1e-6], "error": [-1.0, -0.02]})
+    assert params.vco_settle(0.5e-9) == pytest.approx(0.75)
+    assert params.vco_settle(3.5e-9) == 0.0
+    assert params.vco_start(0.5e-6) == pytest.approx(-0.51)
+    assert params.vco_start(2e-6) == 0.0
+    plain = settle_params()
+    assert plain.vco_settle is None and plain.vco_start is None
+    from model.params import load
+    old = load(Path(__file__).resolve().parent / "cases" / "loop_tt.json", need=("vco",))
+    assert old.vco_settle is None and old.vco_start is None
+
+
+@pytest.mark.parametrize("section, raw", [
+    ("settle", {"t_s": [0, 2e-9, 1e-9], "residual": [1.0, 0.5, 0.0]}),
+    ("settle", {"t_s": [0, 1e-9, 1e-9], "residual": [1.0, 0.5, 0.0]}),
+    ("settle", {"t_s": [1e-9, 2e-9], "residual": [1.0, 0.0]}),
+    ("settle", {"t_s": [0, 1e-9], "residual": [1.0]}),
+    ("settle", {"t_s": [0, 1e-9]}),
+    ("settle", {"residual": [1.0, 0.0]}),
+    ("settle", {"t_s": [0, "1e-9"], "residual": [1.0, 0.0]}),
+    ("settle", {"t_s": [0, 1e-9], "residual": [1.0, float("nan")]}),
+    ("settle", [0, 1e-9]),
+    ("start", {"t_s": [0, 1e-6], "error": [-1.5, 0.0]}),
+    ("start", {"t_s": [0, 1e-6], "residual": [-0.5, 0.0]}),
+    ("start", {"t_s": [0, 1e-6, 0.5e-6], "error": [-0.5, -0.2, 0.0]}),
+])
+def test_garbled_settling_fails(section, raw):
+    with pytest.raises(ParamError):
+        settle_params(**{section: raw})
+
+
+def test_loop_settles_after_a_band_switch_as_the_search_does():
+    # The time-domain loop, held at VMID, switched from band 8 to band 4: its phase over the
+    # next 80 periods is the search model's count of the same switch
+    from model.loop import Loop
+    period, tau = 16e-9, 128e-9
+    params = settle_params(settle=decay(tau, points=400))
+    loop = Loop(params, band=8, pump=0, vctrl=0.7, f_ref=1 / period, substeps=16)
+    loop.set(hold=True)
+    loop.run_until(10 * period)
+    start = loop.phase
+    loop.set(band=4)
+    loop.run_until(90 * period)
+    f4, f8 = (float(params.f_vco(b, 0.7)) for b in (4, 8))
+    expect = f4 * 80 * period + (f8 - f4) * tau * (1 - math.exp(-80 * period / tau))
+    assert loop.phase - start == pytest.approx(expect, abs=0.02)
+    assert expect - f4 * 80 * period > 10
+
+
 def test_lock_detector_waits_256_cycles_within_one():
     assert search.locked_at([0] * 300) == 255
     slipped = [0] * 100 + [2] + [1] * 300
@@ -266,7 +389,8 @@ def test_the_model_locks_from_reset_within_the_budget():
     period = 16 / 900e6
     # reset synchroniser and start-up; the search's windows and the divider's alignment
     assert result["start_s"] == pytest.approx((2 + 64) * period)
-    assert result["search_s"] == pytest.approx((len(result["trials"]) * 72 + 5) * period)
+    # each trial: 8.5 cycles to the window's first sample, 64 counted, 2.5 to the reading
+    assert result["search_s"] == pytest.approx((len(result["trials"]) * 75 + 5) * period)
     assert len(result["trials"]) in (4, 5)
     assert result["lock_s"] >= result["start_s"] + result["search_s"] + (2 + 256) * period
     assert result["lock_s"] < 20e-6
@@ -432,8 +556,12 @@ def test_report_without_noise_prints_the_loop_and_says_why_not_the_jitter(tmp_pa
     assert any("jitter_ps and pn_1mhz_dbc not printed" in line and "1846 fs" in line for line in lines)
     assert got["jitter"] is None and got["pn"] is None
     assert not (tmp_path / "phase_noise.png").exists()
-    # without the noise-failed mark the same file lacks its noise section, which is an error
+    # left out on purpose, the jitter is not printed and the reason is
     del data["noise_failed"]
+    lines = []
+    report.run(dict(data, noise_left_out="no row reads jitter or lock at 27 C"), tmp_path, lines.append)
+    assert any("left out (no row reads jitter or lock at 27 C)" in line for line in lines)
+    # without either mark the same file lacks its noise section, which is an error
     from model.params import ParamError
     with pytest.raises(ParamError):
         report.run(data, tmp_path, lines.append)

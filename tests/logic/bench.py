@@ -19,6 +19,9 @@ WINDOW_V = (0.40, 1.00)
 # Cycles from a divided edge to the lock detector's verdict on it, with one to spare
 DETECT_LATENCY = 5
 
+# From a band change to the first divided edge that a search window counts
+WAIT_CYCLES = 8
+
 ADDR_BAND, ADDR_PUMP, ADDR_STATUS = 0x0, 0x1, 0x2
 
 
@@ -44,6 +47,7 @@ class Sample:
     pdb: int
     div_rstb: int
     vctrl: float
+    c1: float
     slip: int
     ref: bool
 
@@ -68,6 +72,10 @@ class Bench:
         self.table = pump_table()
         self.pump_writes = []
         self.problems = []
+        self.band_changes = []
+        self.window_opens = []
+        self.div_counts = []
+        self.band_moved_closed = None
 
     def info(self, text):
         self.dut._log.info(f"{self.name}: {text}")
@@ -128,8 +136,8 @@ class Bench:
                     self.closes.append(t)
                 last_hold = out["hold"]
                 self.samples.append(Sample(t, out["locked"], out["lol"], out["hold"], out["band"], out["pump"],
-                                           out["pdb"], out["div_rstb"], self.plant.loop.vctrl, self.slip(t),
-                                           self.ref_running))
+                                           out["pdb"], out["div_rstb"], self.plant.loop.vctrl,
+                                           float(self.plant.loop.x[0]), self.slip(t), self.ref_running))
             events = self.plant.apply(local, out) + self.plant.advance(local + half)
 
             # Divided edges inside this half period; one that falls on the next reference edge
@@ -149,6 +157,39 @@ class Bench:
             await Timer(t - int(get_sim_time("ps")), unit="ps")
             rising = not rising
 
+    async def watch_band(self):
+        """Note every band change as it happens, and any that comes while HOLD is low."""
+        dut = self.dut
+        while True:
+            await dut.band.value_change
+            await ReadOnly()
+            if self.release_ps is None or not dut.band.value.is_resolvable:
+                continue
+            t = int(get_sim_time("ps"))
+            self.band_changes.append((t, int(dut.band.value)))
+            if self.band_moved_closed is None and dut.hold.value.is_resolvable and not int(dut.hold.value):
+                self.band_moved_closed = (t, int(dut.band.value))
+
+    async def watch_count(self):
+        """Note the divided clock's count after each of its edges, and each search window's
+        opening value of the count as the search takes it."""
+        dut = self.dut
+        counter, search = dut.div_counter, dut.search
+
+        async def divided():
+            while True:
+                await RisingEdge(dut.clk_div)
+                await ReadOnly()
+                if counter.binary.value.is_resolvable:
+                    self.div_counts.append((int(get_sim_time("ps")), int(counter.binary.value)))
+
+        cocotb.start_soon(divided())
+        while True:
+            await FallingEdge(dut.clk_ref)
+            await ReadOnly()
+            if self.release_ps is not None and search.window_open.value.is_resolvable and int(search.window_open.value):
+                self.window_opens.append((int(get_sim_time("ps")) + self.period // 2, int(dut.div_count.value)))
+
     async def start(self, reset_cycles=4):
         dut = self.dut
         dut.rst_n.value = 0
@@ -159,6 +200,8 @@ class Bench:
         dut.reg_wdata.value = 0
         await Timer(1, unit="ps")
         cocotb.start_soon(self.drive())
+        cocotb.start_soon(self.watch_band())
+        cocotb.start_soon(self.watch_count())
         await self.cycles(reset_cycles)
         await FallingEdge(dut.clk_ref)
         dut.rst_n.value = 1
@@ -188,16 +231,19 @@ class Bench:
     # register port
 
     async def write(self, address, data):
+        """Write a register; returns the time of the reference edge that took the write."""
         dut = self.dut
         await FallingEdge(dut.clk_ref)
         dut.reg_we.value = 1
         dut.reg_addr.value = address
         dut.reg_wdata.value = data
         await RisingEdge(dut.clk_ref)
+        taken = int(get_sim_time("ps"))
         if address == ADDR_PUMP:
-            self.pump_writes.append((int(get_sim_time("ps")), bool(data & 0x80), data & 0xF))
+            self.pump_writes.append((taken, bool(data & 0x80), data & 0xF))
         await FallingEdge(dut.clk_ref)
         dut.reg_we.value = 0
+        return taken
 
     async def read_register(self, address):
         dut = self.dut
@@ -232,12 +278,29 @@ class Bench:
 
     def searches(self):
         """Samples at which a band search began: HOLD high, the first trial (band 8) applied, and
-        the second trial (4 or 12) one window later."""
+        the second trial (4 or 12) the next band driven."""
         samples = self.after_release()
-        window = 72
-        return [b for i, (a, b) in enumerate(zip(samples, samples[1:]))
-                if b.hold and b.band == 8 and a.band != 8 and i + 1 + window < len(samples)
-                and samples[i + 1 + window].band in (4, 12)]
+        found = []
+        for i in range(1, len(samples)):
+            a, b = samples[i - 1], samples[i]
+            if b.hold and b.band == 8 and a.band != 8:
+                after = next((s for s in samples[i + 1:] if s.band != 8), None)
+                if after is not None and after.hold and after.band in (4, 12):
+                    found.append(b)
+        return found
+
+    def first_counted_edges(self):
+        """For each search window: (band change, first divided edge that the window counts), ps."""
+        out = []
+        rises = [t for t, _ in self.div_counts]
+        for opened, value in self.window_opens:
+            change = max((t for t, _ in self.band_changes if t < opened), default=None)
+            if change is None:
+                continue
+            start = bisect.bisect_right(rises, change)
+            first = next((t for t, count in self.div_counts[start:] if count == (value + 1) % 256), None)
+            out.append((change, first))
+        return out
 
     def lol_rises(self):
         return self.rises("lol")
@@ -258,6 +321,9 @@ class Bench:
                 break
 
         # The band moves only while HOLD is high, and LOCKED only while it is low
+        if self.band_moved_closed is not None:
+            t, band = self.band_moved_closed
+            self.fail(f"band moved to {band} with HOLD low at {self.us(t):.3f} us")
         for a, b in zip(samples, samples[1:]):
             if b.band != a.band and not b.hold:
                 self.fail(f"band moved {a.band} -> {b.band} with the loop closed at {self.us(b.t_ps):.2f} us")
@@ -265,6 +331,16 @@ class Bench:
         for s in samples:
             if s.locked and s.hold:
                 self.fail(f"LOCKED with HOLD high at {self.us(s.t_ps):.2f} us")
+                break
+
+        # Each search window counts from WAIT_CYCLES after its band change on
+        for change, first in self.first_counted_edges():
+            if first is None:
+                self.fail(f"the search window after the band change at {self.us(change):.3f} us counted no edge")
+                break
+            if first - change < WAIT_CYCLES * self.period:
+                self.fail(f"a search window counted a divided edge {(first - change) / self.period:.2f} cycles "
+                          f"after the band change at {self.us(change):.3f} us, under {WAIT_CYCLES}")
                 break
 
         # LOCKED only after 256 cycles within one edge, and dropped once the loop has slipped two
@@ -291,6 +367,10 @@ class Bench:
 
     def finish(self):
         self.check_always()
+        waits = [(first - change) / self.period for change, first in self.first_counted_edges() if first]
+        if waits:
+            self.info(f"{len(waits)} search windows: first counted edge {min(waits):.2f} to {max(waits):.2f} "
+                      "cycles after the band change")
         assert not self.problems, f"{self.name}: {len(self.problems)} checks failed: {self.problems[0]}"
         self.info("passed")
 

@@ -24,6 +24,12 @@ def with_bands(params, rows_hz):
     return dataclasses.replace(params, vco_f_hz=np.array(rows_hz, dtype=float))
 
 
+def with_settle(params, t_s, residual):
+    """The same corner with the ring settling after each band switch as given."""
+    return dataclasses.replace(params, vco_settle=model_params.curve({"t_s": list(t_s), "residual": list(residual)},
+                                                                     "residual", "settle"))
+
+
 def ladder(target_hz, mids, low=0.92, high=1.08, edits=None):
     """A band table around a target: each band's VMID frequency as a share of the target, its
     window ends as shares of that, and any band's row replaced by edits {band: (low, mid, high)}
@@ -74,12 +80,14 @@ class Plant:
     def apply(self, t_ps, out):
         """Set the loop's controls from the logic's outputs at t_ps; return any DIV change that
         the controls make at once."""
-        # The ring runs once the bias has settled after PDB rose
+        # The ring runs once the bias has settled after PDB rose, or from PDB on with its
+        # measured start error where the parameters give one
         if out["pdb"] and self.pdb_since is None:
             self.pdb_since = t_ps
         if not out["pdb"]:
             self.pdb_since = None
-        ring = self.pdb_since is not None and (t_ps - self.pdb_since) * PS >= self.p.bias_settle_s
+        wait = 0.0 if self.p.vco_start is not None else self.p.bias_settle_s
+        ring = self.pdb_since is not None and (t_ps - self.pdb_since) * PS >= wait
 
         # The divider's reset clears DIV, which the model does not report
         events = []

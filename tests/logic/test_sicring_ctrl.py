@@ -2,19 +2,26 @@
 import math
 
 import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge
 
 from bench import ADDR_BAND, ADDR_PUMP, ADDR_STATUS, LOCK_BUDGET_US, WINDOW_V, Bench
-from plant import counts_at_vmid, ladder, load_case, nearest_bands, with_bands
+from model import search
+from plant import counts_at_vmid, ladder, load_case, nearest_bands, with_bands, with_settle
 
 P50 = 20000
 P625 = 16000
 START_CYCLES = 64
-WINDOW_CYCLES = 72
+WINDOW_CYCLES = 75
 LOCK_TIMEOUT = 2048
 RETRY_CYCLES = 65536
 FORGET_CYCLES = 65536
 SEARCH_CYCLES = 5 * WINDOW_CYCLES
 FIRST_LOCK = START_CYCLES + SEARCH_CYCLES + 300
+SETTLE_CYCLES = 128
+ALIGN_CYCLES = 5
+LOCK_CYCLES = 256
+C1_TOLERANCE_V = 0.005
+STATE = {"START": 0, "SEARCH": 1, "ALIGN": 2, "TRACK": 3, "LOCKED": 4}
 
 PARAMS = load_case()
 
@@ -116,6 +123,41 @@ async def target_between_bands(dut):
     bench.finish()
 
 
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def band_settles_slowly(dut):
+    """The ring holds its old band's frequency for 7 cycles after each switch and has settled by
+    the 8th. Band 0, where the ring starts, runs at half the target, band 7 counts 63.9 and
+    band 8 66.0. A window opened early would find band 8 about 3 counts slow, keep its bit
+    and end on band 8; the 8-cycle wait finds band 7, as the model's search does."""
+    target = target_hz(P50)
+    mids = [1.03125 * 1.0329 ** (band - 8) for band in range(16)]
+    params = with_bands(PARAMS, ladder(target, mids, edits={0: (0.46, 0.50, 0.54)}))
+    period_s = P50 * 1e-12
+    params = with_settle(params, [0, 7 * period_s, 8 * period_s], [1.0, 1.0, 0.0])
+    f_bands = [float(params.f_vco(band, params.vmid_v)) for band in range(16)]
+    settled = search.band_search(f_bands, 1 / period_s, params.n_div)
+    model = search.band_search(f_bands, 1 / period_s, params.n_div, settle=params.vco_settle)
+    early = search.ring_cycles(f_bands[8], [(0.0, f_bands[0] - f_bands[8])], 1.5 * period_s, 65.5 * period_s,
+                               params.vco_settle) / params.n_div
+    bench = Bench(dut, params, P50, name="band_settles_slowly")
+    bench.info(f"model: trials {model[2]}, band {model[0]} (settled ring: band {settled[0]}); band 8 counts "
+               f"{early:.2f} in a window opened 1.5 cycles after the switch")
+    bench.expect(model[0] == settled[0] == 7, f"the model's search ends on band {model[0]} ({settled[0]} settled), not 7")
+    await bench.start()
+    t_us = await locks(bench, FIRST_LOCK + 400)
+    first_close = bench.closes[0] if bench.closes else bench.samples[-1].t_ps
+    trials = [band for t, band in bench.band_changes if t < first_close]
+    bench.info(f"bands driven in the search: {trials}")
+    bench.expect(trials[:len(model[2])] == [band for band, _ in model[2]],
+                 f"the search tried bands {trials}, the model {[band for band, _ in model[2]]}")
+    if t_us is not None:
+        bench.expect(bench.samples[-1].band == 7, f"closed on band {bench.samples[-1].band}, not band 7")
+        bench.expect(t_us < LOCK_BUDGET_US, f"lock took {t_us:.2f} us")
+        await bench.cycles(500)
+        check_settled(bench)
+    bench.finish()
+
+
 # End bands and bands that can't reach, RP-3
 
 
@@ -141,16 +183,18 @@ async def end_band_locks(dut, end):
     bench.finish()
 
 
-def retry_story(bench, timeouts, expect_step):
-    """Check the closes against the retry rules: the search twice on one band, then one band
-    toward the count, each of the first `timeouts` closes given 2,048 cycles."""
+def retry_story(bench, timeouts, expect_step, nearest=()):
+    """Check the closes against the retry rules: the search twice, then one band toward the
+    count from the band that failed second, each of the first `timeouts` closes given 2,048
+    cycles. Where two bands are `nearest` to a tie, either search may pick either."""
     closes = bench.closes_with_bands()
     bands = [band for _, band in closes]
     if not bench.expect(len(closes) >= 3, f"only {len(closes)} closes, bands {bands}"):
         return
-    bench.expect(bands[0] == bands[1], f"the rerun search closed on band {bands[1]}, not {bands[0]} again")
-    bench.expect(bands[2] == expect_step(bands[0]), f"the band stepped {bands[0]} -> {bands[2]}, "
-                 f"expected {expect_step(bands[0])}")
+    allowed = set(nearest) | {bands[0]}
+    bench.expect(bands[1] in allowed, f"the rerun search closed on band {bands[1]}, not {sorted(allowed)}")
+    bench.expect(bands[2] == expect_step(bands[1]), f"the band stepped {bands[1]} -> {bands[2]}, "
+                 f"expected {expect_step(bands[1])}")
     for close, _ in closes[:timeouts]:
         rises = hold_rises_after(bench, close)
         if bench.expect(rises, f"no retry after the close at {bench.us(close):.2f} us"):
@@ -170,14 +214,19 @@ async def band_cannot_reach(dut):
     target = target_hz(P50)
     mids = [0.96 * 1.10 ** (band - 3) for band in range(16)]
     params = with_bands(PARAMS, ladder(target, mids, low=0.985, high=1.015))
+    counts = counts_at_vmid(params, P50)
+    nearest = nearest_bands(counts)
     bench = Bench(dut, params, P50, name="band_cannot_reach")
     await bench.start()
     sample = await bench.until(lambda s: s.lol or s.locked or cal_fail_seen(dut), 4 * (LOCK_TIMEOUT + 500))
     bench.expect(sample is not None and not sample.locked, "the loop locked on a band that can't reach")
     closes = [band for t, band in bench.closes_with_bands()]
-    bench.info(f"closes on bands {closes}, cal_fail at {bench.us(bench.samples[-1].t_ps):.2f} us")
-    # Band 3 counts 96 % of the target: the ring is slow, so the step is up
-    retry_story(bench, 3, lambda band: band + 1)
+    bench.info(f"closes on bands {closes}, cal_fail at {bench.us(bench.samples[-1].t_ps):.2f} us; "
+               f"counts at VMID: band 3 {counts[3]:.2f}, band 4 {counts[4]:.2f}")
+    # Bands 3 and 4 count 61.4 and 67.6, a tie once counted in whole edges: the first close
+    # may be either, and the step goes toward the count from the band that failed second
+    bench.expect(closes[:1] and closes[0] in nearest, f"the first close was on band {closes[:1]}, not {sorted(nearest)}")
+    retry_story(bench, 3, lambda band: band + 1 if counts[band] < 64 else band - 1, nearest)
 
     # After cal_fail the loop stays closed for 65,536 cycles before the next search
     await bench.until(lambda s: not s.hold, SEARCH_CYCLES + 50)
@@ -341,6 +390,66 @@ async def loss_record_forgotten(dut):
     bench.finish()
 
 
+async def second_loss_after(dut, locked_cycles, name):
+    """Lock, lose lock once (a search), hold the new lock for `locked_cycles`, then lose it
+    again; returns the bench, the band and the sample of the lock that follows."""
+    scale = 0.93
+    expected = nearest_bands(counts_at_vmid(PARAMS, P50, scale))
+    bench = Bench(dut, PARAMS, P50, freq_scale=scale, name=name)
+    await bench.start()
+    await locks(bench, FIRST_LOCK + 400, "first lock")
+    band = bench.samples[-1].band
+    bench.expect(band in expected, f"first lock on band {band}, the nearest count is band {sorted(expected)}")
+
+    bench.drop_divided_edges(3)
+    bench.info("first loss: three divided edges missed")
+    await bench.until(lambda s: s.lol, 20)
+    if await locks(bench, SEARCH_CYCLES + 800, "lock after the first loss") is None:
+        return bench, band, None
+    relock = bench.samples[-1]
+    bench.expect(relock.band == band, f"the search after the first loss closed on band {relock.band}, not {band}")
+    bench.expect(len(bench.searches()) == 2, f"{len(bench.searches())} searches, expected 2")
+
+    bench.info(f"holding lock for {locked_cycles} cycles")
+    await bench.cycles(locked_cycles)
+    held = [s for s in bench.samples if s.t_ps >= relock.t_ps]
+    bench.expect(all(s.locked for s in held), "LOCKED fell while holding")
+    bench.info(f"second loss {(bench.samples[-1].t_ps - relock.t_ps) // bench.period} cycles after LOCKED rose")
+    lost = bench.samples[-1].t_ps
+    bench.drop_divided_edges(3)
+    await bench.until(lambda s: s.lol, 20)
+    final = await bench.until(lambda s: s.locked and s.t_ps > lost, SEARCH_CYCLES + 800)
+    return bench, band, final
+
+
+@cocotb.test(timeout_time=2000, timeout_unit="us")
+async def second_loss_within_forget_window(dut):
+    """A second loss on the same band 60,000 locked cycles after the first loss's relock steps
+    the band one code toward the count (up, as edges were missed), with no search."""
+    bench, band, final = await second_loss_after(dut, 60000, "second_loss_at_60000")
+    bench.expect(len(bench.searches()) == 2, f"{len(bench.searches())} searches, expected 2 (the step is no search)")
+    if bench.expect(final is not None, "no lock after the second loss"):
+        bench.info(f"locked on band {final.band} at {bench.us(final.t_ps):.2f} us")
+        bench.expect(final.band == band + 1, f"locked on band {final.band}, expected the step to {band + 1}")
+        await bench.cycles(300)
+        check_settled(bench)
+    bench.finish()
+
+
+@cocotb.test(timeout_time=2000, timeout_unit="us")
+async def second_loss_after_forget_window(dut):
+    """A second loss 65,600 locked cycles after the first loss's relock comes after the record
+    is forgotten: a full search runs and finds the band nearest the count again."""
+    bench, band, final = await second_loss_after(dut, 65600, "second_loss_at_65600")
+    bench.expect(len(bench.searches()) == 3, f"{len(bench.searches())} searches, expected 3")
+    if bench.expect(final is not None, "no lock after the second loss"):
+        bench.info(f"locked on band {final.band} at {bench.us(final.t_ps):.2f} us")
+        bench.expect(final.band == band, f"locked on band {final.band}, expected the search to find {band} again")
+        await bench.cycles(300)
+        check_settled(bench)
+    bench.finish()
+
+
 # Reference stop, DR-6
 
 
@@ -430,34 +539,192 @@ async def lock_not_rising(dut):
 # Registers
 
 
+async def write_override(bench, code, enable=True):
+    """Write the band override; returns the time of the reference edge that took it."""
+    taken = await bench.write(ADDR_BAND, (0x80 if enable else 0x00) | code)
+    bench.info(f"band override {'set to' if enable else 'cleared, code'} {code} at {bench.us(taken):.2f} us")
+    return taken
+
+
+async def check_override(bench, taken, code):
+    """The override rule after a write taken at `taken`: one cycle later HOLD is high, the band
+    is the code and no search runs; C1 is back at VMID in the last cycle before the loop closes;
+    the loop locks on that band, which it never leaves (HOLD low or high)."""
+    await bench.cycles(2)
+    acted = next((s for s in bench.samples if s.t_ps == taken + bench.period), None)
+    if not bench.expect(acted is not None, "no sample one cycle after the write"):
+        return None
+    bench.expect(acted.hold and acted.band == code,
+                 f"one cycle after the write HOLD is {acted.hold} and the band {acted.band}, expected 1 and {code}")
+    bench.expect(int(bench.dut.search.busy.value) == 0, "the search still runs after the write")
+    close = await bench.until(lambda s: not s.hold and s.t_ps > taken, SETTLE_CYCLES + ALIGN_CYCLES + 20)
+    if not bench.expect(close is not None, "the loop did not close after the write"):
+        return None
+    held = next(s for s in reversed(bench.samples) if s.t_ps < close.t_ps)
+    bench.info(f"closed {(close.t_ps - taken) // bench.period} cycles after the write, C1 {held.c1:.4f} V")
+    bench.expect(abs(held.c1 - PARAMS.vmid_v) < C1_TOLERANCE_V,
+                 f"C1 at {held.c1:.4f} V when the loop closed, not VMID {PARAMS.vmid_v:.4f} V")
+    lock = await bench.until(lambda s: s.locked, LOCK_CYCLES + 600)
+    if bench.expect(lock is not None, f"no lock on band {code} after the write"):
+        bench.info(f"locked on band {lock.band} {(lock.t_ps - taken) // bench.period} cycles after the write, "
+                   f"VCTRL {lock.vctrl:.3f} V")
+    moved = {s.band for s in bench.samples if s.t_ps > taken}
+    bench.expect(moved == {code}, f"bands {sorted(moved)} driven after the write, expected only {code}")
+    return lock
+
+
+async def search_begins(bench, max_cycles=FIRST_LOCK):
+    """The time of the band change that starts the next search (its first trial, band 8)."""
+    after = bench.samples[-1].t_ps
+    sample = await bench.until(lambda s: s.hold and s.band == 8 and s.t_ps > after, max_cycles)
+    if sample is None:
+        return None
+    return max(t for t, band in bench.band_changes if band == 8 and t <= sample.t_ps)
+
+
+async def until_state(bench, state, max_cycles):
+    """Wait for the sequencer's state just after a reference edge; False if it never comes."""
+    dut = bench.dut
+    for _ in range(max_cycles):
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        if int(dut.sequencer.state.value) == state:
+            return True
+    return False
+
+
 @cocotb.test(timeout_time=200, timeout_unit="us")
 async def band_override(dut):
-    """Band override written during start-up: the loop closes on band 2 with no search and locks;
-    clearing the override runs the search."""
+    """Band override written during start-up: the loop closes on band 2 with no search and locks.
+    Clearing the override moves nothing; the next search, after a loss of lock, finds the band
+    nearest the count."""
     bench = Bench(dut, PARAMS, P50, name="band_override")
     await bench.start()
     await bench.cycles(4)
-    await bench.write(ADDR_BAND, 0x82)
-    t_us = await locks(bench, START_CYCLES + 600)
-    if t_us is not None:
+    taken = await write_override(bench, 2)
+    bench.expect(int(dut.sequencer.state.value) == STATE["START"], "the write did not land in START")
+    lock = await check_override(bench, taken, 2)
+    if lock is not None:
+        t_us = bench.us(lock.t_ps)
         bench.expect(t_us < LOCK_BUDGET_US, f"lock took {t_us:.2f} us")
         bench.expect(not bench.searches(), "a search ran with the band overridden")
-        bands = {s.band for s in bench.after_release() if s.t_ps >= bench.closes[0]}
-        bench.expect(bands == {2}, f"bands {sorted(bands)} driven after the close, expected only 2")
         await bench.cycles(300)
         check_settled(bench)
         bench.expect(await bench.read_register(ADDR_BAND) == 0x82, "band override reads back wrong")
         await check_status(bench, locked=1, searched=0, cal_fail=0)
 
-    # Clear it: the search runs and finds the band nearest the count
+    # Clear it: nothing moves
+    cleared = await write_override(bench, 2, enable=False)
+    await bench.cycles(1000)
+    still = [s for s in bench.samples if s.t_ps > cleared]
+    bench.expect(all(s.locked and not s.hold and s.band == 2 for s in still),
+                 "the loop moved after the override was cleared")
+    await check_status(bench, locked=1, searched=0)
+
+    # The next search comes with a loss of lock and finds the band nearest the count
     expected = nearest_bands(counts_at_vmid(PARAMS, P50))
-    cleared = bench.samples[-1].t_ps
-    await bench.write(ADDR_BAND, 0x00)
-    sample = await bench.until(lambda s: s.locked and s.t_ps > cleared + 300 * bench.period, FIRST_LOCK + 400)
-    if bench.expect(sample is not None, "no lock after the override was cleared"):
-        bench.expect(len(bench.searches()) == 1, "no search after the override was cleared")
+    bench.drop_divided_edges(3)
+    bench.info("three divided edges missed")
+    lost = bench.samples[-1].t_ps
+    sample = await bench.until(lambda s: s.locked and s.t_ps > lost + 300 * bench.period, SEARCH_CYCLES + 800)
+    if bench.expect(sample is not None, "no lock after the loss"):
+        bench.expect(len(bench.searches()) == 1, f"{len(bench.searches())} searches after the loss, expected 1")
         bench.expect(sample.band in expected, f"locked on band {sample.band}, the nearest count is band {sorted(expected)}")
         await check_status(bench, locked=1, searched=1, band=sample.band)
+    bench.finish()
+
+
+# The override in each state, RS-4 and RN-5
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+@cocotb.parametrize(window=[0, 1, 2, 3, 4])
+async def override_in_search(dut, window):
+    """Band override written halfway through one of the first search's five windows: the search
+    ends there, and the loop closes on the code and locks. The code differs from the trial band
+    of that window; in the first it is band 0, as in the review's case."""
+    code = {0: 0, 1: 6, 2: 5, 3: 1, 4: 6}[window]
+    bench = Bench(dut, PARAMS, P50, name=f"override_in_window_{window}")
+    await bench.start()
+    began = await search_begins(bench)
+    if bench.expect(began is not None, "no search"):
+        due = began + (window * WINDOW_CYCLES + WINDOW_CYCLES // 2) * bench.period
+        await bench.cycles((due - bench.samples[-1].t_ps) // bench.period)
+        trial = bench.samples[-1].band
+        bench.info(f"window {window} of the search, trial band {trial}")
+        taken = await write_override(bench, code)
+        bench.expect(trial != code, f"the trial band is already {code}")
+        bench.expect(int(dut.sequencer.state.value) == STATE["SEARCH"], "the write did not land in the search")
+        lock = await check_override(bench, taken, code)
+        if lock is not None:
+            await bench.cycles(300)
+            check_settled(bench)
+            await check_status(bench, locked=1, searched=0, cal_fail=0)
+    bench.finish()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def override_in_align(dut):
+    """Band override written in the few cycles between the search's end and the close: the
+    close waits for C1 to reach VMID and comes on the code."""
+    bench = Bench(dut, PARAMS, P50, name="override_in_align")
+    await bench.start()
+    if bench.expect(await until_state(bench, STATE["ALIGN"], FIRST_LOCK), "no ALIGN state"):
+        found = bench.samples[-1].band
+        code = 6 if found != 6 else 1
+        seen = bench.samples[-1].t_ps
+        taken = await write_override(bench, code)
+        bench.expect(not [c for c in bench.closes if seen < c <= taken + bench.period],
+                     "the loop closed before the write acted")
+        lock = await check_override(bench, taken, code)
+        if lock is not None:
+            await bench.cycles(300)
+            check_settled(bench)
+    bench.finish()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def override_in_track(dut):
+    """Band override written 100 cycles after the close, before LOCKED: HOLD rises, the band
+    takes the code, and the loop closes again and locks on it."""
+    bench = Bench(dut, PARAMS, P50, name="override_in_track")
+    await bench.start()
+    close = await bench.until(lambda s: not s.hold and s.t_ps > bench.release_ps + START_CYCLES * bench.period,
+                              FIRST_LOCK)
+    if bench.expect(close is not None, "no close"):
+        await bench.cycles(100)
+        bench.expect(not bench.samples[-1].locked, "LOCKED already high")
+        code = 5 if close.band != 5 else 2
+        taken = await write_override(bench, code)
+        bench.expect(int(dut.sequencer.state.value) == STATE["TRACK"], "the write did not land in TRACK")
+        lock = await check_override(bench, taken, code)
+        if lock is not None:
+            await bench.cycles(300)
+            check_settled(bench)
+    bench.finish()
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def override_while_locked(dut):
+    """Band override written while locked: the loop moves to the code and locks there; a new
+    code while set moves it again; the same value written again moves nothing."""
+    bench = Bench(dut, PARAMS, P50, name="override_while_locked")
+    await bench.start()
+    if await locks(bench, FIRST_LOCK + 400) is not None:
+        for code in (2, 6):
+            await bench.cycles(200)
+            taken = await write_override(bench, code)
+            bench.expect(int(dut.sequencer.state.value) == STATE["LOCKED"], "the write did not land in LOCKED")
+            if await check_override(bench, taken, code) is None:
+                break
+        await bench.cycles(200)
+        again = await write_override(bench, 6)
+        await bench.cycles(500)
+        still = [s for s in bench.samples if s.t_ps > again]
+        bench.expect(all(s.locked and not s.hold and s.band == 6 for s in still),
+                     "writing the same override again moved the loop")
+        check_settled(bench)
+        await check_status(bench, locked=1, searched=0, cal_fail=0)
     bench.finish()
 
 

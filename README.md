@@ -24,69 +24,64 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-Figures from the sign-off run of commit 8beb3b4 on a clean clone with an empty HOME
-(`.ci/run`, 8 cores), on the schematic with estimated wire loads: nothing is drawn yet, so
-no figure is extracted. Model rows come from the sampled loop model on that run's block
-measurements at each corner and temperature end. Worst figure over the row's corners,
-temperatures and supplies; a pending row stands in `signoff/pending` with its reason.
+The circuits and benches of commit 77f41c2 (later commits change documents and
+`signoff/pending` alone), on the schematic with estimated wire loads: nothing is drawn yet, so no
+figure is extracted. Its clean-clone `.ci/run` with an empty HOME was still running when this
+table was written: the rows marked "CI run" come from that run's finished points (ring bench at
+its 12 extremes, model bench at five of its six points, loop bench at tt and ss), the others from `signoff sim` of one bench at
+one corner on 1165782 (the same benches for these rows) or from the earlier run named. Model rows
+come from the sampled loop model on the block measurements of the same run. The loop rows come
+from the loop bench's two runs: the settling run with the ring and divider behavioural, fitted to
+the corner's block measurements (tran_lock, spur, model_agreement, vctrl_slope, slips), and ten
+reference cycles of the whole loop on transistors, started in lock (tran_count, tran_sign,
+power). A pending row stands in `signoff/pending` with its reason.
 
-| row | limit | worst | where | from | state |
+| row | limit | worst seen | where | run | state |
 |---|---|---|---|---|---|
-| range_low | at most 800 MHz | 748.6 MHz | ff, 125 C, 1.89 V | schematic | met |
-| range_high | at least 1000 MHz | 1059.0 MHz | ss, 125 C, 1.71 V | schematic | met |
-| band_overlap | at least 0 % | 77.582 % | ff, 125 C, 1.89 V | schematic | met |
-| search_reach | at least 0 % | -2.101 % | ff, 125 C, 1.71 V | schematic | missed (pending) |
-| divider_follows | at most 0 points | 0 points | tt, -40 C, 1.71 V | schematic | met |
-| bandwidth_min | at least 1.5 MHz | 1.7303 MHz | ff, 125 C | model | met |
-| bandwidth_max | at most 4.5 MHz | 3.8287 MHz | ff, -40 C | model | met |
-| peaking | at most 3 dB | 2.2087 dB | ff, 125 C | model | met |
-| jitter | at most 12 ps | 59.46 ps | ss, -40 C | model | missed (pending) |
-| jitter_stretch | at most 9 ps | 59.46 ps | ss, -40 C | model | missed (stretch) |
-| lock | at most 20 us | 13.78 us | tt, -40 C | model | met |
-| tran_lock | at most 20 us | 0.9357 us | ss | schematic | met |
-| tran_lock_typical | at most 20 us | 0.2797 us | tt | schematic | met |
-| spur | at most -30 dBc | -80.021 dBc | ss | schematic | met |
-| power | at most 25 mW | 12.829 mW | tt | schematic | met |
-| power_stretch | at most 15 mW | 12.829 mW | tt | schematic | met (stretch) |
-| model_agreement | at most 20 % | 3.691 % | ss | schematic | met |
-| duty | at least 47, at most 53 % | none |  | schematic | not built (pending) |
-| ring_phase_noise | none | -73.12 dBc/Hz; -71.80 to -74.05 over tt, ss and ff | tt | schematic | printed (stretch) |
-| sizing_estimate | none | none | | schematic | not made: the ring's clamp never conducts (stretch) |
-| logic_failures | at most 0 tests | 0 tests | tt | RTL | met |
-| logic_reset | at most 0 outputs | 0 outputs | tt | RTL | met |
-| logic_setup | at least 0 ns | none |  | flow | not built (pending) |
-| logic_hold | at least 0 ns | none |  | flow | not built (pending) |
-| logic_drc | at most 0 violations | none |  | flow | not built (pending) |
-| logic_lvs | at most 0 errors | none |  | flow | not built (pending) |
-| vctrl_slope | at most 4 mV/us | 0.1779 mV/us | tt | schematic | met |
-| slips | at most 0 cycles | 0 cycles | tt | schematic | met |
-| bias_settle | at most 1.28 us | 0.66977 us | ss, -40 C, 1.71 V | schematic | met |
-| vmid | at least 0.67, at most 0.73 V | 0.68314 V | ff, 125 C, 1.71 V | schematic | met |
+| range_low | at most 800 MHz | 754.0 MHz | ff, 125 C, 1.89 V | CI run, 12 points | met |
+| range_high | at least 1000 MHz | 1067.1 MHz | ss, 125 C, 1.71 V | CI run, 12 points | met |
+| band_overlap | at least 0 % | 77.25 % | ff, 125 C, 1.89 V | CI run, 12 points | met |
+| search_reach | at least 0 % | -2.625 % | ff, 125 C, 1.71 V | CI run, 12 points | missed (pending) |
+| divider_follows | at most 0 points | 0 | every point | CI run, 12 points | met |
+| settle | at most 25 % | 2413 % | ss, -40 C | run of c111120 | missed (pending) |
+| bandwidth_min | at least 1.5 MHz | 1.731 MHz | ff, 125 C | CI run, 5 of 6 points | met where run |
+| bandwidth_max | at most 4.5 MHz | 3.836 MHz | ff, -40 C | CI run, 5 of 6 points | met where run |
+| bandwidth_typical | at least 1.5 MHz | 2.737 MHz | tt, 27 C | `signoff sim` on 1165782 | met |
+| peaking | at most 3 dB | 2.243 dB | ff, 125 C | CI run, 5 of 6 points | met where run |
+| jitter | at most 12 ps | 65.82 ps | ff, 125 C | CI run, 5 of 6 points | missed (pending) |
+| lock | at most 20 us | 14.08 us | every point run | CI run, 5 of 6 points | met where run |
+| tran_lock | at most 20 us | 0.376 us | ss | CI run (tt, ss); `signoff sim` on 1165782 (ff, 0.17 us) | met |
+| spur | at most -30 dBc | -68.52 dBc (tt), -64.84 dBc (ff) | tt, ff | CI run (tt, ss); `signoff sim` on 1165782 (ff) | met |
+| power | at most 25 mW | 13.20 mW | tt | CI run | met |
+| model_agreement | at most 20 % | 5.30 % (tt), 5.50 % (ff) | tt, ff | CI run (tt, ss); `signoff sim` on 1165782 (ff) | met |
+| vctrl_slope, slips | at most 4 mV/us, 0 | 0.046 mV/us, 0 | ff | `signoff sim` on 1165782 | met |
+| tran_count, tran_sign | at most 0, 0 | 0, 0 | tt, ss, ff | CI run (tt, ss); `signoff sim` on 1165782 (ff) | met |
+| duty | 47 to 53 % | none | | | not built (pending) |
+| logic_setup, logic_hold, logic_drc, logic_lvs | | none | | | not built (pending) |
 
-Jitter is printed at all six model points, 46.7 to 59.5 ps: the VCO's bias and band bank
-give 41.3 to 54.9 ps, its level control 17.3 to 21.0 ps and the ring 8.5 to 11.1 ps
-(notes/vco-bias-noise.md). The VCO alone (`signoff/vco.toml`, same run) leaves no part of 0.8
-to 1.0 GHz uncovered on the schematic at any of its 12 points, and ends SIGNOFF OPEN; its
-extracted figure waits for the drawing. Both configurations ended SIGNOFF OPEN and `.ci/run`
-exited 0. The three faults were caught: the logic fault failed logic_failures, the VMID
-fault failed vmid and the filter fault failed bandwidth_min.
+The model bench gave no value at ss, -40 C in that run: its filter deck's operating point fell
+back there, so bandwidth, peaking, lock and jitter stand pending for that point (the spec check
+ended at 4996 s, 20 of 32 items passed, the rest pending). At ss the loop bench of the CI run locked in 0.376 us (step_err_pct 4.85, no count or sign
+error), and the whole
+transistor loop at ss on 82d995a settled 3.0 us after release with lock_us 0.84 and
+step_err_pct 6.8 (notes/loop-cascode-pump-run-time.md). The buffer's least single-ended swing at
+the lanes, `buf_swing_v`, is 0.499 V at ff, 125 C, 1.71 V and at most 0.612 V over the ring
+bench's 12 points (CI run). Jitter at tt, 125 C is 65.2 ps, of which the VCO's bias and band
+bank give 49.8 ps; the VCO's third cut, not on main, is the redesign for it.
 
-Wall time on 8 cores: 44 minutes (2619 s, `.ci/run` from start to exit, nothing else running
-on the machine): the main configuration's rows 28 minutes (its `spec` check's 1676 s), its
-faults' reruns 10 (583 s), the VCO alone 5 (320 s); the transistor loop at ss took 13
-minutes of the rows (its run folder's times). The model bench runs its ngspice
-sessions side by side only on cores left idle (notes/ci-time-out.md); the earlier clean-clone
-runs of 8eea4a8 and 2f87a7e took 79 and 70 minutes. A second whole run, on a clean clone of
-a3c87a7 (the same circuits, the divider latch's strip counts in a local `.param`, and this
-Makefile) in a temporary folder, exited 0 in 42 minutes (2506 s) with every figure the same
-as the run of 8beb3b4; there `signoff lock` had no `../shared` beside the clone, so its lock
-check compared nothing (N/A).
+Wall time: the clean-clone run of c111120 was stopped at 63 minutes with its ring and two model
+points done, because its ring bench repeated whole extreme runs at the corners' own and settling
+points (notes/ci-time-out.md). The run of 77f41c2 had passed 63 minutes with its loop points
+running when this was written. Both are over the 60 minutes the project aims at. The last
+whole run that finished, of 8beb3b4 with the first pump, took 44 minutes; the project's CI on the
+pump's second attempt ran past 120.
 
-Plots, each made by its make target on a clean clone of 54c6558 with the Makefile of 58320df (the design of the run
-above): the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt`,
-[doc/plots/tuning_tt.png](doc/plots/tuning_tt.png)), the transistor loop's lock beside the
-model's (`make loop CORNER=tt`, [doc/plots/lock_tt.png](doc/plots/lock_tt.png)) and the
-closed-loop phase noise by source at tt, -40 and 125 C (`make model CORNER=tt`,
+Plots, each made by its make target on a clean clone of 54c6558 with the Makefile of 58320df (the
+second cut with the first pump; not made again since): the tuning curves at tt's five points
+(`make bench BLOCK=ring CORNER=tt`, [doc/plots/tuning_tt.png](doc/plots/tuning_tt.png)), the
+transistor loop's lock beside the model's (`make loop CORNER=tt`,
+[doc/plots/lock_tt.png](doc/plots/lock_tt.png)) and the closed-loop phase noise by source at tt,
+-40 and 125 C (`make model CORNER=tt`,
 [doc/plots/phase_noise_tt_temp_125.png](doc/plots/phase_noise_tt_temp_125.png) and
 [doc/plots/phase_noise_tt_temp_-40.png](doc/plots/phase_noise_tt_temp_-40.png)).
 
@@ -100,7 +95,7 @@ On a fresh machine of this project's kind (SKY130 under `$PDK_ROOT`, ngspice wit
 library, Icarus Verilog, and the sign-off command `signoff` on PATH), each command sets
 itself up (a Python virtual environment in `.venv` from `requirements.txt`):
 
-    make loop CORNER=tt      # the main job: the whole transistor loop at one corner, until it has settled
+    make loop                # the main job: the loop at tt until it has settled, then ten cycles on transistors alone
     make test                # the tests: the whole sign-off run of both configurations, then the unit tests
 
 `.ci/run` installs what the project uses and calls `make test`. Other targets:
@@ -112,6 +107,14 @@ itself up (a Python virtual environment in `.venv` from `requirements.txt`):
     make logic                        # the control logic's cocotb cases around the loop model, and its reset test
     make sweeps                       # the crossings and the ring's start drift, outside the sign-off (doc/sweeps.md)
     make unit                         # the unit tests alone
+
+`make loop`, `make model` and `make bench` take CORNER=tt unless you name another (`make loop
+CORNER=ss`), and print their bench's log as it runs: each block measurement, each settling
+check of the loop. The loop bench first measures the blocks, then runs the loop with the ring
+and divider behavioural (fitted to those measurements) until its phase error has settled, and
+then runs ten reference cycles of the whole loop on transistors, started in lock, with REF
+before and after DIV: the whole transistor loop took over 30 minutes a corner
+(notes/loop-cascode-pump-run-time.md).
 
 `make bench`, `make loop` and `make model` write their plots even when a row they print is
 missed, and then exit with the sign-off command's status, so a missed row (today jitter, in
@@ -137,7 +140,7 @@ with a message that lists the choices.
 | `ip/` | the seven leaf blocks, one hand-written SPICE subcircuit a file (`vco`, `div16`, `pfd`, `cp`, `lf`, `buf`, `bias`), and `sicring.spice`, the top level that joins them |
 | `rtl/` | the control logic, one SystemVerilog module a file, top `sicring_ctrl`; `pump_table.svh` is generated by `model/pumptable.py` |
 | `model/` | the sampled loop model: time-domain loop, z-domain transfers, noise and jitter, band search and lock as the logic runs them, pump-code table, sizing equations |
-| `benches/` | the benches: `run.py` (ring, vco, model and loop command benches), `ring.py`, `loop.py`, `model_bench.py`, `pump.py`, `filter.py`, `noise.py`, `tuning.py`, `logic.py`, `bias.sp` (a deck), `sweeps.py` and `start_drift.py` (make sweeps) |
+| `benches/` | the benches: `run.py` (ring, vco, model, loop and pump command benches), `ring.py`, `loop.py`, `model_bench.py`, `pump.py`, `filter.py`, `noise.py`, `tuning.py`, `settle.py`, `logic.py`, `bias.sp` (a deck), `blocks.py` (blocks placed from the top level with their users' loads), `follow.py` (the make targets' progress), `sweeps.py` and `start_drift.py` (make sweeps) |
 | `signoff/` | the sign-off configurations, the locked limits, and `pending` |
 | `doc/` | `datasheet.md` (draft), `design_review.rst` (each review finding, its test and its state), `sweeps.md`, plots |
 | `notes/` | one short note for each design failure met, with its cause and fix |

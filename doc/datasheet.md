@@ -89,12 +89,16 @@ slow corner.
 
 ## Charge pump
 
-The pump keeps a PMOS source and an NMOS sink running at all times and steers each through
-its cascode either to VCP or to a dump node. A follower holds the dump node at V(VCP), so
-the switched nodes never jump and share no charge with the filter. HOLD steers both currents
-away and ties VCP to VMID through a two-stage buffer that runs only while HOLD is high; a
-one-stage follower left VCTRL 10 to 90 mV off VMID against the current of R1 and C1
-(notes/cp-hold-buffer.md).
+The pump's legs, 5 uA units, four always on and 1, 2, 4 and 8 switched by the code, share
+one drain node a side (SINK and SOURCE). Two identical cascodes hang from each node, one to VCP
+and one to the opposite rail, and UP and DN steer the current by switching their gates between
+the rail and a buffered bias line. Whichever cascode is on holds the node one Vgs under its
+gate, so the node carries the same charge in both states and no switched node touches VCP
+(notes/cp-second-attempt.md). HOLD steers both sides away and ties VCP to VMID through a
+two-stage buffer that runs only while HOLD is high; a one-stage follower left VCTRL 10 to 90 mV
+off VMID against the current of R1 and C1 (notes/cp-hold-buffer.md). The buffer reaches VCP
+through two switches in series, and only the node between them is parked on VMID while HOLD is
+low, so the buffer's turn-off cannot draw on VMID (notes/cp-hold-release-vmid.md).
 
 The pump current is 5 uA x (4 + code) for the four code bits P3..P0, 20 to 95 uA, so that
 adjacent codes are at most 1.25:1 apart. The 25 uA reference IREF is a copy of the bias
@@ -171,8 +175,9 @@ whole period off with the wrong sign.
 
 Two resistor-loaded NMOS differential stages. The first squares up the ring's CML (0.3 to
 0.6 V single-ended below VDD), the second drives four 40 fF serializer inputs and 100 fF of
-wire per side with about 0.6 V of swing (0.57 to 0.59 V at tt in the runs of
-notes/buf-stage1-swing.md, decks not kept; the buffer has no bench in the sign-off yet). Resistor loads keep the half-circuits symmetric, so the
+wire per side. Its tails take IBBUF from the bias block's bandgap, 9.1 units of VMID over R3
+(50 uA at tt), so the tail currents follow the res_high_po loads and the swing holds over
+corners; the ring bench prints the least single-ended swing at the lanes (`buf_swing_v`). Resistor loads keep the half-circuits symmetric, so the
 differential crossing, and with it the duty cycle, depends on matching alone; every matched
 device is one multi-finger device so that its whole area sets its mismatch. The tails are
 10 and 40 copies of the 50 uA IB diode (0.5 and 2.0 mA).
@@ -203,9 +208,10 @@ of every corner and temperature end (`rtl/pump_table.svh`), unless you override 
 | 0x2 | status | [7] locked, [6] lol, [5] search done, [4] cal_fail, [3:0] band found | RO | 0x00 |
 | 0x3 to 0xF | none | read 0, writes are ignored | | |
 
-The band search is binary, most significant bit first. Each trial band runs 8 cycles and
-then the divided clock's edges are counted over 64 reference cycles, through a Gray counter
-in the divided clock's domain and a two-flop synchroniser. A bit is kept when the count is
+The band search is binary, most significant bit first. Each trial's first counted divided edge
+comes 8.5 reference cycles after its band change, and the divided clock's edges are counted over
+64 reference cycles, through a Gray counter in the divided clock's domain and a two-flop
+synchroniser, so a trial takes 75 cycles (notes/logic-count-window-lag.md). A bit is kept when the count is
 under 64. A fifth window then counts whichever of the two bands around the target has no
 count yet, and the band whose count is nearer 64 wins, the upper one on a tie. Band 15
 counting under 64 ends the search after four windows. The divider is reset for four cycles
@@ -229,12 +235,12 @@ lost.
 |---|---|
 | reset synchroniser, then PDB high | 2 |
 | start-up: HOLD high, band 0, divider released after 48 | 64 |
-| band search | 5 x 72 = 360 (4 x 72 when band 15 counts under 64) |
+| band search | 5 x 75 = 375 (4 x 75 when band 15 counts under 64) |
 | divider alignment before the close; HOLD falls half a cycle after it | 5 |
 | lock detect: synchroniser hold-off, then 256 cycles within one edge | 258 |
 
-From reset release the loop is locked after about 689 reference cycles when the loop settles
-within the detector's window: 13.8 us at 50 MHz and 11.0 us at 62.5 MHz.
+From reset release the loop is locked after about 704 reference cycles when the loop settles
+within the detector's window: 14.1 us at 50 MHz and 11.3 us at 62.5 MHz (the model bench's lock_us, 14.08 us, at tt, 27 C in `signoff sim` on 1165782).
 
 ## Loop model
 

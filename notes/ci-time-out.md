@@ -57,3 +57,26 @@ point of the main run started at a load of 8.0 to 8.3 and took one session, and 
 reruns took three or four. The whole `.ci/run` took 44 minutes (2619 s): rows 28 minutes
 (1676 s), the faults' reruns 10 (583 s), the VCO alone 5 (320 s). The three transistor loops
 took 10 to 13 minutes from their start (their folders' times), against 20 to 22 in the run of 2f87a7e.
+
+**Again over 120 minutes (the try that ended at 1f33662).** The project's CI ran past its
+7200 s on the pump's second attempt: the main configuration's faults had passed and the VCO's
+configuration had started when `make test` was stopped. The transistor loop at ss was the
+longest run (notes/loop-cascode-pump-run-time.md), and a clean-clone run of 7890d9d had taken
+7046 s.
+
+**What the queue does.** The sign-off puts every (bench, point) that its rows ask for into one
+queue of as many workers as cores, in the order of the rows, the locked file's first. A row
+without `at` asks for the corner's own point, and a row with `at = {temp}` asks for the
+corner's supply at each temperature; each of these is a run of its own even where its
+temperature and supply are those of another row's point. In a clean-clone run of c111120
+(stopped at 63 minutes, figures kept for the README) the ring bench made 21 runs: its 12
+extremes, the three own points of the stretch rows, and six points of the settling row, where
+ss and ff repeated all of an extreme's work. Ring runs took 17 to 32 minutes each with eight
+side by side, and a model point 25 to 30.
+
+**Fix.** The ring bench reads the run's conditions from its folder's name (the corner, then
+`_temp_T` and `_vdd_V`) and makes only what the asking rows read: the range rows' work where
+both are given, the settling alone where only the temperature is, the noise runs and the
+closed-form estimate where neither is. The model bench leaves out its noise runs and the
+ring's settling at 27 C, where only the bandwidth row reads it, which is also the point the
+filter fault reruns. The loop bench's two runs replace the whole transistor loop.

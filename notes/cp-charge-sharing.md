@@ -16,3 +16,8 @@ the same run gives +3.6 fC at 0.4 V, -1.3 fC at 0.7 V and +7.0 fC at 1.0 V at tt
 not kept), and -3.2 fC at 1.0 V at ss, -40 C, 1.71 V (not kept). Before the dump switches' low-Vt PMOS halves were made 1 um long, the last
 case gave -14 fC: there the follower's low-Vt PMOS pair runs short of headroom above about
 0.9 V. A follower input that reaches 1.0 V at ss, cold, is still open.
+
+Update: the follower now hands its tail to an NMOS pair near the top of the window, and the
+dump switches match the VCP switches (notes/cp-rest-and-follower.md). These figures came from
+decks that read the filter's drift; the pump bench now reads the charge of a zero-width cycle
+through an ammeter into the filter (notes/cp-steered-node-charge.md for what it found).

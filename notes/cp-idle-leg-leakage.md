@@ -15,3 +15,7 @@ the DC sweep one side is held on for good, so the other side's idle current over
 at code 2 (mismatch 4.6 %), which points to the dump switches' low-Vt PMOS halves leaking
 from VD. They are now 1 um long: the worst mismatch at ff is 3.7 %, and the up current is within 3.1 % of
 nominal at every code.
+
+Update: the DC sweep with one side held on is no longer run (the pump is measured pulsed, as
+the loop uses it), and the dump switches are now the same 0.35 um gates as the VCP switches
+(notes/cp-rest-and-follower.md).
