@@ -6,7 +6,7 @@ from scipy.optimize import least_squares
 
 from ring import V_MID
 from spice import BenchError, OPTIONS, ngspice
-from pump import VCTRL_LOAD, pump_codes, pump_circuit, trim_window, window_landed, window_path
+from pump import VCTRL_LOAD, pump_codes, pump_circuit, window_op, window_landed, window_path
 
 F_FIT = (1e4, 1e9)                 # the band the fit covers and is judged on
 NAMES = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
@@ -40,8 +40,8 @@ def transimpedance(s, r1, c1, c2, r3, c3):
 def filter_deck(corner, tag):
     """The lf block between its loads: the idle pump on VCP, the VCO's level-control gate on
     VCTRL. An AC current into VCP reads the admittance there; the window point comes from the
-    trimmed 1 Gohm path. The VCO itself is left out: its ring, held balanced, made the trimmed
-    operating points fall back at tt (notes/bench-filter-vco-load.md)."""
+    window path. The VCO itself is left out: its ring, held balanced, made the operating
+    points fall back at tt (notes/bench-filter-vco-load.md)."""
     ports, count = pump_codes(corner)
     v = corner.vdd
     lines = [f"* sicring loop filter AC {tag}, corner {corner.name}", corner.includes(), OPTIONS]
@@ -49,7 +49,7 @@ def filter_deck(corner, tag):
     lines += [f"vup UP 0 0", f"vupb UPB 0 {v}", f"vdn DN 0 0", f"vdnb DNB 0 {v}"]
     lines += [f"vp{b} P{b} 0 0" for b in range(count)]
     lines += ["iac 0 VCP dc 0 ac 1", "xlf VCP VCTRL 0 lf", VCTRL_LOAD] + window_path(V_MID, "VCP")
-    lines += [".control", "set filetype=binary"] + trim_window(V_MID)
+    lines += [".control", "set filetype=binary"] + window_op(V_MID)
     lines += ["ac dec 10 1k 3g", f"write {tag}.raw v(vctrl) v(vcp)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -46,11 +46,13 @@ VCTRL_LOAD = "cvcoin VCTRL 0 70f $ the VCO's level-control input gate"
 # Filter nodes whose initial condition sets the window point of a transient
 WINDOW_NODES = ("vcpf", "xlf.n1", "vctrl")
 
-# An AC or noise run has no initial condition: the window point comes from a 1 Gohm path
-# into the filter's input, whose source is trimmed so that VCP sits at the window point.
-# 1 Gohm is under a thousandth of C1's admittance from 10 kHz up.
-WINDOW_OHM = 1e9
-WINDOW_OFF = 2e-3                  # V: the trimmed window point must land this close
+# An AC or noise run has no initial condition: the window point comes from a source behind a
+# 1 GH inductor on the filter's input. The inductor is a short at DC, so the operating point
+# lands exactly, and open from 10 kHz up (over 60 Tohm). A trimmed 1 Gohm path solved four
+# operating points a run, and at ss, -40 C source stepping lost one of them
+# (notes/bench-filter-vco-load.md).
+WINDOW_HENRY = 1e9
+WINDOW_OFF = 2e-3                  # V: the window point must land this close
 
 
 def pump_codes(corner):
@@ -116,30 +118,20 @@ def window_ic(param="vwin"):
 
 
 def window_path(v, node="VCPF"):
-    return [f"vwin WIN 0 {v}", f"rwin WIN {node} {WINDOW_OHM:g}"]
+    return [f"vwin WIN 0 {v}", f"lwin WIN {node} {WINDOW_HENRY:g}"]
 
 
-def trim_window(v):
-    """Control lines that trim the window source: an operating point through 1 ohm reads the
-    current that the pump puts into VCP there, and the source is raised to carry it through
-    WINDOW_OHM. An idle pump's output conductance is of the order of the path's, so a secant
-    step from a second point, 10 mV up, then lands VCP on the window point; with UP and DN on
-    the pump's own conductance holds VCP, and the step is left out."""
-    r = f"{WINDOW_OHM:g}"
-    return [f"alter vwin dc = {v}", "alter rwin resistance=1", "op", f"let vset = {v} - i(vwin) * {r}", "set vset1 = \"$&vset\"",
-            f"alter rwin resistance={r}", "alter vwin dc = $vset1", "op", "set vcp1 = \"$&v(vcp)\"",
-            "let vset = $vset1 + 0.01", "set vset2 = \"$&vset\"", "alter vwin dc = $vset2", "op",
-            "let moved = v(vcp) - $vcp1", "if abs(moved) > 1e-4",
-            f"let vset = $vset1 + ({v} - $vcp1) * 0.01 / moved", "else", "let vset = $vset1", "end",
-            "set vset3 = \"$&vset\"", "alter vwin dc = $vset3", "op", "echo @window", "print v(vcp)"]
+def window_op(v):
+    """Control lines that solve the window point and print VCP for window_landed."""
+    return ["op", "echo @window", "print v(vcp)"]
 
 
 def window_landed(text, what, count):
-    """VCP at each trimmed operating point, from the log's "@window" and "v(vcp) = V" lines;
+    """VCP at each window operating point, from the log's "@window" and "v(vcp) = V" lines;
     raise if one is missing or off the window point."""
     found = re.findall(r"(?m)^@window\s*\n(?:.*\n)*?v\(vcp\)\s*=\s*(\S+)", text)
     if len(found) != count:
-        raise BenchError(f"{what}: {len(found)} trimmed operating points printed, not {count}")
+        raise BenchError(f"{what}: {len(found)} window operating points printed, not {count}")
     for value in found:
         if abs(float(value) - V_MID) > WINDOW_OFF:
             raise BenchError(f"{what}: VCP at {float(value):.4f} V, not {V_MID} V")
@@ -438,7 +430,7 @@ def bench_pump(corner):
 # --------------------------------------------------------------------------- pump and PFD noise
 
 def pump_noise_deck(corner, codes, tag):
-    """UP and DN held on, VCP on the filter at VMID through the trimmed window path, a
+    """UP and DN held on, VCP on the filter, held at VMID through the window path, a
     current source into VCP as the noise input: its input-referred noise is the noise current
     at VCP."""
     ports, count = pump_codes(corner)
@@ -452,7 +444,7 @@ def pump_noise_deck(corner, codes, tag):
     for code in codes:
         lines += [f"alter vp{b} dc={v * bit}" for b, bit in enumerate(bits(code, count))]
         # the trim's operating points would take the plot names that the noise analysis expects
-        lines += trim_window(V_MID) + ["destroy all"]
+        lines += window_op(V_MID) + ["destroy all"]
         lines += [f"noise v(vcp) inz dec {sweep[0]} {sweep[1]:g} {sweep[2]:g} 1", "setplot noise1",
                   f"write {tag}_{code}.raw", "destroy all"]
     lines += [".endc", ".end"]
@@ -460,14 +452,12 @@ def pump_noise_deck(corner, codes, tag):
 
 
 def is_bench_element(device):
-    """A noise source of the bench's loads (filter, window path), not of the pump."""
-    parts = device.split(".")
-    return "xlf" in parts or parts[-1] == "rwin" or device == "rwin"
+    """A noise source of the bench's loads (the filter), not of the pump."""
+    return "xlf" in device.split(".")
 
 
 def pump_noise_current(raw, where):
-    """The pump's own noise current at VCP (A^2/Hz): the output noise less the filter's and
-    the window path's, over the impedance at VCP."""
+    """The pump's own noise current at VCP (A^2/Hz): the output noise less the filter's, over the impedance at VCP."""
     totals = device_totals(raw, where)
     onoise, inoise = raw["onoise_spectrum"], raw.get("inoise_spectrum")
     if inoise is None or np.any(inoise <= 0) or np.any(onoise <= 0):

@@ -198,10 +198,10 @@ def test_pump_noise_current_leaves_out_the_filter():
     raw = {"frequency": f, "onoise_spectrum": onoise, "inoise_spectrum": onoise / z,
            "onoise.m.xcp.xsnka.msky130_fd_pr__nfet_01v8": pump_a,
            "onoise.m.xbias.xmn1.msky130_fd_pr__nfet_01v8": pump_b,
-           "onoise_r.xlf.xr1.x0.rbody": r1, "onoise_rwin": np.zeros(2)}
+           "onoise_r.xlf.xr1.x0.rbody": r1}
     got = pump.pump_noise_current(raw, "known")
     assert np.allclose(got, (pump_a ** 2 + pump_b ** 2) / z ** 2)
-    assert pump.is_bench_element("r.xlf.xr1.x0.rbody") and pump.is_bench_element("rwin")
+    assert pump.is_bench_element("r.xlf.xr1.x0.rbody")
     assert not pump.is_bench_element("m.xcp.xsnka.msky130_fd_pr__nfet_01v8")
     del raw["inoise_spectrum"]
     with pytest.raises(BenchError):
