@@ -182,7 +182,10 @@ Review of the first transistor loop
      - medium
      - The pump measured pulsed through the PFD as in lock, at VMID and both window edges;
        the sink's narrow fingers were found and matched (notes/cp-narrow-sink-fingers.md).
-     - Model and loop benches' pump figures at every corner (**met**: up-down mismatch 3.4 to 10.2 % and the nominal error printed and used by the model at every corner and temperature end).
+     - Model and loop benches' pump figures at every corner (**met** as a measurement: the
+       pulsed up and down currents and their nominal error are printed and used by the model at
+       every corner and temperature end. The first pump's pulsed mismatch was 3.4 to 10.2 %,
+       over the architecture's 5 %; that rule is RS-8's row up_down, not this finding's).
    * - RV-5
      - REF is an ideal edge straight into the PFD.
      - medium

@@ -13,7 +13,7 @@ def phase_noise_by_source(row, path, title):
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for key in SOURCES:
         ax.semilogx(GRID, 10 * np.log10(row["spectra"][key] / 2), lw=1.2,
-                    label=f"{LABELS[key]} ({row['share'][key] * 1e12:.2f} ps)")
+                    label=f"jitter_{key}_ps {row['share'][key] * 1e12:.2f}: {LABELS[key]}")
     total = sum(row["spectra"].values())
     ax.semilogx(GRID, 10 * np.log10(total / 2), "k", lw=2, label=f"total ({row['total'] * 1e12:.2f} ps rms)")
     ax.set_xlabel("offset (Hz)")

@@ -11,9 +11,9 @@ from .usage import bands_in_use, gain_points, lock_vctrl, REFERENCES
 from .zdomain import LoopModel
 
 GRID = np.geomspace(jitter.BAND[0], jitter.BAND[1], 161)
-SOURCES = ("ring", "bias", "level", "pump", "filter", "divpfd")
-LABELS = {"ring": "ring thermal and flicker", "bias": "VCO bias and band bank", "level": "level control",
-          "pump": "charge pump", "filter": "filter resistors R1, R3", "divpfd": "divider and PFD"}
+SOURCES = ("ring", "bias", "tuning", "pump", "filter", "edges")
+LABELS = {"ring": "ring thermal and flicker", "bias": "VCO bias and band bank", "tuning": "level control and tuning path",
+          "pump": "charge pump", "filter": "filter resistors R1, R3", "edges": "divider and PFD edges"}
 ESTIMATE = ("* jitter and phase noise are estimates from simulated sensitivities and device noise: "
             "ngspice has no periodic noise analysis and its devices are silent in transient")
 
@@ -79,10 +79,10 @@ def output_noise(params, noise, model, band, code, carrier):
     return {
         "ring": model.output_from_ring(GRID, lambda x: scale * (ring(x) + tails(x))),
         "bias": model.output_from_ring(GRID, lambda x: scale * bias(x)),
-        "level": model.output_from_ring(GRID, lambda x: scale * level(x)),
+        "tuning": model.output_from_ring(GRID, lambda x: scale * level(x)),
         "pump": model.output_from_pump(GRID, lambda x: duty * noise.pump[code](x)),
         "filter": model.output_from_resistors(GRID, params.temp_c),
-        "divpfd": model.output_from_edges(GRID, noise.edges_s),
+        "edges": model.output_from_edges(GRID, noise.edges_s),
     }
 
 
