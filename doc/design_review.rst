@@ -454,8 +454,8 @@ Review of the second cut
        only in SEARCH (notes/logic-override-any-state.md). The logic bench fails any band
        change with HOLD low.
      - cocotb case ``override_in_search`` in each of the five search windows (**met**: all
-       five pass in the logic bench on 5010aa8, whose RTL and cases main still has; seen on a
-       mutated copy: with the search never stopped, all five fail).
+       31 cases pass in ``signoff sim`` of the logic bench on 917b848; seen on a mutated copy
+       of 917b848's RTL: with the override acting only in LOCKED, all five fail).
    * - RS-5
      - No case saw the 65,536-cycle forget window. With the window cut to 4,096 cycles,
        every case still passed.
@@ -463,9 +463,9 @@ Review of the second cut
      - Two cases lose lock a second time after holding it. At 60,000 locked cycles the band
        steps, and at 65,600 a search runs.
      - cocotb cases ``second_loss_within_forget_window``, ``second_loss_after_forget_window``
-       and ``loss_record_forgotten`` (**met**, logic bench on 5010aa8; seen on a mutated copy:
-       the window cut to 4,096 cycles fails ``second_loss_within_forget_window``, and a
-       record never forgotten fails ``second_loss_after_forget_window`` and
+       and ``loss_record_forgotten`` (**met**, logic bench on 917b848; seen on mutated copies
+       of its RTL: the window cut to 4,096 cycles fails ``second_loss_within_forget_window``
+       alone, and a record never forgotten fails ``second_loss_after_forget_window`` and
        ``loss_record_forgotten``).
    * - RS-6
      - The search counted from 5.5 to 6.5 cycles after a band change, not 8, because the
@@ -477,9 +477,10 @@ Review of the second cut
        model's search opens its windows at 8.5 cycles too and takes the ring's settling from
        its parameter file when that gives it (notes/logic-count-window-lag.md).
      - The logic bench's window check in every case and cocotb case ``band_settles_slowly``
-       (**met**, logic bench on 5010aa8: first counted edge 8.50 to 9.99 cycles after the
-       change in all 31 cases; seen on a mutated copy: with the wait cut to one cycle, all
-       31 cases fail). The ring bench's settling figure, row settle, and the model's search on
+       (**met**, logic bench on 917b848: first counted edge 8.50 to 9.99 cycles after the
+       change in all 31 cases; seen on a mutated copy of its RTL:
+       with the wait cut to one cycle, all 31 cases fail, ``band_settles_slowly`` among
+       them). The ring bench's settling figure, row settle, and the model's search on
        the measured curves (**open**: the band switches 8 to 4 and 8 to 12 are within 0.3 % of
        a count 8 cycles after the change, but after PDB the ring is still 2 % slow at tt when
        the first window opens, 124.6 and 136.7 % of a count at -40 and 125 C in ``signoff
@@ -618,6 +619,6 @@ Review of the noise plan
        (notes/logic-override-any-state.md).
      - cocotb cases ``band_override`` (START), ``override_in_search`` (each of the five
        trials), ``override_in_align``, ``override_in_track`` and ``override_while_locked``
-       (**met**, logic bench on 5010aa8; seen on a mutated copy: with the override acting
-       only in LOCKED, ``band_override``, the five search cases, ``override_in_align`` and
-       ``override_in_track`` fail).
+       (**met**, logic bench on 917b848; seen on a mutated copy of its RTL: with the override
+       acting only in LOCKED, ``band_override``, the five search cases, ``override_in_align``
+       and ``override_in_track`` fail, and the 23 other cases pass).

@@ -1,6 +1,6 @@
 # bench: the filter deck's trimmed operating points fell back at tt with the VCO placed
 
-**What failed.** The loop bench at tt on 3a17a31 stopped in its block measurements: the filter
+**What failed.** The loop bench at tt on 3a17a31 (unlanded work, not in the history) stopped in its block measurements: the filter
 deck, which placed the whole VCO on VCTRL with its ring held balanced, fell back to a transient
 operating point in five of its trims and again in the patient retry (`signoff sim` of the loop
 bench at tt, filter deck of that run, not kept). The same deck solved at ss.

@@ -4,7 +4,7 @@
 (DIV ending in the PFD's DFF), the model bench at ss, 125 C printed no jitter: every
 operating point of the frozen-ring noise deck at band 6 failed source stepping, and the
 patient retry with 2000 iterations a step fell back to a transient operating point as well
-(sign-off run of the model bench at d28d5e5, ss, 125 C).
+(sign-off run of the model bench at d28d5e5 (unlanded work, not in the history), ss, 125 C).
 
 **Cause.** The held decks pin the ring's nodes with sources, so DIV does not move. With DIV
 still and D tied high, the flip-flop's slave latch has two stable states, and source stepping

@@ -58,17 +58,17 @@ reruns took three or four. The whole `.ci/run` took 44 minutes (2619 s): rows 28
 (1676 s), the faults' reruns 10 (583 s), the VCO alone 5 (320 s). The three transistor loops
 took 10 to 13 minutes from their start (their folders' times), against 20 to 22 in the run of 2f87a7e.
 
-**Again over 120 minutes (the try that ended at 1f33662).** The project's CI ran past its
+**Again over 120 minutes (the try that ended at 1f33662 (unlanded work, not in the history)).** The project's CI ran past its
 7200 s on the pump's second attempt: the main configuration's faults had passed and the VCO's
 configuration had started when `make test` was stopped. The transistor loop at ss was the
-longest run (notes/loop-cascode-pump-run-time.md), and a clean-clone run of 7890d9d had taken
+longest run (notes/loop-cascode-pump-run-time.md), and a clean-clone run of 7890d9d (unlanded work, not in the history) had taken
 7046 s.
 
 **What the queue does.** The sign-off puts every (bench, point) that its rows ask for into one
 queue of as many workers as cores, in the order of the rows, the locked file's first. A row
 without `at` asks for the corner's own point, and a row with `at = {temp}` asks for the
 corner's supply at each temperature; each of these is a run of its own even where its
-temperature and supply are those of another row's point. In a clean-clone run of c111120
+temperature and supply are those of another row's point. In a clean-clone run of c111120 (unlanded work, not in the history)
 (stopped at 63 minutes, figures kept for the README) the ring bench made 21 runs: its 12
 extremes, the three own points of the stretch rows, and six points of the settling row, where
 ss and ff repeated all of an extreme's work. Ring runs took 17 to 32 minutes each with eight

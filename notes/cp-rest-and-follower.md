@@ -17,7 +17,7 @@ PMOS 8/0.35), so a node sits at the same drop at rest and when switched. The fol
 stages (3 pF Miller capacitor with 2.5 k in series) and a PMOS pair whose 20 uA tail a device
 gated by VBPC hands to an NMOS pair when the tail node nears VDD. The pump bench prints the
 follower's least tail current: 16.7 to 23.5 uA at tt, ss and ff, -40 and 125 C, with 315 mV or
-more across the tail (18.2 uA and 315 mV at ss, -40 C; sign-off runs of a44ee3c). VD now rests within 8 mV of VCP
+more across the tail (18.2 uA and 315 mV at ss, -40 C; sign-off runs of a44ee3c (unlanded work, not in the history)). VD now rests within 8 mV of VCP
 (DC, development decks).
 
 **Still open.** The gates are kept small (see notes/cp-steered-node-charge.md), so at 1.0 V,

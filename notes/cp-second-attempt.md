@@ -21,7 +21,7 @@ now parked on VMID while HOLD is low.
 ## Figures
 
 Pump bench (`signoff sim signoff/sicring.toml pump --corner X -j 2`), sign-off runs of commit
-774fbce, all 16 codes at 0.40, 0.70 and 1.00 V; the table uses codes 5 and 6.
+774fbce (unlanded work, not in the history), all 16 codes at 0.40, 0.70 and 1.00 V; the table uses codes 5 and 6.
 
 | point | zero_charge_fc (table codes) | up_down_pct (table codes and 0, 15) | up_down, table codes alone | gain_pct (table codes) | step_mv |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ pulse, since that charge times the node's capacitance (100 to 170 fF, the on cas
 included) is what the filter sees. SOURCE moves 22 to 26 mV at 1.00 V, 16 mV/V of the PMOS
 cascode's drain pull; SINK moves 8 to 21 mV, most at 0.40 V.
 
-Attempt 1 (sign-off runs of a44ee3c, notes/cp-zero-width-charge.md and
+Attempt 1 (sign-off runs of a44ee3c (unlanded work, not in the history), notes/cp-zero-width-charge.md and
 notes/cp-up-down-pulsed.md) gave zero_charge 2.65 to 8.00 fC, missed at all six points, and
 up_down 3.3 to 16.1 %, missed at five, with the pulsed current 8 to 42 % under nominal
 (notes/cp-steered-node-charge.md).
@@ -69,7 +69,7 @@ to code 15 at 1.00 V; a cascode pair for every leg doubled the gate charge and g
 ## In the loop model
 
 The model bench at tt, 125 C (`signoff sim signoff/sicring.toml model --corner tt -j 2 --at
-temp=125`, commit 173dc94, whose pump netlist is that of 774fbce) reads the pump at 40.7 and
+temp=125`, commit 173dc94 (unlanded work, not in the history), whose pump netlist is that of 774fbce) reads the pump at 40.7 and
 40.8 uA up and down at code 5 and VMID, 40.1 and 39.1 uA at 0.40 V, 40.0 and 40.8 uA at 1.00 V
 (`pump_up_down_pct` 2.51, `pump_nominal_pct` 14.6 against an IREF of 23.2 uA). The loop rows
 there: bandwidth 1.78 to 2.00 MHz, peaking 1.75 dB, phase margin 64.1 degrees, lock 13.8 us,

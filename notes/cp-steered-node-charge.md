@@ -3,7 +3,7 @@
 **What failed.** Driven into the lf block instead of an ideal VCP, the pump's effective
 currents (charge difference over a 400 ps net width, through the real PFD) fell well under
 nominal at every corner. The pump bench (`python3 benches/run.py pump`, sign-off runs of
-commit a44ee3c) printed `nominal_pct` of 32 and 38 % at tt, 35 and 42 % at ss, 33 and 35 % at ff, -40 and
+commit a44ee3c (unlanded work, not in the history)) printed `nominal_pct` of 32 and 38 % at tt, 35 and 42 % at ss, 33 and 35 % at ff, -40 and
 125 C (worst at code 15, 0.40 V); code 6 gave 36 to 42 uA against 50 uA at tt. The same circuit with an ideal VCP (the old deck, development run
 not kept) gave 47 to 51 uA. The netlist before this change loses about as much into the filter
 (37 to 42 uA at tt, code 6, a development run not kept).

@@ -1,6 +1,6 @@
 # cp: up/down mismatch at the range's ends, hot, at the window's edges
 
-**What failed.** The pump bench of commit 774fbce, which judged the up_down row over the
+**What failed.** The pump bench of commit 774fbce (unlanded work, not in the history), which judged the up_down row over the
 table's codes and the range's ends, missed it at two points, each at an end of the code range
 (sign-off runs): ff, 125 C, code 15 at 0.40 V, 7.45 % (91.7 uA up,
 85.1 uA down; code 0 there, 5.66 %), and ss, 125 C, code 0 at 1.00 V, 5.24 % (15.6 uA up,

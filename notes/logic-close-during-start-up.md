@@ -12,4 +12,4 @@ the close went to releasing the counter's reset and were never counted.
 
 **Fix.** The divider runs from the 48th cycle of the alignment as it does in START, so the
 counter is running before the divider's reset pulse and the close. `band_override` now
-locks 392 cycles after the write (`signoff sim` of the logic bench on 5010aa8).
+locks 392 cycles after the write (`signoff sim` of the logic bench on 5010aa8 (unlanded work, not in the history)).

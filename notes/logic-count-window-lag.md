@@ -20,7 +20,7 @@ model and the logic bench's plant now take the ring's settling after a band swit
 after PDB from the parameter file when it gives them (`vco.settle`, `vco.start`).
 
 **Cases.** The logic bench checks every search window's first counted edge against its
-band change, in every case; in `signoff sim` of the logic bench on 5010aa8 it came 8.50 to
+band change, in every case; in `signoff sim` of the logic bench on 5010aa8 (unlanded work, not in the history) it came 8.50 to
 9.99 cycles after the change in all 31 cases. `band_settles_slowly` has a ring that keeps
 its old band's frequency for 7 cycles after each switch; it closes on band 7, as the
 model's search does. On a copy with the wait cut to one cycle (not kept) every case fails

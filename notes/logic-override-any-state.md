@@ -20,7 +20,7 @@ lock, a failure to lock or a reference stop) runs as usual.
 **Cases.** The logic bench fails any band change with HOLD low as it happens. Its cases
 `band_override` (START, then cleared), `override_in_search` (each of the five windows),
 `override_in_align`, `override_in_track` and `override_while_locked` check the rule, and
-all pass in `signoff sim` of the logic bench on 5010aa8. On copies of the RTL (not kept)
+all pass in `signoff sim` of the logic bench on 5010aa8 (unlanded work, not in the history). On copies of the RTL (not kept)
 the five `override_in_search` cases fail where the search is never stopped; all but
 `override_while_locked` fail where the override acts only while LOCKED; `band_override` and
 `override_while_locked` fail where any write to the register acts and clearing it starts a

@@ -13,4 +13,4 @@ code toward the count from the band that failed, the third raises `cal_fail`. Th
 closes on 4, 3, 4 and raises `cal_fail`; it checks the step from the band that failed
 second, toward its count. `stalled_at_window_edge` and `target_beyond_every_band` close as
 before (3, 3, 4 and 15, 15, 15). All three pass in `signoff sim` of the logic bench on
-5010aa8.
+5010aa8 (unlanded work, not in the history).

@@ -1,6 +1,6 @@
 # loop: the transistor loop passed its bench's 45 minutes after the pump's second attempt
 
-**What failed.** The project's CI on 2579d73 (the merge of the pump's cascode steering)
+**What failed.** The project's CI on 2579d73 (unlanded work, not in the history) (the merge of the pump's cascode steering)
 ended SIGNOFF FAIL after 3355 s. A sign-off run of the main configuration on a clean clone of
 the same commit, made while other simulations loaded the machine (load 10 on 8 cores),
 shows why: every row of the loop bench (tran_lock, tran_lock_typical, spur, power,
@@ -27,14 +27,14 @@ bench's own stop at 5 us of simulated time, and not the wall clock, ends the run
 regenerated from the second attempt's pump, and the loop's settling compared with the
 model's, with the VCO's third cut.
 
-**First run with 80 minutes.** The clean-clone CI run of 7890d9d (empty HOME, 7046 s in
+**First run with 80 minutes.** The clean-clone CI run of 7890d9d (unlanded work, not in the history) (empty HOME, 7046 s in
 all, other simulations on the machine part of the time) measured the loop at tt and ff; at
 ss the loop, released at band 15 with pump code 6, had not settled 5.0 us after release
 and the bench failed, so tran_lock, spur, model_agreement, vctrl_slope and slips stand in
 signoff/pending. The run took 7046 s, close to CI's 120 minutes.
 
 **Cause found.** The loop at ss hunted because HOLD's fall dragged VMID 0.2 V down for
-microseconds (notes/cp-hold-release-vmid.md). With the HOLD switch mended (82d995a) the whole
+microseconds (notes/cp-hold-release-vmid.md). With the HOLD switch mended (82d995a (unlanded work, not in the history)) the whole
 transistor loop at ss settled 3.0 us after release (lock_us 0.84, step_err_pct 6.8, no slip),
 but that run took 38 minutes of wall time on a shared machine (`signoff sim` of the loop bench
 at ss on 82d995a), 9 of them in the block measurements.
@@ -48,4 +48,4 @@ period before and after DIV's first edge. The transistor runs print `count_error
 `sign_errors`, rows tran_count and tran_sign, and the power. At ss the settling run settled
 3.0 us after release in 8 minutes, and the two transistor runs took about a minute each, both
 with one DIV edge to each REF edge and C1 moving the way that shrinks the error (hand runs of
-the bench's functions on the block measurements of the run of 1f33662, not kept).
+the bench's functions on the block measurements of the run of 1f33662 (unlanded work, not in the history), not kept).

@@ -4,8 +4,8 @@
 bias block, divider and output buffer, raise PDB from low at the reset's band 0, switch to
 band 8 64 reference cycles later and read the ring over one divided period around the first
 count window's opening, 72 cycles after PDB at 62.5 MHz. In `signoff sim` of the ring bench
-on f10ba8b at tt, 125 C, 1.80 V the ring ran at 905.62 MHz there against 925.39 MHz settled:
-`settle_pct` 136.7 % of a count, against 25 %; at tt, -40 C, 1.80 V (c49c558) 899.55 against
+on f10ba8b (unlanded work, not in the history) at tt, 125 C, 1.80 V the ring ran at 905.62 MHz there against 925.39 MHz settled:
+`settle_pct` 136.7 % of a count, against 25 %; at tt, -40 C, 1.80 V (c49c558 (unlanded work, not in the history)) 899.55 against
 917.42 MHz, 124.6 %. The search's largest band switches from a settled band 8 met the row at
 both points: -0.1 and -0.0 % of a count from 8 to 4, -0.2 and -0.3 % from 8 to 12, 128 ns
 after the switch.
