@@ -377,10 +377,10 @@ Findings of this revision
        and ten cycles on transistors alone started in lock, each way
        (notes/loop-cascode-pump-run-time.md).
      - Loop bench rows tran_lock, spur, model_agreement, vctrl_slope, slips, tran_count and
-       tran_sign at tt, ss and ff (**met** in ``signoff sim`` of the loop bench on 1165782 at
-       tt and ff: lock 0.20 and 0.17 us, step_err_pct 5.3 and 5.5; and in the whole
-       transistor loop at ss on 82d995a: lock 0.84 us, step_err_pct 6.8); the CI run is named
-       in the README.
+       tran_sign at tt, ss and ff (**met** in ``signoff sim`` of the loop bench at ss on
+       69f305e and at tt and ff on 917b848: lock 0.38, 0.20 and 0.17 us, step_err_pct 4.8, 5.3
+       and 5.5, no slip, count or sign error; the whole transistor loop at ss, on a commit of
+       unlanded work not in the history, settled with lock 0.84 us and step_err_pct 6.8).
    * - WK-11
      - The project's CI ran past 7200 s again. The sign-off runs a corner's own point, its
        extremes and the settling row's points apart even where they coincide, so the ring
@@ -391,7 +391,7 @@ Findings of this revision
        makes no noise runs at 27 C, where only the bandwidth row reads it, and the filter
        fault names that row (notes/ci-time-out.md).
      - The whole ``.ci/run`` on a clean clone, its wall time in the README (**open** against
-       the issue's 60 minutes until that run says otherwise).
+       the project's 60-minute aim until that run says otherwise).
    * - WK-12
      - Two decks lost their operating points on the benches' new loads: the held-ring noise
        decks with the PFD's flip-flop on DIV (119 of 120 points fell back), and the filter
@@ -400,9 +400,11 @@ Findings of this revision
      - The held decks leave DIV without the flip-flop (notes/bench-noise-held-div-load.md);
        the filter deck ends VCTRL in the VCO's gate capacitance
        (notes/bench-filter-vco-load.md).
-     - The model bench's noise runs and the loop bench's block measurements (**open**: met in
-       ``signoff sim`` on 1165782 at tt, but in the clean-clone run of 77f41c2 the filter deck
-       fell back at ss, -40 C, and the model rows there stand in ``signoff/pending``).
+     - The model bench's noise runs and the loop bench's block measurements (**met** in
+       ``signoff sim`` of the model and loop benches at ss on 69f305e and at tt and ff on
+       917b848. A clean-clone run of the unlanded work had seen the filter deck fall back at
+       ss, -40 C; its window point now comes through a 1 GH inductor, one operating point a
+       run, notes/bench-filter-vco-load.md).
 
 Review of the second cut
 ------------------------
@@ -426,8 +428,9 @@ Review of the second cut
        draw no charge from the filtered line, for a share of 3 ps. They belong to the VCO's
        third cut, which is in progress and not on main.
      - Model bench jitter with each source's share at every corner and -40 and 125 C
-       (**open**: 46.7 to 59.5 ps in the clean-clone run of 8beb3b4, of which the bias and
-       band bank give 41.3 to 54.9 ps; ``jitter`` in ``signoff/pending``).
+       (**open**: 47.1 to 65.8 ps in ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848, of which the bias and band bank give 41.8 to
+       56.3 ps as ``jitter_bias_ps``; 46.7 to 59.5 and 41.3 to 54.9 in the clean-clone run of
+       8beb3b4; ``jitter`` in ``signoff/pending``).
    * - RS-2
      - The level control gives 17.3 to 21.0 ps against its 4 ps share. Its tails' noise
        crosses the degeneration resistor, and a mirror and a servo sit between VCTRL and the
@@ -435,15 +438,16 @@ Review of the second cut
      - high
      - More current and less degeneration in the level control, large-area tails and a
        shorter tuning path, in the VCO's third cut (in progress, not on main).
-     - Model bench jitter, the level control's share (**open**: 17.3 to 21.0 ps in the
-       clean-clone run of 8beb3b4; ``jitter`` in ``signoff/pending``).
+     - Model bench jitter, the level control's share, ``jitter_tuning_ps`` (**open**: 13.9
+       to 21.5 ps in ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848; ``jitter`` in ``signoff/pending``).
    * - RS-3
      - The ring's own noise gives 8.5 to 11.1 ps against its 7 ps share.
      - high
      - More ring current from the power budget (20 mW at tt allowed, 12.8 mW used) and
        longer tails, in the VCO's third cut (in progress, not on main).
-     - Model bench jitter, the ring's share (**open**: 8.5 to 11.1 ps in the clean-clone run
-       of 8beb3b4; ``jitter`` in ``signoff/pending``).
+     - Model bench jitter, the ring's share, ``jitter_ring_ps`` (**open**: 7.7 to 10.8 ps in
+       ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848, except at tt and ff, 125 C, where the top band in use (11) gives 39.6 and
+       42.9 ps; ``jitter`` in ``signoff/pending``).
    * - RS-4
      - A band override written during a search left the search running. The loop closed on
        the override's code, the search then drove its own trial bands with HOLD low, and
@@ -483,8 +487,9 @@ Review of the second cut
        them). The ring bench's settling figure, row settle, and the model's search on
        the measured curves (**open**: the band switches 8 to 4 and 8 to 12 are within 0.3 % of
        a count 8 cycles after the change, but after PDB the ring is still 2 % slow at tt when
-       the first window opens, 124.6 and 136.7 % of a count at -40 and 125 C in ``signoff
-       sim`` on c49c558; notes/ring-start-settling.md; ``settle`` in ``signoff/pending``).
+       the first window opens, 124.6 and 136.7 % of a count at -40 and 125 C, and 2413 % at
+       ss, -40 C, in ``signoff sim`` of the ring bench on 69f305e and 917b848;
+       notes/ring-start-settling.md; ``settle`` in ``signoff/pending``).
    * - RS-7
      - The first pump's steered nodes sat off VCP and shared charge with it, so a reference
        cycle at zero phase error put several fC on the filter, a static phase offset that
@@ -495,9 +500,13 @@ Review of the second cut
        node touches VCP (notes/cp-second-attempt.md). The pump bench drives the lf block
        (notes/bench-pump-into-filter.md).
      - Pump bench row zero_charge over the table's codes at 0.40, 0.70 and 1.00 V, at tt, ss
-       and ff, -40 and 125 C (**met**: 1.15 to 2.24 fC against 2.5 in the sign-off runs of
-       774fbce). The loop's phase_offset_ps with this pump is not recorded; the loop at ss
-       stands in ``signoff/pending``.
+       and ff, -40 and 125 C (**met**: 1.15 to 2.24 fC against 2.5 in ``signoff sim`` of the
+       pump bench at ss on 69f305e and at tt and ff on 917b848). The loop's phase_offset_ps is
+       -3.1, -16.7 and +9.9 ps at tt, ss and ff (loop bench, the same runs), against 80 to
+       200 ps before. The plan's rule that the steered nodes rest within 20 mV of VCP is
+       **open**: with no switched node on VCP, SINK and SOURCE move 21.7 to 23.6 mV between
+       rest and their side's net pulse (``step_mv``), and ``pump-steered-step`` stands in
+       ``signoff/pending``.
    * - RS-8
      - The pump's up/down rule was reported as met where it was not: RV-4 gives 3.4 to
        10.2 % against the architecture's 5 %, and no row judged it.
@@ -507,17 +516,21 @@ Review of the second cut
        (``up_down_all_codes_pct``) and not judged (notes/cp-window-edge-codes.md). RV-4's
        state covers the pulsed measurement, not this rule.
      - Pump bench row up_down at tt, ss and ff, -40 and 125 C (**met**: 1.25 to 4.47 % over
-       the table's codes in the sign-off runs of 774fbce; the range's ends reach 5.24 % at
-       ss, 125 C and 7.45 % at ff, 125 C).
+       the table's codes in ``signoff sim`` of the pump bench at ss on 69f305e and at tt and
+       ff on 917b848: 1.30 to 4.45 %; the range's ends, printed beside it, reach 5.41 % at
+       ss, 125 C and 7.41 % at ff, 125 C).
    * - RS-9
      - The output buffer's tails took IBBUF from the constant-gm core while its loads are
        high-po resistors, so its swing at the lanes followed the core's spread over corners.
        The datasheet's swing came from decks driven by an ideal sine.
      - medium
      - IBBUF comes from the bandgap as 9.1 units of VMID over R3, a high-po resistor (50 uA
-       at tt), so the tails follow the loads (``ip/bias.spice`` of d28d5e5).
+       at tt), so the tails follow the loads (``ip/bias.spice``).
      - The ring bench prints buf_swing_v, the lesser side's single-ended swing at the lanes,
-       since d28d5e5; no sign-off run of it is recorded yet. The buf bench, with the swing
+       (0.499 V at ff, 125 C, 1.71 V, and 0.521 to 0.612 V at the other 11 points in
+       ``signoff sim`` of the ring bench at ss on 69f305e and at tt and ff on 917b848;
+       **met** for the swing's spread, which the constant-gm core gave as 0.42 to 0.78 V).
+       The buf bench, with the swing
        beside the duty: **not built** (it needs the drawn VCO; ``buf-bench`` in
        ``signoff/pending``).
    * - RS-10
@@ -532,8 +545,12 @@ Review of the second cut
        pump's reference leg on IBCP and the PFD's flip-flop on DIV. The pump bench drives
        the lf block, and the ring starts from an initial condition
        (notes/bench-ring-start.md).
-     - ``make unit`` on d28d5e5, with the placement's cases in ``tests/test_blocks.py``
-       (**met**: 157 passed). No sign-off run of the benches on d28d5e5 is recorded yet.
+     - ``make unit``, with the placement's cases in ``tests/test_blocks.py`` (**met**: 177
+       passed on 69f305e), and the decks that the ring, model, loop and pump benches wrote in
+       their run folders at ss on 69f305e and at tt and ff on 917b848, read with ``grep``
+       (**met**: no source on IBCP, IBVCO, IBDIV, IBBUF, VCP or DIV but zero-volt ammeters
+       and the AC and noise inputs, no current source on a ring node; the frozen-cycle noise
+       decks hold ring nodes at their cycle's points by design).
    * - RS-11
      - The plan's bandwidth window in Icp x Kvco came from a continuous-time approximation
        with a half-period delay, which overstates the bandwidth at the window's top.
@@ -550,7 +567,7 @@ Review of the second cut
        (notes/cp-rest-and-follower.md). The cascode-steered pump has no dump node and no
        follower (notes/cp-second-attempt.md).
      - Pump bench at ss, -40 C (**met**: zero_charge 1.57 fC and up_down 1.25 % over the
-       table's codes in the sign-off run of 774fbce).
+       table's codes in ``signoff sim`` of the pump bench on 69f305e).
 
 Review of the noise plan
 ------------------------
@@ -574,8 +591,8 @@ Review of the noise plan
        level control), with no credit for flicker below the bandwidth (the architecture's
        Oscillator noise section). The VCO's third cut, in progress and not on main, is
        designed to them.
-     - Model bench jitter with each source's share (**open**: 46.7 to 59.5 ps in the
-       clean-clone run of 8beb3b4; ``jitter`` in ``signoff/pending``).
+     - Model bench jitter with each source's share (**open**: 47.1 to 65.8 ps in
+       ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848; ``jitter`` in ``signoff/pending``).
    * - RN-2
      - A 75 kHz filter on a bias line (2.12 us) is far from settled when the first count
        window opens, 72 cycles after PDB (1.15 to 1.44 us). The MSB is decided wrong, and
@@ -587,9 +604,10 @@ Review of the noise plan
        cut (in progress, not on main).
      - The ring's settling after PDB and after each band switch, row settle (**open** on the
        second cut, whose bias has no such filter and still settles slowly after PDB: 124.6
-       and 136.7 % of a count at tt, -40 and 125 C in ``signoff sim`` on c49c558;
+       and 136.7 % of a count at tt, -40 and 125 C in ``signoff sim`` on 917b848;
        ``settle`` in ``signoff/pending``). Model bench lock on the second cut (**met**: 14.08 us
-       at tt, -40 and 125 C in the clean-clone run of c111120, stopped before its end).
+       at every model point in ``signoff sim`` of the model bench at ss on 69f305e and at tt
+       and ff on 917b848).
    * - RN-3
      - Read as written, the filter rule would put a 75 kHz pole on VTRI, which carries the
        tuning signal, and leave a phase margin of -38 degrees at 9,000 uA MHz/V.
@@ -607,7 +625,7 @@ Review of the noise plan
      - Under 2.5 fC at every table code and both window edges, measured into the filter, as
        the project row zero_charge judges it.
      - Pump bench zero_charge at tt, ss and ff, -40 and 125 C (**met**: 1.15 to 2.24 fC in
-       the sign-off runs of 774fbce).
+       ``signoff sim`` of the pump bench at ss on 69f305e and at tt and ff on 917b848).
    * - RN-5
      - The revised override rule would misfire. BAND = 0x00 written during the first trial
        ended the search on a half-decided code beyond the reach, and 0x83 written while

@@ -24,57 +24,61 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-The circuits and benches of commit 77f41c2 (later commits change documents and
-`signoff/pending` alone), on the schematic with estimated wire loads: nothing is drawn yet, so no
-figure is extracted. Its clean-clone `.ci/run` with an empty HOME was still running when this
-table was written: the rows marked "CI run" come from that run's finished points (ring bench at
-its 12 extremes, model bench at five of its six points, loop bench at tt and ss), the others from `signoff sim` of one bench at
-one corner on 1165782 (the same benches for these rows) or from the earlier run named. Model rows
-come from the sampled loop model on the block measurements of the same run. The loop rows come
-from the loop bench's two runs: the settling run with the ring and divider behavioural, fitted to
-the corner's block measurements (tran_lock, spur, model_agreement, vctrl_slope, slips), and ten
+The circuits and benches of this commit's parents 69f305e and 917b848, on the schematic with
+estimated wire loads: nothing is drawn yet, so no figure is extracted. Each figure comes from
+`signoff sim signoff/sicring.toml BENCH --corner C` of the ring, model, loop and pump benches,
+one corner at a time: ss on 69f305e, tt and ff on 917b848 (the two differ only in the names
+of the model's jitter shares, documents and `signoff/pending`), and the bias deck on 2e1ecb6. Model rows come from the
+sampled loop model on the block measurements of the same run. The loop rows come from the loop
+bench's two runs: the settling run with the ring and divider behavioural, fitted to the
+corner's block measurements (tran_lock, spur, model_agreement, vctrl_slope, slips), and ten
 reference cycles of the whole loop on transistors, started in lock (tran_count, tran_sign,
 power). A pending row stands in `signoff/pending` with its reason.
 
-| row | limit | worst seen | where | run | state |
-|---|---|---|---|---|---|
-| range_low | at most 800 MHz | 754.0 MHz | ff, 125 C, 1.89 V | CI run, 12 points | met |
-| range_high | at least 1000 MHz | 1067.1 MHz | ss, 125 C, 1.71 V | CI run, 12 points | met |
-| band_overlap | at least 0 % | 77.25 % | ff, 125 C, 1.89 V | CI run, 12 points | met |
-| search_reach | at least 0 % | -2.625 % | ff, 125 C, 1.71 V | CI run, 12 points | missed (pending) |
-| divider_follows | at most 0 points | 0 | every point | CI run, 12 points | met |
-| settle | at most 25 % | 2413 % | ss, -40 C | run of c111120 | missed (pending) |
-| bandwidth_min | at least 1.5 MHz | 1.731 MHz | ff, 125 C | CI run, 5 of 6 points | met where run |
-| bandwidth_max | at most 4.5 MHz | 3.836 MHz | ff, -40 C | CI run, 5 of 6 points | met where run |
-| bandwidth_typical | at least 1.5 MHz | 2.737 MHz | tt, 27 C | `signoff sim` on 1165782 | met |
-| peaking | at most 3 dB | 2.243 dB | ff, 125 C | CI run, 5 of 6 points | met where run |
-| jitter | at most 12 ps | 65.82 ps | ff, 125 C | CI run, 5 of 6 points | missed (pending) |
-| lock | at most 20 us | 14.08 us | every point run | CI run, 5 of 6 points | met where run |
-| tran_lock | at most 20 us | 0.376 us | ss | CI run (tt, ss); `signoff sim` on 1165782 (ff, 0.17 us) | met |
-| spur | at most -30 dBc | -68.52 dBc (tt), -64.84 dBc (ff) | tt, ff | CI run (tt, ss); `signoff sim` on 1165782 (ff) | met |
-| power | at most 25 mW | 13.20 mW | tt | CI run | met |
-| model_agreement | at most 20 % | 5.30 % (tt), 5.50 % (ff) | tt, ff | CI run (tt, ss); `signoff sim` on 1165782 (ff) | met |
-| vctrl_slope, slips | at most 4 mV/us, 0 | 0.046 mV/us, 0 | ff | `signoff sim` on 1165782 | met |
-| tran_count, tran_sign | at most 0, 0 | 0, 0 | tt, ss, ff | CI run (tt, ss); `signoff sim` on 1165782 (ff) | met |
-| duty | 47 to 53 % | none | | | not built (pending) |
-| logic_setup, logic_hold, logic_drc, logic_lvs | | none | | | not built (pending) |
+| row | limit | worst seen | where | state |
+|---|---|---|---|---|
+| range_low | at most 800 MHz | 754.0 MHz | ff, 125 C, 1.89 V | met |
+| range_high | at least 1000 MHz | 1067.1 MHz | ss, 125 C, 1.71 V | met |
+| band_overlap | at least 0 % | 77.25 % | ff, 125 C, 1.89 V | met |
+| search_reach | at least 0 % | -2.625 % | ff, 125 C, 1.71 V | missed (pending) |
+| divider_follows | at most 0 points | 0 | every point | met |
+| settle | at most 25 % | 2413 % | ss, -40 C | missed (pending) |
+| bandwidth_min | at least 1.5 MHz | 1.731 MHz | ff, 125 C | met |
+| bandwidth_max | at most 4.5 MHz | 3.836 MHz | ff, -40 C | met |
+| bandwidth_typical | at least 1.5 MHz | 2.737 MHz | tt, 27 C | met |
+| peaking | at most 3 dB | 2.243 dB | ff, 125 C | met |
+| jitter | at most 12 ps | 65.82 ps | ff, 125 C | missed (pending) |
+| lock | at most 20 us | 14.08 us | every point | met |
+| tran_lock | at most 20 us | 0.376 us | ss | met |
+| spur | at most -30 dBc | -64.84 dBc | ff | met |
+| power | at most 25 mW | 13.20 mW | tt | met |
+| model_agreement | at most 20 % | 5.50 % | ff | met |
+| vctrl_slope, slips | at most 4 mV/us, 0 | 0.046 mV/us, 0 | ff | met |
+| tran_count, tran_sign | at most 0, 0 | 0, 0 | tt, ss, ff | met |
+| zero_charge | at most 2.5 fC | 2.237 fC | ff, 125 C | met |
+| up_down | at most 5 % | 4.452 % | ff, 125 C | met |
+| bias_settle | at most 1.28 us | 0.669 us | ss, -40 C, 1.71 V | met |
+| vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met |
+| logic_failures, logic_reset | 0, 0 | 0 of 31 cases failed, 0 unknown outputs | logic bench on 367cf1c | met |
+| duty | 47 to 53 % | none | | not built (pending) |
+| logic_setup, logic_hold, logic_drc, logic_lvs | | none | | not built (pending) |
+| extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz on the schematic at tt's four points | | extracted not built (pending) |
 
-The model bench gave no value at ss, -40 C in that run: its filter deck's operating point fell
-back there, so bandwidth, peaking, lock and jitter stand pending for that point (the spec check
-ended at 4996 s, 20 of 32 items passed, the rest pending). At ss the loop bench of the CI run locked in 0.376 us (step_err_pct 4.85, no count or sign
-error), and the whole
-transistor loop at ss on 82d995a settled 3.0 us after release with lock_us 0.84 and
-step_err_pct 6.8 (notes/loop-cascode-pump-run-time.md). The buffer's least single-ended swing at
-the lanes, `buf_swing_v`, is 0.499 V at ff, 125 C, 1.71 V and at most 0.612 V over the ring
-bench's 12 points (CI run). Jitter at tt, 125 C is 65.2 ps, of which the VCO's bias and band
-bank give 49.8 ps; the VCO's third cut, not on main, is the redesign for it.
+Beside the rows: the loop's static phase offset is -3.1 ps at tt, -16.7 ps at ss and +9.9 ps
+at ff (`phase_offset_ps`, loop bench). The pump's steered nodes move 21.7 to 23.6 mV between
+rest and their side's net pulse over the table's codes (`step_mv`, pump bench), over the
+20 mV that the plan allows, and stand in `signoff/pending`. The buffer's least single-ended
+swing at the lanes, `buf_swing_v`, is 0.499 V at ff, 125 C, 1.71 V and 0.521 to 0.612 V at the
+other ring points. Jitter is 47.1 to 65.8 ps over the six model points. By source at the
+worst point (ff, 125 C, band 11 at 1.0 GHz) it is `jitter_ring_ps` 42.9, `jitter_bias_ps` 47.4,
+`jitter_tuning_ps` 15.7, `jitter_pump_ps` 0.7, `jitter_filter_ps` 0.9 and `jitter_edges_ps` 0.3.
+The VCO's third cut, not on main, is the redesign for it.
 
-Wall time: the clean-clone run of c111120 was stopped at 63 minutes with its ring and two model
-points done, because its ring bench repeated whole extreme runs at the corners' own and settling
-points (notes/ci-time-out.md). The run of 77f41c2 had passed 63 minutes with its loop points
-running when this was written. Both are over the 60 minutes the project aims at. The last
-whole run that finished, of 8beb3b4 with the first pump, took 44 minutes; the project's CI on the
-pump's second attempt ran past 120.
+Wall time: the project's CI on the last refused submission took 95 minutes (5729 s) and failed
+on the VCO configuration's bench (notes/ci-vco-bench-filter-cell.md). The last whole run that
+finished green, of cc68b8b, took 45.5 and 66 minutes on two machines. One corner of the ring,
+model, loop and pump benches side by side takes 12 to 30 minutes of wall time on 8 cores and
+about 90 core-minutes.
 
 Plots, each made by its make target on a clean clone of 54c6558 with the Makefile of 58320df (the
 second cut with the first pump; not made again since): the tuning curves at tt's five points
@@ -83,7 +87,9 @@ transistor loop's lock beside the model's (`make loop CORNER=tt`,
 [doc/plots/lock_tt.png](doc/plots/lock_tt.png)) and the closed-loop phase noise by source at tt,
 -40 and 125 C (`make model CORNER=tt`,
 [doc/plots/phase_noise_tt_temp_125.png](doc/plots/phase_noise_tt_temp_125.png) and
-[doc/plots/phase_noise_tt_temp_-40.png](doc/plots/phase_noise_tt_temp_-40.png)).
+[doc/plots/phase_noise_tt_temp_-40.png](doc/plots/phase_noise_tt_temp_-40.png)). Those phase-noise
+plots still name the sources as that run did (level control, divider and PFD); `make model`
+now labels them with the model's figures (`jitter_tuning_ps`, `jitter_edges_ps`).
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in

@@ -60,7 +60,7 @@ drive the divider and the output buffer.
 On the schematic band 0 starts at 532 to 749 MHz and band 15 reaches 1059 to 1358 MHz at the
 window edges over the twelve corner, temperature and supply points. The frequency at fixed
 band and VCTRL moves 2.3 to 4.9 % between those points, and the gain is 224 to 486 MHz/V
-(ring bench in the sign-off run named in the README). The gain falls hot to about half its
+(ring bench in the runs named in the README). The gain falls hot to about half its
 cold value, because the level control's output current is fixed by its resistor while the
 bank's conductance rises with temperature, so the reach from VMID is least at ff, 125 C,
 1.71 V (notes/vco-second-cut.md).
@@ -134,7 +134,7 @@ sampling lag. The bandwidth window of 1.5 to 4.5 MHz corresponds to Icp x Kvco o
 1.9 dB of peaking in the sampled loop of an instant ring (model/pumptable.py's gain curves,
 notes/lf-slow-phase-tail.md). The ring's own control path lags by a few nanoseconds (see
 Loop model), which takes a few degrees of that margin: 60 to 66 degrees with it (model bench
-in the sign-off run named in the README). The zero sits at 400 kHz, not lower, because the phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
+in the runs named in the README). The zero sits at 400 kHz, not lower, because the phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
 took 4 to 4.5 us to settle to a drift of 10 ps/us, with 400 kHz it takes 3 us (time-domain
 loop model, notes/lf-slow-phase-tail.md). Because Icp x R1 is a resistor ratio, the
 resistor corner moves only the capacitors' share of the loop gain.
@@ -157,7 +157,7 @@ Two kit D flip-flops with asynchronous reset, clocked by REF and DIV, and an AND
 gate that resets both when both buffered outputs are high and all through HOLD. The reset
 loop (output inverter and driver, the reset gate, the flip-flops' reset-to-Q) keeps both
 outputs high for 252 to 466 ps over the six corner and temperature points (325 and 352 ps at
-tt), after the later edge (model bench in the sign-off run named in the README), so a zero
+tt), after the later edge (model bench in the runs named in the README), so a zero
 phase error still gives equal, full UP and DN pulses (no dead zone). The
 same delay keeps the characteristic straight near zero: a faster reset found the flip-flop
 still settling and bent the slope to 1.2 within 100 ps of zero (notes/pfd-gain-near-zero.md). UP/UPB and DN/DNB are
@@ -240,7 +240,8 @@ lost.
 | lock detect: synchroniser hold-off, then 256 cycles within one edge | 258 |
 
 From reset release the loop is locked after about 704 reference cycles when the loop settles
-within the detector's window: 14.1 us at 50 MHz and 11.3 us at 62.5 MHz (the model bench's lock_us, 14.08 us, at tt, 27 C in `signoff sim` on 1165782).
+within the detector's window: 14.1 us at 50 MHz and 11.3 us at 62.5 MHz (the model bench's lock_us, 14.08 us, at every model point in `signoff sim` at ss on
+69f305e and at tt and ff on 917b848).
 
 ## Loop model
 
@@ -257,7 +258,7 @@ reference ends and every band in use with its table code.
 The ring does not follow VCTRL at once. The level control and the triode servo put a lag of
 a few nanoseconds between VCTRL and the frequency (three poles of 0.9 to 1.9 ns), and 1 to
 2 % of a step arrives through a slower pole (0.09 to 1.1 us over the six points); both cost
-phase at the loop's crossover (model bench in the sign-off run named in the README). The bench steps VCTRL by 20 mV at VMID on the middle band in use and fits the
+phase at the loop's crossover (model bench in the runs named in the README). The bench steps VCTRL by 20 mV at VMID on the middle band in use and fits the
 ring's per-cycle frequency with a direct share, a fast branch of three poles and a slow
 branch of one (`benches/tuning.py`). The model carries that path in its state, so the
 bandwidth, peaking, phase margin, lock time and step comparison include it.
@@ -280,14 +281,17 @@ divider and PFD add their switching nodes' noise over the edges' slew. Each sour
 through the sampled loop, images at multiples of the reference included, and is integrated
 from 10 kHz to 100 MHz.
 
-Over the six corner and temperature points the estimate is 46.7 to 59.5 ps. The VCO's bias
-and band bank give 41.3 to 54.9 ps of it, the level control 17.3 to 21.0 ps and the ring
-itself 8.5 to 11.1 ps. The pump, the filter's resistors, and the divider with the PFD give
-at most 1.9, 1.4 and 0.7 ps each (model bench in the sign-off run named in the README). The
+Over the six corner and temperature points the estimate is 47.1 to 65.8 ps. The model prints
+each source's share beside the total, at the worst band of each point: the VCO's bias and
+band bank (`jitter_bias_ps`) give 41.8 to 56.3 ps of it, the level control and the rest of
+the tuning path (`jitter_tuning_ps`) 13.9 to 21.5 ps and the ring itself (`jitter_ring_ps`)
+7.7 to 10.8 ps, except at 125 C at tt and ff, where the top band in use (band 11) gives 39.6
+and 42.9 ps. The pump (`jitter_pump_ps`), the filter's resistors (`jitter_filter_ps`), and
+the divider with the PFD (`jitter_edges_ps`) give at most 2.4, 1.3 and 0.7 ps each (`signoff sim` of the model bench at ss on 69f305e and at tt and ff on 917b848). The
 PFD's switching nodes are read with HOLD high, both flip-flops held clear, the state they
 hold between edges in lock (notes/bench-pfd-noise-operating-point.md). The bias and band
 bank's noise comes from the bank servo's reference currents
 (notes/vco-bias-noise.md), so the jitter limit of 12 ps is not met by this VCO. With the
-fast tuning path the control's poles sit at 0.9 to 1.9 ns, the phase margin is 60 to 66
-degrees, and the model follows the transistor loop's step to within 2.6 to 3.7 % of its
-largest error (model and loop benches, the same run).
+fast tuning path the control's poles sit at 0.9 to 1.9 ns, the phase margin is 59.9 to 64.9
+degrees, and the model follows the transistor loop's step to within 4.8 to 5.5 % of its
+largest error (model and loop benches, the same runs).
