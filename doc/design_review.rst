@@ -390,8 +390,9 @@ Findings of this revision
      - Each ring run makes only what its rows read, by the run's conditions; the model bench
        makes no noise runs at 27 C, where only the bandwidth row reads it, and the filter
        fault names that row (notes/ci-time-out.md).
-     - The whole ``.ci/run`` on a clean clone, its wall time in the README (**open** against
-       the project's 60-minute aim until that run says otherwise).
+     - The whole ``.ci/run`` on a clean clone, its wall time in the README (**met**: 48.6
+       minutes for the clean-clone run of 2ccdfad with an empty HOME, 39.8 for the main
+       configuration with its faults).
    * - WK-12
      - Two decks lost their operating points on the benches' new loads: the held-ring noise
        decks with the PFD's flip-flop on DIV (119 of 120 points fell back), and the filter

@@ -24,16 +24,17 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-The circuits and benches of this commit's parents 69f305e and 917b848, on the schematic with
-estimated wire loads: nothing is drawn yet, so no figure is extracted. Each figure comes from
-`signoff sim signoff/sicring.toml BENCH --corner C` of the ring, model, loop and pump benches,
-one corner at a time: ss on 69f305e, tt and ff on 917b848 (the two differ only in the names
-of the model's jitter shares, documents and `signoff/pending`), and the bias deck on 2e1ecb6. Model rows come from the
-sampled loop model on the block measurements of the same run. The loop rows come from the loop
-bench's two runs: the settling run with the ring and divider behavioural, fitted to the
-corner's block measurements (tran_lock, spur, model_agreement, vctrl_slope, slips), and ten
-reference cycles of the whole loop on transistors, started in lock (tran_count, tran_sign,
-power). A pending row stands in `signoff/pending` with its reason.
+The circuits and benches of 2ccdfad, on the schematic with estimated wire loads: nothing is
+drawn yet, so no figure is extracted. Every figure in the table comes from the clean-clone
+`.ci/run` of 2ccdfad with an empty HOME (both configurations whole, SIGNOFF OPEN in each), and
+`signoff sim` of the ring, model, loop and pump benches one corner at a time (ss on 69f305e,
+tt and ff on 917b848, the same circuits and benches) gave the same figures. Later commits
+change documents alone. Model rows come from the sampled loop model on the block measurements
+of the same run. The loop rows come from the loop bench's two runs: the settling run with the
+ring and divider behavioural, fitted to the corner's block measurements (tran_lock, spur,
+model_agreement, vctrl_slope, slips), and ten reference cycles of the whole loop on
+transistors, started in lock (tran_count, tran_sign, power). A pending row stands in
+`signoff/pending` with its reason.
 
 | row | limit | worst seen | where | state |
 |---|---|---|---|---|
@@ -59,10 +60,10 @@ power). A pending row stands in `signoff/pending` with its reason.
 | up_down | at most 5 % | 4.452 % | ff, 125 C | met |
 | bias_settle | at most 1.28 us | 0.669 us | ss, -40 C, 1.71 V | met |
 | vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met |
-| logic_failures, logic_reset | 0, 0 | 0 of 31 cases failed, 0 unknown outputs | logic bench on 367cf1c | met |
+| logic_failures, logic_reset | 0, 0 | 0 of 31 cases failed, 0 unknown outputs | | met |
 | duty | 47 to 53 % | none | | not built (pending) |
 | logic_setup, logic_hold, logic_drc, logic_lvs | | none | | not built (pending) |
-| extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz on the schematic at tt's four points | | extracted not built (pending) |
+| extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz on the schematic at all 12 points | | extracted not built (pending) |
 
 Beside the rows: the loop's static phase offset is -3.1 ps at tt, -16.7 ps at ss and +9.9 ps
 at ff (`phase_offset_ps`, loop bench). The pump's steered nodes move 21.7 to 23.6 mV between
@@ -74,11 +75,12 @@ worst point (ff, 125 C, band 11 at 1.0 GHz) it is `jitter_ring_ps` 42.9, `jitter
 `jitter_tuning_ps` 15.7, `jitter_pump_ps` 0.7, `jitter_filter_ps` 0.9 and `jitter_edges_ps` 0.3.
 The VCO's third cut, not on main, is the redesign for it.
 
-Wall time: the project's CI on the last refused submission took 95 minutes (5729 s) and failed
-on the VCO configuration's bench (notes/ci-vco-bench-filter-cell.md). The last whole run that
-finished green, of cc68b8b, took 45.5 and 66 minutes on two machines. One corner of the ring,
-model, loop and pump benches side by side takes 12 to 30 minutes of wall time on 8 cores and
-about 90 core-minutes.
+Wall time: the clean-clone `.ci/run` of 2ccdfad took 48.6 minutes (2916 s) on 8 cores with
+nothing else on the machine: the main configuration 39.8 minutes (its rows 2064 s, its three
+faults' reruns 323 s), the VCO's configuration 7.6 minutes (454 s), the unit tests 42 s (177
+passed). The project's CI on the last refused submission had taken 95 minutes (5729 s) and
+failed on the VCO configuration's bench (notes/ci-vco-bench-filter-cell.md); the last green
+run before it, of cc68b8b, took 45.5 and 66 minutes on two machines.
 
 Plots, each made by its make target on a clean clone of 54c6558 with the Makefile of 58320df (the
 second cut with the first pump; not made again since): the tuning curves at tt's five points

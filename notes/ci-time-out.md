@@ -80,3 +80,11 @@ both are given, the settling alone where only the temperature is, the noise runs
 closed-form estimate where neither is. The model bench leaves out its noise runs and the
 ring's settling at 27 C, where only the bandwidth row reads it, which is also the point the
 filter fault reruns. The loop bench's two runs replace the whole transistor loop.
+
+**The refused submission of the pump's repairs.** Its CI took 95 minutes (5729 s) and ended
+with status 2: the VCO's configuration failed on its own bench (notes/ci-vco-bench-filter-cell.md),
+and the model bench at ss, -40 C had stopped in its filter deck (notes/bench-filter-vco-load.md).
+With both mended and nothing else changed in the benches' work, the clean-clone `.ci/run` of
+2ccdfad took 48.6 minutes (2916 s): the main configuration's rows 2064 s, its faults' reruns
+323 s, the VCO's configuration 454 s. A corner of the ring, model, loop and pump benches costs
+about 90 core-minutes (`signoff sim` at ss on 69f305e: ring 41, model 33, loop 7, pump 6).
