@@ -49,7 +49,7 @@ def filter_deck(corner, tag):
     lines += [f"vup UP 0 0", f"vupb UPB 0 {v}", f"vdn DN 0 0", f"vdnb DNB 0 {v}"]
     lines += [f"vp{b} P{b} 0 0" for b in range(count)]
     lines += ["iac 0 VCP dc 0 ac 1", "xlf VCP VCTRL 0 lf", VCTRL_LOAD] + window_path(V_MID, "VCP")
-    lines += [".control", "set filetype=binary"] + window_op(V_MID)
+    lines += [".control", "set filetype=binary"] + window_op()
     lines += ["ac dec 10 1k 3g", f"write {tag}.raw v(vctrl) v(vcp)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -121,7 +121,7 @@ def window_path(v, node="VCPF"):
     return [f"vwin WIN 0 {v}", f"lwin WIN {node} {WINDOW_HENRY:g}"]
 
 
-def window_op(v):
+def window_op():
     """Control lines that solve the window point and print VCP for window_landed."""
     return ["op", "echo @window", "print v(vcp)"]
 
@@ -443,8 +443,8 @@ def pump_noise_deck(corner, codes, tag):
     sweep = NOISE_SWEEP
     for code in codes:
         lines += [f"alter vp{b} dc={v * bit}" for b, bit in enumerate(bits(code, count))]
-        # the trim's operating points would take the plot names that the noise analysis expects
-        lines += window_op(V_MID) + ["destroy all"]
+        # the window's operating point would take the plot names that the noise analysis expects
+        lines += window_op() + ["destroy all"]
         lines += [f"noise v(vcp) inz dec {sweep[0]} {sweep[1]:g} {sweep[2]:g} 1", "setplot noise1",
                   f"write {tag}_{code}.raw", "destroy all"]
     lines += [".endc", ".end"]
@@ -457,7 +457,8 @@ def is_bench_element(device):
 
 
 def pump_noise_current(raw, where):
-    """The pump's own noise current at VCP (A^2/Hz): the output noise less the filter's, over the impedance at VCP."""
+    """The pump's own noise current at VCP (A^2/Hz): the output noise less the filter's, over
+    the impedance at VCP."""
     totals = device_totals(raw, where)
     onoise, inoise = raw["onoise_spectrum"], raw.get("inoise_spectrum")
     if inoise is None or np.any(inoise <= 0) or np.any(onoise <= 0):

@@ -507,7 +507,8 @@ Review of the second cut
        200 ps before. The plan's rule that the steered nodes rest within 20 mV of VCP is
        **open**: with no switched node on VCP, SINK and SOURCE move 21.7 to 23.6 mV between
        rest and their side's net pulse (``step_mv``), and ``pump-steered-step`` stands in
-       ``signoff/pending``.
+       ``signoff/pending``. Attempt 1, longer source-side cascodes, moved it more and broke
+       zero_charge and up_down (notes/cp-steered-step-longer-cascode.md).
    * - RS-8
      - The pump's up/down rule was reported as met where it was not: RV-4 gives 3.4 to
        10.2 % against the architecture's 5 %, and no row judged it.

@@ -29,7 +29,7 @@ drawn yet, so no figure is extracted. Every figure in the table comes from the c
 `.ci/run` of 2ccdfad with an empty HOME (both configurations whole, SIGNOFF OPEN in each), and
 `signoff sim` of the ring, model, loop and pump benches one corner at a time (ss on 69f305e,
 tt and ff on 917b848, the same circuits and benches) gave the same figures. Later commits
-change documents alone. Model rows come from the sampled loop model on the block measurements
+change documents, plots, notes and comments, and no circuit or bench's work. Model rows come from the sampled loop model on the block measurements
 of the same run. The loop rows come from the loop bench's two runs: the settling run with the
 ring and divider behavioural, fitted to the corner's block measurements (tran_lock, spur,
 model_agreement, vctrl_slope, slips), and ten reference cycles of the whole loop on
@@ -82,16 +82,14 @@ passed). The project's CI on the last refused submission had taken 95 minutes (5
 failed on the VCO configuration's bench (notes/ci-vco-bench-filter-cell.md); the last green
 run before it, of cc68b8b, took 45.5 and 66 minutes on two machines.
 
-Plots, each made by its make target on a clean clone of 54c6558 with the Makefile of 58320df (the
-second cut with the first pump; not made again since): the tuning curves at tt's five points
-(`make bench BLOCK=ring CORNER=tt`, [doc/plots/tuning_tt.png](doc/plots/tuning_tt.png)), the
-transistor loop's lock beside the model's (`make loop CORNER=tt`,
-[doc/plots/lock_tt.png](doc/plots/lock_tt.png)) and the closed-loop phase noise by source at tt,
--40 and 125 C (`make model CORNER=tt`,
-[doc/plots/phase_noise_tt_temp_125.png](doc/plots/phase_noise_tt_temp_125.png) and
-[doc/plots/phase_noise_tt_temp_-40.png](doc/plots/phase_noise_tt_temp_-40.png)). Those phase-noise
-plots still name the sources as that run did (level control, divider and PFD); `make model`
-now labels them with the model's figures (`jitter_tuning_ps`, `jitter_edges_ps`).
+Plots: the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt` on a clean clone
+of 54c6558, the second cut with the first pump, [doc/plots/tuning_tt.png](doc/plots/tuning_tt.png));
+the settling run's lock beside the model's (`make loop` on a clean clone of fd5bf2b with an empty
+HOME, [doc/plots/lock_tt.png](doc/plots/lock_tt.png)); and the closed-loop phase noise by
+source at tt, -40 and 125 C, labelled with the model's share figures
+([doc/plots/phase_noise_tt_temp_125.png](doc/plots/phase_noise_tt_temp_125.png) and
+[doc/plots/phase_noise_tt_temp_-40.png](doc/plots/phase_noise_tt_temp_-40.png)), which the model
+bench wrote in the clean-clone `.ci/run` of fd5bf2b and `make model` copies from its run folder.
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in
