@@ -508,7 +508,10 @@ Review of the second cut
        **open**: with no switched node on VCP, SINK and SOURCE move 21.7 to 23.6 mV between
        rest and their side's net pulse (``step_mv``), and ``pump-steered-step`` stands in
        ``signoff/pending``. Attempt 1, longer source-side cascodes, moved it more and broke
-       zero_charge and up_down (notes/cp-steered-step-longer-cascode.md).
+       zero_charge and up_down (notes/cp-steered-step-longer-cascode.md). Attempt 2 put both
+       dumps on a node held near VMID and met the 20 mV (13.3 to 16.5 mV), but none of its
+       four holders left every bench's operating point to source stepping, so it did not
+       land (notes/cp-steered-step-dump-node.md).
    * - RS-8
      - The pump's up/down rule was reported as met where it was not: RV-4 gives 3.4 to
        10.2 % against the architecture's 5 %, and no row judged it.
