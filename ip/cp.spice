@@ -77,14 +77,10 @@ xsrc3 SOURCE QP3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 nf=8 ad=4.64 as=
 *** steering cascodes: each source's current to VCP or to the opposite rail
 * The on cascode holds SINK (SOURCE) at its gate line less one Vgs, whichever of the pair is on, so the
 * node carries the same charge in both states and shares none with VCP.
-* A cascode's drain pulls its source, and a dump cascode's drain on the rail sits 0.4 to 1.4 V beyond
-* VCP. Each dump cascode is a little narrower than its partner, so its extra Vgs offsets that pull near
-* the window's middle. Keep both drains on the rails: a dump node held inside the window, even by a
-* 3 k resistor, made the loop bench's filter deck fall back from source stepping.
 xsdv VCP GDV SINK VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ sink to VCP: 20/0.5 keeps 0.15 V Vdsat at 50 uA, room above SINK at VCP = 0.40 V
-xsdr VDD GDR SINK VSS sky130_fd_pr__nfet_01v8 w=19.5 l=0.5 nf=4 ad=2.8275 as=4.24125 pd=20.66 ps=30.99 $ sink to VDD, 2.5 % narrower than xsdv: the extra Vgs takes back part of its drain's pull
+xsdr VDD GDR SINK VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ sink to VDD, the same device: SINK moves by the drain's pull alone, 5 to 17 mV
 xsuv VCP GUV SOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ source to VCP: low-Vt for headroom at VCP = 1.00 V and 1.71 V; 1 um long, since a 0.5 um one moves SOURCE 40 mV/V with its drain
-xsur VSS GUR SOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 nf=4 ad=2.784 as=4.176 pd=20.36 ps=30.54 $ source to VSS, 4 % narrower than xsuv, as xsdr
+xsur VSS GUR SOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ source to VSS, the same device
 
 *** NMOS cascode gate line VBNS: a copy of the NMOS reference, buffered
 xlnp BRN PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 30 uA: 25 for the copy, 5 for the follower's replica
