@@ -511,7 +511,11 @@ Review of the second cut
        zero_charge and up_down (notes/cp-steered-step-longer-cascode.md). Attempt 2 put both
        dumps on a node held near VMID and met the 20 mV (13.3 to 16.5 mV), but none of its
        four holders left every bench's operating point to source stepping, so it did not
-       land (notes/cp-steered-step-dump-node.md).
+       land (notes/cp-steered-step-dump-node.md). Attempt 3 met it with a follower for each
+       dump (10.4 to 16.3 mV) and with dump cascodes a little narrower than their partners
+       (17.1 to 18.7 mV), but each made decks of the loop bench fall back at tt and ff, so
+       neither landed. After three attempts the rule stays open as out of reach, at 21.7 to
+       23.6 mV on main (notes/cp-steered-step-followers-and-widths.md).
    * - RS-8
      - The pump's up/down rule was reported as met where it was not: RV-4 gives 3.4 to
        10.2 % against the architecture's 5 %, and no row judged it.
