@@ -427,7 +427,10 @@ Review of the second cut
      - Reference currents several times larger in larger devices, a filter of at most
        75 kHz after each servo whose line carries no tuning signal, and band switches that
        draw no charge from the filtered line, for a share of 3 ps. They belong to the VCO's
-       third cut, which is in progress and not on main.
+       third cut, whose three recorded attempts did not land (notes/vco-third-cut.md).
+       Attempt 3 filtered VBP and the tail line and brought the bias share to 7.5 to 8.8 ps
+       at five model points, but its band switches still draw charge from the filtered
+       lines and its start failed at ss, -40 C.
      - Model bench jitter with each source's share at every corner and -40 and 125 C
        (**open**: 47.1 to 65.8 ps in ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848, of which the bias and band bank give 41.8 to
        56.3 ps as ``jitter_bias_ps``; 46.7 to 59.5 and 41.3 to 54.9 in the clean-clone run of
@@ -438,14 +441,18 @@ Review of the second cut
        triode gates.
      - high
      - More current and less degeneration in the level control, large-area tails and a
-       shorter tuning path, in the VCO's third cut (in progress, not on main).
+       shorter tuning path, in the VCO's third cut. Its attempt 3 kept the second cut's
+       level control and gave 18.5 to 24.9 ps here, led by the short output mirror xln2;
+       a trial with four times the current cut it to 13.4 ps at ss, 125 C but lost the
+       swing (notes/vco-third-cut.md). Not landed.
      - Model bench jitter, the level control's share, ``jitter_tuning_ps`` (**open**: 13.9
        to 21.5 ps in ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848; ``jitter`` in ``signoff/pending``).
    * - RS-3
      - The ring's own noise gives 8.5 to 11.1 ps against its 7 ps share.
      - high
      - More ring current from the power budget (20 mW at tt allowed, 12.8 mW used) and
-       longer tails, in the VCO's third cut (in progress, not on main).
+       longer tails, in the VCO's third cut. Its attempt 3 kept the second cut's ring, 7.3
+       to 9.4 ps (notes/vco-third-cut.md). Not landed.
      - Model bench jitter, the ring's share, ``jitter_ring_ps`` (**open**: 7.7 to 10.8 ps in
        ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848, except at tt and ff, 125 C, where the top band in use (11) gives 39.6 and
        42.9 ps; ``jitter`` in ``signoff/pending``).
@@ -598,8 +605,8 @@ Review of the noise plan
      - The densities are worked out in the sampled model with the present filter, as white
        FM at the ring (27.6, 11.8 and 15.8 Hz/rtHz for the ring, the bias and bank, and the
        level control), with no credit for flicker below the bandwidth (the architecture's
-       Oscillator noise section). The VCO's third cut, in progress and not on main, is
-       designed to them.
+       Oscillator noise section). The VCO's third cut was designed to them, and its three
+       recorded attempts did not land (notes/vco-third-cut.md).
      - Model bench jitter with each source's share (**open**: 47.1 to 65.8 ps in
        ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848; ``jitter`` in ``signoff/pending``).
    * - RN-2
@@ -610,7 +617,10 @@ Review of the noise plan
      - A fast start that charges each such filter in well under a microsecond, so that the
        ring is within a quarter count of its final frequency when the first window opens
        and after every band switch. The filters and their start belong to the VCO's third
-       cut (in progress, not on main).
+       cut. Its attempt 3 started worse than main (514 to 1738 % of a count, and at ss,
+       -40 C a ring not yet running), because the bias block's VMID overshoots at start-up
+       and the band switches lift the filtered lines (notes/vco-third-cut.md,
+       notes/bias-vmid-start-overshoot.md). Not landed.
      - The ring's settling after PDB and after each band switch, row settle (**open** on the
        second cut, whose bias has no such filter and still settles slowly after PDB: 124.6
        and 136.7 % of a count at tt, -40 and 125 C in ``signoff sim`` on 917b848;
@@ -624,8 +634,10 @@ Review of the noise plan
      - The filter rule covers only lines without a tuning signal. A servo in the tuning path
        stays fast and enters the model's control path (WK-5).
      - Model bench bandwidth_min, bandwidth_max and peaking (**open** for the VCO's third
-       cut, which is not on main; the second cut, with no filter in its tuning path, meets
-       them in the run of 8beb3b4: 1.73 to 3.83 MHz, peaking 2.21 dB at most).
+       cut, which is not on main; its attempt 3, with VTRI unfiltered, met them at five
+       model points: 1.66 to 3.82 MHz, peaking 2.27 dB at most, notes/vco-third-cut.md; the
+       second cut, with no filter in its tuning path, meets them in the run of 8beb3b4:
+       1.73 to 3.83 MHz, peaking 2.21 dB at most).
    * - RN-4
      - The pump's two rules contradicted each other. A 5 % match at 45 to 50 uA over a 279
        to 490 ps reset pulse already puts 1.1 to 1.2 fC a cycle on the filter, over the

@@ -68,12 +68,15 @@ transistors, started in lock (tran_count, tran_sign, power). A pending row stand
 Beside the rows: the loop's static phase offset is -3.1 ps at tt, -16.7 ps at ss and +9.9 ps
 at ff (`phase_offset_ps`, loop bench). The pump's steered nodes move 21.7 to 23.6 mV between
 rest and their side's net pulse over the table's codes (`step_mv`, pump bench), over the
-20 mV that the plan allows, and stand in `signoff/pending`. The buffer's least single-ended
+20 mV that the plan allows, and stand in `signoff/pending` as out of reach after three
+attempts (the last in notes/cp-steered-step-followers-and-widths.md). The buffer's least single-ended
 swing at the lanes, `buf_swing_v`, is 0.499 V at ff, 125 C, 1.71 V and 0.521 to 0.612 V at the
 other ring points. Jitter is 47.1 to 65.8 ps over the six model points. By source at the
 worst point (ff, 125 C, band 11 at 1.0 GHz) it is `jitter_ring_ps` 42.9, `jitter_bias_ps` 47.4,
 `jitter_tuning_ps` 15.7, `jitter_pump_ps` 0.7, `jitter_filter_ps` 0.9 and `jitter_edges_ps` 0.3.
-The VCO's third cut, not on main, is the redesign for it.
+The VCO's third cut is the redesign for it. Its three recorded attempts did not land
+(notes/vco-third-cut.md): the best gave 22.1 to 27.6 ps at five model points, but its ring
+was not yet running at ss, -40 C when the first count window opened.
 
 Wall time: the clean-clone `.ci/run` of 2ccdfad took 48.6 minutes (2916 s) on 8 cores with
 nothing else on the machine: the main configuration 39.8 minutes (its rows 2064 s, its three
