@@ -5,7 +5,7 @@ from pathlib import Path
 
 from spice import ROOT, BenchError, kit_cell
 
-BLOCKS = ("vco", "div16", "pfd", "cp", "lf", "buf", "bias")
+BLOCKS = ("vco", "vcobias", "div16", "pfd", "cp", "lf", "buf", "bias")
 LEVELS = {"typical": "nom", "high": "high", "low": "low"}
 RESCAP = {"typical": "typical", "high": "high", "low": "low"}
 

@@ -24,13 +24,13 @@ PHASES = 12                        # bias points of the frozen cycle
 BIAS_PHASES = (0, 4, 8)            # the slow bias nodes vary little over the cycle
 RING_NODES = ("xvco.o1p", "xvco.o1n", "xvco.o2p", "xvco.o2n", "rp", "rn")
 TAIL_NODES = ("xvco.x1.t", "xvco.x2.t", "xvco.x3.t")
-BIAS_NODES = ("ibvco", "xvco.vbp", "xvco.vtri")
+BIAS_NODES = ("ibvco", "vbp", "xvco.vtri")
 NOISE_SWEEP = (4, 1e3, 1e9)        # points a decade, start, stop
 
 # The ring's control lines: the bank gate line and the triode gate line. Each is a servo's
 # output, so its sensitivity is taken with the line forced by a source and stepped, and its
 # noise as an open-circuit voltage with the servos running.
-CONTROL_NODES = ("xvco.vbp", "xvco.vtri")
+CONTROL_NODES = ("vbp", "xvco.vtri")
 CONTROL_STEP = 2e-3                # volts
 # Instances of the level control and the triode line inside the VCO; every other device's
 # noise on the control lines counts as the VCO's bias and band bank.
@@ -39,7 +39,7 @@ LEVEL_DEVICES = ("xlt", "xlg", "xlp", "xln", "xrdeg", "xrt", "xsvt", "xtn")
 # Sensitivity run: each control line stepped in turn, then a small current pulled from two
 # tails, 3 % of a tail's. The second cell's tail is taken as the first's: both cells drive
 # one delay cell, the third drives the loads too.
-STEPS = (("xvco.vbp", CONTROL_STEP), ("xvco.vtri", CONTROL_STEP), (TAIL_NODES[0], 10e-6), (TAIL_NODES[2], 10e-6))
+STEPS = (("vbp", CONTROL_STEP), ("xvco.vtri", CONTROL_STEP), (TAIL_NODES[0], 10e-6), (TAIL_NODES[2], 10e-6))
 STEP_CYCLES = 14
 STEP_SKIP = 7                      # the ring takes six or seven cycles to follow a bias step
 SENS_STEPS = 50

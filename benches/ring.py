@@ -385,7 +385,7 @@ def bench_vco(corner):
     """The VCO alone as a listed cell, with its loads taken from ip/: the window edges of
     every band and the part of 0.8 to 1.0 GHz they leave uncovered."""
     v, temp = corner.vdd, corner.temp
-    loads = "".join((ROOT / "ip" / f"{block}.spice").read_text() + "\n" for block in ("bias", "div16", "buf", "cp", "pfd", "lf"))
+    loads = "".join((ROOT / "ip" / f"{block}.spice").read_text() + "\n" for block in ("bias", "vcobias", "div16", "buf", "cp", "pfd", "lf"))
     loads += kit_cell("sky130_fd_sc_hd__dfrtp_1")
 
     # band frequencies at VMID set each run's length

@@ -40,7 +40,7 @@ START_OPTIONS = ".options itl2=2000"
 FALLBACK = ("source stepping failed", "Transient op started")
 
 # Nodes whose drift the script reports, so that a slow one can be named
-PROBES = ["v(ibvco)", "v(xbias.pb)", "v(xbias.pbf)", "v(vmid)", "v(xvco.vbp)", "v(xvco.vtri)"]
+PROBES = ["v(ibvco)", "v(xbias.pb)", "v(xbias.pbf)", "v(vmid)", "v(vbp)", "v(xvco.vtri)"]
 
 _print_lock = threading.Lock()
 _slots = threading.Semaphore(3)
@@ -135,7 +135,7 @@ def run_corner(root, label, cases):
     work.mkdir(parents=True, exist_ok=True)
     corners.header(work / "header.spice", corner["process"], corner["temp"], corner["vdd"],
                    corner["res"], corner["cap"])
-    corners.netlist(work / "netlist.spice", ("vco", "div16", "buf", "bias", "cp", "pfd"))
+    corners.netlist(work / "netlist.spice", ("vco", "vcobias", "div16", "buf", "bias", "cp", "pfd"))
 
     say(f"* {label}: band pass at VMID")
     f_bands = band_pass(work, label, corner)

@@ -38,26 +38,7 @@ xldn OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.
 cwn OUTN VSS 75f
 .ends vco_cell
 
-* servo amplifier: drives OUT until V(A) = V(B)
-.subckt vco_servo VDD VSS A B OUT NF PT
-* level shift
-xfa VDD A a1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb VDD B b1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsa a1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsb b1 NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gain stage
-xta s PT VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA
-xp1 d1 a1 s s sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xp2 OUT b1 s s sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ long: gain, and a small offset over supply
-xn2 OUT d1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* start guard
-xgp gx A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica A near VDD (its device off) pulls OUT down
-xgn gx A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgd OUT gx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends vco_servo
-
-* servo amplifier for the triode replica: a faster copy of vco_servo
+* servo amplifier for the triode replica: a faster copy of the bank servo's
 .subckt vco_servo_triode VDD VSS A B OUT NF PT
 * level shift
 xfa VDD A a1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,45 +57,12 @@ xgn gx A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xgd OUT gx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vco_servo_triode
 
-.subckt vco VDD VSS VCTRL VMID IB B0 B1 B2 B3 OUTP OUTN
-* constant-gm reference from IB
-xib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=8 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 50 uA
-xicg pcg IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA
-xpcg pcg pcg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* VMID over a resistor
-xxp sx pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 20 uA at 27 C
-xrx sx VSS VSS sky130_fd_pr__res_high_po_0p69 l=74.108 $ 35 k
-xvt vt IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 uA
-xva va sx vt VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xvb pbg VMID vt VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xvpa va va VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvpb pbg va VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbg pbg VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole
-xbgs nbg pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xnbg nbg nbg VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail unit line: 45 % VMID/R, 55 % constant-gm
-xmxb ntail pbg VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96 $ the constant-gm share rises with temperature as the ring slows
-xmxg ntail pcg VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
-xnmx ntail ntail VSS VSS sky130_fd_pr__nfet_01v8 w=2.222 l=1 nf=1 ad=0.6444 as=0.6444 pd=5.024 ps=5.024 $ diode: 18 uA a tail unit
-* bank replica servo: two replicas of two units at VBP
-xra ra VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
-xrb rb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
-xmab nra pbg VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96
-xmag nra pcg VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
-xnra nra nra VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb nrx pbg VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xnrx nrx nrx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsupply VDD nrx VSS sky130_fd_pr__res_xhigh_po_0p69 l=95.16 $ 300 k: replica B's share rises with the supply, which cancels the ring's own rise with it
-xrsa ra nra VSS VSS sky130_fd_pr__nfet_01v8 w=3.9 l=4 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ 19.5 uA at 27 C
-xrrb rb rb2 VSS sky130_fd_pr__res_high_po_0p69 l=97.788 $ 0.30 V at 6.5 uA: A and B sit this far apart
-xrsb rb2 nrx VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 6.5 uA
-xsvb VDD VSS ra rb2 VBP nbg pbg vco_servo
-xcvbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds VBP against the ring's kickback
+.subckt vco VDD VSS VCTRL VMID VBP NTAIL PBG PCG NBG B0 B1 B2 B3 OUTP OUTN
 * level control
-xlt1 ls1 pbg VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=8 nf=3 ad=4.331 as=4.331 pd=31.03 ps=31.03
-xlt2 ls2 pbg VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=8 nf=3 ad=4.331 as=4.331 pd=31.03 ps=31.03
-xlg1 ls1 pcg VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-xlg2 ls2 pcg VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xlt1 ls1 PBG VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=8 nf=3 ad=4.331 as=4.331 pd=31.03 ps=31.03
+xlt2 ls2 PBG VDD VDD sky130_fd_pr__pfet_01v8 w=22.4 l=8 nf=3 ad=4.331 as=4.331 pd=31.03 ps=31.03
+xlg1 ls1 PCG VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xlg2 ls2 PCG VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 xlp1 ldum VCTRL ls1 ls1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low-Vt: conducts to 1.00 V cold at 1.71 V
 xlp2 nlc VMID ls2 ls2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xrdeg ls1 ls2 VSS sky130_fd_pr__res_high_po_0p69 l=69.862 $ degeneration: linear over 0.40 to 1.00 V
@@ -124,8 +72,8 @@ xln2 nlc nlc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13
 xrt rt VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 xrts rt nlc VSS VSS sky130_fd_pr__nfet_01v8 w=55.25 l=1 nf=25 ad=8.332 as=8.332 pd=65 ps=65 $ 2.21 um fingers against 2 um in xln2: holds the old ratio and its drift over temperature
 xru ru VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
-xrus ru ntail VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a unit's share of the tail
-xsvt VDD VSS rt ru VTRI nbg pcg vco_servo_triode $ constant-gm tail: the crossover moves less over corners than on pbg
+xrus ru NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ a unit's share of the tail
+xsvt VDD VSS rt ru VTRI NBG PCG vco_servo_triode $ constant-gm tail: the crossover moves less over corners than on PBG
 xcvt VTRI VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ sets the crossover: 63 to 123 MHz over ss to ff
 * tuning tail line
 xtn1 ptn nlc VSS VSS sky130_fd_pr__nfet_01v8 w=10.2 l=1 nf=5 ad=1.775 as=1.775 pd=13.98 ps=13.98 $ 2 % wide: offsets its lower drain voltage
@@ -154,7 +102,7 @@ xsn3 g3 B3 VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 xsp3 g3 bb3 VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsu3 g3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ring
-x1 VDD VSS OUTN OUTP o1p o1n VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 ntail ntune vco_cell
-x2 VDD VSS o1p o1n o2p o2n VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 ntail ntune vco_cell
-x3 VDD VSS o2p o2n OUTP OUTN VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 ntail ntune vco_cell
+x1 VDD VSS OUTN OUTP o1p o1n VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 NTAIL ntune vco_cell
+x2 VDD VSS o1p o1n o2p o2n VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 NTAIL ntune vco_cell
+x3 VDD VSS o2p o2n OUTP OUTN VBP VTRI g0 g1 g2 g3 B0 B1 B2 B3 NTAIL ntune vco_cell
 .ends vco

@@ -9,7 +9,7 @@ import blocks  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("vco", "div16", "pfd", "cp", "lf", "buf", "bias")
+CELLS = ("vco", "vcobias", "div16", "pfd", "cp", "lf", "buf", "bias")
 
 
 def write_netlist(path, cells=CELLS, extra=""):
@@ -24,7 +24,7 @@ def netlist(tmp_path):
 
 @pytest.fixture
 def split_netlist(tmp_path):
-    return write_netlist(tmp_path / "split.spice", [c for c in CELLS if c != "vco"], SPLIT_CELLS)
+    return write_netlist(tmp_path / "split.spice", [c for c in CELLS if c not in ("vco", "vcobias")], SPLIT_CELLS)
 
 
 # the VCO split in two cells, joined in the top level
@@ -62,14 +62,15 @@ def ring_lines(netlist, top=blocks.TOP, extra=()):
 def test_the_top_level_instances_are_read_in_order():
     found = blocks.instances()
     print(f"* {len(found)} instances: {list(found)}")
-    assert list(found)[:2] == ["xbias", "xvco"]
+    assert list(found)[:3] == ["xbias", "xvcobias", "xvco"]
     assert found["xlf"] == (["VCP", "VCTRL", "VSS"], "lf")
 
 
 def test_the_ring_bench_takes_the_design_wiring(netlist):
     lines = ring_lines(netlist)
     print("\n".join(lines))
-    assert "xvco VDDV 0 VCTRL VMID IBVCO B0 B1 B2 B3 RP RN vco" in lines
+    assert "xvcobias VDDV 0 IBVCO VMID VBP NTAIL PBG PCG NBG vcobias" in lines
+    assert "xvco VDDV 0 VCTRL VMID VBP NTAIL PBG PCG NBG B0 B1 B2 B3 RP RN vco" in lines
     assert "xdiv VDD 0 RP RN IBDIV RSTB DIV div16" in lines
     assert "xbuf VDD 0 RP RN IBBUF CLKP CLKN buf" in lines
 
@@ -89,7 +90,7 @@ def test_a_bias_line_without_its_block_ends_in_that_block_s_diode(netlist):
     lines = blocks.place(["xbias"], netlist, driven=("PDB",), bare=("VMID",))
     print("\n".join(lines))
     diodes = {l.split()[0]: l.split()[1:5] for l in lines if not l.startswith("*")}
-    assert diodes["xib_xvco_ib"] == ["IBVCO", "IBVCO", "0", "0"]
+    assert diodes["xib_xvcobias_ib"] == ["IBVCO", "IBVCO", "0", "0"]
     assert diodes["xmib_xdiv_ib"] == ["IBDIV", "IBDIV", "0", "0"]
     assert diodes["xmb_xbuf_ib"] == ["IBBUF", "IBBUF", "0", "0"]
     assert "xmn0c_xcp_iref" in diodes
@@ -117,7 +118,7 @@ def test_a_split_vco_left_out_loads_the_bias_with_its_own_diode(tmp_path, split_
 
 
 def test_a_renamed_output_follows_its_net_into_the_users(tmp_path, netlist):
-    lines = blocks.place(["xvco", "xdiv", "xbuf"], netlist, nets={("xvco", "OUTP"): "RING_P"},
+    lines = blocks.place([*blocks.VCO, "xdiv", "xbuf"], netlist, nets={("xvco", "OUTP"): "RING_P"},
                          driven=("VCTRL", "VMID", "IBVCO", "IBDIV", "IBBUF", "B0", "B1", "B2", "B3", "DIV_RSTB"),
                          bare=("DIV",))
     assert "xdiv VDD 0 RING_P RN IBDIV DIV_RSTB DIV div16" in lines

@@ -164,7 +164,7 @@ def test_bench_codes_cover_every_code():
 def test_pump_circuit_meters_the_reference(tmp_path):
     netlist = tmp_path / "netlist.spice"
     netlist.write_text("".join((ROOT / "ip" / f"{cell}.spice").read_text() + "\n"
-                               for cell in ("vco", "div16", "pfd", "cp", "lf", "buf", "bias")))
+                               for cell in ("vco", "vcobias", "div16", "pfd", "cp", "lf", "buf", "bias")))
 
     class Corner:
         vdd = 1.8
@@ -174,7 +174,7 @@ def test_pump_circuit_meters_the_reference(tmp_path):
     assert lines[-1].split()[12] == "IREFM"
     # the other bias lines end in their blocks' diodes, and no source holds one
     assert {l.split()[0] for l in lines if l.split()[1:3] in (["IBVCO", "IBVCO"], ["IBDIV", "IBDIV"], ["IBBUF", "IBBUF"])} \
-        == {"xib_xvco_ib", "xmib_xdiv_ib", "xmb_xbuf_ib"}
+        == {"xib_xvcobias_ib", "xmib_xdiv_ib", "xmb_xbuf_ib"}
     assert not [l for l in lines if l[0] in "vi" and l.split()[2] == "0" and l.split()[1] in {"IBVCO", "IBDIV", "IBBUF", "IBCP"}]
 
 

@@ -29,7 +29,9 @@ drawn yet, so no figure is extracted. Every figure in the table comes from the c
 `.ci/run` of 2ccdfad with an empty HOME (both configurations whole, SIGNOFF OPEN in each), and
 `signoff sim` of the ring, model, loop and pump benches one corner at a time (ss on 69f305e,
 tt and ff on 917b848, the same circuits and benches) gave the same figures. Later commits
-change documents, plots, notes and comments, and no circuit or bench's work. Model rows come from the sampled loop model on the block measurements
+change documents, plots, notes and comments, and split the VCO's netlist into the cells `vco`
+and `vcobias` without changing a device or a net, so no circuit or bench's work. Model rows
+come from the sampled loop model on the block measurements
 of the same run. The loop rows come from the loop bench's two runs: the settling run with the
 ring and divider behavioural, fitted to the corner's block measurements (tran_lock, spur,
 model_agreement, vctrl_slope, slips), and ten reference cycles of the whole loop on

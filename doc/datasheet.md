@@ -34,10 +34,16 @@ only if it runs away. The tail grows with the band in the same binary groups, so
 holds at 0.24 to 0.28 V differential in every band (ring bench in the sign-off run named in
 the README: 0.237 V at least, at ss, -40 C, 1.71 V, against the plan's 0.25 V).
 
+The VCO is two cells joined in the top level. `vco` is the part that is drawn: the three
+delay cells, the band switches, the level control and the triode servo. `vcobias` holds the
+references and the bank servo, and drives the VCO's bank gate line VBP, its tail unit line
+NTAIL and the two reference lines PBG (VMID over a resistor) and PCG (constant-gm), with the
+servos' bias NBG.
+
 The bank's conductance is set by a servo rather than by a fixed gate voltage. Two replicas
 of two bank units share VBP. Their currents differ by a known amount and an amplifier holds
 their drains 0.30 V apart, so the units' chord conductance is a current over a voltage. The
-currents are mixed from two lines inside the VCO: VMID over a res_high_po resistor, and a
+currents are mixed from two lines in `vcobias`: VMID over a res_high_po resistor, and a
 copy of the constant-gm IB, which rises about 1.9 times from -40 to 125 C. At a fixed
 replica conductance the ring itself runs about 25 % faster cold than hot, so 55 % of the
 larger replica current and of each tail unit comes from IB, and the conductance rises with
