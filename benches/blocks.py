@@ -6,8 +6,10 @@ from spice import ROOT, BenchError
 
 TOP = ROOT / "ip" / "sicring.spice"
 
-# The VCO and, once it is split, its bias cell: a bench places both or neither.
-VCO = ("xvco", "xvcobias")
+# The VCO's bias cell and the VCO: a bench places both or neither. The bias cell goes first:
+# with the VCO first, the loop bench's band deck failed source stepping at five bands at tt,
+# though the circuit is the same (notes/vco-split-operating-point.md).
+VCO = ("xvcobias", "xvco")
 OPTIONAL = {"xvcobias"}
 RAILS = {"VDD", "VSS"}
 

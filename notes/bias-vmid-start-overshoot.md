@@ -36,7 +36,17 @@ released from A, the VMID drive and faster `vcobias` lines together: VMID sat at
 0.45 V at ss, -40 C, 1.71 and 1.89 V, the ring ran with 0.16 V of swing, and search_reach was
 missed by 15 %. Sensing A is therefore not a fix, though the transient from PDB looked right.
 
-**Fix.** None landed: `ip/bias.spice` keeps main's start-up. A fix has to keep the kick on
-VMID, which excludes the false state, and stop VG from running far below its operating point
-before VMID catches up, for example with a kick of limited current or a clamp on VG, and a
-VMID drive that is faster while FS is high. The settle row stays in `signoff/pending`.
+A fifth change releases the kick from a sense node instead: one more bandgap unit into a copy
+of R3 with no capacitor (VSEN), which has VMID's value without its lag, drives xsb2, and the
+four units into R3/4 drive VMID while FS is high as before. VMID was within 0.5 to 7.7 mV of
+its final value 1.15 us after PDB at all twelve points, and the ring bench's operating point
+was right at all 18 points (at ss, 125 C, 1.89 V after the benches' retry with 2000 iterations
+a step). In a copy of the ring bench's settling deck for main at ss, -40 C, 1.80 V, the ring
+ran at 973.8 MHz when the first count window opened, against 971.4 MHz 4 us after PDB (+0.25 %,
+16 % of a count), where main's bias gave 896.2 MHz. PBG was still moving by then, with the
+VMID over R servo's 10 uA tail. These decks are not kept.
+
+**Fix.** None landed: `ip/bias.spice` keeps main's start-up. The sense-node release is the
+candidate. It still needs the sign-off run at every corner, where the settling rows of the
+ring and the model, and the loop's start, will show whether it holds. The settle row stays
+in `signoff/pending`.
