@@ -80,7 +80,10 @@ The VCO's third cut is the redesign for it. Its three recorded attempts did not 
 (notes/vco-third-cut.md): the best gave 22.1 to 27.6 ps at five model points, but its ring
 was not yet running at ss, -40 C when the first count window opened.
 
-Wall time: the clean-clone `.ci/run` of 2ccdfad took 48.6 minutes (2916 s) on 8 cores with
+Wall time: the clean-clone `.ci/run` of 7ff161d, whose circuits and benches are those of
+2ccdfad, took 50.0 minutes (2997 s) on 8 cores, SIGNOFF OPEN in both configurations: the main
+configuration's rows 2130 s and its three faults' reruns 255 s, the VCO's configuration's rows
+555 s, the unit tests 35 s (177 passed). That of 2ccdfad took 48.6 minutes (2916 s) with
 nothing else on the machine: the main configuration 39.8 minutes (its rows 2064 s, its three
 faults' reruns 323 s), the VCO's configuration 7.6 minutes (454 s), the unit tests 42 s (177
 passed). The project's CI on the last refused submission had taken 95 minutes (5729 s) and

@@ -17,10 +17,11 @@ inputs sit so high in the overshoot that its tail has almost no headroom, so the
 takes microseconds.
 
 **What was tried.** A development deck of the bias block and `vcobias` with the VCO's gate
-loads and the other blocks' reference diodes, twelve points (tt, ss and ff, -40 and 125 C,
-1.71 and 1.89 V), reading each line 1.15 us after PDB against its value at 8 us (deck not
-kept). The second check ran the ring bench's own operating point (`optran` with source
-stepping, as in its `mid` deck) at 18 points and read VMID.
+loads and the other blocks' reference diodes, twelve points (tt, ss and ff transistors with
+typical resistors and capacitors, -40 and 125 C, 1.71 and 1.89 V), reading each line 1.15 us
+after PDB against its value at 8 us (deck not kept). The second check ran the ring bench's own
+operating point (`optran` with source stepping, as in its `mid` deck) at 18 points with the
+same models and read VMID.
 
 | change | VMID error at 1.15 us | ring bench's operating point |
 |---|---|---|
@@ -41,7 +42,8 @@ of R3 with no capacitor (VSEN), which has VMID's value without its lag, drives x
 four units into R3/4 drive VMID while FS is high as before. VMID was within 0.5 to 7.7 mV of
 its final value 1.15 us after PDB at all twelve points, and the ring bench's operating point
 was right at all 18 points (at ss, 125 C, 1.89 V after the benches' retry with 2000 iterations
-a step). In a copy of the ring bench's settling deck for main at ss, -40 C, 1.80 V, the ring
+a step). In a copy of the ring bench's settling deck for main at ss, -40 C, 1.80 V, with typical
+resistors and capacitors where the bench's ss corner takes high ones, the ring
 ran at 973.8 MHz when the first count window opened, against 971.4 MHz 4 us after PDB (+0.25 %,
 16 % of a count), where main's bias gave 896.2 MHz. PBG was still moving by then, with the
 VMID over R servo's 10 uA tail. These decks are not kept.

@@ -15,7 +15,8 @@ run, and from that start source stepping failed at five bands. A copy of the dec
 the operating points and no runs between them solved all 16 (copies not kept).
 
 **Fix.** `benches/blocks.py` places `vcobias` before `vco`. Copies of the loop bench's band
-deck with that order solved all 16 bands at tt, ss and ff on the first pass, where the
+deck with that order solved all 16 bands at tt, and at ss and ff transistors with typical
+resistors and capacitors, on the first pass, where the
 order of aedac13 failed five at tt. The benches' operating point stays marginal: a change that
 leaves the equations alone can move it, as the pump's attempts 2 and 3 found
 (notes/cp-steered-step-followers-and-widths.md).
