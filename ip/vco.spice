@@ -24,8 +24,6 @@ xl2p OUTP G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.7 nf=4 ad=0.348 as=0.
 xl3p OUTP G3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9 $ bank bit 3
 xltp OUTP VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ triode pair: tunes
 xldp OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode clamp, regular Vt: idle unless the swing runs away
-* wire load
-cwp OUTP VSS 75f
 * loads on OUTN
 xlbn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.7 nf=12 ad=1.044 as=1.218 pd=10.68 ps=12.46
 xl0n OUTN G0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.7 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -34,8 +32,6 @@ xl2n OUTN G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.7 nf=4 ad=0.348 as=0.
 xl3n OUTN G3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 nf=8 ad=0.696 as=0.87 pd=7.12 ps=8.9
 xltn OUTN VTRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 xldn OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wire load
-cwn OUTN VSS 75f
 .ends vco_cell
 
 * servo amplifier for the triode replica: a faster copy of the bank servo's
