@@ -70,7 +70,7 @@ unit: setup
 	python3 -m pytest -q tests
 
 # the whole sign-off run of each configuration, then the unit tests
-test: setup
+test: setup layout
 	signoff lock
 	status=0; \
 	signoff run $(CONFIG) || status=1; \

@@ -206,8 +206,9 @@ proc rail {net x1 x2 y} {
 }
 
 # Draw a channel of tracks, listed bottom to top; bring up the stubs of the row below and
-# down those of the row above. Nets in full span x1 to x2, the others span their own stubs.
-proc channel {y x1 x2 nets full up down} {
+# down those of the row above. Nets in full span x1 to x2, the others span their own stubs,
+# from x1 on when anchored.
+proc channel {y x1 x2 nets full up down {anchored 0}} {
     set ::reach [dict create]
     set track [dict create]
     foreach net $nets {
@@ -236,7 +237,7 @@ proc channel {y x1 x2 nets full up down} {
             set right $x2
         } else {
             set xs [lsort -real [dict get $::reach $net]]
-            set left [expr {[lindex $xs 0] - 0.3}]
+            set left [expr {$anchored ? $x1 : [lindex $xs 0] - 0.3}]
             set right [expr {[lindex $xs end] + 0.3}]
         }
         rect metal3 $left [expr {$ty - 0.2}] $right [expr {$ty + 0.2}]
@@ -419,6 +420,10 @@ foreach k {0 1 2 3} {
         "sky130_fd_pr__pfet_01v8 1 0.15 1 B$k VDD G$k VDD"
 }
 set x [row $x0 $ypmos [concat {
+    {sky130_fd_pr__pfet_01v8_lvt 40 0.5 8 VCTRL ls1 ldum ls1}
+    2.0
+    {sky130_fd_pr__pfet_01v8_lvt 40 0.5 8 VMID ls2 nlc ls2}
+    2.0
     {sky130_fd_pr__pfet_01v8 22.4 8 3 PBG VDD ls1 VDD}
     {sky130_fd_pr__pfet_01v8 9.6 8 2 PCG VDD ls1 VDD}
     {sky130_fd_pr__pfet_01v8 9.6 8 2 PCG VDD ls2 VDD}
@@ -431,10 +436,6 @@ set x [row $x0 $ypmos [concat {
     {sky130_fd_pr__pfet_01v8 64 8 8 PCG VDD st VDD}
     {sky130_fd_pr__pfet_01v8 0.42 4 1 rt VDD gx VDD}
     2.0
-    {sky130_fd_pr__pfet_01v8_lvt 40 0.5 8 VCTRL ls1 ldum ls1}
-    2.0
-    {sky130_fd_pr__pfet_01v8_lvt 40 0.5 8 VMID ls2 nlc ls2}
-    2.0
     {sky130_fd_pr__pfet_01v8_lvt 12 1 4 a1 st d1 st}
     {sky130_fd_pr__pfet_01v8_lvt 12 1 4 b1 st VTRI st}
 }]]
@@ -443,8 +444,8 @@ set nets2 {VDD PBG PCG ls1 ls2 VTRI rt VBP ru ptn NTUNE B0 B1 B2 B3 bb0 bb1 bb2 
 set y2 [expr {$top + 0.8}]
 set yring [expr {$y2 + 0.7 * [llength $nets2] + 0.5}]
 set right [expr {$x + 1.0}]
-channel $y1 0.2 $right $nets1 $nets1 $lower {}
-channel $y2 0.2 $right $nets2 $nets2 $upper {}
+channel $y1 0.2 $right $nets1 {} $lower {} 1
+channel $y2 0.2 $right $nets2 {VDD VTRI} $upper {} 1
 
 # Servo capacitor beside the upper channel: its plate takes the VDD track, its top the VTRI one
 set plate [expr {$right + 1.6}]
