@@ -1,9 +1,5 @@
 # sicring VCO layout
 
-# Devices come from the kit's generators, each in its own guard ring. Every row of devices
-# sits under a channel of metal3 tracks, one a net; each terminal climbs to its track on a
-# metal2 stub, and metal4 joins the tracks of one net across channels.
-
 snap internal
 set count 0
 
@@ -52,7 +48,7 @@ proc shapes {cell} {
     return $found
 }
 
-# Climb from a terminal to its net's track in the channel above, or go down to the one below
+# Queue a terminal for its net's track in the channel above, or in the one below
 proc stub {net x y direction} {
     if {$direction eq "down"} {
         lappend ::below [list $net $x $y]
@@ -87,12 +83,12 @@ proc device {x y type w l nf g s d b {options {}}} {
         }
     }
     set strips [lsort -real -index 0 $strips]
-    set top {}
-    set bottom {}
-    foreach r [dict get $geometry polycont] {
+    set upper {}
+    set lower {}
+    foreach r [lsort -real -index 0 [dict get $geometry polycont]] {
         lassign $r x1 y1 x2 y2
         set pad [list [expr {$ox + $x1 - 0.06}] [expr {$oy + $y1 - 0.03}] [expr {$ox + $x2 + 0.06}] [expr {$oy + $y2 + 0.03}]]
-        if {$y1 > 0} { lappend top $pad } else { lappend bottom $pad }
+        if {$y1 > 0} { lappend upper $pad } else { lappend lower $pad }
     }
     lassign [lindex $strips 0] x0 ylow yhigh
     set pitch [expr {[lindex $strips 1 0] - $x0}]
@@ -109,19 +105,19 @@ proc device {x y type w l nf g s d b {options {}}} {
     }
 
     # Strap the gates
-    set x1 [expr {min($gx - 0.13, [lindex $top 0 0])}]
-    set x2 [expr {max($gx + 0.13, [lindex $top end 2])}]
-    set gy [expr {[lindex $top 0 1] + 0.16}]
+    set x1 [expr {min($gx - 0.13, [lindex $upper 0 0])}]
+    set x2 [expr {max($gx + 0.13, [lindex $upper end 2])}]
+    set gy [expr {[lindex $upper 0 1] + 0.16}]
     if {$short} {
         set joint [expr {$x0 - 0.13 - 0.15}]
         set x1 [expr {min($x1, $joint - 0.16)}]
-        rect metal1 $x1 [lindex $top 0 1] $x2 [expr {[lindex $top 0 1] + 0.32}]
-        set bx2 [lindex $bottom end 2]
-        rect metal1 $x1 [expr {[lindex $bottom 0 3] - 0.32}] $bx2 [lindex $bottom 0 3]
-        rect metal1 [expr {$joint - 0.16}] [expr {[lindex $bottom 0 3] - 0.32}] $joint \
-            [expr {[lindex $top 0 1] + 0.32}]
+        rect metal1 $x1 [lindex $upper 0 1] $x2 [expr {[lindex $upper 0 1] + 0.32}]
+        set bx2 [lindex $lower end 2]
+        rect metal1 $x1 [expr {[lindex $lower 0 3] - 0.32}] $bx2 [lindex $lower 0 3]
+        rect metal1 [expr {$joint - 0.16}] [expr {[lindex $lower 0 3] - 0.32}] $joint \
+            [expr {[lindex $upper 0 1] + 0.32}]
     } else {
-        rect metal1 $x1 [lindex $top 0 1] $x2 [expr {[lindex $top 0 1] + 0.32}]
+        rect metal1 $x1 [lindex $upper 0 1] $x2 [expr {[lindex $upper 0 1] + 0.32}]
     }
     via1 $gx $gy
     stub $g $gx $gy up
@@ -166,7 +162,7 @@ proc device {x y type w l nf g s d b {options {}}} {
 }
 
 # Measure a device's ring without keeping it
-proc measure {type w l nf} {
+proc extent {type w l nf} {
     set finger [expr {round($w / $nf * 200.0) / 200.0}]
     box values 0 0 0 0
     magic::gencell sky130::$type probe w $finger l $l nf $nf topc 1 botc [expr {$nf > 1 && $l < 0.26}] \
@@ -254,7 +250,7 @@ proc taken {} {
 }
 
 # Join one net's tracks across channels on a metal4 line at x, lengthening each track to x
-proc join {net x} {
+proc tie {net x} {
     set ys [lsort -real [dict get $::tracks $net]]
     foreach ty $ys {
         lassign [dict get $::span [key $net $ty]] left right
@@ -264,83 +260,13 @@ proc join {net x} {
     rect metal4 [expr {$x - 0.2}] [lindex $ys 0] [expr {$x + 0.2}] [lindex $ys end]
 }
 
-proc reset {} {
+proc begin {} {
     set ::top 0
     set ::above {}
     set ::below {}
     set ::tracks [dict create]
     set ::span [dict create]
 }
-
-# Label a net on a track
-proc pin {net layer x y} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    label $net c $layer
-}
-
-# Delay cell
-load vco_cell -quiet
-reset
-set ends {}
-
-# Tail units and band switches
-lappend ends [row 1.2 0 {
-    {sky130_fd_pr__nfet_01v8 16 1 8 NTAIL VSS tx3 VSS}
-    {sky130_fd_pr__nfet_01v8 8 1 4 NTAIL VSS tx2 VSS}
-    {sky130_fd_pr__nfet_01v8 4 1 2 NTAIL VSS tx1 VSS}
-    {sky130_fd_pr__nfet_01v8 2 1 1 NTAIL VSS tx0 VSS}
-    {sky130_fd_pr__nfet_01v8 24 1 12 NTAIL VSS t VSS}
-    {sky130_fd_pr__nfet_01v8 14.4 1 7 NTUNE VSS t VSS}
-    {sky130_fd_pr__nfet_01v8 2 0.15 1 B0 tx0 t VSS}
-    {sky130_fd_pr__nfet_01v8 4 0.15 2 B1 tx1 t VSS}
-    {sky130_fd_pr__nfet_01v8 8 0.15 4 B2 tx2 t VSS}
-    {sky130_fd_pr__nfet_01v8 16 0.15 8 B3 tx3 t VSS}
-}]
-lassign [taken] tail -
-set tailnets {VSS NTAIL NTUNE B0 B1 B2 B3 tx0 tx1 tx2 tx3 t}
-set ytail [expr {$top + 0.8}]
-set ypair [expr {$ytail + 0.7 * [llength $tailnets] + 0.5}]
-set pairnets {VSS INP INN OUTN OUTP}
-set ymid [expr {$ypair + [lindex [measure sky130_fd_pr__nfet_01v8 50 0.18 10] 1] + 0.8}]
-set yload [expr {$ymid + 0.7 * [llength $pairnets] + 0.5}]
-
-# Loads, mirrored about the middle
-set half {
-    {sky130_fd_pr__pfet_01v8_lvt 7.2 0.7 12 VBP VDD OUT VDD}
-    {sky130_fd_pr__pfet_01v8_lvt 4.8 0.7 8 G3 VDD OUT VDD}
-    {sky130_fd_pr__pfet_01v8_lvt 8 0.7 8 VTRI VDD OUT VDD}
-    {sky130_fd_pr__pfet_01v8_lvt 2.4 0.7 4 G2 VDD OUT VDD}
-    {sky130_fd_pr__pfet_01v8_lvt 1.2 0.7 2 G1 VDD OUT VDD}
-    {sky130_fd_pr__pfet_01v8_lvt 0.6 0.7 1 G0 VDD OUT VDD}
-    {sky130_fd_pr__pfet_01v8 0.42 0.5 1 OUT VDD OUT VDD}
-}
-set loads [string map {OUT OUTP} $half]
-set middle [expr {[row 1.2 $yload $loads] - 0.25}]
-lappend ends [row [expr {$middle + 0.25}] $yload [lreverse [string map {OUT OUTN} $half]]]
-lassign [taken] load -
-set loadnets {VDD VBP G0 G1 G2 G3 VTRI OUTP OUTN}
-set ytop [expr {$top + 0.8}]
-
-# Input pair, common centroid
-set a {sky130_fd_pr__nfet_01v8 50 0.18 10 INP t OUTN VSS sdown}
-set b {sky130_fd_pr__nfet_01v8 50 0.18 10 INN t OUTP VSS sdown}
-set width [lindex [measure sky130_fd_pr__nfet_01v8 50 0.18 10] 0]
-row [expr {$middle - 2 * $width - 0.75}] $ypair [list $a $b $b $a]
-lassign [taken] pair pairdown
-set width [expr {[tcl::mathfunc::max {*}$ends] + 1.2}]
-
-# Channels
-channel $ytail 0 $width $tailnets {VSS NTAIL NTUNE B0 B1 B2 B3} $tail $pairdown
-channel $ymid 0 $width $pairnets {VSS} $pair {}
-channel $ytop 0 $width $loadnets {VDD VBP G0 G1 G2 G3 VTRI} $load {}
-join VSS 0.6
-join VSS [expr {$width - 0.6}]
-join OUTP [expr {$middle - 1.6}]
-join OUTN [expr {$middle + 1.6}]
-set stage [dict create width $width top [expr {$ytop + 0.7 * [llength $loadnets]}] tracks $tracks \
-    middle $middle]
-save vco_cell
-puts "vco: delay cell drawn, [format %.2f $width] um wide"
 
 # Degeneration resistor in n straight segments in series, its ring on the row's rail
 proc resistor {x y l n a b} {
@@ -377,9 +303,79 @@ proc resistor {x y l n a b} {
     return [expr {$x - 0.5}]
 }
 
+# Label a net on a track
+proc pin {net layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $net c $layer
+}
+
+# Delay cell
+load vco_cell -quiet
+begin
+set ends {}
+
+# Tail units and band switches
+lappend ends [row 1.2 0 {
+    {sky130_fd_pr__nfet_01v8 16 1 8 NTAIL VSS tx3 VSS}
+    {sky130_fd_pr__nfet_01v8 8 1 4 NTAIL VSS tx2 VSS}
+    {sky130_fd_pr__nfet_01v8 4 1 2 NTAIL VSS tx1 VSS}
+    {sky130_fd_pr__nfet_01v8 2 1 1 NTAIL VSS tx0 VSS}
+    {sky130_fd_pr__nfet_01v8 24 1 12 NTAIL VSS t VSS}
+    {sky130_fd_pr__nfet_01v8 14.4 1 7 NTUNE VSS t VSS}
+    {sky130_fd_pr__nfet_01v8 2 0.15 1 B0 tx0 t VSS}
+    {sky130_fd_pr__nfet_01v8 4 0.15 2 B1 tx1 t VSS}
+    {sky130_fd_pr__nfet_01v8 8 0.15 4 B2 tx2 t VSS}
+    {sky130_fd_pr__nfet_01v8 16 0.15 8 B3 tx3 t VSS}
+}]
+lassign [taken] tail -
+set tailnets {VSS NTAIL NTUNE B0 B1 B2 B3 tx0 tx1 tx2 tx3 t}
+set ytail [expr {$top + 0.8}]
+set ypair [expr {$ytail + 0.7 * [llength $tailnets] + 0.5}]
+set pairnets {VSS INP INN OUTN OUTP}
+set ymid [expr {$ypair + [lindex [extent sky130_fd_pr__nfet_01v8 50 0.18 10] 1] + 0.8}]
+set yload [expr {$ymid + 0.7 * [llength $pairnets] + 0.5}]
+
+# Loads, mirrored about the middle
+set half {
+    {sky130_fd_pr__pfet_01v8_lvt 7.2 0.7 12 VBP VDD OUT VDD}
+    {sky130_fd_pr__pfet_01v8_lvt 4.8 0.7 8 G3 VDD OUT VDD}
+    {sky130_fd_pr__pfet_01v8_lvt 8 0.7 8 VTRI VDD OUT VDD}
+    {sky130_fd_pr__pfet_01v8_lvt 2.4 0.7 4 G2 VDD OUT VDD}
+    {sky130_fd_pr__pfet_01v8_lvt 1.2 0.7 2 G1 VDD OUT VDD}
+    {sky130_fd_pr__pfet_01v8_lvt 0.6 0.7 1 G0 VDD OUT VDD}
+    {sky130_fd_pr__pfet_01v8 0.42 0.5 1 OUT VDD OUT VDD}
+}
+set loads [string map {OUT OUTP} $half]
+set middle [expr {[row 1.2 $yload $loads] - 0.25}]
+lappend ends [row [expr {$middle + 0.25}] $yload [lreverse [string map {OUT OUTN} $half]]]
+lassign [taken] load -
+set loadnets {VDD VBP G0 G1 G2 G3 VTRI OUTP OUTN}
+set ytop [expr {$top + 0.8}]
+
+# Input pair, common centroid
+set a {sky130_fd_pr__nfet_01v8 50 0.18 10 INP t OUTN VSS sdown}
+set b {sky130_fd_pr__nfet_01v8 50 0.18 10 INN t OUTP VSS sdown}
+set width [lindex [extent sky130_fd_pr__nfet_01v8 50 0.18 10] 0]
+row [expr {$middle - 2 * $width - 0.75}] $ypair [list $a $b $b $a]
+lassign [taken] pair pairdown
+set width [expr {[tcl::mathfunc::max {*}$ends] + 1.2}]
+
+# Channels
+channel $ytail 0 $width $tailnets {VSS NTAIL NTUNE B0 B1 B2 B3} $tail $pairdown
+channel $ymid 0 $width $pairnets {VSS} $pair {}
+channel $ytop 0 $width $loadnets {VDD VBP G0 G1 G2 G3 VTRI} $load {}
+tie VSS 0.6
+tie VSS [expr {$width - 0.6}]
+tie OUTP [expr {$middle - 1.6}]
+tie OUTN [expr {$middle + 1.6}]
+set stage [dict create width $width top [expr {$ytop + 0.7 * [llength $loadnets]}] tracks $tracks \
+    middle $middle]
+save vco_cell
+puts "vco: delay cell drawn, [format %.2f $width] um wide"
+
 # Top cell
 load vco -quiet
-reset
+begin
 set joins {VDD VSS VBP VTRI G0 G1 G2 G3 B0 B1 B2 B3 NTAIL NTUNE bb0 bb1 bb2 bb3 rt ru ptn ldum nlc a1 b1 d1 gx ls1 ls2}
 set spine [expr {0.6 + 0.8 * [llength $joins] + 0.6}]
 set x0 [expr {$spine + 1.2}]
@@ -447,7 +443,8 @@ set right [expr {$x + 1.0}]
 channel $y1 0.2 $right $nets1 {} $lower {} 1
 channel $y2 0.2 $right $nets2 {VDD VTRI} $upper {} 1
 
-# Servo capacitor beside the upper channel: its plate takes the VDD track, its top the VTRI one
+# Servo capacitor beside the upper channel
+# Start the plate 1.6 um past the tracks' ends, because a MIM bottom plate keeps 1.2 um from other metal3.
 set plate [expr {$right + 1.6}]
 box values [u $plate] [u [expr {$y2 - 0.6}]] [u $plate] [u [expr {$y2 - 0.6}]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1 w 7 l 7
@@ -495,6 +492,7 @@ foreach node $nodes {
     set xs {}
     foreach tap [dict get $taps $node] {
         lassign $tap tx from
+        # Run each tap's metal3 back to the cell's middle, since a cell's pair tracks end at their last stubs.
         set centre [expr {$spine + floor(($tx - $spine) / $pitch) * $pitch + $middle}]
         rect metal3 $tx [expr {$from - 0.2}] $centre [expr {$from + 0.2}]
         via3 $tx $from
@@ -512,7 +510,7 @@ puts "vco: ring drawn"
 # Tie each net's tracks together on the spine
 set k 0
 foreach net $joins {
-    join $net [expr {0.6 + 0.8 * $k}]
+    tie $net [expr {0.6 + 0.8 * $k}]
     incr k
 }
 
