@@ -475,6 +475,9 @@ dict for {net ys} $local {
 
 # Join each cell's outputs to the next one's inputs over the ring
 set nodes {o1p o1n o2p o2n OUTP OUTN}
+
+# Space the ring's tracks 1 um apart. At 0.3 um each neighbouring pair coupled 13 to 22 fF over its run.
+set spread 1.4
 set yover [expr {$yring + [dict get $stage top] + 1.0}]
 set taps [dict create]
 foreach {k out in} {0 OUTP INP 0 OUTN INN 1 OUTP INP 1 OUTN INN 2 OUTP INP 2 OUTN INN} {
@@ -503,7 +506,7 @@ foreach node $nodes {
     set xs [lsort -real $xs]
     rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + 0.2}]
     dict set ::span [key $node $ty] [list [lindex $xs 0] [lindex $xs end]]
-    set ty [expr {$ty + 0.7}]
+    set ty [expr {$ty + $spread}]
 }
 puts "vco: ring drawn"
 
@@ -519,7 +522,7 @@ foreach net {VDD VSS VCTRL VMID VBP NTAIL PBG PCG NBG B0 B1 B2 B3} {
     pin $net metal3 0.3 [lindex [lsort -real [dict get $::tracks $net]] 0]
 }
 foreach net {OUTP OUTN} {
-    set ty [expr {$yover + 0.7 * [lsearch $nodes $net]}]
+    set ty [expr {$yover + $spread * [lsearch $nodes $net]}]
     lassign [dict get $::span [key $net $ty]] left
     pin $net metal3 [expr {$left - 0.25}] $ty
 }
