@@ -89,7 +89,7 @@ layout:
 	  ../../layout/vco.tcl </dev/null >magic.log 2>&1) || { tail -20 build/vco/magic.log; exit 1; }
 	@grep "^vco:" build/vco/magic.log
 	@test -s build/vco/vco.gds || { echo "make layout: no build/vco/vco.gds, see build/vco/magic.log" >&2; exit 1; }
-	klayout -zz -r layout/png.py -rd gds=build/vco/vco.gds -rd png=doc/plots/vco_layout.png -rd width=1200 -rd height=600
+	klayout -zz -r layout/png.py -rd gds=build/vco/vco.gds -rd png=doc/plots/vco_layout.png -rd width=1200
 
 flow datasheet:
 	@echo "make $@: not built yet; the part it covers stands in signoff/pending" >&2; exit 1

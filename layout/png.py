@@ -17,6 +17,9 @@ while not iterator.at_end():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
     iterator.next()
 
+# Size the picture to the block's outline
+box = view.cellview(0).layout().top_cell().dbbox()
+pixels = int(width)
 view.zoom_fit()
-view.save_image(png, int(width), int(height))
+view.save_image(png, pixels, int(pixels * box.height() / box.width()) + 20)
 print(f"wrote {png}")
