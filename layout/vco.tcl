@@ -1,5 +1,6 @@
 # sicring VCO layout
 
+units internal
 snap internal
 set count 0
 
