@@ -475,29 +475,28 @@ dict for {net ys} $local {
 }
 
 # Join each cell's outputs to the next one's inputs over the ring
-set nodes {o1p o1n o2p o2n OUTP OUTN}
+set links {
+    o1p {0 OUTP 1 INP}
+    o1n {0 OUTN 1 INN}
+    o2p {1 OUTP 2 INP}
+    o2n {1 OUTN 2 INN}
+    OUTP {2 OUTP 0 INN}
+    OUTN {2 OUTN 0 INP}
+}
+set offsets {OUTP -3.2 OUTN 3.2 INP -4.8 INN 4.8}
 
 # Space the ring's tracks 1 um apart. At 0.3 um each neighbouring pair coupled 13 to 22 fF over its run.
 set spread 1.4
 set yover [expr {$yring + [dict get $stage top] + 1.0}]
-set taps [dict create]
-foreach {k out in} {0 OUTP INP 0 OUTN INN 1 OUTP INP 1 OUTN INN 2 OUTP INP 2 OUTN INN} {
-    set origin [expr {$spine + $k * $pitch}]
-    set side [expr {$out eq "OUTP" ? -1 : 1}]
-    set node [lindex {o1p o1n o2p o2n OUTP OUTN} [expr {2 * $k + ($side > 0)}]]
-    dict lappend taps $node [list [expr {$origin + $middle + 3.2 * $side}] [expr {$yring + [lindex [dict get $local $out] 0]}]]
-    set next [expr {($k + 1) % 3}]
-    set innode [expr {$k == 2 ? ($side < 0 ? "INN" : "INP") : $in}]
-    dict lappend taps $node [list [expr {$spine + $next * $pitch + $middle + 4.8 * ($innode eq "INP" ? -1 : 1)}] \
-        [expr {$yring + [lindex [dict get $local $innode] 0]}]]
-}
 set ty $yover
-foreach node $nodes {
+dict for {node link} $links {
     set xs {}
-    foreach tap [dict get $taps $node] {
-        lassign $tap tx from
+    foreach {cell port} $link {
+        set centre [expr {$spine + $cell * $pitch + $middle}]
+        set tx [expr {$centre + [dict get $offsets $port]}]
+        set from [expr {$yring + [lindex [dict get $local $port] 0]}]
+
         # Run each tap's metal3 back to the cell's middle, since a cell's pair tracks end at their last stubs.
-        set centre [expr {$spine + floor(($tx - $spine) / $pitch) * $pitch + $middle}]
         rect metal3 $tx [expr {$from - 0.2}] $centre [expr {$from + 0.2}]
         via3 $tx $from
         via3 $tx $ty
@@ -506,7 +505,7 @@ foreach node $nodes {
     }
     set xs [lsort -real $xs]
     rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$ty - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$ty + 0.2}]
-    dict set ::span [key $node $ty] [list [lindex $xs 0] [lindex $xs end]]
+    dict set over $node $ty [lindex $xs 0]
     set ty [expr {$ty + $spread}]
 }
 puts "vco: ring drawn"
@@ -523,9 +522,9 @@ foreach net {VDD VSS VCTRL VMID VBP NTAIL PBG PCG NBG B0 B1 B2 B3} {
     pin $net metal3 0.3 [lindex [lsort -real [dict get $::tracks $net]] 0]
 }
 foreach net {OUTP OUTN} {
-    set ty [expr {$yover + $spread * [lsearch $nodes $net]}]
-    lassign [dict get $::span [key $net $ty]] left
-    pin $net metal3 [expr {$left - 0.25}] $ty
+    dict for {ty left} [dict get $over $net] {
+        pin $net metal3 [expr {$left - 0.25}] $ty
+    }
 }
 save vco
 gds write vco.gds
