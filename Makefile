@@ -12,7 +12,7 @@ CORNER ?= tt
 # follow a bench's run folder while it runs, so each point and settling check shows as it comes
 FOLLOW = python3 benches/follow.py $(RUNS)/$(1) --
 
-.PHONY: setup bench loop model logic test unit sweeps layout flow datasheet check-corner
+.PHONY: setup bench loop model logic test unit sweeps layout extract flow datasheet check-corner
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -70,7 +70,7 @@ unit: setup
 	python3 -m pytest -q tests
 
 # the whole sign-off run of each configuration, then the unit tests
-test: setup layout
+test: setup extract
 	signoff lock
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
@@ -90,6 +90,11 @@ layout:
 	@grep "^vco:" build/vco/magic.log
 	@test -s build/vco/vco.gds || { echo "make layout: no build/vco/vco.gds, see build/vco/magic.log" >&2; exit 1; }
 	klayout -zz -r layout/png.py -rd gds=build/vco/vco.gds -rd png=doc/plots/vco_layout.png -rd width=1200
+
+# the drawn VCO's extraction with each device's fingers joined, which every bench simulates
+extract: layout
+	signoff extract -D joined= signoff/vco.toml vco
+	python3 layout/join_fingers.py build/extracted/vco.spice build/vco/vco_joined.spice
 
 flow datasheet:
 	@echo "make $@: not built yet; the part it covers stands in signoff/pending" >&2; exit 1

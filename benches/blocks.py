@@ -210,3 +210,83 @@ def ring_blocks(netlist, extra=(), supply="VDDV", bare=()):
     return place(["xbias", *VCO, "xdiv", "xbuf"], netlist,
                  nets={("xvco", "OUTP"): "RP", ("xvco", "OUTN"): "RN", ("xdiv", "RSTB"): "RSTB"},
                  supply={name: supply for name in VCO}, driven=RING_DRIVEN, bare=RING_BARE + tuple(bare), extra=extra)
+
+
+# --------------------------------------------------------------------------- the drawn VCO
+
+VCO_SCHEMATIC = ROOT / "ip" / "vco.spice"
+
+
+def is_flat(netlist, cell="vco"):
+    """True where the netlist's block `cell` holds kit devices alone, as an extraction does."""
+    texts = [Path(netlist).read_text()]
+    _, body = subcircuit(cell, texts)
+    defined = {card.split()[1] for card in parse_cards(texts[0]) if card.split()[0].lower() == ".subckt"}
+    return not any(device_nets(card)[2][0] in defined for card in body if card[0].lower() == "x")
+
+
+def inner_node(netlist, path):
+    """A node inside the VCO as this netlist names it: xvco.x1.t stays so in the schematic
+    and becomes xvco.x1_t in a flat extraction, whose nets keep the schematic's names."""
+    head, _, rest = path.partition(".")
+    if head != "xvco" or "." not in rest or not is_flat(netlist):
+        return path
+    return f"{head}.{rest.replace('.', '_')}"
+
+
+def _device_key(nets, model):
+    # A transistor is known by its gate, its bulk and its pair of channel ends; any other
+    # device by its set of nets.
+    if "fet" in model and len(nets) == 4:
+        return model, nets[1], frozenset((nets[0], nets[2])), nets[3]
+    return model, frozenset(nets)
+
+
+def _flatten(cell, texts, nets, prefix, owner, found):
+    ports, body = subcircuit(cell, texts)
+    local = dict(zip((p.lower() for p in ports), nets))
+    for card in body:
+        if card[0].lower() != "x":
+            continue
+        name, card_nets, tail = device_nets(card)
+        model = tail[0]
+        mapped = [local.get(n.lower(), f"{prefix}{n.lower()}") for n in card_nets]
+        top = owner or name.lower()
+        try:
+            subcircuit(model, texts)
+        except BenchError:
+            found.setdefault(_device_key(mapped, model.lower()), set()).add(top)
+            continue
+        _flatten(model, texts, mapped, f"{prefix}{name.lower()}_", top, found)
+
+
+def vco_devices(netlist):
+    """For a flat (extracted) VCO: each device's name, lower case, to the instance of the
+    schematic's vco block that holds it (x1 for a ring cell's, xlt1 for the level control's),
+    matched by model and nets. None where the netlist's VCO is the schematic. The drawn
+    resistor's segments meet at nets of their own, so a device that no net matches goes to
+    the one schematic device of its model, if there is one."""
+    if not is_flat(netlist):
+        return None
+    texts = [VCO_SCHEMATIC.read_text()]
+    ports, _ = subcircuit("vco", texts)
+    schematic = {}
+    _flatten("vco", texts, [p.lower() for p in ports], "", None, schematic)
+    by_model = {}
+    for key, owners in schematic.items():
+        by_model.setdefault(key[0], set()).update(owners)
+    _, body = subcircuit("vco", [Path(netlist).read_text()])
+    names = {}
+    for card in body:
+        if card[0].lower() != "x":
+            continue
+        name, card_nets, tail = device_nets(card)
+        model = tail[0].lower()
+        owners = schematic.get(_device_key([n.lower() for n in card_nets], model))
+        if owners is None and len(by_model.get(model, ())) == 1:
+            owners = by_model[model]
+        if not owners or len(owners) != 1:
+            raise BenchError(f"the extracted VCO's {name} ({model} on {' '.join(card_nets)}) matches "
+                             f"{'no' if not owners else 'more than one'} schematic instance")
+        names[name.lower()] = next(iter(owners))
+    return names

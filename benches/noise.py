@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from blocks import ring_blocks, ring_start
+from blocks import inner_node, ring_blocks, ring_start, vco_devices
 from spice import BenchError, OPTIONS, bits, crossings, ngspice, read_raw
 
 # KLU breaks .noise, so the noise decks solve with the default sparse solver.
@@ -52,6 +52,12 @@ DIV_NODES = (("xdiv.aa", "xdiv.ab"), ("xdiv.ck", "xdiv.ckb"), ("xdiv.d2", "xdiv.
 
 def node_name(node):
     return node.replace(".", "_")
+
+
+def net(corner, node):
+    """The node as the corner's netlist names it (a flat extraction joins the levels under
+    the VCO with underscores); results keep the schematic's names."""
+    return inner_node(corner.netlist, node)
 
 
 def ring_circuit(corner, band, vctrl, rstb, held=False):
@@ -187,7 +193,7 @@ def isf_deck(corner, band, vctrl, f_est, tag):
     lines += ["* start the ring", *ring_start()]
     for i, node in enumerate(KICK_NODES):
         lines.append(smooth_pulses(f"bisf{i}", node, [(t, q) for t, n, q in plan if n == node], KICK_WIDTH))
-    saved = " ".join(f"v({n})" for n in RING_NODES + TAIL_NODES + BIAS_NODES)
+    saved = " ".join(f"v({net(corner, n)})" for n in RING_NODES + TAIL_NODES + BIAS_NODES)
     lines += [".control", "set filetype=binary", f"save {saved}",
               f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {tag}.raw {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n", plan
@@ -229,7 +235,7 @@ def measure_isf(corner, band, vctrl, f_est, tag):
     k0 = edges.searchsorted(T_SETTLE + (ISF_BASE - 3) / f_est)
     start, stop = edges[k0], edges[k0 + 1]
     at = start + (stop - start) * np.arange(PHASES) / PHASES
-    frozen = {n: np.interp(at, t, raw[f"v({n})"]) for n in RING_NODES + TAIL_NODES + BIAS_NODES}
+    frozen = {n: np.interp(at, t, raw[f"v({net(corner, n)})"]) for n in RING_NODES + TAIL_NODES + BIAS_NODES}
     return {n: (np.array(p), np.array(g)) for n, (p, g) in gamma.items()}, frozen, 1 / period, rms
 
 
@@ -259,7 +265,7 @@ def sensitivity_deck(corner, band, vctrl, f0, held, tag):
             lines.append(f"bforce{j} {node} 0 V = {held[node]:.6f} + "
                          f"{size / 2:.6e} * (tanh((time - {on:.6e}) / 50p) - tanh((time - {off:.6e}) / 50p))")
         else:
-            lines.append(smooth_steps(f"bstep{j}", node, [(on, off, size)], 50e-12))
+            lines.append(smooth_steps(f"bstep{j}", net(corner, node), [(on, off, size)], 50e-12))
     saved = ["v(rp)", "v(rn)"] + [f"v({a})" if b is None else f"v({a}) v({b})" for a, b in DIV_NODES]
     saved = " ".join(saved)
     lines += [".control", "set filetype=binary", f"save {saved}",
@@ -322,7 +328,7 @@ def frozen_deck(corner, band, vctrl, frozen, tag):
     lines += ring_circuit(corner, band, vctrl, 0, held=True)
     for node in forced:
         name = node_name(node)
-        lines += [f"vf_{name} {node} 0 dc {frozen[node][0]:.6f}", f"hn_{name} nz_{name} 0 vf_{name} 1"]
+        lines += [f"vf_{name} {net(corner, node)} 0 dc {frozen[node][0]:.6f}", f"hn_{name} nz_{name} 0 vf_{name} 1"]
     points, sweep = [], NOISE_SWEEP
     lines += [".control", "set filetype=binary"]
     for i in range(PHASES):
@@ -374,7 +380,7 @@ def control_deck(corner, band, vctrl, frozen, gains, tag):
     forced = RING_NODES + TAIL_NODES
     lines = [f"* sicring control-line noise {tag}, corner {corner.name}", corner.includes(), NOISE_OPTIONS]
     lines += ring_circuit(corner, band, vctrl, 0, held=True)
-    lines += [f"vf_{node_name(n)} {n} 0 dc {frozen[n][0]:.6f}" for n in forced]
+    lines += [f"vf_{node_name(n)} {net(corner, n)} 0 dc {frozen[n][0]:.6f}" for n in forced]
     lines.append("bfq fq 0 V = " + " + ".join(f"({gains[n]:.6e}) * v({n})" for n in CONTROL_NODES))
     sweep, files = NOISE_SWEEP, []
     lines += [".control", "set filetype=binary"]
@@ -405,12 +411,17 @@ def device_totals(raw, where):
     return totals
 
 
-def is_level(device):
-    """A device of the level control or the triode line inside the VCO."""
+def is_level(device, drawn=None):
+    """A device of the level control or the triode line inside the VCO. `drawn` maps an
+    extraction's device names to the schematic's instances (blocks.vco_devices)."""
     parts = device.split(".")
     if "xvco" not in parts[:-1]:
         return False
     inside = parts[parts.index("xvco") + 1]
+    if drawn is not None:
+        if inside not in drawn:
+            raise BenchError(f"noise from {device}, which the extracted VCO does not hold")
+        inside = drawn[inside]
     return inside.startswith(LEVEL_DEVICES)
 
 
@@ -420,13 +431,14 @@ def measure_control(corner, band, vctrl, frozen, gains, tag):
     deck, files = control_deck(corner, band, vctrl, frozen, gains, tag)
     ngspice(corner.work, tag, deck)
     level, rest, f = [], [], None
+    drawn = vco_devices(corner.netlist)
     for file in files:
         raw = read_raw(corner.work / file)
         if f is None:
             f = raw["frequency"]
         totals = device_totals(raw, file)
-        level.append(sum(x ** 2 for n, x in totals.items() if is_level(n)))
-        rest.append(sum(x ** 2 for n, x in totals.items() if not is_level(n)))
+        level.append(sum(x ** 2 for n, x in totals.items() if is_level(n, drawn)))
+        rest.append(sum(x ** 2 for n, x in totals.items() if not is_level(n, drawn)))
         if not np.all(np.isfinite(level[-1] + rest[-1])) or np.any(level[-1] <= 0) or np.any(rest[-1] <= 0):
             raise BenchError(f"{file}: a noise density that is not positive")
     return f, np.mean(level, axis=0), np.mean(rest, axis=0)

@@ -1,4 +1,5 @@
 """Ring bench: the VCO with its real loads"""
+import copy
 import json
 import math
 import re
@@ -32,6 +33,10 @@ T_FIRST = 30e-9
 RING_CYCLES = 12
 DIV_CYCLES = 2.5 * N_DIV + 4           # the first divided edge, then two whole periods
 
+
+# The wire load that each ring node carried before the VCO was drawn (the second cut's
+# estimate), for the pre-layout figure that the drawn ring is held against
+PRE_LAYOUT_WIRE = 75e-15
 
 SAVED = "v(rp) v(rn) v(div) v(vmid) v(clkp) v(clkn) i(vddv)"
 
@@ -195,6 +200,11 @@ def sizing_estimate(corner, measured_hz):
     balanced operating point (tail current, next pair's gate capacitance, clamp threshold,
     output common mode), and its error against the measured span from VCTRL 0 V to VDD."""
     v = corner.vdd
+    # Probe the schematic's devices, because the extraction renumbers them; the estimate reads
+    # device figures alone.
+    schematic = copy.copy(corner)
+    schematic.netlist = schematic_vco(corner)
+    corner = schematic
     lines = [f"* sicring ring operating point, corner {corner.name}", corner.includes(), OPTIONS,
              f"vdd VDD 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}", "vrst RSTB 0 0"]
     lines += [f"vb{i} B{i} 0 0" for i in range(4)]
@@ -360,6 +370,9 @@ def bench_ring(corner):
         print("* closed-form estimate and phase noise are made at each corner's own point")
         return
 
+    # extraction against the schematic, at the band nearest 1 GHz and VMID
+    report_extracted_ratio(corner, at_1ghz, first[at_1ghz]["f"], hz[at_1ghz])
+
     # closed-form estimate and free-running phase noise, as figures for the datasheet
     span = {(p["band"], p["vctrl"]): p["f"] for p in div}
     measured = span[(0, v)] - span[(0, 0.0)]
@@ -379,6 +392,41 @@ def bench_ring(corner):
         print(f"pn_1mhz_dbc = {pn:.2f}")
     except BenchError as error:
         print(f"* pn_1mhz_dbc not printed: the noise runs failed ({error})")
+
+
+def schematic_vco(corner, wire=None):
+    """A copy of the corner's netlist whose VCO is the schematic (ip/vco.spice) in place of
+    the extraction, with `wire` (farads) on each ring node, or bare without it."""
+    text = corner.netlist.read_text()
+    found = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b[^\n]*\n", text)
+    if not found:
+        raise BenchError(f"{corner.netlist} holds no vco block")
+    schematic = (ROOT / "ip" / "vco.spice").read_text()
+    if wire is not None:
+        loads = f"cwp OUTP VSS {wire:.4e}\ncwn OUTN VSS {wire:.4e}\n"
+        schematic, count = re.subn(r"(?im)^(\.ends\s+vco_cell\b)", loads + r"\1", schematic)
+        if count != 1:
+            raise BenchError("ip/vco.spice has no vco_cell block to load")
+    name = "vco_bare" if wire is None else "vco_prelayout"
+    path = corner.work / f"{name}.spice"
+    path.write_text(text[:found.start()] + text[found.end():] + schematic)
+    return path
+
+
+def report_extracted_ratio(corner, band, f_extracted, f_est):
+    """Print the extracted ring's frequency over the bare schematic's and over the pre-layout
+    schematic's (its wire-load estimate), one band at VMID, the corner's own point."""
+    v, temp = corner.vdd, corner.temp
+    found = {}
+    for label, wire in (("bare", None), ("prelayout", PRE_LAYOUT_WIRE)):
+        schematic = copy.copy(corner)
+        schematic.netlist = schematic_vco(corner, wire)
+        point = run_ring_points(schematic, [ring_point(band, V_MID, temp, v, f_est)], f"schematic_{label}")[0]
+        found[label] = point["f"]
+    print(f"* band {band}, VMID: extracted {f_extracted / 1e6:.1f} MHz, bare schematic "
+          f"{found['bare'] / 1e6:.1f} MHz, pre-layout schematic {found['prelayout'] / 1e6:.1f} MHz")
+    print(f"extracted_ratio = {f_extracted / found['bare']:.4f}")
+    print(f"extracted_ratio_prelayout = {f_extracted / found['prelayout']:.4f}")
 
 
 def bench_vco(corner):

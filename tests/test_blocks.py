@@ -138,3 +138,52 @@ def test_the_start_condition_sets_the_first_stage_apart():
     assert levels["v(xvco.o2p)"] == levels["v(xvco.o2n)"] == levels["v(rp)"] == levels["v(rn)"] == "{vring-0.230}"
     param, ic = blocks.ring_start("xtop.xvco", outputs=("xtop.rp", "xtop.rn"), supply=1.71)
     assert param == ".param vring=1.71" and "v(xtop.xvco.o1p)=" in ic and "v(xtop.rn)=" in ic
+
+
+# the drawn VCO: an extraction's devices traced back to the schematic
+
+def flat_vco(path, extra=()):
+    """A flat vco block made from the schematic's own devices, one card each, as an
+    extraction would list them, with the other cells beside it."""
+    texts = [(ROOT / "ip" / "vco.spice").read_text()]
+    ports, _ = blocks.subcircuit("vco", texts)
+    cards = []
+
+    def walk(cell, nets, prefix):
+        cell_ports, body = blocks.subcircuit(cell, texts)
+        local = dict(zip(cell_ports, nets))
+        for card in body:
+            name, card_nets, tail = blocks.device_nets(card)
+            mapped = [local.get(n, f"{prefix}{n}") for n in card_nets]
+            if tail[0].startswith("vco_"):
+                walk(tail[0], mapped, f"{prefix}{name}_")
+            else:
+                cards.append((f"{prefix}{name}", " ".join(mapped + tail)))
+
+    walk("vco", ports, "")
+    lines = [f"X{i} {text}" for i, (_, text) in enumerate(cards)] + list(extra)
+    owners = {f"x{i}": name.split("_")[0] for i, (name, _) in enumerate(cards)}
+    others = "".join((ROOT / "ip" / f"{cell}.spice").read_text() + "\n" for cell in CELLS if cell != "vco")
+    path.write_text(f".subckt vco {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends\n" + others)
+    return path, owners
+
+
+def test_a_flat_vco_is_told_from_the_schematic(tmp_path, netlist):
+    flat, _ = flat_vco(tmp_path / "flat.spice")
+    assert blocks.is_flat(flat)
+    assert not blocks.is_flat(netlist)
+    assert blocks.inner_node(flat, "xvco.x1.t") == "xvco.x1_t"
+    assert blocks.inner_node(netlist, "xvco.x1.t") == "xvco.x1.t"
+    assert blocks.inner_node(flat, "xvco.vtri") == "xvco.vtri"
+
+
+def test_each_extracted_device_finds_its_schematic_instance(tmp_path):
+    flat, owners = flat_vco(tmp_path / "flat.spice")
+    assert blocks.vco_devices(flat) == owners
+    assert {owners[k] for k in owners} >= {"x1", "x2", "x3", "xsvt", "xlt1", "xrdeg"}
+
+
+def test_a_device_the_schematic_lacks_fails(tmp_path):
+    flat, _ = flat_vco(tmp_path / "flat.spice", ["Xstray o1p o2p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"])
+    with pytest.raises(BenchError, match="Xstray"):
+        blocks.vco_devices(flat)
