@@ -74,17 +74,13 @@ def fit_step(t, f, t_step):
     return dict(tuning, change_hz=float(best.x[0]), fit_error=rms)
 
 
-def measure_tuning(corner, band, vctrl, f_est, tag="tuning"):
-    """The ring's frequency after a VCTRL step of STEP_V at one band, fitted as a direct share,
-    a fast branch and a slow one; the tuning dictionary with the band and the step."""
-    period = 1 / f_est
-    step = period / STEPS_PER_CYCLE
-    t_step = T_SETTLE + SETTLE_CYCLES * period
-    t_stop = (math.ceil((t_step + AFTER) / step) + 0.5) * step
+def tuning_run(corner, band, vctrl, t_step, t_stop, step, tag, size):
+    """Per-cycle frequencies (cycle midpoints, Hz) of the running ring with VCTRL stepped by
+    `size` at t_step."""
     lines = [f"* sicring ring control step {tag}, corner {corner.name}", corner.includes(), OPTIONS]
     circuit = ring_circuit(corner, band, vctrl, 0)
     lines += [line if not line.startswith("vctrl ") else
-              f"vctrl VCTRL 0 PWL(0 {vctrl} {t_step:.6e} {vctrl} {t_step + 50e-12:.6e} {vctrl + STEP_V})"
+              f"vctrl VCTRL 0 PWL(0 {vctrl} {t_step:.6e} {vctrl} {t_step + 50e-12:.6e} {vctrl + size})"
               for line in circuit]
     lines += ["* start the ring", *ring_start(), ".control", "set filetype=binary", "save v(rp) v(rn)",
               f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {tag}.raw v(rp) v(rn)", ".endc", ".end"]
@@ -92,6 +88,23 @@ def measure_tuning(corner, band, vctrl, f_est, tag="tuning"):
     raw = read_raw(corner.work / f"{tag}.raw")
     edges = crossings(raw["time"], raw["v(rp)"] - raw["v(rn)"])
     edges = edges[edges > T_SETTLE]
-    mid, f = (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
-    fitted = fit_step(mid, f, t_step)
+    return (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
+
+
+def measure_tuning(corner, band, vctrl, f_est, tag="tuning"):
+    """The ring's frequency after a VCTRL step of STEP_V at one band, fitted as a direct share,
+    a fast branch and a slow one; the tuning dictionary with the band and the step."""
+    period = 1 / f_est
+    step = period / STEPS_PER_CYCLE
+    t_step = T_SETTLE + SETTLE_CYCLES * period
+    t_stop = (math.ceil((t_step + AFTER) / step) + 0.5) * step
+
+    # Read the step against an unstepped twin, because the drawn ring's bias lines are still
+    # settling from the start when the step comes (2 MHz over 40 ns at ss).
+    mid, f = tuning_run(corner, band, vctrl, t_step, t_stop, step, tag, STEP_V)
+    still_mid, still = tuning_run(corner, band, vctrl, t_step, t_stop, step, f"{tag}_still", 0.0)
+    if len(still) < 0.9 * len(f):
+        raise BenchError(f"tuning step: the unstepped run made {len(still)} cycles against {len(f)}")
+    drift = np.interp(mid, still_mid, still) - np.interp(t_step, still_mid, still)
+    fitted = fit_step(mid, f - drift, t_step)
     return dict(fitted, band=band, vctrl_v=vctrl, step_v=STEP_V)
