@@ -35,15 +35,15 @@ xvpb PBG va VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 xcbg PBG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole
 xbgs NBG PBG VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xnbg NBG NBG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail unit line: 45 % VMID/R, 55 % constant-gm
-xmxb NTAIL PBG VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96 $ the constant-gm share rises with temperature as the ring slows
-xmxg NTAIL PCG VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
+* tail unit line: 55 % VMID/R, 45 % constant-gm
+xmxb NTAIL PBG VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63 $ 55 %: the drawn ring's wiring does not slow hot, so it needs less of IB's rise than the schematic did
+xmxg NTAIL PCG VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96 $ the constant-gm share rises with temperature as the ring slows
 xnmx NTAIL NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=2.222 l=1 nf=1 ad=0.6444 as=0.6444 pd=5.024 ps=5.024 $ diode: 18 uA a tail unit
 * bank replica servo: two replicas of two units at VBP
 xra ra VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
 xrb rb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.7 nf=2 ad=0.174 as=0.348 pd=1.78 ps=3.56
-xmab nra PBG VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96
-xmag nra PCG VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63
+xmab nra PBG VDD VDD sky130_fd_pr__pfet_01v8 w=17.6 l=8 nf=3 ad=3.403 as=3.403 pd=24.63 ps=24.63 $ the tail line's mix
+xmag nra PCG VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=8 nf=2 ad=2.088 as=4.176 pd=14.98 ps=29.96
 xnra nra nra VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrb nrx PBG VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xnrx nrx nrx VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

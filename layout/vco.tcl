@@ -61,13 +61,16 @@ proc stub {net x y direction} {
 # Place one kit device with its guard ring's lower left corner at x y and wire its fingers.
 # Even diffusion strips are the source s, odd ones the drain d. A source tied to the body
 # runs down to the ring's metal1 rail; other sources and drains get a metal2 strap each.
+# Option "thin" keeps the strips' metal1 to the middle quarter, under the straps: on the
+# input pair, full-length metal1 coupled each output 17 fF to the tail node.
 proc device {x y type w l nf g s d b {options {}}} {
     set finger [expr {round($w / $nf * 200.0) / 200.0}]
     set short [expr {$nf > 1 && $l < 0.26}]
+    set metal [expr {"thin" in $options ? {viasrc 25 viadrn 25} : {}}]
     box values [u $x] [u $y] [u $x] [u $y]
     set name d[incr ::count]
     magic::gencell sky130::$type $name w $finger l $l nf $nf topc 1 botc $short \
-        guard 1 viagb 100
+        guard 1 viagb 100 {*}$metal
     set cell [instance list celldef $name]
     lassign [lmap v [cellname list property $cell FIXED_BBOX] {expr {$v / 200.0}}] fx1 fy1 fx2 fy2
     set ox [expr {$x - $fx1}]
@@ -354,8 +357,8 @@ set loadnets {VDD VBP G0 G1 G2 G3 VTRI OUTP OUTN}
 set ytop [expr {$top + 0.8}]
 
 # Input pair, common centroid
-set a {sky130_fd_pr__nfet_01v8 50 0.18 10 INP t OUTN VSS sdown}
-set b {sky130_fd_pr__nfet_01v8 50 0.18 10 INN t OUTP VSS sdown}
+set a {sky130_fd_pr__nfet_01v8 50 0.18 10 INP t OUTN VSS {sdown thin}}
+set b {sky130_fd_pr__nfet_01v8 50 0.18 10 INN t OUTP VSS {sdown thin}}
 set width [lindex [extent sky130_fd_pr__nfet_01v8 50 0.18 10] 0]
 row [expr {$middle - 2 * $width - 0.75}] $ypair [list $a $b $b $a]
 lassign [taken] pair pairdown
@@ -485,8 +488,9 @@ set links {
 }
 set offsets {OUTP -3.2 OUTN 3.2 INP -4.8 INN 4.8}
 
-# Space the ring's tracks 1 um apart. At 0.3 um each neighbouring pair coupled 13 to 22 fF over its run.
-set spread 1.4
+# Space the ring's tracks 3.6 um apart. At 0.3 um each neighbouring pair coupled 13 to 22 fF over its run,
+# and at 1 um a node's two sides coupled 3 to 6 fF more than now, which the ring sees doubled.
+set spread 4.0
 set yover [expr {$yring + [dict get $stage top] + 1.0}]
 set ty $yover
 dict for {node link} $links {

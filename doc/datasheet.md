@@ -45,9 +45,10 @@ of two bank units share VBP. Their currents differ by a known amount and an ampl
 their drains 0.30 V apart, so the units' chord conductance is a current over a voltage. The
 currents are mixed from two lines in `vcobias`: VMID over a res_high_po resistor, and a
 copy of the constant-gm IB, which rises about 1.9 times from -40 to 125 C. At a fixed
-replica conductance the ring itself runs about 25 % faster cold than hot, so 55 % of the
-larger replica current and of each tail unit comes from IB, and the conductance rises with
-temperature as the ring needs. A 300 kohm res_xhigh_po feed from VDD into the smaller replica
+replica conductance the schematic's ring runs about 25 % faster cold than hot, so the
+conductance must rise with temperature. The drawn ring slows less when hot, because its
+wiring capacitance does not change with temperature, so 45 % of the larger replica current
+and of each tail unit comes from IB (55 % before the ring was drawn). A 300 kohm res_xhigh_po feed from VDD into the smaller replica
 current cancels most of the ring's rise with the supply. The triode pair is servoed the same
 way: one triode device, carrying a multiple of the level control's output current, is held
 at the voltage that eight bank units reach at a tail unit's share of current.
