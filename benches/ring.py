@@ -74,7 +74,7 @@ def ring_deck(corner, points, tag, divide, loads="", index=None):
 
 def run_ring_points(corner, points, tag, loads=""):
     """Simulate the points; return one dict a point: band, vctrl, temp, vdd, f (Hz), i_vco (A),
-    and the waveforms t, x (RP - RN) and div."""
+    and the waveforms t, x (RP - RN), div and the lanes' clkp and clkn."""
     divide = {p[6] for p in points}
     if len(divide) != 1:
         raise BenchError("a ring session either divides at every point or at none")
@@ -100,7 +100,7 @@ def run_ring_points(corner, points, tag, loads=""):
         results.append(dict(band=band, vctrl=vctrl, temp=temp, vdd=vdd, f=f, i_vco=i_vco,
                             swing=swing(t, x, t_stop), buf_swing=lane_swing(t, raw["v(clkp)"], raw["v(clkn)"], t_stop),
                             vmid=time_average(t, raw["v(vmid)"], T_START, t_stop),
-                            t=t, x=x, div=raw["v(div)"]))
+                            t=t, x=x, div=raw["v(div)"], clkp=raw["v(clkp)"], clkn=raw["v(clkn)"]))
     return results
 
 

@@ -29,7 +29,13 @@ def bench_pump(corner):
     pump.bench_pump(corner)
 
 
-BENCHES = {"ring": bench_ring, "vco": bench_vco, "model": bench_model, "loop": bench_loop, "pump": bench_pump}
+def bench_buf(corner):
+    import buf
+    buf.bench_buf(corner)
+
+
+BENCHES = {"ring": bench_ring, "vco": bench_vco, "model": bench_model, "loop": bench_loop, "pump": bench_pump,
+           "buf": bench_buf}
 
 
 def main(argv=None):

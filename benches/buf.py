@@ -1,0 +1,121 @@
+"""Output buffer duty bench"""
+import time
+
+import numpy as np
+
+from duty import duty_pct
+from ring import T_START, V_MID, run_ring_points
+from spice import BenchError, frequency, time_average
+
+TARGET_HZ = 1e9
+BANDS = 16
+
+# The band nearest 1 GHz at VMID on the extracted VCO at each corner's own point, without
+# mismatch (ring bench's first pass). It is only a first guess: the bench checks both
+# neighbours and walks on while a neighbour is nearer.
+GUESS = {"tt": 13, "ss": 15, "ff": 6}
+GUESS_OTHER = 8
+
+# Run lengths. The ring starts from its initial condition and is read after SETTLE; the
+# neighbour checks read frequency alone, as the ring bench does, after T_START.
+SETTLE = 5e-9
+CYCLES = 30
+CHECK_CYCLES = 8
+SLOWEST_CHECK_HZ = 0.8e9
+# 50 steps a cycle up to this frequency; a band found faster runs again with its own step
+STEP_HZ = 1.05e9
+
+
+def duty_point(band, corner, f_step=STEP_HZ):
+    """A run long enough for CYCLES whole cycles after SETTLE at any band near 1 GHz."""
+    t_stop = SETTLE + 1.1 * CYCLES / TARGET_HZ
+    return (band, V_MID, corner.temp, corner.vdd, t_stop, f_step, False)
+
+
+def check_point(band, corner):
+    """A short run that reads the band's frequency, CHECK_CYCLES cycles even at 0.8 GHz."""
+    return (band, V_MID, corner.temp, corner.vdd, T_START + CHECK_CYCLES / SLOWEST_CHECK_HZ, TARGET_HZ, False)
+
+
+def nearest(found, target=TARGET_HZ):
+    """The band of {band: Hz} nearest the target."""
+    return min(found, key=lambda band: abs(found[band] - target))
+
+
+def next_band(found, target=TARGET_HZ, bands=BANDS):
+    """The band still to check, or None once the nearest band's neighbour on the target's side
+    is checked or out of range. Bands rise with their code. A jump by the mean band step
+    over the checked bands comes first: mismatch moves a band by up to three steps."""
+    if not found:
+        raise BenchError("no band frequency to search from")
+    best = nearest(found, target)
+    direction = 1 if found[best] < target else -1
+    if best + direction in found or not 0 <= best + direction < bands:
+        return None
+    low, high = min(found), max(found)
+    step_hz = (found[high] - found[low]) / (high - low) if high > low else 0.0
+    if step_hz <= 0:
+        return best + direction
+    jump = min(max(best + round((target - found[best]) / step_hz), 0), bands - 1)
+    if jump in found or (jump - best) * direction <= 0:
+        return best + direction
+    return jump
+
+
+def lane_duties(t, clkp, clkn, t_from):
+    """Duty at the lanes after t_from, in %: the differential clock through zero, and each
+    side through its own mean."""
+    keep = t >= t_from
+    t, clkp, clkn = t[keep], clkp[keep], clkn[keep]
+    if len(t) < 3:
+        raise BenchError(f"the run holds no lane waveform after {t_from * 1e9:.1f} ns")
+    t_end = t[-1]
+    return dict(duty=duty_pct(t, clkp - clkn, cycles=CYCLES - 2),
+                duty_p=duty_pct(t, clkp, level=time_average(t, clkp, t_from, t_end), cycles=CYCLES - 2),
+                duty_n=duty_pct(t, clkn, level=time_average(t, clkn, t_from, t_end), cycles=CYCLES - 2))
+
+
+def lane_swing(t, clkp, clkn, t_from):
+    """Single-ended peak-to-peak swing at the lanes after t_from, the lesser side's."""
+    keep = t >= t_from
+    if keep.sum() < 2:
+        raise BenchError("a swing window holds no points")
+    return min(np.ptp(clkp[keep]), np.ptp(clkn[keep]))
+
+
+def bench_buf(corner):
+    start = time.monotonic()
+
+    # Find the band nearest 1 GHz within the run: the guessed band runs long enough for the
+    # duty, its neighbours short. Where another band is nearer, short runs search on (next_band)
+    # and a second long run follows at the band found.
+    guess = GUESS.get(corner.name, GUESS_OTHER)
+    neighbours = [b for b in (guess - 1, guess + 1) if 0 <= b < BANDS]
+    first = run_ring_points(corner, [duty_point(guess, corner)] + [check_point(b, corner) for b in neighbours], "bands")
+    found = {p["band"]: p["f"] for p in first}
+    runs = {guess: first[0]}
+    print(f"* bands at VMID: " + ", ".join(f"{b} {found[b] / 1e6:.1f} MHz" for b in sorted(found)))
+    while (band := next_band(found)) is not None:
+        point = run_ring_points(corner, [check_point(band, corner)], f"band{band}")[0]
+        found[band] = point["f"]
+        print(f"* band {band} at VMID: {point['f'] / 1e6:.1f} MHz")
+    band = nearest(found)
+    print(f"* band {band} is nearest 1 GHz at {found[band] / 1e6:.1f} MHz")
+
+    # long run at the band found, unless the guess was it and its step fits
+    run = runs.get(band)
+    if run is None or run["f"] > STEP_HZ:
+        print(f"* duty run at band {band}")
+        run = run_ring_points(corner, [duty_point(band, corner, max(STEP_HZ, found[band]))], "duty")[0]
+
+    # read the lanes
+    t = run["t"]
+    f = frequency(t, run["x"], t_from=SETTLE)
+    duties = lane_duties(t, run["clkp"], run["clkn"], SETTLE)
+    print(f"* {time.monotonic() - start:.0f} s for the runs at {corner.name}, {corner.temp:g} C, {corner.vdd:g} V")
+    print(f"band = {band}")
+    print(f"f_mhz = {f / 1e6:.2f}")
+    print(f"swing_v = {lane_swing(t, run['clkp'], run['clkn'], SETTLE):.4f}")
+    print(f"duty_p_pct = {duties['duty_p']:.3f}")
+    print(f"duty_n_pct = {duties['duty_n']:.3f}")
+    print(f"duty_pct = {duties['duty']:.3f}")
