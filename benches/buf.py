@@ -3,7 +3,7 @@ import time
 
 import numpy as np
 
-from duty import duty_pct
+from duty import duty_pct, edges
 from ring import T_START, V_MID, run_ring_points
 from spice import BenchError, frequency, time_average
 
@@ -16,20 +16,21 @@ BANDS = 16
 GUESS = {"tt": 13, "ss": 15, "ff": 6}
 GUESS_OTHER = 8
 
-# Run lengths. The ring starts from its initial condition and is read after SETTLE; the
-# neighbour checks read frequency alone, as the ring bench does, after T_START.
+# Run lengths. The ring starts from its initial condition. The band checks read frequency
+# alone after T_START, as the ring bench does; the duty run is read after SETTLE, by when
+# its duty no longer moves (halves of a 30-cycle window agreed within 0.001 %).
 SETTLE = 5e-9
-CYCLES = 30
-CHECK_CYCLES = 8
+CYCLES = 24
+CHECK_CYCLES = 7
 SLOWEST_CHECK_HZ = 0.8e9
-# 50 steps a cycle up to this frequency; a band found faster runs again with its own step
-STEP_HZ = 1.05e9
+STEP_MARGIN = 1.05
 
 
-def duty_point(band, corner, f_step=STEP_HZ):
-    """A run long enough for CYCLES whole cycles after SETTLE at any band near 1 GHz."""
-    t_stop = SETTLE + 1.1 * CYCLES / TARGET_HZ
-    return (band, V_MID, corner.temp, corner.vdd, t_stop, f_step, False)
+def duty_point(band, corner, f_found):
+    """A run with CYCLES whole cycles after SETTLE, at 50 steps a cycle or more, at a band whose
+    check ran at f_found (Hz)."""
+    t_stop = SETTLE + 1.1 * CYCLES / f_found
+    return (band, V_MID, corner.temp, corner.vdd, t_stop, STEP_MARGIN * f_found, False)
 
 
 def check_point(band, corner):
@@ -69,10 +70,15 @@ def lane_duties(t, clkp, clkn, t_from):
     t, clkp, clkn = t[keep], clkp[keep], clkn[keep]
     if len(t) < 3:
         raise BenchError(f"the run holds no lane waveform after {t_from * 1e9:.1f} ns")
-    t_end = t[-1]
-    return dict(duty=duty_pct(t, clkp - clkn, cycles=CYCLES - 2),
-                duty_p=duty_pct(t, clkp, level=time_average(t, clkp, t_from, t_end), cycles=CYCLES - 2),
-                duty_n=duty_pct(t, clkn, level=time_average(t, clkn, t_from, t_end), cycles=CYCLES - 2))
+    differential = duty_pct(t, clkp - clkn, cycles=CYCLES)
+
+    # Take each side's mean over whole cycles: a part cycle at the window's end moved the
+    # single-ended duty by 0.3 % of a period.
+    rising, _ = edges(t, clkp - clkn)
+    first, last = rising[0], rising[-1]
+    return dict(duty=differential,
+                duty_p=duty_pct(t, clkp, level=time_average(t, clkp, first, last), cycles=CYCLES),
+                duty_n=duty_pct(t, clkn, level=time_average(t, clkn, first, last), cycles=CYCLES))
 
 
 def lane_swing(t, clkp, clkn, t_from):
@@ -86,27 +92,20 @@ def lane_swing(t, clkp, clkn, t_from):
 def bench_buf(corner):
     start = time.monotonic()
 
-    # Find the band nearest 1 GHz within the run: the guessed band runs long enough for the
-    # duty, its neighbours short. Where another band is nearer, short runs search on (next_band)
-    # and a second long run follows at the band found.
+    # Find the band nearest 1 GHz at VMID with short runs: the guess and its neighbours in one
+    # session, then one band a session where another is nearer (next_band)
     guess = GUESS.get(corner.name, GUESS_OTHER)
-    neighbours = [b for b in (guess - 1, guess + 1) if 0 <= b < BANDS]
-    first = run_ring_points(corner, [duty_point(guess, corner)] + [check_point(b, corner) for b in neighbours], "bands")
-    found = {p["band"]: p["f"] for p in first}
-    runs = {guess: first[0]}
-    print(f"* bands at VMID: " + ", ".join(f"{b} {found[b] / 1e6:.1f} MHz" for b in sorted(found)))
+    bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b < BANDS]
+    found = {p["band"]: p["f"] for p in run_ring_points(corner, [check_point(b, corner) for b in bands], "bands")}
+    print("* bands at VMID: " + ", ".join(f"{b} {found[b] / 1e6:.1f} MHz" for b in sorted(found)))
     while (band := next_band(found)) is not None:
-        point = run_ring_points(corner, [check_point(band, corner)], f"band{band}")[0]
-        found[band] = point["f"]
-        print(f"* band {band} at VMID: {point['f'] / 1e6:.1f} MHz")
+        found[band] = run_ring_points(corner, [check_point(band, corner)], f"band{band}")[0]["f"]
+        print(f"* band {band} at VMID: {found[band] / 1e6:.1f} MHz")
     band = nearest(found)
     print(f"* band {band} is nearest 1 GHz at {found[band] / 1e6:.1f} MHz")
 
-    # long run at the band found, unless the guess was it and its step fits
-    run = runs.get(band)
-    if run is None or run["f"] > STEP_HZ:
-        print(f"* duty run at band {band}")
-        run = run_ring_points(corner, [duty_point(band, corner, max(STEP_HZ, found[band]))], "duty")[0]
+    # duty run at that band
+    run = run_ring_points(corner, [duty_point(band, corner, found[band])], "duty")[0]
 
     # read the lanes
     t = run["t"]
