@@ -1,7 +1,7 @@
 # sicring: benches, model, logic, tests. Every target sets itself up (make setup) on a fresh machine.
 SHELL := /bin/bash
 CORNERS := tt ss ff
-BLOCKS := ring bias vco
+BLOCKS := ring bias vco buf
 CONFIG := signoff/sicring.toml
 VENV := $(CURDIR)/.venv
 export PATH := $(VENV)/bin:$(PATH)

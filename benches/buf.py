@@ -10,8 +10,15 @@ from spice import BenchError, frequency, time_average
 TARGET_HZ = 1e9
 BANDS = 16
 
+# VCTRL stays at 0.70 V, VMID's nominal, where the band search holds it, and the ring is not
+# retuned onto 1 GHz. At ss the top band at VMID mostly runs under 1 GHz, and the duty is
+# read there, on band 15.
+# A sample's header turns the kit's mismatch on, one draw a device instance. The buffer's pairs
+# are single multi-finger devices; the extracted VCO has one instance a finger, whose draws
+# average to the spread of one device of their total area.
+
 # The band nearest 1 GHz at VMID on the extracted VCO at each corner's own point, without
-# mismatch (ring bench's first pass). It is only a first guess: the bench checks both
+# mismatch, from a hand run of the ring bench's pass at VMID. It is only a first guess: the bench checks both
 # neighbours and walks on while a neighbour is nearer.
 GUESS = {"tt": 13, "ss": 15, "ff": 6}
 GUESS_OTHER = 8

@@ -128,7 +128,8 @@ Second review of the plan
      - high
      - The buffer is driven by the transistor VCO, mismatch drawn in both, duty at the four
        lane loads.
-     - Bench buf, 30 samples a corner: **not built** (it needs the drawn VCO).
+     - Bench buf, 30 samples a corner (**met**: 48.905 to 50.562 % over tt, ss and ff,
+       the VCO extracted).
 
 Review of the first transistor loop
 -----------------------------------
@@ -208,7 +209,7 @@ Review of the first transistor loop
        still m= copies of a unit, now one device of that many fingers each (**met**; the bias
        bench at tt, ss and ff gave the same settling and VMID figures, 0.670 us and 0.683 V
        at worst, and the ring bench's divider check runs on it); the duty bench under
-       mismatch: **not built**.
+       mismatch (**met**: 48.905 to 50.562 % over 30 samples at each of tt, ss and ff).
    * - RV-8
      - The documents drift from the house rules.
      - low
@@ -546,9 +547,9 @@ Review of the second cut
        (0.499 V at ff, 125 C, 1.71 V, and 0.521 to 0.612 V at the other 11 points in
        ``signoff sim`` of the ring bench at ss on 69f305e and at tt and ff on 917b848;
        **met** for the swing's spread, which the constant-gm core gave as 0.42 to 0.78 V).
-       The buf bench, with the swing
-       beside the duty: **not built** (it needs the drawn VCO; ``buf-bench`` in
-       ``signoff/pending``).
+       The buf bench prints the swing (swing_v) beside the duty: 0.486 to 0.620 V over
+       30 mismatch samples at each of tt, ss and ff on the extracted VCO (``signoff sim``
+       of the buf bench on e31dcb8, **met**).
    * - RS-10
      - Benches held block outputs with ideal sources: IBCP at 0.6 V in the ring, noise and
        start-drift decks, the unused bias lines at 0.7 V in the pump, filter and noise

@@ -63,7 +63,7 @@ transistors, started in lock (tran_count, tran_sign, power). A pending row stand
 | bias_settle | at most 1.28 us | 0.669 us | ss, -40 C, 1.71 V | met |
 | vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met |
 | logic_failures, logic_reset | 0, 0 | 0 of 31 cases failed, 0 unknown outputs | | met |
-| duty | 47 to 53 % | none | | not built (pending) |
+| duty | 47 to 53 % | 48.905 to 50.562 % | ff sample 23 (least) | met |
 | logic_setup, logic_hold, logic_drc, logic_lvs | | none | | not built (pending) |
 | extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz on the schematic at all 12 points | | extracted not built (pending) |
 
@@ -73,7 +73,11 @@ rest and their side's net pulse over the table's codes (`step_mv`, pump bench), 
 20 mV that the plan allows, and stand in `signoff/pending` as out of reach after three
 attempts (the last in notes/cp-steered-step-followers-and-widths.md). The buffer's least single-ended
 swing at the lanes, `buf_swing_v`, is 0.499 V at ff, 125 C, 1.71 V and 0.521 to 0.612 V at the
-other ring points. Jitter is 47.1 to 65.8 ps over the six model points. By source at the
+other ring points. The duty at the lanes under mismatch spans 49.038 to 50.475 % at tt,
+48.983 to 50.548 % at ss and 48.905 to 50.562 % at ff (`signoff sim` of the buf bench on
+e31dcb8, 30 samples at each corner, the VCO extracted; seed 23 gives the least at every
+corner), and the lesser side's swing at the lanes there is 0.486 to 0.620 V peak to peak.
+Jitter is 47.1 to 65.8 ps over the six model points. By source at the
 worst point (ff, 125 C, band 11 at 1.0 GHz) it is `jitter_ring_ps` 42.9, `jitter_bias_ps` 47.4,
 `jitter_tuning_ps` 15.7, `jitter_pump_ps` 0.7, `jitter_filter_ps` 0.9 and `jitter_edges_ps` 0.3.
 The VCO's third cut is the redesign for it. Its three recorded attempts did not land
@@ -117,6 +121,7 @@ itself up (a Python virtual environment in `.venv` from `requirements.txt`):
     make bench BLOCK=ring CORNER=ss   # the VCO with its real loads at one corner: bands, gain, drift, reach, divider check, phase noise
     make bench BLOCK=bias CORNER=ff   # the bias block's start-up and VMID
     make bench BLOCK=vco CORNER=tt    # the VCO alone as its own configuration's cell: the part of 0.8 to 1.0 GHz left uncovered
+    make bench BLOCK=buf CORNER=ss    # the output buffer's duty at the lanes under mismatch, 30 samples, driven by the extracted VCO
     make model CORNER=tt              # the sampled loop model on this corner's block measurements, and its phase-noise plot
     make logic                        # the control logic's cocotb cases around the loop model, and its reset test
     make sweeps                       # the crossings and the ring's start drift, outside the sign-off (doc/sweeps.md)

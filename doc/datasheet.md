@@ -188,6 +188,14 @@ differential crossing, and with it the duty cycle, depends on matching alone; ev
 device is one multi-finger device so that its whole area sets its mismatch. The tails are
 10 and 40 copies of the 50 uA IB diode (0.5 and 2.0 mA).
 
+The buf bench drives the buffer with the extracted VCO at the band nearest 1 GHz, VCTRL at
+0.70 V, and reads the duty of OUTP - OUTN through zero at the lane loads. Over 30 mismatch
+samples at each corner it spans 49.038 to 50.475 % at tt, 48.983 to 50.548 % at ss and
+48.905 to 50.562 % at ff (sigma 0.42, 0.44 and 0.47 %), against 47 to 53 %, untrimmed
+(`signoff sim` of the buf bench on e31dcb8, extracted VCO). Each side read through its own
+mean spans 49.90 to 51.00 %. At ss the top band runs at 0.87 to 1.01 GHz at VCTRL = 0.70 V, so
+that corner's duty is read below 1 GHz.
+
 ## Control logic
 
 The control logic (`rtl/`, top `sicring_ctrl`) runs on the reference clock. After reset it

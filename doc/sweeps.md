@@ -70,8 +70,7 @@ three corners leave out. Figures are from the schematic with estimated wire load
 | pump (cp, pfd, lf) | ff_rc_high | r1_kohm | 13.96 | | printed |
 | pump (cp, pfd, lf) | ff_rc_high | c1_pf | 35.96 | | printed |
 
-The output buffer's own bench (duty under mismatch) is not built yet, so it was not run
-at the crossings.
+The output buffer's duty bench was not run at the crossings.
 
 ## Start drift
 
