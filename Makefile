@@ -91,7 +91,7 @@ layout:
 	@test -s build/vco/vco.gds || { echo "make layout: no build/vco/vco.gds, see build/vco/magic.log" >&2; exit 1; }
 	klayout -zz -r layout/png.py -rd gds=build/vco/vco.gds -rd png=doc/plots/vco_layout.png -rd width=1200
 
-# the drawn VCO's extraction with each device's fingers joined, which every bench simulates
+# the drawn VCO's extraction with each device's fingers joined (one finger, multiplied), which every bench simulates
 extract: layout
 	signoff extract -D joined= signoff/vco.toml vco
 	python3 layout/join_fingers.py build/extracted/vco.spice build/vco/vco_joined.spice

@@ -7,8 +7,8 @@ from collections import defaultdict
 
 def join(text):
     """The extracted netlist with every set of transistor fingers that share model, gate,
-    bulk, channel ends, width and length written as one device of nf fingers, its areas and
-    perimeters summed. Capacitors, resistors and the rest pass through unchanged."""
+    bulk, channel ends, width and length written as one finger multiplied by their count.
+    Capacitors, resistors and the rest pass through unchanged."""
     head, body, tail = [], [], []
     place = head
     for line in text.splitlines():
@@ -41,22 +41,27 @@ def join(text):
         groups[key].append((name, drain, source, {k: float(v) for k, v in params.items()}))
 
     # write one device a group
+    # A group becomes one finger multiplied m times, not one device of nf fingers: the kit
+    # scales a corner's threshold shift by the instance's width, which must stay a finger's,
+    # and draws mismatch once an instance with the spread of the whole area (mult).
     devices = []
     for key in order:
         model, gate, _, bulk, w, l = key
         fingers = groups[key]
         name, drain, source, _ = fingers[0]
         # a finger drawn the other way round gives its drain's diffusion to the first one's source
-        total = dict(w=0.0, ad=0.0, pd=0.0, **{"as": 0.0, "ps": 0.0})
+        total = dict(ad=0.0, pd=0.0, **{"as": 0.0, "ps": 0.0})
         for _, finger_drain, _, p in fingers:
             same = finger_drain == drain
-            total["w"] += p["w"]
             total["ad"] += p["ad" if same else "as"]
             total["as"] += p["as" if same else "ad"]
             total["pd"] += p["pd" if same else "ps"]
             total["ps"] += p["ps" if same else "pd"]
-        devices.append(f"{name} {drain} {gate} {source} {bulk} {model} w={total['w']:.6g} l={l} nf={len(fingers)} "
-                       f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")
+        count = len(fingers)
+        each = {k: v / count for k, v in total.items()}
+        devices.append(f"{name} {drain} {gate} {source} {bulk} {model} w={w} l={l} "
+                       f"ad={each['ad']:.6g} as={each['as']:.6g} pd={each['pd']:.6g} ps={each['ps']:.6g}"
+                       + (f" m={count} mult={count}" if count > 1 else ""))
     fingers = sum(len(g) for g in groups.values())
     note = f"* generated: {fingers} transistor fingers of Magic's extraction joined into {len(devices)} devices by layout/join_fingers.py"
     return "\n".join([note] + head + devices + kept + tail) + "\n", fingers, len(devices)

@@ -19,21 +19,22 @@ C0 A B 1.5e-15
 """
 
 
-def test_fingers_become_one_device_with_their_diffusion_on_its_ends():
+def test_fingers_become_one_multiplied_finger_with_their_diffusion_on_its_ends():
     text, fingers, devices = join_fingers.join(EXTRACTED)
     assert (fingers, devices) == (4, 2)
     assert text.splitlines()[0].startswith("* generated")
     joined = [line for line in text.splitlines() if line.startswith("X0 ")][0]
-    # X1 is drawn the other way round: its drain's area belongs to X0's source
-    assert "w=3 " in joined and "nf=3 " in joined
-    assert "ad=1 " in joined and "as=1.1 " in joined
-    assert "pd=10 " in joined and "ps=11" in joined
+    # the finger's own width stays; X1 is drawn the other way round, so its drain's area
+    # belongs to X0's source; areas and perimeters are a finger's mean
+    assert "w=1 l=0.15 " in joined and joined.endswith(" m=3 mult=3")
+    assert "ad=0.333333 " in joined and "as=0.366667 " in joined
+    assert "pd=3.33333 " in joined and "ps=3.66667" in joined
 
 
 def test_other_widths_resistors_and_capacitors_stay_apart():
     text, _, _ = join_fingers.join(EXTRACTED)
     assert [line.split()[0] for line in text.splitlines() if line[:1] in "XC"] == ["X0", "X3", "X4", "C0"]
-    assert "X3 A G B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1" in text
+    assert "X3 A G B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.1 as=0.1 pd=1 ps=1\n" in text
 
 
 def test_an_unknown_parameter_fails():

@@ -13,11 +13,24 @@ want one draw for each matched device.
 **Cause.** The extraction keeps the layout's fingers apart; ngspice evaluates each as a whole
 transistor.
 
-**Fix.** `make extract` runs `signoff extract` and `layout/join_fingers.py`, which writes each
-set of fingers with the same model, gate, bulk, channel ends, width and length as one device
-of nf fingers with their widths, areas and perimeters summed (a finger drawn the other way
-round gives its drain's diffusion to the first finger's source). Nets and every capacitor
-are kept. Both configurations take that netlist as the VCO's `extracted` one, and signoff's
-pex and lvs accept it. The 16 bands agree with the unjoined extraction within 0.05 % (714.1,
-897.6, 992.5 and 1034.5 MHz at bands 0, 8, 13 and 15 on both). Tests in
-`tests/test_join_fingers.py` check the join on a small netlist.
+**Fix, first try.** `layout/join_fingers.py` wrote each set of fingers with the same model,
+gate, bulk, channel ends, width and length as one device of nf fingers and their whole width,
+the schematic's own form. At tt the 16 bands agreed with the unjoined extraction within
+0.05 %, but at ss, -40 C, 1.71 V band 15 at VCTRL 1.00 V ran 1000.2 MHz against 962.7 MHz
+unjoined (hand runs of the ring bench's deck on the ss netlist of an unfinished clean-clone
+run of 4022f13). The kit scales a corner's threshold shift by the instance's width: a lvt
+PMOS bank unit 0.6 um wide takes about 17 % more of ss's shift than a 7.2 um device, and a
+device of nf fingers counts its whole width. That run was stopped, as was the next.
+
+**Fix.** The join now writes a set as one finger multiplied m times (`m` on the instance),
+with the finger's width and a finger's mean areas and perimeters, and `mult` set to the
+count so that the kit draws mismatch once for the set with the spread of its whole area, as
+for one device of that many fingers. Band 15 then ran 962.72 MHz at that point (962.71
+unjoined), and the three points took 11 s. Nets and every capacitor are kept. Both
+configurations take that netlist as the VCO's `extracted` one, and signoff's lvs, pex and
+the layout fault pass with it (`signoff run signoff/vco.toml --only drc,lvs,pex,faults`).
+Tests in `tests/test_join_fingers.py` check the join on a small netlist.
+
+The schematic's own devices, written with their whole width and nf, take the smaller shift
+too, which is part of why the drawn ring ran slower at ss than the schematic with its wire
+loads had promised (notes/vco-layout-cold-top-band.md).
