@@ -32,8 +32,14 @@ Review of the plan
      - AD, AS, PD, PS on every device; ring wire loads of a quarter of the node's device
        capacitance and at least 20 fF; the drawn VCO must run at 0.85 of its pre-layout
        frequency or be redrawn.
-     - Ring bench rows range_low and range_high on the schematic (range_low and range_high **met** on the schematic at all 12 points: band 0 starts at 750 MHz at most, band 15 reaches 1058 MHz at least). The extracted
-       ring and its ratio: **not built** (the VCO layout).
+     - Ring bench rows range_low and range_high on the extracted VCO (**met** at all 12
+       points: band 0 starts at 782.8 MHz at most, band 15 reaches 1014.1 MHz at least) and
+       the VCO configuration's extracted_coverage (**met**, 0 MHz at all 12 points), both in
+       the clean-clone ``.ci/run`` of 9cab1ad. The ring bench's extracted_ratio at each
+       corner's own point: 0.775 to 0.790 of the bare schematic and 0.977 to 1.071 of the
+       schematic with its 75 fF wire-load estimate (**met** against 0.85 of the pre-layout
+       figure), after the drawing's ring tracks were spread and the bias mix moved
+       (notes/vco-layout-cold-top-band.md).
    * - DR-2
      - The band search keeps a band that can't reach the target (target on band k+1's
        count).
@@ -128,8 +134,8 @@ Second review of the plan
      - high
      - The buffer is driven by the transistor VCO, mismatch drawn in both, duty at the four
        lane loads.
-     - Bench buf, 30 samples a corner (**met**: 48.905 to 50.562 % over tt, ss and ff,
-       the VCO extracted).
+     - Bench buf, 30 samples a corner (**met**: 48.747 to 50.925 % over tt, ss and ff,
+       the VCO extracted, clean-clone ``.ci/run`` of 9cab1ad).
 
 Review of the first transistor loop
 -----------------------------------
@@ -209,7 +215,9 @@ Review of the first transistor loop
        still m= copies of a unit, now one device of that many fingers each (**met**; the bias
        bench at tt, ss and ff gave the same settling and VMID figures, 0.670 us and 0.683 V
        at worst, and the ring bench's divider check runs on it); the duty bench under
-       mismatch (**met**: 48.905 to 50.562 % over 30 samples at each of tt, ss and ff).
+       mismatch (**met**: 48.747 to 50.925 % over 30 samples at each of tt, ss and ff,
+       clean-clone ``.ci/run`` of 9cab1ad). The drawn VCO's fingers are joined as one
+       multiplied finger whose mismatch is drawn once with the spread of its whole area.
    * - RV-8
      - The documents drift from the house rules.
      - low
@@ -547,9 +555,9 @@ Review of the second cut
        (0.499 V at ff, 125 C, 1.71 V, and 0.521 to 0.612 V at the other 11 points in
        ``signoff sim`` of the ring bench at ss on 69f305e and at tt and ff on 917b848;
        **met** for the swing's spread, which the constant-gm core gave as 0.42 to 0.78 V).
-       The buf bench prints the swing (swing_v) beside the duty: 0.486 to 0.620 V over
-       30 mismatch samples at each of tt, ss and ff on the extracted VCO (``signoff sim``
-       of the buf bench on e31dcb8, **met**).
+       The buf bench prints the swing (swing_v) beside the duty: 0.504 to 0.623 V over
+       30 mismatch samples at each of tt, ss and ff on the extracted VCO (clean-clone
+       ``.ci/run`` of 9cab1ad, **met**).
    * - RS-10
      - Benches held block outputs with ideal sources: IBCP at 0.6 V in the ring, noise and
        start-drift decks, the unused bias lines at 0.7 V in the pump, filter and noise

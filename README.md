@@ -24,77 +24,80 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-The circuits and benches of 2ccdfad, on the schematic with estimated wire loads: nothing is
-drawn yet, so no figure is extracted. Every figure in the table comes from the clean-clone
-`.ci/run` of 2ccdfad with an empty HOME (both configurations whole, SIGNOFF OPEN in each), and
-`signoff sim` of the ring, model, loop and pump benches one corner at a time (ss on 69f305e,
-tt and ff on 917b848, the same circuits and benches) gave the same figures. Later commits
-change documents, plots, notes and comments, and split the VCO's netlist into the cells `vco`
-and `vcobias` without changing a device or a net, so no circuit or bench's work. Model rows
-come from the sampled loop model on the block measurements
-of the same run. The loop rows come from the loop bench's two runs: the settling run with the
-ring and divider behavioural, fitted to the corner's block measurements (tran_lock, spur,
-model_agreement, vctrl_slope, slips), and ten reference cycles of the whole loop on
-transistors, started in lock (tran_count, tran_sign, power). A pending row stands in
+The circuits and benches of 9cab1ad, with the VCO drawn (`layout/vco.tcl`, 38533 um2,
+`vco.area_um2`) and every bench of both configurations simulating its extraction
+(capacitance only, each device's fingers joined as one multiplied finger,
+notes/vco-extraction-run-time.md). The other blocks are schematics with estimated wire
+loads. Every figure in the table comes from the clean-clone `.ci/run` of 9cab1ad with an
+empty HOME. The VCO's configuration gave SIGNOFF PASS there. The main configuration ended
+in SIGNOFF FAIL on rows that now stand in `signoff/pending` (bandwidth_min at ff, 125 C, and
+the model bench's two cold points, notes/tuning-step-cold-fit.md), with nothing else
+changed. signoff's own table says "on the schematic" for every row whose run holds a
+schematic block; the ring, model, loop and buf figures below are all on the extracted VCO.
+Model rows come from the sampled loop model on the block measurements of the same run. The
+loop rows come from the loop bench's two runs: the settling run with the ring and divider
+behavioural, fitted to the corner's block measurements (tran_lock, spur, model_agreement,
+vctrl_slope, slips), and ten reference cycles of the whole loop on transistors with the
+extracted VCO, started in lock (tran_count, tran_sign, power). A pending row stands in
 `signoff/pending` with its reason.
 
 | row | limit | worst seen | where | state |
 |---|---|---|---|---|
-| range_low | at most 800 MHz | 754.0 MHz | ff, 125 C, 1.89 V | met |
-| range_high | at least 1000 MHz | 1067.1 MHz | ss, 125 C, 1.71 V | met |
-| band_overlap | at least 0 % | 77.25 % | ff, 125 C, 1.89 V | met |
-| search_reach | at least 0 % | -2.625 % | ff, 125 C, 1.71 V | missed (pending) |
-| divider_follows | at most 0 points | 0 | every point | met |
-| settle | at most 25 % | 2413 % | ss, -40 C | missed (pending) |
-| bandwidth_min | at least 1.5 MHz | 1.731 MHz | ff, 125 C | met |
-| bandwidth_max | at most 4.5 MHz | 3.836 MHz | ff, -40 C | met |
-| bandwidth_typical | at least 1.5 MHz | 2.737 MHz | tt, 27 C | met |
-| peaking | at most 3 dB | 2.243 dB | ff, 125 C | met |
-| jitter | at most 12 ps | 65.82 ps | ff, 125 C | missed (pending) |
-| lock | at most 20 us | 14.08 us | every point | met |
-| tran_lock | at most 20 us | 0.376 us | ss | met |
-| spur | at most -30 dBc | -64.84 dBc | ff | met |
-| power | at most 25 mW | 13.20 mW | tt | met |
-| model_agreement | at most 20 % | 5.50 % | ff | met |
-| vctrl_slope, slips | at most 4 mV/us, 0 | 0.046 mV/us, 0 | ff | met |
-| tran_count, tran_sign | at most 0, 0 | 0, 0 | tt, ss, ff | met |
-| zero_charge | at most 2.5 fC | 2.237 fC | ff, 125 C | met |
-| up_down | at most 5 % | 4.452 % | ff, 125 C | met |
-| bias_settle | at most 1.28 us | 0.669 us | ss, -40 C, 1.71 V | met |
-| vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met |
-| logic_failures, logic_reset | 0, 0 | 0 of 31 cases failed, 0 unknown outputs | | met |
-| duty | 47 to 53 % | 48.905 to 50.562 % | ff sample 23 (least) | met |
+| range_low | at most 800 MHz | 782.8 MHz | ff, 125 C, 1.89 V | met, extracted |
+| range_high | at least 1000 MHz | 1014.1 MHz | ss, 125 C, 1.71 V | met, extracted |
+| band_overlap | at least 0 % | 76.17 % | ff, 125 C, 1.89 V | met, extracted |
+| search_reach | at least 0 % | -7.767 % | ff, 125 C, 1.71 V | missed at 5 of 12 points, extracted (pending) |
+| divider_follows | at most 0 points | 0 | every point | met, extracted |
+| settle | at most 25 % | 2449 % | ss, -40 C | missed, extracted (pending) |
+| bandwidth_min | at least 1.5 MHz | 1.472 MHz | ff, 125 C | missed, extracted; no value at ss and tt, -40 C (pending) |
+| bandwidth_max | at most 4.5 MHz | 3.715 MHz | ff, -40 C | met at 4 of 6 points, extracted; no value at ss and tt, -40 C (pending) |
+| bandwidth_typical | at least 1.5 MHz | 2.470 MHz | tt, 27 C | met, extracted |
+| peaking | at most 3 dB | 2.611 dB | ff, 125 C | met at 4 of 6 points, extracted; no value at two (pending) |
+| jitter | at most 12 ps | 65.40 ps | tt, 125 C | missed, extracted; no value at two (pending) |
+| lock | at most 20 us | 14.08 us | 4 of 6 points | met there, extracted; no value at two (pending) |
+| tran_lock | at most 20 us | 1.640 us | ss | met, extracted |
+| spur | at most -30 dBc | -65.79 dBc | ff | met, extracted |
+| power | at most 25 mW | 13.20 mW | tt | met, extracted |
+| model_agreement | at most 20 % | 5.50 % | ff | met, extracted |
+| vctrl_slope, slips | at most 4 mV/us, 0 | 0.077 mV/us, 0 | ff | met, extracted |
+| tran_count, tran_sign | at most 0, 0 | 0, 0 | tt, ss, ff | met, extracted |
+| zero_charge | at most 2.5 fC | 2.237 fC | ff, 125 C | met, schematic |
+| up_down | at most 5 % | 4.452 % | ff, 125 C | met, schematic |
+| bias_settle | at most 1.28 us | 0.669 us | ss, -40 C, 1.71 V | met, schematic |
+| vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met, schematic |
+| logic_failures, logic_reset | 0, 0 | 0 failed, 0 unknown outputs | | met |
+| duty | 47 to 53 % | 48.747 to 50.925 % | ff, sample 2 (least) | met, extracted, 30 samples at tt, ss and ff |
 | logic_setup, logic_hold, logic_drc, logic_lvs | | none | | not built (pending) |
-| extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz on the schematic at all 12 points | | extracted not built (pending) |
+| extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz at all 12 points | | met, extracted |
 
-Beside the rows: the loop's static phase offset is -3.1 ps at tt, -16.7 ps at ss and +9.9 ps
+Beside the rows: the drawn ring runs at 0.775, 0.779 and 0.790 of the bare schematic at tt,
+ss and ff (`extracted_ratio`, band nearest 1 GHz at VMID, each corner's own point), and at
+0.998, 0.977 and 1.071 of the schematic with its former wire-load estimate of 75 fF a node
+(`extracted_ratio_prelayout`), over the 0.85 that the plan asks of the drawn VCO against its
+pre-layout figure. The loop's static phase offset is -6.3 ps at tt, +2.8 ps at ss and +12.5 ps
 at ff (`phase_offset_ps`, loop bench). The pump's steered nodes move 21.7 to 23.6 mV between
 rest and their side's net pulse over the table's codes (`step_mv`, pump bench), over the
 20 mV that the plan allows, and stand in `signoff/pending` as out of reach after three
-attempts (the last in notes/cp-steered-step-followers-and-widths.md). The buffer's least single-ended
-swing at the lanes, `buf_swing_v`, is 0.499 V at ff, 125 C, 1.71 V and 0.521 to 0.612 V at the
-other ring points. The duty at the lanes under mismatch spans 49.038 to 50.475 % at tt,
-48.983 to 50.548 % at ss and 48.905 to 50.562 % at ff (`signoff sim` of the buf bench on
-e31dcb8, 30 samples at each corner, the VCO extracted; seed 23 gives the least at every
-corner), and the lesser side's swing at the lanes there is 0.486 to 0.620 V peak to peak.
-Jitter is 47.1 to 65.8 ps over the six model points. By source at the
-worst point (ff, 125 C, band 11 at 1.0 GHz) it is `jitter_ring_ps` 42.9, `jitter_bias_ps` 47.4,
-`jitter_tuning_ps` 15.7, `jitter_pump_ps` 0.7, `jitter_filter_ps` 0.9 and `jitter_edges_ps` 0.3.
-The VCO's third cut is the redesign for it. Its three recorded attempts did not land
-(notes/vco-third-cut.md): the best gave 22.1 to 27.6 ps at five model points, but its ring
-was not yet running at ss, -40 C when the first count window opened.
+attempts (the last in notes/cp-steered-step-followers-and-widths.md). The buffer's least
+single-ended swing at the lanes, `buf_swing_v`, is 0.501 V at ff, 125 C, 1.71 V and up to
+0.622 V at the other ring points. The duty at the lanes under mismatch spans 48.827 to
+50.913 % at tt, 48.860 to 50.872 % at ss and 48.747 to 50.925 % at ff (buf bench, 30 samples
+at each corner), and the lesser side's swing there is 0.504 to 0.623 V. Jitter is 39.3 to
+65.4 ps over the four model points that gave a value. By source at the worst point (tt,
+125 C) it is `jitter_ring_ps` 34.8, `jitter_bias_ps` 52.9 and `jitter_tuning_ps` 16.4. The
+VCO's third cut is the redesign for it. Its three recorded attempts did not land
+(notes/vco-third-cut.md): the best gave 22.1 to 27.6 ps at five model points on the
+schematic, but its ring was not yet running at ss, -40 C when the first count window opened.
 
-Wall time: the clean-clone `.ci/run` of 7ff161d, whose circuits and benches are those of
-2ccdfad, took 50.0 minutes (2997 s) on 8 cores, SIGNOFF OPEN in both configurations: the main
-configuration's rows 2130 s and its three faults' reruns 255 s, the VCO's configuration's rows
-555 s, the unit tests 35 s (177 passed). That of 2ccdfad took 48.6 minutes (2916 s) with
-nothing else on the machine: the main configuration 39.8 minutes (its rows 2064 s, its three
-faults' reruns 323 s), the VCO's configuration 7.6 minutes (454 s), the unit tests 42 s (177
-passed). The project's CI on the last refused submission had taken 95 minutes (5729 s) and
-failed on the VCO configuration's bench (notes/ci-vco-bench-filter-cell.md); the last green
-run before it, of cc68b8b, took 45.5 and 66 minutes on two machines.
+Wall time: the clean-clone `.ci/run` of 9cab1ad took 45.7 minutes (2744 s) on 8 cores: the
+main configuration's rows 2078 s and its three faults' reruns 247 s, the VCO's
+configuration's rows 349 s (its layout fault 7 s), the unit tests 35 s (218 passed). The
+loop bench at ss, whose two runs stand in for a whole transistor loop, took 7.1 minutes on
+the extracted ring (`signoff sim signoff/sicring.toml loop --corner ss` on c2908f7, whose
+joined extraction was the first, nf form of notes/vco-extraction-run-time.md).
 
-Plots: the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt` on a clean clone
+Plots: the drawn VCO ([doc/plots/vco_layout.png](doc/plots/vco_layout.png), made by `make layout`
+from the built GDS); the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt` on a clean clone
 of 54c6558, the second cut with the first pump, [doc/plots/tuning_tt.png](doc/plots/tuning_tt.png));
 the settling run's lock beside the model's (`make loop` on a clean clone of fd5bf2b with an empty
 HOME, [doc/plots/lock_tt.png](doc/plots/lock_tt.png)); and the closed-loop phase noise by

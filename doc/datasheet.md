@@ -72,6 +72,27 @@ cold value, because the level control's output current is fixed by its resistor 
 bank's conductance rises with temperature, so the reach from VMID is least at ff, 125 C,
 1.71 V (notes/vco-second-cut.md).
 
+### Layout
+
+The VCO core (`vco`) is drawn by `layout/vco.tcl` from Magic's sky130 device generators, each
+device in its own guard ring. The delay cell is drawn once and placed three times, its input
+pair in common centroid. The ring's six tracks run on metal4 over the cells 3.6 um apart,
+and every port is labelled on metal3 in the top cell. `make layout` writes
+`build/vco/vco.gds` and the picture `doc/plots/vco_layout.png`; `make extract` runs
+`signoff extract` and joins each set of fingers into one finger multiplied by their count,
+which every bench simulates. The block is 38533 um2 (`vco.area_um2`, clean-clone `.ci/run` of
+9cab1ad), DRC clean in the kit's KLayout deck and Magic's full rules and LVS matched.
+
+Each ring node carries 65 to 77 fF of wiring. The drawn ring runs at 0.78 of the bare
+schematic at the band nearest 1 GHz and VMID, and at 0.98 to 1.07 of the schematic with its
+former 75 fF wire-load estimate (ring bench, `extracted_ratio` and `extracted_ratio_prelayout`,
+the same run). On the extraction band 0 starts at 560.7 to 782.8 MHz and band 15 reaches
+1014.1 to 1408.3 MHz at the window edges over the twelve points, so 0.8 to 1.0 GHz stays
+covered. Note that the kit scales a corner's threshold shift by an instance's width, so a
+device written as whole width and nf fingers runs faster at ss than its drawn fingers; the
+joined extraction keeps each finger's width for that reason
+(notes/vco-extraction-run-time.md).
+
 ## Bias
 
 The bias block has a constant-gm core (a beta multiplier with NMOS 1:4 and a res_high_po
@@ -191,11 +212,10 @@ device is one multi-finger device so that its whole area sets its mismatch. The 
 
 The buf bench drives the buffer with the extracted VCO at the band nearest 1 GHz, VCTRL at
 0.70 V, and reads the duty of OUTP - OUTN through zero at the lane loads. Over 30 mismatch
-samples at each corner it spans 49.038 to 50.475 % at tt, 48.983 to 50.548 % at ss and
-48.905 to 50.562 % at ff (sigma 0.42, 0.44 and 0.47 %), against 47 to 53 %, untrimmed
-(`signoff sim` of the buf bench on e31dcb8, extracted VCO). Each side read through its own
-mean spans 49.90 to 51.00 %. At ss the top band runs at 0.87 to 1.01 GHz at VCTRL = 0.70 V, so
-that corner's duty is read below 1 GHz.
+samples at each corner it spans 48.827 to 50.913 % at tt, 48.860 to 50.872 % at ss and
+48.747 to 50.925 % at ff, against 47 to 53 %, untrimmed (extracted VCO, clean-clone
+`.ci/run` of 9cab1ad). At ss the top band runs below 1 GHz at VCTRL = 0.70 V in some
+samples, so that corner's duty is read there.
 
 ## Control logic
 
