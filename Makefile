@@ -28,7 +28,7 @@ check-corner:
 SIM_STATUS = if [ $$status -ne 0 ]; then echo "signoff sim exited $$status: a row above is missed or a run failed (signoff/pending lists the rows not met yet)" >&2; fi; exit $$status
 
 # one block's bench at one corner and its temperatures and supplies
-bench: setup
+bench: setup extract
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "unknown BLOCK '$(BLOCK)': choose one of $(BLOCKS)" >&2; exit 2;; esac
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
 	@status=0; \
@@ -42,7 +42,7 @@ bench: setup
 	 $(SIM_STATUS)
 
 # the whole transistor loop at one corner, until its phase error has settled
-loop: setup
+loop: setup extract
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
 	@status=0; \
 	 $(call FOLLOW,sicring.sim.loop) signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
@@ -51,7 +51,7 @@ loop: setup
 	 $(SIM_STATUS)
 
 # the sampled loop model on this corner's block measurements
-model: setup
+model: setup extract
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
 	@status=0; \
 	 $(call FOLLOW,sicring.sim.model) signoff sim $(CONFIG) model --corner $(CORNER) || status=$$?; \
@@ -79,22 +79,29 @@ test: setup extract
 	exit $$status
 
 # long runs outside the sign-off, recorded in doc/sweeps.md (failures too)
-sweeps: setup
+sweeps: setup extract
 	python3 benches/sweeps.py
 
 # the drawn VCO from its Magic script, and its picture
-layout:
+VCO_GDS := build/vco/vco.gds
+VCO_JOINED := build/vco/vco_joined.spice
+
+layout: $(VCO_GDS)
+	klayout -zz -r layout/png.py -rd gds=$(VCO_GDS) -rd png=doc/plots/vco_layout.png -rd width=1200
+
+$(VCO_GDS): layout/vco.tcl
 	rm -rf build/vco && mkdir -p build/vco
 	(cd build/vco && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/vco.tcl </dev/null >magic.log 2>&1) || { tail -20 build/vco/magic.log; exit 1; }
 	@grep "^vco:" build/vco/magic.log
-	@test -s build/vco/vco.gds || { echo "make layout: no build/vco/vco.gds, see build/vco/magic.log" >&2; exit 1; }
-	klayout -zz -r layout/png.py -rd gds=build/vco/vco.gds -rd png=doc/plots/vco_layout.png -rd width=1200
+	@test -s $@ || { echo "make layout: no $@, see build/vco/magic.log" >&2; exit 1; }
 
-# the drawn VCO's extraction with each device's fingers joined (one finger, multiplied), which every bench simulates
-extract: layout
+# the drawn VCO's extraction with each device's fingers joined (one finger, multiplied), which
+# every bench simulates, so every design target builds it first
+extract: $(VCO_JOINED)
+$(VCO_JOINED): $(VCO_GDS) ip/vco.spice signoff/vco.toml layout/join_fingers.py
 	signoff extract -D joined= signoff/vco.toml vco
-	python3 layout/join_fingers.py build/extracted/vco.spice build/vco/vco_joined.spice
+	python3 layout/join_fingers.py build/extracted/vco.spice $@
 
 flow datasheet:
 	@echo "make $@: not built yet; the part it covers stands in signoff/pending" >&2; exit 1

@@ -120,6 +120,14 @@ def behavioural_ring(params, band, t_div, v):
     taps = [f"{tuning['direct']:.9g}*v(VCTRL)"]
     for k, branch in enumerate(tuning["branches"]):
         source = "VCTRL"
+        if branch.get("resonance"):
+            # a series R and L into 1 pF: w0^2 / (s^2 + 2 zeta w0 s + w0^2)
+            f_hz, zeta = branch["resonance"]
+            w0 = 2 * math.pi * f_hz
+            node = f"TP{k}R"
+            lines += [f"e{node} {node}I 0 {source} 0 1", f"r{node} {node}I {node}L {2 * zeta / (w0 * 1e-12):.6e}",
+                      f"l{node} {node}L {node} {1 / (w0 ** 2 * 1e-12):.6e}", f"c{node} {node} 0 1p"]
+            source = node
         for j, tau in enumerate(branch["tau_s"]):
             node = f"TP{k}X{j}"
             lines += [f"e{node} {node}I 0 {source} 0 1", f"r{node} {node}I {node} 1k", f"c{node} {node} 0 {tau / 1e3:.6e}"]

@@ -107,6 +107,15 @@ def commit():
         return "unknown"
 
 
+def describe_branch(branch):
+    """A control branch in words: its second-order section, if any, and its poles."""
+    text = " and ".join(f"{t * 1e9:.1f}" for t in branch["tau_s"]) + " ns"
+    if branch.get("resonance"):
+        f_hz, zeta = branch["resonance"]
+        text = f"a {f_hz / 1e6:.0f} MHz section of damping {zeta:.2f}, then " + text
+    return text
+
+
 def measure_one(corner, with_noise=True, log=print, all_codes=False):
     spiceinit(corner.work)             # before the sessions start side by side
     sessions = sessions_now()
@@ -150,8 +159,8 @@ def measure_sessions(corner, pool, sessions, with_noise, log, all_codes=False):
     fitted = pool.submit(loop_filter.measure_filter, corner)
     control = step.result()
     done(f"control step at band {middle}: {100 * control['direct']:.0f} % direct, "
-         + ", ".join(f"{100 * b['share']:.0f} % through " + " and ".join(f"{t * 1e9:.1f}" for t in b["tau_s"]) + " ns"
-                     for b in control["branches"]))
+         + ", ".join(f"{100 * b['share']:.0f} % through " + describe_branch(b) for b in control["branches"])
+         + f" (fit within {100 * control['fit_error']:.2f} % of the step)")
     settle, vmid = bias.result()
     done("bias start-up")
     pump_section, reset, pfd_slews, spread = pulsed.result()

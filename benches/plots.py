@@ -10,6 +10,9 @@ import numpy as np
 
 
 def tuning(out, folders):
+    missing = [str(folder) for folder in folders if not (Path(folder) / "tuning.csv").is_file()]
+    if missing:
+        sys.exit(f"no tuning plot: no tuning.csv in {', '.join(missing)} (the ring run gave no curves)")
     fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
     for index, folder in enumerate(folders):
         data = np.genfromtxt(Path(folder) / "tuning.csv", delimiter=",", names=True)
@@ -28,15 +31,21 @@ def tuning(out, folders):
 
 def lock(out, folder):
     folder = Path(folder)
+    missing = [name for name in ("phase.csv", "vctrl.csv") if not (folder / name).is_file()]
+    if missing:
+        sys.exit(f"no lock plot: the loop run in {folder} wrote no {' or '.join(missing)} (it gave no waveform)")
     phase = np.genfromtxt(folder / "phase.csv", delimiter=",", names=True)
     vctrl = np.genfromtxt(folder / "vctrl.csv", delimiter=",", names=True)
     fig, (a, b) = plt.subplots(2, 1, figsize=(6, 5), dpi=90, sharex=True)
-    a.plot(phase["ref_edge_s"] * 1e6, phase["div_minus_ref_s"] * 1e9, ".-", ms=2, label="transistors")
+
+    # name the trace for what ran: the settling run's ring and divider are behavioural
+    a.plot(phase["ref_edge_s"] * 1e6, phase["div_minus_ref_s"] * 1e9, ".-", ms=2,
+           label="settling run (behavioural ring and divider)")
     if "model_s" in phase.dtype.names:
         a.plot(phase["ref_edge_s"] * 1e6, phase["model_s"] * 1e9, "-", lw=0.8, label="model")
         a.legend(fontsize=7)
     a.set_ylabel("DIV - REF (ns)")
-    a.set_title(f"transistor loop lock, {folder.name}")
+    a.set_title(f"loop lock, settling run, {folder.name}")
     b.plot(vctrl["time_s"] * 1e6, vctrl["vctrl_v"])
     b.set_ylabel("VCTRL (V)")
     b.set_xlabel("time (us)")

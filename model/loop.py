@@ -8,13 +8,12 @@ from .zdomain import control_path, spread_apart
 
 
 class Linear:
-    """x' = A x + b u with u constant over a step, propagated exactly through A's eigenvalues."""
+    """x' = A x + b u with u constant over a step, propagated exactly through A's eigenvalues
+    (complex where the control path rings; the state stays real)."""
 
     def __init__(self, a, b):
         lam, v = np.linalg.eig(np.asarray(a, float))
-        if np.max(np.abs(lam.imag)) > 1e-9 * np.max(np.abs(lam)):
-            raise ValueError("the filter's state matrix has complex modes")
-        self.lam, self.v = lam.real, v.real
+        self.lam, self.v = lam, v
         self.vinv = np.linalg.inv(self.v)
         self.vinv_b = self.vinv @ np.asarray(b, float)
         self._cache = {}
@@ -25,7 +24,7 @@ class Linear:
             growth = np.exp(self.lam * h)
             small = np.abs(self.lam * h) < 1e-9
             integral = np.where(small, h, (growth - 1) / np.where(small, 1.0, self.lam))
-            matrices = (self.v @ np.diag(growth) @ self.vinv, self.v @ (integral * self.vinv_b))
+            matrices = ((self.v @ np.diag(growth) @ self.vinv).real, (self.v @ (integral * self.vinv_b)).real)
             if len(self._cache) > 64:
                 self._cache.clear()
             self._cache[h] = matrices
@@ -60,6 +59,15 @@ class Filter:
         b_held = np.zeros(3 + self.poles)
         b_held[0], b_held[2] = 1 / (r1 * c1), 1 / (r3 * c3)
         self.held = Linear(a_held, b_held)
+        self._path = np.array(rows, float).reshape(self.poles, 3 + self.poles)
+
+    def rest(self, v):
+        """The state with every node at v and the control path still (a ringing section's
+        velocity at 0)."""
+        if not self.poles:
+            return np.array([v] * 3, float)
+        inside = np.linalg.solve(self._path[:, 3:], -self._path[:, :3] @ np.array([v] * 3, float))
+        return np.concatenate([[v] * 3, inside])
 
     def control(self, x):
         """The voltage the ring follows: VCTRL's direct share and the branches' last poles."""
@@ -98,7 +106,7 @@ class Loop:
         self.filter = Filter(p.filter["r1_ohm"], p.filter["c1_f"], p.filter["c2_f"], p.filter["r3_ohm"], p.filter["c3_f"],
                              p.tuning)
         v0 = p.vmid_v if vctrl is None else vctrl
-        self.x = np.array([v0] * (3 + self.filter.poles))
+        self.x = self.filter.rest(v0)
         self.t = 0.0
         self.band = band
         self.code = pump if pump is not None else min(p.pump)

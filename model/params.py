@@ -192,6 +192,13 @@ def parse(data, where="parameters", need=SECTIONS):
                 raise ParamError(f"{where}: a tuning branch must hold one to four positive time constants")
             share = _number(branch, "share", f"{where} tuning branch", positive=False)
             branches.append({"share": share, "tau_s": [float(t) for t in taus]})
+            resonance = branch.get("resonance")
+            if resonance is not None:
+                if (not isinstance(resonance, list) or len(resonance) != 2
+                        or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in resonance)):
+                    raise ParamError(f"{where}: a tuning branch's resonance must be [natural frequency in Hz, damping], "
+                                     "both positive")
+                branches[-1]["resonance"] = [float(x) for x in resonance]
         shares = [direct] + [branch["share"] for branch in branches]
         if min(shares) < 0 or abs(sum(shares) - 1) > 1e-6:
             raise ParamError(f"{where}: the tuning shares must be at least 0 and add up to 1 ({shares})")

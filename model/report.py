@@ -158,8 +158,11 @@ def run(data, work, out=print):
 
     if params.tuning is not None:
         out(f"* control path: {100 * params.tuning['direct']:.1f} % of a VCTRL step at once, "
-            + ", ".join(f"{100 * b['share']:.1f} % through poles of " + " and ".join(f"{t * 1e9:.2f}" for t in b["tau_s"])
-                        + " ns" for b in params.tuning["branches"]))
+            + ", ".join(f"{100 * b['share']:.1f} % through "
+                        + (f"a {b['resonance'][0] / 1e6:.1f} MHz section of damping {b['resonance'][1]:.2f} and "
+                           if b.get("resonance") else "")
+                        + "poles of " + " and ".join(f"{t * 1e9:.2f}" for t in b["tau_s"]) + " ns"
+                        for b in params.tuning["branches"]))
     problems = []
     rows = loop_figures(params, table, used, problems)
     if not rows:

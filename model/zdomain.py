@@ -46,14 +46,28 @@ def spread_apart(taus, taken=None):
     return out
 
 
+def resonance_of(branch):
+    """A branch's second-order section as (natural frequency in rad/s, damping), or None."""
+    if not branch.get("resonance"):
+        return None
+    f_hz, zeta = branch["resonance"]
+    return 2 * np.pi * f_hz, zeta
+
+
 def tuning_transfer(s, tuning):
     """The ring's control response per volt of VCTRL, 1 at DC: a direct share d and branches
-    of share w, each a chain of poles, d + sum of w / prod(1 + s tau). None is an instant ring."""
+    of share w, each a chain of poles, d + sum of w / prod(1 + s tau), where a branch may put a
+    second-order section w0^2 / (s^2 + 2 zeta w0 s + w0^2) ahead of its poles. None is an
+    instant ring."""
     if tuning is None:
         return np.ones_like(s)
     out = tuning["direct"] * np.ones_like(s)
     for branch in tuning["branches"]:
         chain = np.ones_like(s)
+        resonance = resonance_of(branch)
+        if resonance:
+            w0, zeta = resonance
+            chain = chain * w0 ** 2 / (s ** 2 + 2 * zeta * w0 * s + w0 ** 2)
         for tau in branch["tau_s"]:
             chain = chain / (1 + s * tau)
         out = out + branch["share"] * chain
@@ -62,14 +76,26 @@ def tuning_transfer(s, tuning):
 
 def control_path(tuning, inputs):
     """The control path in state form, after `inputs` states of which VCTRL is the last: the
-    rows of its states (each pole follows the one before, a branch's first follows VCTRL)
-    and the taps [(state, weight)] whose sum the ring follows."""
+    rows of its states (a branch's second-order section, as a position and a velocity over w0,
+    follows VCTRL; each pole follows the state before) and the taps [(state, weight)] whose sum the
+    ring follows."""
     if tuning is None:
         return [], [(inputs - 1, 1.0)]
-    count = sum(len(branch["tau_s"]) for branch in tuning["branches"])
+    count = sum(len(branch["tau_s"]) + (2 if resonance_of(branch) else 0) for branch in tuning["branches"])
     rows, taps, state = [], [(inputs - 1, tuning["direct"])], inputs
     for branch in tuning["branches"]:
         source = inputs - 1
+        resonance = resonance_of(branch)
+        if resonance:
+            w0, zeta = resonance
+            # the velocity is kept over w0, so that no entry is w0 squared
+            position, velocity = [0.0] * (inputs + count), [0.0] * (inputs + count)
+            position[state + 1] = w0
+            velocity[source] += w0
+            velocity[state] -= w0
+            velocity[state + 1] -= 2 * zeta * w0
+            rows += [position, velocity]
+            source, state = state, state + 2
         for tau in branch["tau_s"]:
             row = [0.0] * (inputs + count)
             row[source] += 1 / tau

@@ -84,6 +84,40 @@ def test_control_path_gives_its_step_response_in_time():
         assert equal.control(equal.step(x, 0.0, t)) == pytest.approx(0.7 + 0.1 * (1 - left), rel=1e-4)
 
 
+def test_ringing_control_path_in_time_and_in_the_sampled_loop():
+    # a second-order section of damping 0.3: 1 - e^-zeta w0 t (cos wd t + zeta / sqrt(1 - zeta^2) sin wd t)
+    from model.loop import Filter
+    from model.zdomain import tuning_transfer
+    f0, zeta = 50e6, 0.3
+    w0 = 2 * math.pi * f0
+    damped = w0 * math.sqrt(1 - zeta ** 2)
+    ringing = {"direct": 0.0, "branches": [{"share": 1.0, "tau_s": [1e-15], "resonance": [f0, zeta]}]}
+    slow = Filter(1e6, 1e-6, 1e-6, 1e6, 1e-6, ringing)
+    x = slow.rest(0.7)
+    assert list(x) == pytest.approx([0.7, 0.7, 0.7, 0.7, 0.0, 0.7])
+    x[1:3] = 0.8
+    for t in (5e-9, 10e-9, 30e-9):
+        reached = 1 - math.exp(-zeta * w0 * t) * (math.cos(damped * t) + zeta / math.sqrt(1 - zeta ** 2) * math.sin(damped * t))
+        assert slow.control(slow.step(x, 0.0, t)) == pytest.approx(0.7 + 0.1 * reached, abs=1e-5)
+    # the transfer peaks near w0 by 1 / (2 zeta sqrt(1 - zeta^2)) and is 1 at DC
+    peak = np.abs(tuning_transfer(2j * math.pi * np.array([0.0, f0 * math.sqrt(1 - 2 * zeta ** 2)]), ringing))
+    assert peak[0] == pytest.approx(1.0) and peak[1] == pytest.approx(1 / (2 * zeta * math.sqrt(1 - zeta ** 2)), rel=1e-6)
+    # the sampled loop takes it like a pole: far above the loop it costs a little phase, no more
+    plain = LoopModel(FILTER, 57e-6, 270e6, 16, 62.5e6)
+    rung = LoopModel(FILTER, 57e-6, 270e6, 16, 62.5e6, ringing)
+    assert rung.bandwidth() == pytest.approx(plain.bandwidth(), rel=0.05)
+    assert rung.peaking_db() >= plain.peaking_db()
+
+
+@pytest.mark.parametrize("resonance", [[50e6], [50e6, -0.3], [0.0, 0.3], ["50e6", 0.3], [50e6, float("nan")]])
+def test_garbled_resonance_fails(resonance):
+    tuning = {"direct": 0.0, "branches": [{"share": 1.0, "tau_s": [1e-9], "resonance": resonance}]}
+    with pytest.raises(ParamError):
+        corner_params(tuning=tuning)
+    good = corner_params(tuning={"direct": 0.0, "branches": [{"share": 1.0, "tau_s": [1e-9], "resonance": [50e6, 0.3]}]})
+    assert good.tuning["branches"][0]["resonance"] == [50e6, 0.3]
+
+
 def test_second_order_loop_bandwidth_against_its_closed_form():
     # With C2, C3 and R3 negligible the loop is type II of second order:
     # wn^2 = K / C1, 2 zeta wn = K R1, K = Icp Kvco / N; its -3 dB frequency is

@@ -225,35 +225,86 @@ def test_device_totals_take_each_device_once():
         noise.device_totals({"frequency": f, "onoise_spectrum": f}, "empty")
 
 
+def edge_pair(f0, change, t_step, tuning_truth, stop=460e-9, beat=0.0):
+    """Edge times of a ring at f0 and of its twin stepped by `change` Hz through the control
+    path `tuning_truth` at t_step; `beat` adds an odd-even wobble of that many seconds to both."""
+    import tuning
+    grid = np.linspace(0, stop, 200001)
+    _, area = tuning.path_response(np.clip(grid - t_step, 0, None), tuning_truth)
+    still_phase = f0 * grid
+    stepped_phase = still_phase + change * area
+    wobble = beat * (-1) ** np.arange(int(f0 * stop) - 1)
+    still = np.interp(np.arange(1, int(f0 * stop)), still_phase, grid) + wobble
+    stepped = np.interp(np.arange(1, int(stepped_phase[-1])), stepped_phase, grid)
+    return stepped + beat * (-1) ** np.arange(len(stepped)), still
+
+
 def test_control_step_fit_finds_its_branches():
     import tuning
-    t_step, period = 60e-9, 1.25e-9
-    t = np.arange(30e-9, 460e-9, period)
+    t_step = 60e-9
     truth = {"direct": 0.05, "branches": [{"share": 0.7, "tau_s": [12e-9, 5e-9, 2e-9]}, {"share": 0.25, "tau_s": [100e-9]}]}
-    shape = np.where(t < t_step, 0.0, tuning.path_step(np.clip(t - t_step, 0, None), truth))
-    got = tuning.fit_step(t, 800e6 + 3e6 * shape, t_step)
-    assert got["direct"] == pytest.approx(0.05, abs=0.01)
+    stepped, still = edge_pair(800e6, 3e6, t_step, truth, beat=2e-13)
+    got = tuning.fit_step(stepped, still, t_step)
+    assert got["direct"] == pytest.approx(0.05, abs=0.02)
     fast, slow = got["branches"]
-    assert fast["share"] == pytest.approx(0.7, abs=0.02) and slow["share"] == pytest.approx(0.25, abs=0.02)
-    assert sum(fast["tau_s"]) == pytest.approx(19e-9, rel=0.05) and slow["tau_s"][0] == pytest.approx(100e-9, rel=0.05)
-    assert got["change_hz"] == pytest.approx(3e6, rel=0.01) and got["fit_error"] < 2e-3
-    # one pole: 1 - e^-t/tau; two equal poles: 1 - (1 + t/tau) e^-t/tau
+    assert fast["share"] == pytest.approx(0.7, abs=0.03) and slow["share"] == pytest.approx(0.25, abs=0.03)
+    assert slow["tau_s"][0] == pytest.approx(100e-9, rel=0.1)
+    assert got["change_hz"] == pytest.approx(3e6, rel=0.01) and got["fit_error"] < 0.01
+
+    # one pole: 1 - e^-t/tau, its area t - tau (1 - e^-t/tau); two equal poles: 1 - (1 + t/tau) e^-t/tau
     tau = 10e-9
-    assert tuning.chain_step(7e-9, [tau]) == pytest.approx(1 - math.exp(-0.7), rel=1e-6)
-    assert tuning.chain_step(7e-9, [tau, tau]) == pytest.approx(1 - 1.7 * math.exp(-0.7), rel=1e-3)
-    assert tuning.path_step(0.0, truth) == pytest.approx(0.05, abs=1e-9)
+    one = {"direct": 0.0, "branches": [{"share": 1.0, "tau_s": [tau]}]}
+    step, area = tuning.path_response(np.array([7e-9]), one)
+    assert step[0] == pytest.approx(1 - math.exp(-0.7), rel=1e-6)
+    assert area[0] == pytest.approx(7e-9 - tau * (1 - math.exp(-0.7)), rel=1e-6)
+    two = {"direct": 0.0, "branches": [{"share": 1.0, "tau_s": [tau, tau]}]}
+    assert tuning.path_step(7e-9, two)[0] == pytest.approx(1 - 1.7 * math.exp(-0.7), rel=1e-3)
+    assert tuning.path_step(0.0, truth)[0] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_control_step_fit_follows_a_ringing_path():
+    import tuning
+    # a second-order section of damping 0.3 at 50 MHz overshoots by 37 %, as the cold ring does
+    t_step, w0, zeta = 70e-9, 2 * math.pi * 50e6, 0.3
+    truth = {"direct": 0.0, "branches": [{"share": 0.95, "tau_s": [1.5e-9], "resonance": [50e6, zeta]},
+                                         {"share": 0.05, "tau_s": [80e-9]}]}
+    t = np.array([5e-9, 1e-6])
+    damped = w0 * math.sqrt(1 - zeta ** 2)
+    section = 1 - np.exp(-zeta * w0 * t) * (np.cos(damped * t) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * t))
+    alone = {"direct": 0.0, "branches": [{"share": 1.0, "tau_s": [1e-15], "resonance": [50e6, zeta]}]}
+    assert tuning.path_step(t, alone) == pytest.approx(section, abs=1e-5)
+    stepped, still = edge_pair(880e6, 7e6, t_step, truth, stop=470e-9, beat=2e-13)
+    got = tuning.fit_step(stepped, still, t_step)
+    fast = got["branches"][0]
+    assert fast["resonance"][0] == pytest.approx(50e6, rel=0.05) and fast["resonance"][1] == pytest.approx(0.3, abs=0.05)
+    assert got["change_hz"] == pytest.approx(7e6, rel=0.01) and got["fit_error"] < 0.01
+    # the fitted path is one the model takes: its transfer is 1 at DC and its state form agrees
+    from model.zdomain import tuning_transfer
+    assert abs(tuning_transfer(np.array([0j]), got)[0] - 1) < 1e-9
 
 
 def test_control_step_fit_fails_on_what_is_no_step():
     import tuning
-    t = np.arange(30e-9, 400e-9, 1.25e-9)
+    truth = {"direct": 1.0, "branches": []}
+    stepped, still = edge_pair(800e6, 0.0, 60e-9, truth)
     with pytest.raises(run.BenchError):
-        tuning.fit_step(t, 800e6 + 0 * t, 60e-9)                      # the ring did not move
-    ringing = 800e6 + 3e6 * np.where(t < 60e-9, 0.0, 1 + np.sin(2 * np.pi * (t - 60e-9) / 40e-9))
+        tuning.fit_step(stepped, still, 60e-9)                        # the ring did not move
+    # an undamped swing about the new frequency, which no damped section makes
+    f0, t_step = 800e6, 60e-9
+    grid = np.linspace(0, 400e-9, 100001)
+    lag = np.clip(grid - t_step, 0, None)
+    phase = f0 * grid + 3e6 * (lag + (1 - np.cos(2 * np.pi * lag / 40e-9)) * 40e-9 / (2 * np.pi))
+    ringing = np.interp(np.arange(1, int(phase[-1])), phase, grid)
     with pytest.raises(run.BenchError):
-        tuning.fit_step(t, ringing, 60e-9)                             # a response no two poles make
+        tuning.fit_step(ringing, still, t_step)
     with pytest.raises(run.BenchError):
-        tuning.fit_step(t[:5], 800e6 + 0 * t[:5], 60e-9)              # too few cycles
+        tuning.fit_step(stepped[:5], still[:5], t_step)               # too few cycles
+    with pytest.raises(run.BenchError):
+        tuning.fit_step(stepped[::-1], still, t_step)                 # edges not rising
+    shifted = still.copy()
+    shifted[:40] += 5e-12
+    with pytest.raises(run.BenchError):
+        tuning.fit_step(stepped, shifted, t_step)                     # twins that part before the step
 
 
 def test_model_sessions_follow_idle_cores(monkeypatch):
