@@ -14,8 +14,9 @@ BANDS = 16
 # retuned onto 1 GHz. At ss the top band at VMID mostly runs under 1 GHz, and the duty is
 # read there, on band 15.
 # A sample's header turns the kit's mismatch on, one draw a device instance. The buffer's pairs
-# are single multi-finger devices; the extracted VCO has one instance a finger, whose draws
-# average to the spread of one device of their total area.
+# are single multi-finger devices. The joined extraction of the VCO has one instance a device,
+# its fingers as one finger multiplied, with mult set so that its draw has the spread of
+# their total area.
 
 # The band nearest 1 GHz at VMID on the extracted VCO at each corner's own point, without
 # mismatch, from a hand run of the ring bench's pass at VMID. It is only a first guess: the bench checks both
