@@ -132,7 +132,7 @@ def measure_sessions(corner, pool, sessions, with_noise, log, all_codes=False):
     # Side by side from here: the ring's noise at the ends of the bands in use (the longest
     # runs, started first), the control step, the bias start-up, the pulsed pump, the filter.
     noise_bands = sorted({min(used), max(used)}) if with_noise else []
-    ring_noise = {b: pool.submit(noise.measure_band_noise, corner, b, V_MID, bands[b][1], f"noise{b}")
+    ring_noise = {b: pool.submit(noise.measure_band_noise, corner, b, V_MID, bands[b][1], f"noise{b}", log=log)
                   for b in noise_bands}
     table = table_codes()
     codes_used = sorted({table[b] for b in used}) if table else None
@@ -195,7 +195,8 @@ def measure_sessions(corner, pool, sessions, with_noise, log, all_codes=False):
             section["div_jitter_s"] = max(v["div_jitter_s"] for v in section["bands"].values())
             params["noise"] = section
             done("pump and PFD noise")
-            runs += ["ring ISF kicks, control-line and tail steps, frozen-cycle .noise of the ring and of its control lines", "pump .noise with UP and DN on",
+            runs += ["ring ISF kicks read against an unkicked twin, DC current check of the ISF means, control-line and tail steps, "
+                     "frozen-cycle .noise of the ring and of its control lines", "pump .noise with UP and DN on",
                      "PFD and divider switching nodes' .noise"]
         except BenchError as error:
             params["noise_failed"] = str(error)

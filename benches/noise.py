@@ -1,5 +1,6 @@
 """Noise measurements for the loop model"""
 import math
+import time
 
 import numpy as np
 
@@ -13,12 +14,23 @@ Q_KICK = 1e-15                     # charge of one ISF kick
 KICK_WIDTH = 5e-12                 # sigma of the Gaussian kick
 KICK_NODES = ("xvco.o1p", "xvco.o2p", "rp")
 KICKS_PER_NODE = 7
-KICK_SPACING = 4                   # ring cycles from one kick to the next
-KICK_SETTLE = 1                    # cycles left out after a kick; the recovery after it is fitted
+KICK_SPACING = 3                   # ring cycles from one kick to the next
+KICK_SETTLE = 1                    # edges left out after a kick while the ring recovers
 ISF_STEPS = 200                    # time steps a ring cycle
-ISF_BASE = 14                      # unkicked cycles before the first kick
-ISF_START = 7                      # the ring's frequency settles over the cycles before this
+# The bias lines drift the ring by 0.3 % over the first 70 ns after the operating point
+# (notes/ring-start-settling.md), so the ISF and DC runs start their kicks and windows later.
+ISF_SETTLE = 80e-9
+FREQ_CYCLES = 12                   # twin cycles that set the kicks' period
+ISF_START = 7                      # the sensitivity run's ring settles over the cycles before this
 T_SETTLE = 25e-9                   # the ring's start from its balanced operating point, and its servos' settling
+
+# DC check of the ISF's mean: a current pushed into and pulled from each kicked node in turn.
+# The two means must agree to a fifth of the ISF's rms, because the mean sits near zero.
+DC_CURRENT = 10e-6
+DC_CYCLES = 8                      # cycles a window, and between windows
+DC_SKIP = 3                        # the period follows a current within two cycles
+DC_STEPS = 100
+DC_TOLERANCE = 0.2
 
 PHASES = 12                        # bias points of the frozen cycle
 BIAS_PHASES = (0, 4, 8)            # the slow bias nodes vary little over the cycle
@@ -148,21 +160,101 @@ def fourier_fit(phase, values, harmonics):
 
 # --------------------------------------------------------------------------- ISF run
 
-def kick_plan(f_est):
-    """Kick times, nodes and signs: KICKS_PER_NODE phases spread over a cycle for each node,
-    the nodes taking turns, KICK_SPACING cycles apart after ISF_BASE quiet cycles. The sign
-    alternates so that a constant part of the ISF is not a ramp of the edge times."""
-    period = 1 / f_est
-    t0 = T_SETTLE + ISF_BASE * period
+def edge_train(edges, what, count=2):
+    """Rising-edge times as a checked array: finite, rising and at least `count` of them."""
+    try:
+        t = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"{what}: the edges are not numbers") from None
+    if t.ndim != 1 or len(t) < count:
+        raise BenchError(f"{what}: {t.size} edges, {count} or more needed")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise BenchError(f"{what}: the edges are not finite and rising in time")
+    return t
+
+
+def kick_plan(twin_edges, t_from=ISF_SETTLE):
+    """Kick times, nodes and charges from the twin's edges: its period over FREQ_CYCLES whole
+    cycles after t_from, then KICKS_PER_NODE phases over a whole cycle at each node, the
+    nodes taking turns, KICK_SPACING cycles apart from the last of those edges on. The sign
+    alternates so that both signs are read at every node. Returns the plan and the period."""
+    edges = edge_train(twin_edges, "twin run", FREQ_CYCLES + 2)
+    first = int(edges.searchsorted(t_from))
+    if first + FREQ_CYCLES >= len(edges):
+        raise BenchError(f"twin run: fewer than {FREQ_CYCLES} cycles after {t_from * 1e9:.0f} ns")
+    period = (edges[first + FREQ_CYCLES] - edges[first]) / FREQ_CYCLES
+    t0 = edges[first + FREQ_CYCLES]
     plan = []
-    count = KICKS_PER_NODE * len(KICK_NODES)
-    for k in range(count):
+    for k in range(KICKS_PER_NODE * len(KICK_NODES)):
         node = KICK_NODES[k % len(KICK_NODES)]
-        j = k // len(KICK_NODES)
-        offset = (j + (k % len(KICK_NODES)) / len(KICK_NODES)) / KICKS_PER_NODE
+        offset = (k // len(KICK_NODES) + (k % len(KICK_NODES)) / len(KICK_NODES)) / KICKS_PER_NODE
         plan.append((t0 + (k * KICK_SPACING + offset) * period, node, Q_KICK * (-1) ** k))
-    t_stop = t0 + (count * KICK_SPACING + 2) * period
-    return plan, t_stop
+    return plan, period
+
+
+def isf_length(f_est):
+    """Stop time of the kicked run and its twin: the settling, the frequency cycles, the kicks
+    and a margin of a few cycles for an estimate a few percent off."""
+    cycles = FREQ_CYCLES + KICKS_PER_NODE * len(KICK_NODES) * KICK_SPACING + 6
+    return ISF_SETTLE + 1.05 * cycles / f_est
+
+
+def kick_shifts(kicked, twin, kick_times, settle=KICK_SETTLE, guard=0.0):
+    """Each kick's shift of the edges (s, positive when the kicked edges come later) read from
+    the kicked edges minus the twin's, whose drift is common to both. An edge less than
+    `guard` before a kick counts as after it, and `settle` edges after a kick are left out
+    while the ring recovers; the kick's shift is the change of the mean difference over the
+    edges that follow up to the next kick. Returns the shifts, the kicks' phases (cycles
+    after the twin's rising edge before them), the twin's mean period and the rms spread of
+    the differences around their means (s)."""
+    kicked = edge_train(kicked, "kicked run", 4)
+    twin = edge_train(twin, "twin run", 4)
+    if len(kicked) != len(twin):
+        raise BenchError(f"the kicked run has {len(kicked)} edges and its twin {len(twin)}")
+    times = np.asarray(kick_times, dtype=float)
+    if times.ndim != 1 or not len(times) or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise BenchError("the kick times are missing, not finite or not rising")
+    period = float(np.mean(np.diff(twin)))
+    starts = twin.searchsorted(times - guard)
+    if starts[0] < 2 or np.any(np.diff(starts) < settle + 2) or starts[-1] + settle + 2 > len(twin):
+        raise BenchError("too few edges before the first kick, between two kicks or after the last")
+
+    # check that the runs keep together
+    difference = kicked - twin
+    if np.max(np.abs(difference)) > 0.1 * period:
+        raise BenchError(f"the kicked run moves {np.max(np.abs(difference)) * 1e12:.1f} ps from its twin: "
+                         "another period or a missing edge")
+    before = difference[:starts[0]]
+    if np.max(np.abs(before)) > 1e-4 * period:
+        raise BenchError(f"the kicked run leaves its twin by {np.max(np.abs(before)) * 1e15:.1f} fs before the first kick")
+
+    # read each kick as a change of the mean difference
+    levels, spread = [float(np.mean(before))], [before - np.mean(before)]
+    for start, stop in zip(starts, list(starts[1:]) + [len(twin)]):
+        part = difference[start + settle:stop]
+        levels.append(float(np.mean(part)))
+        spread.append(part - levels[-1])
+    phases = np.array([phase_of(t, twin)[0] % 1.0 for t in times])
+    rms = float(np.sqrt(np.mean(np.concatenate(spread) ** 2)))
+    return np.diff(levels), phases, period, rms
+
+
+def isf_summary(phases, gamma, points=64):
+    """Mean and rms (rad/C) over a cycle of the ISF fitted to a node's kicks."""
+    curve = fourier_fit(phases, gamma, min(3, (len(phases) - 2) // 2))
+    values = curve(np.arange(points) / points)
+    return float(np.mean(values)), float(np.sqrt(np.mean(values ** 2)))
+
+
+def dc_check(isf_mean, isf_rms, dc_gamma, node):
+    """Fail where the ISF's mean at a node and the mean that a DC current implies differ by
+    more than DC_TOLERANCE of the ISF's rms there."""
+    values = (isf_mean, isf_rms, dc_gamma)
+    if not all(isinstance(v, (int, float, np.floating)) and math.isfinite(v) for v in values) or isf_rms <= 0:
+        raise BenchError(f"ISF DC check at {node}: no finite figures ({isf_mean}, {isf_rms}, {dc_gamma})")
+    if abs(isf_mean - dc_gamma) > DC_TOLERANCE * isf_rms:
+        raise BenchError(f"ISF DC check at {node}: the kicks' mean {isf_mean:.3e} rad/C against {dc_gamma:.3e} "
+                         f"from a DC current, more than {DC_TOLERANCE:g} of the ISF's rms {isf_rms:.3e} apart")
 
 
 def smooth_pulses(name, node, pulses, width):
@@ -182,61 +274,133 @@ def smooth_steps(name, node, steps, rise):
     return f"{name} {node} 0 I = " + " + ".join(terms)
 
 
-
-
-def isf_deck(corner, band, vctrl, f_est, tag):
-    plan, t_stop = kick_plan(f_est)
+def isf_deck(corner, band, vctrl, f_est, plan, tag):
+    """The running ring with a kick source at each kicked node, or without any (plan None) for
+    its twin. Both take the same fixed step and stop time, so that their edges differ by the
+    kicks alone."""
     step = 1 / (ISF_STEPS * f_est)
-    t_stop = (math.ceil(t_stop / step) + 0.5) * step
-    lines = [f"* sicring ring ISF kicks {tag}, corner {corner.name}", corner.includes(), OPTIONS]
+    t_stop = (math.ceil(isf_length(f_est) / step) + 0.5) * step
+    lines = [f"* sicring ring ISF {'kicks' if plan else 'twin'} {tag}, corner {corner.name}", corner.includes(), OPTIONS]
     lines += ring_circuit(corner, band, vctrl, 0)
     lines += ["* start the ring", *ring_start()]
-    for i, node in enumerate(KICK_NODES):
-        lines.append(smooth_pulses(f"bisf{i}", node, [(t, q) for t, n, q in plan if n == node], KICK_WIDTH))
+    for i, node in enumerate(KICK_NODES if plan else ()):
+        lines.append(smooth_pulses(f"bisf{i}", net(corner, node), [(t, q) for t, n, q in plan if n == node], KICK_WIDTH))
     saved = " ".join(f"v({net(corner, n)})" for n in RING_NODES + TAIL_NODES + BIAS_NODES)
     lines += [".control", "set filetype=binary", f"save {saved}",
               f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {tag}.raw {saved}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", plan
+    return "\n".join(lines) + "\n"
 
 
-def measure_isf(corner, band, vctrl, f_est, tag):
-    """Kick the running ring and read each kick's phase shift against the unkicked edges.
-    Returns the kicks as {node: (phases, radians per coulomb)}, the waveforms of one unkicked
-    cycle at PHASES points, and the ring's frequency."""
-    deck, plan = isf_deck(corner, band, vctrl, f_est, tag)
+def dc_deck(corner, band, vctrl, f_est, tag):
+    """The running ring with a small current pushed into each kicked node over a window, then
+    pulled from it over another, between windows with none."""
+    period = 1 / f_est
+    step = 1 / (DC_STEPS * f_est)
+    windows = []
+    for j, (node, amps) in enumerate((n, s * DC_CURRENT) for n in KICK_NODES for s in (1, -1)):
+        on = ISF_SETTLE + (2 * j + 1) * DC_CYCLES * period
+        windows.append((node, on, on + DC_CYCLES * period, amps))
+    t_stop = ISF_SETTLE + (2 * len(windows) + 1) * DC_CYCLES * period + 2 * period
+    t_stop = (math.ceil(t_stop / step) + 0.5) * step
+    lines = [f"* sicring ring DC current into the kicked nodes {tag}, corner {corner.name}", corner.includes(), OPTIONS]
+    lines += ring_circuit(corner, band, vctrl, 0)
+    lines += ["* start the ring", *ring_start()]
+    for i, node in enumerate(KICK_NODES):
+        # pushed into the node, as a kick's charge is
+        mine = [(on, off, -amps) for n, on, off, amps in windows if n == node]
+        lines.append(smooth_steps(f"bdc{i}", net(corner, node), mine, 50e-12))
+    lines += [".control", "set filetype=binary", "save v(rp) v(rn)",
+              f"tran {step:.4e} {t_stop:.6e} 0 {step:.4e}", f"write {tag}.raw v(rp) v(rn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
+
+
+def ring_edges(work, tag):
+    raw = read_raw(work / f"{tag}.raw")
+    return raw, crossings(raw["time"], raw["v(rp)"] - raw["v(rn)"])
+
+
+def measure_dc(corner, band, vctrl, f_est, tag):
+    """The ISF mean (rad/C) that a DC current into each kicked node implies: the change of the
+    ring's angular frequency per ampere pushed in, read from the push and the pull."""
+    deck, windows = dc_deck(corner, band, vctrl, f_est, tag)
     ngspice(corner.work, tag, deck)
-    raw = read_raw(corner.work / f"{tag}.raw")
-    t = raw["time"]
-    x = raw["v(rp)"] - raw["v(rn)"]
-    edges = crossings(t, x)
-    edges = edges[edges > T_SETTLE]
-    if len(edges) < ISF_BASE + len(plan) * KICK_SPACING - 4:
-        raise BenchError(f"ISF run {tag}: the ring made only {len(edges)} cycles")
+    _, edges = ring_edges(corner.work, tag)
+    edges = edges[edges > ISF_SETTLE]
+    marks = [(int(edges.searchsorted(on)), int(edges.searchsorted(off))) for _, on, off, _ in windows]
+    if len(edges) < (2 * len(windows) + 1) * DC_CYCLES - 4 or any(b >= len(edges) - 2 for _, b in marks):
+        raise BenchError(f"DC run {tag}: the ring made only {len(edges)} cycles")
+    _, changes, period, rms = edge_fit(edges, windows=marks, skip=DC_SKIP)
+    if rms > 1e-12:
+        raise BenchError(f"DC run {tag}: edge fit residual {rms * 1e15:.0f} fs")
+    shift = {}
+    for (node, _, _, amps), change in zip(windows, changes):
+        shift.setdefault(node, []).append((amps, -2 * np.pi * change / period ** 2))
+    found = {}
+    for node, ((i_push, w_push), (i_pull, w_pull)) in shift.items():
+        found[node] = dict(push=w_push / i_push, pull=w_pull / i_pull, mean=(w_push - w_pull) / (i_push - i_pull))
+    return found, rms
 
-    # read each kick's phase shift
-    events, kicks = [], []
-    for t_kick, node, charge in plan:
-        phase, k = phase_of(t_kick, edges)
-        events.append(k + 1)
-        kicks.append((node, phase, charge))
-    first = edges.searchsorted(T_SETTLE + ISF_START / f_est)
-    shifts, _, period, rms = edge_fit(edges[first:], [e - first for e in events], skip=KICK_SETTLE, decay=True)
+
+def measure_isf(corner, band, vctrl, f_est, tag, log=print):
+    """Kick the running ring and read each kick's phase shift against an unkicked twin run;
+    check each node's ISF mean against a DC current into it. Returns the kicks as
+    {node: (phases, radians per coulomb)}, the waveforms of one unkicked cycle at PHASES
+    points, the ring's frequency, the spread of the kicked edges about their kicks' shifts (s)
+    and the DC check's figures."""
+    started = time.time()
+    twin_tag = f"{tag}_twin"
+    ngspice(corner.work, twin_tag, isf_deck(corner, band, vctrl, f_est, None, twin_tag))
+    raw, twin = ring_edges(corner.work, twin_tag)
+    plan, period = kick_plan(twin)
+    ngspice(corner.work, tag, isf_deck(corner, band, vctrl, f_est, plan, tag))
+    _, kicked = ring_edges(corner.work, tag)
+    isf_seconds = time.time() - started
+
+    # read each kick against the twin's edges
+    last = plan[-1][0] + KICK_SPACING * period
+    if twin[-1] < last:
+        raise BenchError(f"ISF run {tag}: the twin ends {(last - twin[-1]) * 1e9:.2f} ns before the last kick is read")
+    first = int(twin.searchsorted(ISF_SETTLE))
+    count = int(twin.searchsorted(last)) - first
+    shifts, phases, _, spread = kick_shifts(kicked[first:first + count], twin[first:first + count],
+                                            [t for t, _, _ in plan], guard=4 * KICK_WIDTH)
     typical = np.sqrt(np.mean(shifts ** 2))
-    if rms > 0.05 * typical:
-        raise BenchError(f"ISF run {tag}: edge fit residual {rms * 1e15:.1f} fs against kicks of "
-                         f"{typical * 1e15:.1f} fs rms")
+    if spread > 0.05 * typical:
+        raise BenchError(f"ISF run {tag}: kicked edges spread {spread * 1e15:.1f} fs about their shifts against "
+                         f"kicks of {typical * 1e15:.1f} fs rms")
     gamma = {}
-    for (node, phase, charge), shift in zip(kicks, shifts):
+    for (_, node, charge), phase, shift in zip(plan, phases, shifts):
         gamma.setdefault(node, ([], []))
         gamma[node][0].append(phase)
         gamma[node][1].append(-2 * np.pi * shift / period / charge)
+    gamma = {n: (np.array(p), np.array(g)) for n, (p, g) in gamma.items()}
+
+    # check each node's mean against a DC current
+    started = time.time()
+    dc, dc_rms = measure_dc(corner, band, vctrl, 1 / period, f"{tag}_dc")
+    dc_seconds = time.time() - started
+    checks = {}
+    for node in KICK_NODES:
+        mean, rms = isf_summary(*gamma[node])
+        checks[node] = dict(isf_mean=mean, isf_rms=rms, dc_push=dc[node]["push"], dc_pull=dc[node]["pull"],
+                            dc_mean=dc[node]["mean"])
+        log(f"* ISF check at band {band}, {node}: kicks' mean {mean:+.3e} rad/C, rms {rms:.3e}; "
+            f"DC {DC_CURRENT * 1e6:.0f} uA in {dc[node]['push']:+.3e}, out {dc[node]['pull']:+.3e}, "
+            f"mean {dc[node]['mean']:+.3e} (within {DC_TOLERANCE:g} of the rms: "
+            f"{'yes' if abs(mean - dc[node]['mean']) <= DC_TOLERANCE * rms else 'no'})")
+    log(f"* ISF runs at band {band}: twin and kicks {isf_seconds:.0f} s, DC run {dc_seconds:.0f} s; "
+        f"{1e-9 / period:.4f} GHz over the twin's {FREQ_CYCLES} cycles from {ISF_SETTLE * 1e9:.0f} ns, "
+        f"kicks {typical * 1e15:.1f} fs rms, spread {spread * 1e15:.2f} fs")
+    for node, c in checks.items():
+        dc_check(c["isf_mean"], c["isf_rms"], c["dc_mean"], node)
 
     # sample one unkicked cycle for the frozen-ring runs
-    k0 = edges.searchsorted(T_SETTLE + (ISF_BASE - 3) / f_est)
-    start, stop = edges[k0], edges[k0 + 1]
+    t = raw["time"]
+    k0 = first + FREQ_CYCLES // 2
+    start, stop = twin[k0], twin[k0 + 1]
     at = start + (stop - start) * np.arange(PHASES) / PHASES
     frozen = {n: np.interp(at, t, raw[f"v({net(corner, n)})"]) for n in RING_NODES + TAIL_NODES + BIAS_NODES}
-    return {n: (np.array(p), np.array(g)) for n, (p, g) in gamma.items()}, frozen, 1 / period, rms
+    return gamma, frozen, 1 / period, spread, checks
 
 
 # --------------------------------------------------------------------------- sensitivity run
@@ -495,10 +659,10 @@ def isf_phase_noise(gamma, spectra, f):
     return (white_sum + flicker_sum) / (2 * np.pi * f) ** 2
 
 
-def measure_band_noise(corner, band, vctrl, f_est, tag):
+def measure_band_noise(corner, band, vctrl, f_est, tag, log=print):
     """Every VCO-side noise figure of one band: the ring's own (ISF and tails), its control
     lines (bias and band bank, level control), and the divider's edge jitter."""
-    gamma, frozen, f_isf, rms = measure_isf(corner, band, vctrl, f_est, f"{tag}_isf")
+    gamma, frozen, f_isf, rms, checks = measure_isf(corner, band, vctrl, f_est, f"{tag}_isf", log)
     held = {n: float(np.mean(frozen[n])) for n in CONTROL_NODES}
     gains, f0, div_slews = measure_sensitivity(corner, band, vctrl, f_isf, held, f"{tag}_sens")
     f, spectra, div_sigma = measure_frozen(corner, band, vctrl, frozen, f"{tag}_nz")
@@ -511,7 +675,8 @@ def measure_band_noise(corner, band, vctrl, f_est, tag):
     return dict(
         band=band, f0_hz=float(f_isf), f_hz=f.tolist(),
         ring_isf_s_phi=ring.tolist(), ring_tail_s_phi=tails.tolist(), bias_s_phi=(bias / f ** 2).tolist(),
-        level_s_phi=(level / f ** 2).tolist(), div_jitter_s=div_jitter, edge_fit_rms_s=rms,
+        level_s_phi=(level / f ** 2).tolist(), div_jitter_s=div_jitter, kick_spread_s=rms,
         k_hz_a={n: float(k) for n, k in gains.items() if n in TAIL_NODES},
         k_hz_v={n: float(gains[n]) for n in CONTROL_NODES},
-        isf={n: {"phase": p.tolist(), "rad_per_c": g.tolist()} for n, (p, g) in gamma.items()})
+        isf={n: {"phase": p.tolist(), "rad_per_c": g.tolist()} for n, (p, g) in gamma.items()},
+        isf_dc_check={n: {k: float(v) for k, v in c.items()} for n, c in checks.items()})
