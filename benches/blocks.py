@@ -263,18 +263,13 @@ def _flatten(cell, texts, nets, prefix, owner, found):
 def vco_devices(netlist):
     """For a flat (extracted) VCO: each device's name, lower case, to the instance of the
     schematic's vco block that holds it (x1 for a ring cell's, xlt1 for the level control's),
-    matched by model and nets. None where the netlist's VCO is the schematic. The drawn
-    resistor's segments meet at nets of their own, so a device that no net matches goes to
-    the one schematic device of its model, if there is one."""
+    matched by model and nets. None where the netlist's VCO is the schematic."""
     if not is_flat(netlist):
         return None
     texts = [VCO_SCHEMATIC.read_text()]
     ports, _ = subcircuit("vco", texts)
     schematic = {}
     _flatten("vco", texts, [p.lower() for p in ports], "", None, schematic)
-    by_model = {}
-    for key, owners in schematic.items():
-        by_model.setdefault(key[0], set()).update(owners)
     _, body = subcircuit("vco", [Path(netlist).read_text()])
     names = {}
     for card in body:
@@ -283,8 +278,6 @@ def vco_devices(netlist):
         name, card_nets, tail = device_nets(card)
         model = tail[0].lower()
         owners = schematic.get(_device_key([n.lower() for n in card_nets], model))
-        if owners is None and len(by_model.get(model, ())) == 1:
-            owners = by_model[model]
         if not owners or len(owners) != 1:
             raise BenchError(f"the extracted VCO's {name} ({model} on {' '.join(card_nets)}) matches "
                              f"{'no' if not owners else 'more than one'} schematic instance")

@@ -61,7 +61,17 @@ xlg1 ls1 PCG VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd
 xlg2 ls2 PCG VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=8 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 xlp1 ldum VCTRL ls1 ls1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ low-Vt: conducts to 1.00 V cold at 1.71 V
 xlp2 nlc VMID ls2 ls2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrdeg ls1 ls2 VSS sky130_fd_pr__res_high_po_0p69 l=69.862 $ degeneration: linear over 0.40 to 1.00 V
+* degeneration, linear over 0.40 to 1.00 V: ten segments in series, as drawn
+xrdeg1 ls1 rdeg1 VSS sky130_fd_pr__res_high_po_0p69 l=5.98 $ each segment has its own heads: ten of 5.98 um make the 33.4 k at tt of one 69.862 um device
+xrdeg2 rdeg1 rdeg2 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
+xrdeg3 rdeg2 rdeg3 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
+xrdeg4 rdeg3 rdeg4 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
+xrdeg5 rdeg4 rdeg5 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
+xrdeg6 rdeg5 rdeg6 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
+xrdeg7 rdeg6 rdeg7 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
+xrdeg8 rdeg7 rdeg8 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
+xrdeg9 rdeg8 rdeg9 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
+xrdeg10 rdeg9 ls2 VSS sky130_fd_pr__res_high_po_0p69 l=5.98
 xln1 ldum ldum VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 xln2 nlc nlc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ short mirror: nlc settles in about 2 ns; W/L keeps nlc within 11 mV of the long one
 * triode replica servo: one triode device against eight bank units at the ring's common mode

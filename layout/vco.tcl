@@ -273,7 +273,9 @@ proc begin {} {
 }
 
 # Degeneration resistor in n straight segments in series, its ring on the row's rail
-proc resistor {x y l n a b} {
+# The links are labelled with the schematic's inner nets, so each extracted segment traces
+# to its own schematic device.
+proc resistor {x y l n a b inner} {
     set pads {}
     for {set k 0} {$k < $n} {incr k} {
         box values [u $x] [u $y] [u $x] [u $y]
@@ -296,6 +298,7 @@ proc resistor {x y l n a b} {
         lassign [lindex $pads $k $side] x1 y1
         lassign [lindex $pads [expr {$k + 1}] $side] x2 y2
         rect metal1 $x1 [expr {$y1 - 0.2}] $x2 [expr {$y1 + 0.2}]
+        pin $inner[expr {$k + 1}] metal1 [expr {($x1 + $x2) / 2}] $y1
     }
     set last [expr {($n - 1) % 2 == 0 ? 1 : 0}]
     lassign [lindex $pads 0 0] x1 y1
@@ -406,7 +409,8 @@ set x [row $x0 0 [concat {
     {sky130_fd_pr__nfet_01v8_lvt 2 0.5 1 rt VSS gx VSS}
     {sky130_fd_pr__nfet_01v8 0.42 1 1 gx VSS VTRI VSS}
 }]]
-set end [resistor [expr {$x + 0.5}] 0 [expr {69.862 / 10}] 10 ls1 ls2]
+# Each segment carries its own heads, so ten of 5.98 um match one 69.862 um device at tt
+set end [resistor [expr {$x + 0.5}] 0 5.98 10 ls1 ls2 rdeg]
 rect metal1 [expr {$x - 0.6}] -0.3 $end 0.115
 lassign [taken] lower -
 set nets1 {VSS ldum nlc rt ru NTAIL ptn NTUNE B0 B1 B2 B3 bb0 bb1 bb2 bb3 VBP G0 G1 G2 G3 VDD a1 b1 NBG d1 VTRI gx ls1 ls2}

@@ -180,7 +180,7 @@ def test_a_flat_vco_is_told_from_the_schematic(tmp_path, netlist):
 def test_each_extracted_device_finds_its_schematic_instance(tmp_path):
     flat, owners = flat_vco(tmp_path / "flat.spice")
     assert blocks.vco_devices(flat) == owners
-    assert {owners[k] for k in owners} >= {"x1", "x2", "x3", "xsvt", "xlt1", "xrdeg"}
+    assert {owners[k] for k in owners} >= {"x1", "x2", "x3", "xsvt", "xlt1"} | {f"xrdeg{k}" for k in range(1, 11)}
 
 
 def test_a_device_the_schematic_lacks_fails(tmp_path):

@@ -217,6 +217,7 @@ def test_device_totals_take_each_device_once():
     assert [noise.is_level(n) for n in sorted(totals)] == [False, True, True]
     assert not noise.is_level("m.xvco.x1.xltp.msky130_fd_pr__pfet_01v8_lvt")
     assert noise.is_level("m.xvco.xsvt.xn1.msky130_fd_pr__nfet_01v8")
+    assert noise.is_level("r.xvco.xrdeg10.x0.rbody")
     # a device left out of the run's vectors no longer adds up to the output's noise
     del raw["onoise.m.xbias.xa1.msky130_fd_pr__nfet_01v8"]
     with pytest.raises(run.BenchError):
