@@ -68,5 +68,12 @@ move. search_reach is still missed at tt, 125 C, 1.71 V, at -1.746 % against mai
 The settle row moved the other way. The first count window after PDB opened 73.01 % of a
 count from the settled frequency at -40 C (main 42.19 %) and 106.83 % at 125 C (main
 96.35 %). The band switches stayed under 1 %. The row was already missed on main and stands
-in `signoff/pending`. The rise at -40 C is larger than the gain's 12 % and has not been
-explained yet.
+in `signoff/pending`. A rerun of the bench's start deck at tt, -40 C with VMID and the
+level control's nodes saved (a hand run, not kept) shows why the rise is larger than the
+gain's 12 %. In both drawings VMID is still at 0.805 V when the window opens, 105 mV over
+the settled 0.70 V at which VCTRL is held. Through the level control alone that offset
+would pull the ring down by about 44 MHz (105 mV at 416 MHz/V), but the ring is only 6.3 MHz
+low on main and 10.9 MHz low now. Most of the level control's pull is cancelled by VMID's
+other paths (vcobias sets 55 % of the tail line from VMID), so 12 % more of it (about 5 MHz) is a large share of the small remainder. The
+cure belongs to the VMID overshoot (notes/bias-vmid-start-overshoot.md), not to this
+resistor.
