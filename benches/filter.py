@@ -5,11 +5,13 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from ring import V_MID
-from spice import BenchError, OPTIONS, ngspice
-from pump import VCTRL_LOAD, pump_codes, pump_circuit, window_op, window_landed, window_path
+from spice import BenchError, NODESET_OPTIONS, ngspice, read_raw
+from pump import (VCTRL_LOAD, nodesets, pump_codes, pump_circuit, pump_landed, pump_reference, window_op,
+                  window_landed, window_path)
 
 F_FIT = (1e4, 1e9)                 # the band the fit covers and is judged on
 NAMES = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")
+DRIVEN = ("up", "upb", "dn", "dnb")    # the pump's inputs, on sources here
 
 
 def read_complex_raw(path):
@@ -37,19 +39,20 @@ def transimpedance(s, r1, c1, c2, r3, c3):
     return 1 / (admittance(s, r1, c1, c2, r3, c3) * (1 + s * r3 * c3))
 
 
-def filter_deck(corner, tag):
+def filter_deck(corner, tag, reference):
     """The lf block between its loads: the idle pump on VCP, the VCO's level-control gate on
     VCTRL. An AC current into VCP reads the admittance there; the window point comes from the
     window path. The VCO itself is left out: its ring, held balanced, made the operating
-    points fall back at tt (notes/bench-filter-vco-load.md)."""
+    points fall back at tt (notes/bench-filter-vco-load.md). The operating point starts from
+    the pump's own (`reference`), and is written for the check."""
     ports, count = pump_codes(corner)
     v = corner.vdd
-    lines = [f"* sicring loop filter AC {tag}, corner {corner.name}", corner.includes(), OPTIONS]
-    lines += pump_circuit(corner, ports)
+    lines = [f"* sicring loop filter AC {tag}, corner {corner.name}", corner.includes(), NODESET_OPTIONS]
+    lines += pump_circuit(corner, ports) + nodesets(reference, skip=DRIVEN)
     lines += [f"vup UP 0 0", f"vupb UPB 0 {v}", f"vdn DN 0 0", f"vdnb DNB 0 {v}"]
     lines += [f"vp{b} P{b} 0 0" for b in range(count)]
     lines += ["iac 0 VCP dc 0 ac 1", "xlf VCP VCTRL 0 lf", VCTRL_LOAD] + window_path(V_MID, "VCP")
-    lines += [".control", "set filetype=binary"] + window_op()
+    lines += [".control", "set filetype=binary"] + window_op() + [f"write {tag}_op.raw"]
     lines += ["ac dec 10 1k 3g", f"write {tag}.raw v(vctrl) v(vcp)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -97,8 +100,10 @@ def fit(f, y, h):
 
 
 def measure_filter(corner, tag="filter"):
-    text = ngspice(corner.work, tag, filter_deck(corner, tag))
+    reference = pump_reference(corner, f"{tag}_pump_op")
+    text = ngspice(corner.work, tag, filter_deck(corner, tag, reference))
     window_landed(text, "the filter run", 1)
+    pump_landed(read_raw(corner.work / f"{tag}_op.raw"), reference, "the filter run", skip=DRIVEN)
     raw = read_complex_raw(corner.work / f"{tag}.raw")
     f = raw["frequency"].real
     # 1 A into VCP

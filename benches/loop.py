@@ -1,6 +1,7 @@
 """Transistor loop bench"""
 import json
 import math
+import re
 
 import numpy as np
 
@@ -10,8 +11,8 @@ from model import pumptable, search, step
 from model.params import ParamError, parse
 from blocks import ring_start
 from ring import N_DIV
-from spice import (BenchError, OPTIONS, Session, patient, bits, crossings, kit_cell, ngspice, read_raw,
-                   time_average)
+from spice import (BenchError, NODESET_OPTIONS, Session, optran, patient, bits, crossings, kit_cell, ngspice,
+                   read_raw, time_average)
 
 F_REF = 62.5e6                          # the loop runs at 62.5 MHz, 1.0 GHz out
 PERIOD = 1 / F_REF
@@ -19,8 +20,10 @@ PERIOD = 1 / F_REF
 # 1e-3; the held ring's frequency moved 0.09 % between the two at tt (decks not kept).
 STEP = 25e-12
 # The loop solves one operating point in a session that has no second try, so it takes the
-# second try's iterations a step from the start (benches/spice.py).
-LOOP_OPTIONS = patient(OPTIONS) + " reltol=2e-3"
+# second try's iterations a step from the start (benches/spice.py). Newton's method from the
+# pump's nodesets fails on the ring and divider, which have none, so gmin stepping comes next
+# and source stepping last; the pump's nodes are then checked against its own operating point.
+LOOP_OPTIONS = patient(NODESET_OPTIONS).replace(" gminsteps=0", "") + " reltol=2e-3"
 REF_EDGE = 100e-12                      # the reference source's rise and fall
 T_RELEASE_AFTER = 120e-9                # the first aligned REF edge after this follows the close
 HOLD_DELAY = 0.3e-9                     # HOLD follows its REF edge as a flip-flop's output would
@@ -110,6 +113,7 @@ LOCK_RESET = 5e-9                      # DIV_RSTB rises here, once the ring runs
 LOCK_HOLD = 0.1e-9                     # HOLD clears the PFD for the operating point only
 REF_BUFFER = 0.15e-9                   # REF's kit buffer, about
 FILTER_NODES = ("xtop.vcp", "xtop.xlf.n1", "vctrl")
+LOCK_SKIP = ("vcp", "vctrl", "xlf.n1")  # the pump's reference nodes that FILTER_NODES set
 
 
 def behavioural_ring(params, band, t_div, v):
@@ -138,14 +142,15 @@ def behavioural_ring(params, band, t_div, v):
     return lines
 
 
-def settling_deck(corner, params, band, code, code_bits, t_src, t_release, t_div):
+def settling_deck(corner, params, band, code, code_bits, t_src, t_release, t_div, reference):
     v = corner.vdd
     ports, _ = pump.pump_codes(corner)
     circuit = [line if not line.startswith("vhold ") else
                f"vhold HOLD 0 PWL(0 {v} {t_release:.6e} {v} {t_release + REF_EDGE:.6e} 0)"
                for line in pump.pump_circuit(corner, ports)]
     lines = [f"* sicring settling run, behavioural ring and divider, corner {corner.name}", corner.includes(),
-             kit_cell(pump.CLOCK_BUFFER), patient(OPTIONS), *circuit, *pump.pfd_circuit(), *pump.filter_circuit(),
+             kit_cell(pump.CLOCK_BUFFER), patient(NODESET_OPTIONS), *circuit, *pump.nodesets(reference),
+             *pump.pfd_circuit(), *pump.filter_circuit(),
              f"vrefsrc REFS 0 PULSE(0 {v} {t_src:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {PERIOD / 2 - REF_EDGE:.6e} {PERIOD:.6e})"]
     lines += [f"vp{i} P{i} 0 {v if bit else 0}" for i, bit in enumerate(bits(code, code_bits))]
     lines += behavioural_ring(params, band, t_div, v)
@@ -161,9 +166,19 @@ def settling_run(corner, params, band, code, code_bits):
     t_ref_edge = t_src + REF_EDGE / 2 + PERIOD * math.ceil((T_RELEASE_AFTER - t_src) / PERIOD)
     t_release = t_ref_edge - PERIOD / 2 + HOLD_DELAY
     t_div = t_ref_edge + PERIOD / 8
+    reference = pump.pump_reference(corner, "settle_pump_op", code, hold=True, vcp=None)
+    deck = settling_deck(corner, params, band, code, code_bits, t_src, t_release, t_div, reference)
+    (corner.work / "settle.sp").write_text(deck)
+    # Check the operating point in a batch run of the same deck: its .save list keeps the
+    # session's operating point from holding the pump's nodes.
+    check = re.sub(r"(?m)^\.save .*\n", "", deck).replace("\n.end\n", "\n.control\nset filetype=binary\nop\n"
+                                                          "write settle_op.raw\n.endc\n.end\n")
+    ngspice(corner.work, "settle_op", check)
+    pump.pump_landed(read_raw(corner.work / "settle_op.raw"), reference, "the settling run")
+
     run = Session(corner.work, "settle")
-    (corner.work / "settle.sp").write_text(settling_deck(corner, params, band, code, code_bits, t_src, t_release, t_div))
     run.command(f"source {corner.work / 'settle.sp'}")
+    run.command(optran(deck))
     t_check = t_release + CHECK_EVERY
     run.command(f"stop when time > {t_check:.6e}")
     run.command(f"tran {SETTLE_STEP} {t_release + CAP + 1e-9:.6e} 0 {SETTLE_STEP}")
@@ -199,10 +214,10 @@ def settling_run(corner, params, band, code, code_bits):
                 rate=rate, vctrl_release=float(np.interp(t_release, t, vctrl)), vmid=float(vmid[-1]))
 
 
-def lock_deck(corner, band, code, code_bits, v_lock, t_ref):
+def lock_deck(corner, band, code, code_bits, v_lock, t_ref, reference):
     """The whole transistor loop started in lock: the filter at v_lock, HOLD high for the
     operating point alone, the divider out of reset at LOCK_RESET, REF's first edge at t_ref
-    (None: REF stays low)."""
+    (None: REF stays low). The operating point starts from the pump's own (`reference`)."""
     v = corner.vdd
     ref = (f"PULSE(0 {v} {t_ref - REF_BUFFER - REF_EDGE / 2:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
            f"{PERIOD / 2 - REF_EDGE:.6e} {PERIOD:.6e})" if t_ref is not None else "0")
@@ -221,8 +236,15 @@ def lock_deck(corner, band, code, code_bits, v_lock, t_ref):
               "cl1 CLKP 0 160f", "cl2 CLKN 0 160f",
               "* start the ring, and the filter where the settling run locked",
               *ring_start("xtop.xvco", outputs=("xtop.rp", "xtop.rn")),
-              ".ic " + " ".join(f"v({node})={v_lock:.6f}" for node in FILTER_NODES)]
+              ".ic " + " ".join(f"v({node})={v_lock:.6f}" for node in FILTER_NODES),
+              "* the pump's own operating point",
+              *pump.nodesets(reference, "xtop.", skip=LOCK_SKIP)]
     return "\n".join(lines) + "\n"
+
+
+def lock_reference(corner, code, v_lock):
+    """The pump's own operating point as the lock decks start: HOLD high, VCP at v_lock."""
+    return pump.pump_reference(corner, "lock_pump_op", code, hold=True, vcp=v_lock)
 
 
 def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div):
@@ -233,12 +255,15 @@ def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div):
     tag = f"lock_{'lag' if lead > 0 else 'lead'}"
     t_ref = t_first_div - lead
     t_stop = t_ref + (LOCK_CYCLES + 0.25) * PERIOD
-    saved = "v(ref) v(div) v(xtop.xlf.n1) i(vdd)"
-    deck = lock_deck(corner, band, code, code_bits, v_lock, t_ref) + (
+    reference = lock_reference(corner, code, v_lock)
+    checked = pump.checked_nodes(reference, "xtop.", LOCK_SKIP)
+    saved = " ".join(["v(ref) v(div) v(xtop.xlf.n1) i(vdd)"] + [f"v({name})" for name in checked])
+    deck = lock_deck(corner, band, code, code_bits, v_lock, t_ref, reference) + (
         f".control\nset filetype=binary\nsave {saved}\ntran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\n"
         f"write {tag}.raw {saved}\n.endc\n.end\n")
     ngspice(corner.work, tag, deck, minutes=30)
     raw = read_raw(corner.work / f"{tag}.raw")
+    pump.pump_landed(raw, reference, tag, "xtop.", LOCK_SKIP)
     t = raw["time"]
     ref = crossings(t, raw["v(ref)"], v / 2)
     div = crossings(t, raw["v(div)"], v / 2)
@@ -262,11 +287,14 @@ def first_div_edge(corner, band, code, code_bits, v_lock):
     """DIV's first rising edge after its reset, from the same deck with REF held low."""
     tag = "lock_align"
     t_stop = LOCK_RESET + 1.5 * PERIOD
-    deck = lock_deck(corner, band, code, code_bits, v_lock, None) + (
-        f".control\nset filetype=binary\nsave v(div)\ntran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\n"
-        f"write {tag}.raw v(div)\n.endc\n.end\n")
+    reference = lock_reference(corner, code, v_lock)
+    saved = " ".join(["v(div)"] + [f"v({name})" for name in pump.checked_nodes(reference, "xtop.", LOCK_SKIP)])
+    deck = lock_deck(corner, band, code, code_bits, v_lock, None, reference) + (
+        f".control\nset filetype=binary\nsave {saved}\ntran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\n"
+        f"write {tag}.raw {saved}\n.endc\n.end\n")
     ngspice(corner.work, tag, deck, minutes=30)
     raw = read_raw(corner.work / f"{tag}.raw")
+    pump.pump_landed(raw, reference, tag, "xtop.", LOCK_SKIP)
     edges = crossings(raw["time"], raw["v(div)"], corner.vdd / 2)
     edges = edges[edges > LOCK_RESET]
     if not len(edges):

@@ -137,6 +137,78 @@ def window_landed(text, what, count):
             raise BenchError(f"{what}: VCP at {float(value):.4f} V, not {V_MID} V")
 
 
+# The pump's own operating point, which decks that start from nodesets must land on. A node
+# further than PUMP_OFF from it fails the deck. 5 mV is above the solver's tolerance (reltol
+# 2e-3 of 1.89 V in the lock decks) and far under any other state of the bias block or pump.
+PUMP_OFF = 5e-3
+REFERENCE_BLOCKS = ("xcp.", "xbias.", "xlf.")
+# Leave VCPF out. With nodesets on both ends of the 0 V ammeter between VCP and VCPF, the
+# settling deck's operating point at ff put the filter at -0.64 V against VCP's 0.716 V.
+REFERENCE_NETS = ("vmid", "ibcp", "vcp", "vctrl", "up", "upb", "dn", "dnb")
+
+
+def reference_deck(corner, tag, code, hold, vcp):
+    ports, count = pump_codes(corner)
+    v = corner.vdd
+    held = "vhold HOLD 0 0"
+    lines = [f"* sicring pump operating point {tag}, corner {corner.name}", corner.includes(), OPTIONS]
+    lines += [line if line != held else f"vhold HOLD 0 {v if hold else 0}" for line in pump_circuit(corner, ports)]
+    lines += ["vup UP 0 0", f"vupb UPB 0 {v}", "vdn DN 0 0", f"vdnb DNB 0 {v}"]
+    lines += [f"vp{b} P{b} 0 {v * bit}" for b, bit in enumerate(bits(code, count))]
+    lines += filter_circuit()
+    if vcp is not None:
+        lines.append(".ic " + " ".join(f"v({node})={vcp:.6f}" for node in WINDOW_NODES))
+    lines += [".control", "set filetype=binary", "save all", "tran 1p 2p", f"write {tag}.raw all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_reference(corner, tag, code=0, hold=False, vcp=V_MID):
+    """The pump's operating point with its real loads, by source stepping alone as the pump
+    bench solves it: the bias block, the pump with UP and DN low, and the filter, held at `vcp`
+    by initial conditions or, with vcp None, left to the pump's HOLD buffer. {node: V} for the
+    nodes of the pump, the bias block and the filter and for the pump's own nets."""
+    ngspice(corner.work, tag, reference_deck(corner, tag, code, hold, vcp))
+    raw = read_raw(corner.work / f"{tag}.raw")
+    found = {}
+    for name, values in raw.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node.startswith(REFERENCE_BLOCKS) or node in REFERENCE_NETS:
+            found[node] = float(values[0])
+    if not any(node.startswith("xcp.") for node in found) or "vmid" not in found:
+        raise BenchError(f"the pump's operating point {tag} holds no pump nodes")
+    return found
+
+
+def checked_nodes(reference, prefix="", skip=()):
+    """The reference's nodes that a deck starts from and is checked on, as the deck names them
+    (prefix xtop. for the top level). `skip` leaves out nodes that the deck lacks, drives from
+    a source or sets by an initial condition, since KLU can't take a nodeset on a driven node."""
+    return {f"{prefix}{node}": value for node, value in reference.items() if node not in skip}
+
+
+def nodesets(reference, prefix="", skip=()):
+    cards = [f"v({name})={value:.6f}" for name, value in checked_nodes(reference, prefix, skip).items()]
+    return [".nodeset " + " ".join(cards[i:i + 8]) for i in range(0, len(cards), 8)]
+
+
+def pump_landed(solved, reference, what, prefix="", skip=()):
+    """Raise unless every node that the deck started from lies within PUMP_OFF of the pump's
+    own operating point. `solved` holds the deck's vectors by name, an operating point or a
+    transient whose first point is its operating point."""
+    off = {}
+    for name, value in checked_nodes(reference, prefix, skip).items():
+        key = next((k for k in (name, f"v({name})") if k in solved), None)
+        if key is None:
+            raise BenchError(f"{what}: its operating point holds no {name}")
+        off[name] = float(np.ravel(solved[key])[0]) - value
+    worst = max(off, key=lambda name: abs(off[name]))
+    if abs(off[worst]) > PUMP_OFF:
+        raise BenchError(f"{what}: the operating point is not the pump's own, {worst} lies "
+                         f"{1e3 * off[worst]:+.1f} mV from it")
+    print(f"* {what}: {len(off)} nodes of the pump, bias block and filter within {1e3 * abs(off[worst]):.3f} mV "
+          f"of the pump's own operating point (worst {worst})", flush=True)
+
+
 def pfd_circuit():
     """REF and DIV through kit clock buffers into the PFD; the caller drives REFS and DIVS."""
     return [f"xbref REFS 0 0 VDD VDD REF {CLOCK_BUFFER}", f"xbdiv DIVS 0 0 VDD VDD DIV {CLOCK_BUFFER}",

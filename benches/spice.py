@@ -30,6 +30,15 @@ class BenchError(Exception):
 FIRST_ITL2, PATIENT_ITL2 = 200, 2000
 OPTIONS = f".options method=trap klu bypass=0 noopiter gminsteps=0 itl2={FIRST_ITL2}"
 
+# A deck with .nodeset cards from the pump's own operating point starts with Newton's method
+# from them, and falls to source stepping only where that fails. ngspice applies nodesets only
+# in a solve's first iterations, scaled by the supply factor, so source stepping alone gets
+# nothing from them. Source stepping was marginal in the loop bench's decks: a 3 k holder on
+# a pump node, or a 2.5 % narrower cascode, made them fall back
+# (notes/cp-steered-step-nodesets.md). Such a deck checks that it landed on the pump's own
+# operating point (benches/pump.py, pump_landed).
+NODESET_OPTIONS = OPTIONS.replace(" noopiter", "")
+
 
 def patient(deck):
     """The deck with the second try's iterations a step."""
@@ -46,7 +55,15 @@ POINT = "@point"                 # a deck's marker before each point: "echo @poi
 # minutes. The command's flags keep source stepping on, and gmin stepping off unless the
 # deck's options leave it on. It is given at the top of each deck's control section and again
 # after every reset.
-SHORT_OPTRAN = "optran 0 {gmin} 1 1n 2n 0"
+SHORT_OPTRAN = "optran {newton} {gmin} 1 1n 2n 0"
+
+
+def optran(deck):
+    """The short pseudo-transient's command for a deck. Its first flag overrides the deck's
+    noopiter, so it is 1 (Newton's method first) only for a deck with nodesets and without
+    noopiter."""
+    newton = 1 if ".nodeset" in deck and "noopiter" not in deck else 0
+    return SHORT_OPTRAN.format(newton=newton, gmin=0 if "gminsteps=0" in deck else 1)
 
 
 # What the sign-off's start-up file sets for this kit; runs outside the sign-off set the same.
@@ -67,8 +84,8 @@ def _batch(work, name, deck, minutes):
     """One batch run; its log keeps ngspice's output and notes in the order they came
     (unbuffered, on one stream), so that a note falls under the point it belongs to."""
     path = work / f"{name}.sp"
-    optran = SHORT_OPTRAN.format(gmin=0 if "gminsteps=0" in deck else 1)
-    path.write_text(re.sub(r"(?m)^(\.control|reset)[ \t]*$", lambda m: f"{m.group(0)}\n{optran}", deck))
+    command = optran(deck)
+    path.write_text(re.sub(r"(?m)^(\.control|reset)[ \t]*$", lambda m: f"{m.group(0)}\n{command}", deck))
     try:
         done = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", path.name], cwd=work,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)

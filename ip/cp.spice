@@ -74,13 +74,22 @@ xsrc1 SOURCE QP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=2 ad=1.16 as=2
 xsrc2 SOURCE QP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ bit 2 leg, 4 unit(s)
 xsrc3 SOURCE QP3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ bit 3 leg, 8 unit(s)
 
-*** steering cascodes: each source's current to VCP or to the opposite rail
+*** steering cascodes: each source's current to VCP or to its dump node
 * The on cascode holds SINK (SOURCE) at its gate line less one Vgs, whichever of the pair is on, so the
 * node carries the same charge in both states and shares none with VCP.
 xsdv VCP GDV SINK VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ sink to VCP: 20/0.5 keeps 0.15 V Vdsat at 50 uA, room above SINK at VCP = 0.40 V
-xsdr VDD GDR SINK VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ sink to VDD, the same device: SINK moves by the drain's pull alone, 5 to 17 mV
+xsdr DS GDR SINK VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ sink to its dump node DS, the same device
 xsuv VCP GUV SOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ source to VCP: low-Vt for headroom at VCP = 1.00 V and 1.71 V; 1 um long, since a 0.5 um one moves SOURCE 40 mV/V with its drain
-xsur VSS GUR SOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ source to VSS, the same device
+xsur DU GUR SOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ source to its dump node DU, the same device
+
+*** dump nodes: each dump cascode's drain held inside the window by a follower on a rail
+* A cascode's drain pulls its source, so with the dumps on the rails SINK and SOURCE moved 9 and
+* 14 mV per volt between the dump drain and VCP. Each side has its own follower, gate on a rail, so
+* the nodes have no shared state and no loop, and both dumps stop together in a reset pulse.
+xsds VDD VDD DS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink's dump follower, gate on VDD: 2/1 puts DS at 0.56 to 0.77 V at codes 5 and 6, low for the sink's current at VCP = 0.40 V
+xrds VDD DS VSS sky130_fd_pr__res_high_po_0p35 l=250 $ 250 k: a DC path for DS while its follower is off, so source stepping finds the node
+xsus VSS VSS DU VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ source's dump follower, gate on VSS: DU one Vsg up, 0.58 to 0.91 V at codes 5 and 6
+xrdu DU VSS VSS sky130_fd_pr__res_high_po_0p35 l=250 $ as xrds, for DU
 
 *** NMOS cascode gate line VBNS: a copy of the NMOS reference, buffered
 xlnp BRN PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 30 uA: 25 for the copy, 5 for the follower's replica

@@ -227,3 +227,11 @@ def test_run_conditions_from_the_folder_name(tmp_path):
                          ("hand", None), ("ssx_temp_125", None)):
         Corner.work = tmp_path / folder
         assert ring.run_conditions(Corner) == want
+
+
+def test_optran_takes_newton_only_for_decks_with_nodesets():
+    assert spice.optran(spice.OPTIONS) == "optran 0 0 1 1n 2n 0"
+    assert spice.optran(spice.NODESET_OPTIONS + "\n.nodeset v(a)=1") == "optran 1 0 1 1n 2n 0"
+    assert spice.optran(spice.NODESET_OPTIONS) == "optran 0 0 1 1n 2n 0"
+    assert spice.optran(loop.LOOP_OPTIONS + "\n.nodeset v(a)=1") == "optran 1 1 1 1n 2n 0"
+    assert spice.optran(spice.OPTIONS.replace(" noopiter gminsteps=0", "")) == "optran 0 1 1 1n 2n 0"

@@ -189,6 +189,28 @@ def test_window_landed():
         pump.window_landed("v(vcp) = 7.0e-01\n", "unmarked", 1)
 
 
+def test_nodesets_name_and_skip_nodes():
+    reference = {"xcp.sink": 0.285, "vmid": 0.7067, "up": 0.0, "vcp": 0.7}
+    cards = pump.nodesets(reference, "xtop.", skip=("vcp",))
+    assert cards == [".nodeset v(xtop.xcp.sink)=0.285000 v(xtop.vmid)=0.706700 v(xtop.up)=0.000000"]
+    many = {f"xcp.n{k}": 0.1 * k for k in range(20)}
+    assert [len(card.split()) - 1 for card in pump.nodesets(many)] == [8, 8, 4]
+
+
+def test_pump_landed_checks_every_started_node():
+    reference = {"xcp.sink": 0.285, "vmid": 0.7067, "xlf.n1": 0.70}
+    close = {"v(xcp.sink)": np.array([0.2862, 0.5]), "v(vmid)": np.array([0.7067]), "v(xlf.n1)": np.array([0.70])}
+    pump.pump_landed(close, reference, "known")
+    filter_off = dict(close, **{"v(xlf.n1)": np.array([-0.64])})
+    with pytest.raises(BenchError):
+        pump.pump_landed(filter_off, reference, "filter off")
+    pump.pump_landed(filter_off, reference, "filter skipped", skip=("xlf.n1",))
+    with pytest.raises(BenchError):
+        pump.pump_landed({"v(xcp.sink)": np.array([0.285])}, reference, "missing node")
+    top = {"xtop.xcp.sink": 0.2851, "xtop.vmid": 0.7067, "xtop.xlf.n1": 0.7}
+    pump.pump_landed(top, reference, "top level", "xtop.")
+
+
 def test_pump_noise_current_leaves_out_the_filter():
     # two pump devices and the filter's R1 on a 1 Mohm node: the pump's own current noise
     f = np.array([1e3, 1e6])
