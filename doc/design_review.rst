@@ -5,7 +5,8 @@ Each finding of the design reviews is listed here with its failing case, its sev
 fix or the reason for none, the test or run that covers it, and its state. The findings come
 from the review of the plan (DR), the second review of the plan (SR), the review of the first
 transistor loop (RV), the review of the revised plan (RP), the work since (WK), the review of
-the second cut (RS) and the review of the noise plan (RN). States:
+the second cut (RS), the review of the noise plan (RN) and the review of the drawn VCO
+(RD). States:
 **met** (the named run shows it), **open** (built, and the named run shows it missed; the
 figure stands in ``signoff/pending``), **not built** (the part that covers it does not exist
 yet; it stands in ``signoff/pending``). Severity is **high** for a fault that breaks a
@@ -530,8 +531,10 @@ Review of the second cut
        land (notes/cp-steered-step-dump-node.md). Attempt 3 met it with a follower for each
        dump (10.4 to 16.3 mV) and with dump cascodes a little narrower than their partners
        (17.1 to 18.7 mV), but each made decks of the loop bench fall back at tt and ff, so
-       neither landed. After three attempts the rule stays open as out of reach, at 21.7 to
-       23.6 mV on main (notes/cp-steered-step-followers-and-widths.md).
+       neither landed (notes/cp-steered-step-followers-and-widths.md). Attempt 4 keeps the
+       followers and starts the loop bench's filter, settling and lock decks from nodesets
+       out of the pump's own operating point, each such node checked within 5 mV of it:
+       **met** in ``signoff sim`` of the pump bench at tt, ss and ff on ef7f79e (step_mv 10.38 to 16.28 mV, zero_charge 1.14 to 2.01 fC, up_down 0.87 to 4.51 %), and the loop bench met every row at tt, ss and ff (notes/cp-steered-step-nodesets.md).
    * - RS-8
      - The pump's up/down rule was reported as met where it was not: RV-4 gives 3.4 to
        10.2 % against the architecture's 5 %, and no row judged it.
@@ -670,3 +673,92 @@ Review of the noise plan
        (**met**, logic bench on 917b848; seen on a mutated copy of its RTL: with the override
        acting only in LOCKED, ``band_override``, the five search cases, ``override_in_align``
        and ``override_in_track`` fail, and the 23 other cases pass).
+
+Review of the drawn VCO
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - RD-1
+     - bandwidth_min, bandwidth_max, peaking and lock, met at all six model points on the
+       schematic, went back into ``signoff/pending`` when the drawn VCO landed: the control
+       step's fit missed by 5.6 and 3.2 % at ss and tt, -40 C, and bandwidth_min was
+       1.472 MHz at ff, 125 C.
+     - high
+     - The cold control path rings (38 % overshoot, about 53 MHz, damping 0.29), which the
+       fit's real poles could not follow. The fast branch now has a second-order section
+       ahead of its pole, in the fit, the model and the loop bench's behavioural ring, and
+       the step is read from the edge times over every two whole cycles against the
+       unstepped twin (notes/tuning-step-cold-fit.md). The pump table is made again from
+       the model bench's parameters on the drawn ring with the mended resistor (RD-2).
+     - Model bench at its six points: **met** at all six in ``signoff sim`` of the model bench on 0172214 and e0d6c2a, before the pump table was made again (bandwidth 1.67 to 4.25 MHz, peaking 2.38 dB at most, lock 14.08 us; the fit within 0.42 to 1.36 % of the step)
+   * - RD-2
+     - The drawn degeneration resistor xrdeg was 38.18 kohm at tt against the schematic's
+       33.43 (ten segments, each with its own heads; LVS adds the lengths), so the level
+       control's gain was about 11 % low.
+     - medium
+     - The schematic and the drawing are the same ten segments of 5.98 um, whose sum with
+       their heads is the designed value (notes/vco-layout-degeneration-resistor.md).
+     - ``benches/rdeg_op.py``: 33.421 kohm drawn (extracted) against 33.429 designed at tt,
+       within 0.66 % over temperature and resistor corners (**met**). The ring bench at tt
+       on 73881ea: Kvco 11.2 to 11.8 % above main's at all five points.
+   * - RD-3
+     - The start deck holds VCTRL with a source while VMID overshoots, so the level control
+       sees an input that the chip never sees.
+     - high
+     - The start deck with the real HOLD path: the next piece of work, not in this change.
+     - Ring bench settle (**open**, 73.0 and 106.8 % of a count at tt, -40 and 125 C in the ring bench at tt on 73881ea; ``settle`` in ``signoff/pending``).
+   * - RD-4
+     - The model's search reads the start curve past its end as settled, and the switch
+       runs take their settled value from cycles inside the window they judge.
+     - high
+     - Curves to the end of the search and a read past a curve's end refused: not in this
+       change.
+     - Model bench lock (**open**: lock is judged on curves that end early).
+   * - RD-5
+     - The bias bench passes while VMID is 1.65 V at 0.4 us and returns only after 2 us.
+     - high
+     - A bandgap start-up that ends on a node that can't pass its operating point, and a
+       bias row on VMID at the first window: not in this change.
+     - ``vmid_start`` row (**not built**).
+   * - RD-6
+     - ``pump-steered-step`` and the jitter row were written as out of reach, with no
+       analysis that shows it.
+     - low
+     - Both stay pending without that word. The pump's fourth attempt solves the loop
+       bench's decks from the pump's own operating point (met in the pump bench at tt, ss and ff, 10.38 to 16.28 mV, notes/cp-steered-step-nodesets.md). Jitter gets its
+       attempts 4 to 6 in the VCO's fourth cut.
+     - ``signoff/pending`` (**met**: no line says out of reach).
+   * - RD-7
+     - The drawn ring's gain halves from -40 to 125 C, so the least bandwidth sits hot,
+       where the jitter is worst.
+     - medium
+     - The gain held over temperature, or a pump reference that follows it: the VCO's
+       fourth cut.
+     - Ring bench kvco_min and kvco_max (**open**: Kvco 416 to 447 MHz/V at -40 C against 237 to 262 at 125 C at tt, in the ring bench at tt on 73881ea).
+   * - RD-8
+     - The ring's ISF was read on a ring whose bias lines still settled, and a smooth edge
+       fit took the drift into the kicks: the means at three symmetric nodes disagreed in
+       sign with a DC injection, and the ring's share at tt, 125 C read 34.8 ps.
+     - medium
+     - The kicks are read against an unkicked twin run after 80 ns, placed over a whole
+       cycle from the twin's period, and each node's ISF mean is checked against a 10 uA
+       DC injection in the same bench, which fails beyond a fifth of the ISF's rms
+       (notes/ring-isf-twin-run.md).
+     - ``tests/test_isf_twin.py``; the DC check in the ring and model benches wherever the
+       ISF runs (**met** in ``signoff sim`` of the model bench at tt, 125 C on 12a6a17: means +0.78 to +0.84e12 rad/C against DC +0.76 to +0.88e12, and ``jitter_ring_ps`` 7.04 ps where the drifting reading gave 34.8).
+   * - RD-9
+     - ``make loop`` on a fresh clone stopped with no extraction and a traceback from the
+       lock plot, and the plot called the behavioural settling run "transistors".
+     - low
+     - Every design target that simulates the drawn VCO builds the layout and its
+       extraction first, a plot step whose run gave no waveform says so in one line and
+       exits non-zero, and the lock plot names the settling run's trace for what ran.
+     - ``make loop`` on a fresh clone with an empty HOME (**open** until the run is recorded).

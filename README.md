@@ -77,8 +77,9 @@ ss and ff (`extracted_ratio`, band nearest 1 GHz at VMID, each corner's own poin
 pre-layout figure. The loop's static phase offset is -6.3 ps at tt, +2.8 ps at ss and +12.5 ps
 at ff (`phase_offset_ps`, loop bench). The pump's steered nodes move 21.7 to 23.6 mV between
 rest and their side's net pulse over the table's codes (`step_mv`, pump bench), over the
-20 mV that the plan allows, and stand in `signoff/pending` as out of reach after three
-attempts (the last in notes/cp-steered-step-followers-and-widths.md). The buffer's least
+20 mV that the plan allows. Attempt 4 (a follower on each dump, and the loop bench's decks
+started from the pump's own operating point) meets it on the branch that this README's next
+run covers (notes/cp-steered-step-nodesets.md). The buffer's least
 single-ended swing at the lanes, `buf_swing_v`, is 0.501 V at ff, 125 C, 1.71 V and up to
 0.622 V at the other ring points. The duty at the lanes under mismatch spans 48.827 to
 50.913 % at tt, 48.860 to 50.872 % at ss and 48.747 to 50.925 % at ff (buf bench, 30 samples
@@ -140,7 +141,7 @@ before and after DIV: the whole transistor loop took over 30 minutes a corner
 
 `make bench`, `make loop` and `make model` write their plots even when a row they print is
 missed, and then exit with the sign-off command's status, so a missed row (today jitter, in
-`make model`) ends them non-zero. `make layout`, `make flow` and `make datasheet` stop with
+`make model`) ends them non-zero. `make flow` and `make datasheet` stop with
 "not built yet": those parts stand in `signoff/pending`. An unknown CORNER or BLOCK stops
 with a message that lists the choices.
 
