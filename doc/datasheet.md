@@ -291,17 +291,22 @@ logic runs them. The bandwidth and peaking are the closed-loop jitter transfer's
 reference ends and every band in use with its table code.
 
 The ring does not follow VCTRL at once. The level control and the triode servo put a lag of
-a few nanoseconds between VCTRL and the frequency (three poles of 0.9 to 1.9 ns), and 1 to
-2 % of a step arrives through a slower pole (0.09 to 1.1 us over the six points); both cost
-phase at the loop's crossover (model bench in the runs named in the README). The bench steps VCTRL by 20 mV at VMID on the middle band in use and fits the
-ring's per-cycle frequency with a direct share, a fast branch of three poles and a slow
-branch of one (`benches/tuning.py`). The model carries that path in its state, so the
-bandwidth, peaking, phase margin, lock time and step comparison include it.
+a few nanoseconds between VCTRL and the frequency, and when cold the servo's loop rings: at
+ss, -40 C the frequency overshoots its final step by 38 % about 11 ns after a VCTRL step and
+settles over 20 ns more. A few percent of a step arrives through a slower pole of tens to
+hundreds of nanoseconds. The bench steps VCTRL by 20 mV at VMID on the middle band in use,
+beside an unstepped twin run, and fits the cycles gained on the twin over every two whole
+cycles with a direct share, a fast branch (a second-order section and a pole) and a slow
+pole (`benches/tuning.py`, within 3 % of the step). The model carries that path in its state,
+so the bandwidth, peaking, phase margin, lock time and step comparison include it
+(notes/tuning-step-cold-fit.md).
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice
 has no periodic noise analysis and its devices are silent in transient. The ring's
 contribution comes from its impulse sensitivity function, read from 21 small charge kicks
-at seven phases on three ring nodes in one transient, and from the short-circuit noise
+at seven phases over a whole cycle on three ring nodes, each read against an unkicked twin
+run once the bias lines have settled (80 ns), and checked at each node against the frequency
+change for a 10 uA DC current into it (notes/ring-isf-twin-run.md), and from the short-circuit noise
 current at each ring node with the ring frozen at 12 points of its cycle (`.noise`). They
 combine as the sum over nodes of [mean(G^2 S_white) + mean(G sqrt(S_flicker))^2]/(2 pi f)^2,
 with G the phase shift per coulomb. The tails contribute through the ring's frequency change

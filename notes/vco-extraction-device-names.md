@@ -21,3 +21,8 @@ their model), and names inner nodes as the netlist has them; an extracted device
 nothing fails the bench. Tests in `tests/test_blocks.py` check both on a flat copy of the
 schematic. The free-running phase noise at tt's band 13 then ran on the extraction
 (-72.5 dBc/Hz at 1 MHz, a hand run of the ring bench's noise step, not kept).
+
+Since the degeneration resistor was redrawn at its designed value, the schematic writes it as
+the same ten segments with labelled inner nets (notes/vco-layout-degeneration-resistor.md), so
+every extracted segment matches its own instance by nets and the resistor's special case above
+was removed from `benches/blocks.py`.
