@@ -534,7 +534,9 @@ Review of the second cut
        neither landed (notes/cp-steered-step-followers-and-widths.md). Attempt 4 keeps the
        followers and starts the loop bench's filter, settling and lock decks from nodesets
        out of the pump's own operating point, each such node checked within 5 mV of it:
-       **met** in ``signoff sim`` of the pump bench at tt, ss and ff on ef7f79e (step_mv 10.38 to 16.28 mV, zero_charge 1.14 to 2.01 fC, up_down 0.87 to 4.51 %), and the loop bench met every row at tt, ss and ff (notes/cp-steered-step-nodesets.md).
+       **met** in the clean-clone ``.ci/run`` of 5fe35ac (step_mv 10.37 to 16.06 mV,
+       zero_charge 1.06 to 2.01 fC, up_down 0.87 to 4.35 %), with every loop row met at
+       tt, ss and ff (notes/cp-steered-step-nodesets.md).
    * - RS-8
      - The pump's up/down rule was reported as met where it was not: RV-4 gives 3.4 to
        10.2 % against the architecture's 5 %, and no row judged it.
@@ -698,7 +700,9 @@ Review of the drawn VCO
        the step is read from the edge times over every two whole cycles against the
        unstepped twin (notes/tuning-step-cold-fit.md). The pump table is made again from
        the model bench's parameters on the drawn ring with the mended resistor (RD-2).
-     - Model bench at its six points: **met** at all six in ``signoff sim`` of the model bench on 0172214 and e0d6c2a, before the pump table was made again (bandwidth 1.67 to 4.25 MHz, peaking 2.38 dB at most, lock 14.08 us; the fit within 0.42 to 1.36 % of the step)
+     - Model bench at its six points: **met** at all six in the clean-clone ``.ci/run`` of
+       5fe35ac (bandwidth 1.688 to 4.293 MHz, peaking 2.363 dB at most, lock 14.08 us; the
+       step fitted within 0.21 to 1.36 % at the seven model points)
    * - RD-2
      - The drawn degeneration resistor xrdeg was 38.18 kohm at tt against the schematic's
        33.43 (ten segments, each with its own heads; LVS adds the lengths), so the level
@@ -714,7 +718,9 @@ Review of the drawn VCO
        sees an input that the chip never sees.
      - high
      - The start deck with the real HOLD path: the next piece of work, not in this change.
-     - Ring bench settle (**open**, 73.0 and 106.8 % of a count at tt, -40 and 125 C in the ring bench at tt on 73881ea; ``settle`` in ``signoff/pending``).
+     - Ring bench settle (**open**, 2453 % of a count at ss, -40 C and 73.0 and 106.8 % at
+       tt, -40 and 125 C in the clean-clone ``.ci/run`` of 5fe35ac; ``settle`` in
+       ``signoff/pending``).
    * - RD-4
      - The model's search reads the start curve past its end as settled, and the switch
        runs take their settled value from cycles inside the window they judge.
@@ -733,7 +739,9 @@ Review of the drawn VCO
        analysis that shows it.
      - low
      - Both stay pending without that word. The pump's fourth attempt solves the loop
-       bench's decks from the pump's own operating point (met in the pump bench at tt, ss and ff, 10.38 to 16.28 mV, notes/cp-steered-step-nodesets.md). Jitter gets its
+       bench's decks from the pump's own operating point (10.37 to 16.06 mV in the
+       clean-clone ``.ci/run`` of 5fe35ac, notes/cp-steered-step-nodesets.md). Jitter
+       gets its
        attempts 4 to 6 in the VCO's fourth cut.
      - ``signoff/pending`` (**met**: no line says out of reach).
    * - RD-7
@@ -742,7 +750,9 @@ Review of the drawn VCO
      - medium
      - The gain held over temperature, or a pump reference that follows it: the VCO's
        fourth cut.
-     - Ring bench kvco_min and kvco_max (**open**: Kvco 416 to 447 MHz/V at -40 C against 237 to 262 at 125 C at tt, in the ring bench at tt on 73881ea).
+     - Ring bench kvco_min and kvco_max (**open**: Kvco 416 to 447 MHz/V at -40 C against
+       237 to 262 at 125 C at tt, 1.75 to 2.06:1 over each corner's twelve points, in the
+       clean-clone ``.ci/run`` of 5fe35ac).
    * - RD-8
      - The ring's ISF was read on a ring whose bias lines still settled, and a smooth edge
        fit took the drift into the kicks: the means at three symmetric nodes disagreed in
@@ -753,7 +763,11 @@ Review of the drawn VCO
        DC injection in the same bench, which fails beyond a fifth of the ISF's rms
        (notes/ring-isf-twin-run.md).
      - ``tests/test_isf_twin.py``; the DC check in the ring and model benches wherever the
-       ISF runs (**met** in ``signoff sim`` of the model bench at tt, 125 C on 12a6a17: means +0.78 to +0.84e12 rad/C against DC +0.76 to +0.88e12, and ``jitter_ring_ps`` 7.04 ps where the drifting reading gave 34.8).
+       ISF runs (**met**: in the clean-clone ``.ci/run`` of 5fe35ac the DC check passed
+       at all 45 node readings (three nodes of two bands at each of six model points, and
+       of one band at each ring corner's own point), and ``jitter_ring_ps`` is 5.3 to
+       18.4 ps at the six model points, 6.4 at tt, 125 C, where the drifting reading gave
+       34.8).
    * - RD-9
      - ``make loop`` on a fresh clone stopped with no extraction and a traceback from the
        lock plot, and the plot called the behavioural settling run "transistors".
@@ -761,4 +775,5 @@ Review of the drawn VCO
      - Every design target that simulates the drawn VCO builds the layout and its
        extraction first, a plot step whose run gave no waveform says so in one line and
        exits non-zero, and the lock plot names the settling run's trace for what ran.
-     - ``make loop`` on a fresh clone with an empty HOME (**open** until the run is recorded).
+     - ``make loop`` on a fresh clone with an empty HOME (**met**: 592 s on a fresh clone
+       of a4e72d8, ending with the loop's figures and its plot).

@@ -24,88 +24,93 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-The circuits and benches of 9cab1ad, with the VCO drawn (`layout/vco.tcl`, 38533 um2,
+The circuits and benches of 5fe35ac, with the VCO drawn (`layout/vco.tcl`, 38217 um2,
 `vco.area_um2`) and every bench of both configurations simulating its extraction
 (capacitance only, each device's fingers joined as one multiplied finger,
 notes/vco-extraction-run-time.md). The other blocks are schematics with estimated wire
-loads. Every figure in the table comes from the clean-clone `.ci/run` of 9cab1ad with an
-empty HOME. The VCO's configuration gave SIGNOFF PASS there. The main configuration ended
-in SIGNOFF FAIL on rows that now stand in `signoff/pending` (bandwidth_min at ff, 125 C, and
-the model bench's two cold points, notes/tuning-step-cold-fit.md), with nothing else
-changed. signoff's own table says "on the schematic" for every row whose run holds a
-schematic block; the ring, model, loop and buf figures below are all on the extracted VCO.
-Model rows come from the sampled loop model on the block measurements of the same run. The
-loop rows come from the loop bench's two runs: the settling run with the ring and divider
-behavioural, fitted to the corner's block measurements (tran_lock, spur, model_agreement,
-vctrl_slope, slips), and ten reference cycles of the whole loop on transistors with the
-extracted VCO, started in lock (tran_count, tran_sign, power). A pending row stands in
-`signoff/pending` with its reason.
+loads. Every figure in the table comes from the clean-clone `.ci/run` of 5fe35ac with an
+empty HOME, which exited 0: SIGNOFF OPEN for the main configuration (25 of 32 rows met, the
+rest in `signoff/pending`) and SIGNOFF PASS for the VCO's configuration. signoff's own
+table says "on the schematic" for every row whose run holds a schematic block; the ring,
+model, loop and buf figures below are all on the extracted VCO. Model rows come from the
+sampled loop model on the block measurements of the same run. The loop rows come from the
+loop bench's two runs: the settling run with the ring and divider behavioural, fitted to the
+corner's block measurements (tran_lock, spur, model_agreement, vctrl_slope, slips), and ten
+reference cycles of the whole loop on transistors with the extracted VCO, started in lock
+(tran_count, tran_sign, power). A pending row stands in `signoff/pending` with its reason.
 
 | row | limit | worst seen | where | state |
 |---|---|---|---|---|
-| range_low | at most 800 MHz | 782.8 MHz | ff, 125 C, 1.89 V | met, extracted |
-| range_high | at least 1000 MHz | 1014.1 MHz | ss, 125 C, 1.71 V | met, extracted |
-| band_overlap | at least 0 % | 76.17 % | ff, 125 C, 1.89 V | met, extracted |
-| search_reach | at least 0 % | -7.767 % | ff, 125 C, 1.71 V | missed at 5 of 12 points, extracted (pending) |
+| range_low | at most 800 MHz | 776.2 MHz | ff, 125 C, 1.89 V | met, extracted |
+| range_high | at least 1000 MHz | 1021.4 MHz | ss, 125 C, 1.71 V | met, extracted |
+| band_overlap | at least 0 % | 78.48 % | ff, 125 C, 1.89 V | met, extracted |
+| search_reach | at least 0 % | -6.843 % | ff, 125 C, 1.71 V | missed at 3 of 12 points, extracted (pending) |
 | divider_follows | at most 0 points | 0 | every point | met, extracted |
-| settle | at most 25 % | 2449 % | ss, -40 C | missed, extracted (pending) |
-| bandwidth_min | at least 1.5 MHz | 1.472 MHz | ff, 125 C | missed, extracted; no value at ss and tt, -40 C (pending) |
-| bandwidth_max | at most 4.5 MHz | 3.715 MHz | ff, -40 C | met at 4 of 6 points, extracted; no value at ss and tt, -40 C (pending) |
-| bandwidth_typical | at least 1.5 MHz | 2.470 MHz | tt, 27 C | met, extracted |
-| peaking | at most 3 dB | 2.611 dB | ff, 125 C | met at 4 of 6 points, extracted; no value at two (pending) |
-| jitter | at most 12 ps | 65.40 ps | tt, 125 C | missed, extracted; no value at two (pending) |
-| lock | at most 20 us | 14.08 us | 4 of 6 points | met there, extracted; no value at two (pending) |
-| tran_lock | at most 20 us | 1.640 us | ss | met, extracted |
-| spur | at most -30 dBc | -65.79 dBc | ff | met, extracted |
+| settle | at most 25 % | 2453 % | ss, -40 C | missed at 5 of 6 points, extracted (pending) |
+| bandwidth_min | at least 1.5 MHz | 1.688 MHz | ff, 125 C | met, extracted |
+| bandwidth_max | at most 4.5 MHz | 4.293 MHz | ff, -40 C | met, extracted |
+| bandwidth_typical | at least 1.5 MHz | 2.853 MHz | tt, 27 C | met, extracted |
+| peaking | at most 3 dB | 2.363 dB | ff, 125 C | met, extracted |
+| jitter | at most 12 ps | 76.64 ps | ss, -40 C | missed at all six points, extracted (pending) |
+| lock | at most 20 us | 14.08 us | every model point | met, extracted |
+| tran_lock | at most 20 us | 1.656 us | ss | met, extracted |
+| spur | at most -30 dBc | -65.26 dBc | ff | met, extracted |
 | power | at most 25 mW | 13.20 mW | tt | met, extracted |
-| model_agreement | at most 20 % | 5.50 % | ff | met, extracted |
-| vctrl_slope, slips | at most 4 mV/us, 0 | 0.077 mV/us, 0 | ff | met, extracted |
+| model_agreement | at most 20 % | 5.70 % | ff | met, extracted |
+| vctrl_slope, slips | at most 4 mV/us, 0 | 0.305 mV/us, 0 | ss | met, extracted |
 | tran_count, tran_sign | at most 0, 0 | 0, 0 | tt, ss, ff | met, extracted |
-| zero_charge | at most 2.5 fC | 2.237 fC | ff, 125 C | met, schematic |
-| up_down | at most 5 % | 4.452 % | ff, 125 C | met, schematic |
+| zero_charge | at most 2.5 fC | 2.011 fC | ff, 125 C | met, schematic |
+| up_down | at most 5 % | 4.352 % | ff, 125 C | met, schematic |
 | bias_settle | at most 1.28 us | 0.669 us | ss, -40 C, 1.71 V | met, schematic |
 | vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met, schematic |
 | logic_failures, logic_reset | 0, 0 | 0 failed, 0 unknown outputs | | met |
-| duty | 47 to 53 % | 48.747 to 50.925 % | ff, sample 2 (least) | met, extracted, 30 samples at tt, ss and ff |
+| duty | 47 to 53 % | 48.795 to 50.977 % | ff, sample 2 (least) | met, extracted, 30 samples at tt, ss and ff |
 | logic_setup, logic_hold, logic_drc, logic_lvs | | none | | not built (pending) |
 | extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz at all 12 points | | met, extracted |
 
-Beside the rows: the drawn ring runs at 0.775, 0.779 and 0.790 of the bare schematic at tt,
-ss and ff (`extracted_ratio`, band nearest 1 GHz at VMID, each corner's own point), and at
-0.998, 0.977 and 1.071 of the schematic with its former wire-load estimate of 75 fF a node
-(`extracted_ratio_prelayout`), over the 0.85 that the plan asks of the drawn VCO against its
-pre-layout figure. The loop's static phase offset is -6.3 ps at tt, +2.8 ps at ss and +12.5 ps
-at ff (`phase_offset_ps`, loop bench). The pump's steered nodes move 21.7 to 23.6 mV between
-rest and their side's net pulse over the table's codes (`step_mv`, pump bench), over the
-20 mV that the plan allows. Attempt 4 (a follower on each dump, and the loop bench's decks
-started from the pump's own operating point) meets it on the branch that this README's next
-run covers (notes/cp-steered-step-nodesets.md). The buffer's least
-single-ended swing at the lanes, `buf_swing_v`, is 0.501 V at ff, 125 C, 1.71 V and up to
-0.622 V at the other ring points. The duty at the lanes under mismatch spans 48.827 to
-50.913 % at tt, 48.860 to 50.872 % at ss and 48.747 to 50.925 % at ff (buf bench, 30 samples
-at each corner), and the lesser side's swing there is 0.504 to 0.623 V. Jitter is 39.3 to
-65.4 ps over the four model points that gave a value. By source at the worst point (tt,
-125 C) it is `jitter_ring_ps` 34.8, `jitter_bias_ps` 52.9 and `jitter_tuning_ps` 16.4. The
-VCO's third cut is the redesign for it. Its three recorded attempts did not land
-(notes/vco-third-cut.md): the best gave 22.1 to 27.6 ps at five model points on the
-schematic, but its ring was not yet running at ss, -40 C when the first count window opened.
+Beside the rows, from the same run: the ring's gain (`kvco_min_mhz_v` to `kvco_max_mhz_v`
+over the bands in use) is 416 to 447 MHz/V at -40 C and 237 to 262 MHz/V at 125 C at tt,
+364 to 401 against 229 to 252 at ss and 468 to 496 against 241 to 263 at ff, so it spreads
+1.89:1, 1.75:1 and 2.06:1 over the twelve points of tt, ss and ff, and the least bandwidth sits
+at the hot points. The
+drawn ring runs at 0.775, 0.780 and 0.789 of the bare schematic at tt, ss and ff
+(`extracted_ratio`, band nearest 1 GHz at VMID, each corner's own point), and at 0.998,
+0.977 and 1.070 of the schematic with its former wire-load estimate of 75 fF a node
+(`extracted_ratio_prelayout`). The level control's degeneration resistor is drawn at its
+designed 33.43 kohm (33.42 kohm extracted at tt, `benches/rdeg_op.py`,
+notes/vco-layout-degeneration-resistor.md). The loop's static phase offset is -7.9 ps at tt,
++2.9 ps at ss and +5.5 ps at ff (`phase_offset_ps`, loop bench). The pump's steered nodes
+move 10.37 to 16.06 mV between rest and their side's net pulse over the table's codes
+(`step_mv`, pump bench), within the 20 mV that the plan allows
+(notes/cp-steered-step-nodesets.md). The buffer's least single-ended swing at the lanes,
+`buf_swing_v`, is 0.500 V at ff, 125 C, 1.71 V and up to 0.621 V at the other ring points.
 
-Wall time: the clean-clone `.ci/run` of 9cab1ad took 45.7 minutes (2744 s) on 8 cores: the
-main configuration's rows 2078 s and its three faults' reruns 247 s, the VCO's
-configuration's rows 349 s (its layout fault 7 s), the unit tests 35 s (218 passed). The
-loop bench at ss, whose two runs stand in for a whole transistor loop, took 7.1 minutes on
-the extracted ring (`signoff sim signoff/sicring.toml loop --corner ss` on c2908f7, whose
-joined extraction was the first, nf form of notes/vco-extraction-run-time.md).
+Jitter is 36.7 to 76.6 ps over the six model points. By source at the worst point (ss,
+-40 C) it is `jitter_bias_ps` 70.8, `jitter_tuning_ps` 22.6 and `jitter_ring_ps` 18.4, the
+pump, filter and edges 2.2 ps or less. The ring's share, read from a twin-run ISF checked by
+DC injection at every node (notes/ring-isf-twin-run.md), is 5.3 to 9.8 ps at the other five
+points. The VCO's bias and band bank lead it, and the VCO's next cut is the redesign for it.
+Three attempts at the third cut are recorded (notes/vco-third-cut.md).
+
+Wall time: the clean-clone `.ci/run` of 5fe35ac took 64.7 minutes (3882 s) on 8 cores: the
+main configuration's rows 3093 s and its three faults' reruns 293 s, the VCO's
+configuration's rows 403 s (its layout fault 8 s), the unit tests 48 s (244 passed). A
+`make loop` on a fresh clone and the logic bench ran beside it for its first 12 minutes,
+about 48 core-minutes, or some 6 minutes of its wall time. The twin-run ISF and its DC check
+add about 150 s of simulation to each noise band (notes/ring-isf-twin-run.md). That `make
+loop`, run on a fresh clone of a4e72d8 with an empty HOME and nothing built, took 9.9 minutes
+(592 s), layout, extraction and virtual environment included, and ended with the loop's
+figures and its plot.
 
 Plots: the drawn VCO ([doc/plots/vco_layout.png](doc/plots/vco_layout.png), made by `make layout`
-from the built GDS); the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt` on a clean clone
+from the built GDS of 73881ea); the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt` on a clean clone
 of 54c6558, the second cut with the first pump, [doc/plots/tuning_tt.png](doc/plots/tuning_tt.png));
-the settling run's lock beside the model's (`make loop` on a clean clone of fd5bf2b with an empty
-HOME, [doc/plots/lock_tt.png](doc/plots/lock_tt.png)); and the closed-loop phase noise by
+the settling run's lock beside the model's (`make loop` on a fresh clone of a4e72d8 with an
+empty HOME, [doc/plots/lock_tt.png](doc/plots/lock_tt.png)); and the closed-loop phase noise by
 source at tt, -40 and 125 C, labelled with the model's share figures
 ([doc/plots/phase_noise_tt_temp_125.png](doc/plots/phase_noise_tt_temp_125.png) and
 [doc/plots/phase_noise_tt_temp_-40.png](doc/plots/phase_noise_tt_temp_-40.png)), which the model
-bench wrote in the clean-clone `.ci/run` of fd5bf2b and `make model` copies from its run folder.
+bench wrote in the clean-clone `.ci/run` of 5fe35ac.
 
 Only `SIGNOFF PASS` from `signoff run` on both configurations is signed off. Every row not
 met yet, and every part of the specification not built yet, stands in
@@ -163,7 +168,7 @@ with a message that lists the choices.
 | `ip/` | the seven leaf blocks, one hand-written SPICE subcircuit a file (`vco`, `div16`, `pfd`, `cp`, `lf`, `buf`, `bias`), and `sicring.spice`, the top level that joins them |
 | `rtl/` | the control logic, one SystemVerilog module a file, top `sicring_ctrl`; `pump_table.svh` is generated by `model/pumptable.py` |
 | `model/` | the sampled loop model: time-domain loop, z-domain transfers, noise and jitter, band search and lock as the logic runs them, pump-code table, sizing equations |
-| `benches/` | the benches: `run.py` (ring, vco, model, loop and pump command benches), `ring.py`, `loop.py`, `model_bench.py`, `pump.py`, `filter.py`, `noise.py`, `tuning.py`, `settle.py`, `logic.py`, `bias.sp` (a deck), `blocks.py` (blocks placed from the top level with their users' loads), `follow.py` (the make targets' progress), `sweeps.py` and `start_drift.py` (make sweeps) |
+| `benches/` | the benches: `run.py` (ring, vco, model, loop and pump command benches), `ring.py`, `loop.py`, `model_bench.py`, `pump.py`, `filter.py`, `noise.py`, `tuning.py`, `settle.py`, `logic.py`, `bias.sp` (a deck), `blocks.py` (blocks placed from the top level with their users' loads), `follow.py` (the make targets' progress), `sweeps.py` and `start_drift.py` (make sweeps), `rdeg_op.py` (the degeneration resistor, drawn against designed, at one corner) |
 | `signoff/` | the sign-off configurations, the locked limits, and `pending` |
 | `doc/` | `datasheet.md` (draft), `design_review.rst` (each review finding, its test and its state), `sweeps.md`, plots |
 | `notes/` | one short note for each design failure met, with its cause and fix |

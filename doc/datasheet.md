@@ -80,8 +80,11 @@ pair in common centroid. The ring's six tracks run on metal4 over the cells 3.6 
 and every port is labelled on metal3 in the top cell. `make layout` writes
 `build/vco/vco.gds` and the picture `doc/plots/vco_layout.png`; `make extract` runs
 `signoff extract` and joins each set of fingers into one finger multiplied by their count,
-which every bench simulates. The block is 38533 um2 (`vco.area_um2`, clean-clone `.ci/run` of
-9cab1ad), DRC clean in the kit's KLayout deck and Magic's full rules and LVS matched.
+which every bench simulates. The block is 38217 um2 (`vco.area_um2`, clean-clone `.ci/run` of
+5fe35ac), DRC clean in the kit's KLayout deck and Magic's full rules and LVS matched. The level
+control's degeneration resistor is drawn as the schematic writes it, ten segments of 5.98 um
+whose sum with each segment's heads is the designed 33.43 kohm at tt (33.42 kohm extracted,
+`benches/rdeg_op.py`).
 
 Each ring node carries 65 to 77 fF of wiring. The drawn ring runs at 0.78 of the bare
 schematic at the band nearest 1 GHz and VMID, and at 0.98 to 1.07 of the schematic with its
@@ -122,7 +125,10 @@ one drain node a side (SINK and SOURCE). Two identical cascodes hang from each n
 and one to the opposite rail, and UP and DN steer the current by switching their gates between
 the rail and a buffered bias line. Whichever cascode is on holds the node one Vgs under its
 gate, so the node carries the same charge in both states and no switched node touches VCP
-(notes/cp-second-attempt.md). HOLD steers both sides away and ties VCP to VMID through a
+(notes/cp-second-attempt.md). Each cascode to a rail ends on a follower node of its own, one
+Vgs from that rail, rather than on the rail itself, so its drain sits near its partner's and
+SINK and SOURCE move 10.4 to 16.1 mV between rest and a pulse, within 20 mV (pump bench,
+clean-clone `.ci/run` of 5fe35ac, notes/cp-steered-step-nodesets.md). HOLD steers both sides away and ties VCP to VMID through a
 two-stage buffer that runs only while HOLD is high; a one-stage follower left VCTRL 10 to 90 mV
 off VMID against the current of R1 and C1 (notes/cp-hold-buffer.md). The buffer reaches VCP
 through two switches in series, and only the node between them is parked on VMID while HOLD is
@@ -212,9 +218,9 @@ device is one multi-finger device so that its whole area sets its mismatch. The 
 
 The buf bench drives the buffer with the extracted VCO at the band nearest 1 GHz, VCTRL at
 0.70 V, and reads the duty of OUTP - OUTN through zero at the lane loads. Over 30 mismatch
-samples at each corner it spans 48.827 to 50.913 % at tt, 48.860 to 50.872 % at ss and
-48.747 to 50.925 % at ff, against 47 to 53 %, untrimmed (extracted VCO, clean-clone
-`.ci/run` of 9cab1ad). At ss the top band runs below 1 GHz at VCTRL = 0.70 V in some
+samples at each corner it spans 48.863 to 50.856 % at tt, 48.857 to 50.848 % at ss and
+48.795 to 50.977 % at ff, against 47 to 53 %, untrimmed (extracted VCO, clean-clone
+`.ci/run` of 5fe35ac). At ss the top band runs below 1 GHz at VCTRL = 0.70 V in some
 samples, so that corner's duty is read there.
 
 ## Control logic
@@ -321,17 +327,17 @@ divider and PFD add their switching nodes' noise over the edges' slew. Each sour
 through the sampled loop, images at multiples of the reference included, and is integrated
 from 10 kHz to 100 MHz.
 
-Over the six corner and temperature points the estimate is 47.1 to 65.8 ps. The model prints
+Over the six corner and temperature points the estimate is 36.7 to 76.6 ps. The model prints
 each source's share beside the total, at the worst band of each point: the VCO's bias and
-band bank (`jitter_bias_ps`) give 41.8 to 56.3 ps of it, the level control and the rest of
-the tuning path (`jitter_tuning_ps`) 13.9 to 21.5 ps and the ring itself (`jitter_ring_ps`)
-7.7 to 10.8 ps, except at 125 C at tt and ff, where the top band in use (band 11) gives 39.6
-and 42.9 ps. The pump (`jitter_pump_ps`), the filter's resistors (`jitter_filter_ps`), and
-the divider with the PFD (`jitter_edges_ps`) give at most 2.4, 1.3 and 0.7 ps each (`signoff sim` of the model bench at ss on 69f305e and at tt and ff on 917b848). The
+band bank (`jitter_bias_ps`) give 32.5 to 70.8 ps of it, the level control and the rest of
+the tuning path (`jitter_tuning_ps`) 15.1 to 22.6 ps and the ring itself (`jitter_ring_ps`)
+5.3 to 18.4 ps, most at ss, -40 C. The pump (`jitter_pump_ps`), the filter's resistors
+(`jitter_filter_ps`), and the divider with the PFD (`jitter_edges_ps`) give at most 2.2, 1.1
+and 0.6 ps each (model bench, clean-clone `.ci/run` of 5fe35ac). The
 PFD's switching nodes are read with HOLD high, both flip-flops held clear, the state they
 hold between edges in lock (notes/bench-pfd-noise-operating-point.md). The bias and band
 bank's noise comes from the bank servo's reference currents
 (notes/vco-bias-noise.md), so the jitter limit of 12 ps is not met by this VCO. With the
-fast tuning path the control's poles sit at 0.9 to 1.9 ns, the phase margin is 59.9 to 64.9
-degrees, and the model follows the transistor loop's step to within 4.8 to 5.5 % of its
-largest error (model and loop benches, the same runs).
+tuning path's section and pole fitted at each point, the phase margin is 58.6 to 64.9
+degrees, and the model follows the settling run's step to within 2.3 to 5.7 % of its largest
+error (model and loop benches, the same run).
