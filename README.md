@@ -136,8 +136,10 @@ itself up (a Python virtual environment in `.venv` from `requirements.txt`):
     make sweeps                       # the crossings and the ring's start drift, outside the sign-off (doc/sweeps.md)
     make unit                         # the unit tests alone
 
-`make loop`, `make model` and `make bench` take CORNER=tt unless you name another (`make loop
-CORNER=ss`), and print their bench's log as it runs: each block measurement, each settling
+`make loop`, `make model`, `make bench` and `make sweeps` first build the drawn VCO and its
+extraction from `layout/vco.tcl` when they are missing or older than their sources, since
+every bench simulates it. `make loop`, `make model` and `make bench` take CORNER=tt unless you
+name another (`make loop CORNER=ss`), and print their bench's log as it runs: each block measurement, each settling
 check of the loop. The loop bench first measures the blocks, then runs the loop with the ring
 and divider behavioural (fitted to those measurements) until its phase error has settled, and
 then runs ten reference cycles of the whole loop on transistors, started in lock, with REF
