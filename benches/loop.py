@@ -255,7 +255,7 @@ def lock_reference(corner, code, v_lock):
     return pump.pump_reference(corner, "lock_pump_op", code, hold=True, vcp=v_lock)
 
 
-def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div):
+def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div, reference):
     """LOCK_CYCLES reference cycles on transistors, REF `lead` before DIV's first edge: the
     count of DIV edges against REF's, whether the phase error shrank and C1 moved the way
     that shrinks it, and the supply current's mean over the last four cycles."""
@@ -263,7 +263,6 @@ def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div):
     tag = f"lock_{'lag' if lead > 0 else 'lead'}"
     t_ref = t_first_div - lead
     t_stop = t_ref + (LOCK_CYCLES + 0.25) * PERIOD
-    reference = lock_reference(corner, code, v_lock)
     checked = pump.checked_nodes(reference, "xtop.", LOCK_SKIP)
     saved = " ".join(["v(ref) v(div) v(xtop.xlf.n1) i(vdd)"] + [f"v({name})" for name in checked])
     deck = lock_deck(corner, band, code, code_bits, v_lock, t_ref, reference) + (
@@ -291,11 +290,10 @@ def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div):
     return count_error, 0 if right else 1, power
 
 
-def first_div_edge(corner, band, code, code_bits, v_lock):
+def first_div_edge(corner, band, code, code_bits, v_lock, reference):
     """DIV's first rising edge after its reset, from the same deck with REF held low."""
     tag = "lock_align"
     t_stop = LOCK_RESET + 1.5 * PERIOD
-    reference = lock_reference(corner, code, v_lock)
     saved = " ".join(["v(div)"] + [f"v({name})" for name in pump.checked_nodes(reference, "xtop.", LOCK_SKIP)])
     deck = lock_deck(corner, band, code, code_bits, v_lock, None, reference) + (
         f".control\nset filetype=binary\nsave {saved}\ntran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\n"
@@ -354,8 +352,9 @@ def bench_loop(corner):
                header="ref_edge_s,div_minus_ref_s,model_s", comments="")
 
     # ten cycles on transistors, started in lock, REF before and after DIV
-    t_first_div = first_div_edge(corner, band, code, code_bits, vctrl_locked)
-    checks = [lock_cycles(corner, band, code, code_bits, vctrl_locked, lead, t_first_div)
+    reference = lock_reference(corner, code, vctrl_locked)
+    t_first_div = first_div_edge(corner, band, code, code_bits, vctrl_locked, reference)
+    checks = [lock_cycles(corner, band, code, code_bits, vctrl_locked, lead, t_first_div, reference)
               for lead in (LOCK_LEAD, -LOCK_LEAD)]
 
     f3 = [float(params.f_vco(band, x)) / 1e6 for x in params.vco_vctrl_v]
