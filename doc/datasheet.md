@@ -64,10 +64,11 @@ follow a VCTRL step, which cost 25 to 45 degrees at the loop's crossover
 band code B3..B0 also raises the frequency. OUTP and OUTN are the third cell's outputs, which
 drive the divider and the output buffer.
 
-On the schematic band 0 starts at 532 to 749 MHz and band 15 reaches 1059 to 1358 MHz at the
-window edges over the twelve corner, temperature and supply points. The frequency at fixed
-band and VCTRL moves 2.3 to 4.9 % between those points, and the gain is 224 to 486 MHz/V
-(ring bench in the runs named in the README). The gain falls hot to about half its
+On the extraction band 0 starts at 546.8 to 776.2 MHz and band 15 reaches 1021.4 to 1421.3 MHz
+at the window edges over the twelve corner, temperature and supply points. The largest drift
+at fixed band and VCTRL that the search must allow for is 2.6 to 11.6 % over those points
+(`drift_max_pct`), and the gain is 229 to 496 MHz/V (ring bench, clean-clone `.ci/run` of
+5fe35ac). The gain falls hot to about half its
 cold value, because the level control's output current is fixed by its resistor while the
 bank's conductance rises with temperature, so the reach from VMID is least at ff, 125 C,
 1.71 V (notes/vco-second-cut.md).
@@ -167,8 +168,8 @@ sampling lag. The bandwidth window of 1.5 to 4.5 MHz corresponds to Icp x Kvco o
 8,300 to 24,500 uA MHz/V for these values, with 64 to 68 degrees of phase margin and at most
 1.9 dB of peaking in the sampled loop of an instant ring (model/pumptable.py's gain curves,
 notes/lf-slow-phase-tail.md). The ring's own control path lags by a few nanoseconds (see
-Loop model), which takes a few degrees of that margin: 60 to 66 degrees with it (model bench
-in the runs named in the README). The zero sits at 400 kHz, not lower, because the phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
+Loop model), which takes a few degrees of that margin: 58.6 to 64.9 degrees with it (model
+bench, clean-clone `.ci/run` of 5fe35ac). The zero sits at 400 kHz, not lower, because the phase error's tail after a frequency step decays with R1 C1: with a 250 kHz zero the loop
 took 4 to 4.5 us to settle to a drift of 10 ps/us, with 400 kHz it takes 3 us (time-domain
 loop model, notes/lf-slow-phase-tail.md). Because Icp x R1 is a resistor ratio, the
 resistor corner moves only the capacitors' share of the loop gain.
@@ -190,8 +191,8 @@ holds DIV low.
 Two kit D flip-flops with asynchronous reset, clocked by REF and DIV, and an AND-OR-invert
 gate that resets both when both buffered outputs are high and all through HOLD. The reset
 loop (output inverter and driver, the reset gate, the flip-flops' reset-to-Q) keeps both
-outputs high for 252 to 466 ps over the six corner and temperature points (325 and 352 ps at
-tt), after the later edge (model bench in the runs named in the README), so a zero
+outputs high for 247 to 461 ps over the seven model points (320 to 347 ps at tt), after the
+later edge (model bench, clean-clone `.ci/run` of 5fe35ac), so a zero
 phase error still gives equal, full UP and DN pulses (no dead zone). The
 same delay keeps the characteristic straight near zero: a faster reset found the flip-flop
 still settling and bent the slope to 1.2 within 100 ps of zero (notes/pfd-gain-near-zero.md). UP/UPB and DN/DNB are
