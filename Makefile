@@ -69,13 +69,20 @@ logic: setup
 unit: setup
 	python3 -m pytest -q tests
 
-# the whole sign-off run of each configuration, then the unit tests
+# The whole sign-off run of each configuration and the unit tests, side by side: the drawn
+# VCO's configuration and the tests fill the cores that the main one leaves idle between its
+# waves and in its faults. Each writes its own log, printed whole when all have ended.
 test: setup extract
 	signoff lock
+	mkdir -p build
 	status=0; \
+	signoff run signoff/vco.toml >build/test-vco.log 2>&1 & vco=$$!; \
+	python3 -m pytest -q tests >build/test-unit.log 2>&1 & unit=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/vco.toml || status=1; \
-	python3 -m pytest -q tests || status=1; \
+	wait $$vco || status=1; \
+	echo; echo "=== signoff run signoff/vco.toml (run beside the one above) ==="; cat build/test-vco.log; \
+	wait $$unit || status=1; \
+	echo; echo "=== unit tests (run beside the sign-off) ==="; cat build/test-unit.log; \
 	exit $$status
 
 # long runs outside the sign-off, recorded in doc/sweeps.md (failures too)

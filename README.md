@@ -123,7 +123,7 @@ library, Icarus Verilog, and the sign-off command `signoff` on PATH), each comma
 itself up (a Python virtual environment in `.venv` from `requirements.txt`):
 
     make loop                # the main job: the loop at tt until it has settled, then ten cycles on transistors alone
-    make test                # the tests: the whole sign-off run of both configurations, then the unit tests
+    make test                # the tests: the whole sign-off run of both configurations and the unit tests, side by side
 
 `.ci/run` installs what the project uses and calls `make test`. Other targets:
 

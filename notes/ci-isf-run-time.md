@@ -8,8 +8,20 @@ CI to. The main configuration's rows took 2897 s there, against 2344 s on 91f2fc
 **Cause.** Each noise band now runs the twin, the kicked run and the DC run, about 150 s of
 simulation more than the single kicked run before, and the sign-off runs fifteen such bands
 (two at each of six model points, one at each ring corner's own point). The machine is busy
-throughout, so the added work adds to the wall time almost in full.
+throughout the main configuration's rows, so the added work adds to the wall time almost in
+full. Its run folder (the commands' logs of that run) also shows where the cores stood idle:
+the main rows' last four minutes ran on one to four of the eight cores (the model at tt
+started last and ran alone at the end), its three faults' reruns then ran on three, the
+VCO's configuration after them ran twelve points in two waves (the second on four cores),
+and the unit tests ran on one.
 
-**Fix.** Not made yet. The DC windows can follow the kicks in the twin run, after the last
-kicked edge that the reading uses, which saves the DC run's own start and settling; the
-checks stay as they are.
+**A fix that would not have served.** Moving the DC windows into the twin run, after the
+last kicked edge that the reading uses, saves the DC run's own start (80 ns at 100 steps a
+cycle, about 8000 steps) but runs its 104 cycles of windows at the twin's 200 steps a cycle
+instead of 100 (20800 steps against 10400). The twin would grow by more than the DC run
+costs, so it was not made.
+
+**Fix.** `make test` runs the two configurations and the unit tests side by side, each with
+its own log printed whole at the end, so that the VCO's configuration and the tests fill the
+cores that the main run leaves idle. The checks and every bench are unchanged. The wall time
+of the clean-clone run that follows this change is in the README.
