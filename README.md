@@ -92,15 +92,14 @@ DC injection at every node (notes/ring-isf-twin-run.md), is 5.3 to 9.8 ps at the
 points. The VCO's bias and band bank lead it, and the VCO's next cut is the redesign for it.
 Three attempts at the third cut are recorded (notes/vco-third-cut.md).
 
-Wall time: the clean-clone `.ci/run` of 5fe35ac took 64.7 minutes (3882 s) on 8 cores: the
-main configuration's rows 3093 s and its three faults' reruns 293 s, the VCO's
-configuration's rows 403 s (its layout fault 8 s), the unit tests 48 s (244 passed). A
-`make loop` on a fresh clone and the logic bench ran beside it for its first 12 minutes,
-about 48 core-minutes, or some 6 minutes of its wall time. The twin-run ISF and its DC check
-add about 150 s of simulation to each noise band (notes/ring-isf-twin-run.md). That `make
-loop`, run on a fresh clone of a4e72d8 with an empty HOME and nothing built, took 9.9 minutes
-(592 s), layout, extraction and virtual environment included, and ended with the loop's
-figures and its plot.
+Wall time: the clean-clone `.ci/run` of 7704974 with an empty HOME took 57.6 minutes
+(3456 s) on 8 cores with nothing else running. `make test` runs the two configurations and
+the unit tests side by side there: the main configuration's rows took 3115 s and its three
+faults' reruns 312 s, while the VCO's configuration (812 s, its layout fault 11 s) and the
+unit tests (88 s, 244 passed) ran beside them. Run one after the other, the same checks took
+60.6 minutes on f03948d (notes/ci-isf-run-time.md). A `make loop`, run on a fresh clone of
+a4e72d8 with an empty HOME and nothing built, took 9.9 minutes (592 s), layout, extraction
+and virtual environment included, and ended with the loop's figures and its plot.
 
 Plots: the drawn VCO ([doc/plots/vco_layout.png](doc/plots/vco_layout.png), made by `make layout`
 from the built GDS of 73881ea); the tuning curves at tt's five points (`make bench BLOCK=ring CORNER=tt` on a clean clone

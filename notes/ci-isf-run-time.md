@@ -23,5 +23,7 @@ costs, so it was not made.
 
 **Fix.** `make test` runs the two configurations and the unit tests side by side, each with
 its own log printed whole at the end, so that the VCO's configuration and the tests fill the
-cores that the main run leaves idle. The checks and every bench are unchanged. The wall time
-of the clean-clone run that follows this change is in the README.
+cores that the main run leaves idle. The checks and every bench are unchanged. The
+clean-clone `.ci/run` of 7704974, the commit with this change, took 57.6 minutes (3456 s)
+with the same figures; its main configuration's rows took 3115 s, longer than before because
+the other two jobs shared the cores with them.
