@@ -116,6 +116,20 @@ def describe_branch(branch):
     return text
 
 
+def report_settling(found, log=print):
+    """The settle row: the ring's frequency error when a count window opens, after the search's
+    largest band switches and after PDB, in % of a count; and the lines at the first window."""
+    start = found["start"]
+    for r in found["switches"] + [start]:
+        log(f"* settling, band {r['before']} to {r['after']}" + (" after PDB" if r is start else "")
+            + f": {r['f_open'] / 1e6:.2f} MHz when the window opens against {r['f_settled'] / 1e6:.2f} MHz "
+            f"settled, {r['pct']:+.1f} % of a count")
+    for name, (at_op, at_open, at_end) in start["lines"].items():
+        log(f"* after PDB, {name}: {at_op:.4f} V at the operating point, {at_open:.4f} V when the first window "
+            f"opens, {at_end:.4f} V at the run's end")
+    log(f"settle_pct = {found['settle_pct']:.2f}")
+
+
 def measure_one(corner, with_noise=True, log=print, all_codes=False):
     spiceinit(corner.work)             # before the sessions start side by side
     sessions = sessions_now()
@@ -149,9 +163,9 @@ def measure_sessions(corner, pool, sessions, with_noise, log, all_codes=False):
     if codes_used and max(codes_used) >= 2 ** count:
         codes_used = None
     step = pool.submit(tuning.measure_tuning, corner, middle, V_MID, bands[middle][1])
-    # the start curve with the first trial's band throughout, so that no switch is in it; the
-    # model's search reads it, the loop and the pump table do not
-    settling = ring_settle.start_settling(corner, pool.submit, switch=False) if with_noise else None
+    # the settle row and the model's start and switch curves; the loop and the pump table read
+    # neither
+    settling = ring_settle.start_settling(corner, pool.submit) if with_noise else None
     bias = pool.submit(measure_bias, corner)
     # the loop uses only the table's codes; the table itself is made from every code
     pulsed = pool.submit(pump.measure_pump, corner, codes_edges=codes_used,
@@ -171,7 +185,8 @@ def measure_sessions(corner, pool, sessions, with_noise, log, all_codes=False):
     if settling is not None:
         found = ring_settle.finish_settling(settling)
         done("ring settling: " + ", ".join(f"band {r['before']} to {r['after']} {r['pct']:+.1f} %" for r in found["switches"])
-             + f" of a count when the window opens, {found['start']['pct']:+.1f} % after PDB at band {found['start']['after']}")
+             + f" of a count when the window opens, {found['start']['pct']:+.1f} % after PDB")
+        report_settling(found, log)
         vco.update(settle=found["settle_curve"], start=found["start_curve"])
     params = dict(corner=corner.name, temp_c=corner.temp, vdd_v=corner.vdd, n_div=N_DIV, vmid_v=vmid,
                   window_v=[V_LOW, V_HIGH], vco=vco, tuning=control,
@@ -183,7 +198,8 @@ def measure_sessions(corner, pool, sessions, with_noise, log, all_codes=False):
             "ring frequency after a VCTRL step at VMID, fitted as a direct share, a fast branch and a slow one", "bias start-up (benches/bias.sp)",
             "pump pulsed through the PFD and kit clock buffers", "loop filter AC fit with its loads"]
     if settling is not None:
-        runs.append("ring settling after the band switches 8 to 4 and 8 to 12 from the operating point, and after PDB at band 8")
+        runs.append("ring settling on the HOLD path after the band switches 8 to 4 and 8 to 12 from the operating point, "
+                    "and after PDB with the switch from band 0 to 8, each with a fitted tail")
     if with_noise:
         section = {"note": "estimates from simulated sensitivities and device noise: ngspice has no periodic "
                            "noise analysis and its devices are silent in transient",

@@ -8,7 +8,6 @@ import tomllib
 
 import numpy as np
 
-import settle
 from blocks import START_PARAM, ring_blocks, ring_start
 from spice import (ROOT, BenchError, OPTIONS, PATIENT_ITL2, POINT, bits, crossings, fallen_back, frequency, kit_cell, ngspice,
                    patient, read_raw, swing, time_average)
@@ -249,17 +248,6 @@ def corner_point(name):
     return None
 
 
-def report_settling(corner):
-    """The ring's frequency error when a count window opens, after the search's largest band
-    switches and after PDB, in % of a count."""
-    found = settle.measure_settling(corner)
-    for r in found["switches"] + [found["start"]]:
-        print(f"* settling, band {r['before']} to {r['after']}" + (" after PDB" if r is found["start"] else "")
-              + f": {r['f_open'] / 1e6:.2f} MHz when the window opens against {r['f_settled'] / 1e6:.2f} MHz "
-              f"settled, {r['pct']:+.1f} % of a count")
-    print(f"settle_pct = {found['settle_pct']:.2f}")
-
-
 def run_conditions(corner):
     """The conditions of this run as the sign-off names its folder (the corner, then _temp_T and
     _vdd_V for a row's `at`): a set of names, or None for a folder named otherwise (a hand run)."""
@@ -272,22 +260,17 @@ def run_conditions(corner):
 def bench_ring(corner):
     v, temp = corner.vdd, corner.temp
     # Each run makes what the rows that asked for it read. The range rows ask at the temperature
-    # and supply extremes (drift, search margin and the divider are checked there), the settling
-    # row at both temperatures at the corner's supply, and the stretch rows (phase noise,
-    # closed-form estimate) at the corner's own point. The sign-off runs each of these apart even
-    # where their values coincide, so the run's conditions decide and not its values.
+    # and supply extremes (drift, search margin and the divider are checked there), and the
+    # stretch rows (phase noise, closed-form estimate) at the corner's own point. The sign-off
+    # runs each of these apart even where their values coincide, so the run's conditions decide
+    # and not its values.
     point = corner_point(corner.name)
     asked = run_conditions(corner)
     if asked is None:
         extreme = temp in TEMPS and v in SUPPLIES
         own = point == (temp, v)
-        settles = point is not None and temp in TEMPS and v == point[1]
     else:
-        extreme, own, settles = asked == {"temp", "vdd"}, not asked, asked == {"temp"}
-    if settles and not (extreme or own):
-        print("* only the settling row reads this point")
-        report_settling(corner)
-        return
+        extreme, own = asked == {"temp", "vdd"}, not asked
     # Pass 1: every band at VMID; its frequency sets the length of every later run.
     first = run_ring_points(corner, [ring_point(b, V_MID, temp, v, RING_CYCLES / (T_FIRST - T_START))
                                      for b in range(16)], "mid")
@@ -364,8 +347,6 @@ def bench_ring(corner):
         print(f"div_errors = {len(misses)}")
     else:
         print("* drift, search margin and the divider are checked at the temperature and supply extremes")
-    if settles:
-        report_settling(corner)
     if not own:
         print("* closed-form estimate and phase noise are made at each corner's own point")
         return

@@ -189,7 +189,7 @@ class Loop:
         settle, start = self.p.vco_settle, self.p.vco_start
         if settle is not None:
             for when, step in self.switches:
-                if 0 <= t - when < settle.end:
+                if t >= when:
                     f += step * float(settle(t - when))
         if start is not None and self.pdb_at is not None:
             f *= 1 + float(start(t - self.pdb_at))

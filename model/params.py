@@ -15,23 +15,46 @@ SECTIONS = ("vco", "tuning", "pump", "filter", "pfd", "bias", "noise")
 
 
 class Curve:
-    """A measured share against time: straight lines between the points, 0 beyond the last."""
+    """A measured share against time: straight lines between the points. A read past the last
+    point fails, because nothing is known of the ring there; a run whose ring had not settled
+    by its end extends its curve by a fitted tail (see curve)."""
 
-    def __init__(self, t_s, values):
+    def __init__(self, t_s, values, name="curve"):
         self.t = np.asarray(t_s, float)
         self.values = np.asarray(values, float)
+        self.name = name
 
     def __call__(self, t):
-        return np.interp(t, self.t, self.values, right=0.0)
+        late = np.max(t) if np.ndim(t) else t
+        if late > self.end * (1 + 1e-9):
+            raise ParamError(f"{self.name}: read at {late * 1e6:.4f} us, past its end at {self.end * 1e6:.4f} us")
+        return np.interp(t, self.t, self.values)
 
     @property
     def end(self):
         return float(self.t[-1])
 
 
+# A fitted tail is drawn as straight lines a quarter of its time constant apart (under 1 % of
+# its value off the exponential) until it is a millionth of its start, then flat to its reach.
+TAIL_STEPS_A_TAU = 4
+TAIL_FLOOR = 1e-6
+
+
+def tail_points(t_end, amplitude, tau_s, reach_s):
+    """Times after t_end and values of amplitude exp(-(t - t_end) / tau) up to reach_s."""
+    count = int(math.ceil(TAIL_STEPS_A_TAU * math.log(1 / TAIL_FLOOR)))
+    t = t_end + tau_s * np.arange(1, count + 1) / TAIL_STEPS_A_TAU
+    t = t[t < reach_s]
+    values = amplitude * np.exp(-(t - t_end) / tau_s)
+    last = values[-1] if len(values) else amplitude * math.exp(-(reach_s - t_end) / tau_s)
+    return np.append(t, reach_s), np.append(values, last)
+
+
 def curve(raw, key, where, floor=None):
     """Check one measured curve {"t_s": [0, ...], key: [...]}: times from 0, rising, one finite
-    value each (none under `floor`); returns a Curve."""
+    value each (none under `floor`); an optional "tail" {"amplitude", "tau_s", "reach_s"} goes
+    on from the last point toward 0 up to reach_s. Returns a Curve named `where`."""
     if not isinstance(raw, dict):
         raise ParamError(f"{where}: not an object")
     times, values = raw.get("t_s"), raw.get(key)
@@ -45,7 +68,20 @@ def curve(raw, key, where, floor=None):
         raise ParamError(f"{where}: 't_s' must start at 0 and rise")
     if floor is not None and min(values) < floor:
         raise ParamError(f"{where}: '{key}' goes under {floor}")
-    return Curve(times, values)
+    times, values = np.array(times, float), np.array(values, float)
+
+    # the fitted tail
+    tail = raw.get("tail")
+    if tail is not None:
+        fields = ("amplitude", "tau_s", "reach_s")
+        if not isinstance(tail, dict) or not all(isinstance(tail.get(f), (int, float)) and not isinstance(tail.get(f), bool)
+                                                 and math.isfinite(tail[f]) for f in fields):
+            raise ParamError(f"{where}: 'tail' must give {', '.join(fields)} as numbers")
+        if tail["tau_s"] <= 0 or tail["reach_s"] <= times[-1]:
+            raise ParamError(f"{where}: the tail needs a positive tau_s and a reach_s past the last point")
+        t_tail, v_tail = tail_points(times[-1], tail["amplitude"], tail["tau_s"], tail["reach_s"])
+        times, values = np.append(times, t_tail), np.append(values, v_tail)
+    return Curve(times, values, where)
 
 
 @dataclass

@@ -279,9 +279,10 @@ def test_search_windows_open_where_the_logic_opens_them():
 # --------------------------------------------------------------------------- settling after a switch
 
 def decay(tau, points=2000, span=20):
-    """A residual of exp(-t/tau), sampled finely."""
+    """A residual of exp(-t/tau), sampled finely, and its exact tail to a second."""
     t = np.linspace(0.0, span * tau, points)
-    return {"t_s": list(t), "residual": list(np.exp(-t / tau))}
+    return {"t_s": list(t), "residual": list(np.exp(-t / tau)),
+            "tail": {"amplitude": math.exp(-span), "tau_s": tau, "reach_s": 1.0}}
 
 
 def settle_params(settle=None, start=None):
@@ -312,7 +313,7 @@ def test_ring_cycles_after_a_switch_against_the_exponential():
 
 def test_ring_cycles_after_pdb_follow_the_start_error():
     from model.params import curve
-    start = curve({"t_s": [0.0, 1e-6, 2e-6], "error": [-0.1, -0.1, 0.0]}, "error", "test", floor=-1.0)
+    start = curve({"t_s": [0.0, 1e-6, 2e-6, 3e-6], "error": [-0.1, -0.1, 0.0, 0.0]}, "error", "test", floor=-1.0)
     # 10 % slow for 1 us, then back over 1 us (5 % on average), then settled
     got = search.ring_cycles(1e9, [], 0.0, 3e-6, start=start, pdb_at=0.0)
     assert got == pytest.approx(1e9 * (3e-6 - 0.1e-6 - 0.05e-6), rel=1e-12)
@@ -340,9 +341,7 @@ def test_settle_and_start_are_parsed_and_optional():
     params = settle_params(settle={"t_s": [0, 1e-9, 3e-9], "residual": [1.0, 0.5, 0.1]},
                            start={"t_s": [0, 1e-6], "error": [-1.0, -0.02]})
     assert params.vco_settle(0.5e-9) == pytest.approx(0.75)
-    assert params.vco_settle(3.5e-9) == 0.0
     assert params.vco_start(0.5e-6) == pytest.approx(-0.51)
-    assert params.vco_start(2e-6) == 0.0
     plain = settle_params()
     assert plain.vco_settle is None and plain.vco_start is None
     from model.params import load
@@ -350,7 +349,37 @@ def test_settle_and_start_are_parsed_and_optional():
     assert old.vco_settle is None and old.vco_start is None
 
 
+def test_a_read_past_a_curves_end_fails():
+    # A run that ended before its ring settled says nothing of the ring after its end
+    params = settle_params(settle={"t_s": [0, 1e-9, 3e-9], "residual": [1.0, 0.5, 0.1]},
+                           start={"t_s": [0, 1e-6], "error": [-1.0, -0.02]})
+    with pytest.raises(ParamError, match="vco.settle.*past its end"):
+        params.vco_settle(3.5e-9)
+    with pytest.raises(ParamError, match="vco.start.*past its end"):
+        params.vco_start(np.array([0.5e-6, 2e-6]))
+    # and the search, which reads the curves over every window, refuses them
+    f_bands = [1e9 * 1.03 ** (k - 8) for k in range(16)]
+    with pytest.raises(ParamError, match="past its end"):
+        search.band_search(f_bands, 62.5e6, 16, settle=params.vco_settle)
+    with pytest.raises(ParamError, match="past its end"):
+        search.band_search(f_bands, 62.5e6, 16, start=params.vco_start)
+
+
+def test_a_fitted_tail_runs_on_to_its_reach():
+    tail = {"amplitude": -0.01, "tau_s": 0.5e-6, "reach_s": 20e-6}
+    params = settle_params(start={"t_s": [0, 1e-6, 2e-6], "error": [-1.0, -0.05, -0.012], "tail": tail})
+    assert params.vco_start(2e-6 + 0.5e-6) == pytest.approx(-0.01 / math.e, rel=0.01)
+    assert params.vco_start(2e-6 + 0.125e-6) == pytest.approx(-0.01 * math.exp(-0.25), rel=1e-9)
+    assert abs(params.vco_start(19e-6)) < 1e-8
+    assert params.vco_start.end == 20e-6
+    with pytest.raises(ParamError, match="past its end"):
+        params.vco_start(21e-6)
+
+
 @pytest.mark.parametrize("section, raw", [
+    ("start", {"t_s": [0, 1e-6], "error": [-1.0, 0.0], "tail": {"amplitude": 0.0, "tau_s": -1e-6, "reach_s": 9e-6}}),
+    ("start", {"t_s": [0, 1e-6], "error": [-1.0, 0.0], "tail": {"amplitude": 0.0, "tau_s": 1e-6, "reach_s": 0.5e-6}}),
+    ("start", {"t_s": [0, 1e-6], "error": [-1.0, 0.0], "tail": {"amplitude": 0.0, "tau_s": 1e-6}}),
     ("settle", {"t_s": [0, 2e-9, 1e-9], "residual": [1.0, 0.5, 0.0]}),
     ("settle", {"t_s": [0, 1e-9, 1e-9], "residual": [1.0, 0.5, 0.0]}),
     ("settle", {"t_s": [1e-9, 2e-9], "residual": [1.0, 0.0]}),

@@ -12,6 +12,7 @@ from spice import BenchError  # noqa: E402
 
 F_BEFORE, F_AFTER, TAU = 1.0e9, 0.9e9, 40e-9
 T_SWITCH, T_END = 80e-9, 600e-9
+SETTLED = {"t_s": [0.0, 1e-9], "residual": [1.0, 0.0], "tail": {"amplitude": 0.0, "tau_s": 1e-9, "reach_s": 1.0}}
 
 
 def phase(t, f_before=F_BEFORE, f_after=F_AFTER, tau=TAU, t_switch=T_SWITCH):
@@ -109,7 +110,8 @@ def test_start_curve_is_minus_one_until_the_ring_runs():
     x = np.where(t < t_run, 1e-3 * np.sin(2 * np.pi * 12.5e9 * t), ring(t, cycles))
     edges = settle.ring_edges(t, x)
     assert edges[0] >= t_run
-    curve = settle.start_curve(edges, 1e-9, 1e9)
+    run = {"edges": edges, "t_switch": 1.0}          # no band switch inside the run
+    curve = settle.model_start_curve(run, 1.1e9, 1e9, SETTLED)
     assert curve["error"][:2] == [-1.0, -1.0]
     # the first edge that the gate lets through ends the ring's first whole cycle
     assert curve["t_s"][1] == pytest.approx(t_run + 1 / 0.9e9 - 1e-9, abs=0.05e-9)
@@ -123,7 +125,19 @@ def test_a_ring_that_never_runs_gives_no_edges():
     with pytest.raises(BenchError):
         settle.settled_before(edges, 100e-9)
     with pytest.raises(BenchError):
-        settle.start_curve(edges, 1e-9, 1e9)
+        settle.model_start_curve({"edges": edges, "t_switch": 1.0}, 1e9, 1e9, SETTLED)
+
+
+def test_the_model_start_takes_out_the_reset_bands_switch():
+    print("* PDB at 1 ns, band 0 at 0.9 GHz, band 8 at 1 GHz from 200 ns with a 40 ns residual")
+    t = uneven_grid(T_END)
+    shape = dict(f_before=0.9e9, f_after=1.0e9, tau=TAU, t_switch=200e-9)
+    edges = settle.ring_edges(t, ring(t, phase(t, **shape)))
+    residual = {"t_s": list(np.linspace(0, 1e-6, 2001)), "residual": list(np.exp(-np.linspace(0, 1e-6, 2001) / TAU))}
+    curve = settle.model_start_curve({"edges": edges, "t_switch": 200e-9}, 1.0e9, 0.9e9, residual)
+    late = np.array(curve["t_s"]) > 60e-9
+    # an exact exponential residual leaves nothing of the switch, before or after it
+    assert np.max(np.abs(np.array(curve["error"])[late])) < 2e-3
 
 
 @pytest.mark.parametrize("t, x", [
@@ -159,3 +173,46 @@ def test_stop_is_a_quarter_step_past_the_grid():
     stop = settle.stop_time(1.1e-6, step)
     assert stop / step - math.floor(stop / step) == pytest.approx(0.25, abs=1e-6)
     assert stop >= 1.1e-6
+
+
+def test_tail_fit_finds_a_known_exponential():
+    # -0.6 % decaying with 700 ns, read every 8 ns over the run's last microsecond
+    t = np.arange(0.0, 2.9e-6, 8e-9)
+    error = -0.006 * np.exp(-t / 0.7e-6)
+    amplitude, tau, rms = settle.fit_tail(t, error, t[-1])
+    assert amplitude == pytest.approx(-0.006 * math.exp(-t[-1] / 0.7e-6), rel=0.02)
+    assert tau == pytest.approx(0.7e-6, rel=0.02)
+    assert rms < 1e-6
+
+
+def test_tail_fit_of_a_settled_ring_is_nothing():
+    t = np.arange(0.0, 1.5e-6, 8e-9)
+    amplitude, _, rms = settle.fit_tail(t, np.zeros_like(t), t[-1])
+    assert amplitude == 0.0 and rms == 0.0
+
+
+def test_a_tail_that_misses_the_run_fails():
+    # a ring that jumps 0.2 % half way through the last microsecond follows no exponential
+    t = np.arange(0.0, 2.9e-6, 8e-9)
+    error = np.where(t < 2.4e-6, -0.002, 0.0)
+    curve = {"t_s": list(t), "error": list(error)}
+    with pytest.raises(BenchError, match="tail fit misses"):
+        settle.with_tail(curve, "error", t[-1], 1.0, "test start")
+
+
+def test_a_tail_is_bounded_in_frequency_not_in_residual():
+    # a residual that drops 20 % of a 1 % step at once misses an exponential by about 0.06 % of
+    # the frequency, over the bound; of a 0.01 % step, by 0.0006 %
+    t = np.arange(0.0, 1.5e-6, 8e-9)
+    residual = np.where(t < 1.0e-6, 0.2, 0.0)
+    curve = {"t_s": list(t), "residual": list(residual)}
+    with pytest.raises(BenchError, match="tail fit misses"):
+        settle.with_tail(curve, "residual", t[-1], 0.01, "test switch")
+    found = settle.with_tail(curve, "residual", t[-1], 0.0001, "test switch")
+    assert found["tail"]["reach_s"] == settle.TAIL_REACH
+
+
+def test_too_few_readings_for_a_tail_fail():
+    t = np.linspace(0.0, 2e-6, 6)
+    with pytest.raises(BenchError, match="under 8 readings"):
+        settle.fit_tail(t, np.zeros_like(t), t[-1])

@@ -25,9 +25,11 @@ def with_bands(params, rows_hz):
 
 
 def with_settle(params, t_s, residual):
-    """The same corner with the ring settling after each band switch as given."""
-    return dataclasses.replace(params, vco_settle=model_params.curve({"t_s": list(t_s), "residual": list(residual)},
-                                                                     "residual", "settle"))
+    """The same corner with the ring settling after each band switch as given, and settled
+    from its last point on (a tail of nothing that reaches a millisecond)."""
+    tail = {"amplitude": 0.0, "tau_s": 1e-9, "reach_s": 1e-3}
+    return dataclasses.replace(params, vco_settle=model_params.curve(
+        {"t_s": list(t_s), "residual": list(residual), "tail": tail}, "residual", "settle"))
 
 
 def ladder(target_hz, mids, low=0.92, high=1.08, edits=None):
