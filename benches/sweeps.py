@@ -33,7 +33,7 @@ CROSSINGS = {
 
 # Each block's shortest bench, and the figures it is judged by
 BENCHES = {
-    "bias": dict(blocks="bias", how="deck benches/bias.sp", rows=["bias_settle", "vmid"]),
+    "bias": dict(blocks="bias, vcobias, cp, lf", how="deck benches/bias.sp", rows=["bias_settle", "vmid", "vmid_start"]),
     "ring": dict(blocks="vco, div16", how="benches/run.py ring",
                  rows=["range_low", "range_high", "band_overlap", "search_reach", "divider_follows"]),
     "pump": dict(blocks="cp, pfd, lf", how="benches/model_bench.py --no-noise", rows=[]),
