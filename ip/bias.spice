@@ -72,10 +72,10 @@ xa4 VG AD AS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xan AS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PDB low: opens the amplifier's ground, else VG (parked at VDD) leaks backwards through it
 xcc VG VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: dominant pole at VG, unity gain near 1.5 MHz, under the PNP nodes' poles
 * bandgap start-up and power-down
-* The kick ends on VSEN, which has VMID's value without R3's capacitance, and not on VMID itself:
-* VMID lags the current by about 0.3 us, and a kick released from it drove the mirrors to several
-* times their current. Node A must not serve, since it reaches xsb2's threshold below the PNPs'
-* turn-on, where the bandgap has a false state.
+* The kick ends on VSEN, a copy of VMID without its capacitance. Released from VMID, which lagged
+* the current by 0.3 us, it drove the mirrors to several times their current; from VSEN the current
+* overshoots by at most a quarter (ss, -40 C). Node A must not serve, because it reaches xsb2's
+* threshold below the PNPs' turn-on, where the bandgap has a false state.
 xsb1 SV PDBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, on only while PDB is high
 xsb2 SV VSEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VSEN up: SV low, start-up off
 xsb3 VG SV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the kick: pulls the bandgap mirror gates down
@@ -83,13 +83,14 @@ xsb4 SV PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xof4 VG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off: bandgap mirror gates to VDD
 xmps VSEN VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sense unit, as xmpc
 xr3s VSEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ a copy of R3 with only xsb2's gate on it: VSEN follows the current within a few ns
-* VMID's fast start: while FS is high, four more units into R3/4 drive VMID through a switch, so
-* that VMID follows the current five times faster and is settled when FS falls
-xmpf VF VG VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units, unit fingers of xmpc
-xr3f1 VF VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ four copies of R3 in parallel: VF = VMID's value at four times the current
-xr3f2 VF VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3/4
-xr3f3 VF VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3/4
-xr3f4 VF VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3/4
-xfv1 VF FS VMID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few k against R3/4's 32 k; its charge (under 1 fC) moves VMID by well under 1 mV
-xfv2 VF FSB VMID VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS half, cancels the NMOS half's charge at opening
+* VMID's drive: four more units into four more copies of R3, so that VMID is five units into R3/5
+* and follows the current within about 60 ns, not R3's 0.3 us
+xmpd1 VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit as xmpc: a multi-finger device ran 0.2 % off it
+xmpd2 VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+xmpd3 VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+xmpd4 VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+xr3d1 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy, one for each unit
+xr3d2 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
+xr3d3 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
+xr3d4 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
 .ends bias
