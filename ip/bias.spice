@@ -73,8 +73,8 @@ xan AS PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xcc VG VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: dominant pole at VG, unity gain near 1.5 MHz, under the PNP nodes' poles
 * bandgap start-up and power-down
 * The kick ends on VSEN, a copy of VMID without its capacitance. Released from VMID, which lagged
-* the current by 0.3 us, it drove the mirrors to several times their current; from VSEN the current
-* overshoots by at most a quarter (ss, -40 C). Node A must not serve, because it reaches xsb2's
+* the current by 0.3 us, it drove the mirrors to several times their current. From VSEN the current
+* overshoots by about a quarter at ss, -40 C. Node A must not serve, because it reaches xsb2's
 * threshold below the PNPs' turn-on, where the bandgap has a false state.
 xsb1 SV PDBB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, on only while PDB is high
 xsb2 SV VSEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VSEN up: SV low, start-up off
@@ -83,14 +83,26 @@ xsb4 SV PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xof4 VG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off: bandgap mirror gates to VDD
 xmps VSEN VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sense unit, as xmpc
 xr3s VSEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ a copy of R3 with only xsb2's gate on it: VSEN follows the current within a few ns
-* VMID's drive: four more units into four more copies of R3, so that VMID is five units into R3/5
-* and follows the current within about 60 ns, not R3's 0.3 us
-xmpd1 VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit as xmpc: a multi-finger device ran 0.2 % off it
-xmpd2 VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-xmpd3 VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-xmpd4 VMID VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-xr3d1 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy, one for each unit
-xr3d2 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
-xr3d3 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
-xr3d4 VMID VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
+* VMID's drive: four more units into four copies of R3 hold VF at VMID's value, and a switch ties VF
+* to VMID from PDB's rise until the timer TV runs out, 2 to 3 us later, so that VMID follows the
+* current within about 60 ns through the first count window. Joined for good, the operating point
+* of the ring bench no longer solved by source stepping at tt, -40 C, 1.89 V.
+xmpd1 VF VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit as xmpc: a multi-finger device ran 0.2 % off it
+xmpd2 VF VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+xmpd3 VF VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+xmpd4 VF VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+xr3d1 VF VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy, one for each unit
+xr3d2 VF VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
+xr3d3 VF VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
+xr3d4 VF VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ R3 copy
+xdv1 VF DR VMID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few k against 32 k; its charge (under 1 fC) moves VMID by well under 1 mV
+xdv2 VF DRB VMID VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS half, cancels the NMOS half's charge at opening
+* drive timer: DR is high while PDB is low and until TV crosses the inverter's threshold
+xrv PDB TV VSS sky130_fd_pr__res_high_po_0p35 l=1200 $ RV = 1.2 M, four times RT: opens after the first count window has begun at every corner
+xcv TV VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=2 $ CV = 2.8 pF, as CT
+xvr TV PDBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PDB low: timer reset at once
+xv1p DR TV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold inverter, as xt1p
+xv1n DR TV VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold inverter
+xv2p DRB DR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DRB = not DR
+xv2n DRB DR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ DRB
 .ends bias
