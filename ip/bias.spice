@@ -84,7 +84,7 @@ xof4 VG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xmps VSEN VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sense unit, as xmpc
 xr3s VSEN VSS VSS sky130_fd_pr__res_high_po_0p35 l=126.1 $ a copy of R3 with only xsb2's gate on it: VSEN follows the current within a few ns
 * VMID's drive: four more units into four copies of R3 hold VF at VMID's value, and a switch ties VF
-* to VMID from PDB's rise until the timer TV runs out, 2 to 3 us later, so that VMID follows the
+* to VMID from PDB's rise until the timer TV runs out, 1.7 to 3.3 us later, so that VMID follows the
 * current within about 60 ns through the first count window. Joined for good, the operating point
 * of the ring bench no longer solved by source stepping at tt, -40 C, 1.89 V.
 xmpd1 VF VG VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit as xmpc: a multi-finger device ran 0.2 % off it

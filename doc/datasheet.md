@@ -119,6 +119,15 @@ IBVCO filter's resistor so that IBVCO settles within 1 %
 well before the band search counts at 1.28 us. The switch then opens and the filter keeps its
 slow corner.
 
+The bandgap's start-up pulls its mirror gates down until a sense node, one more unit into a
+copy of R3 with no capacitor, turns it off. The sense node follows the current within a few
+nanoseconds, where VMID lagged it by 0.3 us and let the kick run the mirrors to several times
+their current. From PDB's rise until a second timer runs out, 1.7 to 3.3 us later, four more units
+into four copies of R3 drive VMID through a switch, so VMID follows the current within about
+60 ns. With its loads in the chip (the pump's HOLD buffer, `vcobias` and the level control),
+VMID is within 3 mV of its settled value when the first count window opens, 1.15 us after PDB,
+at every corner and both temperature ends (see the note on the VMID start-up overshoot).
+
 ## Charge pump
 
 The pump's legs, 5 uA units, four always on and 1, 2, 4 and 8 switched by the code, share
