@@ -190,7 +190,7 @@ def deck(corner, tag, before, after, t_switch, t_stop, code, pdb_at=None, refere
               "* start the ring", *ring_start()]
     if reference is not None:
         lines += pump.nodesets(reference, skip=HOLD_SKIP)
-    saved = "v(rp) v(rn) v(vmid) v(vctrl) v(xlf.n1)"
+    saved = "v(rp) v(rn) v(vmid) v(vctrl) v(xlf.n1) v(pbg) v(ntail) v(vbp)"
     control = [".control", "set filetype=binary"]
     if reference is not None:
         control += ["op", f"write {tag}_op.raw"]
@@ -264,7 +264,7 @@ def start_run(corner, f_ref=F_REF, tag="settle_start"):
                            table_code(FIRST_TRIAL), pdb_at=T_PDB)
     t = raw["time"]
     lines = {name: (float(raw[f"v({name})"][0]), float(np.interp(t_open, t, raw[f"v({name})"])),
-                    float(raw[f"v({name})"][-1])) for name in ("vmid", "vctrl", "xlf.n1")}
+                    float(raw[f"v({name})"][-1])) for name in ("vmid", "vctrl", "xlf.n1", "pbg", "ntail", "vbp")}
     return dict(before=FIRST_BAND, after=FIRST_TRIAL, t_switch=t_switch, t_open=t_open, edges=edges, lines=lines)
 
 
