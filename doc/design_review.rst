@@ -5,8 +5,8 @@ Each finding of the design reviews is listed here with its failing case, its sev
 fix or the reason for none, the test or run that covers it, and its state. The findings come
 from the review of the plan (DR), the second review of the plan (SR), the review of the first
 transistor loop (RV), the review of the revised plan (RP), the work since (WK), the review of
-the second cut (RS), the review of the noise plan (RN) and the review of the drawn VCO
-(RD). States:
+the second cut (RS), the review of the noise plan (RN), the review of the drawn VCO (RD)
+and the review of the fourth cut's plan (RF). States:
 **met** (the named run shows it), **open** (built, and the named run shows it missed; the
 figure stands in ``signoff/pending``), **not built** (the part that covers it does not exist
 yet; it stands in ``signoff/pending``). Severity is **high** for a fault that breaks a
@@ -594,10 +594,10 @@ Review of the second cut
        tail had 44 mV across it and carried 7.9 of 23.5 uA.
      - medium
      - A two-stage follower whose tail passes to an NMOS pair near VDD mended it
-       (notes/cp-rest-and-follower.md). The cascode-steered pump has no dump node and no
-       follower (notes/cp-second-attempt.md).
-     - Pump bench at ss, -40 C (**met**: zero_charge 1.57 fC and up_down 1.25 % over the
-       table's codes in ``signoff sim`` of the pump bench on 69f305e).
+       (notes/cp-rest-and-follower.md). The cascode-steered pump's fourth attempt has a
+       follower on each steered dump node, DS and DU (notes/cp-steered-step-nodesets.md).
+     - Pump bench at every corner, -40 and 125 C (**met**: zero_charge 2.011 fC and up_down
+       4.352 % at most over the table's codes in the clean-clone ``.ci/run`` of 7704974).
 
 Review of the noise plan
 ------------------------
@@ -717,23 +717,34 @@ Review of the drawn VCO
      - The start deck holds VCTRL with a source while VMID overshoots, so the level control
        sees an input that the chip never sees.
      - high
-     - The start deck with the real HOLD path: the next piece of work, not in this change.
-     - Ring bench settle (**open**, 2453 % of a count at ss, -40 C and 73.0 and 106.8 % at
-       tt, -40 and 125 C in the clean-clone ``.ci/run`` of 5fe35ac; ``settle`` in
-       ``signoff/pending``).
+     - The settling decks place the pump with HOLD high, the loop filter from the PDB-low
+       operating point and the bias block's VMID; no source holds VCTRL, VCP or VMID. The
+       start deck runs to 2.9 us after PDB, the switch decks to 1.5 us after the switch
+       (notes/settle-start-hold-path.md).
+     - Model bench settle at its six points (**open**: 469.3 % of a count at ss, -40 C, met
+       at the other five, 4.8 to 22.4 %, in ``signoff sim`` of the model bench on b849312;
+       ``settle`` in ``signoff/pending``).
    * - RD-4
      - The model's search reads the start curve past its end as settled, and the switch
        runs take their settled value from cycles inside the window they judge.
      - high
-     - Curves to the end of the search and a read past a curve's end refused: not in this
-       change.
-     - Model bench lock (**open**: lock is judged on curves that end early).
+     - The curves go on by an exponential fitted to each run's last microsecond, bounded at a
+       tenth of a quarter count, to 40 us; a read past a curve's end fails; settled values
+       come from holds of each band.
+     - ``tests/test_model.py`` (a read past the end fails, a tail runs to its reach) and
+       ``tests/test_settle.py`` (tail fits of known answers and misses); model bench lock
+       (**met**: 14.08 us at every model point on the measured start in ``signoff sim`` of
+       the model bench on b849312; tail fits within 0.002 to 0.016 % against 0.039 %).
    * - RD-5
      - The bias bench passes while VMID is 1.65 V at 0.4 us and returns only after 2 us.
      - high
-     - A bandgap start-up that ends on a node that can't pass its operating point, and a
-       bias row on VMID at the first window: not in this change.
-     - ``vmid_start`` row (**not built**).
+     - The bandgap's kick ends on a sense node, and four more units drive VMID through a
+       timed switch; the bias bench loads VMID as the chip does
+       (notes/bias-vmid-start-overshoot.md).
+     - Row ``vmid_start`` at every corner, -40 and 125 C, 1.71 and 1.89 V (**met**: 0.002 to
+       2.954 mV against 5 mV in ``signoff sim`` of the bias bench on 1bd7289, the same on
+       df3384c); VMID at the ring bench's operating point at 18 points, 0.683 to 0.717 V
+       (``benches/vmid_op.py``).
    * - RD-6
      - ``pump-steered-step`` and the jitter row were written as out of reach, with no
        analysis that shows it.
@@ -777,3 +788,58 @@ Review of the drawn VCO
        exits non-zero, and the lock plot names the settling run's trace for what ran.
      - ``make loop`` on a fresh clone with an empty HOME (**met**: 592 s on a fresh clone
        of a4e72d8, ending with the loop's figures and its plot).
+
+Review of the fourth cut's plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by, and state
+   * - RF-1
+     - VMID 30 mV high when the fast start ends runs the ring about 2.4 % fast, six quarter
+       counts, because PBG is VMID over 35 k and the tail line takes 55 % of it.
+     - high
+     - VMID within 5 mV of its settled value at the first window (RD-5).
+     - Row ``vmid_start`` (**met**, as RD-5). Settle (**open** at ss, -40 C, where PBG and
+       not VMID is short, as RD-3).
+   * - RF-2
+     - The third cut's band switch from 0 to 8 lifted its filtered lines by several mV.
+     - high
+     - The rule judged on the ring's frequency; dummies, source switching or a re-armed
+       fast start: the VCO's fourth cut, not built.
+     - Settle after each switch (**met** on the second cut: within 2.7 % of a count at all
+       six points, as RD-3; the fourth cut's lines are not built).
+   * - RF-3
+     - A switch's leftover adds to later windows, past the end of a 1.5 us deck.
+     - high
+     - The curves reach 40 us by fitted tails, and the model's search adds every switch's
+       leftover to every later window at both references.
+     - Model bench lock (**met**, as RD-4).
+   * - RF-4
+     - Sixteen times the level control's current stalls PBG's start.
+     - high
+     - The level control's tails on a line of their own with its own fast start: the VCO's
+       fourth cut, not built.
+     - Settle and ``vmid_start`` (**not built** for the fourth cut; ``vco-third-cut`` and
+       ``jitter`` in ``signoff/pending``).
+   * - RF-5
+     - The tuning path keeps a floor near 11 ps in devices that don't scale with the level
+       control's current.
+     - high
+     - The level control drives the triode gates directly, with a slow trim beside it: the
+       VCO's fourth cut, not built.
+     - ``jitter_tuning_ps`` at six points (**open**: 15.2 to 22.6 ps in ``signoff sim`` of the
+       model bench on b849312; ``jitter`` in ``signoff/pending``).
+   * - RF-6
+     - The drift plan's 1.5:1 gain spread guarantees about 1.8 MHz of bandwidth, not 2.5.
+     - low
+     - The claim corrected and the pump's temperature share taken from the bandgap's PTAT
+       branch: the VCO's fourth cut, not built.
+     - Bandwidth rows (**met** at 1.5 MHz: 1.688 to 4.295 MHz in ``signoff sim`` of the
+       model bench on b849312).

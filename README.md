@@ -38,6 +38,10 @@ loop bench's two runs: the settling run with the ring and divider behavioural, f
 corner's block measurements (tran_lock, spur, model_agreement, vctrl_slope, slips), and ten
 reference cycles of the whole loop on transistors with the extracted VCO, started in lock
 (tran_count, tran_sign, power). A pending row stands in `signoff/pending` with its reason.
+Two rows come from later runs, after the settling decks moved onto the real HOLD path and
+VMID's start was mended: settle from `signoff sim` of the model bench on b849312, and
+vmid_start (a new row) from `signoff sim` of the bias bench on 1bd7289. The same model run
+gave every other model row within 0.05 % of the table.
 
 | row | limit | worst seen | where | state |
 |---|---|---|---|---|
@@ -46,7 +50,7 @@ reference cycles of the whole loop on transistors with the extracted VCO, starte
 | band_overlap | at least 0 % | 78.48 % | ff, 125 C, 1.89 V | met, extracted |
 | search_reach | at least 0 % | -6.843 % | ff, 125 C, 1.71 V | missed at 3 of 12 points, extracted (pending) |
 | divider_follows | at most 0 points | 0 | every point | met, extracted |
-| settle | at most 25 % | 2453 % | ss, -40 C | missed at 5 of 6 points, extracted (pending) |
+| settle | at most 25 % | 469.3 % | ss, -40 C | missed at 1 of 6 points, extracted (pending) |
 | bandwidth_min | at least 1.5 MHz | 1.688 MHz | ff, 125 C | met, extracted |
 | bandwidth_max | at most 4.5 MHz | 4.293 MHz | ff, -40 C | met, extracted |
 | bandwidth_typical | at least 1.5 MHz | 2.853 MHz | tt, 27 C | met, extracted |
@@ -63,6 +67,7 @@ reference cycles of the whole loop on transistors with the extracted VCO, starte
 | up_down | at most 5 % | 4.352 % | ff, 125 C | met, schematic |
 | bias_settle | at most 1.28 us | 0.669 us | ss, -40 C, 1.71 V | met, schematic |
 | vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met, schematic |
+| vmid_start | at most 5 mV | 2.954 mV | ss, -40 C, 1.71 V | met, schematic |
 | logic_failures, logic_reset | 0, 0 | 0 failed, 0 unknown outputs | | met |
 | duty | 47 to 53 % | 48.795 to 50.977 % | ff, sample 2 (least) | met, extracted, 30 samples at tt, ss and ff |
 | logic_setup, logic_hold, logic_drc, logic_lvs | | none | | not built (pending) |
@@ -91,6 +96,13 @@ pump, filter and edges 2.2 ps or less. The ring's share, read from a twin-run IS
 DC injection at every node (notes/ring-isf-twin-run.md), is 5.3 to 9.8 ps at the other five
 points. The VCO's bias and band bank lead it, and the VCO's next cut is the redesign for it.
 Three attempts at the third cut are recorded (notes/vco-third-cut.md).
+
+The settling decks now run on the pump's HOLD path, the start to 2.9 us after PDB and each
+band switch to 1.5 us after it (notes/settle-start-hold-path.md). They cost about 650
+core-seconds at each model point in a development run on a quiet machine, against about 150
+for the shorter decks before; the ring bench's six settle-only points (about 150 core-seconds
+each) are gone, since the model bench reads the row. Over the six model points that is about
+40 core-minutes more, some five minutes of wall time on 8 cores.
 
 Wall time: the clean-clone `.ci/run` of 7704974 with an empty HOME took 57.6 minutes
 (3456 s) on 8 cores with nothing else running. `make test` runs the two configurations and
