@@ -108,7 +108,10 @@ def ngspice(work, name, deck, minutes=40, points=False):
         return code, text, [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
     code, text, bad = run(name, deck)
-    fell = bool(bad) and all(FALLBACK.search(line) for line in bad)
+    # A fallback whose pseudo-transient fails too ("Transient op failed", then the write of an
+    # op that never ran) is still a fallback: the first error names it. At tt, -40 C a band
+    # switch deck lost its op this way with 200 iterations a step and solved with 2000.
+    fell = bool(bad) and bool(FALLBACK.search(bad[0]))
     if code == 0 and fell and points:
         return text
     if code == 0 and fell and patient(deck) != deck:

@@ -721,9 +721,10 @@ Review of the drawn VCO
        operating point and the bias block's VMID; no source holds VCTRL, VCP or VMID. The
        start deck runs to 2.9 us after PDB, the switch decks to 1.5 us after the switch
        (notes/settle-start-hold-path.md).
-     - Model bench settle at its six points (**open**: 469.3 % of a count at ss, -40 C, met
-       at the other five, 4.8 to 22.4 %, in ``signoff sim`` of the model bench on b849312;
-       ``settle`` in ``signoff/pending``).
+     - Model bench settle at its six points (**met** in attempt 3: 4.9 to 16.7 % of a count
+       in runs of the model bench's settle decks alone with xvt 32/8; 469.3 % at ss, -40 C in
+       attempt 2, where PBG slewed onto its gates from a 10 uA tail; the amplifier's tail is
+       now 20 uA, notes/settle-start-hold-path.md).
    * - RD-4
      - The model's search reads the start curve past its end as settled, and the switch
        runs take their settled value from cycles inside the window they judge.
@@ -806,15 +807,16 @@ Review of the fourth cut's plan
        counts, because PBG is VMID over 35 k and the tail line takes 55 % of it.
      - high
      - VMID within 5 mV of its settled value at the first window (RD-5).
-     - Row ``vmid_start`` (**met**, as RD-5). Settle (**open** at ss, -40 C, where PBG and
-       not VMID is short, as RD-3).
+     - Row ``vmid_start`` (**met**, as RD-5). Settle (**met** after PBG's amplifier got twice
+       the tail, as RD-3).
    * - RF-2
      - The third cut's band switch from 0 to 8 lifted its filtered lines by several mV.
      - high
      - The rule judged on the ring's frequency; dummies, source switching or a re-armed
        fast start: the VCO's fourth cut, not built.
-     - Settle after each switch (**met** on the second cut: within 2.7 % of a count at all
-       six points, as RD-3; the fourth cut's lines are not built).
+     - Settle after each switch (**met** on the second cut: the switches 8 to 4 and 8 to 12
+       within 12.0 % of a count at all six points, as RD-3; an earlier "within 2.7 %" is
+       withdrawn in notes/settle-start-hold-path.md; the fourth cut's lines are not built).
    * - RF-3
      - A switch's leftover adds to later windows, past the end of a 1.5 us deck.
      - high

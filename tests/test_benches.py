@@ -213,6 +213,45 @@ def test_a_fallback_asks_for_more_iterations():
     assert spice.patient(".options itl2=2000\n") == ".options itl2=2000\n"
 
 
+# the op of a deck at tt, -40 C with 200 iterations a step: source stepping fails, and so
+# does the pseudo-transient after it
+OP_LOST = ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+           "Error: Transient op failed, timestep too small\n"
+           "Error: The operating point could not be simulated successfully.\nop simulation(s) aborted\n")
+OP_SOLVED = "Note: Starting source stepping\nNote: Source stepping completed\n"
+
+
+def batches(monkeypatch, logs):
+    """spice._batch returning each log in turn; the decks it was given."""
+    decks = []
+
+    def batch(work, name, deck, minutes):
+        decks.append((name, deck))
+        return 0, logs[len(decks) - 1]
+    monkeypatch.setattr(spice, "_batch", batch)
+    return decks
+
+
+def test_a_lost_fallback_runs_again_with_more_iterations(tmp_path, monkeypatch):
+    decks = batches(monkeypatch, [OP_LOST, OP_SOLVED])
+    spice.ngspice(tmp_path, "switch", ".options itl2=200\n")
+    assert [name for name, _ in decks] == ["switch", "switch_patient"]
+    assert "itl2=2000" in decks[1][1]
+
+
+def test_a_second_loss_fails(tmp_path, monkeypatch):
+    batches(monkeypatch, [OP_LOST, OP_LOST])
+    with pytest.raises(spice.BenchError):
+        spice.ngspice(tmp_path, "switch", ".options itl2=200\n")
+
+
+def test_an_error_before_any_fallback_is_not_run_again(tmp_path, monkeypatch):
+    decks = batches(monkeypatch, ["Error: no such vector v(x)\n" + OP_LOST, OP_SOLVED])
+    with pytest.raises(spice.BenchError):
+        spice.ngspice(tmp_path, "switch", ".options itl2=200\n")
+    assert len(decks) == 1
+
+
 def test_lane_swing_is_the_lesser_side_peak_to_peak():
     t = np.linspace(0, 20e-9, 4001)
     clkp = 1.5 + 0.30 * np.sin(2 * np.pi * 1e9 * t)

@@ -39,7 +39,8 @@ corner's block measurements (tran_lock, spur, model_agreement, vctrl_slope, slip
 reference cycles of the whole loop on transistors with the extracted VCO, started in lock
 (tran_count, tran_sign, power). A pending row stands in `signoff/pending` with its reason.
 Two rows come from later runs, after the settling decks moved onto the real HOLD path and
-VMID's start was mended: settle from `signoff sim` of the model bench on b849312, and
+VMID's start was mended: settle from runs of the model bench's settle decks alone at its six
+points with PBG's amplifier at twice its tail (notes/settle-start-hold-path.md, attempt 3), and
 vmid_start (a new row) from `signoff sim` of the bias bench on 1bd7289. The same model run
 gave every other model row within 0.05 % of the table.
 
@@ -50,7 +51,7 @@ gave every other model row within 0.05 % of the table.
 | band_overlap | at least 0 % | 78.48 % | ff, 125 C, 1.89 V | met, extracted |
 | search_reach | at least 0 % | -6.843 % | ff, 125 C, 1.71 V | missed at 3 of 12 points, extracted (pending) |
 | divider_follows | at most 0 points | 0 | every point | met, extracted |
-| settle | at most 25 % | 469.3 % | ss, -40 C | missed at 1 of 6 points, extracted (pending) |
+| settle | at most 25 % | 16.7 % | ss, -40 C | met, extracted |
 | bandwidth_min | at least 1.5 MHz | 1.688 MHz | ff, 125 C | met, extracted |
 | bandwidth_max | at most 4.5 MHz | 4.293 MHz | ff, -40 C | met, extracted |
 | bandwidth_typical | at least 1.5 MHz | 2.853 MHz | tt, 27 C | met, extracted |

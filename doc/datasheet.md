@@ -40,6 +40,13 @@ references and the bank servo, and drives the VCO's bank gate line VBP, its tail
 NTAIL and the two reference lines PBG (VMID over a resistor) and PCG (constant-gm), with the
 servos' bias NBG.
 
+PBG is the output of an amplifier that holds VMID across a 35 kohm res_high_po resistor. At
+PDB's rise it starts at about 1.1 V and must fall onto the gates of all its copies (the tail
+line, the replica mixes, the servos' tails and the level control's tails) before the band
+search's first count; the amplifier's 20 uA tail does that within the window at every corner,
+where 10 uA left PBG 86 mV short and the ring 7 % slow at ss, -40 C
+(notes/settle-start-hold-path.md).
+
 The bank's conductance is set by a servo rather than by a fixed gate voltage. Two replicas
 of two bank units share VBP. Their currents differ by a known amount and an amplifier holds
 their drains 0.30 V apart, so the units' chord conductance is a current over a voltage. The
