@@ -268,7 +268,7 @@ def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div, refere
     deck = lock_deck(corner, band, code, code_bits, v_lock, t_ref, reference) + (
         f".control\nset filetype=binary\nsave {saved}\ntran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\n"
         f"write {tag}.raw {saved}\n.endc\n.end\n")
-    ngspice(corner.work, tag, deck, minutes=30)
+    ngspice(corner.work, tag, deck, minutes=60)
     raw = read_raw(corner.work / f"{tag}.raw")
     pump.pump_landed(raw, reference, tag, "xtop.", LOCK_SKIP)
     t = raw["time"]
@@ -298,7 +298,7 @@ def first_div_edge(corner, band, code, code_bits, v_lock, reference):
     deck = lock_deck(corner, band, code, code_bits, v_lock, None, reference) + (
         f".control\nset filetype=binary\nsave {saved}\ntran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\n"
         f"write {tag}.raw {saved}\n.endc\n.end\n")
-    ngspice(corner.work, tag, deck, minutes=30)
+    ngspice(corner.work, tag, deck, minutes=60)
     raw = read_raw(corner.work / f"{tag}.raw")
     pump.pump_landed(raw, reference, tag, "xtop.", LOCK_SKIP)
     edges = crossings(raw["time"], raw["v(div)"], corner.vdd / 2)

@@ -95,7 +95,7 @@ def _batch(work, name, deck, minutes):
     return done.returncode, done.stdout
 
 
-def ngspice(work, name, deck, minutes=40, points=False):
+def ngspice(work, name, deck, minutes=80, points=False):
     """Run one deck in batch mode in the work folder and return its log; raise on any error.
     A deck whose operating point fell back runs once more with PATIENT_ITL2 iterations a step
     (log NAME_patient). With `points`, a fallback is left to the caller, which redoes only
