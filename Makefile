@@ -110,5 +110,11 @@ $(VCO_JOINED): $(VCO_GDS) ip/vco.spice signoff/vco.toml layout/join_fingers.py
 	signoff extract -D joined= signoff/vco.toml vco
 	python3 layout/join_fingers.py build/extracted/vco.spice $@
 
-flow datasheet:
+flow:
 	@echo "make $@: not built yet; the part it covers stands in signoff/pending" >&2; exit 1
+
+# the datasheet's results and area from a sign-off run; RUN names the run, else the commit is named
+VALUES ?= build/signoff/sicring/spec/values.csv
+RUN ?=
+datasheet:
+	python3 doc/results.py --values "$(VALUES)" --run "$(RUN)"

@@ -1,16 +1,219 @@
-# sicring datasheet (draft)
+# sicring datasheet
 
 sicring is a clock multiplier for the transmit side of a four-lane serial link on SKY130. It
 multiplies a 50 to 62.5 MHz CMOS reference by 16 and delivers a 0.8 to 1.0 GHz differential
 CML clock to four half-rate 2:1 serializers (1.6 to 2.0 Gb/s), from a 1.8 V +-5 % supply
 between -40 and 125 C. It is an integer-N charge-pump PLL built around a three-stage CML ring
-oscillator whose 4-bit band bank is set by a binary band search in the control logic.
+oscillator whose 4-bit band bank is set by a binary band search in the control logic. The IP
+consists of two parts: the analog macro `sicring` (hand-written SPICE in `ip/`) and the control
+logic `sicring_ctrl` (SystemVerilog in `rtl/`), which runs on the reference clock.
 
-This draft holds the design description of each block. The user guide (ports, registers,
-operating modes, start-up sequence) and the results table generated from a sign-off run are
-still to be written; until then the README's results table is the record of measured figures.
+## Pins
 
-## Loop
+The control logic drives the macro's control pins and takes the divided clock back from it.
+These nets stay inside the IP, and nothing else may drive or load them. You connect the
+supply, the reference, the reset, the register port, the status outputs and the output clock.
+
+| pin | part | direction | connection | meaning |
+|---|---|---|---|---|
+| `VDD` | macro | supply | you | 1.8 V +-5 % |
+| `VSS` | macro | supply | you | ground |
+| `REF` | macro | in | you, on the same net as `clk_ref` | CMOS reference clock, 50 to 62.5 MHz |
+| `CLKP`, `CLKN` | macro | out | you, to the four lanes | differential CML clock, 16 times the reference |
+| `VCTRL` | macro | out | leave unconnected | the loop filter's control voltage, brought out for observation only |
+| `PDB` | macro | in | inside, from `pdb` | power-down, active low |
+| `DIV_RSTB` | macro | in | inside, from `div_rstb` | divider reset, active low |
+| `HOLD` | macro | in | inside, from `hold` | pump off and VCTRL tied to VMID |
+| `B3` to `B0` | macro | in | inside, from `band[3:0]` | band code, `B0` the least significant bit |
+| `P3` to `P0` | macro | in | inside, from `pump[3:0]` | pump code, `P0` the least significant bit |
+| `DIV` | macro | out | inside, to `clk_div` | CMOS divided clock, the ring frequency over 16 |
+| `clk_ref` | logic | in | you, on the same net as `REF` | reference clock |
+| `rst_n` | logic | in | you | asynchronous reset, released synchronously |
+| `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]` | logic | in | you | register write port, synchronous to `clk_ref` |
+| `reg_rdata[7:0]` | logic | out | you | register read data, registered: it shows the address presented one `clk_ref` edge earlier |
+| `locked`, `lol` | logic | out | you | lock and loss of lock |
+| `clk_div` | logic | in | inside, from `DIV` | divided clock, its own clock domain |
+| `band[3:0]`, `pump[3:0]` | logic | out | inside, to `B3` to `B0` and `P3` to `P0` | band code and pump code |
+| `hold`, `pdb`, `div_rstb` | logic | out | inside, to `HOLD`, `PDB` and `DIV_RSTB` | HOLD, power-down and divider reset |
+
+## Registers
+
+The registers are written and read through the register port on `clk_ref`. An address that
+is not listed reads 0, and a write to it is ignored.
+
+| address | register | bits | access | reset |
+|---|---|---|---|---|
+| 0x0 | band override | [7] enable, [3:0] band code. Setting enable, or writing a new code while it is set, closes the loop on that code at once, in any state, without a search. Clearing enable leaves the band to the next search. | R/W | 0x00 |
+| 0x1 | pump override | [7] enable, [3:0] pump code, taking effect one cycle later | R/W | 0x00 |
+| 0x2 | status | [7] locked, [6] lol, [5] search done, [4] cal_fail, [3:0] band found | RO | 0x00 |
+| 0x3 to 0xF | none | read 0, writes are ignored | | |
+
+## Operating modes
+
+**Power-down.** To power the IP down, hold `rst_n` low. The logic then holds PDB low, every
+gate of the bias block is parked off and the macro draws no current. The output clock stops.
+
+**Start-up and calibration.** When you release `rst_n`, the logic raises PDB and waits 64
+reference cycles for the bias and the ring to start. It then runs the band search with HOLD
+high, so that VCTRL sits at VMID while each trial band is counted against the reference.
+The divider is aligned, HOLD falls between two reference edges and the loop closes on the
+band found. The pump code follows that band through the table that the logic carries.
+
+**Locked.** `locked` rises once the divided clock has stayed within one edge of the
+reference for 256 reference cycles. `locked` is only ever the verdict of this slip
+detector. The band stays fixed while the loop tracks, and the status register shows the
+band found.
+
+**Loss of lock and recalibration.** A slip of two or more edges since lock raises `lol` and
+starts the search again. A second loss on the same band steps the band one code in the
+direction of the count. If `locked` has not risen 2,048 cycles after the loop closes, the
+search runs again. After the third such failure `cal_fail` is set and the search is retried
+every 65,536 cycles until the loop locks. `cal_fail` clears when `locked` rises.
+
+**Reference loss.** If eight divided cycles pass without a reference edge, a watchdog in the
+divided clock's domain drops `locked`, raises `lol` and raises HOLD. VCTRL is then held at
+VMID, so the ring keeps running near the frequency of its band and the lanes keep a clock,
+unlocked. When the reference returns, the band search runs again, or the loop closes on the
+override band if the override is enabled.
+
+**Band and pump overrides.** With the band override enabled the search is skipped and the
+loop closes on the code that you write. With the pump override enabled the pump code is the
+one you write, in place of the table's. Use the overrides for characterisation. In normal
+operation both stay disabled.
+
+## Start-up sequence
+
+| step | reference cycles |
+|---|---|
+| reset synchroniser, then PDB high | 2 |
+| start-up: HOLD high, band 0, divider released after 48 | 64 |
+| band search | 5 x 75 = 375 (4 x 75 when band 15 counts under 64) |
+| divider alignment before the close; HOLD falls half a cycle after it | 5 |
+| lock detect: synchroniser hold-off, then 256 cycles within one edge | 258 |
+
+From reset release the loop is locked after about 704 reference cycles when the loop settles
+within the detector's window: 14.1 us at 50 MHz and 11.3 us at 62.5 MHz (the model bench's lock_us, 14.08 us, at every model point in `signoff sim` at ss on
+69f305e and at tt and ff on 917b848).
+
+## Integration notes
+
+- Supply the macro from a clean 1.8 V +-5 % rail. The ring's frequency moves with the supply
+  at a fixed band and VCTRL, and the loop corrects only what lies inside its bandwidth.
+- Drive `REF` and `clk_ref` from the same CMOS net, between 50 and 62.5 MHz. The benches feed
+  `REF` through a kit clock buffer from a source with 100 ps edges, and the results hold for a
+  reference driven that way.
+- Load `CLKP` and `CLKN` with the four lanes' serializer inputs, 40 fF a side each, and at most
+  100 fF of wire per side. The output buffer's swing and duty cycle are measured at that load.
+- Leave `VCTRL` unconnected. It is the loop filter's output, and any capacitance, leakage or
+  probe on it moves the loop's bandwidth and couples noise into the ring.
+- Keep the nets between the logic and the macro (`DIV`, `HOLD`, `PDB`, `DIV_RSTB`, the band
+  and pump codes) short and free of other loads, because `DIV` also clocks the phase detector
+  and the codes switch the ring's bank and the pump's legs directly.
+- Keep `rst_n` low until the supply and the reference are stable.
+
+## Results
+
+Each row of the specification is listed with its worst value over the corners, temperatures,
+supplies and mismatch samples of the run named below. The tag says where the figure comes
+from: the sampled loop model (model), a bench that simulates the drawn VCO's extraction with
+the other blocks as schematics (extracted), the routed logic (routed), or schematics and RTL
+alone (schematic). A row marked stretch gates nothing. The rows that are not met yet stand in
+`signoff/pending` with their reasons. The drawn VCO's DRC, LVS and the part of 0.8 to 1.0 GHz that
+its extracted bands leave uncovered are judged by its own configuration, `signoff/vco.toml`, and
+are not in this table.
+
+<!-- results generated by doc/results.py (make datasheet) from signoff sim of the loop bench at tt alone in a development run whose commit was not recorded, not a sign-off run -->
+
+| row | what it is | limit | worst | where | state | tag |
+|---|---|---|---|---|---|---|
+| range_low | Lowest frequency, band 0 at the low edge of the control window | at most 800 MHz | | | not measured in this run | extracted |
+| range_high | Highest frequency, band 15 at the high edge of the control window | at least 1000 MHz | | | not measured in this run | extracted |
+| band_overlap | Least overlap of adjacent bands, as a share of the lower band's span | at least 0 % | | | not measured in this run | extracted |
+| search_reach | Least reach from VMID inside the window, less half the step to the next band, one count, and the band's drift at fixed band and control voltage over -40 to 125 C and 1.71 to 1.89 V | at least 0 % | | | not measured in this run | extracted |
+| divider_follows | Band and control points, rails included, where the divider misses the ring | at most 0 points | | | not measured in this run | extracted |
+| bandwidth_min | Closed-loop -3 dB bandwidth, least over references and bands | at least 1.5 MHz | | | not measured in this run | model |
+| bandwidth_max | Closed-loop -3 dB bandwidth, greatest over references and bands | at most 4.5 MHz | | | not measured in this run | model |
+| peaking | Closed-loop jitter-transfer peaking | at most 3 dB | | | not measured in this run | model |
+| jitter | Integrated random jitter, 10 kHz to 100 MHz, from device noise | at most 12 ps | | | not measured in this run | model |
+| jitter_stretch | Integrated random jitter, stretch | at most 9 ps | | | not measured in this run | model |
+| lock | Lock after reset release, band search included | at most 20 us | | | not measured in this run | model |
+| tran_lock | Transistor loop locks from a preset band and phase error, at every corner | at most 20 us | 0.2318 us | tt | met | extracted |
+| tran_lock_typical | Transistor loop locks from a preset band and phase error, typical corner | at most 20 us | 0.2318 us | tt | met | extracted |
+| spur | Reference spur from control-line ripple (about 20 ps peak-to-peak) | at most -30 dBc | -68.831 dBc | tt | met | extracted |
+| power | Supply power, locked at 1.0 GHz | at most 25 mW | 13.249 mW | tt | met | extracted |
+| power_stretch | Supply power, stretch | at most 15 mW | 13.249 mW | tt | met (stretch, gates nothing) | extracted |
+| model_agreement | Phase-step response, model against transistors, largest difference | at most 20 % | 4.947 % | tt | met | extracted |
+| duty | Output duty cycle under mismatch, untrimmed | 47 to 53 % | | | not measured in this run | extracted |
+| ring_phase_noise | Free-running ring phase noise at 1 MHz offset, from .noise and the ISF | none, printed only | | | not measured in this run | extracted |
+| sizing_estimate | Closed-form tuning-range estimate against the bench | none, printed only | | | not measured in this run | extracted |
+| logic_failures | cocotb tests of the logic against the loop model that fail | at most 0 tests | | | not measured in this run | schematic |
+| logic_reset | Outputs of the logic that are unknown (X or Z) after reset, in the Icarus reset test | at most 0 outputs | | | not measured in this run | schematic |
+| logic_setup | Worst setup slack of the routed logic, slow corner, 5 % derate | at least 0 ns | | | not measured in this run | routed |
+| logic_hold | Worst hold slack of the routed logic, fast corner, 5 % derate | at least 0 ns | | | not measured in this run | routed |
+| logic_drc | Routing and DRC violations of the routed logic | at most 0 violations | | | not measured in this run | routed |
+| logic_lvs | LVS mismatches of the routed logic (Magic and Netgen) | at most 0 errors | | | not measured in this run | routed |
+| settle | The ring's frequency error when a count window opens, in % of one count, worst over the search's largest band switches (8 to 4, 8 to 12) and its first window after PDB | at most 25 % | | | not measured in this run | model |
+| vctrl_slope | VCTRL's slope over the settling run's last microsecond, in size | at most 4 mV/us | 0.113 mV/us | tt | met | extracted |
+| slips | Cycle slips of the settling run after HOLD falls | at most 0 cycles | 0 cycles | tt | met | extracted |
+| tran_count | DIV edges missing or extra against REF's over ten cycles on transistors alone, started in lock, REF leading and lagging | at most 0 edges | 0 edges | tt | met | extracted |
+| tran_sign | Transistor runs started in lock whose phase error did not shrink, or whose C1 moved the wrong way | at most 0 runs | 0 runs | tt | met | extracted |
+| zero_charge | Charge on the filter in one reference cycle at zero phase error, largest in size over the table's codes at 0.40, 0.70 and 1.00 V | at most 2.5 fC | | | not measured in this run | extracted |
+| up_down | Mismatch of the pulsed up and down currents into the filter, largest over the table's codes at 0.40, 0.70 and 1.00 V | at most 5 % | | | not measured in this run | extracted |
+| bias_settle | IBVCO within 1 % of its final value after PDB rises, before the band search's first count (64 cycles at 50 MHz) | at most 1.28 us | | | not measured in this run | schematic |
+| vmid | VMID, the middle of the control window, 0.70 V +-30 mV | 0.67 to 0.73 V | | | not measured in this run | schematic |
+| vmid_start | VMID's distance from its own settled value 1.15 us after PDB rises, when the first count window opens at 62.5 MHz, with the pump's HOLD buffer, the VCO bias cell and the level control on it | at most 5 mV | | | not measured in this run | schematic |
+| bandwidth_typical | Least loop bandwidth over the bands in use, both references, at 27 C and 1.8 V | at least 1.5 MHz | | | not measured in this run | model |
+
+## Area
+
+The undrawn blocks are estimates, not layout. Each is 22 times the W x L of its transistors and
+resistor bodies, plus 1.3 times its MIM capacitors' plates, plus the size of any kit standard
+cell. The factor for devices is what the drawn VCO came to, with a guard ring around every
+device (38217 um2 in the clean-clone `.ci/run` of 5fe35ac, against 1723 um2 of W x L), so a
+denser drawing would come out smaller.
+
+| block | area (um2) | from |
+|---|---|---|
+| vco | | drawn; this run gives no vco.area_um2 |
+| sicring_ctrl | | not routed yet (the flow bench is not built) |
+| vcobias | 79220 | estimate from the schematic |
+| div16 | 5435 | estimate from the schematic |
+| pfd | 99 | estimate from the schematic |
+| cp | 37220 | estimate from the schematic |
+| lf | 23121 | estimate from the schematic |
+| buf | 3705 | estimate from the schematic |
+| bias | 57866 | estimate from the schematic |
+| undrawn blocks together | 206666 | estimate from the schematics |
+
+<!-- end of the generated results -->
+
+## Plots
+
+- Tuning curves at tt's five points (`doc/plots/tuning_tt.png`), made by
+  `make bench BLOCK=ring CORNER=tt` on a clean clone of 54c6558, the second cut with the first
+  pump.
+- The settling run's lock beside the model's (`doc/plots/lock_tt.png`), made by `make loop` on a
+  fresh clone of a4e72d8 with an empty HOME.
+- The closed-loop phase noise by source at tt, 125 C and -40 C, labelled with the model's share
+  figures (`doc/plots/phase_noise_tt_temp_125.png` and `doc/plots/phase_noise_tt_temp_-40.png`),
+  which the model bench wrote in the clean-clone `.ci/run` of 5fe35ac.
+- The drawn VCO (`doc/plots/vco_layout.png`), made by `make layout` from the built GDS of 73881ea.
+
+![Tuning curves at tt](plots/tuning_tt.png)
+
+![Lock at tt, settling run and model](plots/lock_tt.png)
+
+![Phase noise by source, tt, 125 C](plots/phase_noise_tt_temp_125.png)
+
+![Phase noise by source, tt, -40 C](plots/phase_noise_tt_temp_-40.png)
+
+![The drawn VCO](plots/vco_layout.png)
+
+## Design
+
+This part describes each block and the reasons for its sizing.
+
+### Loop
 
 The phase-frequency detector compares the buffered reference with the divided ring clock and
 drives a steered charge pump. The pump feeds a third-order passive filter whose output,
@@ -24,15 +227,16 @@ block) is its middle, and the band search holds VCTRL there. The loop bandwidth 
 2.5 MHz, the geometric centre of the 1.5 to 4.5 MHz window, by a pump code that the logic
 takes from a table indexed by the band found.
 
-## Oscillator
+### Oscillator
 
 The VCO is a three-stage CML ring of one delay cell written once and placed three times. Each
 side of a cell is loaded by three kinds of PMOS in parallel. The band bank sets the band:
 12 low-Vt units stay on and 15 more are switched in binary groups between VBP and VDD. The
 triode pair tunes within the band from VTRI, and a small regular-Vt diode clamps the swing
 only if it runs away. The tail grows with the band in the same binary groups, so the swing
-holds at 0.24 to 0.28 V differential in every band (ring bench in the sign-off run named in
-the README: 0.237 V at least, at ss, -40 C, 1.71 V, against the plan's 0.25 V).
+holds at 0.24 to 0.28 V differential in every band (ring bench in the sign-off run that the
+sicring README's Results section names: 0.237 V at least, at ss, -40 C, 1.71 V, against the
+plan's 0.25 V).
 
 The VCO is two cells joined in the top level. `vco` is the part that is drawn: the three
 delay cells, the band switches, the level control and the triode servo. `vcobias` holds the
@@ -80,7 +284,7 @@ cold value, because the level control's output current is fixed by its resistor 
 bank's conductance rises with temperature, so the reach from VMID is least at ff, 125 C,
 1.71 V (notes/vco-second-cut.md).
 
-### Layout
+#### Layout
 
 The VCO core (`vco`) is drawn by `layout/vco.tcl` from Magic's sky130 device generators, each
 device in its own guard ring. The delay cell is drawn once and placed three times, its input
@@ -104,7 +308,7 @@ device written as whole width and nf fingers runs faster at ss than its drawn fi
 joined extraction keeps each finger's width for that reason
 (notes/vco-extraction-run-time.md).
 
-## Bias
+### Bias
 
 The bias block has a constant-gm core (a beta multiplier with NMOS 1:4 and a res_high_po
 source resistor) at 20 uA a branch, with a start-up circuit. PMOS mirror outputs source 50 uA
@@ -135,7 +339,7 @@ into four copies of R3 drive VMID through a switch, so VMID follows the current 
 VMID is within 3 mV of its settled value when the first count window opens, 1.15 us after PDB,
 at every corner and both temperature ends (see the note on the VMID start-up overshoot).
 
-## Charge pump
+### Charge pump
 
 The pump's legs, 5 uA units, four always on and 1, 2, 4 and 8 switched by the code, share
 one drain node a side (SINK and SOURCE). Two identical cascodes hang from each node, one to VCP
@@ -164,7 +368,7 @@ mirrors are low-Vt devices because a standard PMOS needs 1.3 V of gate drive at 
 its cascode and its mirror gate parked at the rail, because a low-Vt leg left at its mirror
 bias leaks several uA at ff and 125 C (notes/cp-idle-leg-leakage.md).
 
-## Loop filter
+### Loop filter
 
 Series R1-C1 and C2 run from VCP to VSS, R3 from VCP to VCTRL and C3 from VCTRL to VSS, on
 cap_mim_m3_1 and res_high_po.
@@ -190,7 +394,7 @@ took 4 to 4.5 us to settle to a drift of 10 ps/us, with 400 kHz it takes 3 us (t
 loop model, notes/lf-slow-phase-tail.md). Because Icp x R1 is a resistor ratio, the
 resistor corner moves only the capacitors' share of the loop gain.
 
-## Divider
+### Divider
 
 A CML input buffer takes the ring's outputs, four current-scaled CML divide-by-2 stages
 (master-slave latches, the first fastest and largest) follow, and a CML-to-CMOS converter
@@ -202,7 +406,7 @@ cross-coupled pair for hysteresis, because a slow ring edge at low frequency oth
 both latches of the first stage transparent together. RSTB low forces every latch low and
 holds DIV low.
 
-## Phase-frequency detector
+### Phase-frequency detector
 
 Two kit D flip-flops with asynchronous reset, clocked by REF and DIV, and an AND-OR-invert
 gate that resets both when both buffered outputs are high and all through HOLD. The reset
@@ -222,7 +426,7 @@ DIV edge are the first pair the detector compares. An edge that arrived just bef
 close would otherwise be paired with the wrong partner, and the loop would start almost a
 whole period off with the wrong sign.
 
-## Output buffer
+### Output buffer
 
 Two resistor-loaded NMOS differential stages. The first squares up the ring's CML (0.3 to
 0.6 V single-ended below VDD), the second drives four 40 fF serializer inputs and 100 fF of
@@ -240,31 +444,14 @@ samples at each corner it spans 48.863 to 50.856 % at tt, 48.857 to 50.848 % at 
 `.ci/run` of 5fe35ac). At ss the top band runs below 1 GHz at VCTRL = 0.70 V in some
 samples, so that corner's duty is read there.
 
-## Control logic
+### Control logic
 
 The control logic (`rtl/`, top `sicring_ctrl`) runs on the reference clock. After reset it
 raises PDB and waits 64 reference cycles for the bias and the ring to start, runs the band
 search with HOLD high, closes the loop and watches for lock. The pump code follows the band
 through a table that `model/pumptable.py` generates from the model bench's parameter files
-of every corner and temperature end (`rtl/pump_table.svh`), unless you override it.
-
-| port | direction | meaning |
-|---|---|---|
-| `clk_ref` | in | reference clock, 50 to 62.5 MHz |
-| `rst_n` | in | asynchronous reset, released synchronously |
-| `clk_div` | in | divided clock from the divider, its own clock domain |
-| `band[3:0]`, `pump[3:0]` | out | band code and pump code |
-| `hold`, `pdb`, `div_rstb` | out | HOLD, power-down (active low), divider reset (active low) |
-| `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]` | in | register write port, synchronous to `clk_ref` |
-| `reg_rdata[7:0]` | out | register read data, registered: it shows the address presented one `clk_ref` edge earlier |
-| `locked`, `lol` | out | lock and loss of lock |
-
-| address | register | bits | access | reset |
-|---|---|---|---|---|
-| 0x0 | band override | [7] enable, [3:0] band code. A write restarts calibration: with enable set the loop closes on the code without a search, with it clear the search runs. | R/W | 0x00 |
-| 0x1 | pump override | [7] enable, [3:0] pump code, taking effect one cycle later | R/W | 0x00 |
-| 0x2 | status | [7] locked, [6] lol, [5] search done, [4] cal_fail, [3:0] band found | RO | 0x00 |
-| 0x3 to 0xF | none | read 0, writes are ignored | | |
+of every corner and temperature end (`rtl/pump_table.svh`), unless you override it. Its ports and
+registers are listed above under Pins and Registers.
 
 The band search is binary, most significant bit first. Each trial's first counted divided edge
 comes 8.5 reference cycles after its band change, and the divided clock's edges are counted over
@@ -289,19 +476,9 @@ divided cycles pass with no reference edge (on the eighth or ninth divided edge 
 last reference edge, as their phases fall), so VCTRL is held at VMID while the reference is
 lost.
 
-| step | reference cycles |
-|---|---|
-| reset synchroniser, then PDB high | 2 |
-| start-up: HOLD high, band 0, divider released after 48 | 64 |
-| band search | 5 x 75 = 375 (4 x 75 when band 15 counts under 64) |
-| divider alignment before the close; HOLD falls half a cycle after it | 5 |
-| lock detect: synchroniser hold-off, then 256 cycles within one edge | 258 |
+The start-up sequence and its lock time are given above under Start-up sequence.
 
-From reset release the loop is locked after about 704 reference cycles when the loop settles
-within the detector's window: 14.1 us at 50 MHz and 11.3 us at 62.5 MHz (the model bench's lock_us, 14.08 us, at every model point in `signoff sim` at ss on
-69f305e and at tt and ff on 917b848).
-
-## Loop model
+### Loop model
 
 The model (`model/`) is a sampled loop: the PFD and pump deliver a charge each reference
 cycle, the filter is discretised exactly, the ring integrates its frequency and the divider
