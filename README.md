@@ -110,7 +110,10 @@ Wall time: the clean-clone `.ci/run` of 7704974 with an empty HOME took 57.6 min
 the unit tests side by side there: the main configuration's rows took 3115 s and its three
 faults' reruns 312 s, while the VCO's configuration (812 s, its layout fault 11 s) and the
 unit tests (88 s, 244 passed) ran beside them. Run one after the other, the same checks took
-60.6 minutes on f03948d (notes/ci-isf-run-time.md). A `make loop`, run on a fresh clone of
+60.6 minutes on f03948d (notes/ci-isf-run-time.md). On a slower 8-core machine (2.0 GHz) every
+job took about three times as long, and the clean-clone run of 3f5e053 was stopped after 48
+minutes when five ring bench points had run past that bench's 45-minute time-out; the
+time-outs now leave room for such a machine (notes/ci-bench-time-outs.md). A `make loop`, run on a fresh clone of
 a4e72d8 with an empty HOME and nothing built, took 9.9 minutes (592 s), layout, extraction
 and virtual environment included, and ended with the loop's figures and its plot.
 
@@ -160,9 +163,11 @@ before and after DIV: the whole transistor loop took over 30 minutes a corner
 
 `make bench`, `make loop` and `make model` write their plots even when a row they print is
 missed, and then exit with the sign-off command's status, so a missed row (today jitter, in
-`make model`) ends them non-zero. `make flow` and `make datasheet` stop with
-"not built yet": those parts stand in `signoff/pending`. An unknown CORNER or BLOCK stops
-with a message that lists the choices.
+`make model`) ends them non-zero. `make datasheet` writes the datasheet's results table from a
+sign-off run's `spec/values.csv` (`make datasheet VALUES=... RUN="..."`, by `doc/results.py`),
+and stops without touching the datasheet when the file is missing or a line can't be read.
+`make flow` stops with "not built yet": that part stands in `signoff/pending`. An unknown
+CORNER or BLOCK stops with a message that lists the choices.
 
 ## Tools this project needs
 
@@ -184,6 +189,6 @@ with a message that lists the choices.
 | `model/` | the sampled loop model: time-domain loop, z-domain transfers, noise and jitter, band search and lock as the logic runs them, pump-code table, sizing equations |
 | `benches/` | the benches: `run.py` (ring, vco, model, loop and pump command benches), `ring.py`, `loop.py`, `model_bench.py`, `pump.py`, `filter.py`, `noise.py`, `tuning.py`, `settle.py`, `logic.py`, `bias.sp` (a deck), `blocks.py` (blocks placed from the top level with their users' loads), `follow.py` (the make targets' progress), `sweeps.py` and `start_drift.py` (make sweeps), `rdeg_op.py` (the degeneration resistor, drawn against designed, at one corner), `vmid_op.py` (VMID at the ring bench's operating point at every corner, 18 points) |
 | `signoff/` | the sign-off configurations, the locked limits, and `pending` |
-| `doc/` | `datasheet.md` (draft), `design_review.rst` (each review finding, its test and its state), `sweeps.md`, plots |
+| `doc/` | `datasheet.md` (the user guide, with its results table written by `results.py`), `design_review.rst` (each review finding, its test and its state), `sweeps.md`, plots |
 | `notes/` | one short note for each design failure met, with its cause and fix |
 | `tests/` | unit tests of the measures and the model, the logic's cocotb bench (`tests/logic/`), the parameter case it runs on (`tests/cases/`), fault patches (`tests/faults/`) |
