@@ -110,5 +110,9 @@ $(VCO_JOINED): $(VCO_GDS) ip/vco.spice signoff/vco.toml layout/join_fingers.py
 	signoff extract -D joined= signoff/vco.toml vco
 	python3 layout/join_fingers.py build/extracted/vco.spice $@
 
-flow datasheet:
+# the control logic through the OpenROAD flow, with Magic's DRC and Netgen's LVS
+flow: setup
+	signoff sim $(CONFIG) flow
+
+datasheet:
 	@echo "make $@: not built yet; the part it covers stands in signoff/pending" >&2; exit 1
