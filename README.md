@@ -166,8 +166,9 @@ missed, and then exit with the sign-off command's status, so a missed row (today
 `make model`) ends them non-zero. `make datasheet` writes the datasheet's results table from a
 sign-off run's `spec/values.csv` (`make datasheet VALUES=... RUN="..."`, by `doc/results.py`),
 and stops without touching the datasheet when the file is missing or a line can't be read.
-`make flow` stops with "not built yet": that part stands in `signoff/pending`. An unknown
-CORNER or BLOCK stops with a message that lists the choices.
+`make flow` takes the control logic through the stock OpenROAD flow on sky130hd at the slow and
+fast corners, with Magic's DRC and Netgen's LVS of the final GDS (`flow/run.py`, the sign-off's
+`flow` bench). An unknown CORNER or BLOCK stops with a message that lists the choices.
 
 ## Tools this project needs
 
