@@ -71,7 +71,7 @@ gave every other model row within 0.05 % of the table.
 | vmid_start | at most 5 mV | 2.954 mV | ss, -40 C, 1.71 V | met, schematic |
 | logic_failures, logic_reset | 0, 0 | 0 failed, 0 unknown outputs | | met |
 | duty | 47 to 53 % | 48.795 to 50.977 % | ff, sample 2 (least) | met, extracted, 30 samples at tt, ss and ff |
-| logic_setup, logic_hold, logic_drc, logic_lvs | | none | | not built (pending) |
+| logic_setup, logic_hold, logic_drc, logic_lvs | at least 0 ns, 0 ns; at most 0, 0 | 0.90 ns, 0.15 ns, 0, 0 | slow (setup), fast (hold) | met, routed (`signoff sim` of the flow bench on 9a5605b; 12546 um2, 1.58 mW) |
 | extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz at all 12 points | | met, extracted |
 
 Beside the rows, from the same run: the ring's gain (`kvco_min_mhz_v` to `kvco_max_mhz_v`
