@@ -9,7 +9,7 @@ import tomllib
 import numpy as np
 
 from blocks import START_PARAM, ring_blocks, ring_start
-from spice import (ROOT, BenchError, OPTIONS, PATIENT_ITL2, POINT, bits, crossings, fallen_back, frequency, kit_cell, ngspice,
+from spice import (ROOT, BenchError, OPTIONS, PATIENT_ITL2, POINT, bits, crossings, fallen_back, frequency, gmin_first, kit_cell, ngspice,
                    patient, read_raw, swing, time_average)
 
 sys.path.insert(0, str(ROOT))
@@ -37,6 +37,7 @@ DIV_CYCLES = 2.5 * N_DIV + 4           # the first divided edge, then two whole 
 # estimate), for the pre-layout figure that the drawn ring is held against
 PRE_LAYOUT_WIRE = 75e-15
 
+VMID_NOMINAL, GMIN_VMID_OFF = 0.70, 0.05   # V: further off is the bias block's high state
 SAVED = "v(rp) v(rn) v(div) v(vmid) v(clkp) v(clkn) i(vddv)"
 
 
@@ -85,12 +86,20 @@ def run_ring_points(corner, points, tag, loads=""):
     divide = divide.pop()
     text = ngspice(corner.work, tag, ring_deck(corner, points, tag, divide, loads), points=True)
     redo = fallen_back(text, len(points))
+    stuck = []
     if redo:
-        # the points whose operating point fell back, again with more iterations a step
-        ngspice(corner.work, f"{tag}_patient",
-                patient(ring_deck(corner, [points[i] for i in redo], tag, divide, loads, redo)))
+        # redo fallen-back points with more iterations a step
+        deck = patient(ring_deck(corner, [points[i] for i in redo], tag, divide, loads, redo))
+        text = ngspice(corner.work, f"{tag}_patient", deck, points=True)
+        stuck = fallen_back(text, len(redo), redo)
         print(f"* {tag}: {len(redo)} of {len(points)} operating points solved again with {PATIENT_ITL2} "
               "iterations a step")
+    if stuck:
+        # Source stepping fails at some mismatch samples, so those points take gmin stepping.
+        # It can land the bias block in its high state, so their VMID is checked below.
+        ngspice(corner.work, f"{tag}_gmin", gmin_first(patient(
+            ring_deck(corner, [points[i] for i in stuck], tag, divide, loads, stuck))))
+        print(f"* {tag}: {len(stuck)} of them solved by gmin stepping, as source stepping failed again")
     results = []
     for i, (band, vctrl, temp, vdd, t_stop, f_est, divide) in enumerate(points):
         raw = read_raw(corner.work / f"{tag}_{i}.raw")
@@ -101,9 +110,12 @@ def run_ring_points(corner, points, tag, loads=""):
         except BenchError as error:
             raise BenchError(f"{where}: {error}") from None
         i_vco = -time_average(t, raw["i(vddv)"], T_START, t_stop)
+        vmid = time_average(t, raw["v(vmid)"], T_START, t_stop)
+        if i in stuck and abs(vmid - VMID_NOMINAL) > GMIN_VMID_OFF:
+            raise BenchError(f"{where}: gmin stepping left the bias block in a wrong state, VMID {vmid:.4f} V")
         results.append(dict(band=band, vctrl=vctrl, temp=temp, vdd=vdd, f=f, i_vco=i_vco,
                             swing=swing(t, x, t_stop), buf_swing=lane_swing(t, raw["v(clkp)"], raw["v(clkn)"], t_stop),
-                            vmid=time_average(t, raw["v(vmid)"], T_START, t_stop),
+                            vmid=vmid,
                             t=t, x=x, div=raw["v(div)"], clkp=raw["v(clkp)"], clkn=raw["v(clkn)"]))
     return results
 

@@ -122,18 +122,25 @@ def ngspice(work, name, deck, minutes=80, points=False):
     return text
 
 
-def fallen_back(text, count):
-    """The points of a marked deck's log (count of them, each after "echo @point N") whose
-    operating point fell back. Each point solves one operating point, so each must show
-    source stepping starting once; anything else means the log can't be read point by point."""
+def gmin_first(deck):
+    """The deck with dynamic gmin stepping ahead of source stepping."""
+    return deck.replace(" gminsteps=0", "")
+
+
+def fallen_back(text, count, marks=None):
+    """The points of a marked deck's log (count of them, each after "echo @point N", N from
+    0 or the given marks) whose operating point fell back. Each point solves one operating
+    point, so each must show source stepping starting once; anything else means the log
+    can't be read point by point."""
+    marks = list(range(count)) if marks is None else sorted(marks)
     sections = re.split(rf"(?m)^{POINT} (\d+)\s*$", text)
     found = {int(i): body for i, body in zip(sections[1::2], sections[2::2])}
-    if sorted(found) != list(range(count)):
-        raise BenchError(f"the log marks points {sorted(found)[:5]}..., not 0 to {count - 1}")
+    if sorted(found) != marks or len(marks) != count:
+        raise BenchError(f"the log marks points {sorted(found)[:5]}..., not {marks[:5]}...")
     starts = {i: body.count("Starting source stepping") for i, body in found.items()}
     if any(n != 1 for n in starts.values()):
         raise BenchError(f"the log can't be read point by point: source stepping starts {sorted(set(starts.values()))} times a point")
-    return [i for i in range(count) if FALLBACK.search(found[i])]
+    return [i for i in marks if FALLBACK.search(found[i])]
 
 
 class Session:

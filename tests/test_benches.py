@@ -207,6 +207,19 @@ def test_a_log_out_of_order_fails():
         spice.fallen_back(log, 2)
 
 
+def test_a_patient_rerun_reads_its_own_marks():
+    log = POINT_FELL.format(i=2) + POINT_OK.format(i=5)
+    assert spice.fallen_back(log, 2, [5, 2]) == [2]
+    with pytest.raises(spice.BenchError):
+        spice.fallen_back(log, 2)
+
+
+def test_gmin_stepping_is_turned_on():
+    deck = ".options method=trap klu bypass=0 noopiter gminsteps=0 itl2=2000\n"
+    assert "gminsteps" not in spice.gmin_first(deck)
+    assert spice.optran(spice.gmin_first(deck)).split()[2] == "1"
+
+
 def test_a_fallback_asks_for_more_iterations():
     deck = ".options method=trap klu itl2=200\n.control\nreset\n.endc\n"
     assert "itl2=2000" in spice.patient(deck)
