@@ -334,6 +334,38 @@ def area_part(configuration, values, circuits, cell_sizes, reports):
     return ["## Area", "", *textwrap.wrap(words, 95), "", *rows]
 
 
+def logic_power(values_path):
+    """(mW, log) of the routed logic's power as the flow bench printed it in this run."""
+    logs = sorted(Path(values_path).resolve().parent.glob("flow/*/command.log"))
+    if len(logs) != 1:
+        raise DatasheetError(f"the run holds {len(logs)} logs of the flow bench, not one")
+    found = re.findall(r"^power_mw = ([-+0-9.eE]+)\s*$", logs[0].read_text(), re.M)
+    if len(found) != 1:
+        raise DatasheetError(f"{logs[0]}: {len(found)} lines 'power_mw = number', not one")
+    return float(found[0]), logs[0]
+
+
+def power_part(configuration, values, values_path):
+    """The whole IP's power: the power row's analog blocks on transistors and the routed logic."""
+    if not any(row["name"] == "power" for row in configuration["spec"]):
+        return []
+    if not any(bench["name"] == "flow" for bench in configuration["bench"]):
+        return []
+    if not values.get("power"):
+        raise DatasheetError("the run gives no value of the power row")
+    analog, where = values["power"][0]
+    logic, _ = logic_power(values_path)
+    words = ("The power row is measured on the analog blocks alone, in the loop bench's transistor run "
+             "started in lock at 1.0 GHz. The control logic's power comes from the flow bench's power "
+             "report of the routed netlist at the typical Liberty corner, with OpenROAD's default switching "
+             "activity. The whole IP draws their sum.")
+    return ["## Power", "", *textwrap.wrap(words, 95), "",
+            "| part | power (mW) | from |", "|---|---|---|",
+            f"| analog blocks | {analog:.3f} | power row, loop bench, {where_text(where)} |",
+            f"| control logic | {logic:.3f} | flow bench, power_mw |",
+            f"| whole IP | {analog + logic:.3f} | sum |"]
+
+
 def run_name(values_path):
     """The commit that the tree stands on, marked dirty when it has changes."""
     try:
@@ -385,6 +417,8 @@ def generate(values_path, datasheet, configuration_path, run=None, reports=(), l
     # put it together
     run = run or run_name(values_path)
     lines = ["", *results_table(configuration, values), "", *area_part(configuration, values, circuits, cell_sizes, reports), ""]
+    power = power_part(configuration, values, values_path)
+    lines += [*power, ""] if power else []
     try:
         text = Path(datasheet).read_bytes().decode()
     except FileNotFoundError:

@@ -190,6 +190,48 @@ def test_the_area_part_has_the_drawn_and_the_estimated_blocks(tmp_path):
     assert "| sicring_ctrl | | not routed yet (the flow bench is not built) |" in text
 
 
+# the whole IP's power: the analog row and the routed logic
+POWER_ROW = '''
+[[spec]]
+name = "power"
+figure = "loop.power_mw"
+max = 25
+unit = "mW"
+about = "Supply power"
+'''
+FLOW_BENCH = '''
+[[bench]]
+name = "flow"
+command = "python3 flow/run.py"
+'''
+
+
+def power_project(folder, log="setup_slack_ns = 0.9\npower_mw = 1.58\narea_um2 = 12546\n"):
+    project(folder, KNOWN + "power,tt,13.2633,mW,layout\n")
+    configuration = folder / "signoff" / "test.toml"
+    configuration.write_text(configuration.read_text().replace("[[spec]]", FLOW_BENCH + POWER_ROW + "\n[[spec]]", 1))
+    if log is not None:
+        (folder / "flow" / "tt").mkdir(parents=True)
+        (folder / "flow" / "tt" / "command.log").write_text(log)
+
+
+def test_the_power_part_adds_the_logic(tmp_path):
+    power_project(tmp_path)
+    text = generate(tmp_path)
+    assert "| analog blocks | 13.263 | power row, loop bench, tt |" in text
+    assert "| control logic | 1.580 | flow bench, power_mw |" in text
+    assert "| whole IP | 14.843 | sum |" in text
+
+
+@pytest.mark.parametrize("log", [None, "power_mw = \n", "power_mw = 1.2\npower_mw = 1.3\n"])
+def test_a_missing_or_garbled_logic_power_fails(tmp_path, log):
+    power_project(tmp_path, log)
+    before = (tmp_path / "doc" / "datasheet.md").read_bytes()
+    with pytest.raises(results.DatasheetError):
+        generate(tmp_path)
+    assert (tmp_path / "doc" / "datasheet.md").read_bytes() == before
+
+
 def test_the_estimate_counts_devices_capacitors_and_subcircuits(tmp_path):
     path = tmp_path / "lf.spice"
     path.write_text(LOOP_FILTER)
