@@ -14,7 +14,6 @@ from spice import (ROOT, BenchError, OPTIONS, PATIENT_ITL2, POINT, bits, crossin
 
 sys.path.insert(0, str(ROOT))
 from model import sizing  # noqa: E402
-from model.sizing import NoRange  # noqa: E402
 
 # control window and range
 V_LOW, V_MID, V_HIGH = 0.40, 0.70, 1.00
@@ -186,43 +185,90 @@ def search_margins(f_lo, f_mid, f_hi, slow, fast, target=TARGET_MHZ):
 
 
 # Devices the closed-form estimate reads at the ring's operating point: one cell's input pair
-# (its two currents are the tail's), one side of the next cell's pair, a clamp diode and the
-# output node of the first cell.
+# (its two currents are the tail's), the next cell's pair on the first output, and what loads
+# that output (OUTP of the first cell): the band bank's always-on unit, the triode device, the
+# diode clamp and the pair's own drain.
 SIZING_TAIL = ("m.xvco.x1.xpa.msky130_fd_pr__nfet_01v8", "m.xvco.x1.xpb.msky130_fd_pr__nfet_01v8")
 SIZING_PAIR = "m.xvco.x2.xpa.msky130_fd_pr__nfet_01v8"
+SIZING_BANK = "m.xvco.x1.xlbp.msky130_fd_pr__pfet_01v8_lvt"
+SIZING_TRIODE = "m.xvco.x1.xltp.msky130_fd_pr__pfet_01v8_lvt"
 SIZING_CLAMP = "m.xvco.x1.xldp.msky130_fd_pr__pfet_01v8"
+SIZING_DRAIN = "m.xvco.x1.xpb.msky130_fd_pr__nfet_01v8"
 SIZING_NODE = "xvco.o1p"
+SIZING_VECTORS = ("i_tail", "c_pair", "g_triode", "g_clamp", "g_output", "vth_clamp", "v_cm", "v_tri")
+
+# the control levels of the operating points: the ends of the measured span, the window's edges
+# and its middle, where the load capacitance is read
+SIZING_LEVELS = ("zero", "low", "mid", "high", "rail")
 
 
-def sizing_estimate(corner, measured_hz):
-    """The closed-form tuning range of the cell (model/sizing.py) at band 0 from the ring's
-    balanced operating point (tail current, next pair's gate capacitance, clamp threshold,
-    output common mode), and its error against the measured span from VCTRL 0 V to VDD."""
+def sizing_deck(corner):
+    """One ngspice session: the ring's balanced operating point at band 0 at each control level
+    of SIZING_LEVELS, one raw file each (sizing_LEVEL.raw)."""
     v = corner.vdd
-    # Probe the schematic's devices, because the extraction renumbers them; the estimate reads
-    # device figures alone.
-    schematic = copy.copy(corner)
-    schematic.netlist = schematic_vco(corner)
-    corner = schematic
+    levels = dict(zip(SIZING_LEVELS, (0.0, V_LOW, V_MID, V_HIGH, v)))
     lines = [f"* sicring ring operating point, corner {corner.name}", corner.includes(), OPTIONS,
              f"vdd VDD 0 {v}", f"vpdb PDB 0 {v}", f"vctrl VCTRL 0 {V_MID}", "vrst RSTB 0 0"]
     lines += [f"vb{i} B{i} 0 0" for i in range(4)]
     lines += ring_blocks(corner.netlist, supply="VDD")
-    lines += [".control", "set filetype=binary", "op",
-              "let i_tail = " + " + ".join(f"@{device}[id]" for device in SIZING_TAIL),
-              f"let c_pair = @{SIZING_PAIR}[cgg]",
-              f"let vth_clamp = abs(@{SIZING_CLAMP}[vth])", f"let v_cm = v({SIZING_NODE})",
-              "write sizing.raw i_tail c_pair vth_clamp v_cm", ".endc", ".end"]
-    ngspice(corner.work, "sizing", "\n".join(lines) + "\n")
-    # a vector taken from a node keeps its voltage type and comes back as v(name)
-    op = {k[2:-1] if k.startswith("v(") else k: float(x[0]) for k, x in read_raw(corner.work / "sizing.raw").items()}
-    if not {"i_tail", "c_pair", "vth_clamp", "v_cm"} <= set(op):
-        raise BenchError(f"sizing estimate: the operating point gave only {sorted(op)}")
+    lines += [".control", "set filetype=binary"]
+    for level, vctrl in levels.items():
+        lines += [f"alter vctrl dc={vctrl}", "op",
+                  "let i_tail = " + " + ".join(f"@{device}[id]" for device in SIZING_TAIL),
+                  f"let c_pair = @{SIZING_PAIR}[cgg]",
+                  f"let g_triode = @{SIZING_TRIODE}[gds]",
+                  f"let g_clamp = @{SIZING_CLAMP}[gm] + @{SIZING_CLAMP}[gds]",
+                  f"let g_output = @{SIZING_BANK}[gds] + @{SIZING_DRAIN}[gds]",
+                  f"let vth_clamp = abs(@{SIZING_CLAMP}[vth])",
+                  f"let v_cm = v({SIZING_NODE})", "let v_tri = v(xvco.vtri)",
+                  f"write sizing_{level}.raw {' '.join(SIZING_VECTORS)}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sizing_points(corner):
+    """Run the sizing deck on the schematic VCO; return {level: {vector: value}}."""
+    # Probe the schematic's devices, because the extraction renumbers them; the estimate reads
+    # device figures alone.
+    schematic = copy.copy(corner)
+    schematic.netlist = schematic_vco(corner)
+    ngspice(corner.work, "sizing", sizing_deck(schematic))
+    found = {}
+    for level in SIZING_LEVELS:
+        # a vector taken from a node keeps its voltage type and comes back as v(name)
+        raw = read_raw(corner.work / f"sizing_{level}.raw")
+        op = {k[2:-1] if k.startswith("v(") else k: float(x[0]) for k, x in raw.items()}
+        if not set(SIZING_VECTORS) <= set(op):
+            raise BenchError(f"sizing estimate: the operating point at {level} gave only {sorted(op)}")
+        found[level] = op
+    return found
+
+
+def sizing_load(op, vdd):
+    """The load resistance of one output at an operating point, and whether its clamp conducts."""
+    clamp_on = sizing.clamp_conducts(vdd, op["v_cm"], op["vth_clamp"])
+    return sizing.load_resistance(op["g_triode"], op["g_clamp"], op["g_output"], clamp_on), clamp_on
+
+
+def kilohms(conductance):
+    """A conductance printed as a resistance."""
+    return f"{1e-3 / conductance:.2f} k" if conductance > 0 else "open"
+
+
+def sizing_estimate(corner, measured_hz, measured_gain):
+    """The closed-form tuning range of the cell (model/sizing.py) at band 0 from VCTRL 0 V to
+    VDD and its gain over the window, from the ring's balanced operating points, with their
+    errors against the measured span and gain. Returns (estimate, error, gain, gain error,
+    operating points, loads)."""
+    ops = sizing_points(corner)
+    c_load = ops["mid"]["c_pair"]
     try:
-        estimate = sizing.tuning_range(op["i_tail"], 3, op["c_pair"], op["vth_clamp"], v, op["v_cm"])
-        return estimate, sizing.error_pct(estimate, measured_hz), op
-    except sizing.NoRange:
-        raise
+        loads = {level: sizing_load(op, corner.vdd) for level, op in ops.items()}
+        estimate = sizing.tuning_range(loads["rail"][0], loads["zero"][0], c_load, 3)
+        window = sizing.tuning_range(loads["high"][0], loads["low"][0], c_load, 3)
+        gain = sizing.window_gain(window, V_LOW, V_HIGH)
+        return (estimate, sizing.error_pct(estimate, measured_hz), gain, sizing.error_pct(gain, measured_gain),
+                ops, loads)
     except ValueError as error:
         raise BenchError(f"sizing estimate: {error}") from None
 
@@ -357,16 +403,22 @@ def bench_ring(corner):
     # closed-form estimate and free-running phase noise, as figures for the datasheet
     span = {(p["band"], p["vctrl"]): p["f"] for p in div}
     measured = span[(0, v)] - span[(0, 0.0)]
-    # The closed form assumes that the clamp conducts at the top of the swing; where the clamp
-    # stays off (|Vth| above VDD - V_CM) it has no range to give, and the figure is left out.
-    try:
-        estimate, error, op = sizing_estimate(corner, measured)
-        print(f"* sizing: I_ss {1e6 * op['i_tail']:.0f} uA, C_L {1e15 * op['c_pair']:.1f} fF, clamp |Vth| "
-              f"{op['vth_clamp']:.3f} V, V_CM {op['v_cm']:.3f} V: band 0 spans {measured / 1e6:.0f} MHz "
-              f"from 0 V to VDD, estimate {estimate / 1e6:.0f} MHz")
-        print(f"estimate_err_pct = {error:.2f}")
-    except NoRange as reason:
-        print(f"* sizing estimate not made: {reason}")
+    gain = 1e6 * (f_hi[0] - f_lo[0]) / (V_HIGH - V_LOW)
+    estimate, error, gain_estimate, gain_error, ops, loads = sizing_estimate(corner, measured, gain)
+    c_load = ops["mid"]["c_pair"]
+    for level, vctrl, f_bench in (("zero", 0.0, span[(0, 0.0)]), ("rail", v, span[(0, v)])):
+        op, (r_load, clamp_on) = ops[level], loads[level]
+        print(f"* sizing at band 0, VCTRL {vctrl:.2f} V: V_CM {op['v_cm']:.3f} V, VTRI {op['v_tri']:.3f} V, "
+              f"triode {kilohms(op['g_triode'])}, bank and pair {kilohms(op['g_output'])}, clamp "
+              + (kilohms(op["g_clamp"]) if clamp_on else "off")
+              + f" (|Vth| {op['vth_clamp']:.3f} V, VDD - V_CM {v - op['v_cm']:.3f} V), R_L {1e-3 * r_load:.2f} k, "
+              f"f {sizing.oscillation_frequency(r_load, c_load, 3) / 1e6:.0f} MHz against {f_bench / 1e6:.0f} MHz")
+    print(f"* sizing: I_ss {1e6 * ops['mid']['i_tail']:.0f} uA, C_L {1e15 * c_load:.1f} fF (schematic VCO): band 0 "
+          f"spans {measured / 1e6:.0f} MHz from 0 V to VDD (extracted VCO), estimate {estimate / 1e6:.0f} MHz")
+    print(f"* sizing gain at band 0 over {V_LOW:.2f} to {V_HIGH:.2f} V: estimate {gain_estimate / 1e6:.0f} MHz/V "
+          f"against {gain / 1e6:.0f} MHz/V, error {gain_error:.2f} %")
+    print(f"estimate_err_pct = {error:.2f}")
+
     try:
         pn = phase_noise_1mhz(corner, at_1ghz, hz[at_1ghz])
         print(f"* phase noise at band {at_1ghz}, VMID, {f_mid[at_1ghz]:.0f} MHz")

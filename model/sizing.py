@@ -1,12 +1,13 @@
 """Closed-form tuning range and gain of the CML delay cell"""
 import math
 
-# Equations (1) to (9) of "A Multiphase PLL for 10 Gb/s Links in SOI CMOS Technology",
-# section II.
-
-
-class NoRange(ValueError):
-    """The clamp never conducts, so the closed form gives no tuning range."""
+# Equations (1) to (3) of "A Multiphase PLL for 10 Gb/s Links in SOI CMOS Technology",
+# section II, hold for this cell. Its equations (5) to (8) set the loads at the ends of the
+# range from a clamp that conducts at the top of the swing, and the clamp of this cell stays
+# off, so the load is read here from the devices on the output node at each end of the
+# control. Equation (9) takes its span from the pump's saturation limits and the level
+# control as a separate factor. Here the gain is read between the window's edges, where the
+# operating point already holds the level control's mapping onto the triode gates.
 
 
 def _positive(**values):
@@ -15,10 +16,9 @@ def _positive(**values):
             raise ValueError(f"{name} must be a positive number, not {value!r}")
 
 
-def load_capacitance(width, length, cox):
-    """C_L = 2/3 W L Cox of the next cell's input pair, in saturation (equation 2)."""
-    _positive(width=width, length=length, cox=cox)
-    return 2 / 3 * width * length * cox
+def _conductance(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+        raise ValueError(f"{name} must be a conductance of zero or more, not {value!r}")
 
 
 def oscillation_frequency(r_load, c_load, stages):
@@ -27,45 +27,46 @@ def oscillation_frequency(r_load, c_load, stages):
     return 1 / (2 * stages * r_load * c_load)
 
 
-def load_resistance_max(vdd, v_cm, i_tail):
-    """R_L,max = (V_dd - V_CM) / (I_ss / 2): no triode current, the clamp alone (equation 6)."""
-    _positive(vdd=vdd, v_cm=v_cm, i_tail=i_tail)
+def tuning_range(r_min, r_max, c_load, stages):
+    """Tuning range (Hz) = 1 / (2 N C_L) (1/R_L,min - 1/R_L,max) (equation 3). It comes out
+    negative if the load at the top of the control is the larger one."""
+    _positive(r_min=r_min, r_max=r_max, c_load=c_load, stages=stages)
+    return (1 / r_min - 1 / r_max) / (2 * stages * c_load)
+
+
+def clamp_conducts(vdd, v_cm, vth_clamp):
+    """Whether the diode clamp conducts at the output's common mode: VDD - V_CM above its |Vth|."""
+    _positive(vdd=vdd, v_cm=v_cm, vth_clamp=vth_clamp)
     if v_cm >= vdd:
-        raise ValueError("the common-mode level must be under VDD")
-    return (vdd - v_cm) / (i_tail / 2)
+        raise ValueError(f"the common mode ({v_cm:.3f} V) must be under VDD ({vdd:.3f} V)")
+    return vdd - v_cm > vth_clamp
 
 
-def load_resistance_min(vth_clamp, i_tail):
-    """R_L,min = |V_th| of the clamp / (I_ss / 2): the triode pair fully on (equation 7)."""
-    _positive(vth_clamp=vth_clamp, i_tail=i_tail)
-    return vth_clamp / (i_tail / 2)
+def load_resistance(g_triode, g_clamp, g_output, clamp_on):
+    """R_L of one output: the triode device's on-resistance (1/gds) in parallel with the
+    clamp's 1/(gm + gds) where it conducts and the output resistance of the band bank and the
+    input pair (their gds), all at the operating point."""
+    for name, value in (("g_triode", g_triode), ("g_clamp", g_clamp), ("g_output", g_output)):
+        _conductance(name, value)
+    total = g_triode + g_output + (g_clamp if clamp_on else 0.0)
+    if total <= 0:
+        raise ValueError("the output node has no conductance to the supply")
+    return 1 / total
 
 
-def tuning_range(i_tail, stages, c_load, vth_clamp, vdd, v_cm):
-    """Tuning range (Hz) = I_ss/2 / (2 N C_L) (1/|V_th| - 1/(V_dd - V_CM)) (equations 3 and 8)."""
-    _positive(i_tail=i_tail, stages=stages, c_load=c_load, vth_clamp=vth_clamp, vdd=vdd, v_cm=v_cm)
-    if v_cm >= vdd:
-        raise ValueError("the common-mode level must be under VDD")
-    if vth_clamp >= vdd - v_cm:
-        raise NoRange(f"the clamp's |Vth| ({vth_clamp:.3f} V) is not under VDD - V_CM ({vdd - v_cm:.3f} V), "
-                      "so the clamp never conducts and the range is empty")
-    return (i_tail / 2) / (2 * stages * c_load) * (1 / vth_clamp - 1 / (vdd - v_cm))
-
-
-def vco_gain(range_hz, vdd, vdsat_n, vdsat_p, alpha):
-    """K (Hz/V) = tuning range / (V_dd - v_dsat,n - v_dsat,p) x alpha, where the control swings
-    between the pump's saturation limits and alpha is the level control's gain reduction
-    (equation 9)."""
-    _positive(range_hz=range_hz, vdd=vdd, vdsat_n=vdsat_n, vdsat_p=vdsat_p, alpha=alpha)
-    span = vdd - vdsat_n - vdsat_p
-    if span <= 0:
-        raise ValueError("the saturation voltages leave no control range")
-    return range_hz / span * alpha
+def window_gain(range_hz, v_low, v_high):
+    """K (Hz/V) = the tuning range between the window's edges over the window's width."""
+    for name, value in (("range_hz", range_hz), ("v_low", v_low), ("v_high", v_high)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"{name} must be a number, not {value!r}")
+    if v_high <= v_low:
+        raise ValueError(f"the window's top ({v_high} V) must be above its bottom ({v_low} V)")
+    return range_hz / (v_high - v_low)
 
 
 def error_pct(estimate, measured):
     """The estimate's error against the bench (%)."""
     _positive(measured=measured)
-    if not math.isfinite(estimate):
+    if not (isinstance(estimate, (int, float)) and math.isfinite(estimate)):
         raise ValueError(f"estimate {estimate!r} is not a number")
     return 100 * (estimate / measured - 1)

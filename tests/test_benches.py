@@ -274,3 +274,47 @@ def test_optran_takes_newton_only_for_decks_with_nodesets():
     assert spice.optran(spice.NODESET_OPTIONS) == "optran 0 0 1 1n 2n 0"
     assert spice.optran(loop.LOOP_OPTIONS + "\n.nodeset v(a)=1") == "optran 1 1 1 1n 2n 0"
     assert spice.optran(spice.OPTIONS.replace(" noopiter gminsteps=0", "")) == "optran 0 1 1 1n 2n 0"
+
+
+def test_sizing_probes_name_the_drawn_cell():
+    # Every device the estimate reads is in the schematic cell with the model it names, and
+    # the loads sit on the output that the next cell's probed input takes.
+    print("ring: sizing probes against ip/vco.spice")
+    from blocks import device_nets, subcircuit
+    text = (ring.ROOT / "ip" / "vco.spice").read_text()
+    ports, cards = subcircuit("vco_cell", [text])
+    devices = {device_nets(card)[0].lower(): card.split() for card in cards}
+    loads = (ring.SIZING_BANK, ring.SIZING_TRIODE, ring.SIZING_CLAMP, ring.SIZING_DRAIN)
+    for probe in (*ring.SIZING_TAIL, ring.SIZING_PAIR, *loads):
+        _, top, cell, instance, model = probe.split(".")
+        assert top == "xvco" and cell in ("x1", "x2")
+        words = devices[instance]
+        assert words[5] == model[1:], probe
+    for probe in loads:
+        assert devices[probe.split(".")[3]][1] == "OUTP", probe
+    ring_cards = subcircuit("vco", [text])[1]
+    first = next(card.split() for card in ring_cards if card.split()[0] == "x1")
+    second = next(card.split() for card in ring_cards if card.split()[0] == "x2")
+    assert first[1 + ports.index("OUTP")] == ring.SIZING_NODE.split(".")[1] == second[1 + ports.index("INP")]
+
+
+def test_sizing_deck_writes_one_operating_point_a_level(tmp_path):
+    print("ring: the sizing deck's control levels")
+
+    cells = ("vco", "vcobias", "div16", "pfd", "cp", "lf", "buf", "bias")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ring.ROOT / "ip" / f"{cell}.spice").read_text() + "\n" for cell in cells))
+
+    class Corner:
+        name, vdd, work = "tt", 1.8, tmp_path
+
+        def includes(self):
+            return "* models"
+    corner = Corner()
+    corner.netlist = netlist
+    deck = ring.sizing_deck(corner)
+    levels = [line.split("=")[1] for line in deck.splitlines() if line.startswith("alter vctrl")]
+    assert [float(level) for level in levels] == [0.0, ring.V_LOW, ring.V_MID, ring.V_HIGH, 1.8]
+    assert deck.count("\nop\n") == len(ring.SIZING_LEVELS)
+    for level in ring.SIZING_LEVELS:
+        assert f"write sizing_{level}.raw {' '.join(ring.SIZING_VECTORS)}" in deck

@@ -560,45 +560,89 @@ def test_pump_table_reader_rejects_a_short_table(tmp_path):
 
 def test_tuning_range_of_the_papers_example():
     # The paper's own numbers: Iss = 3 mA, N = 3, C_L = 70 fF, |Vth| = 0.3 V, Vdd = 1.7 V,
-    # V_CM = 2/3 Vdd. By equation (8): 1.5 mA / (6 x 70 fF) x (1/0.3 - 1/0.5667) = 5.60 GHz;
-    # the paper prints 5.8 GHz from the same equation.
-    got = sizing.tuning_range(3e-3, 3, 70e-15, 0.3, 1.7, 1.7 * 2 / 3)
+    # V_CM = 2/3 Vdd, so R_L,min = 0.3 V / 1.5 mA and R_L,max = 0.5667 V / 1.5 mA (its equations
+    # 6 and 7). Equation (3): 1 / (6 x 70 fF) x (1/200 - 1/377.8) = 5.60 GHz; the paper prints
+    # 5.8 GHz from the same numbers.
+    print("sizing: equation 3 on the paper's example")
+    got = sizing.tuning_range(0.3 / 1.5e-3, 1.7 / 3 / 1.5e-3, 70e-15, 3)
     assert got == pytest.approx(1.5e-3 / (6 * 70e-15) * (1 / 0.3 - 1 / (1.7 / 3)), rel=1e-12)
     assert got == pytest.approx(5.60e9, rel=0.002)
     assert got == pytest.approx(5.8e9, rel=0.04)
 
 
-def test_sizing_pieces():
-    assert sizing.load_capacitance(10e-6, 0.15e-6, 8e-3) == pytest.approx(2 / 3 * 10e-6 * 0.15e-6 * 8e-3)
-    assert sizing.load_resistance_max(1.8, 1.2, 300e-6) == pytest.approx(4000.0)
-    assert sizing.load_resistance_min(0.4, 300e-6) == pytest.approx(2666.667, rel=1e-6)
+def test_oscillation_frequency():
+    print("sizing: equation 1")
     assert sizing.oscillation_frequency(2000.0, 100e-15, 3) == pytest.approx(833.333e6, rel=1e-6)
-    assert sizing.vco_gain(300e6, 1.8, 0.2, 0.2, 0.5) == pytest.approx(107.142857e6, rel=1e-6)
+    assert sizing.oscillation_frequency(1000.0, 50e-15, 5) == pytest.approx(2e9, rel=1e-12)
+
+
+def test_tuning_range_runs_backwards_when_the_top_load_is_larger():
+    print("sizing: equation 3 with the loads swapped")
+    assert sizing.tuning_range(2000.0, 1000.0, 100e-15, 3) == pytest.approx(-833.333e6, rel=1e-6)
+
+
+def test_clamp_conducts_only_past_its_threshold():
+    print("sizing: the clamp's on and off cases")
+    assert sizing.clamp_conducts(1.8, 1.2, 0.5)
+    assert not sizing.clamp_conducts(1.8, 1.524, 0.881)     # the second cut at tt
+    assert not sizing.clamp_conducts(1.8, 1.3, 0.5)          # exactly at the threshold
+
+
+def test_load_resistance_adds_the_clamp_only_where_it_conducts():
+    print("sizing: the load with the clamp on and off")
+    assert sizing.load_resistance(0.5e-3, 1e-3, 0.5e-3, True) == pytest.approx(500.0)
+    assert sizing.load_resistance(0.5e-3, 1e-3, 0.5e-3, False) == pytest.approx(1000.0)
+    assert sizing.load_resistance(0.0, 0.0, 0.25e-3, True) == pytest.approx(4000.0)
+
+
+def test_window_gain():
+    print("sizing: the gain over the window")
+    assert sizing.window_gain(300e6, 0.4, 1.0) == pytest.approx(500e6)
+    assert sizing.window_gain(-60e6, 0.4, 1.0) == pytest.approx(-100e6)
+
+
+def test_estimate_at_the_typical_operating_points():
+    # The ring's operating points at band 0 at tt, 27 C, 1.8 V (second cut, schematic VCO):
+    # triode gds 0.1014 mS at 0 V and 0.4768 mS at 1.8 V, bank and pair 0.3388 and 0.4016 mS,
+    # clamp off at both, next pair's Cgg 79.35 fF at VMID. R_L is 2271.7 and 1138.4 ohm, so
+    # the range is (0.8784 - 0.4402) mS / (6 x 79.35 fF) = 920.4 MHz, 140.1 % over the 383.4 MHz
+    # that the bench measured there.
+    print("sizing: the estimate at tt's operating points")
+    r_max = sizing.load_resistance(0.1014e-3, 1.19e-11, 0.3388e-3, sizing.clamp_conducts(1.8, 1.524, 0.8814))
+    r_min = sizing.load_resistance(0.4768e-3, 4.58e-12, 0.4016e-3, sizing.clamp_conducts(1.8, 1.557, 0.8814))
+    assert r_max == pytest.approx(2271.7, rel=1e-4)
+    assert r_min == pytest.approx(1138.4, rel=1e-4)
+    estimate = sizing.tuning_range(r_min, r_max, 79.35e-15, 3)
+    assert estimate == pytest.approx(920.4e6, rel=1e-3)
+    assert sizing.error_pct(estimate, 383.4e6) == pytest.approx(140.1, abs=0.1)
+
+
+def test_error_pct():
+    print("sizing: the error against the bench")
     assert sizing.error_pct(110.0, 100.0) == pytest.approx(10.0)
     assert sizing.error_pct(100.0, 110.0) == pytest.approx(-9.0909, rel=1e-4)
+    assert sizing.error_pct(-50.0, 100.0) == pytest.approx(-150.0)
 
 
 @pytest.mark.parametrize("call", [
-    lambda: sizing.tuning_range(3e-3, 3, 70e-15, 0.6, 1.7, 1.2),     # |Vth| above Vdd - V_CM
-    lambda: sizing.tuning_range(3e-3, 3, 70e-15, 0.3, 1.7, 1.8),     # V_CM above VDD
-    lambda: sizing.tuning_range(-3e-3, 3, 70e-15, 0.3, 1.7, 1.1),
-    lambda: sizing.load_capacitance(float("nan"), 1e-6, 1e-3),
-    lambda: sizing.vco_gain(1e9, 1.0, 0.6, 0.5, 1.0),
+    lambda: sizing.tuning_range(0.0, 1000.0, 70e-15, 3),
+    lambda: sizing.tuning_range(500.0, math.inf, 70e-15, 3),
+    lambda: sizing.tuning_range(500.0, 1000.0, -70e-15, 3),
+    lambda: sizing.oscillation_frequency(float("nan"), 70e-15, 3),
+    lambda: sizing.clamp_conducts(1.7, 1.8, 0.3),                  # V_CM above VDD
+    lambda: sizing.clamp_conducts(1.8, 1.2, -0.3),
+    lambda: sizing.load_resistance(-1e-3, 0.0, 1e-3, False),
+    lambda: sizing.load_resistance(1e-3, float("nan"), 1e-3, False),
+    lambda: sizing.load_resistance(0.0, 1e-3, 0.0, False),          # nothing to the supply
+    lambda: sizing.window_gain(300e6, 1.0, 0.4),
+    lambda: sizing.window_gain(float("inf"), 0.4, 1.0),
     lambda: sizing.error_pct(1.0, 0.0),
+    lambda: sizing.error_pct(float("nan"), 1.0),
 ])
 def test_sizing_garbled_input_fails(call):
+    print("sizing: garbled input")
     with pytest.raises(ValueError):
         call()
-
-
-def test_idle_clamp_is_told_apart_from_garbled_input():
-    with pytest.raises(sizing.NoRange):
-        sizing.tuning_range(3e-3, 3, 70e-15, 0.6, 1.7, 1.2)
-    for call in (lambda: sizing.tuning_range(3e-3, 3, 70e-15, 0.3, 1.7, 1.8),
-                 lambda: sizing.tuning_range(-3e-3, 3, 70e-15, 0.3, 1.7, 1.1)):
-        with pytest.raises(ValueError) as caught:
-            call()
-        assert not isinstance(caught.value, sizing.NoRange)
 
 
 # --------------------------------------------------------------------------- the bench's report

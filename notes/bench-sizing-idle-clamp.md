@@ -14,3 +14,6 @@ ValueError), and the ring bench prints why the estimate is not made and leaves
 `estimate_err_pct` out; any other bad input still stops the bench. The stretch row
 sizing_estimate reads "not measured" in the sign-off run of 21b7937. A test in
 `tests/test_model.py` tells the idle clamp apart from garbled input.
+
+The estimate has since been rewritten in the cell's own form, which gives a figure whether or
+not the clamp conducts, and `NoRange` is gone (notes/bench-sizing-cell-form.md).
