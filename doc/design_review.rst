@@ -33,65 +33,79 @@ Review of the plan
      - AD, AS, PD, PS on every device; ring wire loads of a quarter of the node's device
        capacitance and at least 20 fF; the drawn VCO must run at 0.85 of its pre-layout
        frequency or be redrawn.
-     - Ring bench rows range_low and range_high on the extracted VCO (**met** at all 12
-       points: band 0 starts at 782.8 MHz at most, band 15 reaches 1014.1 MHz at least) and
-       the VCO configuration's extracted_coverage (**met**, 0 MHz at all 12 points), both in
-       the clean-clone ``.ci/run`` of 9cab1ad. The ring bench's extracted_ratio at each
-       corner's own point: 0.775 to 0.790 of the bare schematic and 0.977 to 1.071 of the
-       schematic with its 75 fF wire-load estimate (**met** against 0.85 of the pre-layout
-       figure), after the drawing's ring tracks were spread and the bias mix moved
-       (notes/vco-layout-cold-top-band.md).
+     - Ring bench rows range_low and range_high on the extracted VCO, and the VCO
+       configuration's extracted_coverage, all **met** in the clean-clone ``.ci/run`` of
+       aec435f. Band 0 starts at 776.3 MHz at most and band 15 reaches 1021.4 MHz at least
+       over the 12 points, and no part of 800 to 1000 MHz is left uncovered at any of them.
+       At each corner's own point the ring bench's extracted_ratio is 0.775 to 0.789 of the
+       bare schematic and 0.977 to 1.070 of the schematic with its 75 fF wire-load estimate,
+       above 0.85 of the pre-layout figure (**met**). The drawing got there after its ring
+       tracks were spread and the bias mix moved (notes/vco-layout-cold-top-band.md).
    * - DR-2
      - The band search keeps a band that can't reach the target (target on band k+1's
        count).
      - high
      - The search ends on the band whose count is nearer 64 after one more window; each band
        reaches half a step, one count and the drift from VMID.
-     - Ring bench search_reach (**open**: met at 11 of 12 points; -2.16 % at ff, 125 C, 1.71 V); cocotb cases with the target on a band's count and
-       between bands (**met**, logic bench); the model's lock over targets 0.8 to 1.0 GHz at
-       both references (**met**: 13.8 us at every corner and temperature end).
+     - Ring bench search_reach (**open**). In the clean-clone ``.ci/run`` of aec435f it is
+       met at 9 of 12 points and missed at ff, 125 C, 1.71 V (-6.850 %), ff, 125 C, 1.89 V
+       (-5.088 %) and tt, 125 C, 1.71 V (-1.754 %). ``search_reach`` stands in
+       ``signoff/pending``. The cocotb cases ``target_on_band_count`` and
+       ``target_between_bands`` are **met** (logic bench, 31 of 31 cases in the same run).
+       The model's lock over targets 0.8 to 1.0 GHz at both references is **met** at
+       14.08 us at each of the six model points in the same run.
    * - DR-3
      - The level-control pair can't use the top of the window at ss, -40 C, 1.71 V.
      - high
      - Window 0.40 to 1.00 V, VMID 0.70 V; low-Vt level-control pair.
-     - Ring bench, every band at both window edges at every corner, temperature and supply;
-       band_overlap and search_reach (band_overlap **met** (74.6 % least); search_reach **open** as under DR-2).
+     - The ring bench measures every band at both window edges at every corner, temperature
+       and supply. In the clean-clone ``.ci/run`` of aec435f band_overlap is **met** (78.5 %
+       least, at ff, 125 C, 1.89 V) and search_reach is **open** as under DR-2.
    * - DR-4
      - The loop gain spreads wider than the bandwidth window.
      - high
      - Pump reference a voltage across res_high_po, so Icp x R1 is a resistor ratio; the
        pump code follows the band from one generated table; phase margin at least 60 degrees
        in the sampled loop.
-     - Model bench bandwidth_min, bandwidth_max and peaking at every corner and -40 and
-       125 C, both references, every band in use (**met**: 1.64 to 4.02 MHz, peaking 2.07 dB at most).
+     - Model bench bandwidth_min, bandwidth_max and peaking at every corner and at -40 and
+       125 C, both references and every band in use (**met** in the clean-clone ``.ci/run``
+       of aec435f). The bandwidth spans 1.694 to 4.300 MHz and the peaking is 2.353 dB at
+       most. The model's phase margin is at least 63.3 degrees at ff, -40 C, where the gain
+       is highest, and falls to 58.6 degrees at ff, 125 C on band 0, where it is least.
    * - DR-5
      - The lock detector false-locks, has a dead zone and can livelock.
      - high
      - Cycle-slip lock detection; a second loss on a band steps the band.
-     - cocotb cases: clean lock, a 0.2 % slip, a stall at the window edge, the band step on
-       a second loss (**met**, logic bench).
+     - cocotb cases ``lock_across_targets``, ``slipping_loop``, ``stalled_at_window_edge``
+       and ``band_step_on_second_loss`` (**met**, logic bench in the clean-clone ``.ci/run``
+       of aec435f).
    * - DR-6
      - LOCKED stays high when the reference stops.
      - high
      - A watchdog in the divided clock's domain drops LOCKED, raises LOL and holds VCTRL.
-     - cocotb case that stops REF while locked (**met**, logic bench).
+     - cocotb case ``reference_stops`` (**met**, logic bench in the clean-clone ``.ci/run``
+       of aec435f).
    * - DR-7
      - The ring's bias and band-bank flicker is not budgeted (about 17 ps at ss).
      - high
      - VCO bias RC-filtered below 100 kHz; long, large tail and bank devices; bias noise in
        the model; a jitter budget per source.
-     - Model bench jitter with each source's share at every corner and -40 and 125 C
-       (**open**: 46.7 to 59.5 ps at all six points in the clean-clone run of 8beb3b4, of
-       which the bias and band bank give 41.3 to 54.9 ps, the level control 17.3 to 21.0 ps and
-       the ring 8.5 to 11.1 ps; notes/vco-bias-noise.md; ``jitter`` in ``signoff/pending``).
+     - Model bench jitter with each source's share at every corner and at -40 and 125 C
+       (**open**). In the clean-clone ``.ci/run`` of aec435f the jitter is 36.8 to 76.2 ps
+       at the six model points. The VCO's bias and band bank give 32.5 to 70.4 ps of it
+       (``jitter_bias_ps``), the level control and tuning path 15.1 to 22.4 ps and the ring
+       5.3 to 18.4 ps (notes/vco-bias-noise.md). ``jitter`` stands in ``signoff/pending``.
    * - DR-8
      - The checks may not fit CI's 120 minutes.
      - medium
      - The loop starts from the searched band with an eighth-period error; benches measure
        only what they need; 60 minutes for the whole run and 30 for one loop run.
-     - Wall times of the CI run and of the loop at ss in the README (**met** in the clean-clone
-       run of 8beb3b4: the whole ``.ci/run`` 44 minutes against 60, the loop at ss 13 minutes
-       against 30; WK-8).
+     - Wall time of the whole ``.ci/run`` and of the loop at ss (**open**). The clean-clone
+       ``.ci/run`` of aec435f took 3611 s (60.2 minutes) against the plan's 60. Its main
+       configuration's rows took 3332 s and its three faults' reruns 244 s, with the VCO's
+       configuration (780 s) and the unit tests (101 s) beside them. The loop bench prints
+       no wall time of its own, and its files at ss span about 9 minutes from first to last.
+       No line of ``signoff/pending`` holds the wall time. WK-8 and WK-11 give the history.
 
 Second review of the plan
 -------------------------
@@ -109,34 +123,43 @@ Second review of the plan
      - The first band search counts the ring before its filtered bias has settled.
      - high
      - The bias block shorts its VCO filter resistor for a self-timed interval after PDB.
-     - Own row bias_settle at every corner, -40 and 125 C, 1.71 and 1.89 V (**met**: 0.14 to 0.67 us); the
-       model's lock time starts after the measured settling (**met**, model bench).
+     - Own row bias_settle at every corner, -40 and 125 C, 1.71 and 1.89 V (**met**, 0.063
+       to 0.670 us in the clean-clone ``.ci/run`` of aec435f). The model's lock starts after
+       the measured settling (**met**, model bench in the same run).
    * - SR-2
      - search_reach leaves out the drift after lock.
      - high
      - search_margin_pct subtracts each band's drift at fixed band and VCTRL to the other
        temperature and supply extremes, in its own direction.
-     - Ring bench search_reach and drift_max_pct (**open** with search_reach; drift_max_pct 1.8 to 7.7 %).
+     - Ring bench search_reach and drift_max_pct (**open** with search_reach, DR-2). In the
+       clean-clone ``.ci/run`` of aec435f drift_max_pct is 2.5 to 11.6 %, the most at ff,
+       125 C, 1.71 V.
    * - SR-3
      - A second loss of lock can move the loop off a good band, and it never retries.
      - high
      - The search reruns with the difference cleared if LOCKED has not risen 2,048 cycles
        after the close; the loss record is forgotten after 65,536 locked cycles.
-     - cocotb cases "LOCKED not rising after the close" and "loss record forgotten"
-       (**met**, logic bench).
+     - cocotb cases ``lock_not_rising`` and ``loss_record_forgotten`` (**met**, logic bench
+       in the clean-clone ``.ci/run`` of aec435f).
    * - SR-4
      - Both bandwidth rows read one figure.
      - medium
      - The rows read bw_min_mhz and bw_max_mhz, the least and greatest over references and
        bands in use.
-     - Model bench (**met**: both figures printed at every corner and temperature end).
+     - Model bench (**met**, both figures printed at every corner and temperature end in the
+       clean-clone ``.ci/run`` of aec435f).
    * - SR-5
      - The duty bench may leave the ring's mismatch unjudged.
      - high
      - The buffer is driven by the transistor VCO, mismatch drawn in both, duty at the four
        lane loads.
-     - Bench buf, 30 samples a corner (**met**: 48.747 to 50.925 % over tt, ss and ff,
-       the VCO extracted, clean-clone ``.ci/run`` of 9cab1ad).
+     - Bench buf, 30 samples a corner on the extracted VCO. The row was not measured in the
+       clean-clone ``.ci/run`` of aec435f. The operating point of ff sample 8 fell back
+       twice and stopped the bench, and the other 89 samples gave 48.801 to 50.888 % over
+       tt, ss and ff. The fix is 03c9568 (notes/bench-op-gmin-stepping.md), on which
+       ``signoff sim`` of the buf bench at ff with 8 samples met the duty at every sample
+       (**met** there, 48.801 to 50.412 %, sample 8 at 50.218 %). duty is not in
+       ``signoff/pending``.
 
 Review of the first transistor loop
 -----------------------------------
@@ -155,14 +178,14 @@ Review of the first transistor loop
      - high
      - The oscillator plan: drift at most 4 %, step at most 5 %, reach 8.1 %, Kvco at
        least 300 MHz/V, gain per band within 1.5:1, swing at least 0.25 V.
-     - Ring bench at all 12 points with drift_max_pct, swing_min_v and the Kvco spread;
-       three recorded attempts in notes/vco-second-cut.md (**open** after three attempts;
-       attempt 1 is kept: in the clean-clone run of 8beb3b4 it meets the range, overlap and
-       divider rows at all 12 points and misses search_reach at one (-2.101 % at ff, 125 C,
-       1.71 V); its drift is 2.3 to 4.9 % (plan 4 %), its least swing 0.237 V at ss, -40 C,
-       1.71 V (plan 0.25 V), its gain 224 to 486 MHz/V, and a band's gain spreads 1.9 to
-       2.4:1 over the points (plan 1.5:1, from the note's attempt 1); ``search_reach`` in
-       ``signoff/pending``).
+     - Ring bench at all 12 points with drift_max_pct, swing_min_v and the Kvco spread, and
+       three recorded attempts in notes/vco-second-cut.md (**open** after three attempts).
+       Attempt 1 is kept. In the clean-clone ``.ci/run`` of aec435f the drawn ring meets the
+       range, overlap and divider rows at all 12 points and misses search_reach at three
+       (DR-2). Its drift is 2.5 to 11.6 % (plan 4 %) and its least swing 0.236 V at tt,
+       -40 C, 1.71 V (plan 0.25 V). The gain over the bands in use is 229 to 496 MHz/V, and
+       within each corner it spreads 1.75 to 2.06:1 (plan 1.5:1). ``search_reach`` stands in
+       ``signoff/pending``.
    * - RV-2
      - The oscillating ring keeps drifting for microseconds after its start.
      - high
@@ -171,10 +194,11 @@ Review of the first transistor loop
        10 us pseudo-transient, which left PBF millivolts short; the benches now give source
        stepping 2000 iterations and fail any run that falls back (notes/vco-start-drift.md,
        notes/bench-op-fallback.md).
-     - Loop bench row vctrl_slope (at most 4 mV/us) at every corner; start_drift_pct in
-       ``make sweeps`` (vctrl_slope: state in the README's results table; start_drift_pct
-       **met**: 0.008 % at most over tt, ss and ff, from the operating point and after a band
-       switch, doc/sweeps.md from a clean clone of 54c6558).
+     - Loop bench row vctrl_slope (at most 4 mV/us) at every corner (**met**, 0.008 to
+       0.306 mV/us in the clean-clone ``.ci/run`` of aec435f). start_drift_pct comes from
+       ``make sweeps``, which that run does not make. doc/sweeps.md from a clean clone of
+       54c6558 gives 0.008 % at most over tt, ss and ff, from the operating point and after
+       a band switch (**met** there).
    * - RV-3
      - Releasing HOLD upsets the control line (VCTRL from 0.706 to 0.16 V at tt).
      - high
@@ -184,56 +208,68 @@ Review of the first transistor loop
        (notes/pfd-close-pairing.md). HOLD now clears the PFD, and the logic and the loop
        bench release HOLD on a falling edge of REF.
      - Loop bench row slips (at most 0) and VCTRL's extremes after release at every corner
-       (**met**: no slip at any corner; VCTRL stays within 0.625 to 0.791 V after release).
+       (**met** in the clean-clone ``.ci/run`` of aec435f). No corner slips, and VCTRL stays
+       within 0.670 to 0.969 V after release. The high end is at ss, where the band starts
+       5.3 % slow and the loop locks at 0.910 V.
    * - RV-4
      - The pump is measured at DC with one side held on.
      - medium
      - The pump measured pulsed through the PFD as in lock, at VMID and both window edges;
        the sink's narrow fingers were found and matched (notes/cp-narrow-sink-fingers.md).
-     - Model and loop benches' pump figures at every corner (**met** as a measurement: the
-       pulsed up and down currents and their nominal error are printed and used by the model at
-       every corner and temperature end. The first pump's pulsed mismatch was 3.4 to 10.2 %,
-       over the architecture's 5 %; that rule is RS-8's row up_down, not this finding's).
+     - Model and loop benches' pump figures at every corner (**met** as a measurement). In
+       the clean-clone ``.ci/run`` of aec435f the pulsed up and down currents and their
+       nominal error are printed and used by the model at every corner and temperature end.
+       The first pump's pulsed mismatch was 3.4 to 10.2 %, over the architecture's 5 %. That
+       rule is RS-8's row up_down, not this finding's.
    * - RV-5
      - REF is an ideal edge straight into the PFD.
      - medium
      - REF through a kit clock buffer from a source with 100 ps edges in every loop deck.
-     - Loop deck of ``benches/loop.py`` (**met**).
+     - Loop decks of ``benches/loop.py`` (**met**). In the clean-clone ``.ci/run`` of
+       aec435f the loop bench's lock, settling and pump decks drive REF through a
+       sky130_fd_sc_hd__clkbuf_2 from a pulse source with 100 ps edges.
    * - RV-6
      - The lock figure reads a moving target.
      - medium
      - The loop runs until its own phase error has settled (VCTRL under 4 mV/us, the
        32-cycle mean moving under 10 ps/us, checked every 0.5 us by stop and resume); lock
        and the static phase offset against that settled value.
-     - Loop bench lock_us and phase_offset_ps at every corner (**met**: lock 0.73 to 0.92 us, phase offset -60 to -76 ps).
+     - Loop bench lock_us and phase_offset_ps at every corner (**met** in the clean-clone
+       ``.ci/run`` of aec435f). Lock takes 0.23, 1.66 and 0.65 us at tt, ss and ff, and the
+       phase offset is -10.5, +2.9 and -0.1 ps.
    * - RV-7
      - Matched devices are m= copies.
      - medium
      - Single multi-finger devices for the ring's pairs, the level control, the buffer and
        the pump's mirrors.
-     - ``ip/vco.spice``, ``ip/cp.spice``, ``ip/buf.spice`` (**met**: the pump, the buffer and the VCO's pairs are single multi-finger devices);
-       ``ip/div16.spice`` and ``ip/bias.spice``, whose pairs, tails and mirror outputs were
-       still m= copies of a unit, now one device of that many fingers each (**met**; the bias
-       bench at tt, ss and ff gave the same settling and VMID figures, 0.670 us and 0.683 V
-       at worst, and the ring bench's divider check runs on it); the duty bench under
-       mismatch (**met**: 48.747 to 50.925 % over 30 samples at each of tt, ss and ff,
-       clean-clone ``.ci/run`` of 9cab1ad). The drawn VCO's fingers are joined as one
-       multiplied finger whose mismatch is drawn once with the spread of its whole area.
+     - ``ip/vco.spice``, ``ip/cp.spice`` and ``ip/buf.spice`` (**met**, the pump, the buffer
+       and the VCO's pairs are single multi-finger devices). ``ip/div16.spice`` and
+       ``ip/bias.spice`` had pairs, tails and mirror outputs as m= copies of a unit, and
+       each is now one device of that many fingers (**met**). In the clean-clone ``.ci/run``
+       of aec435f the bias bench gives 0.670 us settling and 0.683 V VMID at worst, and the
+       ring bench's divider check runs on the new divider. The duty bench under mismatch is
+       as SR-5. The drawn VCO's fingers are joined as one multiplied finger whose mismatch
+       is drawn once with the spread of its whole area.
    * - RV-8
      - The documents drift from the house rules.
      - low
      - This table; notes cite committed benches or say the deck is not kept; source files
        open with a title; the design text in ``doc/datasheet.md``; the delay cell written
        once; every fault not built in the pending list.
-     - **met**: documents, notes, file titles, the pending list's faults, and the delay cell
-       written once in ``ip/vco.spice``.
+     - **met** for the documents, notes, file titles, and the delay cell written once in
+       ``ip/vco.spice``. ``signoff/pending`` lists no fault, because the specification's
+       four faults are built and each was caught in the clean-clone ``.ci/run`` of aec435f.
+       Three were caught in the main configuration and ``ring_wrap_uncrossed`` by LVS in the
+       VCO's.
    * - RV-9
      - The pump-code table is a placeholder.
      - high
      - ``model/pumptable.py`` derives the table from every corner's measured gains; the logic
        carries it as ``rtl/pump_table.svh``; the model checks it at every corner and
        temperature end.
-     - bandwidth_min, bandwidth_max, peaking (**met**: one table holds 1.64 to 4.02 MHz and peaking under 2.1 dB at every corner and temperature end).
+     - bandwidth_min, bandwidth_max and peaking (**met** in the clean-clone ``.ci/run`` of
+       aec435f). One table holds 1.694 to 4.300 MHz and a peaking under 2.4 dB at every
+       corner and temperature end.
 
 Review of the revised plan
 --------------------------
@@ -252,33 +288,42 @@ Review of the revised plan
      - high
      - The drift budget is a span of 4 % from any point to any other; Kvco at least
        300 MHz/V over 0.27 V.
-     - Ring bench search_margin_pct (**open**: -2.16 % at ff, 125 C, 1.71 V, met elsewhere; drift_max_pct 2.3 to 5.0 %).
+     - Ring bench search_margin_pct (**open**, as search_reach under DR-2). In the
+       clean-clone ``.ci/run`` of aec435f it is -6.850 % at ff, 125 C, 1.71 V and is missed
+       at 3 of 12 points. drift_max_pct is 2.5 to 11.6 %. ``search_reach`` stands in
+       ``signoff/pending``.
    * - RP-2
      - One binary pump code per band can't hold the bandwidth window.
      - high
      - Four code bits, 5 uA x (4 + code), adjacent codes at most 1.25:1 apart; one table
        checked by the model at every corner.
-     - bandwidth_min, bandwidth_max, peaking (**met**: codes 4 to 6 of the four-bit table serve every band).
+     - bandwidth_min, bandwidth_max and peaking (**met** in the clean-clone ``.ci/run`` of
+       aec435f). Code 5 of the four-bit table serves every band in use at every model point.
    * - RP-3
      - cal_fail and the retry contradicted each other.
      - high
      - LOCKED is only the slip detector's verdict; end bands are judged like any other;
        repeated failures step the band and then raise cal_fail, with retries 65,536 cycles
        apart.
-     - cocotb cases "end band that reaches" and "band that can't reach" (**met**, logic
-       bench).
+     - cocotb cases ``end_band_locks`` (top and bottom), ``band_cannot_reach`` and
+       ``target_beyond_every_band`` (**met**, logic bench in the clean-clone ``.ci/run`` of
+       aec435f).
    * - RP-4
      - The transistor run stopped when the model said it had settled.
      - high
      - The run ends on its own settling, checked every 0.5 us, capped at 5 us after release
        (inside 30 minutes), where tran_lock fails.
-     - Loop bench at every corner (**met**: every corner settles within 2.5 to 3.0 us of release).
+     - Loop bench at every corner (**met** in the clean-clone ``.ci/run`` of aec435f). The
+       settling run settles 1.5, 4.0 and 2.5 us after release at tt, ss and ff, inside the
+       5 us cap.
    * - RP-5
      - The step comparison took the start frequency from another bench.
      - medium
      - The model starts from the transistor run's own DIV frequency while HOLD is high and
        its own phase at the close.
-     - model_agreement at every corner (**met**: 2.3 % at tt, 3.8 % at ss and 3.8 % at ff, limit 20, once the model carries the ring's control path and that path is fast; WK-5).
+     - model_agreement at every corner (**met** in the clean-clone ``.ci/run`` of aec435f).
+       step_err_pct is 4.7 % at tt, 2.3 % at ss and 4.9 % at ff against 20, with the model
+       carrying the ring's control path (WK-5).
 
 Findings of this revision
 -------------------------
@@ -296,19 +341,24 @@ Findings of this revision
      - Device bypass ran the ring 0.7 % fast and let its phase wander by a picosecond.
      - medium
      - ``bypass=0`` in every bench deck (notes/bench-device-bypass.md).
-     - Every bench (**met**).
+     - Every bench (**met**). In the clean-clone ``.ci/run`` of aec435f every deck that
+       holds the ring carries ``bypass=0`` (655 of the 690 decks written, the faults' reruns
+       included). The other 35 are the bias block's start-up decks, which hold no ring and
+       set only gear integration.
    * - WK-2
      - Runs outside the sign-off lacked its start-up settings (compatibility mode and model
        check), and a start-up file in the work folder replaced the sign-off's.
      - medium
      - The benches write the sign-off's own settings where it sets none.
-     - ``benches/spice.py`` (**met**).
+     - ``benches/spice.py`` (**met**, read at 03c9568, where it writes the sign-off's
+       start-up settings for runs outside the sign-off). No run checks this on its own.
    * - WK-3
      - The phase error's tail after a frequency step took 4 to 4.5 us to settle, too long
        for the loop bench at ss.
      - medium
      - Filter zero at 400 kHz (notes/lf-slow-phase-tail.md).
-     - Loop bench settled_us at every corner (**met**: settled 2.5 to 3.0 us after release).
+     - Loop bench settled_us at every corner (**met** in the clean-clone ``.ci/run`` of
+       aec435f). The loop settles 1.5, 4.0 and 2.5 us after release at tt, ss and ff.
    * - WK-4
      - While the logic holds the divider in reset before the close, reference edges leave UP
        set in the PFD; a band more than about 3 % fast then pulls the loop a whole cycle
@@ -317,8 +367,9 @@ Findings of this revision
      - HOLD clears the PFD, and the logic releases HOLD on a falling edge of REF after the
        divider's restart, so no reference edge is left set at the close
        (notes/pfd-close-pairing.md).
-     - cocotb lock cases (**met**, logic bench); loop bench slips at every corner
-       (**met**: no slip at any corner; VCTRL stays within 0.625 to 0.791 V after release).
+     - cocotb lock cases (**met**, logic bench) and loop bench slips at every corner
+       (**met**), both in the clean-clone ``.ci/run`` of aec435f. No corner slips, and VCTRL
+       stays within 0.670 to 0.969 V after release.
    * - WK-5
      - The ring's frequency follows VCTRL through a lag of a few tens of nanoseconds (triode
        servo and level-control mirror), which the model left out; the transistor loop's first
@@ -327,18 +378,21 @@ Findings of this revision
      - The model bench fits a VCTRL step with a direct share and three poles and the model
        carries them (notes/model-control-path.md); the circuit's own lag is to be shortened.
      - model_agreement and the model's bandwidth, peaking and phase margin at every corner
-       (**met**: step_err_pct 2.3 to 3.8 %; the faster path of notes/vco-tuning-path.md puts
-       the control's poles at 0.9 to 1.9 ns, and the model's phase margin is 60 to 66 degrees).
+       (**met** in the clean-clone ``.ci/run`` of aec435f). step_err_pct is 2.3 to 4.9 %.
+       The fitted control path passes 97 to 100 % of a step through a second-order section
+       of 41 to 72 MHz (damping 0.29 to 0.69) and a pole of 1.7 to 2.8 ns, and the rest
+       through a pole of 50 to 266 ns. The model's phase margin is 58.6 to 64.7 degrees, the
+       least at ff, 125 C, where the gain is least (DR-4).
    * - WK-6
      - A current step into a servoed bias node is pulled back by its servo, so the noise
        bench's sensitivity fit failed and jitter was not printed at four of six points.
      - medium
      - VBP and VTRI are forced and stepped as control lines; their noise is taken as
        open-circuit voltages with the servos running (notes/bench-noise-servo-steps.md).
-     - Model bench jitter at every corner and temperature end (**met** as a measurement at four
-       of six points in the run of 4d7338f, where the fit no longer fails; at tt and ss, 125 C
-       the PFD noise deck fell back there, and prints since, WK-7); the bank servo's reference
-       noise leads the jitter (notes/vco-bias-noise.md).
+     - Model bench jitter at every corner and temperature end (**met** as a measurement). In
+       the clean-clone ``.ci/run`` of aec435f the jitter and each source's share are printed
+       at all six model points, the PFD noise deck's share included, and the VCO's bias and
+       band bank lead at each point (notes/vco-bias-noise.md).
    * - WK-7
      - Source stepping ran out of its 50 iterations a step in many ring runs, and ngspice fell
        back to a 10 us pseudo-transient without failing the run. Those bands started with the
@@ -349,10 +403,13 @@ Findings of this revision
        with 2000 (benches/spice.py, notes/bench-op-fallback.md). The PFD noise deck, whose
        flip-flops defeat source stepping, holds the PFD clear and solves by gmin stepping with
        a check on the bias block's state (notes/bench-pfd-noise-operating-point.md).
-     - Every bench deck that starts from an operating point (**met** as a check: in the run of
-       4d7338f only the PFD noise deck at tt and ss, 125 C fell back, and its noise runs failed
-       as they should; in the runs of 8eea4a8, 2f87a7e and 8beb3b4 no deck fell back past its second
-       try, and the PFD noise deck printed at all six model points).
+     - Every bench deck that starts from an operating point (**met** as a check). In the
+       clean-clone ``.ci/run`` of aec435f the decks that fell back at the first try solved
+       with 2000 iterations a step, except one ring session of the duty bench at ff sample
+       8. That one fell back twice and failed its bench, as it should. 03c9568 gives such a
+       ring point a third run with gmin stepping and a check on VMID
+       (notes/bench-op-gmin-stepping.md). The PFD noise deck printed at all six model
+       points.
    * - WK-8
      - The project's CI on 19a8ab3 ran past its 7200 s. Operating points took more iterations
        than the transients after them, the ring bench made its noise runs at all 15 points, and
@@ -361,10 +418,11 @@ Findings of this revision
      - First-try source stepping with 200 iterations a step; the ring's drift and divider at
        the extremes and its noise runs at the corners' own points; the PFD deck mended (WK-7);
        the model bench's sessions side by side on idle cores only (notes/ci-time-out.md).
-     - The whole ``.ci/run`` on a clean clone, its wall time recorded in the README (**met**:
-       44 minutes on 8beb3b4 and 42 on a3c87a7, rows 28, faults' reruns 10, the VCO alone 5, with the model
-       bench's extra sessions only on idle cores; 79 minutes on 8eea4a8 and 70 on 2f87a7e
-       before that, against the plan's 60).
+     - The whole ``.ci/run`` on a clean clone, its wall time in the README (**met** against
+       CI's 7200 s). The clean-clone ``.ci/run`` of aec435f took 3611 s (60.2 minutes), 11 s
+       over the plan's 60 (DR-8). The README still gives 57.6 minutes for the clean-clone
+       run of 7704974. The runs of 8eea4a8 and 2f87a7e, before this fix, took 79 and
+       70 minutes.
    * - WK-9
      - ``make model CORNER=tt`` stopped before it copied its phase-noise plots, because the
        sign-off command exits 1 on the missed jitter row; ``make bench`` and ``make loop``
@@ -373,8 +431,9 @@ Findings of this revision
      - The targets keep the command's status, write their plots, then exit with it
        (notes/make-targets-missed-row.md).
      - ``make model CORNER=tt``, ``make bench BLOCK=ring CORNER=tt`` and ``make loop
-       CORNER=tt`` on a clean clone of 54c6558 with this Makefile (**met**: the model target wrote both plots and
-       exited non-zero on jitter; the other two wrote theirs and exited 0).
+       CORNER=tt`` on a clean clone of 54c6558 with this Makefile (**met** there). The model
+       target wrote both plots and exited non-zero on jitter, and the other two wrote theirs
+       and exited 0. The clean-clone ``.ci/run`` of aec435f does not call these targets.
    * - WK-10
      - The transistor loop at ss hunted for 5 us after release: as HOLD fell, the HOLD
        buffer's pull-down and Miller capacitor drew on VMID through the switch that parked
@@ -387,10 +446,10 @@ Findings of this revision
        and ten cycles on transistors alone started in lock, each way
        (notes/loop-cascode-pump-run-time.md).
      - Loop bench rows tran_lock, spur, model_agreement, vctrl_slope, slips, tran_count and
-       tran_sign at tt, ss and ff (**met** in ``signoff sim`` of the loop bench at ss on
-       69f305e and at tt and ff on 917b848: lock 0.38, 0.20 and 0.17 us, step_err_pct 4.8, 5.3
-       and 5.5, no slip, count or sign error; the whole transistor loop at ss, on a commit of
-       unlanded work not in the history, settled with lock 0.84 us and step_err_pct 6.8).
+       tran_sign at tt, ss and ff (**met** in the clean-clone ``.ci/run`` of aec435f). Lock
+       takes 0.23, 1.66 and 0.65 us, step_err_pct is 4.7, 2.3 and 4.9, and no run has a
+       slip, count or sign error. The whole transistor loop at ss, on a commit of unlanded
+       work not in the history, settled with lock 0.84 us and step_err_pct 6.8.
    * - WK-11
      - The project's CI ran past 7200 s again. The sign-off runs a corner's own point, its
        extremes and the settling row's points apart even where they coincide, so the ring
@@ -400,9 +459,9 @@ Findings of this revision
      - Each ring run makes only what its rows read, by the run's conditions; the model bench
        makes no noise runs at 27 C, where only the bandwidth row reads it, and the filter
        fault names that row (notes/ci-time-out.md).
-     - The whole ``.ci/run`` on a clean clone, its wall time in the README (**met**: 48.6
-       minutes for the clean-clone run of 2ccdfad with an empty HOME, 39.8 for the main
-       configuration with its faults).
+     - The whole ``.ci/run`` on a clean clone, its wall time in the README (**met** against
+       CI's 7200 s). The clean-clone ``.ci/run`` of aec435f took 3611 s with an empty HOME,
+       of which the main configuration's rows took 3332 s (DR-8).
    * - WK-12
      - Two decks lost their operating points on the benches' new loads: the held-ring noise
        decks with the PFD's flip-flop on DIV (119 of 120 points fell back), and the filter
@@ -411,11 +470,12 @@ Findings of this revision
      - The held decks leave DIV without the flip-flop (notes/bench-noise-held-div-load.md);
        the filter deck ends VCTRL in the VCO's gate capacitance
        (notes/bench-filter-vco-load.md).
-     - The model bench's noise runs and the loop bench's block measurements (**met** in
-       ``signoff sim`` of the model and loop benches at ss on 69f305e and at tt and ff on
-       917b848. A clean-clone run of the unlanded work had seen the filter deck fall back at
-       ss, -40 C; its window point now comes through a 1 GH inductor, one operating point a
-       run, notes/bench-filter-vco-load.md).
+     - The model bench's noise runs and the loop bench's block measurements (**met** in the
+       clean-clone ``.ci/run`` of aec435f). Jitter is printed at all six model points, the
+       block measurements at tt, ss and ff, and no filter deck fell back. A clean-clone run
+       of unlanded work had seen the filter deck fall back at ss, -40 C. Its window point
+       now comes through a 1 GH inductor, one operating point a run
+       (notes/bench-filter-vco-load.md).
 
 Review of the second cut
 ------------------------
@@ -442,9 +502,9 @@ Review of the second cut
        at five model points, but its band switches still draw charge from the filtered
        lines and its start failed at ss, -40 C.
      - Model bench jitter with each source's share at every corner and -40 and 125 C
-       (**open**: 47.1 to 65.8 ps in ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848, of which the bias and band bank give 41.8 to
-       56.3 ps as ``jitter_bias_ps``; 46.7 to 59.5 and 41.3 to 54.9 in the clean-clone run of
-       8beb3b4; ``jitter`` in ``signoff/pending``).
+       (**open**). In the clean-clone ``.ci/run`` of aec435f the jitter is 36.8 to 76.2 ps,
+       of which the bias and band bank give 32.5 to 70.4 ps as ``jitter_bias_ps``.
+       ``jitter`` stands in ``signoff/pending``.
    * - RS-2
      - The level control gives 17.3 to 21.0 ps against its 4 ps share. Its tails' noise
        crosses the degeneration resistor, and a mirror and a servo sit between VCTRL and the
@@ -455,17 +515,19 @@ Review of the second cut
        level control and gave 18.5 to 24.9 ps here, led by the short output mirror xln2;
        a trial with four times the current cut it to 13.4 ps at ss, 125 C but lost the
        swing (notes/vco-third-cut.md). Not landed.
-     - Model bench jitter, the level control's share, ``jitter_tuning_ps`` (**open**: 13.9
-       to 21.5 ps in ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848; ``jitter`` in ``signoff/pending``).
+     - Model bench jitter, the level control's share, ``jitter_tuning_ps`` (**open**, 15.1
+       to 22.4 ps in the clean-clone ``.ci/run`` of aec435f). ``jitter`` stands in
+       ``signoff/pending``.
    * - RS-3
      - The ring's own noise gives 8.5 to 11.1 ps against its 7 ps share.
      - high
      - More ring current from the power budget (20 mW at tt allowed, 12.8 mW used) and
        longer tails, in the VCO's third cut. Its attempt 3 kept the second cut's ring, 7.3
        to 9.4 ps (notes/vco-third-cut.md). Not landed.
-     - Model bench jitter, the ring's share, ``jitter_ring_ps`` (**open**: 7.7 to 10.8 ps in
-       ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848, except at tt and ff, 125 C, where the top band in use (11) gives 39.6 and
-       42.9 ps; ``jitter`` in ``signoff/pending``).
+     - Model bench jitter, the ring's share, ``jitter_ring_ps`` (**open**). In the
+       clean-clone ``.ci/run`` of aec435f it is 5.3 to 9.7 ps at five model points and
+       18.4 ps at ss, -40 C, on band 15 at 1.0 GHz. ``jitter`` stands in
+       ``signoff/pending``.
    * - RS-4
      - A band override written during a search left the search running. The loop closed on
        the override's code, the search then drove its own trial bands with HOLD low, and
@@ -475,20 +537,22 @@ Review of the second cut
        closes the loop on the code from any state, and the sequencer takes a search band
        only in SEARCH (notes/logic-override-any-state.md). The logic bench fails any band
        change with HOLD low.
-     - cocotb case ``override_in_search`` in each of the five search windows (**met**: all
-       31 cases pass in ``signoff sim`` of the logic bench on 917b848; seen on a mutated copy
-       of 917b848's RTL: with the override acting only in LOCKED, all five fail).
+     - cocotb case ``override_in_search`` in each of the five search windows (**met**, all
+       31 cases pass in the logic bench of the clean-clone ``.ci/run`` of aec435f). A
+       mutated copy of 917b848's RTL, with the override acting only in LOCKED, fails all
+       five.
    * - RS-5
      - No case saw the 65,536-cycle forget window. With the window cut to 4,096 cycles,
        every case still passed.
      - medium
      - Two cases lose lock a second time after holding it. At 60,000 locked cycles the band
        steps, and at 65,600 a search runs.
-     - cocotb cases ``second_loss_within_forget_window``, ``second_loss_after_forget_window``
-       and ``loss_record_forgotten`` (**met**, logic bench on 917b848; seen on mutated copies
-       of its RTL: the window cut to 4,096 cycles fails ``second_loss_within_forget_window``
-       alone, and a record never forgotten fails ``second_loss_after_forget_window`` and
-       ``loss_record_forgotten``).
+     - cocotb cases ``second_loss_within_forget_window``,
+       ``second_loss_after_forget_window`` and ``loss_record_forgotten`` (**met**, logic
+       bench in the clean-clone ``.ci/run`` of aec435f). On mutated copies of 917b848's RTL,
+       the window cut to 4,096 cycles fails ``second_loss_within_forget_window`` alone, and
+       a record never forgotten fails ``second_loss_after_forget_window`` and
+       ``loss_record_forgotten``.
    * - RS-6
      - The search counted from 5.5 to 6.5 cycles after a band change, not 8, because the
        divided-clock count reaches the reference domain 2.5 cycles late. The model counted a
@@ -499,15 +563,13 @@ Review of the second cut
        model's search opens its windows at 8.5 cycles too and takes the ring's settling from
        its parameter file when that gives it (notes/logic-count-window-lag.md).
      - The logic bench's window check in every case and cocotb case ``band_settles_slowly``
-       (**met**, logic bench on 917b848: first counted edge 8.50 to 9.99 cycles after the
-       change in all 31 cases; seen on a mutated copy of its RTL:
-       with the wait cut to one cycle, all 31 cases fail, ``band_settles_slowly`` among
-       them). The ring bench's settling figure, row settle, and the model's search on
-       the measured curves (**open**: the band switches 8 to 4 and 8 to 12 are within 0.3 % of
-       a count 8 cycles after the change, but after PDB the ring is still 2 % slow at tt when
-       the first window opens, 124.6 and 136.7 % of a count at -40 and 125 C, and 2413 % at
-       ss, -40 C, in ``signoff sim`` of the ring bench on 69f305e and 917b848;
-       notes/ring-start-settling.md; ``settle`` in ``signoff/pending``).
+       (**met**, logic bench in the clean-clone ``.ci/run`` of aec435f). The first counted
+       edge comes 8.50 to 10.01 cycles after the change in all 31 cases. A mutated copy of
+       917b848's RTL, with the wait cut to one cycle, fails all 31 cases,
+       ``band_settles_slowly`` among them. The settling figure, row settle, and the model's
+       search on the measured curves are **met** in the same run. The ring is within 16.7 %
+       of a count at the six model points when the first window opens after PDB, and within
+       12.0 % after the switches 8 to 4 and 8 to 12 (notes/settle-start-hold-path.md).
    * - RS-7
      - The first pump's steered nodes sat off VCP and shared charge with it, so a reference
        cycle at zero phase error put several fC on the filter, a static phase offset that
@@ -518,25 +580,24 @@ Review of the second cut
        node touches VCP (notes/cp-second-attempt.md). The pump bench drives the lf block
        (notes/bench-pump-into-filter.md).
      - Pump bench row zero_charge over the table's codes at 0.40, 0.70 and 1.00 V, at tt, ss
-       and ff, -40 and 125 C (**met**: 1.15 to 2.24 fC against 2.5 in ``signoff sim`` of the
-       pump bench at ss on 69f305e and at tt and ff on 917b848). The loop's phase_offset_ps is
-       -3.1, -16.7 and +9.9 ps at tt, ss and ff (loop bench, the same runs), against 80 to
-       200 ps before. The plan's rule that the steered nodes rest within 20 mV of VCP is
-       **open**: with no switched node on VCP, SINK and SOURCE move 21.7 to 23.6 mV between
-       rest and their side's net pulse (``step_mv``), and ``pump-steered-step`` stands in
-       ``signoff/pending``. Attempt 1, longer source-side cascodes, moved it more and broke
-       zero_charge and up_down (notes/cp-steered-step-longer-cascode.md). Attempt 2 put both
-       dumps on a node held near VMID and met the 20 mV (13.3 to 16.5 mV), but none of its
-       four holders left every bench's operating point to source stepping, so it did not
-       land (notes/cp-steered-step-dump-node.md). Attempt 3 met it with a follower for each
-       dump (10.4 to 16.3 mV) and with dump cascodes a little narrower than their partners
-       (17.1 to 18.7 mV), but each made decks of the loop bench fall back at tt and ff, so
-       neither landed (notes/cp-steered-step-followers-and-widths.md). Attempt 4 keeps the
-       followers and starts the loop bench's filter, settling and lock decks from nodesets
-       out of the pump's own operating point, each such node checked within 5 mV of it:
-       **met** in the clean-clone ``.ci/run`` of 5fe35ac (step_mv 10.37 to 16.06 mV,
-       zero_charge 1.06 to 2.01 fC, up_down 0.87 to 4.35 %), with every loop row met at
-       tt, ss and ff (notes/cp-steered-step-nodesets.md).
+       and ff, -40 and 125 C (**met**, 1.06 to 2.01 fC against 2.5 in the clean-clone
+       ``.ci/run`` of aec435f). The loop's phase_offset_ps in the same run is -10.5, +2.9
+       and -0.1 ps at tt, ss and ff, against 80 to 200 ps before. The plan's rule that the
+       steered nodes rest within 20 mV of VCP is **met** by the fourth attempt. SINK and
+       SOURCE move 10.35 to 16.06 mV between rest and their side's net pulse (``step_mv``)
+       in the same run, with up_down at 1.10 to 4.40 % and every loop row met at tt, ss and
+       ff. Attempt 4 keeps a follower on each dump and starts the loop bench's filter,
+       settling and lock decks from nodesets out of the pump's own operating point, each
+       such node checked within 5 mV of it (notes/cp-steered-step-nodesets.md). The second
+       pump, with no switched node on VCP, moved SINK and SOURCE by 21.7 to 23.6 mV, and
+       three attempts before the fourth did not land. Longer source-side cascodes moved the
+       nodes more and broke zero_charge and up_down
+       (notes/cp-steered-step-longer-cascode.md). Both dumps on a node held near VMID met
+       the 20 mV (13.3 to 16.5 mV), but none of its four holders left every bench's
+       operating point to source stepping (notes/cp-steered-step-dump-node.md). A follower
+       for each dump (10.4 to 16.3 mV), and dump cascodes a little narrower than their
+       partners (17.1 to 18.7 mV), each made decks of the loop bench fall back at tt and ff
+       (notes/cp-steered-step-followers-and-widths.md).
    * - RS-8
      - The pump's up/down rule was reported as met where it was not: RV-4 gives 3.4 to
        10.2 % against the architecture's 5 %, and no row judged it.
@@ -545,10 +606,9 @@ Review of the second cut
        codes at 0.40, 0.70 and 1.00 V. The code range's ends are printed beside it
        (``up_down_all_codes_pct``) and not judged (notes/cp-window-edge-codes.md). RV-4's
        state covers the pulsed measurement, not this rule.
-     - Pump bench row up_down at tt, ss and ff, -40 and 125 C (**met**: 1.25 to 4.47 % over
-       the table's codes in ``signoff sim`` of the pump bench at ss on 69f305e and at tt and
-       ff on 917b848: 1.30 to 4.45 %; the range's ends, printed beside it, reach 5.41 % at
-       ss, 125 C and 7.41 % at ff, 125 C).
+     - Pump bench row up_down at tt, ss and ff, -40 and 125 C (**met**, 1.10 to 4.40 % over
+       the table's codes in the clean-clone ``.ci/run`` of aec435f). The range's ends,
+       printed beside it, reach 4.21 % at ss, 125 C and 6.65 % at ff, 125 C.
    * - RS-9
      - The output buffer's tails took IBBUF from the constant-gm core while its loads are
        high-po resistors, so its swing at the lanes followed the core's spread over corners.
@@ -556,13 +616,12 @@ Review of the second cut
      - medium
      - IBBUF comes from the bandgap as 9.1 units of VMID over R3, a high-po resistor (50 uA
        at tt), so the tails follow the loads (``ip/bias.spice``).
-     - The ring bench prints buf_swing_v, the lesser side's single-ended swing at the lanes,
-       (0.499 V at ff, 125 C, 1.71 V, and 0.521 to 0.612 V at the other 11 points in
-       ``signoff sim`` of the ring bench at ss on 69f305e and at tt and ff on 917b848;
-       **met** for the swing's spread, which the constant-gm core gave as 0.42 to 0.78 V).
-       The buf bench prints the swing (swing_v) beside the duty: 0.504 to 0.623 V over
-       30 mismatch samples at each of tt, ss and ff on the extracted VCO (clean-clone
-       ``.ci/run`` of 9cab1ad, **met**).
+     - The ring bench prints buf_swing_v, the lesser side's single-ended swing at the lanes.
+       In the clean-clone ``.ci/run`` of aec435f it is 0.500 V at ff, 125 C, 1.71 V and
+       0.524 to 0.621 V at the other 11 points (**met** for the swing's spread, which the
+       constant-gm core gave as 0.42 to 0.78 V). The buf bench prints the swing (swing_v)
+       beside the duty, 0.484 to 0.623 V over the 89 mismatch samples of tt, ss and ff that
+       ran in the same run (**met**).
    * - RS-10
      - Benches held block outputs with ideal sources: IBCP at 0.6 V in the ring, noise and
        start-drift decks, the unused bias lines at 0.7 V in the pump, filter and noise
@@ -575,20 +634,23 @@ Review of the second cut
        pump's reference leg on IBCP and the PFD's flip-flop on DIV. The pump bench drives
        the lf block, and the ring starts from an initial condition
        (notes/bench-ring-start.md).
-     - ``make unit``, with the placement's cases in ``tests/test_blocks.py`` (**met**: 177
-       passed on 69f305e), and the decks that the ring, model, loop and pump benches wrote in
-       their run folders at ss on 69f305e and at tt and ff on 917b848, read with ``grep``
-       (**met**: no source on IBCP, IBVCO, IBDIV, IBBUF, VCP or DIV but zero-volt ammeters
-       and the AC and noise inputs, no current source on a ring node; the frozen-cycle noise
-       decks hold ring nodes at their cycle's points by design).
+     - ``make unit``, with the placement's cases in ``tests/test_blocks.py`` (**met**, 299
+       unit tests passed beside the sign-off in the clean-clone ``.ci/run`` of aec435f). The
+       decks that the ring, model, loop and pump benches wrote in that run, read with
+       ``grep`` (**met**). No source sits on IBCP, IBVCO, IBDIV, IBBUF, VCP or DIV except
+       zero-volt ammeters and the AC and noise inputs on VCP, and every transient deck with
+       the transistor ring starts it from an initial condition. The only current sources on
+       ring nodes are the ISF's kicks, its DC check and the sensitivity run's small steps on
+       the tails, all applied while the ring runs. The frozen-cycle noise decks hold ring
+       nodes at their cycle's points by design.
    * - RS-11
      - The plan's bandwidth window in Icp x Kvco came from a continuous-time approximation
        with a half-period delay, which overstates the bandwidth at the window's top.
      - low
      - The plan's figures are those of the sampled model (8,900 to 24,400 uA MHz/V). The
        model's own rows judge the loop, so the design is unchanged.
-     - Model bench bandwidth_min and bandwidth_max (**met**: 1.73 to 3.83 MHz in the run of
-       8beb3b4; neither stands in ``signoff/pending``).
+     - Model bench bandwidth_min and bandwidth_max (**met**, 1.694 to 4.300 MHz in the
+       clean-clone ``.ci/run`` of aec435f). Neither stands in ``signoff/pending``.
    * - RS-12
      - The first pump's dump follower starved at ss, -40 C, 1.71 V with VCP at 1.0 V. Its
        tail had 44 mV across it and carried 7.9 of 23.5 uA.
@@ -596,8 +658,8 @@ Review of the second cut
      - A two-stage follower whose tail passes to an NMOS pair near VDD mended it
        (notes/cp-rest-and-follower.md). The cascode-steered pump's fourth attempt has a
        follower on each steered dump node, DS and DU (notes/cp-steered-step-nodesets.md).
-     - Pump bench at every corner, -40 and 125 C (**met**: zero_charge 2.011 fC and up_down
-       4.352 % at most over the table's codes in the clean-clone ``.ci/run`` of 7704974).
+     - Pump bench at every corner, -40 and 125 C (**met**, zero_charge 2.011 fC and up_down
+       4.403 % at most over the table's codes in the clean-clone ``.ci/run`` of aec435f).
 
 Review of the noise plan
 ------------------------
@@ -621,8 +683,8 @@ Review of the noise plan
        level control), with no credit for flicker below the bandwidth (the architecture's
        Oscillator noise section). The VCO's third cut was designed to them, and its three
        recorded attempts did not land (notes/vco-third-cut.md).
-     - Model bench jitter with each source's share (**open**: 47.1 to 65.8 ps in
-       ``signoff sim`` of the model bench at ss on 69f305e and at tt and ff on 917b848; ``jitter`` in ``signoff/pending``).
+     - Model bench jitter with each source's share (**open**, 36.8 to 76.2 ps in the
+       clean-clone ``.ci/run`` of aec435f). ``jitter`` stands in ``signoff/pending``.
    * - RN-2
      - A 75 kHz filter on a bias line (2.12 us) is far from settled when the first count
        window opens, 72 cycles after PDB (1.15 to 1.44 us). The MSB is decided wrong, and
@@ -635,23 +697,24 @@ Review of the noise plan
        -40 C a ring not yet running), because the bias block's VMID overshoots at start-up
        and the band switches lift the filtered lines (notes/vco-third-cut.md,
        notes/bias-vmid-start-overshoot.md). Not landed.
-     - The ring's settling after PDB and after each band switch, row settle (**open** on the
-       second cut, whose bias has no such filter and still settles slowly after PDB: 124.6
-       and 136.7 % of a count at tt, -40 and 125 C in ``signoff sim`` on 917b848;
-       ``settle`` in ``signoff/pending``). Model bench lock on the second cut (**met**: 14.08 us
-       at every model point in ``signoff sim`` of the model bench at ss on 69f305e and at tt
-       and ff on 917b848).
+     - The ring's settling after PDB and after each band switch, row settle (**met** on the
+       second cut in the clean-clone ``.ci/run`` of aec435f). The second cut's bias has no
+       such filter. The ring is within 4.9 to 16.7 % of a count at the six model points, the
+       most at ss, -40 C. The model bench's lock on the second cut is **met** at 14.08 us at
+       each model point in the same run. The filters and their fast start are **not built**
+       (``vco-third-cut`` in ``signoff/pending``).
    * - RN-3
      - Read as written, the filter rule would put a 75 kHz pole on VTRI, which carries the
        tuning signal, and leave a phase margin of -38 degrees at 9,000 uA MHz/V.
      - high
      - The filter rule covers only lines without a tuning signal. A servo in the tuning path
        stays fast and enters the model's control path (WK-5).
-     - Model bench bandwidth_min, bandwidth_max and peaking (**open** for the VCO's third
-       cut, which is not on main; its attempt 3, with VTRI unfiltered, met them at five
-       model points: 1.66 to 3.82 MHz, peaking 2.27 dB at most, notes/vco-third-cut.md; the
-       second cut, with no filter in its tuning path, meets them in the run of 8beb3b4:
-       1.73 to 3.83 MHz, peaking 2.21 dB at most).
+     - Model bench bandwidth_min, bandwidth_max and peaking. The second cut, with no filter
+       in its tuning path, meets them (**met**, 1.694 to 4.300 MHz and peaking 2.353 dB at
+       most in the clean-clone ``.ci/run`` of aec435f). The third cut, for which the rule
+       was written, is **not built** (``vco-third-cut`` in ``signoff/pending``). Its attempt
+       3, with VTRI unfiltered, met them at five model points (1.66 to 3.82 MHz, peaking
+       2.27 dB at most, notes/vco-third-cut.md).
    * - RN-4
      - The pump's two rules contradicted each other. A 5 % match at 45 to 50 uA over a 279
        to 490 ps reset pulse already puts 1.1 to 1.2 fC a cycle on the filter, over the
@@ -659,8 +722,8 @@ Review of the noise plan
      - medium
      - Under 2.5 fC at every table code and both window edges, measured into the filter, as
        the project row zero_charge judges it.
-     - Pump bench zero_charge at tt, ss and ff, -40 and 125 C (**met**: 1.15 to 2.24 fC in
-       ``signoff sim`` of the pump bench at ss on 69f305e and at tt and ff on 917b848).
+     - Pump bench zero_charge at tt, ss and ff, -40 and 125 C (**met**, 1.06 to 2.01 fC in
+       the clean-clone ``.ci/run`` of aec435f).
    * - RN-5
      - The revised override rule would misfire. BAND = 0x00 written during the first trial
        ended the search on a half-decided code beyond the reach, and 0x83 written while
@@ -672,9 +735,10 @@ Review of the noise plan
        (notes/logic-override-any-state.md).
      - cocotb cases ``band_override`` (START), ``override_in_search`` (each of the five
        trials), ``override_in_align``, ``override_in_track`` and ``override_while_locked``
-       (**met**, logic bench on 917b848; seen on a mutated copy of its RTL: with the override
-       acting only in LOCKED, ``band_override``, the five search cases, ``override_in_align``
-       and ``override_in_track`` fail, and the 23 other cases pass).
+       (**met**, logic bench in the clean-clone ``.ci/run`` of aec435f). On a mutated copy
+       of 917b848's RTL with the override acting only in LOCKED, ``band_override``, the five
+       search cases, ``override_in_align`` and ``override_in_track`` fail, and the 23 other
+       cases pass.
 
 Review of the drawn VCO
 -----------------------
@@ -700,9 +764,9 @@ Review of the drawn VCO
        the step is read from the edge times over every two whole cycles against the
        unstepped twin (notes/tuning-step-cold-fit.md). The pump table is made again from
        the model bench's parameters on the drawn ring with the mended resistor (RD-2).
-     - Model bench at its six points: **met** at all six in the clean-clone ``.ci/run`` of
-       5fe35ac (bandwidth 1.688 to 4.293 MHz, peaking 2.363 dB at most, lock 14.08 us; the
-       step fitted within 0.21 to 1.36 % at the seven model points)
+     - Model bench at its six points (**met** at all six in the clean-clone ``.ci/run`` of
+       aec435f). The bandwidth is 1.694 to 4.300 MHz, the peaking 2.353 dB at most and the
+       lock 14.08 us. The step is fitted within 0.20 to 1.38 % at the seven model points.
    * - RD-2
      - The drawn degeneration resistor xrdeg was 38.18 kohm at tt against the schematic's
        33.43 (ten segments, each with its own heads; LVS adds the lengths), so the level
@@ -710,9 +774,12 @@ Review of the drawn VCO
      - medium
      - The schematic and the drawing are the same ten segments of 5.98 um, whose sum with
        their heads is the designed value (notes/vco-layout-degeneration-resistor.md).
-     - ``benches/rdeg_op.py``: 33.421 kohm drawn (extracted) against 33.429 designed at tt,
-       within 0.66 % over temperature and resistor corners (**met**). The ring bench at tt
-       on 73881ea: Kvco 11.2 to 11.8 % above main's at all five points.
+     - ``benches/rdeg_op.py``, which the sign-off does not run, gives 33.421 kohm drawn
+       (extracted) against 33.429 designed at tt, within 0.66 % over temperature and
+       resistor corners (**met**, notes/vco-layout-degeneration-resistor.md). The ring bench
+       at tt on 73881ea put Kvco 11.2 to 11.8 % above main's at all five points, and the
+       clean-clone ``.ci/run`` of aec435f gives the same Kvco at tt within 0.1 % (416 to
+       447 MHz/V at -40 C, 237 to 262 MHz/V at 125 C).
    * - RD-3
      - The start deck holds VCTRL with a source while VMID overshoots, so the level control
        sees an input that the chip never sees.
@@ -721,10 +788,10 @@ Review of the drawn VCO
        operating point and the bias block's VMID; no source holds VCTRL, VCP or VMID. The
        start deck runs to 2.9 us after PDB, the switch decks to 1.5 us after the switch
        (notes/settle-start-hold-path.md).
-     - Model bench settle at its six points (**met** in attempt 3: 4.9 to 16.7 % of a count
-       in runs of the model bench's settle decks alone with xvt 32/8; 469.3 % at ss, -40 C in
-       attempt 2, where PBG slewed onto its gates from a 10 uA tail; the amplifier's tail is
-       now 20 uA, notes/settle-start-hold-path.md).
+     - Model bench settle at its six points (**met** in the clean-clone ``.ci/run`` of
+       aec435f, 4.9 to 16.7 % of a count, the most at ss, -40 C). That is attempt 3, with a
+       20 uA tail in PBG's amplifier. Attempt 2, where PBG slewed onto its gates from a
+       10 uA tail, gave 469.3 % at ss, -40 C (notes/settle-start-hold-path.md).
    * - RD-4
      - The model's search reads the start curve past its end as settled, and the switch
        runs take their settled value from cycles inside the window they judge.
@@ -733,38 +800,41 @@ Review of the drawn VCO
        tenth of a quarter count, to 40 us; a read past a curve's end fails; settled values
        come from holds of each band.
      - ``tests/test_model.py`` (a read past the end fails, a tail runs to its reach) and
-       ``tests/test_settle.py`` (tail fits of known answers and misses); model bench lock
-       (**met**: 14.08 us at every model point on the measured start in ``signoff sim`` of
-       the model bench on b849312; tail fits within 0.002 to 0.016 % against 0.039 %).
+       ``tests/test_settle.py`` (tail fits of known answers and misses), among the 299 unit
+       tests that passed in the clean-clone ``.ci/run`` of aec435f. Model bench lock
+       (**met**, 14.08 us at each model point on the measured start in the same run). The
+       tail fits are within 0.0017 to 0.0097 % rms against the bound of 0.039 %.
    * - RD-5
      - The bias bench passes while VMID is 1.65 V at 0.4 us and returns only after 2 us.
      - high
      - The bandgap's kick ends on a sense node, and four more units drive VMID through a
        timed switch; the bias bench loads VMID as the chip does
        (notes/bias-vmid-start-overshoot.md).
-     - Row ``vmid_start`` at every corner, -40 and 125 C, 1.71 and 1.89 V (**met**: 0.002 to
-       2.954 mV against 5 mV in ``signoff sim`` of the bias bench on 1bd7289, the same on
-       df3384c); VMID at the ring bench's operating point at 18 points, 0.683 to 0.717 V
-       (``benches/vmid_op.py``).
+     - Row ``vmid_start`` at every corner, -40 and 125 C, 1.71 and 1.89 V (**met**, 0.0003
+       to 2.719 mV against 5 mV in the clean-clone ``.ci/run`` of aec435f).
+       ``benches/vmid_op.py``, outside the sign-off, read VMID at the ring bench's operating
+       point at 18 points as 0.683 to 0.717 V (notes/settle-start-hold-path.md).
    * - RD-6
      - ``pump-steered-step`` and the jitter row were written as out of reach, with no
        analysis that shows it.
      - low
      - Both stay pending without that word. The pump's fourth attempt solves the loop
-       bench's decks from the pump's own operating point (10.37 to 16.06 mV in the
-       clean-clone ``.ci/run`` of 5fe35ac, notes/cp-steered-step-nodesets.md). Jitter
-       gets its
-       attempts 4 to 6 in the VCO's fourth cut.
-     - ``signoff/pending`` (**met**: no line says out of reach).
+       bench's decks from the pump's own operating point (10.35 to 16.06 mV in the
+       clean-clone ``.ci/run`` of aec435f, notes/cp-steered-step-nodesets.md), and
+       ``pump-steered-step`` has left ``signoff/pending``. Jitter gets its attempts 4 to 6
+       in the VCO's fourth cut.
+     - ``signoff/pending`` (**met**, no line says out of reach, read at 03c9568).
    * - RD-7
      - The drawn ring's gain halves from -40 to 125 C, so the least bandwidth sits hot,
        where the jitter is worst.
      - medium
      - The gain held over temperature, or a pump reference that follows it: the VCO's
        fourth cut.
-     - Ring bench kvco_min and kvco_max (**open**: Kvco 416 to 447 MHz/V at -40 C against
-       237 to 262 at 125 C at tt, 1.75 to 2.06:1 over each corner's twelve points, in the
-       clean-clone ``.ci/run`` of 5fe35ac).
+     - Ring bench kvco_min and kvco_max (**open**). In the clean-clone ``.ci/run`` of
+       aec435f Kvco is 416 to 447 MHz/V at -40 C against 237 to 262 MHz/V at 125 C at tt,
+       and the gain spreads 1.75 to 2.06:1 within each corner's points. The least bandwidth,
+       1.694 MHz, sits at ff, 125 C. The cure belongs to the VCO's fourth cut, and what the
+       gain costs stands in ``signoff/pending`` under ``search_reach`` and ``jitter``.
    * - RD-8
      - The ring's ISF was read on a ring whose bias lines still settled, and a smooth edge
        fit took the drift into the kicks: the means at three symmetric nodes disagreed in
@@ -774,12 +844,11 @@ Review of the drawn VCO
        cycle from the twin's period, and each node's ISF mean is checked against a 10 uA
        DC injection in the same bench, which fails beyond a fifth of the ISF's rms
        (notes/ring-isf-twin-run.md).
-     - ``tests/test_isf_twin.py``; the DC check in the ring and model benches wherever the
-       ISF runs (**met**: in the clean-clone ``.ci/run`` of 5fe35ac the DC check passed
-       at all 45 node readings (three nodes of two bands at each of six model points, and
-       of one band at each ring corner's own point), and ``jitter_ring_ps`` is 5.3 to
-       18.4 ps at the six model points, 6.4 at tt, 125 C, where the drifting reading gave
-       34.8).
+     - ``tests/test_isf_twin.py``, and the DC check in the ring and model benches wherever
+       the ISF runs (**met** in the clean-clone ``.ci/run`` of aec435f). The DC check passed
+       at all 45 node readings, three nodes of two bands at each of six model points and of
+       one band at each ring corner's own point. ``jitter_ring_ps`` is 5.3 to 18.4 ps at the
+       six model points and 6.4 ps at tt, 125 C, where the drifting reading gave 34.8.
    * - RD-9
      - ``make loop`` on a fresh clone stopped with no extraction and a traceback from the
        lock plot, and the plot called the behavioural settling run "transistors".
@@ -787,8 +856,9 @@ Review of the drawn VCO
      - Every design target that simulates the drawn VCO builds the layout and its
        extraction first, a plot step whose run gave no waveform says so in one line and
        exits non-zero, and the lock plot names the settling run's trace for what ran.
-     - ``make loop`` on a fresh clone with an empty HOME (**met**: 592 s on a fresh clone
-       of a4e72d8, ending with the loop's figures and its plot).
+     - ``make loop`` on a fresh clone with an empty HOME (**met** on a4e72d8 in 592 s,
+       ending with the loop's figures and its plot). The clean-clone ``.ci/run`` of aec435f
+       does not call ``make loop``.
 
 Review of the fourth cut's plan
 -------------------------------
@@ -807,41 +877,48 @@ Review of the fourth cut's plan
        counts, because PBG is VMID over 35 k and the tail line takes 55 % of it.
      - high
      - VMID within 5 mV of its settled value at the first window (RD-5).
-     - Row ``vmid_start`` (**met**, as RD-5). Settle (**met** after PBG's amplifier got twice
-       the tail, as RD-3).
+     - Row ``vmid_start`` (**met**, as RD-5) and settle (**met** after PBG's amplifier got
+       twice the tail, as RD-3), both in the clean-clone ``.ci/run`` of aec435f.
    * - RF-2
      - The third cut's band switch from 0 to 8 lifted its filtered lines by several mV.
      - high
      - The rule judged on the ring's frequency; dummies, source switching or a re-armed
        fast start: the VCO's fourth cut, not built.
-     - Settle after each switch (**met** on the second cut: the switches 8 to 4 and 8 to 12
-       within 12.0 % of a count at all six points, as RD-3; an earlier "within 2.7 %" is
-       withdrawn in notes/settle-start-hold-path.md; the fourth cut's lines are not built).
+     - Settle after each switch (**open**, the fourth cut's lines are not built). On the
+       second cut the switches 8 to 4 and 8 to 12 are within 12.0 % of a count at all six
+       model points in the clean-clone ``.ci/run`` of aec435f, the most at ss, 125 C from 8
+       to 12. An earlier "within 2.7 %" is withdrawn in notes/settle-start-hold-path.md.
+       ``vco-third-cut`` and ``jitter`` stand in ``signoff/pending``.
    * - RF-3
      - A switch's leftover adds to later windows, past the end of a 1.5 us deck.
      - high
      - The curves reach 40 us by fitted tails, and the model's search adds every switch's
        leftover to every later window at both references.
-     - Model bench lock (**met**, as RD-4).
+     - Model bench lock (**met**, as RD-4, in the clean-clone ``.ci/run`` of aec435f).
    * - RF-4
      - Sixteen times the level control's current stalls PBG's start.
      - high
      - The level control's tails on a line of their own with its own fast start: the VCO's
        fourth cut, not built.
-     - Settle and ``vmid_start`` (**not built** for the fourth cut; ``vco-third-cut`` and
-       ``jitter`` in ``signoff/pending``).
+     - Settle and ``vmid_start`` (**open**, the fourth cut's own line for the level
+       control's tails is not built). On the second cut, in the clean-clone ``.ci/run`` of
+       aec435f, settle is 16.7 % of a count and vmid_start 2.719 mV at worst, both at ss,
+       -40 C. ``vco-third-cut`` and ``jitter`` stand in ``signoff/pending``.
    * - RF-5
      - The tuning path keeps a floor near 11 ps in devices that don't scale with the level
        control's current.
      - high
      - The level control drives the triode gates directly, with a slow trim beside it: the
        VCO's fourth cut, not built.
-     - ``jitter_tuning_ps`` at six points (**open**: 15.2 to 22.6 ps in ``signoff sim`` of the
-       model bench on b849312; ``jitter`` in ``signoff/pending``).
+     - ``jitter_tuning_ps`` at six points (**open**, 15.1 to 22.4 ps in the clean-clone
+       ``.ci/run`` of aec435f). ``jitter`` stands in ``signoff/pending``.
    * - RF-6
      - The drift plan's 1.5:1 gain spread guarantees about 1.8 MHz of bandwidth, not 2.5.
      - low
      - The claim corrected and the pump's temperature share taken from the bandgap's PTAT
        branch: the VCO's fourth cut, not built.
-     - Bandwidth rows (**met** at 1.5 MHz: 1.688 to 4.295 MHz in ``signoff sim`` of the
-       model bench on b849312).
+     - Bandwidth rows (**open** for the fourth cut, whose pump reference from the PTAT
+       branch is not built). The rows meet their 1.5 MHz with 1.694 to 4.300 MHz in the
+       clean-clone ``.ci/run`` of aec435f, and the least bandwidth is under 2.5 MHz at four
+       of the six model points (1.694 MHz at ff, 125 C). No line of ``signoff/pending``
+       names this finding. The fourth cut stands there under ``jitter``.
