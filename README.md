@@ -24,96 +24,96 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-The circuits and benches of 5fe35ac, with the VCO drawn (`layout/vco.tcl`, 38217 um2,
+The circuits and benches of aec435f, with the VCO drawn (`layout/vco.tcl`, 38217 um2,
 `vco.area_um2`) and every bench of both configurations simulating its extraction
 (capacitance only, each device's fingers joined as one multiplied finger,
 notes/vco-extraction-run-time.md). The other blocks are schematics with estimated wire
-loads. Every figure in the table comes from the clean-clone `.ci/run` of 5fe35ac with an
-empty HOME, which exited 0: SIGNOFF OPEN for the main configuration (25 of 32 rows met, the
-rest in `signoff/pending`) and SIGNOFF PASS for the VCO's configuration. signoff's own
-table says "on the schematic" for every row whose run holds a schematic block; the ring,
-model, loop and buf figures below are all on the extracted VCO. Model rows come from the
-sampled loop model on the block measurements of the same run. The loop rows come from the
-loop bench's two runs: the settling run with the ring and divider behavioural, fitted to the
-corner's block measurements (tran_lock, spur, model_agreement, vctrl_slope, slips), and ten
-reference cycles of the whole loop on transistors with the extracted VCO, started in lock
-(tran_count, tran_sign, power). A pending row stands in `signoff/pending` with its reason.
-Two rows come from later runs, after the settling decks moved onto the real HOLD path and
-VMID's start was mended: settle from runs of the model bench's settle decks alone at its six
-points with PBG's amplifier at twice its tail (notes/settle-start-hold-path.md, attempt 3), and
-vmid_start (a new row) from `signoff sim` of the bias bench on 1bd7289. The same model run
-gave every other model row within 0.05 % of the table.
+loads, and the control logic is routed by the stock OpenROAD flow. Every figure in the table
+comes from the clean-clone `.ci/run` of aec435f with an empty HOME. That run exited 2 on one
+item alone: the duty bench lost its operating point at ff, mismatch sample 8, where source
+stepping failed twice (mended in 03c9568 by a third try with gmin stepping,
+notes/bench-op-gmin-stepping.md). Every other row gave its figure there, 30 of the main
+configuration's 33 items passed (jitter and search_reach stand in `signoff/pending`), and
+the VCO's configuration gave SIGNOFF PASS. signoff's own table says "on the schematic" for every row whose run
+holds a schematic block; the ring, model, loop and buf figures below are all on the extracted
+VCO. Model rows come from the sampled loop model on the block measurements of the same run.
+The loop rows come from the loop bench's two runs: the settling run with the ring and divider
+behavioural, fitted to the corner's block measurements (tran_lock, spur, model_agreement,
+vctrl_slope, slips), and ten reference cycles of the whole loop on transistors with the
+extracted VCO, started in lock (tran_count, tran_sign, power). The state column says whether
+the figure is the model's, the extracted VCO's, the schematic's or the routed logic's.
 
 | row | limit | worst seen | where | state |
 |---|---|---|---|---|
-| range_low | at most 800 MHz | 776.2 MHz | ff, 125 C, 1.89 V | met, extracted |
+| range_low | at most 800 MHz | 776.3 MHz | ff, 125 C, 1.89 V | met, extracted |
 | range_high | at least 1000 MHz | 1021.4 MHz | ss, 125 C, 1.71 V | met, extracted |
-| band_overlap | at least 0 % | 78.48 % | ff, 125 C, 1.89 V | met, extracted |
-| search_reach | at least 0 % | -6.843 % | ff, 125 C, 1.71 V | missed at 3 of 12 points, extracted (pending) |
+| band_overlap | at least 0 % | 78.49 % | ff, 125 C, 1.89 V | met, extracted |
+| search_reach | at least 0 % | -6.850 % | ff, 125 C, 1.71 V | missed at 3 of 12 points, extracted (pending) |
 | divider_follows | at most 0 points | 0 | every point | met, extracted |
-| settle | at most 25 % | 16.7 % | ss, -40 C | met, extracted |
-| bandwidth_min | at least 1.5 MHz | 1.688 MHz | ff, 125 C | met, extracted |
-| bandwidth_max | at most 4.5 MHz | 4.293 MHz | ff, -40 C | met, extracted |
-| bandwidth_typical | at least 1.5 MHz | 2.853 MHz | tt, 27 C | met, extracted |
-| peaking | at most 3 dB | 2.363 dB | ff, 125 C | met, extracted |
-| jitter | at most 12 ps | 76.64 ps | ss, -40 C | missed at all six points, extracted (pending) |
-| lock | at most 20 us | 14.08 us | every model point | met, extracted |
+| settle | at most 25 % | 16.66 % | ss, -40 C | met, extracted, on the HOLD path |
+| bandwidth_min | at least 1.5 MHz | 1.694 MHz | ff, 125 C | met, model |
+| bandwidth_max | at most 4.5 MHz | 4.300 MHz | ff, -40 C | met, model |
+| bandwidth_typical | at least 1.5 MHz | 2.854 MHz | tt, 27 C | met, model |
+| peaking | at most 3 dB | 2.353 dB | ff, 125 C | met, model |
+| jitter | at most 12 ps | 76.21 ps | ss, -40 C | missed at all six points, model (pending) |
+| lock | at most 20 us | 14.08 us | every model point | met, model |
 | tran_lock | at most 20 us | 1.656 us | ss | met, extracted |
-| spur | at most -30 dBc | -65.26 dBc | ff | met, extracted |
-| power | at most 25 mW | 13.20 mW | tt | met, extracted |
-| model_agreement | at most 20 % | 5.70 % | ff | met, extracted |
-| vctrl_slope, slips | at most 4 mV/us, 0 | 0.305 mV/us, 0 | ss | met, extracted |
+| spur | at most -30 dBc | -64.76 dBc | ff | met, extracted |
+| power | at most 25 mW | 13.26 mW | tt | met, extracted (analog blocks; 14.84 mW with the logic) |
+| model_agreement | at most 20 % | 4.88 % | ff | met, extracted |
+| vctrl_slope, slips | at most 4 mV/us, 0 | 0.306 mV/us, 0 | ss | met, extracted |
 | tran_count, tran_sign | at most 0, 0 | 0, 0 | tt, ss, ff | met, extracted |
 | zero_charge | at most 2.5 fC | 2.011 fC | ff, 125 C | met, schematic |
-| up_down | at most 5 % | 4.352 % | ff, 125 C | met, schematic |
-| bias_settle | at most 1.28 us | 0.669 us | ss, -40 C, 1.71 V | met, schematic |
+| up_down | at most 5 % | 4.403 % | ff, 125 C | met, schematic |
+| bias_settle | at most 1.28 us | 0.670 us | ss, -40 C, 1.71 V | met, schematic |
 | vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met, schematic |
-| vmid_start | at most 5 mV | 2.954 mV | ss, -40 C, 1.71 V | met, schematic |
-| logic_failures, logic_reset | 0, 0 | 0 failed, 0 unknown outputs | | met |
-| duty | 47 to 53 % | 48.795 to 50.977 % | ff, sample 2 (least) | met, extracted, 30 samples at tt, ss and ff |
-| logic_setup, logic_hold, logic_drc, logic_lvs | at least 0 ns, 0 ns; at most 0, 0 | 0.90 ns, 0.15 ns, 0, 0 | slow (setup), fast (hold) | met, routed (`signoff sim` of the flow bench on 9a5605b; 12546 um2, 1.58 mW) |
+| vmid_start | at most 5 mV | 2.719 mV | ss, -40 C, 1.71 V | met, schematic |
+| duty | 47 to 53 % | 48.801 to 50.888 % | ff, sample 5 (least) | met, extracted, 89 of the 90 samples (30 at each of tt, ss and ff) in that run; ff sample 8 at 50.218 % in `signoff sim` of the buf bench at ff on 03c9568 |
+| logic_failures, logic_reset | 0, 0 | 0 failed, 0 unknown outputs | | met, RTL |
+| logic_setup, logic_hold, logic_drc, logic_lvs | at least 0 ns, 0 ns; at most 0, 0 | 0.90 ns, 0.15 ns, 0, 0 | slow (setup), fast (hold) | met, routed (12546 um2, 1.58 mW) |
 | extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz at all 12 points | | met, extracted |
+| ring_phase_noise (printed only) | none | -73.03 dBc/Hz at 1 MHz | tt | printed, extracted |
+| sizing_estimate (printed only) | none | 114.8 to 177.2 % (closed form over the bench, band 0) | ff to ss, each corner's own point | printed; ring bench by hand on 3fcb4e8, after the run above (notes/bench-sizing-cell-form.md) |
 
 Beside the rows, from the same run: the ring's gain (`kvco_min_mhz_v` to `kvco_max_mhz_v`
 over the bands in use) is 416 to 447 MHz/V at -40 C and 237 to 262 MHz/V at 125 C at tt,
 364 to 401 against 229 to 252 at ss and 468 to 496 against 241 to 263 at ff, so it spreads
-1.89:1, 1.75:1 and 2.06:1 over the twelve points of tt, ss and ff, and the least bandwidth sits
-at the hot points. The
-drawn ring runs at 0.775, 0.780 and 0.789 of the bare schematic at tt, ss and ff
-(`extracted_ratio`, band nearest 1 GHz at VMID, each corner's own point), and at 0.998,
-0.977 and 1.070 of the schematic with its former wire-load estimate of 75 fF a node
+1.88:1, 1.75:1 and 2.06:1 over the twelve points of tt, ss and ff, and the least bandwidth sits
+at the hot points. The drawn ring runs at 0.775, 0.780 and 0.789 of the bare schematic at tt,
+ss and ff (`extracted_ratio`, band nearest 1 GHz at VMID, each corner's own point), and at
+0.998, 0.977 and 1.070 of the schematic with its former wire-load estimate of 75 fF a node
 (`extracted_ratio_prelayout`). The level control's degeneration resistor is drawn at its
 designed 33.43 kohm (33.42 kohm extracted at tt, `benches/rdeg_op.py`,
-notes/vco-layout-degeneration-resistor.md). The loop's static phase offset is -7.9 ps at tt,
-+2.9 ps at ss and +5.5 ps at ff (`phase_offset_ps`, loop bench). The pump's steered nodes
-move 10.37 to 16.06 mV between rest and their side's net pulse over the table's codes
-(`step_mv`, pump bench), within the 20 mV that the plan allows
-(notes/cp-steered-step-nodesets.md). The buffer's least single-ended swing at the lanes,
-`buf_swing_v`, is 0.500 V at ff, 125 C, 1.71 V and up to 0.621 V at the other ring points.
+notes/vco-layout-degeneration-resistor.md). The loop's static phase offset is -10.5 ps at tt,
++2.9 ps at ss and -0.1 ps at ff (`phase_offset_ps`, loop bench). The buffer's least
+single-ended swing at the lanes, `buf_swing_v`, is 0.500 V at ff, 125 C, 1.71 V and up to
+0.621 V at the other ring points. The power row covers the analog blocks on transistors; the
+routed logic adds 1.58 mW (the flow bench's power report at the typical Liberty corner), so
+the whole IP draws 14.84 mW at tt, 1.0 GHz.
 
-Jitter is 36.7 to 76.6 ps over the six model points. By source at the worst point (ss,
--40 C) it is `jitter_bias_ps` 70.8, `jitter_tuning_ps` 22.6 and `jitter_ring_ps` 18.4, the
-pump, filter and edges 2.2 ps or less. The ring's share, read from a twin-run ISF checked by
-DC injection at every node (notes/ring-isf-twin-run.md), is 5.3 to 9.8 ps at the other five
-points. The VCO's bias and band bank lead it, and the VCO's next cut is the redesign for it.
+Jitter is 36.8 to 76.2 ps over the six model points. By source at the worst point (ss,
+-40 C) it is `jitter_bias_ps` 70.4, `jitter_tuning_ps` 22.4 and `jitter_ring_ps` 18.4, the
+pump 2.16, the filter 0.89 and the edges 0.55. The ring's share, read from a twin-run ISF checked by
+DC injection at every node (notes/ring-isf-twin-run.md), is 5.3 to 9.7 ps at the other five
+points. The VCO's bias and band bank lead it, and the VCO's fourth cut is the redesign for it.
 Three attempts at the third cut are recorded (notes/vco-third-cut.md).
 
-The settling decks now run on the pump's HOLD path, the start to 2.9 us after PDB and each
-band switch to 1.5 us after it (notes/settle-start-hold-path.md). They cost about 650
-core-seconds at each model point in a development run on a quiet machine, against about 150
-for the shorter decks before; the ring bench's six settle-only points (about 150 core-seconds
-each) are gone, since the model bench reads the row. Over the six model points that is about
-40 core-minutes more, some five minutes of wall time on 8 cores.
+The settling decks run on the pump's HOLD path, the start to 2.9 us after PDB and each band
+switch to 1.5 us after it, with no source on VCTRL, VCP or VMID
+(notes/settle-start-hold-path.md). They cost about 650 core-seconds at each model point in a
+development run on a quiet machine, against about 150 for the shorter decks before, so about
+40 core-minutes more over the six model points, some five minutes of wall time on 8 cores.
 
-Wall time: the clean-clone `.ci/run` of 7704974 with an empty HOME took 57.6 minutes
-(3456 s) on 8 cores with nothing else running. `make test` runs the two configurations and
-the unit tests side by side there: the main configuration's rows took 3115 s and its three
-faults' reruns 312 s, while the VCO's configuration (812 s, its layout fault 11 s) and the
-unit tests (88 s, 244 passed) ran beside them. Run one after the other, the same checks took
-60.6 minutes on f03948d (notes/ci-isf-run-time.md). On a slower 8-core machine (2.0 GHz) every
-job took about three times as long, and the clean-clone run of 3f5e053 was stopped after 48
-minutes when five ring bench points had run past that bench's 45-minute time-out; the
-time-outs now leave room for such a machine (notes/ci-bench-time-outs.md). A `make loop`, run on a fresh clone of
+Wall time: the clean-clone `.ci/run` of aec435f with an empty HOME took 60.2 minutes (3611 s)
+on 8 cores, with little else running (two helpers writing code and running unit tests). `make test` runs the two configurations and the unit
+tests side by side there: the main configuration's rows took 3332 s and its three faults'
+reruns 244 s, while the VCO's configuration (780 s of rows, its layout fault 11 s) and the unit
+tests (101 s, 299 passed) ran beside them. The last of its rows to start was the model run at
+tt for bandwidth_typical, about 51 minutes in; that row now stands ahead of the pump and bias
+rows so that it runs beside them. The run of 7704974, with the shorter settling decks, took
+57.6 minutes (3456 s) on a machine of the same kind. On a slower 8-core machine (2.0 GHz) every
+job took about three times as long, and the time-outs leave room for it
+(notes/ci-bench-time-outs.md). A `make loop`, run on a fresh clone of
 a4e72d8 with an empty HOME and nothing built, took 9.9 minutes (592 s), layout, extraction
 and virtual environment included, and ended with the loop's figures and its plot.
 
