@@ -100,12 +100,13 @@ Review of the plan
      - medium
      - The loop starts from the searched band with an eighth-period error; benches measure
        only what they need; 60 minutes for the whole run and 30 for one loop run.
-     - Wall time of the whole ``.ci/run`` and of the loop at ss (**open**). The clean-clone
-       ``.ci/run`` of aec435f took 3611 s (60.2 minutes) against the plan's 60. Its main
-       configuration's rows took 3332 s and its three faults' reruns 244 s, with the VCO's
-       configuration (780 s) and the unit tests (101 s) beside them. The loop bench prints
-       no wall time of its own, and its files at ss span about 9 minutes from first to last.
-       No line of ``signoff/pending`` holds the wall time. WK-8 and WK-11 give the history.
+     - Wall time of the whole ``.ci/run`` and of the loop at ss (**open** for the whole
+       run). The clean-clone ``.ci/run`` of aec435f took 3611 s (60.2 minutes), inside CI's
+       120 minutes but 11 s over the plan's 60. Its main configuration's rows took 3332 s
+       and its three faults' reruns 244 s, with the VCO's configuration (780 s) and the unit
+       tests (101 s) beside them. The loop bench prints no wall time of its own. Its files
+       at ss span about 9 minutes from first to last, against 30. No line of
+       ``signoff/pending`` holds the wall time. WK-8 and WK-11 give the history.
 
 Second review of the plan
 -------------------------
@@ -226,8 +227,9 @@ Review of the first transistor loop
      - medium
      - REF through a kit clock buffer from a source with 100 ps edges in every loop deck.
      - Loop decks of ``benches/loop.py`` (**met**). In the clean-clone ``.ci/run`` of
-       aec435f the loop bench's lock, settling and pump decks drive REF through a
-       sky130_fd_sc_hd__clkbuf_2 from a pulse source with 100 ps edges.
+       aec435f the loop bench's lock and settling decks drive REF through a
+       sky130_fd_sc_hd__clkbuf_2 from a pulse source with 100 ps edges, and its pump deck
+       through the same buffer.
    * - RV-6
      - The lock figure reads a moving target.
      - medium
