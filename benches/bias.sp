@@ -69,7 +69,8 @@ xlf VCP VCTRL 0 lf
 
 * Gear integration: a start-up transient, not a clock; the trapezoidal rule rings point to
 * point on these stiff bias nodes (2 % on IBVCO at ss, -40 C), which the 1 % window would read.
-.options method=gear
+* Device bypass off, as in every bench deck (notes/bench-device-bypass.md).
+.options method=gear bypass=0
 .control
 tran 2n 8u 0 2n
 let ivco = i(vmvco)

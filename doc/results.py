@@ -60,6 +60,12 @@ def cells_of(bench):
     return [cells] if isinstance(cells, str) else list(cells)
 
 
+# Benches whose netlist holds the drawn VCO's cell (place() in benches/blocks.py reads every
+# block's ports for the loads it adds) but whose decks place no VCO: the pump bench places the
+# bias block, the pump, the PFD and the filter, with the VCO's input as a capacitor on VCTRL.
+VCO_NOT_PLACED = {"pump"}
+
+
 def tag_of(row, configuration):
     """model, routed, extracted or schematic, from the bench that prints the row's figure."""
     bench_name = row["figure"].rpartition(".")[0]
@@ -67,6 +73,8 @@ def tag_of(row, configuration):
         return "model"
     if bench_name == "flow":
         return "routed"
+    if bench_name in VCO_NOT_PLACED:
+        return "schematic"
     drawn = {cell["name"] for cell in configuration["cell"] if cell.get("layout")}
     for bench in configuration["bench"]:
         if bench["name"] == bench_name and drawn & set(cells_of(bench)):

@@ -348,3 +348,11 @@ def test_a_missing_included_limits_file_fails(tmp_path):
 ])
 def test_where_reads_as_words(where, words):
     assert results.where_text(where) == words
+
+
+# a bench that lists the drawn VCO for its netlist's loads but places none is schematic
+def test_the_pump_bench_is_tagged_schematic():
+    configuration = {"cell": [{"name": "vco", "layout": "build/vco/vco.gds"}],
+                     "bench": [{"name": "pump", "cell": ["vco", "cp"]}, {"name": "ring", "cell": ["vco", "cp"]}]}
+    assert results.tag_of({"figure": "pump.zero_charge_fc"}, configuration) == "schematic"
+    assert results.tag_of({"figure": "ring.f_low_mhz"}, configuration) == "extracted"

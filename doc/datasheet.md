@@ -31,7 +31,7 @@ supply, the reference, the reset, the register port, the status outputs and the 
 | `rst_n` | logic | in | you | asynchronous reset, released synchronously |
 | `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]` | logic | in | you | register write port, synchronous to `clk_ref` |
 | `reg_rdata[7:0]` | logic | out | you | register read data, registered: it shows the address presented one `clk_ref` edge earlier |
-| `locked`, `lol` | logic | out | you | lock and loss of lock |
+| `locked`, `lol` | logic | out | you | lock and loss of lock; each is a `clk_ref` register gated by the watchdog's `clk_div` register (reference loss), so it is asynchronous to `clk_ref`: take it through a two-flip-flop synchroniser in your own clock domain |
 | `clk_div` | logic | in | inside, from `DIV` | divided clock, its own clock domain |
 | `band[3:0]`, `pump[3:0]` | logic | out | inside, to `B3` to `B0` and `P3` to `P0` | band code and pump code |
 | `hold`, `pdb`, `div_rstb` | logic | out | inside, to `HOLD`, `PDB` and `DIV_RSTB` | HOLD, power-down and divider reset |
