@@ -85,9 +85,12 @@ test: setup extract
 	echo; echo "=== unit tests (run beside the sign-off) ==="; cat build/test-unit.log; \
 	exit $$status
 
-# long runs outside the sign-off, recorded in doc/sweeps.md (failures too)
+# long runs outside the sign-off, recorded in doc/sweeps.md (failures too); SWEEPS_ARGS passes
+# options on, such as --params-from build/signoff/sicring/spec to take the model's parameter
+# files from a sign-off run in place of running the model bench at each point
+SWEEPS_ARGS ?=
 sweeps: setup extract
-	python3 benches/sweeps.py
+	python3 benches/sweeps.py $(SWEEPS_ARGS)
 
 # the drawn VCO from its Magic script, and its picture
 VCO_GDS := build/vco/vco.gds

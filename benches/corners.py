@@ -37,9 +37,17 @@ def header(path, process, temp, vdd, res="typical", cap="typical"):
     return Path(path)
 
 
-def netlist(path, blocks=BLOCKS):
-    """The leaf blocks from ip/ and the kit cells they use, as one netlist."""
-    text = "".join((ROOT / "ip" / f"{block}.spice").read_text() + "\n" for block in blocks)
+def netlist(path, blocks=BLOCKS, vco=None):
+    """The leaf blocks from ip/ and the kit cells they use, as one netlist. With `vco`, the
+    VCO is that extracted netlist (make extract) in place of its schematic, as the sign-off
+    simulates it."""
+    sources = {block: ROOT / "ip" / f"{block}.spice" for block in blocks}
+    if vco is not None and "vco" in sources:
+        sources["vco"] = Path(vco)
+    missing = [str(source) for source in sources.values() if not source.is_file()]
+    if missing:
+        raise BenchError(f"no netlist {missing[0]}" + (" (make extract builds it)" if vco is not None else ""))
+    text = "".join(source.read_text() + "\n" for source in sources.values())
     used = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*(?:\$|$)", text, re.M)))
     text += "".join(kit_cell(cell) for cell in used)
     Path(path).write_text(text)

@@ -222,13 +222,13 @@ def settling_run(corner, params, band, code, code_bits):
                 rate=rate, vctrl_release=float(np.interp(t_release, t, vctrl)), vmid=float(vmid[-1]))
 
 
-def lock_deck(corner, band, code, code_bits, v_lock, t_ref, reference):
+def lock_deck(corner, band, code, code_bits, v_lock, t_ref, reference, period=PERIOD):
     """The whole transistor loop started in lock: the filter at v_lock, HOLD high for the
     operating point alone, the divider out of reset at LOCK_RESET, REF's first edge at t_ref
     (None: REF stays low). The operating point starts from the pump's own (`reference`)."""
     v = corner.vdd
     ref = (f"PULSE(0 {v} {t_ref - REF_BUFFER - REF_EDGE / 2:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-           f"{PERIOD / 2 - REF_EDGE:.6e} {PERIOD:.6e})" if t_ref is not None else "0")
+           f"{period / 2 - REF_EDGE:.6e} {period:.6e})" if t_ref is not None else "0")
     lines = [f"* sicring transistor loop started in lock, corner {corner.name}", corner.includes(parent=True),
              kit_cell("sky130_fd_sc_hd__clkbuf_2"), LOOP_OPTIONS,
              f"vdd VDD 0 {v}", f"vrefsrc REFS 0 {ref}",
@@ -255,17 +255,17 @@ def lock_reference(corner, code, v_lock):
     return pump.pump_reference(corner, "lock_pump_op", code, hold=True, vcp=v_lock)
 
 
-def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div, reference):
+def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div, reference, period=PERIOD):
     """LOCK_CYCLES reference cycles on transistors, REF `lead` before DIV's first edge: the
     count of DIV edges against REF's, whether the phase error shrank and C1 moved the way
     that shrinks it, and the supply current's mean over the last four cycles."""
     v = corner.vdd
     tag = f"lock_{'lag' if lead > 0 else 'lead'}"
     t_ref = t_first_div - lead
-    t_stop = t_ref + (LOCK_CYCLES + 0.25) * PERIOD
+    t_stop = t_ref + (LOCK_CYCLES + 0.25) * period
     checked = pump.checked_nodes(reference, "xtop.", LOCK_SKIP)
     saved = " ".join(["v(ref) v(div) v(xtop.xlf.n1) i(vdd)"] + [f"v({name})" for name in checked])
-    deck = lock_deck(corner, band, code, code_bits, v_lock, t_ref, reference) + (
+    deck = lock_deck(corner, band, code, code_bits, v_lock, t_ref, reference, period) + (
         f".control\nset filetype=binary\nsave {saved}\ntran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\n"
         f"write {tag}.raw {saved}\n.endc\n.end\n")
     ngspice(corner.work, tag, deck, minutes=60)
@@ -274,12 +274,12 @@ def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div, refere
     t = raw["time"]
     ref = crossings(t, raw["v(ref)"], v / 2)
     div = crossings(t, raw["v(div)"], v / 2)
-    ref = ref[ref > t_ref - PERIOD / 2]
+    ref = ref[ref > t_ref - period / 2]
     if len(ref) < LOCK_CYCLES:
         raise BenchError(f"{tag}: {len(ref)} REF edges, not {LOCK_CYCLES}")
-    window = (div > ref[0] - PERIOD / 2) & (div < ref[-1] + PERIOD / 2)
+    window = (div > ref[0] - period / 2) & (div < ref[-1] + period / 2)
     errors = pair_edges(ref, div)
-    count_error = abs(int(np.count_nonzero(window)) - len(ref)) + slips(ref, div, ref[0] - PERIOD / 2)
+    count_error = abs(int(np.count_nonzero(window)) - len(ref)) + slips(ref, div, ref[0] - period / 2, period)
     c1 = raw["v(xtop.xlf.n1)"]
     moved = float(np.interp(ref[-1], t, c1) - np.interp(ref[0], t, c1))
     right = abs(errors[-1]) < abs(errors[0]) and moved * errors[0] > 0
@@ -290,10 +290,10 @@ def lock_cycles(corner, band, code, code_bits, v_lock, lead, t_first_div, refere
     return count_error, 0 if right else 1, power
 
 
-def first_div_edge(corner, band, code, code_bits, v_lock, reference):
+def first_div_edge(corner, band, code, code_bits, v_lock, reference, period=PERIOD):
     """DIV's first rising edge after its reset, from the same deck with REF held low."""
     tag = "lock_align"
-    t_stop = LOCK_RESET + 1.5 * PERIOD
+    t_stop = LOCK_RESET + 1.5 * period
     saved = " ".join(["v(div)"] + [f"v({name})" for name in pump.checked_nodes(reference, "xtop.", LOCK_SKIP)])
     deck = lock_deck(corner, band, code, code_bits, v_lock, None, reference) + (
         f".control\nset filetype=binary\nsave {saved}\ntran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}\n"

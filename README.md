@@ -148,7 +148,8 @@ itself up (a Python virtual environment in `.venv` from `requirements.txt`):
     make bench BLOCK=buf CORNER=ss    # the output buffer's duty at the lanes under mismatch, 30 samples, driven by the extracted VCO
     make model CORNER=tt              # the sampled loop model on this corner's block measurements, and its phase-noise plot
     make logic                        # the control logic's cocotb cases around the loop model, and its reset test
-    make sweeps                       # the crossings and the ring's start drift, outside the sign-off (doc/sweeps.md)
+    make sweeps                       # outside the sign-off (doc/sweeps.md): lock time over the range, jitter at every pump code,
+                                      # power over the range at tt, the crossings and the ring's start drift
     make unit                         # the unit tests alone
 
 `make loop`, `make model`, `make bench` and `make sweeps` first build the drawn VCO and its
