@@ -129,13 +129,19 @@ def drift_pct(t, x, t_from):
     return 100 * np.max(np.abs(f - f[-1])) / f[-1], f[-1]
 
 
+def drift_netlist(path):
+    """Every leaf block as a schematic: the decks place the VCO with its real loads, and the
+    loads of its users (the pump's reference leg, the filter) come from their own cells."""
+    return corners.netlist(path)
+
+
 def run_corner(root, label, cases):
     corner = CORNERS[label]
     work = root / label
     work.mkdir(parents=True, exist_ok=True)
     corners.header(work / "header.spice", corner["process"], corner["temp"], corner["vdd"],
                    corner["res"], corner["cap"])
-    corners.netlist(work / "netlist.spice", ("vco", "vcobias", "div16", "buf", "bias", "cp", "pfd"))
+    drift_netlist(work / "netlist.spice")
 
     say(f"* {label}: band pass at VMID")
     f_bands = band_pass(work, label, corner)

@@ -345,3 +345,25 @@ def test_budget_keeps_a_crash_as_its_error():
     value, error = budget.run("power", 1, lambda: (_ for _ in ()).throw(sweeps.SweepError("no /a/b/c.json")))
     assert error == "no c.json"
     assert set(budget.spans) == {"lock", "power"}
+
+
+# --------------------------------------------------------------------------- netlists
+
+def test_start_drift_netlist_holds_every_block_its_decks_place(monkeypatch, tmp_path):
+    import blocks
+    import corners
+    import start_drift
+    monkeypatch.setattr(corners, "kit_cell", lambda name: f".subckt {name} A\n.ends\n")
+    lines = blocks.ring_blocks(start_drift.drift_netlist(tmp_path / "netlist.spice"))
+    assert any(line.startswith("xvco ") for line in lines)
+
+
+def test_netlist_takes_the_extracted_vco(monkeypatch, tmp_path):
+    import corners
+    monkeypatch.setattr(corners, "kit_cell", lambda name: f".subckt {name} A\n.ends\n")
+    drawn = write(tmp_path / "vco_joined.spice", "* vco, extracted\n.subckt vco VDD VSS\n.ends vco\n")
+    text = corners.netlist(tmp_path / "netlist.spice", vco=drawn).read_text()
+    assert text.startswith("* vco, extracted\n") and text.count(".subckt vco ") == 1
+    assert ".subckt vcobias " in text and ".subckt lf " in text
+    with pytest.raises(corners.BenchError, match="make extract"):
+        corners.netlist(tmp_path / "other.spice", vco=tmp_path / "missing.spice")
