@@ -27,7 +27,8 @@ check-corner:
 # with the sign-off command's status: a row missed or a run failed is never a quiet success.
 SIM_STATUS = if [ $$status -ne 0 ]; then echo "signoff sim exited $$status: a row above is missed or a run failed (signoff/pending lists the rows not met yet)" >&2; fi; exit $$status
 
-# one block's bench at one corner and its temperatures and supplies
+# one block's bench at one corner and its temperatures and supplies; the tuning plot takes the
+# ring's runs that made every band's curve (the temperature and supply extremes)
 bench: setup extract
 	@case " $(BLOCKS) " in *" $(BLOCK) "*) ;; *) echo "unknown BLOCK '$(BLOCK)': choose one of $(BLOCKS)" >&2; exit 2;; esac
 	@$(MAKE) --no-print-directory check-corner CORNER=$(CORNER)
@@ -36,7 +37,7 @@ bench: setup extract
 	 else $(call FOLLOW,sicring.sim.$(BLOCK)) signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) || status=$$?; fi; \
 	 if [ "$(BLOCK)" = ring ]; then \
 	  python3 benches/plots.py tuning doc/plots/tuning_$(CORNER).png \
-	    $$(ls -d $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/ | sort) && \
+	    $$(ls $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/tuning.csv | xargs -n1 dirname | sort) && \
 	  echo "wrote doc/plots/tuning_$(CORNER).png; model parameters in $(RUNS)/sicring.sim.ring/spec/ring/$(CORNER)*/" \
 	  || status=1; fi; \
 	 $(SIM_STATUS)

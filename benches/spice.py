@@ -1,9 +1,12 @@
 """ngspice runs and waveform measures for the benches"""
+import contextlib
 import ctypes
 import math
 import os
 import re
+import signal
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -80,19 +83,48 @@ def spiceinit(work):
         path.write_text(text)
 
 
-def _batch(work, name, deck, minutes):
+# A deck that is run again after its operating point falls back need not run on past the
+# fallback: its log is read up to there and the run is stopped, so that its transient is not
+# spent for nothing (notes/ci-fallback-runs-stopped.md).
+STOPPED = "bench: run stopped at the operating point's fallback; it runs again"
+
+
+def _batch(work, name, deck, minutes, stop=None):
     """One batch run; its log keeps ngspice's output and notes in the order they came
-    (unbuffered, on one stream), so that a note falls under the point it belongs to."""
+    (unbuffered, on one stream), so that a note falls under the point it belongs to. With
+    `stop`, a pattern, the run ends at the first line that matches, with exit 0 and the line
+    STOPPED at the log's end."""
     path = work / f"{name}.sp"
     command = optran(deck)
     path.write_text(re.sub(r"(?m)^(\.control|reset)[ \t]*$", lambda m: f"{m.group(0)}\n{command}", deck))
-    try:
-        done = subprocess.run(["stdbuf", "-o0", "-e0", "ngspice", "-b", path.name], cwd=work,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice {name} ran past {minutes} minutes") from None
-    (work / f"{name}.log").write_text(done.stdout)
-    return done.returncode, done.stdout
+    lines, stopped, timed_out = [], False, threading.Event()
+    with subprocess.Popen(["stdbuf", "-o0", "-e0", "ngspice", "-b", path.name], cwd=work, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                          start_new_session=True) as process:
+        def end():
+            with contextlib.suppress(ProcessLookupError):
+                os.killpg(process.pid, signal.SIGKILL)
+
+        def expire():
+            timed_out.set()
+            end()
+        timer = threading.Timer(minutes * 60, expire)
+        timer.start()
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if stop is not None and stop.search(line):
+                    stopped = True
+                    end()
+                    break
+            code = process.wait()
+        finally:
+            timer.cancel()
+    if timed_out.is_set():
+        raise BenchError(f"ngspice {name} ran past {minutes} minutes")
+    text = "".join(lines) + (STOPPED + "\n" if stopped else "")
+    (work / f"{name}.log").write_text(text)
+    return (0 if stopped else code), text
 
 
 def ngspice(work, name, deck, minutes=80, points=False):
@@ -104,7 +136,9 @@ def ngspice(work, name, deck, minutes=80, points=False):
     spiceinit(work)
 
     def run(name, deck):
-        code, text = _batch(work, name, deck, minutes)
+        # a single run stops at a fallback, which fails it or runs it again; a marked deck's
+        # points are each redone by the caller, so it runs to its end
+        code, text = _batch(work, name, deck, minutes, stop=None if points else FALLBACK)
         return code, text, [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
     code, text, bad = run(name, deck)

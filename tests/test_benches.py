@@ -1,7 +1,9 @@
 """Bench measures on waveforms with known answers"""
 import math
+import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -238,7 +240,7 @@ def batches(monkeypatch, logs):
     """spice._batch returning each log in turn; the decks it was given."""
     decks = []
 
-    def batch(work, name, deck, minutes):
+    def batch(work, name, deck, minutes, stop=None):
         decks.append((name, deck))
         return 0, logs[len(decks) - 1]
     monkeypatch.setattr(spice, "_batch", batch)
@@ -331,3 +333,41 @@ def test_sizing_deck_writes_one_operating_point_a_level(tmp_path):
     assert deck.count("\nop\n") == len(ring.SIZING_LEVELS)
     for level in ring.SIZING_LEVELS:
         assert f"write sizing_{level}.raw {' '.join(ring.SIZING_VECTORS)}" in deck
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """An ngspice on PATH that runs the given shell lines in place of a simulation."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    tool = folder / "ngspice"
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_a_single_run_stops_at_its_fallback(tmp_path, monkeypatch):
+    # the fake run falls back, then would spend 60 s on its transient
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Starting source stepping'\n"
+                 "echo 'Warning: source stepping failed'\nsleep 60\necho 'No. of Data Rows : 9'\n")
+    start = time.monotonic()
+    code, text = spice._batch(tmp_path, "switch", ".control\n.endc\n", 1, stop=spice.FALLBACK)
+    assert time.monotonic() - start < 20
+    assert code == 0
+    assert "source stepping failed" in text and "Data Rows" not in text
+    assert text.rstrip().endswith(spice.STOPPED)
+    assert (tmp_path / "switch.log").read_text() == text
+
+
+def test_a_run_without_a_stop_pattern_runs_to_its_end(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Warning: source stepping failed'\necho 'No. of Data Rows : 9'\nexit 3\n")
+    code, text = spice._batch(tmp_path, "points", ".control\n.endc\n", 1)
+    assert code == 3
+    assert "Data Rows" in text and spice.STOPPED not in text
+
+
+def test_a_run_past_its_minutes_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "sleep 60\n")
+    start = time.monotonic()
+    with pytest.raises(spice.BenchError, match="ran past"):
+        spice._batch(tmp_path, "slow", ".control\n.endc\n", 0.02)
+    assert time.monotonic() - start < 20
