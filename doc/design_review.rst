@@ -35,7 +35,7 @@ Review of the plan
        frequency or be redrawn.
      - Ring bench rows range_low and range_high on the extracted VCO, and the VCO
        configuration's extracted_coverage, all **met** in the clean-clone ``.ci/run`` of
-       aec435f. Band 0 starts at 776.3 MHz at most and band 15 reaches 1021.4 MHz at least
+       f0a42a6. Band 0 starts at 776.3 MHz at most and band 15 reaches 1021.4 MHz at least
        over the 12 points, and no part of 800 to 1000 MHz is left uncovered at any of them.
        At each corner's own point the ring bench's extracted_ratio is 0.775 to 0.789 of the
        bare schematic and 0.977 to 1.070 of the schematic with its 75 fF wire-load estimate,
@@ -47,7 +47,7 @@ Review of the plan
      - high
      - The search ends on the band whose count is nearer 64 after one more window; each band
        reaches half a step, one count and the drift from VMID.
-     - Ring bench search_reach (**open**). In the clean-clone ``.ci/run`` of aec435f it is
+     - Ring bench search_reach (**open**). In the clean-clone ``.ci/run`` of f0a42a6 it is
        met at 9 of 12 points and missed at ff, 125 C, 1.71 V (-6.850 %), ff, 125 C, 1.89 V
        (-5.088 %) and tt, 125 C, 1.71 V (-1.754 %). ``search_reach`` stands in
        ``signoff/pending``. The cocotb cases ``target_on_band_count`` and
@@ -59,7 +59,7 @@ Review of the plan
      - high
      - Window 0.40 to 1.00 V, VMID 0.70 V; low-Vt level-control pair.
      - The ring bench measures every band at both window edges at every corner, temperature
-       and supply. In the clean-clone ``.ci/run`` of aec435f band_overlap is **met** (78.5 %
+       and supply. In the clean-clone ``.ci/run`` of f0a42a6 band_overlap is **met** (78.5 %
        least, at ff, 125 C, 1.89 V) and search_reach is **open** as under DR-2.
    * - DR-4
      - The loop gain spreads wider than the bandwidth window.
@@ -69,7 +69,7 @@ Review of the plan
        in the sampled loop.
      - Model bench bandwidth_min, bandwidth_max and peaking at every corner and at -40 and
        125 C, both references and every band in use (**met** in the clean-clone ``.ci/run``
-       of aec435f). The bandwidth spans 1.694 to 4.300 MHz and the peaking is 2.353 dB at
+       of f0a42a6). The bandwidth spans 1.694 to 4.300 MHz and the peaking is 2.353 dB at
        most. The model's phase margin is at least 63.3 degrees at ff, -40 C, where the gain
        is highest, and falls to 58.6 degrees at ff, 125 C on band 0, where it is least.
    * - DR-5
@@ -78,20 +78,20 @@ Review of the plan
      - Cycle-slip lock detection; a second loss on a band steps the band.
      - cocotb cases ``lock_across_targets``, ``slipping_loop``, ``stalled_at_window_edge``
        and ``band_step_on_second_loss`` (**met**, logic bench in the clean-clone ``.ci/run``
-       of aec435f).
+       of f0a42a6).
    * - DR-6
      - LOCKED stays high when the reference stops.
      - high
      - A watchdog in the divided clock's domain drops LOCKED, raises LOL and holds VCTRL.
      - cocotb case ``reference_stops`` (**met**, logic bench in the clean-clone ``.ci/run``
-       of aec435f).
+       of f0a42a6).
    * - DR-7
      - The ring's bias and band-bank flicker is not budgeted (about 17 ps at ss).
      - high
      - VCO bias RC-filtered below 100 kHz; long, large tail and bank devices; bias noise in
        the model; a jitter budget per source.
      - Model bench jitter with each source's share at every corner and at -40 and 125 C
-       (**open**). In the clean-clone ``.ci/run`` of aec435f the jitter is 36.8 to 76.2 ps
+       (**open**). In the clean-clone ``.ci/run`` of f0a42a6 the jitter is 36.8 to 76.2 ps
        at the six model points. The VCO's bias and band bank give 32.5 to 70.4 ps of it
        (``jitter_bias_ps``), the level control and tuning path 15.1 to 22.4 ps and the ring
        5.3 to 18.4 ps (notes/vco-bias-noise.md). ``jitter`` stands in ``signoff/pending``.
@@ -101,12 +101,16 @@ Review of the plan
      - The loop starts from the searched band with an eighth-period error; benches measure
        only what they need; 60 minutes for the whole run and 30 for one loop run.
      - Wall time of the whole ``.ci/run`` and of the loop at ss (**open** for the whole
-       run). The clean-clone ``.ci/run`` of aec435f took 3611 s (60.2 minutes), inside CI's
-       120 minutes but 11 s over the plan's 60. Its main configuration's rows took 3332 s
-       and its three faults' reruns 244 s, with the VCO's configuration (780 s) and the unit
-       tests (101 s) beside them. The loop bench prints no wall time of its own. Its files
-       at ss span about 9 minutes from first to last, against 30. No line of
-       ``signoff/pending`` holds the wall time. WK-8 and WK-11 give the history.
+       run). The clean-clone ``.ci/run`` of f0a42a6 took 4971 s (82.9 minutes) on an 8-core
+       machine at 2.45 GHz, inside CI's 120 minutes and over the plan's 60: its main
+       configuration's rows took 4531 s and its three faults' reruns 405 s, with the VCO's
+       configuration (1005 s) and the unit tests (124 s) beside them. On a faster machine of
+       the same kind aec435f, with the same benches but for duty's mend, took 3611 s. Every
+       job of the run is one ngspice thread on a saturated machine, so the wall time is the
+       work over 8 cores; the run's last 20 minutes were the ring's runs at each corner's own
+       point, the pump and the faults (notes/ci-ring-own-point-edges.md). The loop bench
+       prints no wall time of its own. No line of ``signoff/pending`` holds the wall time.
+       WK-8 and WK-11 give the history.
 
 Second review of the plan
 -------------------------
@@ -125,7 +129,7 @@ Second review of the plan
      - high
      - The bias block shorts its VCO filter resistor for a self-timed interval after PDB.
      - Own row bias_settle at every corner, -40 and 125 C, 1.71 and 1.89 V (**met**, 0.063
-       to 0.670 us in the clean-clone ``.ci/run`` of aec435f). The model's lock starts after
+       to 0.670 us in the clean-clone ``.ci/run`` of f0a42a6). The model's lock starts after
        the measured settling (**met**, model bench in the same run).
    * - SR-2
      - search_reach leaves out the drift after lock.
@@ -133,7 +137,7 @@ Second review of the plan
      - search_margin_pct subtracts each band's drift at fixed band and VCTRL to the other
        temperature and supply extremes, in its own direction.
      - Ring bench search_reach and drift_max_pct (**open** with search_reach, DR-2). In the
-       clean-clone ``.ci/run`` of aec435f drift_max_pct is 2.5 to 11.6 %, the most at ff,
+       clean-clone ``.ci/run`` of f0a42a6 drift_max_pct is 2.5 to 11.6 %, the most at ff,
        125 C, 1.71 V.
    * - SR-3
      - A second loss of lock can move the loop off a good band, and it never retries.
@@ -141,26 +145,24 @@ Second review of the plan
      - The search reruns with the difference cleared if LOCKED has not risen 2,048 cycles
        after the close; the loss record is forgotten after 65,536 locked cycles.
      - cocotb cases ``lock_not_rising`` and ``loss_record_forgotten`` (**met**, logic bench
-       in the clean-clone ``.ci/run`` of aec435f).
+       in the clean-clone ``.ci/run`` of f0a42a6).
    * - SR-4
      - Both bandwidth rows read one figure.
      - medium
      - The rows read bw_min_mhz and bw_max_mhz, the least and greatest over references and
        bands in use.
      - Model bench (**met**, both figures printed at every corner and temperature end in the
-       clean-clone ``.ci/run`` of aec435f).
+       clean-clone ``.ci/run`` of f0a42a6).
    * - SR-5
      - The duty bench may leave the ring's mismatch unjudged.
      - high
      - The buffer is driven by the transistor VCO, mismatch drawn in both, duty at the four
        lane loads.
-     - Bench buf, 30 samples a corner on the extracted VCO. The row was not measured in the
-       clean-clone ``.ci/run`` of aec435f. The operating point of ff sample 8 fell back
-       twice and stopped the bench, and the other 89 samples gave 48.801 to 50.888 % over
-       tt, ss and ff. The fix is 03c9568 (notes/bench-op-gmin-stepping.md), on which
-       ``signoff sim`` of the buf bench at ff with 8 samples met the duty at every sample
-       (**met** there, 48.801 to 50.412 %, sample 8 at 50.218 %). duty is not in
-       ``signoff/pending``.
+     - Bench buf, 30 samples a corner on the extracted VCO (**met** in the clean-clone
+       ``.ci/run`` of f0a42a6: 48.801 to 50.888 % over all 90 samples of tt, ss and ff). In
+       the run of aec435f the operating point of ff sample 8 fell back twice and stopped the
+       bench; 03c9568 solves such a point by gmin stepping and checks VMID
+       (notes/bench-op-gmin-stepping.md). duty is not in ``signoff/pending``.
 
 Review of the first transistor loop
 -----------------------------------
@@ -181,7 +183,7 @@ Review of the first transistor loop
        least 300 MHz/V, gain per band within 1.5:1, swing at least 0.25 V.
      - Ring bench at all 12 points with drift_max_pct, swing_min_v and the Kvco spread, and
        three recorded attempts in notes/vco-second-cut.md (**open** after three attempts).
-       Attempt 1 is kept. In the clean-clone ``.ci/run`` of aec435f the drawn ring meets the
+       Attempt 1 is kept. In the clean-clone ``.ci/run`` of f0a42a6 the drawn ring meets the
        range, overlap and divider rows at all 12 points and misses search_reach at three
        (DR-2). Its drift is 2.5 to 11.6 % (plan 4 %) and its least swing 0.236 V at tt,
        -40 C, 1.71 V (plan 0.25 V). The gain over the bands in use is 229 to 496 MHz/V, and
@@ -196,7 +198,7 @@ Review of the first transistor loop
        stepping 2000 iterations and fail any run that falls back (notes/vco-start-drift.md,
        notes/bench-op-fallback.md).
      - Loop bench row vctrl_slope (at most 4 mV/us) at every corner (**met**, 0.008 to
-       0.306 mV/us in the clean-clone ``.ci/run`` of aec435f). start_drift_pct comes from
+       0.306 mV/us in the clean-clone ``.ci/run`` of f0a42a6). start_drift_pct comes from
        ``make sweeps``, which that run does not make. doc/sweeps.md from a clean clone of
        54c6558 gives 0.008 % at most over tt, ss and ff, from the operating point and after
        a band switch (**met** there).
@@ -209,7 +211,7 @@ Review of the first transistor loop
        (notes/pfd-close-pairing.md). HOLD now clears the PFD, and the logic and the loop
        bench release HOLD on a falling edge of REF.
      - Loop bench row slips (at most 0) and VCTRL's extremes after release at every corner
-       (**met** in the clean-clone ``.ci/run`` of aec435f). No corner slips, and VCTRL stays
+       (**met** in the clean-clone ``.ci/run`` of f0a42a6). No corner slips, and VCTRL stays
        within 0.670 to 0.969 V after release. The high end is at ss, where the band starts
        5.3 % slow and the loop locks at 0.910 V.
    * - RV-4
@@ -218,7 +220,7 @@ Review of the first transistor loop
      - The pump measured pulsed through the PFD as in lock, at VMID and both window edges;
        the sink's narrow fingers were found and matched (notes/cp-narrow-sink-fingers.md).
      - Model and loop benches' pump figures at every corner (**met** as a measurement). In
-       the clean-clone ``.ci/run`` of aec435f the pulsed up and down currents and their
+       the clean-clone ``.ci/run`` of f0a42a6 the pulsed up and down currents and their
        nominal error are printed and used by the model at every corner and temperature end.
        The first pump's pulsed mismatch was 3.4 to 10.2 %, over the architecture's 5 %. That
        rule is RS-8's row up_down, not this finding's.
@@ -227,7 +229,7 @@ Review of the first transistor loop
      - medium
      - REF through a kit clock buffer from a source with 100 ps edges in every loop deck.
      - Loop decks of ``benches/loop.py`` (**met**). In the clean-clone ``.ci/run`` of
-       aec435f the loop bench's lock and settling decks drive REF through a
+       f0a42a6 the loop bench's lock and settling decks drive REF through a
        sky130_fd_sc_hd__clkbuf_2 from a pulse source with 100 ps edges, and its pump deck
        through the same buffer.
    * - RV-6
@@ -237,7 +239,7 @@ Review of the first transistor loop
        32-cycle mean moving under 10 ps/us, checked every 0.5 us by stop and resume); lock
        and the static phase offset against that settled value.
      - Loop bench lock_us and phase_offset_ps at every corner (**met** in the clean-clone
-       ``.ci/run`` of aec435f). Lock takes 0.23, 1.66 and 0.65 us at tt, ss and ff, and the
+       ``.ci/run`` of f0a42a6). Lock takes 0.23, 1.66 and 0.65 us at tt, ss and ff, and the
        phase offset is -10.5, +2.9 and -0.1 ps.
    * - RV-7
      - Matched devices are m= copies.
@@ -248,7 +250,7 @@ Review of the first transistor loop
        and the VCO's pairs are single multi-finger devices). ``ip/div16.spice`` and
        ``ip/bias.spice`` had pairs, tails and mirror outputs as m= copies of a unit, and
        each is now one device of that many fingers (**met**). In the clean-clone ``.ci/run``
-       of aec435f the bias bench gives 0.670 us settling and 0.683 V VMID at worst, and the
+       of f0a42a6 the bias bench gives 0.670 us settling and 0.683 V VMID at worst, and the
        ring bench's divider check runs on the new divider. The duty bench under mismatch is
        as SR-5. The drawn VCO's fingers are joined as one multiplied finger whose mismatch
        is drawn once with the spread of its whole area.
@@ -260,7 +262,7 @@ Review of the first transistor loop
        once; every fault not built in the pending list.
      - **met** for the documents, notes, file titles, and the delay cell written once in
        ``ip/vco.spice``. ``signoff/pending`` lists no fault, because the specification's
-       four faults are built and each was caught in the clean-clone ``.ci/run`` of aec435f.
+       four faults are built and each was caught in the clean-clone ``.ci/run`` of f0a42a6.
        Three were caught in the main configuration and ``ring_wrap_uncrossed`` by LVS in the
        VCO's.
    * - RV-9
@@ -270,7 +272,7 @@ Review of the first transistor loop
        carries it as ``rtl/pump_table.svh``; the model checks it at every corner and
        temperature end.
      - bandwidth_min, bandwidth_max and peaking (**met** in the clean-clone ``.ci/run`` of
-       aec435f). One table holds 1.694 to 4.300 MHz and a peaking under 2.4 dB at every
+       f0a42a6). One table holds 1.694 to 4.300 MHz and a peaking under 2.4 dB at every
        corner and temperature end.
 
 Review of the revised plan
@@ -291,7 +293,7 @@ Review of the revised plan
      - The drift budget is a span of 4 % from any point to any other; Kvco at least
        300 MHz/V over 0.27 V.
      - Ring bench search_margin_pct (**open**, as search_reach under DR-2). In the
-       clean-clone ``.ci/run`` of aec435f it is -6.850 % at ff, 125 C, 1.71 V and is missed
+       clean-clone ``.ci/run`` of f0a42a6 it is -6.850 % at ff, 125 C, 1.71 V and is missed
        at 3 of 12 points. drift_max_pct is 2.5 to 11.6 %. ``search_reach`` stands in
        ``signoff/pending``.
    * - RP-2
@@ -300,7 +302,7 @@ Review of the revised plan
      - Four code bits, 5 uA x (4 + code), adjacent codes at most 1.25:1 apart; one table
        checked by the model at every corner.
      - bandwidth_min, bandwidth_max and peaking (**met** in the clean-clone ``.ci/run`` of
-       aec435f). Code 5 of the four-bit table serves every band in use at every model point.
+       f0a42a6). Code 5 of the four-bit table serves every band in use at every model point.
    * - RP-3
      - cal_fail and the retry contradicted each other.
      - high
@@ -309,13 +311,13 @@ Review of the revised plan
        apart.
      - cocotb cases ``end_band_locks`` (top and bottom), ``band_cannot_reach`` and
        ``target_beyond_every_band`` (**met**, logic bench in the clean-clone ``.ci/run`` of
-       aec435f).
+       f0a42a6).
    * - RP-4
      - The transistor run stopped when the model said it had settled.
      - high
      - The run ends on its own settling, checked every 0.5 us, capped at 5 us after release
        (inside 30 minutes), where tran_lock fails.
-     - Loop bench at every corner (**met** in the clean-clone ``.ci/run`` of aec435f). The
+     - Loop bench at every corner (**met** in the clean-clone ``.ci/run`` of f0a42a6). The
        settling run settles 1.5, 4.0 and 2.5 us after release at tt, ss and ff, inside the
        5 us cap.
    * - RP-5
@@ -323,7 +325,7 @@ Review of the revised plan
      - medium
      - The model starts from the transistor run's own DIV frequency while HOLD is high and
        its own phase at the close.
-     - model_agreement at every corner (**met** in the clean-clone ``.ci/run`` of aec435f).
+     - model_agreement at every corner (**met** in the clean-clone ``.ci/run`` of f0a42a6).
        step_err_pct is 4.7 % at tt, 2.3 % at ss and 4.9 % at ff against 20, with the model
        carrying the ring's control path (WK-5).
 
@@ -343,10 +345,13 @@ Findings of this revision
      - Device bypass ran the ring 0.7 % fast and let its phase wander by a picosecond.
      - medium
      - ``bypass=0`` in every bench deck (notes/bench-device-bypass.md).
-     - Every bench (**met**). In the clean-clone ``.ci/run`` of aec435f every deck that
-       holds the ring carries ``bypass=0`` (655 of the 690 decks written, the faults' reruns
-       included). The other 35 are the bias block's start-up decks, which hold no ring and
-       set only gear integration.
+     - Every bench (**met**). In the clean-clone ``.ci/run`` of f0a42a6, 633 of the 668
+       decks written (the faults' reruns included) carry ``bypass=0``, every deck that holds
+       the ring among them. The other 35 were the bias block's start-up deck,
+       ``benches/bias.sp``, which then set only gear integration; a2fda2d gives it
+       ``bypass=0`` too, and ``signoff sim`` of the bias bench at ff and ss on it gave the
+       same bias_settle, vmid and vmid_start figures as that run (0.67037 us, 0.68314 V and
+       2.7193 mV at worst).
    * - WK-2
      - Runs outside the sign-off lacked its start-up settings (compatibility mode and model
        check), and a start-up file in the work folder replaced the sign-off's.
@@ -360,7 +365,7 @@ Findings of this revision
      - medium
      - Filter zero at 400 kHz (notes/lf-slow-phase-tail.md).
      - Loop bench settled_us at every corner (**met** in the clean-clone ``.ci/run`` of
-       aec435f). The loop settles 1.5, 4.0 and 2.5 us after release at tt, ss and ff.
+       f0a42a6). The loop settles 1.5, 4.0 and 2.5 us after release at tt, ss and ff.
    * - WK-4
      - While the logic holds the divider in reset before the close, reference edges leave UP
        set in the PFD; a band more than about 3 % fast then pulls the loop a whole cycle
@@ -370,7 +375,7 @@ Findings of this revision
        divider's restart, so no reference edge is left set at the close
        (notes/pfd-close-pairing.md).
      - cocotb lock cases (**met**, logic bench) and loop bench slips at every corner
-       (**met**), both in the clean-clone ``.ci/run`` of aec435f. No corner slips, and VCTRL
+       (**met**), both in the clean-clone ``.ci/run`` of f0a42a6. No corner slips, and VCTRL
        stays within 0.670 to 0.969 V after release.
    * - WK-5
      - The ring's frequency follows VCTRL through a lag of a few tens of nanoseconds (triode
@@ -380,7 +385,7 @@ Findings of this revision
      - The model bench fits a VCTRL step with a direct share and three poles and the model
        carries them (notes/model-control-path.md); the circuit's own lag is to be shortened.
      - model_agreement and the model's bandwidth, peaking and phase margin at every corner
-       (**met** in the clean-clone ``.ci/run`` of aec435f). step_err_pct is 2.3 to 4.9 %.
+       (**met** in the clean-clone ``.ci/run`` of f0a42a6). step_err_pct is 2.3 to 4.9 %.
        The fitted control path passes 97 to 100 % of a step through a second-order section
        of 41 to 72 MHz (damping 0.29 to 0.69) and a pole of 1.7 to 2.8 ns, and the rest
        through a pole of 50 to 266 ns. The model's phase margin is 58.6 to 64.7 degrees, the
@@ -392,7 +397,7 @@ Findings of this revision
      - VBP and VTRI are forced and stepped as control lines; their noise is taken as
        open-circuit voltages with the servos running (notes/bench-noise-servo-steps.md).
      - Model bench jitter at every corner and temperature end (**met** as a measurement). In
-       the clean-clone ``.ci/run`` of aec435f the jitter and each source's share are printed
+       the clean-clone ``.ci/run`` of f0a42a6 the jitter and each source's share are printed
        at all six model points, the PFD noise deck's share included, and the VCO's bias and
        band bank lead at each point (notes/vco-bias-noise.md).
    * - WK-7
@@ -406,7 +411,7 @@ Findings of this revision
        flip-flops defeat source stepping, holds the PFD clear and solves by gmin stepping with
        a check on the bias block's state (notes/bench-pfd-noise-operating-point.md).
      - Every bench deck that starts from an operating point (**met** as a check). In the
-       clean-clone ``.ci/run`` of aec435f the decks that fell back at the first try solved
+       clean-clone ``.ci/run`` of f0a42a6 the decks that fell back at the first try solved
        with 2000 iterations a step, except one ring session of the duty bench at ff sample
        8. That one fell back twice and failed its bench, as it should. 03c9568 gives such a
        ring point a third run with gmin stepping and a check on VMID
@@ -421,7 +426,7 @@ Findings of this revision
        the extremes and its noise runs at the corners' own points; the PFD deck mended (WK-7);
        the model bench's sessions side by side on idle cores only (notes/ci-time-out.md).
      - The whole ``.ci/run`` on a clean clone, its wall time in the README (**met** against
-       CI's 7200 s). The clean-clone ``.ci/run`` of aec435f took 3611 s (60.2 minutes), 11 s
+       CI's 7200 s). The clean-clone ``.ci/run`` of f0a42a6 took 3611 s (60.2 minutes), 11 s
        over the plan's 60 (DR-8). The README still gives 57.6 minutes for the clean-clone
        run of 7704974. The runs of 8eea4a8 and 2f87a7e, before this fix, took 79 and
        70 minutes.
@@ -435,7 +440,7 @@ Findings of this revision
      - ``make model CORNER=tt``, ``make bench BLOCK=ring CORNER=tt`` and ``make loop
        CORNER=tt`` on a clean clone of 54c6558 with this Makefile (**met** there). The model
        target wrote both plots and exited non-zero on jitter, and the other two wrote theirs
-       and exited 0. The clean-clone ``.ci/run`` of aec435f does not call these targets.
+       and exited 0. The clean-clone ``.ci/run`` of f0a42a6 does not call these targets.
    * - WK-10
      - The transistor loop at ss hunted for 5 us after release: as HOLD fell, the HOLD
        buffer's pull-down and Miller capacitor drew on VMID through the switch that parked
@@ -448,7 +453,7 @@ Findings of this revision
        and ten cycles on transistors alone started in lock, each way
        (notes/loop-cascode-pump-run-time.md).
      - Loop bench rows tran_lock, spur, model_agreement, vctrl_slope, slips, tran_count and
-       tran_sign at tt, ss and ff (**met** in the clean-clone ``.ci/run`` of aec435f). Lock
+       tran_sign at tt, ss and ff (**met** in the clean-clone ``.ci/run`` of f0a42a6). Lock
        takes 0.23, 1.66 and 0.65 us, step_err_pct is 4.7, 2.3 and 4.9, and no run has a
        slip, count or sign error. The whole transistor loop at ss, on a commit of unlanded
        work not in the history, settled with lock 0.84 us and step_err_pct 6.8.
@@ -462,7 +467,7 @@ Findings of this revision
        makes no noise runs at 27 C, where only the bandwidth row reads it, and the filter
        fault names that row (notes/ci-time-out.md).
      - The whole ``.ci/run`` on a clean clone, its wall time in the README (**met** against
-       CI's 7200 s). The clean-clone ``.ci/run`` of aec435f took 3611 s with an empty HOME,
+       CI's 7200 s). The clean-clone ``.ci/run`` of f0a42a6 took 3611 s with an empty HOME,
        of which the main configuration's rows took 3332 s (DR-8).
    * - WK-12
      - Two decks lost their operating points on the benches' new loads: the held-ring noise
@@ -473,7 +478,7 @@ Findings of this revision
        the filter deck ends VCTRL in the VCO's gate capacitance
        (notes/bench-filter-vco-load.md).
      - The model bench's noise runs and the loop bench's block measurements (**met** in the
-       clean-clone ``.ci/run`` of aec435f). Jitter is printed at all six model points, the
+       clean-clone ``.ci/run`` of f0a42a6). Jitter is printed at all six model points, the
        block measurements at tt, ss and ff, and no filter deck fell back. A clean-clone run
        of unlanded work had seen the filter deck fall back at ss, -40 C. Its window point
        now comes through a 1 GH inductor, one operating point a run
@@ -504,7 +509,7 @@ Review of the second cut
        at five model points, but its band switches still draw charge from the filtered
        lines and its start failed at ss, -40 C.
      - Model bench jitter with each source's share at every corner and -40 and 125 C
-       (**open**). In the clean-clone ``.ci/run`` of aec435f the jitter is 36.8 to 76.2 ps,
+       (**open**). In the clean-clone ``.ci/run`` of f0a42a6 the jitter is 36.8 to 76.2 ps,
        of which the bias and band bank give 32.5 to 70.4 ps as ``jitter_bias_ps``.
        ``jitter`` stands in ``signoff/pending``.
    * - RS-2
@@ -518,7 +523,7 @@ Review of the second cut
        a trial with four times the current cut it to 13.4 ps at ss, 125 C but lost the
        swing (notes/vco-third-cut.md). Not landed.
      - Model bench jitter, the level control's share, ``jitter_tuning_ps`` (**open**, 15.1
-       to 22.4 ps in the clean-clone ``.ci/run`` of aec435f). ``jitter`` stands in
+       to 22.4 ps in the clean-clone ``.ci/run`` of f0a42a6). ``jitter`` stands in
        ``signoff/pending``.
    * - RS-3
      - The ring's own noise gives 8.5 to 11.1 ps against its 7 ps share.
@@ -527,7 +532,7 @@ Review of the second cut
        longer tails, in the VCO's third cut. Its attempt 3 kept the second cut's ring, 7.3
        to 9.4 ps (notes/vco-third-cut.md). Not landed.
      - Model bench jitter, the ring's share, ``jitter_ring_ps`` (**open**). In the
-       clean-clone ``.ci/run`` of aec435f it is 5.3 to 9.7 ps at five model points and
+       clean-clone ``.ci/run`` of f0a42a6 it is 5.3 to 9.7 ps at five model points and
        18.4 ps at ss, -40 C, on band 15 at 1.0 GHz. ``jitter`` stands in
        ``signoff/pending``.
    * - RS-4
@@ -540,7 +545,7 @@ Review of the second cut
        only in SEARCH (notes/logic-override-any-state.md). The logic bench fails any band
        change with HOLD low.
      - cocotb case ``override_in_search`` in each of the five search windows (**met**, all
-       31 cases pass in the logic bench of the clean-clone ``.ci/run`` of aec435f). A
+       31 cases pass in the logic bench of the clean-clone ``.ci/run`` of f0a42a6). A
        mutated copy of 917b848's RTL, with the override acting only in LOCKED, fails all
        five.
    * - RS-5
@@ -551,7 +556,7 @@ Review of the second cut
        steps, and at 65,600 a search runs.
      - cocotb cases ``second_loss_within_forget_window``,
        ``second_loss_after_forget_window`` and ``loss_record_forgotten`` (**met**, logic
-       bench in the clean-clone ``.ci/run`` of aec435f). On mutated copies of 917b848's RTL,
+       bench in the clean-clone ``.ci/run`` of f0a42a6). On mutated copies of 917b848's RTL,
        the window cut to 4,096 cycles fails ``second_loss_within_forget_window`` alone, and
        a record never forgotten fails ``second_loss_after_forget_window`` and
        ``loss_record_forgotten``.
@@ -565,7 +570,7 @@ Review of the second cut
        model's search opens its windows at 8.5 cycles too and takes the ring's settling from
        its parameter file when that gives it (notes/logic-count-window-lag.md).
      - The logic bench's window check in every case and cocotb case ``band_settles_slowly``
-       (**met**, logic bench in the clean-clone ``.ci/run`` of aec435f). The first counted
+       (**met**, logic bench in the clean-clone ``.ci/run`` of f0a42a6). The first counted
        edge comes 8.50 to 10.01 cycles after the change in all 31 cases. A mutated copy of
        917b848's RTL, with the wait cut to one cycle, fails all 31 cases,
        ``band_settles_slowly`` among them. The settling figure, row settle, and the model's
@@ -583,7 +588,7 @@ Review of the second cut
        (notes/bench-pump-into-filter.md).
      - Pump bench row zero_charge over the table's codes at 0.40, 0.70 and 1.00 V, at tt, ss
        and ff, -40 and 125 C (**met**, 1.06 to 2.01 fC against 2.5 in the clean-clone
-       ``.ci/run`` of aec435f). The loop's phase_offset_ps in the same run is -10.5, +2.9
+       ``.ci/run`` of f0a42a6). The loop's phase_offset_ps in the same run is -10.5, +2.9
        and -0.1 ps at tt, ss and ff, against 80 to 200 ps before. The plan's rule that the
        steered nodes rest within 20 mV of VCP is **met** by the fourth attempt. SINK and
        SOURCE move 10.35 to 16.06 mV between rest and their side's net pulse (``step_mv``)
@@ -609,7 +614,7 @@ Review of the second cut
        (``up_down_all_codes_pct``) and not judged (notes/cp-window-edge-codes.md). RV-4's
        state covers the pulsed measurement, not this rule.
      - Pump bench row up_down at tt, ss and ff, -40 and 125 C (**met**, 1.10 to 4.40 % over
-       the table's codes in the clean-clone ``.ci/run`` of aec435f). The range's ends,
+       the table's codes in the clean-clone ``.ci/run`` of f0a42a6). The range's ends,
        printed beside it, reach 4.21 % at ss, 125 C and 6.65 % at ff, 125 C.
    * - RS-9
      - The output buffer's tails took IBBUF from the constant-gm core while its loads are
@@ -619,7 +624,7 @@ Review of the second cut
      - IBBUF comes from the bandgap as 9.1 units of VMID over R3, a high-po resistor (50 uA
        at tt), so the tails follow the loads (``ip/bias.spice``).
      - The ring bench prints buf_swing_v, the lesser side's single-ended swing at the lanes.
-       In the clean-clone ``.ci/run`` of aec435f it is 0.500 V at ff, 125 C, 1.71 V and
+       In the clean-clone ``.ci/run`` of f0a42a6 it is 0.500 V at ff, 125 C, 1.71 V and
        0.524 to 0.621 V at the other 11 points (**met** for the swing's spread, which the
        constant-gm core gave as 0.42 to 0.78 V). The buf bench prints the swing (swing_v)
        beside the duty, 0.484 to 0.623 V over the 89 mismatch samples of tt, ss and ff that
@@ -637,7 +642,7 @@ Review of the second cut
        the lf block, and the ring starts from an initial condition
        (notes/bench-ring-start.md).
      - ``make unit``, with the placement's cases in ``tests/test_blocks.py`` (**met**, 299
-       unit tests passed beside the sign-off in the clean-clone ``.ci/run`` of aec435f). The
+       unit tests passed beside the sign-off in the clean-clone ``.ci/run`` of f0a42a6). The
        decks that the ring, model, loop and pump benches wrote in that run, read with
        ``grep`` (**met**). No source sits on IBCP, IBVCO, IBDIV, IBBUF, VCP or DIV except
        zero-volt ammeters and the AC and noise inputs on VCP, and every transient deck with
@@ -652,7 +657,7 @@ Review of the second cut
      - The plan's figures are those of the sampled model (8,900 to 24,400 uA MHz/V). The
        model's own rows judge the loop, so the design is unchanged.
      - Model bench bandwidth_min and bandwidth_max (**met**, 1.694 to 4.300 MHz in the
-       clean-clone ``.ci/run`` of aec435f). Neither stands in ``signoff/pending``.
+       clean-clone ``.ci/run`` of f0a42a6). Neither stands in ``signoff/pending``.
    * - RS-12
      - The first pump's dump follower starved at ss, -40 C, 1.71 V with VCP at 1.0 V. Its
        tail had 44 mV across it and carried 7.9 of 23.5 uA.
@@ -661,7 +666,7 @@ Review of the second cut
        (notes/cp-rest-and-follower.md). The cascode-steered pump's fourth attempt has a
        follower on each steered dump node, DS and DU (notes/cp-steered-step-nodesets.md).
      - Pump bench at every corner, -40 and 125 C (**met**, zero_charge 2.011 fC and up_down
-       4.403 % at most over the table's codes in the clean-clone ``.ci/run`` of aec435f).
+       4.403 % at most over the table's codes in the clean-clone ``.ci/run`` of f0a42a6).
 
 Review of the noise plan
 ------------------------
@@ -686,7 +691,7 @@ Review of the noise plan
        Oscillator noise section). The VCO's third cut was designed to them, and its three
        recorded attempts did not land (notes/vco-third-cut.md).
      - Model bench jitter with each source's share (**open**, 36.8 to 76.2 ps in the
-       clean-clone ``.ci/run`` of aec435f). ``jitter`` stands in ``signoff/pending``.
+       clean-clone ``.ci/run`` of f0a42a6). ``jitter`` stands in ``signoff/pending``.
    * - RN-2
      - A 75 kHz filter on a bias line (2.12 us) is far from settled when the first count
        window opens, 72 cycles after PDB (1.15 to 1.44 us). The MSB is decided wrong, and
@@ -700,11 +705,11 @@ Review of the noise plan
        and the band switches lift the filtered lines (notes/vco-third-cut.md,
        notes/bias-vmid-start-overshoot.md). Not landed.
      - The ring's settling after PDB and after each band switch, row settle (**met** on the
-       second cut in the clean-clone ``.ci/run`` of aec435f). The second cut's bias has no
+       second cut in the clean-clone ``.ci/run`` of f0a42a6). The second cut's bias has no
        such filter. The ring is within 4.9 to 16.7 % of a count at the six model points, the
        most at ss, -40 C. The model bench's lock on the second cut is **met** at 14.08 us at
        each model point in the same run. The filters and their fast start are **not built**
-       (``vco-third-cut`` in ``signoff/pending``).
+       (under ``jitter`` in ``signoff/pending``).
    * - RN-3
      - Read as written, the filter rule would put a 75 kHz pole on VTRI, which carries the
        tuning signal, and leave a phase margin of -38 degrees at 9,000 uA MHz/V.
@@ -713,8 +718,8 @@ Review of the noise plan
        stays fast and enters the model's control path (WK-5).
      - Model bench bandwidth_min, bandwidth_max and peaking. The second cut, with no filter
        in its tuning path, meets them (**met**, 1.694 to 4.300 MHz and peaking 2.353 dB at
-       most in the clean-clone ``.ci/run`` of aec435f). The third cut, for which the rule
-       was written, is **not built** (``vco-third-cut`` in ``signoff/pending``). Its attempt
+       most in the clean-clone ``.ci/run`` of f0a42a6). The third cut, for which the rule
+       was written, is **not built** (under ``jitter`` in ``signoff/pending``). Its attempt
        3, with VTRI unfiltered, met them at five model points (1.66 to 3.82 MHz, peaking
        2.27 dB at most, notes/vco-third-cut.md).
    * - RN-4
@@ -725,7 +730,7 @@ Review of the noise plan
      - Under 2.5 fC at every table code and both window edges, measured into the filter, as
        the project row zero_charge judges it.
      - Pump bench zero_charge at tt, ss and ff, -40 and 125 C (**met**, 1.06 to 2.01 fC in
-       the clean-clone ``.ci/run`` of aec435f).
+       the clean-clone ``.ci/run`` of f0a42a6).
    * - RN-5
      - The revised override rule would misfire. BAND = 0x00 written during the first trial
        ended the search on a half-decided code beyond the reach, and 0x83 written while
@@ -737,7 +742,7 @@ Review of the noise plan
        (notes/logic-override-any-state.md).
      - cocotb cases ``band_override`` (START), ``override_in_search`` (each of the five
        trials), ``override_in_align``, ``override_in_track`` and ``override_while_locked``
-       (**met**, logic bench in the clean-clone ``.ci/run`` of aec435f). On a mutated copy
+       (**met**, logic bench in the clean-clone ``.ci/run`` of f0a42a6). On a mutated copy
        of 917b848's RTL with the override acting only in LOCKED, ``band_override``, the five
        search cases, ``override_in_align`` and ``override_in_track`` fail, and the 23 other
        cases pass.
@@ -767,7 +772,7 @@ Review of the drawn VCO
        unstepped twin (notes/tuning-step-cold-fit.md). The pump table is made again from
        the model bench's parameters on the drawn ring with the mended resistor (RD-2).
      - Model bench at its six points (**met** at all six in the clean-clone ``.ci/run`` of
-       aec435f). The bandwidth is 1.694 to 4.300 MHz, the peaking 2.353 dB at most and the
+       f0a42a6). The bandwidth is 1.694 to 4.300 MHz, the peaking 2.353 dB at most and the
        lock 14.08 us. The step is fitted within 0.20 to 1.38 % at the seven model points.
    * - RD-2
      - The drawn degeneration resistor xrdeg was 38.18 kohm at tt against the schematic's
@@ -780,7 +785,7 @@ Review of the drawn VCO
        (extracted) against 33.429 designed at tt, within 0.66 % over temperature and
        resistor corners (**met**, notes/vco-layout-degeneration-resistor.md). The ring bench
        at tt on 73881ea put Kvco 11.2 to 11.8 % above main's at all five points, and the
-       clean-clone ``.ci/run`` of aec435f gives the same Kvco at tt within 0.1 % (416 to
+       clean-clone ``.ci/run`` of f0a42a6 gives the same Kvco at tt within 0.1 % (416 to
        447 MHz/V at -40 C, 237 to 262 MHz/V at 125 C).
    * - RD-3
      - The start deck holds VCTRL with a source while VMID overshoots, so the level control
@@ -791,7 +796,7 @@ Review of the drawn VCO
        start deck runs to 2.9 us after PDB, the switch decks to 1.5 us after the switch
        (notes/settle-start-hold-path.md).
      - Model bench settle at its six points (**met** in the clean-clone ``.ci/run`` of
-       aec435f, 4.9 to 16.7 % of a count, the most at ss, -40 C). That is attempt 3, with a
+       f0a42a6, 4.9 to 16.7 % of a count, the most at ss, -40 C). That is attempt 3, with a
        20 uA tail in PBG's amplifier. Attempt 2, where PBG slewed onto its gates from a
        10 uA tail, gave 469.3 % at ss, -40 C (notes/settle-start-hold-path.md).
    * - RD-4
@@ -803,7 +808,7 @@ Review of the drawn VCO
        come from holds of each band.
      - ``tests/test_model.py`` (a read past the end fails, a tail runs to its reach) and
        ``tests/test_settle.py`` (tail fits of known answers and misses), among the 299 unit
-       tests that passed in the clean-clone ``.ci/run`` of aec435f. Model bench lock
+       tests that passed in the clean-clone ``.ci/run`` of f0a42a6. Model bench lock
        (**met**, 14.08 us at each model point on the measured start in the same run). The
        tail fits are within 0.0017 to 0.0097 % rms against the bound of 0.039 %.
    * - RD-5
@@ -813,7 +818,7 @@ Review of the drawn VCO
        timed switch; the bias bench loads VMID as the chip does
        (notes/bias-vmid-start-overshoot.md).
      - Row ``vmid_start`` at every corner, -40 and 125 C, 1.71 and 1.89 V (**met**, 0.0003
-       to 2.719 mV against 5 mV in the clean-clone ``.ci/run`` of aec435f).
+       to 2.719 mV against 5 mV in the clean-clone ``.ci/run`` of f0a42a6).
        ``benches/vmid_op.py``, outside the sign-off, read VMID at the ring bench's operating
        point at 18 points as 0.683 to 0.717 V (notes/settle-start-hold-path.md).
    * - RD-6
@@ -822,7 +827,7 @@ Review of the drawn VCO
      - low
      - Both stay pending without that word. The pump's fourth attempt solves the loop
        bench's decks from the pump's own operating point (10.35 to 16.06 mV in the
-       clean-clone ``.ci/run`` of aec435f, notes/cp-steered-step-nodesets.md), and
+       clean-clone ``.ci/run`` of f0a42a6, notes/cp-steered-step-nodesets.md), and
        ``pump-steered-step`` has left ``signoff/pending``. Jitter gets its attempts 4 to 6
        in the VCO's fourth cut.
      - ``signoff/pending`` (**met**, no line says out of reach, read at 03c9568).
@@ -833,7 +838,7 @@ Review of the drawn VCO
      - The gain held over temperature, or a pump reference that follows it: the VCO's
        fourth cut.
      - Ring bench kvco_min and kvco_max (**open**). In the clean-clone ``.ci/run`` of
-       aec435f Kvco is 416 to 447 MHz/V at -40 C against 237 to 262 MHz/V at 125 C at tt,
+       f0a42a6 Kvco is 416 to 447 MHz/V at -40 C against 237 to 262 MHz/V at 125 C at tt,
        and the gain spreads 1.75 to 2.06:1 within each corner's points. The least bandwidth,
        1.694 MHz, sits at ff, 125 C. The cure belongs to the VCO's fourth cut, and what the
        gain costs stands in ``signoff/pending`` under ``search_reach`` and ``jitter``.
@@ -847,7 +852,7 @@ Review of the drawn VCO
        DC injection in the same bench, which fails beyond a fifth of the ISF's rms
        (notes/ring-isf-twin-run.md).
      - ``tests/test_isf_twin.py``, and the DC check in the ring and model benches wherever
-       the ISF runs (**met** in the clean-clone ``.ci/run`` of aec435f). The DC check passed
+       the ISF runs (**met** in the clean-clone ``.ci/run`` of f0a42a6). The DC check passed
        at all 45 node readings, three nodes of two bands at each of six model points and of
        one band at each ring corner's own point. ``jitter_ring_ps`` is 5.3 to 18.4 ps at the
        six model points and 6.4 ps at tt, 125 C, where the drifting reading gave 34.8.
@@ -859,7 +864,7 @@ Review of the drawn VCO
        extraction first, a plot step whose run gave no waveform says so in one line and
        exits non-zero, and the lock plot names the settling run's trace for what ran.
      - ``make loop`` on a fresh clone with an empty HOME (**met** on a4e72d8 in 592 s,
-       ending with the loop's figures and its plot). The clean-clone ``.ci/run`` of aec435f
+       ending with the loop's figures and its plot). The clean-clone ``.ci/run`` of f0a42a6
        does not call ``make loop``.
 
 Review of the fourth cut's plan
@@ -880,7 +885,7 @@ Review of the fourth cut's plan
      - high
      - VMID within 5 mV of its settled value at the first window (RD-5).
      - Row ``vmid_start`` (**met**, as RD-5) and settle (**met** after PBG's amplifier got
-       twice the tail, as RD-3), both in the clean-clone ``.ci/run`` of aec435f.
+       twice the tail, as RD-3), both in the clean-clone ``.ci/run`` of f0a42a6.
    * - RF-2
      - The third cut's band switch from 0 to 8 lifted its filtered lines by several mV.
      - high
@@ -888,15 +893,15 @@ Review of the fourth cut's plan
        fast start: the VCO's fourth cut, not built.
      - Settle after each switch (**open**, the fourth cut's lines are not built). On the
        second cut the switches 8 to 4 and 8 to 12 are within 12.0 % of a count at all six
-       model points in the clean-clone ``.ci/run`` of aec435f, the most at ss, 125 C from 8
+       model points in the clean-clone ``.ci/run`` of f0a42a6, the most at ss, 125 C from 8
        to 12. An earlier "within 2.7 %" is withdrawn in notes/settle-start-hold-path.md.
-       ``vco-third-cut`` and ``jitter`` stand in ``signoff/pending``.
+       ``jitter`` stands in ``signoff/pending``, with the third cut folded into its reason.
    * - RF-3
      - A switch's leftover adds to later windows, past the end of a 1.5 us deck.
      - high
      - The curves reach 40 us by fitted tails, and the model's search adds every switch's
        leftover to every later window at both references.
-     - Model bench lock (**met**, as RD-4, in the clean-clone ``.ci/run`` of aec435f).
+     - Model bench lock (**met**, as RD-4, in the clean-clone ``.ci/run`` of f0a42a6).
    * - RF-4
      - Sixteen times the level control's current stalls PBG's start.
      - high
@@ -904,8 +909,8 @@ Review of the fourth cut's plan
        fourth cut, not built.
      - Settle and ``vmid_start`` (**open**, the fourth cut's own line for the level
        control's tails is not built). On the second cut, in the clean-clone ``.ci/run`` of
-       aec435f, settle is 16.7 % of a count and vmid_start 2.719 mV at worst, both at ss,
-       -40 C. ``vco-third-cut`` and ``jitter`` stand in ``signoff/pending``.
+       f0a42a6, settle is 16.7 % of a count and vmid_start 2.719 mV at worst, both at ss,
+       -40 C. ``jitter`` stands in ``signoff/pending``, with the third cut folded into its reason.
    * - RF-5
      - The tuning path keeps a floor near 11 ps in devices that don't scale with the level
        control's current.
@@ -913,7 +918,7 @@ Review of the fourth cut's plan
      - The level control drives the triode gates directly, with a slow trim beside it: the
        VCO's fourth cut, not built.
      - ``jitter_tuning_ps`` at six points (**open**, 15.1 to 22.4 ps in the clean-clone
-       ``.ci/run`` of aec435f). ``jitter`` stands in ``signoff/pending``.
+       ``.ci/run`` of f0a42a6). ``jitter`` stands in ``signoff/pending``.
    * - RF-6
      - The drift plan's 1.5:1 gain spread guarantees about 1.8 MHz of bandwidth, not 2.5.
      - low
@@ -921,6 +926,6 @@ Review of the fourth cut's plan
        branch: the VCO's fourth cut, not built.
      - Bandwidth rows (**open** for the fourth cut, whose pump reference from the PTAT
        branch is not built). The rows meet their 1.5 MHz with 1.694 to 4.300 MHz in the
-       clean-clone ``.ci/run`` of aec435f, and the least bandwidth is under 2.5 MHz at four
+       clean-clone ``.ci/run`` of f0a42a6, and the least bandwidth is under 2.5 MHz at four
        of the six model points (1.694 MHz at ff, 125 C). No line of ``signoff/pending``
        names this finding. The fourth cut stands there under ``jitter``.

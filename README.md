@@ -24,18 +24,16 @@ SystemVerilog on the reference clock.
 
 ## Results
 
-The circuits and benches of aec435f, with the VCO drawn (`layout/vco.tcl`, 38217 um2,
+The circuits and benches of f0a42a6, with the VCO drawn (`layout/vco.tcl`, 38217 um2,
 `vco.area_um2`) and every bench of both configurations simulating its extraction
 (capacitance only, each device's fingers joined as one multiplied finger,
 notes/vco-extraction-run-time.md). The other blocks are schematics with estimated wire
 loads, and the control logic is routed by the stock OpenROAD flow. Every figure in the table
-comes from the clean-clone `.ci/run` of aec435f with an empty HOME. That run exited 2 on one
-item alone: the duty bench lost its operating point at ff, mismatch sample 8, where source
-stepping failed twice (mended in 03c9568 by a third try with gmin stepping,
-notes/bench-op-gmin-stepping.md). Every other row gave its figure there, 30 of the main
-configuration's 33 items passed (jitter and search_reach stand in `signoff/pending`), and
-the VCO's configuration gave SIGNOFF PASS. signoff's own table says "on the schematic" for every row whose run
-holds a schematic block; the ring, model, loop and buf figures below are all on the extracted
+comes from the clean-clone `.ci/run` of f0a42a6 with an empty HOME, which exited 0: 31 of the
+main configuration's 33 items passed (jitter and search_reach stand in `signoff/pending`), its
+three faults were caught, and the VCO's configuration gave SIGNOFF PASS. signoff's own table
+says "on the schematic" for every row whose run holds a schematic block; the ring, model, loop
+and buf figures below are all on the extracted
 VCO. Model rows come from the sampled loop model on the block measurements of the same run.
 The loop rows come from the loop bench's two runs: the settling run with the ring and divider
 behavioural, fitted to the corner's block measurements (tran_lock, spur, model_agreement,
@@ -68,12 +66,12 @@ the figure is the model's, the extracted VCO's, the schematic's or the routed lo
 | bias_settle | at most 1.28 us | 0.670 us | ss, -40 C, 1.71 V | met, schematic |
 | vmid | 0.67 to 0.73 V | 0.683 to 0.716 V | ff, 125 C, 1.71 V (least) | met, schematic |
 | vmid_start | at most 5 mV | 2.719 mV | ss, -40 C, 1.71 V | met, schematic |
-| duty | 47 to 53 % | 48.801 to 50.888 % | ff, sample 5 (least) | met, extracted, 89 of the 90 samples (30 at each of tt, ss and ff) in that run; ff sample 8 at 50.218 % in `signoff sim` of the buf bench at ff on 03c9568 |
+| duty | 47 to 53 % | 48.801 to 50.888 % | ff, sample 5 (least) | met, extracted, all 90 samples (30 at each of tt, ss and ff) |
 | logic_failures, logic_reset | 0, 0 | 0 failed, 0 unknown outputs | | met, RTL |
 | logic_setup, logic_hold, logic_drc, logic_lvs | at least 0 ns, 0 ns; at most 0, 0 | 0.90 ns, 0.15 ns, 0, 0 | slow (setup), fast (hold) | met, routed (12546 um2, 1.58 mW) |
 | extracted_coverage (vco.toml) | 0 MHz uncovered | 0 MHz at all 12 points | | met, extracted |
 | ring_phase_noise (printed only) | none | -73.03 dBc/Hz at 1 MHz | tt | printed, extracted |
-| sizing_estimate (printed only) | none | 114.8 to 177.2 % (closed form over the bench, band 0) | ff to ss, each corner's own point | printed; ring bench by hand on 3fcb4e8, after the run above (notes/bench-sizing-cell-form.md) |
+| sizing_estimate (printed only) | none | 114.8 to 177.2 % (closed form over the bench, band 0) | ff to ss, each corner's own point | printed (notes/bench-sizing-cell-form.md) |
 
 Beside the rows, from the same run: the ring's gain (`kvco_min_mhz_v` to `kvco_max_mhz_v`
 over the bands in use) is 416 to 447 MHz/V at -40 C and 237 to 262 MHz/V at 125 C at tt,
@@ -104,16 +102,24 @@ switch to 1.5 us after it, with no source on VCTRL, VCP or VMID
 development run on a quiet machine, against about 150 for the shorter decks before, so about
 40 core-minutes more over the six model points, some five minutes of wall time on 8 cores.
 
-Wall time: the clean-clone `.ci/run` of aec435f with an empty HOME took 60.2 minutes (3611 s)
-on 8 cores, with little else running (two helpers writing code and running unit tests). `make test` runs the two configurations and the unit
-tests side by side there: the main configuration's rows took 3332 s and its three faults'
-reruns 244 s, while the VCO's configuration (780 s of rows, its layout fault 11 s) and the unit
-tests (101 s, 299 passed) ran beside them. The last of its rows to start was the model run at
-tt for bandwidth_typical, about 51 minutes in; that row now stands ahead of the pump and bias
-rows so that it runs beside them. The run of 7704974, with the shorter settling decks, took
-57.6 minutes (3456 s) on a machine of the same kind. On a slower 8-core machine (2.0 GHz) every
-job took about three times as long, and the time-outs leave room for it
-(notes/ci-bench-time-outs.md). A `make loop`, run on a fresh clone of
+Wall time: the clean-clone `.ci/run` of f0a42a6 with an empty HOME took 82.9 minutes (4971 s)
+on 8 cores (AMD EPYC at 2.45 GHz) with nothing else running but file edits and one 13 s unit
+test. `make test` runs the two configurations and the unit tests side by side: the main
+configuration's rows took 4531 s and its three faults' reruns 405 s, while the VCO's
+configuration (1005 s of rows, its layout fault 15 s) and the unit tests (124 s, 319 passed)
+ran beside them. Every job is one ngspice thread, and the load average, logged every 30 s from
+the 23rd minute, stayed at 8 until the 73rd, when the main rows ended; the faults' reruns
+filled the last 8 minutes with one to four runs. So the wall time is mostly the work over 8
+cores: a ring point at the temperature and
+supply extremes took 18 to 20 minutes and a model point 33 to 48. The run of aec435f, with the
+same benches but for duty's mend, took 60.2 minutes (3611 s) on a faster machine of the same
+kind, and the project's 60 minutes is not met on this one. Since that run, a run whose
+operating point falls back stops there instead of finishing its transient first
+(notes/ci-fallback-runs-stopped.md: 772 s of the run's work, up to 6 minutes of one model
+point), and the ring's runs at each corner's own point simulate the window edges of the two
+bands their rows read (notes/ci-ring-own-point-edges.md); neither moves a figure. On a slower
+8-core machine (2.0 GHz) every job took about three times as long, and the time-outs leave room
+for it (notes/ci-bench-time-outs.md). A `make loop`, run on a fresh clone of
 a4e72d8 with an empty HOME and nothing built, took 9.9 minutes (592 s), layout, extraction
 and virtual environment included, and ended with the loop's figures and its plot.
 
