@@ -483,6 +483,12 @@ Findings of this revision
        of unlanded work had seen the filter deck fall back at ss, -40 C. Its window point
        now comes through a 1 GH inductor, one operating point a run
        (notes/bench-filter-vco-load.md).
+   * - WK-13
+     - The datasheet said a powered-down macro draws no current and HOLD takes VCTRL straight
+       to VMID.
+     - low
+     - Words corrected. PDB leaves ``xrsupply`` on and BO lifts VCTRL first.
+     - The datasheet's Operating modes and Bias (**met**), read by no bench.
 
 Review of the second cut
 ------------------------

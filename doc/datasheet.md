@@ -50,8 +50,10 @@ is not listed reads 0, and a write to it is ignored.
 
 ## Operating modes
 
-**Power-down.** To power the IP down, hold `rst_n` low. The logic then holds PDB low, every
-gate of the bias block is parked off and the macro draws no current. The output clock stops.
+**Power-down.** To power the IP down, hold `rst_n` low. The logic then holds PDB low and
+every gate of the bias block is parked off, so the output clock stops. PDB does not switch the
+VCO bias's 300 kohm feed from VDD (`xrsupply` in `vcobias`), so the macro still draws that
+feed's current (VDD less one diode drop, over 300 kohm), plus leakage, which grows when hot.
 
 **Start-up and calibration.** When you release `rst_n`, the logic raises PDB and waits 64
 reference cycles for the bias and the ring to start. It then runs the band search with HOLD
@@ -71,10 +73,12 @@ search runs again. After the third such failure `cal_fail` is set and the search
 every 65,536 cycles until the loop locks. `cal_fail` clears when `locked` rises.
 
 **Reference loss.** If eight divided cycles pass without a reference edge, a watchdog in the
-divided clock's domain drops `locked`, raises `lol` and raises HOLD. VCTRL is then held at
-VMID, so the ring keeps running near the frequency of its band and the lanes keep a clock,
-unlocked. When the reference returns, the band search runs again, or the loop closes on the
-override band if the override is enabled.
+divided clock's domain drops `locked`, raises `lol` and raises HOLD. As HOLD rises, the
+HOLD buffer's output, which floats toward VDD while HOLD is low, first pulls VCTRL up, so for
+a moment the ring runs above its band. VCTRL then settles at VMID, and the ring keeps running
+near the frequency of its band, so the lanes keep a clock, unlocked. When the reference
+returns, the band search runs again, or the loop closes on the override band if the override
+is enabled.
 
 **Band and pump overrides.** With the band override enabled the search is skipped and the
 loop closes on the code that you write. With the pump override enabled the pump code is the
@@ -337,10 +341,10 @@ supply. IBCP (25 uA) is 4.55 copies of the same branch current, which is VMID ov
 voltage across res_high_po. The pump current times the filter's R1, of the same material, is
 then a resistor ratio.
 
-With PDB low every gate is parked off and no current flows. PDB rising starts both loops, and
-a timer of about 0.6 us (0.44 to 0.81 us over corners, notes/bias-fast-start.md) shorts the
-IBVCO filter's resistor so that IBVCO settles within 1 %
-well before the band search counts at 1.28 us. The switch then opens and the filter keeps its
+With PDB low every gate of the bias block is parked off, and only the VCO bias's supply feed
+and leakage draw current. PDB rising starts both loops, and a timer of about 0.6 us (0.44 to
+0.81 us over corners, notes/bias-fast-start.md) shorts the IBVCO filter's resistor so that
+IBVCO settles within 1 % well before the band search counts at 1.28 us. The switch then opens and the filter keeps its
 slow corner.
 
 The bandgap's start-up pulls its mirror gates down until a sense node, one more unit into a
@@ -486,7 +490,7 @@ such failure on one band steps the band toward the count, and a third sets `cal_
 which the search is retried every 65,536 cycles. `cal_fail` clears when LOCKED rises. A
 watchdog in the divided clock's domain drops LOCKED, raises LOL and raises HOLD when eight
 divided cycles pass with no reference edge (on the eighth or ninth divided edge after the
-last reference edge, as their phases fall), so VCTRL is held at VMID while the reference is
+last reference edge, as their phases fall), so VCTRL settles at VMID while the reference is
 lost.
 
 The start-up sequence and its lock time are given above under Start-up sequence.
