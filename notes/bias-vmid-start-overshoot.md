@@ -76,7 +76,7 @@ line's gate area), a copy of the level control with xlp1 on VCTRL and xlp2 on VM
 pump with HOLD high at code 5 into the loop filter, its reference on IBCP. It prints
 vmid_start_mv and pbg_start_mv, the distance of VMID and of PBG from their values at 8 us,
 1.15 us after PDB rises. Run with `signoff sim signoff/sicring.toml bias -j 3`, which takes
-the rows' twelve points (/work/runs/vmid-bias3 on 1bd7289):
+the rows' twelve points (on 1bd7289, run folder not kept):
 
 | corner | temp | vdd | vmid_start_mv | pbg_start_mv | bias_settle (us) | vmid (V) |
 |---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ start of the fourth cut's first step, not this block's.
 band at VMID, from its own operating point by source stepping) on the drawn VCO at tt, ss and
 ff, -40, 27 and 125 C, 1.71 and 1.89 V, and fails unless VMID stays within the vmid row's
 window at every band. `make extract` must have built the extraction first. On 1bd7289
-(`python3 benches/vmid_op.py --dir /work/runs/vmid-op3 --jobs 3`), VMID at every band:
+(`python3 benches/vmid_op.py --dir RUN --jobs 3`, run folder not kept), VMID at every band:
 
 | corner | temp | vdd | VMID (V) |
 |---|---|---|---|
